@@ -1,0 +1,16 @@
+# ircap.tcl -- package ircap: pin-capacitance characterisation and Liberty QA.
+# Sources one file per concern and exports the user commands.
+
+package require Tcl 8.6
+
+namespace eval ircap {
+    variable version 0.1.0
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    namespace export read_liberty write_liberty report_liberty
+}
+
+foreach f {util liberty commands demo} {
+    source [file join [file dirname [info script]] $f.tcl]
+}
+
+package provide ircap $ircap::version

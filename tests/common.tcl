@@ -1,0 +1,30 @@
+# common.tcl -- sourced by every test file: load ircap from this checkout
+# and give each file its own scratch folder under build/tests.
+package require tcltest 2.5
+namespace import -force tcltest::*
+set ::repo [file normalize [file join [file dirname [info script]] ..]]
+if {[lsearch -exact $auto_path [file join $::repo lib]] < 0} {
+    set auto_path [linsert $auto_path 0 [file join $::repo lib]]
+}
+package require ircap
+namespace import -force ircap::*
+proc scratch {name} {
+    set d [file join $::repo build tests $name]
+    file mkdir $d
+    return $d
+}
+set ::kitlib_dir [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+proc kitlib {corner} {
+    return [file join $::kitlib_dir sky130_fd_sc_hd__$corner.lib]
+}
+# Run OpenSTA on a Tcl script; returns the log.  A warning or error in the
+# log is what tests look for.
+proc run_sta {script_text dir} {
+    set s [file join $dir sta_[pid].tcl]
+    set f [open $s w]; puts $f $script_text; puts $f exit; close $f
+    catch {exec sta -no_init -no_splash -exit $s 2>@1} log
+    return $log
+}
+testConstraint sta [expr {[auto_execok sta] ne ""}]
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+testConstraint yosys [expr {[auto_execok yosys] ne ""}]
