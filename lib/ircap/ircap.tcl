@@ -6,10 +6,11 @@ package require Tcl 8.6
 namespace eval ircap {
     variable version 0.1.0
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    namespace export read_liberty write_liberty report_liberty
+    namespace export read_liberty write_liberty report_liberty set_kit set_corner \
+        define_cell define_pin char_pincap
 }
 
-foreach f {util liberty commands demo} {
+foreach f {util liberty commands kit netlist deck cell ngspice results pincap tran demo} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 

@@ -1,0 +1,161 @@
+# kit.tcl -- process kits and corners.
+#
+# A kit names, relative to $PDK_ROOT, where its models, cell netlists,
+# layouts and reference Liberty files lie; nothing is copied into the repo.
+# A corner names the model section and the kit Liberty it is compared with;
+# its supply and temperature are read from that Liberty's operating
+# conditions, so a corner and its reference can never disagree.
+
+namespace eval ircap::kit {
+    variable kits {
+        sky130A {
+            models      {sky130A/libs.tech/combined/sky130.lib.spice}
+            spiceinit   sky130A/libs.tech/combined/spinit
+            env         {}
+            library     sky130_fd_sc_hd
+            libdir      sky130A/libs.ref/sky130_fd_sc_hd/lib
+            netlist     sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+            magdir      sky130A/libs.ref/sky130_fd_sc_hd/mag
+            magicrc     sky130A/libs.tech/magic/sky130A.magicrc
+            netgen      sky130A/libs.tech/netgen/sky130A_setup.tcl
+            power       {VPWR VPB KAPWR}
+            ground      {VGND VNB}
+            corners {
+                tt {section tt liberty sky130_fd_sc_hd__tt_025C_1v80.lib}
+                ss {section ss liberty sky130_fd_sc_hd__ss_100C_1v60.lib}
+                ff {section ff liberty sky130_fd_sc_hd__ff_n40C_1v95.lib}
+            }
+        }
+        ihp-sg13g2 {
+            models      {ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
+            spiceinit   ihp-sg13g2/libs.tech/ngspice/.spiceinit
+            env         {PDK ihp-sg13g2}
+            library     sg13g2_stdcell
+            libdir      ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+            netlist     ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+            magdir      {}
+            magicrc     {}
+            netgen      {}
+            power       {VDD}
+            ground      {VSS}
+            corners {
+                tt {section mos_tt liberty sg13g2_stdcell_typ_1p20V_25C.lib}
+                ss {section mos_ss liberty sg13g2_stdcell_slow_1p08V_125C.lib}
+                ff {section mos_ff liberty sg13g2_stdcell_fast_1p32V_m40C.lib}
+            }
+        }
+    }
+    variable current_kit sky130A
+    variable current_corner tt
+    variable libcache   ;# reference Liberty handles by path
+    array set libcache {}
+}
+
+proc ircap::kit::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        ircap::fail kit "PDK_ROOT is not set: it must name the folder that holds sky130A and ihp-sg13g2"
+    }
+    return $::env(PDK_ROOT)
+}
+
+proc ircap::kit::names {} {variable kits; return [dict keys $kits]}
+
+proc ircap::kit::get {kit {key ""}} {
+    variable kits
+    if {![dict exists $kits $kit]} {
+        ircap::fail set_kit "unknown kit '$kit', expected one of: [join [dict keys $kits] {, }]"
+    }
+    set d [dict get $kits $kit]
+    if {$key eq ""} {return $d}
+    return [dict get $d $key]
+}
+
+# A kit path, absolute under $PDK_ROOT; checked to exist.
+proc ircap::kit::path {kit key} {
+    set rel [get $kit $key]
+    if {$rel eq ""} {ircap::fail kit "kit '$kit' has no $key"}
+    set p [file join [pdk_root] $rel]
+    if {![file exists $p]} {
+        ircap::fail kit "kit '$kit': $key '$p' does not exist (is PDK_ROOT right?)"
+    }
+    return $p
+}
+
+proc ircap::kit::corners {kit} {return [dict keys [get $kit corners]]}
+
+proc ircap::kit::check_corner {kit corner} {
+    set cs [get $kit corners]
+    if {![dict exists $cs $corner]} {
+        ircap::fail set_corner "unknown corner '$corner' of kit '$kit', expected one of: [join [dict keys $cs] {, }]"
+    }
+    return [dict get $cs $corner]
+}
+
+# The kit's reference Liberty for a corner (path).
+proc ircap::kit::liberty_file {kit corner} {
+    set c [check_corner $kit $corner]
+    set p [file join [path $kit libdir] [dict get $c liberty]]
+    if {![file exists $p]} {ircap::fail kit "kit '$kit' corner '$corner': no Liberty '$p'"}
+    return $p
+}
+
+# Read (once) a reference Liberty; returns its handle.
+proc ircap::kit::liberty {kit corner} {
+    variable libcache
+    set p [liberty_file $kit $corner]
+    if {![info exists libcache($p)]} {set libcache($p) [ircap::liberty::read $p]}
+    return $libcache($p)
+}
+
+# Everything a deck needs to know of a corner:
+#   kit corner section models vdd temp liberty env spiceinit
+proc ircap::kit::corner_info {kit corner} {
+    set c [check_corner $kit $corner]
+    set op [ircap::liberty::operating_point [liberty $kit $corner]]
+    set models [lmap m [get $kit models] {file join [pdk_root] $m}]
+    foreach m $models {
+        if {![file exists $m]} {ircap::fail kit "kit '$kit': model file '$m' does not exist"}
+    }
+    return [dict create kit $kit corner $corner section [dict get $c section] \
+        models $models vdd [expr {double([dict get $op voltage])}] \
+        temp [expr {double([dict get $op temperature])}] \
+        liberty [liberty_file $kit $corner] env [get $kit env] \
+        spiceinit [path $kit spiceinit] power [get $kit power] ground [get $kit ground]]
+}
+
+# The model lines of a deck: the kit's library file and section.
+proc ircap::kit::model_lines {info} {
+    set out {}
+    foreach m [dict get $info models] {
+        lappend out ".lib \"$m\" [dict get $info section]"
+    }
+    return [join $out \n]
+}
+
+# A run folder gets the kit's ngspice init file as .spiceinit.
+proc ircap::kit::prepare_rundir {info dir} {
+    file mkdir $dir
+    file copy -force [dict get $info spiceinit] [file join $dir .spiceinit]
+}
+
+# --- user commands
+
+ircap::define_cmd_args set_kit {name}
+proc ircap::set_kit {args} {
+    check_argc set_kit $args 1
+    set k [lindex $args 0]
+    kit::get $k
+    set kit::current_kit $k
+    if {$kit::current_corner ni [kit::corners $k]} {set kit::current_corner [lindex [kit::corners $k] 0]}
+    return $k
+}
+
+ircap::define_cmd_args set_corner {name}
+proc ircap::set_corner {args} {
+    check_argc set_corner $args 1
+    kit::check_corner $kit::current_kit [lindex $args 0]
+    set kit::current_corner [lindex $args 0]
+}
+
+proc ircap::kit::current {} {variable current_kit; return $current_kit}
+proc ircap::kit::current_corner {} {variable current_corner; return $current_corner}

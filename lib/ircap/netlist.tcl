@@ -1,0 +1,98 @@
+# netlist.tcl -- cell netlists: the kit's plain netlist, a Magic extraction
+# of the kit's (or a user's) layout with parasitic capacitances, or a user
+# file.  Every netlist a deck includes is a file in the build folder holding
+# one .subckt, so a deck can be read and rerun by hand.
+
+namespace eval ircap::netlist {
+    variable kittext   ;# kit netlist text by path, read once
+    array set kittext {}
+}
+
+# Subcircuit text of `name` in `text`, continuation lines joined; "" if absent.
+proc ircap::netlist::find_subckt {text name} {
+    set re "(?in)^\[ \t\]*\\.subckt\[ \t\]+[regsub -all {[][\\$^.*+?(){}|]} $name {\\&}](\[ \t\]|$)"
+    if {![regexp -indices $re $text m]} {return ""}
+    set s [lindex $m 0]
+    if {![regexp -indices -start $s {(?in)^[ \t]*\.ends\M[^\n]*} $text e]} {return ""}
+    return [string range $text $s [lindex $e 1]]
+}
+
+# Port names of a .subckt (parameters after the ports are dropped).
+proc ircap::netlist::ports_of {subckt_text} {
+    set head {}
+    foreach line [split $subckt_text \n] {
+        if {$head eq ""} {set head $line; continue}
+        if {[regexp {^\s*\+(.*)$} $line -> more]} {append head " $more"} else break
+    }
+    set w [lrange [regexp -all -inline {\S+} $head] 2 end]
+    return [lsearch -all -inline -not -glob $w *=*]
+}
+
+proc ircap::netlist::ports {file name} {
+    set t [find_subckt [ircap::read_file $file] $name]
+    if {$t eq ""} {ircap::fail netlist "$file: no .subckt '$name'"}
+    return [ports_of $t]
+}
+
+# The kit's plain netlist of a cell, as a one-subckt file in the build folder.
+proc ircap::netlist::kit_plain {kit cell} {
+    variable kittext
+    set src [ircap::kit::path $kit netlist]
+    set out [ircap::build_dir netlists $kit plain $cell.spice]
+    if {[file exists $out] && [file mtime $out] >= [file mtime $src]} {return $out}
+    if {![info exists kittext($src)]} {set kittext($src) [ircap::read_file $src]}
+    set t [find_subckt $kittext($src) $cell]
+    if {$t eq ""} {ircap::fail netlist "$src: no .subckt '$cell' in the kit's netlist"}
+    ircap::write_atomic $out "* $cell: plain netlist from the kit ([file tail $src])\n$t\n"
+    return $out
+}
+
+# Extract a layout with Magic, parasitic capacitances kept, into the build
+# folder.  mag defaults to the kit's layout of the cell.
+proc ircap::netlist::magic_extract {kit cell {mag ""}} {
+    if {$mag eq ""} {set mag [file join [ircap::kit::path $kit magdir] $cell.mag]}
+    if {![file exists $mag]} {ircap::fail netlist "no layout '$mag' for cell '$cell'"}
+    set dir [ircap::build_dir netlists $kit extracted $cell]
+    set out [ircap::build_dir netlists $kit extracted $cell.spice]
+    if {[file exists $out] && [file mtime $out] >= [file mtime $mag]} {return $out}
+    if {[auto_execok magic] eq ""} {ircap::fail netlist "magic is not on PATH; needed to extract '$cell'"}
+    file mkdir $dir
+    set script [file join $dir extract.tcl]
+    ircap::write_atomic $script [ircap::deck::fill [ircap::deck::template magic_extract.tcl] [dict create \
+        MAG [file normalize $mag] MAGDIR [file normalize [file dirname $mag]] \
+        CELL $cell OUTDIR [file normalize $dir] OUT [file normalize $out.tmp]]]
+    set rc [ircap::kit::path $kit magicrc]
+    set log [file join $dir magic.log]
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script >& $log} err]
+            || ![file exists $out.tmp]} {
+        ircap::fail netlist "magic extraction of '$cell' failed (log: $log): [string range $err 0 300]"
+    }
+    set t [find_subckt [ircap::read_file $out.tmp] $cell]
+    file delete $out.tmp
+    if {$t eq ""} {ircap::fail netlist "magic extraction of '$cell' wrote no .subckt (log: $log)"}
+    ircap::write_atomic $out "* $cell: extracted by Magic from [file tail $mag], parasitic capacitances kept\n$t\n"
+    return $out
+}
+
+# Total extracted capacitance on a net of an extracted netlist (coupling
+# caps count for both ends); used to explain plain/extracted differences.
+proc ircap::netlist::net_cap {file net} {
+    set sum 0.0
+    foreach line [split [ircap::read_file $file] \n] {
+        if {![regexp -nocase {^\s*C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} continue
+        if {$a ne $net && $b ne $net} continue
+        set sum [expr {$sum + [ircap::spice_number $v]}]
+    }
+    return $sum
+}
+
+# SPICE number with scale suffix -> double
+proc ircap::spice_number {s} {
+    set s [string tolower $s]
+    if {[string is double -strict $s]} {return [expr {double($s)}]}
+    if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?} $s -> n suf]} {
+        error "not a SPICE number: '$s'"
+    }
+    set m [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} $suf]
+    return [expr {$n * $m}]
+}

@@ -1,0 +1,135 @@
+# pincap.tcl -- char_pincap: plan one ngspice job per cell, corner and
+# netlist for a method, run them with the worker count, collect rows.
+#
+# A method is a namespace ircap::<method> with
+#   plan cell corner netlist opts   -> job dict (deck text, expected .meas, meta)
+#   collect job                     -> result rows
+# so every method reuses the same cells, kits, decks and runner.
+
+namespace eval ircap::pincap {}
+
+# Input slew and output load for a cell at a corner, from the reference
+# Liberty's own table indices (the first delay table of the cell):
+# {slew s slew_index i load F load_index j}.
+proc ircap::pincap::conditions {cellname corner opts} {
+    set c [ircap::cell::get $cellname]
+    set slews {}; set loads {}
+    set lib [reference_liberty $c $corner]
+    if {$lib ne ""} {
+        set lc [ircap::liberty::cell $lib [dict get $c libcell]]
+        dict for {pn p} [dict get $lc pins] {
+            foreach t [dict get $p timing] {
+                if {[dict exists $t tables cell_rise index_2]} {
+                    set slews [dict get $t tables cell_rise index_1]
+                    set loads [dict get $t tables cell_rise index_2]
+                    break
+                }
+            }
+            if {[llength $slews]} break
+        }
+    }
+    set out {}
+    foreach {key idx list what} [list -slew -slew_index $slews slew -load -load_index $loads load] {
+        if {[dict exists $opts $key]} {
+            dict set out $what [dict get $opts $key]
+            dict set out ${what}_index -
+        } else {
+            if {![llength $list]} {
+                ircap::fail char_pincap "cell '$cellname': no delay table to take the $what from; give $key"
+            }
+            set i [dict get $opts $idx]
+            if {$i < 0 || $i >= [llength $list]} {
+                ircap::fail char_pincap "$idx $i is outside the table's [llength $list] points"
+            }
+            dict set out $what [lindex $list $i]
+            dict set out ${what}_index $i
+        }
+    }
+    return $out
+}
+
+# The Liberty a cell is compared with at a corner: the kit's for kit cells,
+# else the cell's own.
+proc ircap::pincap::reference_liberty {c corner} {
+    set kit [dict get $c kit]
+    set kl [ircap::kit::liberty $kit $corner]
+    if {[ircap::liberty::has_cell $kl [dict get $c libcell]]} {return $kl}
+    if {[dict get $c liberty] ne ""} {return [ircap::cell::liberty_handle [dict get $c liberty]]}
+    return ""
+}
+
+# The states to measure for a pin: the chosen one, all, or those a
+# `when` expression selects.
+proc ircap::pincap::states_for {cellname pin opts} {
+    set all [ircap::cell::sensitise $cellname $pin]
+    if {[dict get $opts -when] ne ""} {
+        set sel [ircap::cell::filter_when $all [dict get $opts -when]]
+        if {![llength $sel]} {
+            ircap::fail char_pincap "-when '[dict get $opts -when]' selects no sensitising state of $cellname/$pin (states: [join [lmap s $all {ircap::cell::state_text [dict get $s state]}] {; }])"
+        }
+        return $sel
+    }
+    if {[dict get $opts -states] eq "all"} {return $all}
+    return [lrange $all 0 0]
+}
+
+# How each subcircuit port connects in fixture id: rails, the driven pin,
+# side inputs at their state's rail, outputs on their own nodes.
+proc ircap::pincap::connect {c ports id pin state} {
+    set out {}
+    foreach p $ports {
+        set r [ircap::cell::rail_of $c $p]
+        if {$r ne ""} {lappend out $r; continue}
+        if {$p eq $pin} {lappend out ${id}_$p; continue}
+        if {[dict exists $state $p]} {
+            lappend out [expr {[dict get $state $p] ? "vdd" : "0"}]
+            continue
+        }
+        if {[dict exists $c pins $p]} {
+            set d [dict get $c pins $p]
+            if {[dict get $d direction] eq "input"} {lappend out 0; continue}
+            lappend out ${id}_$p
+            continue
+        }
+        ircap::fail char_pincap "cell '[dict get $c name]': port '$p' of the netlist is neither a pin nor a power pin of the cell"
+    }
+    return $out
+}
+
+ircap::define_cmd_args char_pincap {-cells list [-pins list] [-method tran|ac] [-netlists {plain extracted}]
+    [-corners {tt ...}] [-slew s | -slew_index i] [-load F | -load_index j] [-states chosen|all]
+    [-when expr] [-output switching|held] [-bias low|high|threshold] [-jobs n] [-csv file]}
+proc ircap::char_pincap {args} {
+    set o [dict create -method tran -netlists extracted -corners [kit::current_corner] \
+        -slew_index [tran::default_slew_index] -load_index [tran::default_load_index] \
+        -states chosen -when "" -output switching -bias low -jobs [ngspice::cores] -csv "" -pins ""]
+    parse_key_args char_pincap args k {-cells -pins -method -netlists -corners -slew -slew_index
+        -load -load_index -states -when -output -bias -jobs -csv}
+    check_argc char_pincap $args 0
+    foreach {key v} [array get k] {dict set o $key $v}
+    if {![dict exists $o -cells]} {fail char_pincap "-cells missing. [usage char_pincap]"}
+    set method [dict get $o -method]
+    check_oneof char_pincap -method $method {tran ac}
+    check_oneof char_pincap -states [dict get $o -states] {chosen all}
+    check_oneof char_pincap -output [dict get $o -output] {switching held}
+    check_oneof char_pincap -bias [dict get $o -bias] {low high threshold}
+    foreach nl [dict get $o -netlists] {check_oneof char_pincap -netlists $nl {plain extracted}}
+    foreach key {-slew -load} {if {[dict exists $o $key]} {check_positive char_pincap $key [dict get $o $key]}}
+    # plan everything before anything runs: a bad cell, pin, corner or
+    # model path fails here, and nothing is written
+    set jobs {}
+    foreach cell [dict get $o -cells] {
+        set c [cell::get $cell]
+        foreach corner [dict get $o -corners] {
+            kit::corner_info [dict get $c kit] $corner
+            foreach nl [dict get $o -netlists] {
+                lappend jobs [${method}::plan $cell $corner $nl $o]
+            }
+        }
+    }
+    set done [ngspice::run_all $jobs -jobs [dict get $o -jobs] -label char_pincap]
+    set rows {}
+    foreach j $done {lappend rows {*}[${method}::collect $j]}
+    results::write $rows [dict get $o -csv]
+    return $rows
+}

@@ -1,0 +1,155 @@
+# tran.tcl -- the transient method: a ramp on the pin from an ideal source,
+# the charge it delivers over a window, divided by the swing.
+#
+# Two windows are measured in every run:
+#   ramp   -- the input ramp alone (0 to 100 % of the ramp);
+#   settle -- from the ramp's start until just before the next edge.
+# With full settling the net charge depends only on the end states, so rise
+# and fall come out equal by construction; the ramp window keeps the
+# charge that flows while the input moves, which is what a delay
+# calculator sees.  rise_capacitance/fall_capacitance report the ramp
+# window (the choice is measured: bench/tran_window.tcl).
+
+namespace eval ircap::tran {
+    # Default points of the kit's delay-table indices (0-based), chosen by
+    # measurement (bench/tran_window.tcl, reports/tran_window.txt).
+    variable slew_index 3
+    variable load_index 3
+    variable settle 2e-9      ;# before the first edge: the .op state settles
+    variable gap 5e-9         ;# after each ramp: the cell settles
+}
+
+proc ircap::tran::default_slew_index {} {variable slew_index; return $slew_index}
+proc ircap::tran::default_load_index {} {variable load_index; return $load_index}
+
+# Liberty transition (table value) -> the full 0-100 % linear ramp time:
+# the time between the slew thresholds is the table value times
+# slew_derate_from_library.
+proc ircap::tran::full_ramp {slew hd edge} {
+    set lo [dict get $hd slew_lower_threshold_pct_$edge]
+    set hi [dict get $hd slew_upper_threshold_pct_$edge]
+    set d [dict get $hd slew_derate_from_library]
+    return [expr {$slew * $d / (($hi - $lo) / 100.0)}]
+}
+
+proc ircap::tran::sp {x} {return [format %.6g $x]}
+
+proc ircap::tran::plan {cellname corner view opts} {
+    set c [ircap::cell::get $cellname]
+    set kit [dict get $c kit]
+    set info [ircap::kit::corner_info $kit $corner]
+    set netfile [ircap::cell::netlist $cellname $view]
+    set ports [ircap::netlist::ports $netfile [dict get $c subckt]]
+    set cond [ircap::pincap::conditions $cellname $corner $opts]
+    set hd [ircap::liberty::header [ircap::kit::liberty $kit $corner]]
+    set ref [ircap::pincap::reference_liberty $c $corner]
+    if {$ref ne ""} {set hd [ircap::liberty::header $ref]}
+    set slew [dict get $cond slew]
+    set load [dict get $cond load]
+    # the same ramp for both edges unless the library's thresholds differ
+    set tramp [full_ramp $slew $hd rise]
+    variable settle
+    variable gap
+    set vdd [dict get $info vdd]
+    set pins [dict get $opts -pins]
+    if {$pins eq ""} {set pins [ircap::cell::inputs $c]}
+    set fixtures {}
+    set meta {}
+    set expect {}
+    set i 0
+    set t1 $settle
+    set t2 [expr {$t1 + $tramp}]
+    set t3 [expr {$t2 + $gap}]
+    set t4 [expr {$t3 + $tramp}]
+    set tend [expr {$t4 + $gap}]
+    foreach pin $pins {
+        foreach s [ircap::pincap::states_for $cellname $pin $opts] {
+            set id f[incr i]
+            set st [dict get $s state]
+            set outs {}
+            foreach p $ports {
+                if {[dict exists $c pins $p] && [dict get $c pins $p direction] in {output inout}} {
+                    if {[dict get $opts -output] eq "held"} {
+                        set vh [expr {[held_level $c $p $pin $st] ? $vdd : 0}]
+                        lappend outs [ircap::deck::fill [ircap::deck::template load_held.sp] [dict create ID $id OUT $p VHOLD $vh]]
+                    } else {
+                        lappend outs [ircap::deck::fill [ircap::deck::template load_cap.sp] [dict create ID $id OUT $p LOAD [sp $load]]]
+                    }
+                }
+            }
+            lappend fixtures [dict create ID $id PIN $pin STATE [ircap::cell::state_text $st] \
+                SLEW [sp $slew] TRAMP [sp $tramp] OUTMODE [dict get $opts -output] VDD $vdd \
+                T1 [sp $t1] T2 [sp $t2] T3 [sp $t3] T4 [sp $t4] TEND [sp $tend] \
+                CONNECT [join [ircap::pincap::connect $c $ports $id $pin $st]] \
+                SUBCKT [dict get $c subckt] OUTPUTS [join $outs \n]]
+            lappend expect ${id}_rr ${id}_fr ${id}_rs ${id}_fs
+            dict set meta $id [dict create pin $pin state [ircap::cell::state_text $st] kind [dict get $s kind]]
+        }
+    }
+    set deckname [dict get $c name].sp
+    set text [ircap::deck::fill [ircap::deck::template pincap_tran.sp] [dict create \
+        CELL [dict get $c name] NETLIST_KIND $view KIT $kit CORNER $corner \
+        VDD $vdd TEMP [dict get $info temp] DECK $deckname \
+        MODELS [ircap::kit::model_lines $info] NETLIST_FILE [file tail $netfile] \
+        FIXTURES [ircap::deck::fill_each pincap_tran_fixture.sp $fixtures] \
+        TSTEP [sp [expr {min($tramp / 20.0, 10e-12)}]] TSTOP [sp $tend] \
+        TMAX [sp [expr {min($tramp / 20.0, 20e-12)}]]]]
+    set dir [ircap::build_dir runs $kit $corner $view tran-[dict get $opts -output] [dict get $c name]]
+    file mkdir $dir
+    file copy -force $netfile [file join $dir [file tail $netfile]]
+    return [dict create id "[dict get $c name] $corner $view" name $deckname dir $dir \
+        text $text info $info expect $expect meta $meta cell [dict get $c name] \
+        corner $corner netlist $view kit $kit vdd $vdd cond $cond opts $opts]
+}
+
+# The level an output is held at: its value before the rising edge
+# (pin low), flop states taken as 0.
+proc ircap::tran::held_level {c out pin st} {
+    set d [dict get $c pins $out]
+    if {![dict exists $d function]} {return 0}
+    set fn [dict get $d function]
+    set a $st
+    dict set a $pin 0
+    foreach v [ircap::cell::support $fn] {if {![dict exists $a $v]} {dict set a $v 0}}
+    return [ircap::cell::eval_fn $fn $a]
+}
+
+proc ircap::tran::collect {job} {
+    set rows {}
+    set vdd [dict get $job vdd]
+    set values [dict get $job values]
+    set errors [dict get $job errors]
+    set cond [dict get $job cond]
+    set opts [dict get $job opts]
+    dict for {id m} [dict get $job meta] {
+        set r [dict create cell [dict get $job cell] pin [dict get $m pin] kit [dict get $job kit] \
+            corner [dict get $job corner] netlist [dict get $job netlist] method tran \
+            state [dict get $m state] sense_kind [dict get $m kind] output_mode [dict get $opts -output] \
+            slew [dict get $cond slew] load [dict get $cond load] window ramp bias ""]
+        set bad {}
+        foreach k {rr fr rs fs} {
+            if {[dict exists $errors ${id}_$k]} {lappend bad [dict get $errors ${id}_$k]}
+        }
+        if {[llength $bad]} {
+            dict set r status error
+            dict set r message "[lindex $bad 0] (log: [dict get $job log])"
+        } else {
+            # the source delivers charge on a rising edge (negative current)
+            # and takes it back on a falling one
+            set rr [expr {-[dict get $values ${id}_rr] / $vdd}]
+            set fr [expr {[dict get $values ${id}_fr] / $vdd}]
+            set rs [expr {-[dict get $values ${id}_rs] / $vdd}]
+            set fs [expr {[dict get $values ${id}_fs] / $vdd}]
+            dict set r rise_ramp $rr
+            dict set r fall_ramp $fr
+            dict set r rise_settle $rs
+            dict set r fall_settle $fs
+            dict set r rise_capacitance $rr
+            dict set r fall_capacitance $fr
+            dict set r status ok
+            dict set r message ""
+        }
+        lappend rows $r
+    }
+    return $rows
+}

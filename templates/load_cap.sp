@@ -1,0 +1,1 @@
+C@ID@_@OUT@ @ID@_@OUT@ 0 @LOAD@

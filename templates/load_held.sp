@@ -1,0 +1,1 @@
+V@ID@_@OUT@ @ID@_@OUT@ 0 @VHOLD@
