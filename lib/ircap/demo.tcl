@@ -1,7 +1,17 @@
-# demo.tcl -- the built-in default job of `ircap demo`.
+# demo.tcl -- the built-in default job of `ircap demo`: the transient
+# method on the six shipped cells at tt with Magic-extracted netlists,
+# results to build/results/pincap.csv, and the comparison with the kit.
 
 proc ircap::demo {args} {
-    set lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
-    set h [read_liberty $lib]
+    parse_key_args demo args o {-jobs -corners -netlists}
+    set jobs [expr {[info exists o(-jobs)] ? $o(-jobs) : [ngspice::cores]}]
+    set corners [expr {[info exists o(-corners)] ? $o(-corners) : "tt"}]
+    set netlists [expr {[info exists o(-netlists)] ? $o(-netlists) : "extracted"}]
+    set h [kit::liberty sky130A tt]
     puts [report_liberty $h -cells sky130_fd_sc_hd__ebufn_2]
+    set cells [shipped::define]
+    set rows [char_pincap -cells $cells -corners $corners -netlists $netlists -jobs $jobs]
+    set cmp [qa_compare -reference kit -rows $rows]
+    puts "char_pincap -method tran: [llength $rows] measurements written to [results::default_file]"
+    puts [qa::report_text $cmp]
 }

@@ -7,10 +7,10 @@ namespace eval ircap {
     variable version 0.1.0
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     namespace export read_liberty write_liberty report_liberty set_kit set_corner \
-        define_cell define_pin char_pincap
+        define_cell define_pin char_pincap qa_compare
 }
 
-foreach f {util liberty commands kit netlist deck cell ngspice results pincap tran demo} {
+foreach f {util liberty commands kit netlist deck cell ngspice results pincap tran qa shipped demo} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 

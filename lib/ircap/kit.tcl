@@ -46,6 +46,7 @@ namespace eval ircap::kit {
         }
     }
     variable current_kit sky130A
+    variable model_override {}  ;# kit -> model files given by set_kit -models
     variable current_corner tt
     variable libcache   ;# reference Liberty handles by path
     array set libcache {}
@@ -112,7 +113,12 @@ proc ircap::kit::liberty {kit corner} {
 proc ircap::kit::corner_info {kit corner} {
     set c [check_corner $kit $corner]
     set op [ircap::liberty::operating_point [liberty $kit $corner]]
-    set models [lmap m [get $kit models] {file join [pdk_root] $m}]
+    variable model_override
+    if {[dict exists $model_override $kit]} {
+        set models [dict get $model_override $kit]
+    } else {
+        set models [lmap m [get $kit models] {file join [pdk_root] $m}]
+    }
     foreach m $models {
         if {![file exists $m]} {ircap::fail kit "kit '$kit': model file '$m' does not exist"}
     }
@@ -140,11 +146,22 @@ proc ircap::kit::prepare_rundir {info dir} {
 
 # --- user commands
 
-ircap::define_cmd_args set_kit {name}
+ircap::define_cmd_args set_kit {name [-models files]}
 proc ircap::set_kit {args} {
+    parse_key_args set_kit args o {-models}
     check_argc set_kit $args 1
     set k [lindex $args 0]
     kit::get $k
+    if {[info exists o(-models)]} {
+        # the user's own model files in place of the kit's (same sections)
+        set ms [lmap m $o(-models) {file normalize $m}]
+        foreach m $ms {
+            if {![file exists $m]} {fail set_kit "-models '$m' does not exist"}
+        }
+        dict set kit::model_override $k $ms
+    } else {
+        dict unset kit::model_override $k
+    }
     set kit::current_kit $k
     if {$kit::current_corner ni [kit::corners $k]} {set kit::current_corner [lindex [kit::corners $k] 0]}
     return $k

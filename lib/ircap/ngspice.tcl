@@ -150,12 +150,17 @@ proc ircap::ngspice::run_all {jobs args} {
 proc ircap::ngspice::launch {job threads} {
     variable running
     set log [file join [dict get $job dir] ngspice.log]
-    set saved [array get ::env]
-    foreach {k v} [child_env $job $threads] {set ::env($k) $v}
+    # the child inherits ::env: set the job's variables, then put back
+    set saved {}
+    foreach {k v} [child_env $job $threads] {
+        lappend saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : [list 0 ""]}]
+        set ::env($k) $v
+    }
     set cmd [command $job [dict get $job deckfile]]
     set ch [open |$cmd r]
-    array unset ::env
-    array set ::env $saved
+    foreach {k old} $saved {
+        if {[lindex $old 0]} {set ::env($k) [lindex $old 1]} else {unset ::env($k)}
+    }
     fconfigure $ch -blocking 0
     dict set job started [clock milliseconds]
     set running($ch) $job

@@ -48,6 +48,11 @@ proc ircap::pincap::conditions {cellname corner opts} {
     return $out
 }
 
+# A short folder tag for a set of conditions.
+proc ircap::pincap::cond_tag {cond} {
+    return [format "s%.4gps-l%.4gfF" [expr {[dict get $cond slew] * 1e12}] [expr {[dict get $cond load] * 1e15}]]
+}
+
 # The Liberty a cell is compared with at a corner: the kit's for kit cells,
 # else the cell's own.
 proc ircap::pincap::reference_liberty {c corner} {
@@ -61,7 +66,13 @@ proc ircap::pincap::reference_liberty {c corner} {
 # The states to measure for a pin: the chosen one, all, or those a
 # `when` expression selects.
 proc ircap::pincap::states_for {cellname pin opts} {
-    set all [ircap::cell::sensitise $cellname $pin]
+    set all {}
+    set rank 0
+    foreach s [ircap::cell::sensitise $cellname $pin] {
+        dict set s rank $rank
+        incr rank
+        lappend all $s
+    }
     if {[dict get $opts -when] ne ""} {
         set sel [ircap::cell::filter_when $all [dict get $opts -when]]
         if {![llength $sel]} {
@@ -102,7 +113,7 @@ ircap::define_cmd_args char_pincap {-cells list [-pins list] [-method tran|ac] [
 proc ircap::char_pincap {args} {
     set o [dict create -method tran -netlists extracted -corners [kit::current_corner] \
         -slew_index [tran::default_slew_index] -load_index [tran::default_load_index] \
-        -states chosen -when "" -output switching -bias low -jobs [ngspice::cores] -csv "" -pins ""]
+        -states all -when "" -output switching -bias low -jobs [ngspice::cores] -csv "" -pins ""]
     parse_key_args char_pincap args k {-cells -pins -method -netlists -corners -slew -slew_index
         -load -load_index -states -when -output -bias -jobs -csv}
     check_argc char_pincap $args 0
@@ -130,6 +141,13 @@ proc ircap::char_pincap {args} {
     set done [ngspice::run_all $jobs -jobs [dict get $o -jobs] -label char_pincap]
     set rows {}
     foreach j $done {lappend rows {*}[${method}::collect $j]}
+    # nothing measured at all (models that do not load, say): an error, and
+    # no result file is touched
+    set ok [lsearch -all -index 1 -exact [lmap r $rows {list x [dict get $r status]}] ok]
+    if {![llength $ok]} {
+        set r [lindex $rows 0]
+        fail char_pincap "every measurement failed; first: [dict get $r cell]/[dict get $r pin]: [dict get $r message]"
+    }
     results::write $rows [dict get $o -csv]
     return $rows
 }

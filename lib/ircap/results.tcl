@@ -3,7 +3,7 @@
 # A row whose run failed has status "error", its message, and no values.
 
 namespace eval ircap::results {
-    variable columns {cell pin kit corner netlist method state sense_kind output_mode
+    variable columns {cell pin kit corner netlist method state rank sense_kind output_mode
         slew load window rise_capacitance fall_capacitance rise_ramp fall_ramp
         rise_settle fall_settle cgg rin flat_fmin flat_fmax flat_spread coupling
         bias status message}

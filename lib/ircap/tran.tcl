@@ -83,7 +83,7 @@ proc ircap::tran::plan {cellname corner view opts} {
                 CONNECT [join [ircap::pincap::connect $c $ports $id $pin $st]] \
                 SUBCKT [dict get $c subckt] OUTPUTS [join $outs \n]]
             lappend expect ${id}_rr ${id}_fr ${id}_rs ${id}_fs
-            dict set meta $id [dict create pin $pin state [ircap::cell::state_text $st] kind [dict get $s kind]]
+            dict set meta $id [dict create pin $pin state [ircap::cell::state_text $st] kind [dict get $s kind] rank [dict get $s rank]]
         }
     }
     set deckname [dict get $c name].sp
@@ -94,7 +94,10 @@ proc ircap::tran::plan {cellname corner view opts} {
         FIXTURES [ircap::deck::fill_each pincap_tran_fixture.sp $fixtures] \
         TSTEP [sp [expr {min($tramp / 20.0, 10e-12)}]] TSTOP [sp $tend] \
         TMAX [sp [expr {min($tramp / 20.0, 20e-12)}]]]]
-    set dir [ircap::build_dir runs $kit $corner $view tran-[dict get $opts -output] [dict get $c name]]
+    # one folder per set of conditions, so runs with other conditions
+    # never share a deck
+    set dir [ircap::build_dir runs $kit $corner $view \
+        tran-[dict get $opts -output]-[ircap::pincap::cond_tag $cond] [dict get $c name]]
     file mkdir $dir
     file copy -force $netfile [file join $dir [file tail $netfile]]
     return [dict create id "[dict get $c name] $corner $view" name $deckname dir $dir \
@@ -124,7 +127,7 @@ proc ircap::tran::collect {job} {
     dict for {id m} [dict get $job meta] {
         set r [dict create cell [dict get $job cell] pin [dict get $m pin] kit [dict get $job kit] \
             corner [dict get $job corner] netlist [dict get $job netlist] method tran \
-            state [dict get $m state] sense_kind [dict get $m kind] output_mode [dict get $opts -output] \
+            state [dict get $m state] rank [dict get $m rank] sense_kind [dict get $m kind] output_mode [dict get $opts -output] \
             slew [dict get $cond slew] load [dict get $cond load] window ramp bias ""]
         set bad {}
         foreach k {rr fr rs fs} {

@@ -1,0 +1,5 @@
+* a model library that does not load: for tests/pincap.test broken-1.2
+.lib tt
+.model sky130_fd_pr__nfet_01v8 nmos level=54 toxe=
+.include no_such_parameters.spice
+.endl tt
