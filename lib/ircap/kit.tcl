@@ -139,9 +139,17 @@ proc ircap::kit::model_lines {info} {
 }
 
 # A run folder gets the kit's ngspice init file as .spiceinit.
+# A deck with no kit (ideal elements only) gets none.
 proc ircap::kit::prepare_rundir {info dir} {
     file mkdir $dir
-    file copy -force [dict get $info spiceinit] [file join $dir .spiceinit]
+    if {[dict exists $info spiceinit] && [dict get $info spiceinit] ne ""} {
+        file copy -force [dict get $info spiceinit] [file join $dir .spiceinit]
+    }
+}
+
+# The corner info of a deck that uses no kit: ideal elements only.
+proc ircap::kit::no_kit {} {
+    return [dict create kit none corner none env {} spiceinit "" vdd 0 temp 27]
 }
 
 # --- user commands

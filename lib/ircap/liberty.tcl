@@ -457,7 +457,7 @@ proc ircap::liberty::cell {h name} {
     variable L
     check $h
     if {[info exists L($h,cell,$name)]} {return $L($h,cell,$name)}
-    if {![info exists L($h,span,$name)]} {
+    if {![info exists L($h,span,$name)] || $L($h,span,$name) eq ""} {
         ircap::fail liberty "$L($h,file): no cell '$name' in library '[dict get $L($h,header) name]'"
     }
     lassign $L($h,span,$name) s e
@@ -479,8 +479,8 @@ proc ircap::liberty::pin {h cellname pinname} {
     if {![dict exists $c pins $pinname]} {
         variable L
         lassign $L($h,span,$cellname) s
-        set line [ircap::line_of $L($h,text) $s]
-        ircap::fail liberty "$L($h,file):$line: cell '$cellname' has no pin '$pinname' (pins: [join [dict keys [dict get $c pins]] {, }])"
+        set line [expr {$s eq "" ? "" : ":[ircap::line_of $L($h,text) $s]"}]
+        ircap::fail liberty "$L($h,file)$line: cell '$cellname' has no pin '$pinname' (pins: [join [dict keys [dict get $c pins]] {, }])"
     }
     return [dict get $c pins $pinname]
 }
@@ -817,4 +817,47 @@ proc ircap::liberty::write_table {h tn d u ind} {
     append out "$ind    values([join $rows ", \\\n$ind        "]);\n"
     append out "$ind\}\n"
     return $out
+}
+
+# ---------------------------------------------------------------- build
+
+# A new, empty library with the header (units, thresholds, operating
+# conditions, templates) of an existing one; cells are added by set_cell.
+proc ircap::liberty::create {name from} {
+    variable L
+    variable seq
+    check $from
+    set h lib[incr seq]
+    set L($h,file) "(built: $name)"
+    set L($h,text) ""
+    set L($h,cells) {}
+    set hd $L($from,header)
+    dict set hd name $name
+    set L($h,header) $hd
+    set L($h,hlib) $L($from,hlib)
+    return $h
+}
+
+# Add or replace a cell (a dict as `cell` returns, values SI).
+proc ircap::liberty::set_cell {h name c} {
+    variable L
+    check $h
+    dict set c name $name
+    set L($h,cell,$name) $c
+    if {$name ni $L($h,cells)} {lappend L($h,cells) $name}
+    if {![info exists L($h,span,$name)]} {set L($h,span,$name) {}}
+}
+
+# Add or replace an lu_table_template: {variable_1 .. index_1 {SI} ...}.
+proc ircap::liberty::set_template {h name d} {
+    variable L
+    check $h
+    dict set L($h,header) templates $name $d
+}
+
+# Set a header attribute as written in the file (e.g. default_operating_conditions).
+proc ircap::liberty::set_header_attr {h key value} {
+    variable L
+    check $h
+    dict set L($h,header) attrs $key $value
 }

@@ -1,0 +1,1 @@
+# ac.tcl -- (being written)

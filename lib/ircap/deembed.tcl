@@ -1,0 +1,1 @@
+# deembed.tcl -- (being written)

@@ -1,0 +1,32 @@
+# iocells.tcl -- the project's own I/O cells (cells/): the designer's
+# netlists, Magic layouts, pin-access structures and hand-written Liberty.
+
+namespace eval ircap::iocells {
+    variable cells {ircap_io__rxhys_1 ircap_io__tbuf_2 ircap_io__tbuf_4 ircap_io__tbuf_8 ircap_io__lrbuf_1}
+}
+
+proc ircap::iocells::dir {args} {return [file join [ircap::root] cells {*}$args]}
+
+# The hand-written Liberty ircap audits (an input, not a result).
+proc ircap::iocells::liberty {} {return [dir ircap_io__tt_025C_1v80.lib]}
+
+# Define the I/O cells: pins and functions from the hand-written Liberty,
+# the designer's netlist as the plain view, the layout for extraction.
+proc ircap::iocells::define {{which ""}} {
+    variable cells
+    if {$which eq ""} {set which $cells}
+    foreach c $which {
+        ircap::define_cell -name $c -kit sky130A -liberty [liberty] \
+            -netlist [dir $c $c.spice] -layout [dir $c $c.mag]
+    }
+    return $which
+}
+
+# An extracted pin-access deck: kind dut (cell with routing), open, short,
+# or dut_rc (with the route's resistance).
+proc ircap::iocells::access {cell pin kind} {
+    set suffix [expr {$kind eq "dut_rc" ? "dut.rc" : "$kind.pex"}]
+    set f [dir $cell access ${cell}__${pin}_$suffix.spice]
+    if {![file exists $f]} {ircap::fail iocells "no pin-access deck '$f'"}
+    return $f
+}

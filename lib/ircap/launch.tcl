@@ -1,0 +1,1 @@
+# launch.tcl -- (being written)

@@ -1,0 +1,1 @@
+# timing.tcl -- (being written)
