@@ -113,8 +113,8 @@ proc ircap::ngspice::run_all {jobs args} {
     variable finished
     variable t0
     variable done
-    array set o [list -jobs [cores] -label ngspice]
-    ircap::parse_key_args run_all args o {-jobs -label}
+    array set o [list -jobs [cores] -label ngspice -launcher ""]
+    ircap::parse_key_args run_all args o {-jobs -label -launcher}
     set n [llength $jobs]
     if {$n == 0} {return {}}
     set workers [expr {max(1, min($o(-jobs), $n))}]

@@ -109,13 +109,13 @@ proc ircap::pincap::connect {c ports id pin state} {
 
 ircap::define_cmd_args char_pincap {-cells list [-pins list] [-method tran|ac] [-netlists {plain extracted}]
     [-corners {tt ...}] [-slew s | -slew_index i] [-load F | -load_index j] [-states chosen|all]
-    [-when expr] [-output switching|held] [-bias low|high|threshold] [-jobs n] [-csv file]}
+    [-when expr] [-output switching|held] [-bias low|high|threshold] [-jobs n] [-launcher engine] [-csv file]}
 proc ircap::char_pincap {args} {
     set o [dict create -method tran -netlists extracted -corners [kit::current_corner] \
         -slew_index [tran::default_slew_index] -load_index [tran::default_load_index] \
-        -states all -when "" -output switching -bias low -jobs [ngspice::cores] -csv "" -pins ""]
+        -states all -when "" -output switching -bias low -jobs [ngspice::cores] -csv "" -pins "" -launcher ""]
     parse_key_args char_pincap args k {-cells -pins -method -netlists -corners -slew -slew_index
-        -load -load_index -states -when -output -bias -jobs -csv}
+        -load -load_index -states -when -output -bias -jobs -csv -launcher}
     check_argc char_pincap $args 0
     foreach {key v} [array get k] {dict set o $key $v}
     if {![dict exists $o -cells]} {fail char_pincap "-cells missing. [usage char_pincap]"}
@@ -138,7 +138,7 @@ proc ircap::char_pincap {args} {
             }
         }
     }
-    set done [ngspice::run_all $jobs -jobs [dict get $o -jobs] -label char_pincap]
+    set done [ngspice::run_all $jobs -jobs [dict get $o -jobs] -label char_pincap -launcher [dict get $o -launcher]]
     set rows {}
     foreach j $done {lappend rows {*}[${method}::collect $j]}
     # nothing measured at all (models that do not load, say): an error, and
