@@ -1,1 +1,298 @@
-# ac.tcl -- (being written)
+# ac.tcl -- the small-signal method (RF two-port extraction, ../shared/refs:
+# thesis sections 1.5 and 2.4).  Port 1 is the input pin, port 2 the output,
+# both held at DC; two excitations give the 2x2 Y matrix over frequency:
+#   Cgg = -1 / (omega * imag(1/Y11))      Rin = real(1/Y11)
+#   coupling to the output = -imag(Y12) / omega
+# A Cgg is used only where it is flat (within flat_bound) over at least one
+# decade; elsewhere the pin's result is an error that shows the spread.
+# Port 2 is held, so the AC value is the output-held capacitance.
+
+namespace eval ircap::ac {
+    variable fstart 1e3        ;# analysis band: low enough to see slow nodes,
+    variable fstop 1e9         ;# high enough to pass every intrinsic pole
+    # The value is read from a flat band that reaches f_dyn: the transient
+    # windows last at most ~5 ns, so charge that moves slower than
+    # 1/(2 pi f_dyn) = 16 ns (a floating node between two off transistors
+    # equilibrating through leakage) belongs to neither method.
+    variable f_dyn 1e7
+    variable ppd 10            ;# points per decade
+    variable flat_bound 0.01   ;# (max - min) / mean over the flat band
+    variable min_decades 1.0   ;# the flat band must span at least this
+    variable sweep_points 49   ;# biases from 0 to VDD for -bias sweep: 37.5 mV
+                               ;# steps at 1.8 V keep the trapezoid within
+                               ;# 0.3 % of a 97-point sweep (ebufn_2)
+}
+
+# Biases of the pin (volts, as strings ngspice gets verbatim).
+proc ircap::ac::biases {mode vdd} {
+    variable sweep_points
+    switch -- $mode {
+        low {return [list 0]}
+        high {return [list [format %.6g $vdd]]}
+        mid - threshold {return [list [format %.6g [expr {$vdd / 2.0}]]]}
+        sweep {
+            set out {}
+            for {set i 0} {$i < $sweep_points} {incr i} {
+                lappend out [format %.6g [expr {$vdd * $i / ($sweep_points - 1.0)}]]
+            }
+            return $out
+        }
+    }
+    ircap::fail char_pincap "-bias '$mode' is not one of: low, high, mid, sweep"
+}
+
+# Port 2: the first output the state sensitises (a flop: its first output).
+proc ircap::ac::port2 {c s} {
+    set outs [ircap::cell::outputs $c]
+    foreach o [dict get $s outputs] {if {$o in $outs} {return $o}}
+    return [lindex $outs 0]
+}
+
+proc ircap::ac::plan {cellname corner view opts} {
+    variable fstart
+    variable fstop
+    variable ppd
+    set c [ircap::cell::get $cellname]
+    set kit [dict get $c kit]
+    set info [ircap::kit::corner_info $kit $corner]
+    set netfile [ircap::cell::netlist $cellname $view]
+    set ports [ircap::netlist::ports $netfile [dict get $c subckt]]
+    set vdd [dict get $info vdd]
+    set mode [dict get $opts -bias]
+    set bl [biases $mode $vdd]
+    set pins [dict get $opts -pins]
+    if {$pins eq ""} {set pins [ircap::cell::inputs $c]}
+    set fixtures {}
+    set vectors {}
+    set meta {}
+    set i 0
+    foreach pin $pins {
+        foreach s [ircap::pincap::states_for $cellname $pin $opts] {
+            set id f[incr i]
+            set st [dict get $s state]
+            set out [port2 $c $s]
+            # the output is held at its level with the pin low (a rail),
+            # or with the pin high for -bias high
+            set pinlev [expr {$mode eq "high"}]
+            set row [dict create ID $id PIN $pin OUT $out STATE [ircap::cell::state_text $st] \
+                SUBCKT [dict get $c subckt] VOUT [expr {[level $c $out $pin $st $pinlev] ? $vdd : 0}]]
+            foreach x {a b} {
+                set conn [ircap::pincap::connect $c $ports $id$x $pin $st]
+                set holds {}
+                foreach p [ircap::cell::outputs $c] {
+                    if {$p eq $out || $p ni $ports} continue
+                    set vh [expr {[level $c $p $pin $st $pinlev] ? $vdd : 0}]
+                    lappend holds [ircap::deck::fill [ircap::deck::template load_held.sp] [dict create ID $id$x OUT $p VHOLD $vh]]
+                }
+                dict set row CONNECT_[string toupper $x] [join $conn]
+                dict set row HOLD_[string toupper $x] [join $holds \n]
+            }
+            lappend fixtures $row
+            lappend vectors "i(V${id}a_p)" "i(V${id}a_o)" "i(V${id}b_p)" "i(V${id}b_o)"
+            dict set meta $id [dict create pin $pin state [ircap::cell::state_text $st] \
+                kind [dict get $s kind] rank [dict get $s rank] out $out]
+        }
+    }
+    set deckname [dict get $c name].sp
+    set text [ircap::deck::fill [ircap::deck::template pincap_ac.sp] [dict create \
+        CELL [dict get $c name] NETLIST_KIND $view KIT $kit CORNER $corner \
+        VDD $vdd TEMP [dict get $info temp] DECK $deckname \
+        MODELS [ircap::kit::model_lines $info] NETLIST_FILE [file tail $netfile] \
+        VBIAS0 [lindex $bl 0] FIXTURES [ircap::deck::fill_each pincap_ac_fixture.sp $fixtures] \
+        BIASES [join $bl] PPD $ppd FSTART $fstart FSTOP $fstop VECTORS [join $vectors]]]
+    set dir [ircap::build_dir runs $kit $corner $view ac-$mode [dict get $c name]]
+    file mkdir $dir
+    foreach b $bl {file delete -force [file join $dir ac_$b.txt]}
+    file copy -force $netfile [file join $dir [file tail $netfile]]
+    return [dict create id "[dict get $c name] $corner $view ac" name $deckname dir $dir \
+        text $text info $info expect {ircap_ac_done} meta $meta cell [dict get $c name] \
+        corner $corner netlist $view kit $kit vdd $vdd biases $bl opts $opts \
+        vectors $vectors]
+}
+
+# An output's logic level with the pin at pinlev (flop states taken as 0).
+proc ircap::ac::level {c out pin st pinlev} {
+    set d [dict get $c pins $out]
+    if {![dict exists $d function]} {return 0}
+    set fn [dict get $d function]
+    set a $st
+    dict set a $pin $pinlev
+    foreach v [ircap::cell::support $fn] {if {![dict exists $a $v]} {dict set a $v 0}}
+    return [ircap::cell::eval_fn $fn $a]
+}
+
+# Read ac_<bias>.txt: {freqs {vector {re im} ...}} with wr_singlescale
+# (frequency once, then re im per vector).
+proc ircap::ac::read_data {file vectors} {
+    set freqs {}
+    set cols {}
+    foreach v $vectors {dict set cols $v {}}
+    set nv [llength $vectors]
+    foreach line [split [ircap::read_file $file] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w] || ![string is double -strict [lindex $w 0]]} continue
+        if {[llength $w] != 1 + 2 * $nv} {
+            error "$file: expected [expr {1 + 2 * $nv}] columns, found [llength $w]"
+        }
+        lappend freqs [lindex $w 0]
+        set k 1
+        foreach v $vectors {
+            dict lappend cols $v [list [lindex $w $k] [lindex $w [expr {$k + 1}]]]
+            incr k 2
+        }
+    }
+    return [list $freqs $cols]
+}
+
+# Y matrix of fixture id at every frequency: list of {y11 y12 y21 y22}.
+# The port admittance is the current into the cell: minus the source's.
+proc ircap::ac::ymatrix {cols id} {
+    set neg [ircap::cmath::c -1.0]
+    set out {}
+    foreach ap [dict get $cols "i(V${id}a_p)"] ao [dict get $cols "i(V${id}a_o)"] \
+            bp [dict get $cols "i(V${id}b_p)"] bo [dict get $cols "i(V${id}b_o)"] {
+        lappend out [list [ircap::cmath::mul $neg $ap] [ircap::cmath::mul $neg $bp] \
+            [ircap::cmath::mul $neg $ao] [ircap::cmath::mul $neg $bo]]
+    }
+    return $out
+}
+
+# Cgg, Rin and coupling over frequency from Y matrices.
+proc ircap::ac::extract {freqs ys} {
+    set pi 3.14159265358979
+    set cgg {}; set rin {}; set cpl {}
+    foreach f $freqs y $ys {
+        set w [expr {2 * $pi * $f}]
+        set z11 [ircap::cmath::inv [lindex $y 0]]
+        set im [ircap::cmath::im $z11]
+        lappend cgg [expr {$im == 0 ? Inf : -1.0 / ($w * $im)}]
+        lappend rin [ircap::cmath::re $z11]
+        lappend cpl [expr {-[ircap::cmath::im [lindex $y 1]] / $w}]
+    }
+    return [list $cgg $rin $cpl]
+}
+
+# The widest band (in decades) over which values stay within bound:
+# {ok i j spread}.  ok when the band spans min_decades.
+proc ircap::ac::flat_band {freqs values {bound ""}} {
+    variable flat_bound
+    variable min_decades
+    variable f_dyn
+    if {$bound eq ""} {set bound $flat_bound}
+    set n [llength $values]
+    set best {-1 -1 0.0}
+    set bestdec -1.0
+    for {set i 0} {$i < $n} {incr i} {
+        set lo [lindex $values $i]; set hi $lo; set sum 0.0
+        for {set j $i} {$j < $n} {incr j} {
+            set v [lindex $values $j]
+            if {![string is double -strict $v] || $v <= 0 || $v == Inf} break
+            if {$v < $lo} {set lo $v}
+            if {$v > $hi} {set hi $v}
+            set sum [expr {$sum + $v}]
+            set mean [expr {$sum / ($j - $i + 1)}]
+            set spread [expr {($hi - $lo) / $mean}]
+            if {$spread > $bound} break
+            if {[lindex $freqs $j] < $f_dyn * 0.999} continue
+            set dec [expr {log10([lindex $freqs $j] / [lindex $freqs $i])}]
+            if {$dec > $bestdec} {set bestdec $dec; set best [list $i $j $spread]}
+        }
+    }
+    lassign $best i j spread
+    return [list [expr {$bestdec >= $min_decades - 1e-9}] $i $j $spread $bestdec]
+}
+
+proc ircap::ac::mean_range {values i j} {
+    set s 0.0
+    for {set k $i} {$k <= $j} {incr k} {set s [expr {$s + [lindex $values $k]}]}
+    return [expr {$s / ($j - $i + 1)}]
+}
+
+# One bias: {ok cgg rin coupling fmin fmax spread message}
+proc ircap::ac::analyse {freqs ys} {
+    variable flat_bound
+    lassign [extract $freqs $ys] cgg rin cpl
+    lassign [flat_band $freqs $cgg] ok i j spread dec
+    if {!$ok} {
+        set good [lsearch -all -inline -not -regexp $cgg {[^-0-9.eE+]}]
+        set lo [expr {[llength $good] ? [tcl::mathfunc::min {*}$good] : "n/a"}]
+        set hi [expr {[llength $good] ? [tcl::mathfunc::max {*}$good] : "n/a"}]
+        variable f_dyn
+        set msg [format "Cgg is not flat: no band of one decade within %.1f%% reaching %s Hz between %s and %s Hz; widest such band %.2f decades; over the sweep Cgg runs from %s to %s" \
+            [expr {100 * $flat_bound}] [ircap::eng $f_dyn] [ircap::eng [lindex $freqs 0]] [ircap::eng [lindex $freqs end]] \
+            [expr {max($dec, 0)}] [ircap::eng $lo F] [ircap::eng $hi F]]
+        return [list 0 "" "" "" "" "" "" $msg]
+    }
+    return [list 1 [mean_range $cgg $i $j] [lindex $rin $j] [mean_range $cpl $i $j] \
+        [lindex $freqs $i] [lindex $freqs $j] $spread ""]
+}
+
+# Trapezoid mean over the biases: the charge per volt over the swing,
+# which is what the transient method integrates.
+proc ircap::ac::bias_mean {bl values} {
+    if {[llength $values] == 1} {return [lindex $values 0]}
+    set s 0.0
+    for {set k 1} {$k < [llength $bl]} {incr k} {
+        set dv [expr {[lindex $bl $k] - [lindex $bl [expr {$k-1}]]}]
+        set s [expr {$s + $dv * ([lindex $values $k] + [lindex $values [expr {$k-1}]]) / 2.0}]
+    }
+    return [expr {$s / ([lindex $bl end] - [lindex $bl 0])}]
+}
+
+proc ircap::ac::collect {job} {
+    set rows {}
+    set opts [dict get $job opts]
+    set bl [dict get $job biases]
+    set data {}
+    set readerr ""
+    if {[dict get $job status] eq "ok"} {
+        foreach b $bl {
+            set f [file join [dict get $job dir] ac_$b.txt]
+            if {![file exists $f]} {set readerr "ngspice wrote no $f"; break}
+            if {[catch {dict set data $b [read_data $f [dict get $job vectors]]} e]} {set readerr $e; break}
+        }
+    }
+    dict for {id m} [dict get $job meta] {
+        set r [dict create cell [dict get $job cell] pin [dict get $m pin] kit [dict get $job kit] \
+            corner [dict get $job corner] netlist [dict get $job netlist] method ac \
+            state [dict get $m state] rank [dict get $m rank] sense_kind [dict get $m kind] \
+            output_mode held slew "" load "" window "" bias [dict get $opts -bias]]
+        if {[dict get $job status] ne "ok" || $readerr ne ""} {
+            dict set r status error
+            set msg [expr {$readerr ne "" ? $readerr : [dict get $job message]}]
+            dict set r message "$msg (log: [dict get $job log])"
+            lappend rows $r
+            continue
+        }
+        set per {}
+        set err ""
+        foreach b $bl {
+            lassign [dict get $data $b] freqs cols
+            set res [analyse $freqs [ymatrix $cols $id]]
+            if {![lindex $res 0]} {set err "at bias $b V: [lindex $res 7]"; break}
+            lappend per $res
+        }
+        if {$err ne ""} {
+            dict set r status error
+            dict set r message $err
+            lappend rows $r
+            continue
+        }
+        set cgg [bias_mean $bl [lmap p $per {lindex $p 1}]]
+        dict set r cgg $cgg
+        dict set r rise_capacitance $cgg
+        dict set r fall_capacitance $cgg
+        dict set r rin [bias_mean $bl [lmap p $per {lindex $p 2}]]
+        dict set r coupling [bias_mean $bl [lmap p $per {lindex $p 3}]]
+        # the narrowest flat band over the biases, and the worst spread
+        set narrow [lindex [lsort -real -index 0 [lmap p $per {
+            list [expr {log10([lindex $p 5] / [lindex $p 4])}] [lindex $p 4] [lindex $p 5]}]] 0]
+        dict set r flat_fmin [lindex $narrow 1]
+        dict set r flat_fmax [lindex $narrow 2]
+        dict set r flat_spread [tcl::mathfunc::max {*}[lmap p $per {lindex $p 6}]]
+        dict set r status ok
+        dict set r message ""
+        lappend rows $r
+    }
+    return $rows
+}

@@ -1,9 +1,13 @@
 # deembed.tcl -- open-short de-embedding of a two-port fixture (the RF
-# device engineers' lumped shunt-then-series model; ../shared/refs, thesis
-# section 1.5.1):
+# device engineers' lumped model; ../shared/refs, thesis section 1.5.1):
 #   Z'dut  = Zdut  - Zshort
 #   Z'open = Zopen - Zshort
 #   Ydev   = inv(Z'dut) - inv(Z'open)
+# Subtracting the short's Z first removes a series element on the outer
+# (probe) side, then the open's Y a shunt element on the inner (DUT) side;
+# the formula is exact for that order only.  For a shunt pad outside a
+# series line (004's Fig. 1 b) the open comes first:
+# ircap::cref::open_then_short (reports/cref_study.txt compares both).
 # Matrices are 2x2 complex lists {y11 y12 y21 y22} (cmath.tcl).
 
 namespace eval ircap::deembed {}

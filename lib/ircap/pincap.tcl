@@ -109,7 +109,7 @@ proc ircap::pincap::connect {c ports id pin state} {
 
 ircap::define_cmd_args char_pincap {-cells list [-pins list] [-method tran|ac] [-netlists {plain extracted}]
     [-corners {tt ...}] [-slew s | -slew_index i] [-load F | -load_index j] [-states chosen|all]
-    [-when expr] [-output switching|held] [-bias low|high|threshold] [-jobs n] [-launcher engine] [-csv file]}
+    [-when expr] [-output switching|held] [-bias low|high|mid|sweep] [-jobs n] [-launcher engine] [-csv file]}
 proc ircap::char_pincap {args} {
     set o [dict create -method tran -netlists extracted -corners [kit::current_corner] \
         -slew_index [tran::default_slew_index] -load_index [tran::default_load_index] \
@@ -123,7 +123,7 @@ proc ircap::char_pincap {args} {
     check_oneof char_pincap -method $method {tran ac}
     check_oneof char_pincap -states [dict get $o -states] {chosen all}
     check_oneof char_pincap -output [dict get $o -output] {switching held}
-    check_oneof char_pincap -bias [dict get $o -bias] {low high threshold}
+    check_oneof char_pincap -bias [dict get $o -bias] {low high mid sweep}
     foreach nl [dict get $o -netlists] {check_oneof char_pincap -netlists $nl {plain extracted}}
     foreach key {-slew -load} {if {[dict exists $o $key]} {check_positive char_pincap $key [dict get $o $key]}}
     # plan everything before anything runs: a bad cell, pin, corner or
@@ -141,10 +141,10 @@ proc ircap::char_pincap {args} {
     set done [ngspice::run_all $jobs -jobs [dict get $o -jobs] -label char_pincap -launcher [dict get $o -launcher]]
     set rows {}
     foreach j $done {lappend rows {*}[${method}::collect $j]}
-    # nothing measured at all (models that do not load, say): an error, and
-    # no result file is touched
-    set ok [lsearch -all -index 1 -exact [lmap r $rows {list x [dict get $r status]}] ok]
-    if {![llength $ok]} {
+    # no ngspice run succeeded at all (models that do not load, say): an
+    # error, and no result file is touched.  A pin refused by a method's
+    # own check (a Cgg that is not flat) is a result: an error row.
+    if {![llength [lsearch -all -exact [lmap j $done {dict get $j status}] ok]]} {
         set r [lindex $rows 0]
         fail char_pincap "every measurement failed; first: [dict get $r cell]/[dict get $r pin]: [dict get $r message]"
     }

@@ -1,0 +1,8 @@
+* cref port fixture @NAME@: ideal lumped series-then-shunt model (thesis
+* Fig. 1.15, the order ircap::deembed::open_short is exact for): series R-L
+* from the pad, shunt C at the DUT plane.
+.subckt @NAME@ p d
+Rser p m @RSER@
+Lser m d @LSER@
+Cpad d 0 @CPAD@
+.ends @NAME@

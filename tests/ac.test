@@ -1,0 +1,57 @@
+# ac.test -- the small-signal method: Y matrix, Cgg with its flatness check,
+# Rin, coupling; and its agreement with the transient method, output held.
+source [file join [file dirname [info script]] common.tcl]
+
+set tmp [scratch ac]
+set env(IRCAP_QUIET) 1
+set cases [file join $::repo tests cases]
+proc near {a b rel} {expr {abs($a - $b) <= $rel * abs($b)}}
+
+foreach {name file} {ircap_test__lin_rc ac_linear_rc.sp ircap_test__notflat ac_notflat.sp} {
+    define_cell -name $name -kit sky130A -netlist [file join $cases $file] \
+        -pins {{A input} {Y output A}} -pg_pins {{VGND primary_ground}}
+}
+
+test ac-1.1 {flat band search} {
+    set f {1e6 1e7 1e8 1e9}
+    list [lrange [ircap::ac::flat_band $f {2 2 2 2}] 0 2] [lindex [ircap::ac::flat_band $f {4 3 2 1}] 0]
+} {{1 0 3} 0}
+
+test ac-1.2 {linear R-C: Cgg and Rin within 0.5 %} -constraints ngspice -body {
+    set r [lindex [char_pincap -cells ircap_test__lin_rc -method ac -bias low -netlists plain \
+        -csv [file join $tmp lin.csv]] 0]
+    list [dict get $r status] [near [dict get $r cgg] 2e-15 0.005] [near [dict get $r rin] 1e3 0.005] \
+        [expr {abs([dict get $r coupling]) < 1e-18}] [expr {[dict get $r flat_fmax] / [dict get $r flat_fmin] >= 10}]
+} -result {ok 1 1 1 1}
+
+test ac-1.3 {a pin behind a large series resistor: the flatness error, not a number} -constraints ngspice -body {
+    set r [lindex [char_pincap -cells ircap_test__notflat -method ac -bias low -netlists plain \
+        -csv [file join $tmp notflat.csv]] 0]
+    list [dict get $r status] [string match {*Cgg is not flat*runs from*to*} [dict get $r message]] \
+        [expr {[dict exists $r cgg] && [dict get $r cgg] ne ""}]
+} -result {error 1 0}
+
+test ac-1.4 {Y matrix sign: the port admittance is the current into the cell} {
+    # a source delivering current into a capacitor shows i(V) = -j w C
+    set cols [dict create i(Vf1a_p) {{0 -1e-6}} i(Vf1a_o) {{0 0}} i(Vf1b_p) {{0 1e-7}} i(Vf1b_o) {{0 -1e-7}}]
+    set y [lindex [ircap::ac::ymatrix $cols f1] 0]
+    list [expr {[lindex $y 0 1] == 1e-6}] [expr {[lindex $y 1 1] == -1e-7}] [expr {[lindex $y 0 0] == 0}]
+} {1 1 1}
+
+# --- agreement with the transient method, output held (ebufn_2, tt, extracted)
+ircap::shipped::define sky130_fd_sc_hd__ebufn_2
+test ac-2.1 {AC over the swing against transient with the output held: within 5 %} -constraints ngspice -body {
+    set csv [file join $tmp ebufn.csv]
+    set ac [char_pincap -cells sky130_fd_sc_hd__ebufn_2 -method ac -bias sweep -csv $csv]
+    set th [char_pincap -cells sky130_fd_sc_hd__ebufn_2 -output held -csv $csv]
+    set worst 0
+    foreach a $ac h $th {
+        set q [expr {([dict get $h rise_settle] + [dict get $h fall_settle]) / 2}]
+        set e [expr {abs([dict get $a cgg] / $q - 1)}]
+        if {$e > $worst} {set worst $e}
+    }
+    puts "ebufn_2 worst |AC - transient held| = [format %.2f [expr {100 * $worst}]] %"
+    expr {$worst <= 0.05}
+} -result 1
+
+cleanupTests
