@@ -10,7 +10,7 @@ namespace eval ircap {
         define_cell define_pin char_pincap qa_compare
 }
 
-foreach f {util liberty commands cmath kit netlist deck cell ngspice results pincap tran ac deembed timing launch qa shipped iocells demo} {
+foreach f {util liberty commands cmath kit netlist deck cell ngspice results pincap tran ac deembed cref timing launch qa shipped iocells demo} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 
