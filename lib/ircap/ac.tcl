@@ -279,6 +279,10 @@ proc ircap::ac::collect {job} {
             continue
         }
         set cgg [bias_mean $bl [lmap p $per {lindex $p 1}]]
+        # where over the swing Cgg peaks (kept for reports, not in the CSV)
+        set k [lindex [lsort -real -decreasing -indices [lmap p $per {lindex $p 1}]] 0]
+        dict set r peak_cgg [lindex $per $k 1]
+        dict set r peak_bias [lindex $bl $k]
         dict set r cgg $cgg
         dict set r rise_capacitance $cgg
         dict set r fall_capacitance $cgg

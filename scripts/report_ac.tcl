@@ -1,0 +1,79 @@
+# report_ac.tcl -- the small-signal method on every pin of the six shipped
+# cells (tt, extracted) beside the transient method with the output held
+# and switching: AC Cgg, Rin, flat band, coupling to the output, and the
+# Miller part.   usage: bin/ircap run scripts/report_ac.tcl ?-out FILE?
+set cells [ircap::shipped::define]
+set csv [ircap::build_dir results report_ac.csv]
+file delete -force $csv
+set t0 [clock seconds]
+set aclow [char_pincap -cells $cells -method ac -bias low -csv $csv]
+set acsw [char_pincap -cells $cells -method ac -bias sweep -csv $csv]
+set held [char_pincap -cells $cells -output held -csv $csv]
+set sw [char_pincap -cells $cells -output switching -csv $csv]
+set secs [expr {[clock seconds] - $t0}]
+
+proc key {r} {list [dict get $r cell] [dict get $r pin] [dict get $r state]}
+foreach {name rows} [list aclow $aclow acsw $acsw held $held sw $sw] {
+    foreach r $rows {set data($name,[key $r]) $r}
+}
+set out "ircap small-signal (AC) method beside the transient method, tt, extracted netlists\n"
+append out "AC: port 1 the pin, port 2 the output held at its DC level, other inputs in the state;\n"
+append out [format "  band %s-%s Hz, %d points/decade; a Cgg is used only where flat within %.0f%% over >= %.0f decade reaching %s Hz\n" \
+    [ircap::eng $ircap::ac::fstart] [ircap::eng $ircap::ac::fstop] $ircap::ac::ppd [expr {100*$ircap::ac::flat_bound}] \
+    $ircap::ac::min_decades [ircap::eng $ircap::ac::f_dyn]]
+append out "  low: pin at 0 V.  sweep: pin at $ircap::ac::sweep_points biases 0..VDD, Cgg averaged over the swing (trapezoid),\n"
+append out "  the charge per volt the transient method integrates.  Rin = real(1/Y11) at the top of the flat band.\n"
+append out "  coupling = -imag(Y12)/omega, the capacitance from the pin to the held output.\n"
+append out "held: transient, output tied to a DC source; settle = charge until settled / swing (mean of rise, fall);\n"
+append out "  ramp = the input ramp window (mean of rise, fall).  switching: transient, output loaded (the tran method).\n"
+append out "Miller part = switching - held (ramp window), and its share of switching.  Values in fF, Rin in ohm.\n\n"
+append out [format "%-9s %-5s %-18s %7s %9s %-15s %8s | %7s %7s %6s | %7s %7s | %7s %6s\n" \
+    cell pin state "AC low" "Rin low" "flat band Hz" coupl "AC swp" "held st" "err" "held" "switch" Miller share]
+set errs {}
+set refused {}
+set pinerr {}
+foreach r $acsw {
+    set k [key $r]
+    lassign $k cell pin state
+    set short [regsub {^sky130_fd_sc_hd__} $cell ""]
+    set lo $data(aclow,$k)
+    set h $data(held,$k)
+    set s $data(sw,$k)
+    set hs [expr {([dict get $h rise_settle] + [dict get $h fall_settle]) / 2}]
+    set hr [expr {([dict get $h rise_capacitance] + [dict get $h fall_capacitance]) / 2}]
+    set sr [expr {([dict get $s rise_capacitance] + [dict get $s fall_capacitance]) / 2}]
+    set mil [expr {$sr - $hr}]
+    set lotxt [expr {[dict get $lo status] eq "ok" ? [format "%7.3f %9.1f %-15s %8.4f" [expr {[dict get $lo cgg]*1e15}] [dict get $lo rin] \
+        "[ircap::eng [dict get $lo flat_fmin]]-[ircap::eng [dict get $lo flat_fmax]]" [expr {[dict get $lo coupling]*1e15}]] : [format "%-42s" "refused (not flat)"]}]
+    if {[dict get $r status] eq "ok"} {
+        set e [expr {[dict get $r cgg] / $hs - 1}]
+        lappend errs [expr {abs($e)}]
+        dict lappend pinerr [list $cell $pin] $e
+        set swtxt [format "%7.3f %7.3f %+5.1f%%" [expr {[dict get $r cgg]*1e15}] [expr {$hs*1e15}] [expr {100*$e}]]
+    } else {
+        lappend refused "$short/$pin ($state): [dict get $r message]"
+        set swtxt [format "%7s %7.3f %6s" refused [expr {$hs*1e15}] ""]
+    }
+    append out [format "%-9s %-5s %-18s %s | %s | %7.3f %7.3f | %7.3f %5.1f%%\n" $short $pin $state $lotxt $swtxt \
+        [expr {$hr*1e15}] [expr {$sr*1e15}] [expr {$mil*1e15}] [expr {100*$mil/$sr}]]
+}
+set pinw {}
+dict for {k v} $pinerr {lappend pinw [expr {abs([tcl::mathop::+ {*}$v] / [llength $v])}]}
+append out "\nAC (sweep) against transient held (settle), per state: median |error| [format %.2f [expr {100*[ircap::median $errs]}]] %, worst [format %.2f [expr {100*[ircap::maxabs $errs]}]] % over [llength $errs] states\n"
+append out "per pin (mean over its states with a valid AC value): worst [format %.2f [expr {100*[ircap::maxabs $pinw]}]] % over [llength $pinw] pins (bound 5 %, goal 2 %)\n"
+append out "states beyond 5 %: where over the swing their Cgg peaks (a narrow high-gain region of an internal stage,\n"
+append out "which 49 bias points sample but cannot integrate as the transient's charge does):\n"
+foreach r $acsw {
+    if {[dict get $r status] ne "ok"} continue
+    set k [key $r]
+    set h $data(held,$k)
+    set hs [expr {([dict get $h rise_settle] + [dict get $h fall_settle]) / 2}]
+    if {abs([dict get $r cgg] / $hs - 1) <= 0.05} continue
+    append out [format "  %s/%s (%s): swept mean %.3f fF, peak %.3f fF at %s V\n" [regsub {^sky130_fd_sc_hd__} [dict get $r cell] ""] \
+        [dict get $r pin] [dict get $r state] [expr {[dict get $r cgg]*1e15}] [expr {[dict get $r peak_cgg]*1e15}] [dict get $r peak_bias]]
+}
+append out "states refused by the flatness check ([llength $refused]):\n"
+foreach x $refused {append out "  $x\n"}
+append out "\nruntime: $secs s wall (AC low, AC sweep, transient held and switching) on [ircap::ngspice::cores] workers\n"
+puts $out
+if {[lindex $argv 0] eq "-out"} {ircap::write_atomic [lindex $argv 1] $out}
