@@ -10,8 +10,8 @@
 
 * models: the kit's library file and corner section
 @MODELS@
-* the cell under test
-.include "@NETLIST_FILE@"
+* the netlists under test
+@INCLUDES@
 .temp @TEMP@
 * supply; vbias is the pin's DC level, changed by the control block
 Vvdd vdd 0 @VDD@

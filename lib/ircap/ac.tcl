@@ -97,7 +97,8 @@ proc ircap::ac::plan {cellname corner view opts} {
     set text [ircap::deck::fill [ircap::deck::template pincap_ac.sp] [dict create \
         CELL [dict get $c name] NETLIST_KIND $view KIT $kit CORNER $corner \
         VDD $vdd TEMP [dict get $info temp] DECK $deckname \
-        MODELS [ircap::kit::model_lines $info] NETLIST_FILE [file tail $netfile] \
+        MODELS [ircap::kit::model_lines $info] \
+        INCLUDES [ircap::deck::fill [ircap::deck::template include.sp] [dict create FILE [file tail $netfile]]] \
         VBIAS0 [lindex $bl 0] FIXTURES [ircap::deck::fill_each pincap_ac_fixture.sp $fixtures] \
         BIASES [join $bl] PPD $ppd FSTART $fstart FSTOP $fstop VECTORS [join $vectors]]]
     set dir [ircap::build_dir runs $kit $corner $view ac-$mode [dict get $c name]]

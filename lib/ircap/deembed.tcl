@@ -30,3 +30,237 @@ proc ircap::deembed::short_only {ydut yshort} {
     set zd [ircap::cmath::sub2 [ircap::cmath::y2z $ydut] [ircap::cmath::y2z $yshort]]
     return [ircap::cmath::z2y $zd]
 }
+
+# ---------------------------------------------------------------- pin access
+
+# char_deembed: a pin measured through its access routing (the DUT deck),
+# the open and short dummies, and the cell alone, in one ngspice session
+# (AC, the pin at its bias).  The fixture sits on port 1 only; port 2 (the
+# cell's output, held) has none, so the fixture matrices are
+#   Zshort = [zs 0; 0 0]     Yopen = [yo 0; 0 0]
+# and open-short reads  Ydev = inv(Zdut - Zshort) - inv(Zopen - Zshort).
+namespace eval ircap::deembed {
+    # above this share of the pin's capacitance a fixture left in the
+    # result is a finding, not a value (issue 6)
+    variable residual_share 0.05
+}
+
+# Is a dummy an ideal short: its port tied to a ground port by a 0 V source?
+proc ircap::deembed::ideal_short {file subckt} {
+    set t [ircap::netlist::find_subckt [ircap::read_file $file] $subckt]
+    if {[regexp -line {^\s*R} $t]} {return 0}
+    return [regexp -nocase -line {^\s*V\S*\s+\S+\s+\S+\s+(dc\s+)?0(\.0*)?\s*$} $t]
+}
+
+proc ircap::deembed::plan {cellname pin corner files opts} {
+    set c [ircap::cell::get $cellname]
+    set kit [dict get $c kit]
+    set info [ircap::kit::corner_info $kit $corner]
+    set vdd [dict get $info vdd]
+    set bl [ircap::ac::biases [dict get $opts -bias] $vdd]
+    set s [lindex [ircap::pincap::states_for $cellname $pin [dict merge $opts {-states chosen -when ""}]] 0]
+    set st [dict get $s state]
+    set out [ircap::ac::port2 $c $s]
+    set vout [expr {[ircap::ac::level $c $out $pin $st 0] ? $vdd : 0}]
+    set cellnet [ircap::cell::netlist $cellname extracted]
+    set includes [list $cellnet]
+    set fixtures {}
+    set ones {}
+    set vectors {}
+    set meta {}
+    # the cell alone, and the cell with its routing: two-ports
+    set two [list cell $cellnet [dict get $c subckt] $pin]
+    set dsub [file rootname [file rootname [file tail [dict get $files dut]]]]
+    lappend two dut [dict get $files dut] $dsub ${pin}_PAD
+    set i 0
+    foreach {what file sub portname} $two {
+        set id f[incr i]
+        if {$file ni $includes} {lappend includes $file}
+        set ports [ircap::netlist::ports $file $sub]
+        set ports [lmap p $ports {expr {$p eq $portname ? $pin : $p}}]
+        set row [dict create ID $id PIN $pin OUT $out STATE "[ircap::cell::state_text $st] ($what)" \
+            SUBCKT $sub VOUT $vout HOLD_A "" HOLD_B ""]
+        foreach x {a b} {
+            dict set row CONNECT_[string toupper $x] [join [ircap::pincap::connect $c $ports $id$x $pin $st]]
+        }
+        lappend fixtures $row
+        lappend vectors "i(V${id}a_p)" "i(V${id}a_o)" "i(V${id}b_p)" "i(V${id}b_o)"
+        dict set meta $what $id
+    }
+    # the dummies: one-ports at the route's far end
+    foreach what {open short} {
+        if {![dict exists $files $what]} continue
+        set file [dict get $files $what]
+        set sub [file rootname [file rootname [file tail $file]]]
+        if {$what eq "short" && [ideal_short $file $sub]} {
+            # an ideal short: its impedance is zero, and a 0 V source in a
+            # loop with the port's source would not solve
+            dict set meta short_ideal 1
+            continue
+        }
+        set id f[incr i]
+        lappend includes $file
+        set conn {}
+        foreach p [ircap::netlist::ports $file $sub] {
+            if {$p eq "${pin}_PAD"} {lappend conn ${id}a_$p; continue}
+            set r [ircap::cell::rail_of $c $p]
+            if {$r eq ""} {ircap::fail char_deembed "$file: port '$p' is neither ${pin}_PAD nor a power pin"}
+            lappend conn $r
+        }
+        lappend ones [dict create ID $id WHAT $what PORT ${pin}_PAD CONNECT [join $conn] SUBCKT $sub]
+        lappend vectors "i(V${id}a_p)"
+        dict set meta $what $id
+    }
+    set deckname ${cellname}__$pin.sp
+    set inc [join [lmap f $includes {ircap::deck::fill [ircap::deck::template include.sp] [dict create FILE [file tail $f]]}] \n]
+    set text [ircap::deck::fill [ircap::deck::template pincap_ac.sp] [dict create \
+        CELL "$cellname pin $pin through its routing" NETLIST_KIND "extracted, routed" KIT $kit CORNER $corner \
+        VDD $vdd TEMP [dict get $info temp] DECK $deckname MODELS [ircap::kit::model_lines $info] \
+        INCLUDES $inc VBIAS0 [lindex $bl 0] \
+        FIXTURES "[ircap::deck::fill_each pincap_ac_fixture.sp $fixtures]\n[ircap::deck::fill_each deembed_fixture_1port.sp $ones]" \
+        BIASES [join $bl] PPD $ircap::ac::ppd FSTART $ircap::ac::fstart FSTOP $ircap::ac::fstop VECTORS [join $vectors]]]
+    set dir [ircap::build_dir runs $kit $corner deembed-[dict get $opts -bias] ${cellname}__$pin]
+    file mkdir $dir
+    foreach b $bl {file delete -force [file join $dir ac_$b.txt]}
+    foreach f $includes {file copy -force $f [file join $dir [file tail $f]]}
+    return [dict create id "$cellname/$pin $corner deembed" name $deckname dir $dir text $text info $info \
+        expect {ircap_ac_done} meta $meta cell $cellname pin $pin state [ircap::cell::state_text $st] \
+        corner $corner kit $kit biases $bl vectors $vectors opts $opts files $files]
+}
+
+# Scalar admittance y -> the port-1-only fixture matrix {y 0 0 0}.
+proc ircap::deembed::port1 {y} {
+    set z [ircap::cmath::c 0.0]
+    return [list $y $z $z $z]
+}
+
+# Collect one pin: raw (routed), de-embedded, cell alone, the fixture.
+proc ircap::deembed::collect {job} {
+    variable residual_share
+    set m [dict get $job meta]
+    set base [dict create cell [dict get $job cell] pin [dict get $job pin] kit [dict get $job kit] \
+        corner [dict get $job corner] method ac state [dict get $job state] rank 0 output_mode held \
+        bias [dict get $job opts -bias] slew "" load "" window ""]
+    if {[dict get $job status] ne "ok"} {
+        dict set base status error
+        dict set base message "[dict get $job message] (log: [dict get $job log])"
+        return [list [dict merge $base {netlist routed}]]
+    }
+    set b [lindex [dict get $job biases] 0]
+    lassign [ircap::ac::read_data [file join [dict get $job dir] ac_$b.txt] [dict get $job vectors]] freqs cols
+    set ycell [ircap::ac::ymatrix $cols [dict get $m cell]]
+    set ydut [ircap::ac::ymatrix $cols [dict get $m dut]]
+    set zero [ircap::cmath::c 0.0]
+    set yopen {}
+    if {[dict exists $m open]} {
+        set yopen [lmap v [dict get $cols "i(V[dict get $m open]a_p)"] {ircap::cmath::mul [ircap::cmath::c -1.0] $v}]
+    }
+    set zshort {}
+    set k -1
+    foreach f $freqs {
+        incr k
+        if {[dict exists $m short]} {
+            set ys [ircap::cmath::mul [ircap::cmath::c -1.0] [lindex [dict get $cols "i(V[dict get $m short]a_p)"] $k]]
+            lappend zshort [ircap::cmath::inv $ys]
+        } else {
+            lappend zshort $zero
+        }
+    }
+    set ydev {}; set yso {}; set cfix {}
+    set pi 3.14159265358979
+    foreach f $freqs yd $ydut zs $zshort yo [expr {[llength $yopen] ? $yopen : [lrepeat [llength $freqs] {}]}] {
+        set Zs [list $zs $zero $zero $zero]
+        set yd_s [ircap::cmath::z2y [ircap::cmath::sub2 [ircap::cmath::y2z $yd] $Zs]]
+        lappend yso $yd_s
+        if {$yo ne ""} {
+            set yop [ircap::cmath::inv [ircap::cmath::sub [ircap::cmath::inv $yo] $zs]]
+            lappend ydev [ircap::cmath::sub2 $yd_s [port1 $yop]]
+            lappend cfix [expr {[ircap::cmath::im $yo] / (2 * $pi * $f)}]
+        }
+    }
+    set rows {}
+    set res {}
+    foreach {name ys} [list extracted $ycell routed $ydut short_only $yso deembedded $ydev] {
+        if {![llength $ys]} continue
+        set a [ircap::ac::analyse $freqs $ys]
+        dict set res $name $a
+        set r [dict merge $base [dict create netlist $name]]
+        if {![lindex $a 0]} {
+            dict set r status error
+            dict set r message [lindex $a 7]
+        } else {
+            lassign $a - cgg rin cpl fmin fmax spread
+            dict set r cgg $cgg
+            dict set r rise_capacitance $cgg
+            dict set r fall_capacitance $cgg
+            dict set r rin $rin
+            dict set r coupling $cpl
+            dict set r flat_fmin $fmin
+            dict set r flat_fmax $fmax
+            dict set r flat_spread $spread
+            dict set r status ok
+            dict set r message ""
+        }
+        if {[llength $cfix]} {dict set r fixture_shunt [ircap::median $cfix]}
+        dict set r fixture_series [ircap::cmath::abs [lindex $zshort [expr {[llength $zshort] / 2}]]]
+        lappend rows $r
+    }
+    # without the open, the short-only value keeps the fixture's shunt
+    # capacitance: above residual_share of the pin's it is a finding
+    if {![dict exists $m open] && [lindex [dict get $res extracted] 0] && [lindex [dict get $res short_only] 0]} {
+        set cell [lindex [dict get $res extracted] 1]
+        set so [lindex [dict get $res short_only] 1]
+        set residue [expr {$so - $cell}]
+        set k [lsearch -exact [lmap r $rows {dict get $r netlist}] short_only]
+        set r [lindex $rows $k]
+        dict set r residue $residue
+        if {$residue > $residual_share * $cell} {
+            dict set r status "residual fixture"
+            dict set r message [format "no open dummy: the series-only result keeps the fixture's shunt capacitance, %s over the cell alone (%s), %.0f%% of the pin, above the %.0f%% tolerance" \
+                [ircap::eng $residue F] [ircap::eng $cell F] [expr {100 * $residue / $cell}] [expr {100 * $residual_share}]]
+            dict unset r cgg
+            dict unset r rise_capacitance
+            dict unset r fall_capacitance
+        }
+        lset rows $k $r
+    }
+    return $rows
+}
+
+ircap::define_cmd_args char_deembed {-cells list [-pins list] [-corners list] [-bias low|high|mid]
+    [-dut file -open file -short file] [-no_open] [-jobs n] [-csv file]}
+proc ircap::char_deembed {args} {
+    set o [dict create -corners [kit::current_corner] -bias low -jobs [ngspice::cores] -csv "" -pins ""]
+    parse_key_args char_deembed args k {-cells -pins -corners -bias -dut -open -short -jobs -csv} f {-no_open}
+    check_argc char_deembed $args 0
+    foreach {key v} [array get k] {dict set o $key $v}
+    if {![dict exists $o -cells]} {fail char_deembed "-cells missing. [usage char_deembed]"}
+    check_oneof char_deembed -bias [dict get $o -bias] {low high mid}
+    set jobs {}
+    foreach cell [dict get $o -cells] {
+        set c [cell::get $cell]
+        set pins [dict get $o -pins]
+        if {$pins eq ""} {set pins [cell::inputs $c]}
+        foreach pin $pins {
+            if {[dict exists $o -dut]} {
+                set files [dict create dut [dict get $o -dut]]
+                foreach w {open short} {if {[dict exists $o -$w]} {dict set files $w [dict get $o -$w]}}
+            } else {
+                set files [dict create dut [iocells::access $cell $pin dut] \
+                    open [iocells::access $cell $pin open] short [iocells::access $cell $pin short]]
+            }
+            if {$f(-no_open)} {dict unset files open}
+            foreach w [dict keys $files] {
+                if {![file exists [dict get $files $w]]} {fail char_deembed "-$w '[dict get $files $w]' does not exist"}
+            }
+            foreach corner [dict get $o -corners] {
+                lappend jobs [deembed::plan $cell $pin $corner $files $o]
+            }
+        }
+    }
+    set done [ngspice::run_all $jobs -jobs [dict get $o -jobs] -label char_deembed]
+    set rows {}
+    foreach j $done {lappend rows {*}[deembed::collect $j]}
+    results::write $rows [dict get $o -csv]
+    return $rows
+}
