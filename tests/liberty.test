@@ -115,7 +115,7 @@ test liberty-3.7 {nothing is written when a cell fails to parse} -body {
 
 test liberty-3.8 {unknown option} -body {
     write_liberty x.lib -from $tt -bogus 1
-} -returnCodes error -result {write_liberty: unknown option '-bogus'. usage: write_liberty filename -from lib [-cells list] [-capacitive_load_unit ff|pf] [-name libname]}
+} -returnCodes error -match glob -result {write_liberty: unknown option '-bogus'. usage: write_liberty filename -from lib*}
 
 # --- round trip of four kit cells, in pf and rewritten in ff
 proc lib_numbers {h cells} {

@@ -6,9 +6,15 @@ proc ircap::read_liberty {args} {
     return [liberty::read [lindex $args 0]]
 }
 
-ircap::define_cmd_args write_liberty {filename -from lib [-cells list] [-capacitive_load_unit ff|pf] [-name libname]}
+ircap::define_cmd_args write_liberty {filename -from lib [-cells list] [-capacitive_load_unit ff|pf] [-name libname] | -corrected filename}
 proc ircap::write_liberty {args} {
-    parse_key_args write_liberty args k {-from -cells -capacitive_load_unit -name}
+    parse_key_args write_liberty args k {-from -cells -capacitive_load_unit -name -corrected}
+    if {[info exists k(-corrected)]} {
+        # the audited user library, each wrong value replaced (qa_compare -liberty)
+        check_argc write_liberty $args 0
+        if {![dict size $qa::last]} {fail write_liberty "-corrected: no audit yet (run qa_compare -liberty first)"}
+        return [write_atomic $k(-corrected) [findings::corrected_text [dict get $qa::last liberty] [dict get $qa::last pins]]]
+    }
     check_argc write_liberty $args 1
     if {![info exists k(-from)]} {fail write_liberty "-from missing. [usage write_liberty]"}
     set opts {}

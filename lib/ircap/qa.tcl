@@ -114,15 +114,14 @@ proc ircap::qa::report_text {cmp {unit 1e-15} {unitname fF}} {
     return $out
 }
 
-ircap::define_cmd_args qa_compare {-reference liberty|kit [-rows rows | -csv file] [-combine chosen|mean|min|max] [-report file]}
+ircap::define_cmd_args qa_compare {-reference liberty|kit | -liberty user.lib [-rows rows | -csv file]
+    [-combine chosen|mean|min|max] [-cells list] [-corner c] [-netlist extracted|plain] [-arcs list] [-report file]}
 proc ircap::qa_compare {args} {
-    parse_key_args qa_compare args k {-reference -rows -csv -combine -report}
+    parse_key_args qa_compare args k {-reference -rows -csv -combine -report -liberty -cells -corner -netlist -arcs}
     check_argc qa_compare $args 0
-    if {![info exists k(-reference)]} {fail qa_compare "-reference missing. [usage qa_compare]"}
-    # mean over the sensitising states: measured to match the kit best
-    # (reports/tran_window.txt: worst 10.9 % against 14.9 % for the chosen state)
-    set how [expr {[info exists k(-combine)] ? $k(-combine) : "mean"}]
-    check_oneof qa_compare -combine $how {chosen mean min max}
+    if {![info exists k(-reference)] && ![info exists k(-liberty)]} {
+        fail qa_compare "-reference or -liberty missing. [usage qa_compare]"
+    }
     if {[info exists k(-rows)]} {
         set rows $k(-rows)
     } else {
@@ -130,10 +129,38 @@ proc ircap::qa_compare {args} {
         if {![file exists $f]} {fail qa_compare "no results file '$f' (run char_pincap first)"}
         set rows [results::read $f]
     }
+    if {[info exists k(-liberty)]} {
+        # audit a user's library: findings per pin
+        set lib $k(-liberty)
+        if {![file exists $lib]} {fail qa_compare "-liberty '$lib' does not exist"}
+        set corner [expr {[info exists k(-corner)] ? $k(-corner) : [kit::current_corner]}]
+        set view [expr {[info exists k(-netlist)] ? $k(-netlist) : "extracted"}]
+        check_oneof qa_compare -netlist $view {extracted plain}
+        set cells [expr {[info exists k(-cells)] ? $k(-cells) : [lsort -unique [lmap r $rows {dict get $r cell}]]}]
+        set pins [findings::audit $lib $rows $corner $view $cells]
+        set arcs [expr {[info exists k(-arcs)] ? [findings::audit_sense $lib $k(-arcs)] : {}}]
+        set qa::last [dict create liberty $lib pins $pins arcs $arcs]
+        if {[info exists k(-report)]} {write_atomic $k(-report) [findings::report_text $lib $pins $arcs]}
+        return [concat $pins $arcs]
+    }
+    # mean over the sensitising states: measured to match the kit best
+    # (reports/tran_window.txt: worst 10.9 % against 14.9 % for the chosen state)
+    set how [expr {[info exists k(-combine)] ? $k(-combine) : "mean"}]
+    check_oneof qa_compare -combine $how {chosen mean min max}
     if {$k(-reference) ne "kit" && ![file exists $k(-reference)]} {
         fail qa_compare "-reference '$k(-reference)' does not exist"
     }
     set cmp [qa::compare $rows $k(-reference) $how]
     if {[info exists k(-report)]} {write_atomic $k(-report) [qa::report_text $cmp]}
     return $cmp
+}
+
+namespace eval ircap::qa {variable last {}}
+
+ircap::define_cmd_args write_findings {filename}
+proc ircap::write_findings {args} {
+    check_argc write_findings $args 1
+    if {![dict size $qa::last]} {fail write_findings "no audit yet: run qa_compare -liberty first"}
+    write_atomic [lindex $args 0] [findings::report_text [dict get $qa::last liberty] \
+        [dict get $qa::last pins] [dict get $qa::last arcs]]
 }

@@ -1,0 +1,314 @@
+# findings.tcl -- audit a user's Liberty against ircap's measurements:
+# which pin is wrong, by how much, and the probable cause; the findings
+# report; the corrected Liberty.
+
+namespace eval ircap::findings {
+    # Tolerances, in one place, each with the measured spread behind it
+    # (scripts/report_tran.tcl -> reports/tran_kit_agreement.txt: ircap's
+    # transient method against the kit's tables, six cells, tt/ss/ff,
+    # extracted netlists).
+    variable tol {
+        value       {0.11 {worst |ircap - kit| of rise or fall: 11.0 % (ss, sdfxtp_1/SCE)}}
+        asymmetry   {0.14 {worst |(r-f)/mean ircap - (r-f)/mean kit|: 13.3 % (ebufn_2/TE_B)}}
+        swap_split  {0.05 {a swap is called only where measured rise and fall differ by more than 5 % (issue 7)}}
+        fixture     {0.05 {a fixture left in a value is a finding above 5 % of the pin (issue 6)}}
+        unit        {1000 {pf against ff}}
+    }
+}
+
+proc ircap::findings::tol {name} {variable tol; return [lindex [dict get $tol $name] 0]}
+proc ircap::findings::tol_reason {name} {variable tol; return [lindex [dict get $tol $name] 1]}
+
+proc ircap::findings::near {a b t} {
+    if {$a eq "" || $b eq "" || $b == 0} {return 0}
+    return [expr {abs($a / double($b) - 1) <= $t}]
+}
+# a library value "matches" another measurement when it lies within the
+# tolerance of ircap's headline value (ref) from it
+proc ircap::findings::matches {lib alt ref t} {
+    if {$lib eq "" || $alt eq ""} {return 0}
+    return [expr {abs($lib - $alt) <= $t * $ref}]
+}
+proc ircap::findings::mean2 {a b} {expr {($a + $b) / 2.0}}
+proc ircap::findings::asym {r f} {expr {($r - $f) / (($r + $f) / 2.0)}}
+
+# Measured values of one pin from result rows (SI; "" where not measured):
+#   rise fall (transient, output switching, netlist view) held (transient,
+#   output held) ac (small-signal over the swing or at its bias) plain_rise
+#   plain_fall routed deembedded rin
+proc ircap::findings::measured {rows cell pin corner view} {
+    set m [dict create rise "" fall "" held "" ac "" plain_rise "" plain_fall "" routed "" deembedded "" rin "" states ""]
+    set pick {}
+    foreach r $rows {
+        if {[dict get $r cell] ne $cell || [dict get $r pin] ne $pin || [dict get $r corner] ne $corner} continue
+        if {[dict get $r status] ne "ok"} continue
+        set k [list [dict get $r method] [dict get $r netlist] [dict get $r output_mode]]
+        dict lappend pick $k $r
+    }
+    foreach {k name} [list [list tran $view switching] sw [list tran $view held] held \
+            [list tran plain switching] plain [list ac $view held] ac \
+            [list ac routed held] routed [list ac deembedded held] deembedded] {
+        if {![dict exists $pick $k]} continue
+        set rs [dict get $pick $k]
+        set r [expr {[tcl::mathop::+ {*}[lmap x $rs {dict get $x rise_capacitance}]] / [llength $rs]}]
+        set f [expr {[tcl::mathop::+ {*}[lmap x $rs {dict get $x fall_capacitance}]] / [llength $rs]}]
+        switch -- $name {
+            sw {dict set m rise $r; dict set m fall $f; dict set m states [llength $rs]}
+            held {dict set m held [mean2 $r $f]}
+            plain {dict set m plain_rise $r; dict set m plain_fall $f}
+            ac {
+                dict set m ac $r
+                dict set m rin [expr {[tcl::mathop::+ {*}[lmap x $rs {dict get $x rin}]] / [llength $rs]}]
+            }
+            routed {dict set m routed $r}
+            deembedded {dict set m deembedded $r}
+        }
+    }
+    return $m
+}
+
+# Judge one pin: library values lr lf (SI) against measured m.
+# Returns {wrong 0|1 cause ... evidence ... err_rise err_fall}.
+proc ircap::findings::judge {lr lf m} {
+    set tv [tol value]
+    set mr [dict get $m rise]
+    set mf [dict get $m fall]
+    set out [dict create wrong 0 cause "" evidence "" err_rise "" err_fall ""]
+    if {$mr eq "" || $mf eq ""} {
+        dict set out cause "not measured"
+        return $out
+    }
+    dict set out err_rise [expr {$lr / $mr - 1}]
+    dict set out err_fall [expr {$lf / $mf - 1}]
+    set vals_ok [expr {[near $lr $mr $tv] && [near $lf $mf $tv]}]
+    set ma [asym $mr $mf]
+    set la [asym $lr $lf]
+    set asym_ok [expr {abs($la - $ma) <= [tol asymmetry]}]
+    if {$vals_ok && $asym_ok} {return $out}
+    dict set out wrong 1
+    set mm [mean2 $mr $mf]
+    set lm [mean2 $lr $lf]
+    set U [tol unit]
+    # unit error: off by the pf/ff factor
+    foreach k [list $U [expr {1.0 / $U}]] {
+        if {[near $lm [expr {$mm * $k}] $tv]} {
+            dict set out cause "unit error"
+            dict set out evidence [format "library/measured = %.4g, a factor of %g off: the values were written for the other capacitive_load_unit" \
+                [expr {$lm / $mm}] $k]
+            return $out
+        }
+    }
+    # rise and fall swapped
+    if {abs($ma) > [tol swap_split] && [near $lr $mf $tv] && [near $lf $mr $tv] && !$asym_ok} {
+        dict set out cause "rise/fall swap"
+        dict set out evidence [format "library rise %s fall %s against measured rise %s fall %s (measured split %+.1f%%, library %+.1f%%): swapping fixes it" \
+            [ircap::eng $lr F] [ircap::eng $lf F] [ircap::eng $mr F] [ircap::eng $mf F] [expr {100*$ma}] [expr {100*$la}]]
+        return $out
+    }
+    if {$vals_ok && !$asym_ok} {
+        dict set out cause "rise/fall mismatch"
+        dict set out evidence [format "values within %.0f%% but the library's split %+.1f%% disagrees with the measured %+.1f%% beyond %.0f%%" \
+            [expr {100*$tv}] [expr {100*$la}] [expr {100*$ma}] [expr {100*[tol asymmetry]}]]
+        return $out
+    }
+    # Miller: matches the output-held value, not the switching one
+    set h [dict get $m held]
+    if {$h ne "" && [matches $lm $h $mm $tv] && ![near $lm $mm $tv]} {
+        dict set out cause "Miller effect"
+        dict set out evidence [format "library %s matches the output-held value %s, not the switching %s" \
+            [ircap::eng $lm F] [ircap::eng $h F] [ircap::eng $mm F]]
+        return $out
+    }
+    # residual fixture: matches the raw routed value, not the de-embedded one
+    set rt [dict get $m routed]
+    set de [dict get $m deembedded]
+    if {$rt ne "" && [matches $lm $rt $mm $tv] && ($de eq "" || ![matches $lm $de $mm $tv])} {
+        dict set out cause "residual fixture"
+        dict set out evidence [format "library %s matches the pin measured through its routing %s, not the de-embedded %s" \
+            [ircap::eng $lm F] [ircap::eng $rt F] [expr {$de eq "" ? "(no open dummy)" : [ircap::eng $de F]}]]
+        return $out
+    }
+    # wiring: matches the schematic (plain) netlist, not the layout
+    set pr [dict get $m plain_rise]
+    set pf [dict get $m plain_fall]
+    if {$pr ne "" && [matches $lm [mean2 $pr $pf] $mm $tv] && ![near $lm $mm $tv]} {
+        dict set out cause "layout wiring left out"
+        dict set out evidence [format "library %s matches the schematic netlist %s, not the extracted layout %s" \
+            [ircap::eng $lm F] [ircap::eng [mean2 $pr $pf] F] [ircap::eng $mm F]]
+        return $out
+    }
+    # device change: every measurement moved together away from the library
+    set ratios [list [expr {$mr / $lr}] [expr {$mf / $lf}]]
+    if {$h ne ""} {lappend ratios [expr {$h / $lm}]}
+    if {[dict get $m ac] ne ""} {lappend ratios [expr {[dict get $m ac] / $lm}]}
+    set lo [tcl::mathfunc::min {*}$ratios]
+    set hi [tcl::mathfunc::max {*}$ratios]
+    if {($lo > 1 + $tv || $hi < 1 - $tv) && ($hi / $lo - 1) <= $tv} {
+        dict set out cause "device change"
+        dict set out evidence [format "every measurement (%d methods) sits %.2fx to %.2fx the library: the devices on the pin differ from those the library describes" \
+            [llength $ratios] $lo $hi]
+        return $out
+    }
+    dict set out cause "value (no cause found)"
+    dict set out evidence [format "library %s, measured %s (held %s)" [ircap::eng $lm F] [ircap::eng $mm F] \
+        [expr {$h eq "" ? "-" : [ircap::eng $h F]}]]
+    return $out
+}
+
+# Audit every input pin of the cells in a user library.
+proc ircap::findings::audit {libfile rows corner view cells} {
+    set h [ircap::cell::liberty_handle $libfile]
+    set out {}
+    foreach cell $cells {
+        set lc [ircap::liberty::cell $h $cell]
+        dict for {pin p} [dict get $lc pins] {
+            if {[dict get $p direction] ne "input"} continue
+            set c [expr {[dict exists $p capacitance] ? [dict get $p capacitance] : ""}]
+            set lr [expr {[dict exists $p rise_capacitance] ? [dict get $p rise_capacitance] : $c}]
+            set lf [expr {[dict exists $p fall_capacitance] ? [dict get $p fall_capacitance] : $c}]
+            set m [measured $rows $cell $pin $corner $view]
+            set j [judge $lr $lf $m]
+            lappend out [dict merge [dict create cell $cell pin $pin corner $corner netlist $view \
+                lib_capacitance $c lib_rise $lr lib_fall $lf] $m $j]
+        }
+    }
+    return $out
+}
+
+# Timing-sense findings: arcs as char_timing measures them (dicts with
+# cell out pin type sense) against the library's timing_sense.
+proc ircap::findings::audit_sense {libfile arcs} {
+    set h [ircap::cell::liberty_handle $libfile]
+    set out {}
+    foreach a $arcs {
+        set cell [dict get $a cell]
+        if {![ircap::liberty::has_cell $h $cell]} continue
+        set p [ircap::liberty::pin $h $cell [dict get $a out]]
+        foreach t [dict get $p timing] {
+            if {[dict get $t related_pin] ne [dict get $a pin]} continue
+            set tt [expr {[dict exists $t timing_type] ? [dict get $t timing_type] : "combinational"}]
+            if {$tt ne [dict get $a type]} continue
+            set ls [expr {[dict exists $t timing_sense] ? [dict get $t timing_sense] : ""}]
+            set ms [dict get $a sense]
+            lappend out [dict create cell $cell pin [dict get $a out] related_pin [dict get $a pin] \
+                timing_type $tt library_sense $ls measured_sense $ms wrong [expr {$ls ne $ms}] \
+                cause [expr {$ls ne $ms ? "timing_sense" : ""}]]
+        }
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- report
+
+proc ircap::findings::fF {v} {expr {$v eq "" ? "-" : [format %.3f [expr {$v * 1e15}]]}}
+proc ircap::findings::pct {v} {expr {$v eq "" ? "-" : [format %+.1f%% [expr {$v * 100}]]}}
+
+proc ircap::findings::report_text {libfile pins {arcs {}}} {
+    set out "ircap findings: $libfile\n"
+    append out "A pin is wrong when the library's rise or fall lies more than the value tolerance from ircap's transient\n"
+    append out "value (output switching), or its rise/fall split disagrees beyond the asymmetry tolerance.  Tolerances:\n"
+    variable tol
+    dict for {k v} $tol {append out [format "  %-11s %-6s %s\n" $k [lindex $v 0] [lindex $v 1]]}
+    append out "Values in fF; err = library / measured - 1.\n\n"
+    append out [format "%-18s %-5s %-6s %7s %7s | %7s %7s %7s %7s %7s %7s %7s | %7s %7s | %s\n" cell pin corner \
+        lib_r lib_f rise fall held ac plain routed deemb err_r err_f cause]
+    set errs {}
+    set nwrong 0
+    foreach p $pins {
+        append out [format "%-18s %-5s %-6s %7s %7s | %7s %7s %7s %7s %7s %7s %7s | %7s %7s | %s\n" \
+            [dict get $p cell] [dict get $p pin] [dict get $p corner] [fF [dict get $p lib_rise]] [fF [dict get $p lib_fall]] \
+            [fF [dict get $p rise]] [fF [dict get $p fall]] [fF [dict get $p held]] [fF [dict get $p ac]] \
+            [fF [expr {[dict get $p plain_rise] eq "" ? "" : [mean2 [dict get $p plain_rise] [dict get $p plain_fall]]}]] \
+            [fF [dict get $p routed]] [fF [dict get $p deembedded]] \
+            [pct [dict get $p err_rise]] [pct [dict get $p err_fall]] \
+            [expr {[dict get $p wrong] ? [dict get $p cause] : "ok"}]]
+        if {[dict get $p wrong]} {
+            incr nwrong
+            append out "    [dict get $p evidence]\n"
+        }
+        foreach k {err_rise err_fall} {if {[dict get $p $k] ne ""} {lappend errs [dict get $p $k]}}
+    }
+    if {[llength $arcs]} {
+        append out "\ntiming_sense, measured against the library:\n"
+        foreach a $arcs {
+            append out [format "  %-18s %s -> %s %-20s library %-15s measured %-15s %s\n" [dict get $a cell] \
+                [dict get $a related_pin] [dict get $a pin] [dict get $a timing_type] [dict get $a library_sense] \
+                [dict get $a measured_sense] [expr {[dict get $a wrong] ? "WRONG (timing_sense)" : "ok"}]]
+            if {[dict get $a wrong]} {incr nwrong}
+        }
+    }
+    set causes {}
+    foreach p $pins {if {[dict get $p wrong]} {dict incr causes [dict get $p cause]}}
+    append out "\nsummary: [llength $pins] pins, [expr {$nwrong}] findings"
+    dict for {c n} $causes {append out "; $c $n"}
+    append out "\n"
+    if {[llength $errs]} {
+        append out "median |err| [format %.1f%% [expr {100*[ircap::median [lmap e $errs {expr {abs($e)}}]]}]]\n"
+        append out "\nhistogram of the library's error against ircap (rise and fall):\n"
+        foreach {lo hi} {-1e9 -0.5 -0.5 -0.2 -0.2 -0.11 -0.11 0.11 0.11 0.2 0.2 0.5 0.5 1.0 1.0 1e9} {
+            set n 0
+            foreach e $errs {if {$e >= $lo && $e < $hi} {incr n}}
+            set lab [expr {$lo < -1e8 ? "< -50%" : ($hi > 1e8 ? ">= +100%" : [format "%+.0f%%..%+.0f%%" [expr {100*$lo}] [expr {100*$hi}]])}]
+            append out [format "  %-13s %3d %s\n" $lab $n [string repeat # $n]]
+        }
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- corrected Liberty
+
+# The user's library text with each wrong pin's capacitance, rise and fall
+# replaced by ircap's values, every change marked with the old value and
+# the cause; everything else as the user wrote it.
+proc ircap::findings::corrected_text {libfile pins} {
+    set h [ircap::cell::liberty_handle $libfile]
+    set text [ircap::read_file $libfile]
+    set u [ircap::liberty::units $h]
+    set scale [dict get $u cap]
+    # edits from the end of the file backwards, so offsets stay valid
+    set edits {}
+    foreach p $pins {
+        if {![dict get $p wrong] || [dict get $p rise] eq ""} continue
+        lassign [pin_span $text [dict get $p cell] [dict get $p pin] $libfile] ps pe
+        set new [dict create rise_capacitance [dict get $p rise] fall_capacitance [dict get $p fall] \
+            capacitance [mean2 [dict get $p rise] [dict get $p fall]]]
+        dict for {attr v} $new {
+            set body [string range $text $ps $pe]
+            set re "(?n)^(\[ \t\]*)$attr\[ \t\]*:\[ \t\]*(\[^;\n\]*);"
+            if {[regexp -indices $re $body all ind old]} {
+                set oldv [string trim [string range $body {*}$old]]
+                lappend edits [list [expr {$ps + [lindex $all 0]}] [expr {$ps + [lindex $all 1]}] \
+                    "[string range $body {*}$ind]$attr : [ircap::liberty::fmt [expr {$v / $scale}]]; /* ircap: was $oldv, [dict get $p cause] */"]
+            } else {
+                # absent: insert after the pin's opening line
+                set nl [string first \n $body]
+                lappend edits [list [expr {$ps + $nl + 1}] [expr {$ps + $nl}] \
+                    "            $attr : [ircap::liberty::fmt [expr {$v / $scale}]]; /* ircap: added, [dict get $p cause] */\n"]
+            }
+        }
+    }
+    foreach e [lsort -integer -decreasing -index 0 $edits] {
+        lassign $e s en rep
+        set text [string replace $text $s $en $rep]
+    }
+    return $text
+}
+
+# Start and end offsets of a pin group inside a cell group.
+proc ircap::findings::pin_span {text cell pin file} {
+    set cre "cell\[ \t\]*\\(\[ \t\]*\"?[regsub -all {\W} $cell {\\&}]\"?\[ \t\]*\\)"
+    if {![regexp -indices $cre $text cm]} {ircap::fail write_liberty "$file: no cell '$cell'"}
+    set pre "pin\[ \t\]*\\(\[ \t\]*\"?[regsub -all {\W} $pin {\\&}]\"?\[ \t\]*\\)\[ \t\n\]*\[\{\]"
+    if {![regexp -indices -start [lindex $cm 1] $pre $text pm]} {ircap::fail write_liberty "$file: no pin '$pin' in '$cell'"}
+    set s [lindex $pm 1]
+    set depth 0
+    set n [string length $text]
+    for {set i $s} {$i < $n} {incr i} {
+        set ch [string index $text $i]
+        if {$ch eq "\{"} {incr depth} elseif {$ch eq "\}"} {
+            incr depth -1
+            if {$depth == 0} {return [list $s $i]}
+        }
+    }
+    ircap::fail write_liberty "$file: unbalanced braces in pin '$pin' of '$cell'"
+}

@@ -1,0 +1,110 @@
+# findings.test -- the audit of a user's Liberty: no false alarm on a clean
+# library, and each planted fault caught by a value outside its tolerance on
+# that pin (not by a simulator error), with the cause.
+source [file join [file dirname [info script]] common.tcl]
+set tmp [scratch findings]
+set env(IRCAP_QUIET) 1
+set cells {ircap_io__rxhys_1 ircap_io__tbuf_4}
+ircap::iocells::define $cells
+set csv [file join $tmp m.csv]
+file delete -force $csv
+
+proc show {f} {
+    # the pin, measured value, library value, tolerance and cause
+    set s [format "%s/%s: measured rise %s fall %s, library rise %s fall %s, tolerance %.0f%%, cause: %s" \
+        [dict get $f cell] [dict get $f pin] [ircap::eng [dict get $f rise] F] [ircap::eng [dict get $f fall] F] \
+        [ircap::eng [dict get $f lib_rise] F] [ircap::eng [dict get $f lib_fall] F] \
+        [expr {100 * [ircap::findings::tol value]}] [dict get $f cause]]
+    puts $s
+    return $s
+}
+proc audit {lib {rows ""}} {
+    global csv cells
+    if {$rows eq ""} {set rows [ircap::results::read $csv]}
+    return [qa_compare -liberty $lib -rows $rows -corner tt -netlist extracted -cells $cells]
+}
+proc finding {res cell pin} {
+    foreach f $res {if {[dict get $f cell] eq $cell && [dict get $f pin] eq $pin} {return $f}}
+    error "no row for $cell/$pin"
+}
+proc plant {from to map} {
+    set t [ircap::read_file $from]
+    set n [string map $map $t]
+    if {$n eq $t} {error "plant: nothing changed"}
+    ircap::write_atomic $to $n
+    return $to
+}
+
+test findings-0.1 {measure, audit the hand library, write the clean (corrected) one} -constraints ngspice -body {
+    char_pincap -cells $cells -netlists extracted -csv $csv
+    char_pincap -cells $cells -netlists extracted -output held -csv $csv
+    set res [audit [ircap::iocells::liberty]]
+    write_liberty -corrected [file join $tmp clean.lib]
+    write_findings [file join $tmp hand_findings.txt]
+    list [llength [lmap f $res {expr {[dict get $f wrong] ? 1 : [continue]}}]] [file exists [file join $tmp clean.lib]]
+} -result {3 1}
+
+test findings-0.2 {the clean library: no false alarm} -constraints ngspice -body {
+    set res [audit [file join $tmp clean.lib]]
+    lmap f $res {dict get $f wrong}
+} -result {0 0 0}
+
+test findings-1.1 {fault: rise and fall swapped on a pin whose measured split exceeds 5 %} -constraints ngspice -body {
+    set clean [ircap::read_file [file join $tmp clean.lib]]
+    # rxhys_1/A: swap the two values in the pin group
+    regexp {pin \("A"\) \{.*?fall_capacitance : ([0-9.]+);.*?rise_capacitance : ([0-9.]+);} $clean -> f r
+    set lib [plant [file join $tmp clean.lib] [file join $tmp swap.lib] \
+        [list "fall_capacitance : $f;" "fall_capacitance : $r;" "rise_capacitance : $r;" "rise_capacitance : $f;"]]
+    set fd [finding [audit $lib] ircap_io__rxhys_1 A]
+    show $fd
+    set split [expr {abs([ircap::findings::asym [dict get $fd rise] [dict get $fd fall]])}]
+    list [dict get $fd wrong] [dict get $fd cause] [expr {$split > 0.05}]
+} -result {1 {rise/fall swap} 1}
+
+test findings-1.2 {fault: capacitive_load_unit off by 1000} -constraints ngspice -body {
+    set lib [plant [file join $tmp clean.lib] [file join $tmp unit.lib] {{capacitive_load_unit(1.0000000000, "pf")} {capacitive_load_unit(1.0000000000, "ff")}}]
+    set res [audit $lib]
+    show [lindex $res 0]
+    lsort -unique [lmap f $res {dict get $f cause}]
+} -result {{unit error}}
+
+test findings-1.3 {fault: the receiver's input transistor length doubled (netlist)} -constraints ngspice -body {
+    # the layout ircap measures, with the gates on A drawn twice as long
+    set ext [ircap::cell::netlist ircap_io__rxhys_1 extracted]
+    set t [ircap::read_file $ext]
+    set out {}
+    set n 0
+    foreach line [split $t \n] {
+        if {[regexp {^X\S+ \S+ A \S+ } $line] && [regsub {l=0\.15\M} $line {l=0.3} line]} {incr n}
+        lappend out $line
+    }
+    set bad [file join $tmp rxhys_longL.spice]
+    ircap::write_atomic $bad [join $out \n]
+    define_cell -name ircap_io__rxhys_1 -kit sky130A -liberty [ircap::iocells::liberty] -extracted $bad
+    set rows [concat [char_pincap -cells ircap_io__rxhys_1 -netlists extracted -csv [file join $tmp bad.csv]] \
+        [char_pincap -cells ircap_io__rxhys_1 -netlists extracted -output held -csv [file join $tmp bad.csv]]]
+    ircap::iocells::define ircap_io__rxhys_1
+    set fd [finding [audit [file join $tmp clean.lib] $rows] ircap_io__rxhys_1 A]
+    show $fd
+    list [expr {$n >= 2}] [dict get $fd wrong] [dict get $fd cause]
+} -result {1 1 {device change}}
+
+test findings-1.4 {fault: the open dummy left out, fixture above 5 % of the pin} -constraints ngspice -body {
+    set rows [char_deembed -cells ircap_io__tbuf_4 -pins TE_B -no_open -csv [file join $tmp d.csv]]
+    set r [lindex [lmap x $rows {expr {[dict get $x netlist] eq "short_only" ? $x : [continue]}}] 0]
+    set cell [lindex [lmap x $rows {expr {[dict get $x netlist] eq "extracted" ? [dict get $x cgg] : [continue]}}] 0]
+    puts [format "tbuf_4/TE_B: cell alone %s, residue %s, tolerance %.0f%%, cause: %s" [ircap::eng $cell F] \
+        [ircap::eng [dict get $r residue] F] [expr {100*$ircap::deembed::residual_share}] [dict get $r status]]
+    list [dict get $r status] [expr {[dict get $r residue] > $ircap::deembed::residual_share * $cell}]
+} -result {{residual fixture} 1}
+
+test findings-2.1 {the corrected library: sta reads it with no warning, yosys maps with it} -constraints {ngspice sta yosys} -body {
+    set lib [file join $tmp clean.lib]
+    set log [run_sta "read_liberty $lib" $tmp]
+    set v [file join $tmp t.v]
+    ircap::write_atomic $v "module t(input a, input en_n, output z);\n  ircap_io__tbuf_4 u0 (.A(a), .TE_B(en_n), .Z(z));\nendmodule\n"
+    set rc [catch {exec env TMPDIR=/tmp yosys -p "read_liberty -lib $lib; read_verilog $v; hierarchy -top t; stat -liberty $lib" 2>@1} ylog]
+    list [regexp -nocase {warning|error} $log] $rc [regexp {ircap_io__tbuf_4} $ylog]
+} -result {0 0 1}
+
+cleanupTests
