@@ -30,13 +30,34 @@ Needs: ngspice 45, Magic 8.3, OpenSTA 3.x (`sta`), Yosys, Netgen, tclsh 8.6.
 
 or from tclsh: `lappend auto_path lib; package require ircap; namespace import ircap::*`.
 
-Commands so far:
+Commands:
 
 | command | what it does |
 |---|---|
 | `read_liberty FILE` | reads a Liberty file, returns a handle; cells are indexed at once and parsed when first asked for |
 | `write_liberty FILE -from LIB ?-cells LIST? ?-capacitive_load_unit ff\|pf? ?-name N?` | writes header, templates, cells, pins, timing in the chosen unit, atomically |
-| `report_liberty LIB ?-cells LIST?` | header units, thresholds, and pins with their capacitances in the library's unit |
+| `write_liberty -corrected FILE` | the audited user library with each wrong value replaced, every change marked |
+| `report_liberty LIB ?-cells LIST?` | header units, thresholds, pins with their capacitances in the library's unit |
+| `set_kit sky130A\|ihp-sg13g2 ?-models FILES?`, `set_corner tt\|ss\|ff` | process kit and corner (supply and temperature from the kit Liberty's operating_conditions) |
+| `define_cell -name N ?-liberty FILE\|kit? ?-netlist F? ?-layout F.mag? ?-extracted F? ?-pins ...?`, `define_pin` | a cell: pins, functions, pg_pins, netlists |
+| `char_pincap -cells L ?-method tran\|ac? ?-netlists {plain extracted}? ?-corners ...? ?-output switching\|held? ?-bias low\|high\|mid\|sweep? ?-states all\|chosen? ?-when EXPR? ?-jobs N?` | pin capacitance; results to build/results/pincap.csv |
+| `char_deembed -cells L ?-pins? ?-no_open? ?-dut F -open F -short F?` | a pin through its access routing, open-short de-embedded |
+| `char_timing -cells L ...` | NLDM timing arcs of the I/O cells (docs/TIMING.md) |
+| `qa_compare -reference kit\|LIB` | ircap against a reference library: error per pin, median and worst |
+| `qa_compare -liberty USER.lib`, `write_findings FILE` | audit a user's library: wrong pins, by how much, probable cause |
+
+Reports (each written by one command, figures printed by the script):
+
+| report | command |
+|---|---|
+| reports/tran_kit_agreement.txt | `bin/ircap run scripts/report_tran.tcl -out reports/tran_kit_agreement.txt` |
+| reports/tran_window.txt | `bin/ircap run bench/tran_window.tcl -out reports/tran_window.txt` |
+| reports/ac_miller.txt | `bin/ircap run scripts/report_ac.tcl -out reports/ac_miller.txt` |
+| reports/deembed.txt | `bin/ircap run scripts/report_deembed.tcl -out reports/deembed.txt` |
+| reports/cref_study.txt | `bin/ircap run scripts/cref_study.tcl -out reports/cref_study.txt` |
+| reports/findings_iocells_tt.txt, reports/ircap_io__tt_025C_1v80.corrected.lib | `bin/ircap run scripts/report_findings.tcl` |
+
+See docs/DEVELOPING.md for how the layers fit.
 
 Inside ircap every value is SI (F, s, V, A); the library's units apply only
 when reading and writing Liberty.
