@@ -9,7 +9,7 @@ set secs [expr {[clock seconds] - $t0}]
 set cmp [qa_compare -reference kit -rows $rows]
 set out "ircap transient method against the kit's tables (sky130_fd_sc_hd)\n"
 append out "method: ramp on the pin from an ideal source, charge over the input ramp alone / swing;\n"
-append out "slew: the kit table's index_1 point [ircap::tran::default_slew_index] (0-based), load: index_2 point [ircap::tran::default_load_index] of each cell's own table;\n"
+append out "slew: the kit table's index_1 point nearest 100 ps (index 3, 122 ps), load: index_2 point [ircap::tran::default_load_index] of each cell's own table;\n"
 append out "states: every sensitising state measured, combined by their mean (bench/tran_window.tcl).\n"
 append out "corners: supply and temperature from each kit Liberty's operating_conditions.\n\n"
 append out [ircap::qa::report_text $cmp]

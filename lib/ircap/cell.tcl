@@ -274,12 +274,15 @@ proc ircap::cell::sensitise {name pin} {
     set others [lsearch -all -inline -not -exact $ins $pin]
     # the clock pins of flops and latches, and the functions to watch
     set clocks {}
+    set async {}
     set watch {}   ;# {label fn tristate_fn}
     foreach g [dict get $c seq] {
         set a [dict get $g attrs]
         set ck [expr {[dict exists $a clocked_on] ? [dict get $a clocked_on] : ([dict exists $a enable] ? [dict get $a enable] : "")}]
         set ns [expr {[dict exists $a next_state] ? [dict get $a next_state] : ([dict exists $a data_in] ? [dict get $a data_in] : "")}]
         if {$ck ne ""} {lappend clocks $ck}
+        # asynchronous clear and preset must stay inactive
+        foreach a2 {clear preset} {if {[dict exists $a $a2]} {lappend async [dict get $a $a2]}}
         if {$ns ne ""} {lappend watch [list "[lindex [dict get $g names] 0].next_state" $ns "" $ck]}
     }
     dict for {o d} [dict get $c pins] {
@@ -292,7 +295,10 @@ proc ircap::cell::sensitise {name pin} {
     }
     set clockpins {}
     foreach ck $clocks {foreach v [support $ck] {lappend clockpins $v}}
-    set isclock [expr {$pin in $clockpins}]
+    set asyncpins {}
+    foreach ax $async {foreach v [support $ax] {lappend asyncpins $v}}
+    # a clock, clear or preset pin toggles the flop whatever the data
+    set isclock [expr {$pin in $clockpins || $pin in $asyncpins}]
     set states {}
     set n [llength $others]
     for {set m 0} {$m < (1 << $n)} {incr m} {
@@ -301,6 +307,17 @@ proc ircap::cell::sensitise {name pin} {
         foreach o $others {dict set st $o [expr {($m >> ($n - 1 - $i)) & 1}]; incr i}
         set hit {}
         set kind comb
+        set blocked 0
+        foreach ax $async {
+            # the pin's own clear/preset is what it toggles
+            if {$pin in [support $ax]} continue
+            foreach pv {0 1} {
+                set a $st; dict set a $pin $pv
+                foreach x [support $ax] {if {![dict exists $a $x]} {dict set a $x 0}}
+                if {[eval_fn $ax $a]} {set blocked 1}
+            }
+        }
+        if {$blocked} continue
         if {$isclock} {
             # a clock pin toggles the flop whatever the data: every state
             # counts; data held as the state says

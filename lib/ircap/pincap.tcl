@@ -38,7 +38,11 @@ proc ircap::pincap::conditions {cellname corner opts} {
                 ircap::fail char_pincap "cell '$cellname': no delay table to take the $what from; give $key"
             }
             set i [dict get $opts $idx]
-            if {$i < 0 || $i >= [llength $list]} {
+            if {$i eq "auto"} {
+                # the table point nearest the target transition
+                set i [nearest_index $list [expr {$what eq "slew" ? $ircap::tran::slew_target : $ircap::tran::load_target}]]
+            }
+            if {![string is integer -strict $i] || $i < 0 || $i >= [llength $list]} {
                 ircap::fail char_pincap "$idx $i is outside the table's [llength $list] points"
             }
             dict set out $what [lindex $list $i]
@@ -51,6 +55,16 @@ proc ircap::pincap::conditions {cellname corner opts} {
 # A short folder tag for a set of conditions.
 proc ircap::pincap::cond_tag {cond} {
     return [format "s%.4gps-l%.4gfF" [expr {[dict get $cond slew] * 1e12}] [expr {[dict get $cond load] * 1e15}]]
+}
+
+proc ircap::pincap::nearest_index {list target} {
+    set best 0
+    set i 0
+    foreach x $list {
+        if {abs(log($x / $target)) < abs(log([lindex $list $best] / $target))} {set best $i}
+        incr i
+    }
+    return $best
 }
 
 # The Liberty a cell is compared with at a corner: the kit's for kit cells,

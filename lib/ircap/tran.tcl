@@ -11,10 +11,15 @@
 # window (the choice is measured: bench/tran_window.tcl).
 
 namespace eval ircap::tran {
-    # Default points of the kit's delay-table indices (0-based), chosen by
-    # measurement (bench/tran_window.tcl, reports/tran_window.txt).
-    variable slew_index 3
+    # Default points of the kit's delay-table indices: the slew point
+    # nearest 100 ps (sky130 hd: index 3, 122 ps, reports/tran_window.txt;
+    # IHP sg13g2: index 1, 97 ps, reports/ihp_sg13g2.txt) and the load
+    # point 3 (the middle of seven; the load moves the result by under
+    # 1 %, reports/tran_window.txt).
+    variable slew_index auto
+    variable slew_target 100e-12
     variable load_index 3
+    variable load_target {}
     variable settle 2e-9      ;# before the first edge: the .op state settles
     variable gap 5e-9         ;# after each ramp: the cell settles
 }
