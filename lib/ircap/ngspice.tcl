@@ -1,12 +1,26 @@
 # ngspice.tcl -- run decks in ngspice batch mode and parse what comes back;
 # thin job control for running several decks at once.
 #
-# A job is a dict: id dir deck info (kit corner info, for .spiceinit and env)
-# expect (the .meas names the deck must produce).  A finished job adds
+# A job is a dict: id name dir text info (kit corner info, for .spiceinit
+# and env) expect (the .meas names the deck must produce).  A finished job adds
 #   status ok|error  values {name value}  errors {name message}
-#   message (why the whole run failed)  log (file)  seconds (wall time)
+#   message (why the whole run failed)  log (file)  seconds (launch to exit)
+#   start (epoch s)  ngspice_seconds (ngspice's own "Total elapsed time")
+#   threads (ngspice's thread count)  rc (ngspice's exit status)
 # A run that fails, does not converge or measures nothing is an error for
 # every measurement it owed, with ngspice's own words; never a default.
+#
+# Every job runs the same shell line (job_line): cd to its folder, ngspice
+# -b on its deck into ngspice.log, exit status into ngspice.rc.  The
+# built-in workers run that line; an engine (GNU parallel, Slurm; see
+# launch.tcl) runs the same lines from a job list.  Either way the job is
+# finished by `finish` from its folder, so results are identical.
+#
+# Threads: ngspice's BSIM4 is OpenMP-parallel, and ngspice sets its thread
+# count itself at every circuit setup (omp_set_num_threads from the
+# num_threads variable, 2 when unset), which overrides OMP_NUM_THREADS.
+# So the thread count goes into the folder's .spiceinit (set num_threads);
+# OMP_NUM_THREADS is set as well for any other OpenMP code.
 
 namespace eval ircap::ngspice {
     variable running   ;# pipe channel -> job
@@ -15,23 +29,72 @@ namespace eval ircap::ngspice {
     variable pending
     variable finished
     variable t0
+    # more threads than this per process do not pay on a standard cell, and
+    # cost dearly when the machine is busy
+    # (bench/speed.tcl prints the sweep); IRCAP_THREADS overrides
+    variable max_threads 2
 }
 
+# The default worker count: IRCAP_JOBS, else the machine's cores.
 proc ircap::ngspice::cores {} {
     if {[info exists ::env(IRCAP_JOBS)] && [string is integer -strict $::env(IRCAP_JOBS)]} {
         return $::env(IRCAP_JOBS)
     }
-    if {![catch {exec nproc} n] && [string is integer -strict $n]} {return $n}
+    return [hw_cores]
+}
+
+# The machine's cores (what threads are shared out of).
+proc ircap::ngspice::hw_cores {} {
+    if {![catch {exec nproc} n] && [string is integer -strict $n] && $n > 0} {return $n}
     return 1
 }
 
-# Write a job's deck and .spiceinit into its folder.
-proc ircap::ngspice::prepare {job} {
+# Threads per ngspice process when `workers` run at once: cores / workers,
+# at most max_threads, at least 1.
+proc ircap::ngspice::threads_for {workers} {
+    if {[info exists ::env(IRCAP_THREADS)] && [string is integer -strict $::env(IRCAP_THREADS)]
+        && $::env(IRCAP_THREADS) > 0} {
+        return $::env(IRCAP_THREADS)
+    }
+    variable max_threads
+    return [expr {max(1, min([hw_cores] / max(1, $workers), $max_threads))}]
+}
+
+# Write a job's deck and .spiceinit (the kit's, plus the thread count)
+# into its folder; remove what an earlier run left.
+proc ircap::ngspice::prepare {job {threads 1}} {
     set dir [dict get $job dir]
     ircap::kit::prepare_rundir [dict get $job info] $dir
+    set si [file join $dir .spiceinit]
+    set text [expr {[file exists $si] ? [ircap::read_file $si] : ""}]
+    if {$text ne "" && ![string match *\n $text]} {append text \n}
+    append text "* ircap: ngspice threads per process (BSIM4 OpenMP)\nset num_threads=$threads\n"
+    ircap::write_atomic $si $text
+    file delete -force [file join $dir ngspice.log] [file join $dir ngspice.rc]
     set deck [file join $dir [dict get $job name]]
     ircap::write_atomic $deck [dict get $job text]
     return $deck
+}
+
+# Quote a word for sh.
+proc ircap::ngspice::shq {s} {
+    return "'[string map {' '\\''} $s]'"
+}
+
+# Environment for a child: the kit's variables, and the thread count.
+proc ircap::ngspice::child_env {job threads} {
+    set env {}
+    if {[dict exists $job info env]} {
+        dict for {k v} [dict get $job info env] {lappend env $k $v}
+    }
+    lappend env OMP_NUM_THREADS $threads
+    return $env
+}
+
+# The one shell line that runs a job: one line of a job list.
+proc ircap::ngspice::job_line {job threads} {
+    set assign [join [lmap {k v} [child_env $job $threads] {string cat $k= [shq $v]}]]
+    return "cd [shq [dict get $job dir]] && { $assign ngspice -b [shq [dict get $job name]] > ngspice.log 2>&1; echo \$? > ngspice.rc; }"
 }
 
 # Parse an ngspice batch log: measurement values and the error lines.
@@ -63,6 +126,23 @@ proc ircap::ngspice::parse_log {text expect} {
     return [list $values $errors $fatal]
 }
 
+# ngspice's own time for the whole run ("Total elapsed time"), or "".
+proc ircap::ngspice::own_seconds {text} {
+    if {[regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text -> s]} {return $s}
+    return ""
+}
+
+# A job's exit status from its folder (ngspice.rc), or "" if it never ran.
+proc ircap::ngspice::read_rc {dir} {
+    set f [file join $dir ngspice.rc]
+    if {![file exists $f]} {return ""}
+    set rc [string trim [ircap::read_file $f]]
+    return [expr {[string is integer -strict $rc] ? $rc : ""}]
+}
+
+# Finish a job from its folder: the one path for the built-in workers and
+# for every launcher.  rc "" means the job never ran (or died before it
+# could write ngspice.rc).
 proc ircap::ngspice::finish {job log rc seconds} {
     set text [expr {[file exists $log] ? [ircap::read_file $log] : ""}]
     lassign [parse_log $text [dict get $job expect]] values errors fatal
@@ -70,14 +150,21 @@ proc ircap::ngspice::finish {job log rc seconds} {
     dict set job errors $errors
     dict set job log $log
     dict set job seconds $seconds
+    dict set job ngspice_seconds [own_seconds $text]
     dict set job fatal $fatal
-    if {$rc != 0 && [dict size $errors] == 0 && [llength [dict get $job expect]] == 0} {
+    dict set job rc $rc
+    if {$rc eq "" && ![file exists $log]} {
+        set why "job did not run: no ngspice.log in [dict get $job dir]"
+        foreach n [dict get $job expect] {dict set errors [string tolower $n] $why}
+        if {![llength [dict get $job expect]]} {dict set errors run $why}
+    } elseif {$rc ne "" && $rc != 0 && [dict size $errors] == 0 && [llength [dict get $job expect]] == 0} {
         dict set errors run "ngspice exited with status $rc"
     }
+    dict set job errors $errors
     if {[dict size $errors]} {
         dict set job status error
         set msg [expr {[llength $fatal] ? [join [lrange $fatal 0 2] "; "] : [lindex $errors 1]}]
-        if {$rc != 0} {set msg "ngspice exit $rc: $msg"}
+        if {$rc ne "" && $rc != 0} {set msg "ngspice exit $rc: $msg"}
         dict set job message $msg
     } else {
         dict set job status ok
@@ -86,26 +173,15 @@ proc ircap::ngspice::finish {job log rc seconds} {
     return $job
 }
 
-# Environment for a child: the kit's variables, and one thread per process
-# when several run at once, so the machine is not oversubscribed.
-proc ircap::ngspice::child_env {job threads} {
-    set env {}
-    dict for {k v} [dict get $job info env] {lappend env $k $v}
-    lappend env OMP_NUM_THREADS $threads
-    return $env
-}
-
-proc ircap::ngspice::command {job deck} {
-    set dir [dict get $job dir]
-    return [list sh -c {cd "$1" && exec ngspice -b "$2" > ngspice.log 2>&1} sh $dir [file tail $deck]]
-}
-
 # Run one job now (blocking).
 proc ircap::ngspice::run {job} {
     return [lindex [run_all [list $job] -jobs 1] 0]
 }
 
 # Run jobs with at most -jobs N at once; a progress line per finished job.
+# -launcher: "" or builtin (these workers), parallel (GNU parallel runs the
+# job list), write (write the job list and the engine scripts, run nothing;
+# ircap::launch::collect reads the results back).
 # Returns the finished jobs in the order given.
 proc ircap::ngspice::run_all {jobs args} {
     variable running
@@ -115,18 +191,28 @@ proc ircap::ngspice::run_all {jobs args} {
     variable done
     array set o [list -jobs [cores] -label ngspice -launcher ""]
     ircap::parse_key_args run_all args o {-jobs -label -launcher}
+    ircap::check_argc run_all $args 0
+    ircap::check_oneof run_all -launcher $o(-launcher) [ircap::launch::engines]
+    if {![string is integer -strict $o(-jobs)] || $o(-jobs) < 1} {
+        ircap::fail run_all "-jobs '$o(-jobs)' is not a positive integer"
+    }
     set n [llength $jobs]
     if {$n == 0} {return {}}
-    set workers [expr {max(1, min($o(-jobs), $n))}]
-    set threads [expr {max(1, [cores] / $workers)}]
-    set pending {}
+    set workers [expr {min($o(-jobs), $n)}]
+    set threads [threads_for $workers]
+    set prepared {}
     set i 0
     foreach j $jobs {
         dict set j seq $i
-        dict set j deckfile [prepare $j]
-        lappend pending $j
+        dict set j threads $threads
+        dict set j deckfile [prepare $j $threads]
+        lappend prepared $j
         incr i
     }
+    if {$o(-launcher) ni {"" builtin}} {
+        return [ircap::launch::run $prepared $o(-launcher) $workers $threads $o(-label)]
+    }
+    set pending $prepared
     set finished {}
     set t0 [clock milliseconds]
     array unset running
@@ -138,61 +224,49 @@ proc ircap::ngspice::run_all {jobs args} {
             launch $j $threads
         }
         vwait ircap::ngspice::done
-        progress_line $o(-label) [llength $finished] $n
+        progress_line $o(-label) [llength $finished] $n [lindex $finished end] $t0
     }
-    set out {}
-    foreach j [lsort -integer -index 1 [lmap j $finished {list $j [dict get $j seq]}]] {
-        lappend out [lindex $j 0]
-    }
-    return $out
+    return [lsort -integer -command {apply {{a b} {expr {[dict get $a seq] - [dict get $b seq]}}}} $finished]
 }
 
 proc ircap::ngspice::launch {job threads} {
     variable running
-    set log [file join [dict get $job dir] ngspice.log]
-    # the child inherits ::env: set the job's variables, then put back
-    set saved {}
-    foreach {k v} [child_env $job $threads] {
-        lappend saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : [list 0 ""]}]
-        set ::env($k) $v
-    }
-    set cmd [command $job [dict get $job deckfile]]
-    set ch [open |$cmd r]
-    foreach {k old} $saved {
-        if {[lindex $old 0]} {set ::env($k) [lindex $old 1]} else {unset ::env($k)}
-    }
+    set ch [open |[list sh -c [job_line $job $threads] 2>@1] r]
     fconfigure $ch -blocking 0
     dict set job started [clock milliseconds]
     set running($ch) $job
-    fileevent $ch readable [list ircap::ngspice::reap $ch $log]
+    fileevent $ch readable [list ircap::ngspice::reap $ch]
 }
 
-proc ircap::ngspice::reap {ch log} {
+proc ircap::ngspice::reap {ch} {
     variable running
     variable finished
     variable done
     read $ch
     if {![eof $ch]} return
     fconfigure $ch -blocking 1
-    set rc 0
+    set shrc 0
     if {[catch {close $ch} err opts]} {
         set ec [dict get $opts -errorcode]
-        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+        set shrc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
     }
     set job $running($ch)
     unset running($ch)
-    set secs [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]
-    lappend finished [finish $job $log $rc $secs]
+    set started [dict get $job started]
+    set secs [expr {([clock milliseconds] - $started) / 1000.0}]
+    dict unset job started
+    dict set job start [expr {$started / 1000.0}]
+    set dir [dict get $job dir]
+    set rc [read_rc $dir]
+    if {$rc eq "" && $shrc != 0} {set rc $shrc}
+    lappend finished [finish $job [file join $dir ngspice.log] $rc $secs]
     incr done
 }
 
-proc ircap::ngspice::progress_line {label k n} {
-    variable t0
-    variable finished
+# done/total, the job just finished, elapsed time and an estimate of the rest.
+proc ircap::ngspice::progress_line {label k n job t0} {
     set el [expr {([clock milliseconds] - $t0) / 1000.0}]
     set eta [expr {$k ? $el / $k * ($n - $k) : 0}]
-    set j [lindex $finished end]
-    set st [dict get $j status]
     ircap::progress [format "%s %d/%d done (%s, %s) elapsed %.1f s, about %.0f s to go" \
-        $label $k $n [dict get $j id] $st $el $eta]
+        $label $k $n [dict get $job id] [dict get $job status] $el $eta]
 }

@@ -153,6 +153,13 @@ proc ircap::char_pincap {args} {
         }
     }
     set done [ngspice::run_all $jobs -jobs [dict get $o -jobs] -label char_pincap -launcher [dict get $o -launcher]]
+    # -launcher write: the job list is written for the user's engine; the
+    # results are read back later (ircap::launch::collect)
+    set st [lsort -unique [lmap j $done {dict get $j status}]]
+    if {$st eq "written"} {
+        progress "char_pincap: [llength $done] jobs written, not run: [dict get [lindex $done 0] message]"
+        return {}
+    }
     set rows {}
     foreach j $done {lappend rows {*}[${method}::collect $j]}
     # no ngspice run succeeded at all (models that do not load, say): an

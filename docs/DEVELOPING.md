@@ -26,7 +26,7 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | netlist.tcl | kit plain netlist, Magic extraction (`magic_extract kit cell ?mag?`), `ports file subckt`, `net_cap`, `ircap::spice_number` |
 | deck.tcl | templates/*.sp with `@NAME@` placeholders: `template name`, `fill text dict`, `fill_each name rows`; a missing value is an error |
 | cell.tcl | `define_cell`, `define_pin`, Liberty functions (`compile`, `eval_fn`, `support`), `sensitise cell pin`, `rail_of`, `cell::netlist name plain|extracted` |
-| ngspice.tcl | the runner: a job is {id name dir text info expect ...}; `run_all jobs -jobs N -label L` runs one ngspice per job, at most N at once, and returns the jobs with status ok/error, values (.meas name -> value), errors, message, log, seconds |
+| ngspice.tcl | the runner: a job is {id name dir text info expect ...}; `run_all jobs -jobs N -label L ?-launcher builtin|parallel|write?` runs one ngspice per job, at most N at once (or hands the job list to GNU parallel / writes it for Slurm, launch.tcl), and returns the jobs with status ok/error, values (.meas name -> value), errors, message, log, seconds |
 | results.tcl | the one CSV (build/results/pincap.csv) every method writes |
 | pincap.tcl | `char_pincap`: plan one job per cell/corner/netlist via `ircap::<method>::plan`, run, `collect` rows |
 | tran.tcl | the transient method |
