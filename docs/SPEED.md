@@ -62,7 +62,7 @@ scripts/setup installs it.
 
 Write the batch without running it, submit it, then read it back:
 
-    # in ircap (the char_pincap call ends with an error that names the folder:
+    # in ircap (char_pincap prints the folder and returns no rows:
     # nothing was measured yet, so no CSV is written)
     char_pincap -cells {...} -launcher write -jobs 64
     # or from the runner: ircap::ngspice::run_all $jobs -launcher write
