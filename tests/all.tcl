@@ -1,22 +1,48 @@
-# all.tcl -- run every tests/*.test in its own interpreter and print the
-# closing line "N passed, N failed".  Arguments go to tcltest::configure,
-# e.g. tclsh tests/all.tcl -file liberty.test
-package require tcltest 2.5
-namespace import tcltest::*
+# all.tcl -- run every tests/*.test in its own tclsh, print each file's
+# counts and wall time (the CI's stages), and end with "N passed, N failed".
+# usage: tclsh tests/all.tcl ?-file PATTERN? ?-quiet?
 set here [file dirname [file normalize [info script]]]
-configure -testdir $here -singleproc 0 {*}$argv
-# runAllTests resets its counts in cleanupTests: keep them first
-rename tcltest::cleanupTests tcltest::_cleanupTests
-proc tcltest::cleanupTests {args} {
-    array set ::totals [array get tcltest::numTests]
-    tailcall _cleanupTests {*}$args
+set pattern *.test
+set verbose 1
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    switch -- [lindex $argv $i] {
+        -file {set pattern [lindex $argv [incr i]]}
+        -quiet {set verbose 0}
+    }
 }
-set t0 [clock seconds]
-runAllTests
-set p $::totals(Passed)
-set f $::totals(Failed)
-# a test file that fails to source counts as a failure
-incr f [llength $tcltest::failFiles]
-puts "tests took [expr {[clock seconds] - $t0}] s"
-puts "$p passed, $f failed"
-exit [expr {$f > 0}]
+# the order is the CI's stages: the Liberty layer first, the landing check last
+set order {liberty pincap ac deembed cref iocells findings timing launch landing}
+set files [lsort [glob -nocomplain -directory $here $pattern]]
+set files [lsort -command [list apply {{order a b} {
+    set ia [lsearch $order [file rootname [file tail $a]]]
+    set ib [lsearch $order [file rootname [file tail $b]]]
+    if {$ia < 0} {set ia 99}
+    if {$ib < 0} {set ib 99}
+    if {$ia != $ib} {return [expr {$ia - $ib}]}
+    return [string compare $a $b]
+}} $order] $files]
+set passed 0
+set failed 0
+set t0 [clock milliseconds]
+foreach f $files {
+    set t1 [clock milliseconds]
+    set rc [catch {exec [info nameofexecutable] $f 2>@1} out]
+    set secs [expr {([clock milliseconds] - $t1) / 1000.0}]
+    set name [file tail $f]
+    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> nt np ns nf]} {
+        incr passed $np
+        incr failed $nf
+        set line [format "%-16s %4d passed %3d failed %3d skipped  %7.1f s" $name $np $nf $ns $secs]
+    } else {
+        # a file that does not get to its counts is a failure
+        incr failed
+        set line [format "%-16s did not finish (%7.1f s)" $name $secs]
+        set nf 1
+    }
+    if {$verbose || $nf > 0} {puts $out}
+    puts "stage $line"
+    flush stdout
+}
+puts [format "tests took %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
