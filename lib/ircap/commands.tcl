@@ -33,7 +33,7 @@ proc ircap::report_liberty {args} {
     set h [lindex $args 0]
     set hd [liberty::header $h]
     set u [dict get $hd units]
-    set out "library [dict get $hd name]  ([liberty::file_of $h])\n"
+    set out "library [dict get $hd name]  ([relpath [liberty::file_of $h]])\n"
     append out [format "  %-32s %s\n" time_unit [liberty::unit_string [dict get $u time] s]]
     append out [format "  %-32s %s\n" voltage_unit [liberty::unit_string [dict get $u voltage] V]]
     append out [format "  %-32s %s\n" current_unit [liberty::unit_string [dict get $u current] A]]

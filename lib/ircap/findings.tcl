@@ -204,7 +204,7 @@ proc ircap::findings::fF {v} {expr {$v eq "" ? "-" : [format %.3f [expr {$v * 1e
 proc ircap::findings::pct {v} {expr {$v eq "" ? "-" : [format %+.1f%% [expr {$v * 100}]]}}
 
 proc ircap::findings::report_text {libfile pins {arcs {}}} {
-    set out "ircap findings: $libfile\n"
+    set out "ircap findings: [ircap::relpath $libfile]\n"
     append out "A pin is wrong when the library's rise or fall lies more than the value tolerance from ircap's transient\n"
     append out "value (output switching), or its rise/fall split disagrees beyond the asymmetry tolerance.  Tolerances:\n"
     variable tol

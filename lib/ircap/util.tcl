@@ -155,3 +155,14 @@ proc ircap::progress {msg} {
     puts stderr "ircap: $msg"
     flush stderr
 }
+
+# A path as reports show it: relative to the repository, or under $PDK_ROOT.
+proc ircap::relpath {path} {
+    set p [file normalize $path]
+    set r [root]
+    if {[string first $r/ $p] == 0} {return [string range $p [string length $r/] end]}
+    if {[info exists ::env(PDK_ROOT)] && [string first $::env(PDK_ROOT)/ $p] == 0} {
+        return "\$PDK_ROOT/[string range $p [string length $::env(PDK_ROOT)/] end]"
+    }
+    return $path
+}
