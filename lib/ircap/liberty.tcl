@@ -861,3 +861,32 @@ proc ircap::liberty::set_header_attr {h key value} {
     check $h
     dict set L($h,header) attrs $key $value
 }
+
+# Retarget a built library's header to a supply and temperature: one
+# operating_conditions group (made the default), nom_* and the positive
+# voltage_map rails.   op: {voltage V temperature C ?process P?}
+proc ircap::liberty::set_operating_conditions {h name op} {
+    variable L
+    check $h
+    set hd $L($h,header)
+    set v [dict get $op voltage]
+    set oc [dict create process [expr {[dict exists $op process] ? [dict get $op process] : 1.0}] \
+        voltage $v temperature [dict get $op temperature] tree_type balanced_tree]
+    dict set hd operating_conditions [dict create $name $oc]
+    dict set hd default_operating_conditions $name
+    foreach {k x} [list nom_voltage $v nom_temperature [dict get $op temperature] nom_process [dict get $oc process]] {
+        dict set hd attrs $k [fmt $x]
+        dict set hd $k $x
+    }
+    set cx {}
+    foreach c [dict get $hd complex] {
+        lassign $c nm argv tok
+        if {$nm eq "voltage_map" && [llength $argv] == 2 && [string is double -strict [lindex $argv 1]]
+                && [lindex $argv 1] > 0} {
+            set argv [list [lindex $argv 0] [fmt $v]]
+        }
+        lappend cx [list $nm $argv $tok]
+    }
+    dict set hd complex $cx
+    set L($h,header) $hd
+}

@@ -1,0 +1,1 @@
+C@NAME@ @A@ 0 @VALUE@

@@ -1,0 +1,1 @@
+R@NAME@ @A@ @B@ @VALUE@

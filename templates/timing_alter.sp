@@ -1,0 +1,1 @@
+alter @ELEMENT@ = @VALUE@

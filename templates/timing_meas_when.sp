@@ -1,0 +1,1 @@
+meas tran @NAME@ when v(@NODE@)=@LEVEL@ cross=1 td=@TD@

@@ -1,0 +1,189 @@
+# timing.test -- char_timing on the I/O cells (issue 8): arcs and their
+# measured sense, the Liberty in OpenSTA and Yosys, the off-grid error of
+# the tables, the sense check with a planted fault, the path in OpenSTA
+# (SPEF, SDF) against ngspice for drives 2, 4 and 8, the model playback,
+# and a failed point reported as an error.  The full set of off-grid
+# points is in scripts/report_timing.tcl; here the two diagonals.
+source [file join [file dirname [info script]] common.tcl]
+
+set tmp [scratch timing]
+set env(IRCAP_QUIET) 1
+testConstraint pdk [expr {[info exists env(PDK_ROOT)] && [file isdirectory [file join $env(PDK_ROOT) sky130A]]}]
+set ::cells [ircap::iocells::define]
+set ::drivers {ircap_io__tbuf_2 ircap_io__tbuf_4 ircap_io__tbuf_8}
+set ::t_start [clock milliseconds]
+
+proc note {msg} {
+    puts "timing: $msg"
+    set f [open [file join $::tmp results.txt] a]; puts $f $msg; close $f
+}
+file delete [file join $tmp results.txt]
+
+# One characterisation for every test that needs it (all five cells, 7x7).
+proc result {} {
+    if {![info exists ::result]} {
+        set t0 [clock milliseconds]
+        set ::result [char_timing -cells $::cells -corners tt]
+        note [format "char_timing, 5 cells x 7x7 points + input capacitance: %.1f s" \
+            [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    }
+    return $::result
+}
+proc libfile {} {dict get [result] libraries tt file}
+
+# --- no tools needed
+test timing-1.1 {char_timing needs -cells} -body {
+    char_timing
+} -returnCodes error -match glob -result {char_timing: -cells missing. usage: char_timing -cells list*}
+
+test timing-1.2 {a bad option value names the command and the option} -body {
+    char_timing -cells ircap_io__tbuf_4 -slew_points 1
+} -returnCodes error -result {char_timing: -slew_points '1' is not an integer of at least 2}
+
+test timing-1.3 {an unknown cell is an error before anything runs} -body {
+    char_timing -cells no_such_cell
+} -returnCodes error -result {cell: no cell 'no_such_cell' defined (define_cell -name no_such_cell ...)}
+
+test timing-1.4 {bilinear lookup as OpenSTA: exact on a plane, extrapolates beyond the index} {
+    # v = 1 + 2 x + 3 y on a 3 x 3 grid
+    set i1 {0 1 3}; set i2 {0 2 4}
+    set rows [lmap x $i1 {lmap y $i2 {expr {1 + 2*$x + 3*$y}}}]
+    list [ircap::timing::lookup $i1 $i2 $rows 0.5 1.0] [ircap::timing::lookup $i1 $i2 $rows 2.0 3.0] \
+        [ircap::timing::lookup $i1 $i2 $rows 4.0 5.0]
+} {5.0 14.0 24.0}
+
+test timing-1.5 {the arcs of a tri-state driver come from its functions} {
+    lmap a [ircap::timing::cell_arcs ircap_io__tbuf_4] {list [dict get $a pin] [dict get $a kind] [dict get $a states]}
+} {{A comb {{TE_B 0}}} {TE_B tristate {{A 0} {A 1}}}}
+
+test timing-1.6 {check_sense reports a disagreement, not a tool error} {
+    # the hand-written library says negative_unate for the enable
+    set h [ircap::cell::liberty_handle [ircap::iocells::liberty]]
+    set meas [list [dict create cell ircap_io__tbuf_2 out Z pin A type combinational sense positive_unate] \
+        [dict create cell ircap_io__tbuf_2 out Z pin TE_B type three_state_enable sense positive_unate] \
+        [dict create cell ircap_io__tbuf_2 out Z pin TE_B type three_state_disable sense positive_unate]]
+    ircap::timing::check_sense $h ircap_io__tbuf_2 $meas
+} {{cell ircap_io__tbuf_2 pin Z related_pin TE_B timing_type three_state_enable library_sense negative_unate measured_sense positive_unate}}
+
+# --- characterisation
+test timing-2.1 {every arc has full tables and the sense its response shows} -constraints {pdk ngspice} -body {
+    set out {}
+    foreach a [dict get [result] arcs] {
+        set full 1
+        dict for {tn rows} [dict get $a tables] {foreach row $rows {foreach v $row {if {![string is double -strict $v]} {set full 0}}}}
+        lappend out [list [regsub {^ircap_io__} [dict get $a cell] ""] [dict get $a pin] [dict get $a type] \
+            [dict get $a sense] [dict size [dict get $a tables]] $full]
+    }
+    set out
+} -result {{rxhys_1 A combinational positive_unate 4 1} {tbuf_2 A combinational positive_unate 4 1} {tbuf_2 TE_B three_state_enable negative_unate 4 1} {tbuf_2 TE_B three_state_disable positive_unate 4 1} {tbuf_4 A combinational positive_unate 4 1} {tbuf_4 TE_B three_state_enable negative_unate 4 1} {tbuf_4 TE_B three_state_disable positive_unate 4 1} {tbuf_8 A combinational positive_unate 4 1} {tbuf_8 TE_B three_state_enable negative_unate 4 1} {tbuf_8 TE_B three_state_disable positive_unate 4 1} {lrbuf_1 A combinational positive_unate 4 1}}
+
+test timing-2.2 {OpenSTA reads the library with no warning and no error} -constraints {pdk ngspice sta} -body {
+    lassign [ircap::timing::sta_read [libfile] [file join $::tmp sta]] log bad
+    set bad
+} -result {}
+
+test timing-2.3 {Yosys reads the library and maps a register bank onto a tri-state bus} -constraints {pdk ngspice yosys} -body {
+    lassign [ircap::timing::yosys_check [libfile] sky130A tt [file join $::tmp yosys]] log err ycells
+    note "yosys mapped cells: $ycells"
+    list [llength $err] [dict get $ycells ircap_io__rxhys_1] [dict get $ycells ircap_io__tbuf_2] \
+        [dict get $ycells ircap_io__tbuf_4] [dict get $ycells ircap_io__tbuf_8] [dict get $ycells sky130_fd_sc_hd__dfxtp_1]
+} -result {0 1 1 2 1 4}
+
+test timing-2.4 {off-grid: bilinear lookup within 5 % of direct runs, worst case, every arc} -constraints {pdk ngspice} -body {
+    set t0 [clock milliseconds]
+    lassign [ircap::timing::offgrid [result] $::cells sample] rows failed
+    set wd 0.0; set wt 0.0; set arcs {}
+    foreach x $rows {
+        dict set arcs [list [dict get $x cell] [dict get $x pin] [dict get $x type] [dict get $x table]] 1
+        set e [expr {abs([dict get $x error])}]
+        if {[string match cell_* [dict get $x table]]} {set wd [expr {max($wd, $e)}]} else {set wt [expr {max($wt, $e)}]}
+    }
+    note [format "off-grid (two diagonals of interval middles, %d values over %d tables, %.1f s): worst delay %.2f %%, worst transition %.2f %%" \
+        [llength $rows] [dict size $arcs] [expr {([clock milliseconds] - $t0) / 1000.0}] [expr {100*$wd}] [expr {100*$wt}]]
+    list [llength $failed] [dict size $arcs] [expr {$wd <= 0.05}] [expr {$wt <= 0.05}]
+} -result {0 44 1 1}
+
+test timing-2.5 {a planted fault: the enable's sense inverted in a copy is found by the check} -constraints {pdk ngspice sta} -body {
+    set f [ircap::timing::plant_sense [libfile] [file join $::tmp fault.lib] ircap_io__tbuf_4 Z TE_B three_state_enable positive_unate]
+    # a tool reads it without complaint: only the measurement shows it
+    lassign [ircap::timing::sta_read $f [file join $::tmp sta]] log bad
+    set good [ircap::timing::check_sense [dict get [result] libraries tt handle] ircap_io__tbuf_4 [dict get [result] arcs]]
+    set found [ircap::timing::check_sense [ircap::liberty::read $f] ircap_io__tbuf_4 [dict get [result] arcs]]
+    list $bad $good $found
+} -result {{} {} {{cell ircap_io__tbuf_4 pin Z related_pin TE_B timing_type three_state_enable library_sense positive_unate measured_sense negative_unate}}}
+
+test timing-2.6 {the path: OpenSTA (Liberty + SPEF) within 10 % of ngspice, both edges, drives 2, 4, 8; SDF read back} -constraints {pdk ngspice sta} -body {
+    set t0 [clock milliseconds]
+    set pj [ircap::ngspice::run [ircap::timing::path_job [result] $::drivers tt]]
+    set ::path_job $pj
+    set ::path_ref [ircap::timing::path_collect $pj]
+    set sta [ircap::timing::path_sta [libfile] $::drivers "" "" [file join $::tmp path]]
+    set out {}
+    set bad {}
+    foreach tb $::drivers {
+        lappend bad {*}[dict get $sta $tb bad]
+        foreach e {rise fall} {
+            set s [dict get $sta $tb spef $e out]
+            set x [dict get $::path_ref $tb $e z delay]
+            set err [expr {$s / $x - 1}]
+            note [format "path %s %s: OpenSTA %.4f ns, ngspice %.4f ns, %+.2f %%; SDF read back %.4f ns" \
+                $tb $e [expr {$s*1e9}] [expr {$x*1e9}] [expr {100*$err}] [expr {[dict get $sta $tb sdf $e out]*1e9}]]
+            lappend out [expr {abs($err) <= 0.10}] [expr {abs([dict get $sta $tb sdf $e out] - $s) < 1e-14}]
+        }
+    }
+    note [format "path run + OpenSTA: %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    list [dict get $pj status] $bad $out
+} -result {ok {} {1 1 1 1 1 1 1 1 1 1 1 1}}
+
+test timing-2.7 {the written SPEF and SDF files are in place and OpenSTA logged nothing} -constraints {pdk ngspice sta} -body {
+    set n 0
+    foreach tb $::drivers {
+        set mod path_[regsub {^ircap_io__} $tb ""]
+        foreach ext {spef sdf} {if {[file size [file join $::tmp path $mod.$ext]] > 0} {incr n}}
+        foreach log [list [file join $::tmp path ${mod}_spef.log] [file join $::tmp path ${mod}_sdf.log]] {
+            if {[regexp -line -nocase {^\s*(warning|error)} [ircap::read_file $log]]} {incr n 100}
+        }
+    }
+    set n
+} -result 6
+
+test timing-2.8 {playback: the input model and the Thevenin output model against the transistor netlist} -constraints {pdk ngspice sta} -body {
+    set pb [ircap::timing::playback [result] $::path_job $::path_ref]
+    set ok 1
+    foreach e {rise fall} {
+        set d [dict get $pb pin $e]
+        note [format "playback input model %s: wire-end delay %+.2f %%, transition %+.2f %%" $e \
+            [expr {100*([dict get $d delay]/[dict get $d ref_delay]-1)}] [expr {100*([dict get $d trans]/[dict get $d ref_trans]-1)}]]
+        if {![string is double -strict [dict get $d delay]]} {set ok 0}
+    }
+    foreach tb $::drivers {
+        foreach e {rise fall} {
+            set d [dict get $pb thevenin $tb $e]
+            note [format "playback Thevenin %s %s: delay %+.2f %%, transition %+.2f %%" $tb $e \
+                [expr {100*([dict get $d delay]/[dict get $d ref_delay]-1)}] [expr {100*([dict get $d trans]/[dict get $d ref_trans]-1)}]]
+            if {[dict get $d delay] <= 0} {set ok 0}
+        }
+    }
+    set ok
+} -result 1
+
+test timing-2.9 {a point whose run is cut short is an error for that point, not a value} -constraints {pdk ngspice} -body {
+    set c ircap_io__rxhys_1
+    set drive [dict get [result] drive tt $c]
+    set fx [ircap::timing::fixtures $c f]
+    set pt [ircap::timing::point_timing {0 0} 100e-12 5e-15 $drive \
+        [ircap::timing::header_of [ircap::cell::get $c]] $fx]
+    # stop the transient before the output can switch
+    dict set pt t3 [expr {[dict get $pt t1] + 20e-12}]
+    dict set pt tstop [expr {[dict get $pt t1] + 40e-12}]
+    set job [ircap::timing::plan_job "short $c" $fx [list $pt] tt extracted [file join $::tmp short] "cut short"]
+    set j [ircap::ngspice::run $job]
+    lassign [ircap::timing::collect $j] samples senses errors
+    set ix [dict create index_1 {100e-12} index_2 {5e-15}]
+    set a [lindex [ircap::timing::assemble $c tt $ix $samples $senses $errors] 0]
+    list [llength $samples] [llength $errors] [regexp {did not switch|failed} [dict get [lindex $errors 0] message]] \
+        [llength [dict get $a missing]] [dict get $a tables cell_rise]
+} -result {0 1 1 4 {{{}}}}
+
+note [format "timing.test total: %.1f s" [expr {([clock milliseconds] - $::t_start) / 1000.0}]]
+cleanupTests

@@ -1,0 +1,210 @@
+# Timing arcs and the timed path (issue 8)
+
+`char_timing` measures NLDM tables of a cell's timing arcs in ngspice and
+writes them as Liberty; `scripts/report_timing.tcl` puts that Liberty
+through OpenSTA and Yosys and compares a timed path with one
+transistor-level transient. Code: `lib/ircap/timing.tcl`. Decks:
+`templates/timing_*.sp`, `templates/path_*`. Test: `tests/timing.test`.
+Figures: `reports/timing_tt.txt`. The report script prints every figure
+in that file.
+
+    char_timing -cells {ircap_io__rxhys_1 ircap_io__tbuf_4} -corners {tt ss ff} \
+        [-netlist extracted|plain] [-slew_points 7] [-load_points 7] [-jobs n] \
+        [-liberty_dir build/timing] [-pincap auto|rows]
+
+It returns a dict. `arcs` holds one dict per arc: cell, corner, out, pin,
+type, measured sense, index_1, index_2 and tables. `libraries` holds, per
+corner, the handle and the file `build/timing/ircap_io_timing__<oc>.lib`.
+The dict also has `drive`, `indices`, `pincap` and `seconds`. A point that
+fails (the run fails, a measurement fails, or the output does not switch)
+is an error for that point. The arc's table keeps a hole there, and
+`char_timing` stops with the list of failed points. No library is written
+in that case.
+
+## Measurement
+
+* **Arcs** come from the Liberty functions of the cell. Each input of
+  `function` gives a combinational arc, measured in its first sensitising
+  state (`cell::sensitise`). Each input of `three_state` gives a
+  `three_state_enable` arc and a `three_state_disable` arc, measured in
+  every state of the data inputs (for tbuf, A = 0 and A = 1).
+* **Fixtures**: one cell instance per arc (and per data state for the
+  tri-state arcs). One ngspice runs them all, once per cell and corner.
+  A `.control` loop does one transient per (input transition, load)
+  point. At each point it `alter`s the ramps, the load capacitors and the
+  resistors, runs, measures (`meas ... when`, `find`), and frees the
+  plot.
+  * Combinational: the input rises, then falls.
+  * Enable: the input goes from its disabling level to its enabling level.
+    Before the edge, a bleeder of 100 × R_drive to the opposite rail holds
+    the output.
+  * Disable: the input goes enabling → disabling → enabling. A resistor of
+    10 × R_drive pulls the output to the rail opposite the level it was
+    driven to.
+* **Thresholds** come from the Liberty header of the cells (the
+  hand-written library, ircap_io__tt_025C_1v80.lib):
+  * delay: from `input_threshold_pct_*` on the ideal ramp (the ramp's
+    crossing time is exact) to `output_threshold_pct_*` on the output;
+  * transition: the time between `slew_lower/upper_threshold_pct_*`,
+    divided by `slew_derate_from_library`;
+  * the input ramp is `tran::full_ramp` (0 to 100 %, table value × derate
+    between the slew thresholds).
+* **Disable convention**. The output is pulled by 10 × R_drive to the
+  rail opposite its driven level, so it sits at or beyond 91 % of the
+  swing while enabled. The delay runs from the input threshold to the
+  output crossing the output threshold (50 %).
+  * `cell_fall` = 1→Z and `cell_rise` = 0→Z, as OpenSTA reads them
+    (tr1Z, tr0Z).
+  * The transition is the 20–80 % time of the released output. It mostly
+    measures the resistor and is written because OpenSTA wants transition
+    tables on the arc.
+  * Why not a 10 %-of-swing criterion: in an exploratory run it put the
+    1→Z delay through zero at slow TE_B edges (the pull-up weakens before
+    TE_B reaches 50 %), where a relative interpolation error means
+    nothing.
+* **timing_sense** is measured, not read from the library:
+  * combinational: the output's direction after each input edge (same
+    direction: positive_unate, opposite: negative_unate, both: non_unate);
+  * enable (disable): the input edge after which the output is driven
+    (released). A falling edge gives negative_unate, a rising one
+    positive_unate.
+  * A driven level is one more than half the swing away from the pull
+    rail. Every fixture checks the level before and after each edge.
+* **Time step**: at most the fastest expected output edge / 25. In an
+  exploratory run on tbuf_4 (7 × 7), halving the step moved no value by
+  more than 0.4 %.
+* **Gaps** between edges come from the probe. The slowest output edge
+  settles (4 edges of 20–80 %). For the disable, the released output
+  passes the far slew threshold (2.2 time constants of the pull
+  resistor).
+
+## Index values (5 to 7 points, per cell from its drive)
+
+* **The probe** is one ngspice per corner for all cells: the first arc of
+  every output, at 20 ps input transition and at 5 fF and 50 fF loads. It
+  gives, per output edge, 20–80 % transition = t0 + k·C. The drive
+  resistance is R = k / ln 4. The probe sizes the index, the gaps, the
+  time step and the resistors.
+* **index_2 (load)**: geometric from 0.5 fF to C_max. C_max is the load at
+  which the slower output edge reaches the transition limit:
+  * 20 ns for a cell with a `three_state` output (a pad driver; edges of
+    at most 20 ns off chip);
+  * the library's `default_max_transition` (1.5 ns) otherwise.
+
+  C_max is written as the output's `max_capacitance`.
+* **index_1 (input transition)**: s_i = 10 ps + (1.5 ns − 10 ps) ·
+  (i/(n−1))², so 10 ps to `default_max_transition`. The delay bends most
+  with the input transition when the output switches while the input is
+  still moving (slow inputs). The square law keeps the last intervals
+  narrower than a geometric series would, and the last intervals held the
+  worst off-grid errors in exploratory runs with a geometric series.
+* **Input capacitance** comes from `char_pincap -method tran` on the same
+  netlists, one run per corner. The input transition is at the middle of
+  index_1. The load is at the middle of index_2 of the cell with the
+  smallest range. The rise and fall values are the mean over the
+  sensitising states, and `capacitance` is their mean.
+* **The Liberty** is built with `liberty::create` from the hand-written
+  library's header. Its operating conditions, nom_* and voltage_map are
+  retargeted to the corner from the kit's Liberty of that corner. Each
+  cell's pins and functions come from the hand-written library. The
+  output pin's own `capacitance` guess is dropped, because the output's
+  capacitance is in its tables. Templates `ircap_del_NxM` are added.
+
+## Off-grid check
+
+`ircap::timing::offgrid RESULT CELLS full|sample` runs the fixtures
+directly at the linear middle of every index interval on both axes (mode
+`sample` keeps the two diagonals). It compares each measured delay and
+transition with a bilinear lookup of the tables (`ircap::timing::lookup`,
+as OpenSTA's Table2: interval found on each axis, linear in each). The
+error is (table − direct) / direct. The bound is 5 % on the worst point
+of any arc.
+
+## Sense check
+
+`ircap::timing::check_sense LIB CELL ARCS` compares every timing group of
+CELL in library LIB with the measured arcs. It returns one finding
+`{cell pin related_pin timing_type library_sense measured_sense}` per
+disagreement, and one per arc present on one side only.
+`ircap::timing::plant_sense` writes a copy of a library with one arc's
+sense replaced. The test plants the enable's sense inverted: OpenSTA
+reads the copy without a word, and the check reports it.
+
+## The path
+
+The path runs pad input (ideal ramp, 0.5 ns input transition) →
+`ircap_io__rxhys_1` → routed wire → `ircap_io__tbuf_N` (TE_B tied low) →
+1 pF pad load. The 1 pF is a stated value: another chip's pin and a short
+trace. It lies inside the load index of all three drivers (C_max of
+tbuf_2 is about 2 pF); 5 pF would need edges near 50 ns on tbuf_2.
+
+* **Wire**: `cells/gen/path_wire.tcl` (Magic) draws the receiver and
+  tbuf_4, then routes Y to A. The route is met1 out of the receiver,
+  then 428 µm of met2 (0.14 µm), down, along and up, then met1 into the
+  driver. DRC is checked.
+  * It extracts a C-only deck (`ext2spice cthresh 0`) and an RC deck.
+    For the RC deck the layout is flattened, label W sits at the
+    receiver's pad, then `ext2sim` and `extresist` run on W. The results
+    go to `cells/path/`.
+  * `ircap::timing::wire` takes R as the series resistance of W's network
+    from the pad to the farthest node before the driver's gate branches.
+    The branches to device terminals (gate poly, drain contacts) belong
+    to the cells and are left out.
+  * It takes C as the sum of all capacitors on the net in the C-only
+    deck, coupling counted to ground. From this it subtracts the
+    capacitance of the two pin nets (rxhys/Y, tbuf_4/A) that the cells'
+    extracted netlists already hold.
+  * extresist lumps most of the net's capacitance at the driver end. The
+    route is one width of met2, so the wire is modelled as equal π
+    sections (10). ngspice and the SPEF use the same sections.
+* **SPEF**: `ircap::timing::write_spef` writes one net
+  (`*DESIGN_FLOW "PIN_CAP NONE"`: OpenSTA adds the Liberty pin
+  capacitance).
+* **OpenSTA** reads the Liberty, the Verilog (`templates/path_netlist.v`) and the
+  SPEF, sets `set_input_transition` and `set_load` to the values of the
+  SPICE run, and runs `report_checks -unconstrained` for the rising and
+  the falling input. `write_sdf` writes the SDF. A second OpenSTA run
+  reads the SDF in place of the SPEF and must give the same arrival. Every
+  log must hold no warning and no error.
+* **ngspice**: one transient holds the three paths (x2, x4, x8) on the
+  same input, with the same wire sections and load and the same extracted
+  cell netlists as the tables.
+* The error is (OpenSTA − ngspice) / ngspice at the pad output. The goal
+  is 3 % and the bound 10 %.
+
+## Playback (models neither tool reads)
+
+* **Input model of tbuf_4/A**: a subcircuit of Rin in series with Cgg to
+  ground.
+  * Cgg is char_pincap's transient value (rise and fall, one model per
+    edge). The AC method has not landed, so this is the value used.
+  * Rin is the gate poly branches of the pin in the Magic RC access deck
+    (`cells/<cell>/access/*_dut.rc.spice`), in parallel. The extracted
+    cell netlist has no resistance, so the reference path has none
+    either, and Rin's effect (Rin·Cgg under 1 ps) is part of the
+    difference.
+  * The receiver and the wire drive the model, and the wire-end waveform
+    is compared with the transistor path.
+* **Output of tbuf_N**: a Thevenin source, a linear ramp behind R, fitted
+  from the A→Z tables at the input transition the reference run shows at
+  A.
+  * R comes from the growth of the delay over the load interval that
+    holds the pad load.
+  * The ramp length comes from the transition at the smallest load.
+  * The ramp's middle is where the delay line of that interval meets zero
+    load, placed after the reference's own crossing at A.
+  * It drives the pad load. Delay and transition are compared with the
+    transistor path.
+  * A linear R fitted to the delay cannot also give the transition: the
+    transistor's edge is not exponential. The report prints both.
+
+## Run and regenerate
+
+    tclsh tests/all.tcl -file timing.test
+    bin/ircap run scripts/report_timing.tcl -out reports/timing_tt.txt
+    bin/ircap run scripts/report_timing.tcl -corner ss -out reports/timing_ss.txt
+    bin/ircap run scripts/report_timing.tcl -corner ff -out reports/timing_ff.txt
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/gen/path_wire.tcl
+
+Generated decks go to `build/runs/sky130A/<corner>/<netlist>/timing/`.
+Libraries, SPEF, SDF and the tool logs go to `build/timing/`.
