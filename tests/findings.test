@@ -98,6 +98,32 @@ test findings-1.4 {fault: the open dummy left out, fixture above 5 % of the pin}
     list [dict get $r status] [expr {[dict get $r residue] > $ircap::deembed::residual_share * $cell}]
 } -result {{residual fixture} 1}
 
+test findings-1.5 {fault: the enable pin's timing_sense inverted} -constraints ngspice -body {
+    # the measured direction of each arc of the driver x4 (a small table is
+    # enough for the sense)
+    set t [char_timing -cells ircap_io__tbuf_4 -corners tt -slew_points 2 -load_points 2 \
+        -liberty_dir $tmp -pincap [ircap::results::read $csv]]
+    set arcs [dict get $t arcs]
+    set clean [file join $tmp clean.lib]
+    set txt [ircap::read_file $clean]
+    # in tbuf_4's Z pin: the three_state_enable arc's sense, negative -> positive
+    set c0 [string first {cell ("ircap_io__tbuf_4")} $txt]
+    set k [string first {timing_type : "three_state_enable"} $txt $c0]
+    set g [string last {timing_sense : "negative_unate"} $txt $k]
+    set bad [string replace $txt $g [expr {$g + [string length {timing_sense : "negative_unate"}] - 1}] {timing_sense : "positive_unate"}]
+    set lib [file join $tmp sense.lib]
+    ircap::write_atomic $lib $bad
+    set res [qa_compare -liberty $lib -csv $csv -corner tt -netlist extracted -cells ircap_io__tbuf_4 -arcs $arcs]
+    set wrong [lmap f $res {expr {[dict exists $f timing_type] && [dict get $f wrong] ? $f : [continue]}}]
+    set cleanres [qa_compare -liberty $clean -csv $csv -corner tt -netlist extracted -cells ircap_io__tbuf_4 -arcs $arcs]
+    set falsealarm [lmap f $cleanres {expr {[dict get $f wrong] ? $f : [continue]}}]
+    foreach f $wrong {
+        puts [format "%s %s -> %s %s: library %s, measured %s, cause: %s" [dict get $f cell] [dict get $f related_pin] \
+            [dict get $f pin] [dict get $f timing_type] [dict get $f library_sense] [dict get $f measured_sense] [dict get $f cause]]
+    }
+    list [llength $wrong] [dict get [lindex $wrong 0] related_pin] [dict get [lindex $wrong 0] cause] [llength $falsealarm]
+} -result {1 TE_B timing_sense 0}
+
 test findings-2.1 {the corrected library: sta reads it with no warning, yosys maps with it} -constraints {ngspice sta yosys} -body {
     set lib [file join $tmp clean.lib]
     set log [run_sta "read_liberty $lib" $tmp]
