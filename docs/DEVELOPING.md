@@ -30,9 +30,14 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | results.tcl | the one CSV (build/results/pincap.csv) every method writes |
 | pincap.tcl | `char_pincap`: plan one job per cell/corner/netlist via `ircap::<method>::plan`, run, `collect` rows |
 | tran.tcl | the transient method |
+| ac.tcl | the small-signal method: two-port Y over frequency, Cgg with its flatness check, Rin, coupling, bias sweep |
 | cmath.tcl | complex numbers (tcllib math::complexnumbers) and 2x2 matrices |
-| deembed.tcl | open-short de-embedding equations |
+| deembed.tcl | open-short de-embedding equations; `char_deembed` (a pin through its access routing) |
+| cref.tcl | the 1.5 fF reference-capacitance study (transmission-line fixtures) |
+| timing.tcl | `char_timing`: NLDM arcs, measured timing_sense, the OpenSTA path check, playback (docs/TIMING.md) |
+| launch.tcl | job lists for GNU parallel and Slurm (docs/SPEED.md) |
 | qa.tcl | `qa_compare` against a reference Liberty |
+| findings.tcl | `qa_compare -liberty`: per-pin findings and causes, tolerances in one place, `write_findings`, the corrected Liberty |
 | shipped.tcl, iocells.tcl | the shipped kit cells and the project's own I/O cells (cells/) |
 
 ## Tests
