@@ -101,7 +101,7 @@ proc ircap::ac::plan {cellname corner view opts} {
         INCLUDES [ircap::deck::fill [ircap::deck::template include.sp] [dict create FILE [file tail $netfile]]] \
         VBIAS0 [lindex $bl 0] FIXTURES [ircap::deck::fill_each pincap_ac_fixture.sp $fixtures] \
         BIASES [join $bl] PPD $ppd FSTART $fstart FSTOP $fstop VECTORS [join $vectors]]]
-    set dir [ircap::build_dir runs $kit $corner $view ac-$mode [dict get $c name]]
+    set dir [ircap::build_dir runs $kit $corner $view ac-$mode [dict get $c name][ircap::pincap::part_tag $opts]]
     file mkdir $dir
     foreach b $bl {file delete -force [file join $dir ac_$b.txt]}
     file copy -force $netfile [file join $dir [file tail $netfile]]

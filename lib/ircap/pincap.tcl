@@ -52,6 +52,11 @@ proc ircap::pincap::conditions {cellname corner opts} {
     return $out
 }
 
+# A job that is part of a cell's pins runs in a folder of its own.
+proc ircap::pincap::part_tag {opts} {
+    return [expr {[dict exists $opts -part] ? "-[dict get $opts -part]" : ""}]
+}
+
 # A short folder tag for a set of conditions.
 proc ircap::pincap::cond_tag {cond} {
     return [format "s%.4gps-l%.4gfF" [expr {[dict get $cond slew] * 1e12}] [expr {[dict get $cond load] * 1e15}]]
@@ -65,6 +70,47 @@ proc ircap::pincap::nearest_index {list target} {
         incr i
     }
     return $best
+}
+
+# Fewer jobs than workers: split the largest cell's job by pins, so that
+# the longest cell does not set the wall time alone.  Each part loads the
+# models again (about 3 s), so a job is split only while workers are idle
+# (bench/speed.tcl measures the effect).
+proc ircap::pincap::rebalance {jobs method workers} {
+    while {[llength $jobs] < $workers} {
+        set best -1
+        set bestn 0
+        set i 0
+        foreach j $jobs {
+            set pins [lsort -unique [lmap {id m} [dict get $j meta] {dict get $m pin}]]
+            set n [dict size [dict get $j meta]]
+            if {[llength $pins] >= 2 && $n > $bestn} {set best $i; set bestn $n}
+            incr i
+        }
+        if {$best < 0} break
+        set j [lindex $jobs $best]
+        # pins in order of their fixture count, dealt to two parts
+        set count {}
+        dict for {id m} [dict get $j meta] {dict incr count [dict get $m pin]}
+        set parts {{} {}}
+        set load {0 0}
+        foreach {pin n} [lsort -integer -decreasing -stride 2 -index 1 $count] {
+            set k [expr {[lindex $load 0] <= [lindex $load 1] ? 0 : 1}]
+            lset parts $k [concat [lindex $parts $k] $pin]
+            lset load $k [expr {[lindex $load $k] + $n}]
+        }
+        set tag [expr {[dict exists $j part] ? [dict get $j part] : "p"}]
+        set new {}
+        foreach k {0 1} {
+            set o [dict merge [dict get $j opts] [list -pins [lindex $parts $k] -part $tag$k]]
+            set nj [ircap::${method}::plan [dict get $j cell] [dict get $j corner] [dict get $j netlist] $o]
+            dict set nj part $tag$k
+            dict set nj id "[dict get $nj id] part [lindex $parts $k]"
+            lappend new $nj
+        }
+        set jobs [lreplace $jobs $best $best {*}$new]
+    }
+    return $jobs
 }
 
 # The Liberty a cell is compared with at a corner: the kit's for kit cells,
@@ -152,6 +198,7 @@ proc ircap::char_pincap {args} {
             }
         }
     }
+    set jobs [pincap::rebalance $jobs $method [dict get $o -jobs]]
     set done [ngspice::run_all $jobs -jobs [dict get $o -jobs] -label char_pincap -launcher [dict get $o -launcher]]
     # -launcher write: the job list is written for the user's engine; the
     # results are read back later (ircap::launch::collect)

@@ -102,7 +102,7 @@ proc ircap::tran::plan {cellname corner view opts} {
     # one folder per set of conditions, so runs with other conditions
     # never share a deck
     set dir [ircap::build_dir runs $kit $corner $view \
-        tran-[dict get $opts -output]-[ircap::pincap::cond_tag $cond] [dict get $c name]]
+        tran-[dict get $opts -output]-[ircap::pincap::cond_tag $cond] [dict get $c name][ircap::pincap::part_tag $opts]]
     file mkdir $dir
     file copy -force $netfile [file join $dir [file tail $netfile]]
     return [dict create id "[dict get $c name] $corner $view" name $deckname dir $dir \
