@@ -75,13 +75,13 @@ proc ircap::ac::plan {cellname corner view opts} {
             # or with the pin high for -bias high
             set pinlev [expr {$mode eq "high"}]
             set row [dict create ID $id PIN $pin OUT $out STATE [ircap::cell::state_text $st] \
-                SUBCKT [dict get $c subckt] VOUT [expr {[level $c $out $pin $st $pinlev] ? $vdd : 0}]]
+                SUBCKT [dict get $c subckt] VOUT [expr {[ircap::cell::output_level $c $out $pin $st $pinlev] ? $vdd : 0}]]
             foreach x {a b} {
                 set conn [ircap::pincap::connect $c $ports $id$x $pin $st]
                 set holds {}
                 foreach p [ircap::cell::outputs $c] {
                     if {$p eq $out || $p ni $ports} continue
-                    set vh [expr {[level $c $p $pin $st $pinlev] ? $vdd : 0}]
+                    set vh [expr {[ircap::cell::output_level $c $p $pin $st $pinlev] ? $vdd : 0}]
                     lappend holds [ircap::deck::fill [ircap::deck::template load_held.sp] [dict create ID $id$x OUT $p VHOLD $vh]]
                 }
                 dict set row CONNECT_[string toupper $x] [join $conn]
@@ -111,16 +111,6 @@ proc ircap::ac::plan {cellname corner view opts} {
         vectors $vectors]
 }
 
-# An output's logic level with the pin at pinlev (flop states taken as 0).
-proc ircap::ac::level {c out pin st pinlev} {
-    set d [dict get $c pins $out]
-    if {![dict exists $d function]} {return 0}
-    set fn [dict get $d function]
-    set a $st
-    dict set a $pin $pinlev
-    foreach v [ircap::cell::support $fn] {if {![dict exists $a $v]} {dict set a $v 0}}
-    return [ircap::cell::eval_fn $fn $a]
-}
 
 # Read ac_<bias>.txt: {freqs {vector {re im} ...}} with wr_singlescale
 # (frequency once, then re im per vector).

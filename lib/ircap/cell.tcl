@@ -381,3 +381,15 @@ proc ircap::cell::filter_when {states when} {
     }
     return $out
 }
+
+# An output's logic level with the pin at pinlev and the other inputs in
+# state st (flop states taken as 0): the level a held output is tied to.
+proc ircap::cell::output_level {c out pin st pinlev} {
+    set d [dict get $c pins $out]
+    if {![dict exists $d function]} {return 0}
+    set fn [dict get $d function]
+    set a $st
+    dict set a $pin $pinlev
+    foreach v [support $fn] {if {![dict exists $a $v]} {dict set a $v 0}}
+    return [eval_fn $fn $a]
+}

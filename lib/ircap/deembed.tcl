@@ -61,7 +61,7 @@ proc ircap::deembed::plan {cellname pin corner files opts} {
     set s [lindex [ircap::pincap::states_for $cellname $pin [dict merge $opts {-states chosen -when ""}]] 0]
     set st [dict get $s state]
     set out [ircap::ac::port2 $c $s]
-    set vout [expr {[ircap::ac::level $c $out $pin $st 0] ? $vdd : 0}]
+    set vout [expr {[ircap::cell::output_level $c $out $pin $st 0] ? $vdd : 0}]
     set cellnet [ircap::cell::netlist $cellname extracted]
     set includes [list $cellnet]
     set fixtures {}

@@ -75,7 +75,7 @@ proc ircap::tran::plan {cellname corner view opts} {
             foreach p $ports {
                 if {[dict exists $c pins $p] && [dict get $c pins $p direction] in {output inout}} {
                     if {[dict get $opts -output] eq "held"} {
-                        set vh [expr {[held_level $c $p $pin $st] ? $vdd : 0}]
+                        set vh [expr {[ircap::cell::output_level $c $p $pin $st 0] ? $vdd : 0}]
                         lappend outs [ircap::deck::fill [ircap::deck::template load_held.sp] [dict create ID $id OUT $p VHOLD $vh]]
                     } else {
                         lappend outs [ircap::deck::fill [ircap::deck::template load_cap.sp] [dict create ID $id OUT $p LOAD [sp $load]]]
@@ -110,17 +110,6 @@ proc ircap::tran::plan {cellname corner view opts} {
         corner $corner netlist $view kit $kit vdd $vdd cond $cond opts $opts]
 }
 
-# The level an output is held at: its value before the rising edge
-# (pin low), flop states taken as 0.
-proc ircap::tran::held_level {c out pin st} {
-    set d [dict get $c pins $out]
-    if {![dict exists $d function]} {return 0}
-    set fn [dict get $d function]
-    set a $st
-    dict set a $pin 0
-    foreach v [ircap::cell::support $fn] {if {![dict exists $a $v]} {dict set a $v 0}}
-    return [ircap::cell::eval_fn $fn $a]
-}
 
 proc ircap::tran::collect {job} {
     set rows {}
