@@ -219,13 +219,7 @@ proc ircap::define_pin {args} {
     return $k(-name)
 }
 
-namespace eval ircap::cell {variable libhandles; array set libhandles {}}
-proc ircap::cell::liberty_handle {file} {
-    variable libhandles
-    set f [file normalize $file]
-    if {![info exists libhandles($f)]} {set libhandles($f) [ircap::liberty::read $f]}
-    return $libhandles($f)
-}
+proc ircap::cell::liberty_handle {file} {return [ircap::liberty::open $file]}
 
 # The netlist file of a view (plain | extracted), made on first use.
 proc ircap::cell::netlist {name view} {

@@ -48,8 +48,6 @@ namespace eval ircap::kit {
     variable current_kit sky130A
     variable model_override {}  ;# kit -> model files given by set_kit -models
     variable current_corner tt
-    variable libcache   ;# reference Liberty handles by path
-    array set libcache {}
 }
 
 proc ircap::kit::pdk_root {} {
@@ -102,10 +100,7 @@ proc ircap::kit::liberty_file {kit corner} {
 
 # Read (once) a reference Liberty; returns its handle.
 proc ircap::kit::liberty {kit corner} {
-    variable libcache
-    set p [liberty_file $kit $corner]
-    if {![info exists libcache($p)]} {set libcache($p) [ircap::liberty::read $p]}
-    return $libcache($p)
+    return [ircap::liberty::open [liberty_file $kit $corner]]
 }
 
 # Everything a deck needs to know of a corner:

@@ -238,6 +238,16 @@ proc ircap::liberty::unit_scale {file line what value base} {
 
 # ---------------------------------------------------------------- read
 
+# A library read once per file (by normalized path): the kit's references
+# and users' libraries are shared by every layer that asks for them.
+namespace eval ircap::liberty {variable opened; array set opened {}}
+proc ircap::liberty::open {file} {
+    variable opened
+    set f [file normalize $file]
+    if {![info exists opened($f)]} {set opened($f) [read $f]}
+    return $opened($f)
+}
+
 # Read FILE; returns a handle.  Nothing is kept when reading fails.
 proc ircap::liberty::read {file} {
     variable L

@@ -357,6 +357,8 @@ proc ircap::timing::fixture_samples {f pt b values errs vdd th idx} {
         if {$d < -0.5} {return fall}
         return none
     }}]
+    # a tri-state output is driven when it sits away from its bleeder's rail
+    set driven [list apply {{v rail vdd} {expr {abs($v - $rail) > 0.5 * $vdd}}}]
     switch -- [dict get $f kind] {
         comb {
             foreach e {1 2} edge [list $e1 $e2] from [list $v0 $v1] to [list $v1 $v2] {
@@ -370,7 +372,6 @@ proc ircap::timing::fixture_samples {f pt b values errs vdd th idx} {
         }
         enable {
             set rail [expr {[dict get $f pull] eq "0" ? 0.0 : $vdd}]
-            set driven [list apply {{v rail vdd} {expr {abs($v - $rail) > 0.5 * $vdd}}}]
             if {[{*}$driven $v0 $rail $vdd] || ![{*}$driven $v1 $rail $vdd]} {
                 error "output $o was not enabled by the [lindex $e1 0] edge of $p ([format %.3f $v0] V -> [format %.3f $v1] V, bleeder at [format %.2f $rail] V)"
             }
@@ -382,7 +383,6 @@ proc ircap::timing::fixture_samples {f pt b values errs vdd th idx} {
         }
         disable {
             set rail [expr {[dict get $f pull] eq "0" ? 0.0 : $vdd}]
-            set driven [list apply {{v rail vdd} {expr {abs($v - $rail) > 0.5 * $vdd}}}]
             if {![{*}$driven $v0 $rail $vdd] || [{*}$driven $v1 $rail $vdd] || ![{*}$driven $v2 $rail $vdd]} {
                 error "output $o was not released by the [lindex $e1 0] edge of $p and driven again by the [lindex $e2 0] edge ([format %.3f $v0] V -> [format %.3f $v1] V -> [format %.3f $v2] V, pulled to [format %.2f $rail] V)"
             }
