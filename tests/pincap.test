@@ -141,7 +141,9 @@ test tran-1.1 {ebufn_2 and mux2i_1, tt, extracted: median |error| within 10 %} -
 } -result {0 1 9}
 
 test tran-1.2 {the ramp window keeps the kit's rise > fall asymmetry on ebufn_2/A} -constraints ngspice -body {
-    set r [lindex [ircap::results::read [file join $tmp sample.csv]] 0]
+    foreach r [ircap::results::read [file join $tmp sample.csv]] {
+        if {[dict get $r cell] eq "sky130_fd_sc_hd__ebufn_2" && [dict get $r pin] eq "A"} break
+    }
     list [dict get $r pin] [expr {[dict get $r rise_capacitance] > [dict get $r fall_capacitance]}] \
         [expr {abs([dict get $r rise_settle] / [dict get $r fall_settle] - 1) < 0.01}]
 } -result {A 1 1}

@@ -68,7 +68,9 @@ proc ircap::results::write {rows {file ""}} {
     foreach r [read $file] {dict set all [row_key $r] $r}
     foreach r $rows {dict set all [row_key $r] $r}
     set out [join $columns ,]\n
-    dict for {k r} $all {
+    # Sorted by key, so the file does not depend on which worker finished first.
+    foreach k [lsort -dictionary [dict keys $all]] {
+        set r [dict get $all $k]
         append out [join [lmap c $columns {csv_field [expr {[dict exists $r $c] ? [dict get $r $c] : ""}]}] ,]\n
     }
     ircap::write_atomic $file $out
