@@ -21,14 +21,19 @@ append out "AC: port 1 the pin, port 2 the output held at its DC level, other in
 append out [format "  band %s-%s Hz, %d points/decade; a Cgg is used only where flat within %.0f%% over >= %.0f decade reaching %s Hz\n" \
     [ircap::eng $ircap::ac::fstart] [ircap::eng $ircap::ac::fstop] $ircap::ac::ppd [expr {100*$ircap::ac::flat_bound}] \
     $ircap::ac::min_decades [ircap::eng $ircap::ac::f_dyn]]
-append out "  low: pin at 0 V.  sweep: pin at $ircap::ac::sweep_points biases 0..VDD, Cgg averaged over the swing (trapezoid),\n"
-append out "  the charge per volt the transient method integrates.  Rin = real(1/Y11) at the top of the flat band.\n"
+append out "  low: pin at 0 V.  sweep: pin at $ircap::ac::sweep_points biases 0..VDD, then intervals split in further passes while\n"
+append out [format "  an interval's trapezoid error bound |C(b)-C(a)|h/2 exceeds %.2g %% of the mean (not below %.2g mV); Cgg integrated\n" \
+    [expr {100*$ircap::ac::refine_tol}] [expr {1e3*$ircap::ac::refine_min}]]
+append out "  over the swing (trapezoid): the charge per volt the transient method integrates.  Where no flat band reaches\n"
+append out "  [ircap::eng $ircap::ac::f_dyn] Hz (an internal stage at its switching point) the sweep reads the quasi-static plateau, flat from\n"
+append out "  [ircap::eng $ircap::ac::fstart] Hz over >= 1 decade.  pts: biases used (plateau: of them read from the plateau).\n"
+append out "  Rin = real(1/Y11) at the top of the flat band.\n"
 append out "  coupling = -imag(Y12)/omega, the capacitance from the pin to the held output.\n"
 append out "held: transient, output tied to a DC source; settle = charge until settled / swing (mean of rise, fall);\n"
 append out "  ramp = the input ramp window (mean of rise, fall).  switching: transient, output loaded (the tran method).\n"
 append out "Miller part = switching - held (ramp window), and its share of switching.  Values in fF, Rin in ohm.\n\n"
-append out [format "%-9s %-5s %-18s %7s %9s %-15s %8s | %7s %7s %6s | %7s %7s | %7s %6s\n" \
-    cell pin state "AC low" "Rin low" "flat band Hz" coupl "AC swp" "held st" "err" "held" "switch" Miller share]
+append out [format "%-9s %-5s %-18s %7s %9s %-15s %8s | %7s %8s %7s %6s | %7s %7s | %7s %6s\n" \
+    cell pin state "AC low" "Rin low" "flat band Hz" coupl "AC swp" "pts/plat" "held st" "err" "held" "switch" Miller share]
 set errs {}
 set refused {}
 set pinerr {}
@@ -49,10 +54,11 @@ foreach r $acsw {
         set e [expr {[dict get $r cgg] / $hs - 1}]
         lappend errs [expr {abs($e)}]
         dict lappend pinerr [list $cell $pin] $e
-        set swtxt [format "%7.3f %7.3f %+5.1f%%" [expr {[dict get $r cgg]*1e15}] [expr {$hs*1e15}] [expr {100*$e}]]
+        set swtxt [format "%7.3f %8s %7.3f %+5.1f%%" [expr {[dict get $r cgg]*1e15}] \
+            "[dict get $r bias_points]/[dict get $r plateau_points]" [expr {$hs*1e15}] [expr {100*$e}]]
     } else {
         lappend refused "$short/$pin ($state): [dict get $r message]"
-        set swtxt [format "%7s %7.3f %6s" refused [expr {$hs*1e15}] ""]
+        set swtxt [format "%7s %8s %7.3f %6s" refused "" [expr {$hs*1e15}] ""]
     }
     append out [format "%-9s %-5s %-18s %s | %s | %7.3f %7.3f | %7.3f %5.1f%%\n" $short $pin $state $lotxt $swtxt \
         [expr {$hr*1e15}] [expr {$sr*1e15}] [expr {$mil*1e15}] [expr {100*$mil/$sr}]]
@@ -61,17 +67,17 @@ set pinw {}
 dict for {k v} $pinerr {lappend pinw [expr {abs([tcl::mathop::+ {*}$v] / [llength $v])}]}
 append out "\nAC (sweep) against transient held (settle), per state: median |error| [format %.2f [expr {100*[ircap::median $errs]}]] %, worst [format %.2f [expr {100*[ircap::maxabs $errs]}]] % over [llength $errs] states\n"
 append out "per pin (mean over its states with a valid AC value): worst [format %.2f [expr {100*[ircap::maxabs $pinw]}]] % over [llength $pinw] pins (bound 5 %, goal 2 %)\n"
-append out "states beyond 5 %: where over the swing their Cgg peaks (a narrow high-gain region of an internal stage,\n"
-append out "which 49 bias points sample but cannot integrate as the transient's charge does):\n"
-foreach r $acsw {
-    if {[dict get $r status] ne "ok"} continue
-    set k [key $r]
-    set h $data(held,$k)
-    set hs [expr {([dict get $h rise_settle] + [dict get $h fall_settle]) / 2}]
-    if {abs([dict get $r cgg] / $hs - 1) <= 0.05} continue
+append out "the five largest Cgg peaks over the swing (narrow high-gain regions of an internal stage, which the\n"
+append out "refinement passes resolve):\n"
+set ok [lsearch -all -inline -index 1 -exact [lmap r $acsw {list $r [dict get $r status]}] ok]
+set ok [lmap x $ok {lindex $x 0}]
+foreach r [lrange [lsort -decreasing -command {apply {{a b} {
+        expr {[dict get $a peak_cgg] / [dict get $a cgg] < [dict get $b peak_cgg] / [dict get $b cgg] ? -1 : 1}}}} $ok] 0 4] {
     append out [format "  %s/%s (%s): swept mean %.3f fF, peak %.3f fF at %s V\n" [regsub {^sky130_fd_sc_hd__} [dict get $r cell] ""] \
         [dict get $r pin] [dict get $r state] [expr {[dict get $r cgg]*1e15}] [expr {[dict get $r peak_cgg]*1e15}] [dict get $r peak_bias]]
 }
+set pl [lmap r $ok {dict get $r bias_points}]
+append out "biases per state after refinement: [tcl::mathfunc::min {*}$pl] to [tcl::mathfunc::max {*}$pl]; passes at most [tcl::mathfunc::max {*}[lmap r $ok {dict get $r passes}]]\n"
 append out "states refused by the flatness check ([llength $refused]):\n"
 foreach x $refused {append out "  $x\n"}
 append out "\nruntime: $secs s wall (AC low, AC sweep, transient held and switching) on [ircap::ngspice::cores] workers\n"

@@ -38,6 +38,16 @@ test ac-1.4 {Y matrix sign: the port admittance is the current into the cell} {
     list [expr {[lindex $y 0 1] == 1e-6}] [expr {[lindex $y 1 1] == -1e-7}] [expr {[lindex $y 0 0] == 0}]
 } {1 1 1}
 
+test ac-1.5 {sweep refinement: only the interval with the step is split} {
+    ircap::ac::split_points {0 1 2} {1 1 5}
+} {1.5}
+
+test ac-1.6 {refused biases: bridged only when narrow and not at a rail} {
+    list [lrange [ircap::ac::refused_span {0 0.5 0.5002 1.8} {0.5001 m}] 0 0] \
+        [string match {*a rail*} [lindex [ircap::ac::refused_span {0.5 1.8} {0 m}] 2]] \
+        [string match {1 biases refused over 100 mV*} [lindex [ircap::ac::refused_span {0 0.5 0.6 1.8} {0.55 m}] 2]]
+} {1 1 1}
+
 # --- agreement with the transient method, output held (ebufn_2, tt, extracted)
 ircap::shipped::define sky130_fd_sc_hd__ebufn_2
 test ac-2.1 {AC over the swing against transient with the output held: within 5 %} -constraints ngspice -body {
@@ -53,5 +63,18 @@ test ac-2.1 {AC over the swing against transient with the output held: within 5 
     puts "ebufn_2 worst |AC - transient held| = [format %.2f [expr {100 * $worst}]] %"
     expr {$worst <= 0.05}
 } -result 1
+
+# a2bb2o_1/A1_N: a 4-5 fF Cgg peak a few mV wide at 0.78 V; 49 even
+# biases put the swept value 8 % above the transient's charge.
+ircap::shipped::define sky130_fd_sc_hd__a2bb2o_1
+test ac-2.2 {a narrow Cgg peak (a2bb2o_1/A1_N): refined sweep within 5 % of transient held} -constraints ngspice -body {
+    set csv [file join $tmp a2bb2o.csv]
+    set ac [lindex [char_pincap -cells sky130_fd_sc_hd__a2bb2o_1 -pins A1_N -states chosen -method ac -bias sweep -csv $csv] 0]
+    set th [lindex [char_pincap -cells sky130_fd_sc_hd__a2bb2o_1 -pins A1_N -states chosen -output held -csv $csv] 0]
+    set q [expr {([dict get $th rise_settle] + [dict get $th fall_settle]) / 2}]
+    set e [expr {abs([dict get $ac cgg] / $q - 1)}]
+    puts "a2bb2o_1/A1_N |AC - transient held| = [format %.2f [expr {100 * $e}]] % over [dict get $ac bias_points] biases"
+    list [dict get $ac status] [expr {$e <= 0.05}] [expr {[dict get $ac bias_points] > 49}]
+} -result {ok 1 1}
 
 cleanupTests

@@ -8,8 +8,13 @@
 # Port 2 is held, so the AC value is the output-held capacitance.
 
 namespace eval ircap::ac {
-    variable fstart 1e3        ;# analysis band: low enough to see slow nodes,
-    variable fstop 1e9         ;# high enough to pass every intrinsic pole
+    # Analysis band.  fstart is low enough that an internal stage at its
+    # switching point, its pole pulled down by a gain in the thousands,
+    # still shows its quasi-static plateau: from 1 kHz, fa_1/CIN and
+    # sdfxtp_1/SCE had biases over 2-5 mV with no plateau at all; from
+    # 1 Hz none (scripts/report_ac.tcl).  fstop passes every intrinsic pole.
+    variable fstart 1
+    variable fstop 1e9
     # The value is read from a flat band that reaches f_dyn: the transient
     # windows last at most ~5 ns, so charge that moves slower than
     # 1/(2 pi f_dyn) = 16 ns (a floating node between two off transistors
@@ -18,9 +23,18 @@ namespace eval ircap::ac {
     variable ppd 10            ;# points per decade
     variable flat_bound 0.01   ;# (max - min) / mean over the flat band
     variable min_decades 1.0   ;# the flat band must span at least this
-    variable sweep_points 49   ;# biases from 0 to VDD for -bias sweep: 37.5 mV
-                               ;# steps at 1.8 V keep the trapezoid within
-                               ;# 0.3 % of a 97-point sweep (ebufn_2)
+    variable sweep_points 49   ;# first biases from 0 to VDD for -bias sweep
+    # The sweep integrates Cgg over the swing.  An internal stage at its
+    # switching point puts a peak in Cgg a few mV wide (4-20 fF on a2bb2o_1,
+    # fa_1, sdfxtp_1 against 1.5-6 fF elsewhere) that 37.5 mV steps sample
+    # but cannot integrate (+8 % on a2bb2o_1/A1_N).  So intervals are split
+    # in further passes while |C(b) - C(a)| * h / 2, the bound on an
+    # interval's trapezoid error, exceeds refine_tol of the swept mean
+    # times the swing; never below refine_min.
+    variable refine_tol 0.0005
+    variable refine_min 1e-4
+    variable refine_passes 9
+    variable exclude_max 1e-3  ;# V: see refused_span
 }
 
 # Biases of the pin (volts, as strings ngspice gets verbatim).
@@ -59,7 +73,12 @@ proc ircap::ac::plan {cellname corner view opts} {
     set ports [ircap::netlist::ports $netfile [dict get $c subckt]]
     set vdd [dict get $info vdd]
     set mode [dict get $opts -bias]
-    set bl [biases $mode $vdd]
+    # a refinement pass: its own biases, in a folder of its own
+    if {[dict exists $opts -bias_list]} {
+        set bl [dict get $opts -bias_list]
+    } else {
+        set bl [biases $mode $vdd]
+    }
     set pins [dict get $opts -pins]
     if {$pins eq ""} {set pins [ircap::cell::inputs $c]}
     set fixtures {}
@@ -102,13 +121,18 @@ proc ircap::ac::plan {cellname corner view opts} {
         VBIAS0 [lindex $bl 0] FIXTURES [ircap::deck::fill_each pincap_ac_fixture.sp $fixtures] \
         BIASES [join $bl] PPD $ppd FSTART $fstart FSTOP $fstop VECTORS [join $vectors]]]
     set dir [ircap::build_dir runs $kit $corner $view ac-$mode [dict get $c name][ircap::pincap::part_tag $opts]]
+    if {[dict exists $opts -pass]} {set dir [file join $dir r[dict get $opts -pass]]}
+    if {![dict exists $opts -pass]} {
+        # a fresh sweep: the folders of earlier refinement passes go
+        foreach d [glob -nocomplain -type d [file join $dir r*]] {file delete -force $d}
+    }
     file mkdir $dir
     foreach b $bl {file delete -force [file join $dir ac_$b.txt]}
     file copy -force $netfile [file join $dir [file tail $netfile]]
     return [dict create id "[dict get $c name] $corner $view ac" name $deckname dir $dir \
         text $text info $info expect {ircap_ac_done} meta $meta cell [dict get $c name] \
         corner $corner netlist $view kit $kit vdd $vdd biases $bl opts $opts \
-        vectors $vectors]
+        vectors $vectors bias_dir [concat {*}[lmap b $bl {list $b $dir}]] passes 0]
 }
 
 
@@ -165,26 +189,33 @@ proc ircap::ac::extract {freqs ys} {
 
 # The widest band (in decades) over which values stay within bound:
 # {ok i j spread}.  ok when the band spans min_decades.
-proc ircap::ac::flat_band {freqs values {bound ""}} {
+# reach: the band must reach this frequency (default f_dyn); from_start:
+# the band must start at the first frequency; signed: values may be
+# negative (the spread is then taken against |mean|).
+proc ircap::ac::flat_band {freqs values {bound ""} {reach ""} {from_start 0} {signed 0}} {
     variable flat_bound
     variable min_decades
     variable f_dyn
     if {$bound eq ""} {set bound $flat_bound}
+    if {$reach eq ""} {set reach $f_dyn}
     set n [llength $values]
     set best {-1 -1 0.0}
     set bestdec -1.0
-    for {set i 0} {$i < $n} {incr i} {
+    set last [expr {$from_start ? 1 : $n}]
+    for {set i 0} {$i < $last} {incr i} {
         set lo [lindex $values $i]; set hi $lo; set sum 0.0
         for {set j $i} {$j < $n} {incr j} {
             set v [lindex $values $j]
-            if {![string is double -strict $v] || $v <= 0 || $v == Inf} break
+            if {![string is double -strict $v] || abs($v) == Inf} break
+            if {$v <= 0 && !$signed} break
             if {$v < $lo} {set lo $v}
             if {$v > $hi} {set hi $v}
             set sum [expr {$sum + $v}]
             set mean [expr {$sum / ($j - $i + 1)}]
-            set spread [expr {($hi - $lo) / $mean}]
+            if {$mean == 0} break
+            set spread [expr {($hi - $lo) / abs($mean)}]
             if {$spread > $bound} break
-            if {[lindex $freqs $j] < $f_dyn * 0.999} continue
+            if {[lindex $freqs $j] < $reach * 0.999} continue
             set dec [expr {log10([lindex $freqs $j] / [lindex $freqs $i])}]
             if {$dec > $bestdec} {set bestdec $dec; set best [list $i $j $spread]}
         }
@@ -218,6 +249,175 @@ proc ircap::ac::analyse {freqs ys} {
         [lindex $freqs $i] [lindex $freqs $j] $spread ""]
 }
 
+# One bias of a sweep: analyse's list plus how the value was read (band,
+# plateau).  The sweep integrates the charge per volt that the settled
+# transient moves, a quasi-static quantity.  Where no flat band reaches
+# f_dyn (an internal stage at its switching point: its Miller gain rolls
+# off at that stage's own pole, a few MHz), the low-frequency plateau is
+# used: flat within flat_bound over >= 1 decade from fstart.  It may be
+# negative (an internal node with positive gain coupled back to the pin).
+# Neither: the bias is refused, and with it the pin.
+proc ircap::ac::analyse_sweep {freqs ys} {
+    set res [analyse $freqs $ys]
+    if {[lindex $res 0]} {return [linsert $res end band]}
+    lassign [extract $freqs $ys] cgg rin cpl
+    lassign [flat_band $freqs $cgg "" 0 1 1] ok i j spread
+    if {!$ok} {return [linsert $res end none]}
+    return [list 1 [mean_range $cgg $i $j] [lindex $rin $j] [mean_range $cpl $i $j] \
+        [lindex $freqs $i] [lindex $freqs $j] $spread "" plateau]
+}
+
+# Per fixture of a job: {biases bl per {analyse_sweep ...} refused
+# {bias message ...}}: bl and per hold the usable biases only.  Reads every
+# bias file the passes wrote.
+proc ircap::ac::sweep_values {job} {
+    set bl [lsort -real [dict get $job biases]]
+    set data {}
+    foreach b $bl {
+        set f [file join [dict get $job bias_dir $b] ac_$b.txt]
+        if {![file exists $f]} {error "ngspice wrote no $f"}
+        dict set data $b [read_data $f [dict get $job vectors]]
+    }
+    set out {}
+    dict for {id m} [dict get $job meta] {
+        set good {}
+        set per {}
+        set refused {}
+        foreach b $bl {
+            lassign [dict get $data $b] freqs cols
+            set res [analyse_sweep $freqs [ymatrix $cols $id]]
+            if {[lindex $res 0]} {
+                lappend good $b
+                lappend per $res
+            } else {
+                dict set refused $b [lindex $res 7]
+            }
+        }
+        dict set out $id [dict create biases $good per $per refused $refused]
+    }
+    return $out
+}
+
+# Refused biases of a sweep: at the very switching point of an internal
+# stage whose gain, multiplied through a second stage, runs into the
+# thousands, its pole falls below fstart and Cgg has no plateau at all
+# (seen on fa_1/CIN: -270 fF to 3 pF over the band).  Such a bias is left
+# out of the integral only if it is not a rail and the usable biases either
+# side of it are within 2 refine_min; their interval is bridged by the
+# trapezoid, and all bridged intervals together may span at most
+# exclude_max.  Returns {ok width message}.
+proc ircap::ac::refused_span {good refused} {
+    variable exclude_max
+    set spans {}
+    dict for {r msg} $refused {
+        set a ""; set b ""
+        foreach g $good {
+            if {$g < $r} {set a $g} elseif {$g > $r && $b eq ""} {set b $g}
+        }
+        if {$a eq "" || $b eq ""} {
+            return [list 0 0 "at bias $r V (a rail): $msg"]
+        }
+        dict set spans $a $b
+    }
+    set width 0.0
+    dict for {a b} $spans {set width [expr {$width + $b - $a}]}
+    if {$width > $exclude_max} {
+        set r [lindex [dict keys $refused] 0]
+        return [list 0 $width [format "%d biases refused over %.3g mV (more than %.3g mV may be bridged); first at bias %s V: %s" \
+            [dict size $refused] [expr {$width * 1e3}] [expr {$exclude_max * 1e3}] $r [dict get $refused $r]]]
+    }
+    return [list 1 $width ""]
+}
+
+# The trapezoid error bound of each interval, as a share of |mean| times
+# the swing: {{k bound} ...}, and their sum.
+proc ircap::ac::interval_bounds {bl values} {
+    set m [expr {abs([bias_mean $bl $values])}]
+    set span [expr {[lindex $bl end] - [lindex $bl 0]}]
+    set out {}
+    set sum 0.0
+    for {set k 1} {$k < [llength $bl]} {incr k} {
+        set h [expr {[lindex $bl $k] - [lindex $bl [expr {$k - 1}]]}]
+        set e [expr {abs([lindex $values $k] - [lindex $values [expr {$k - 1}]]) * $h / 2.0 / $span / max($m, 1e-30)}]
+        lappend out [list $k $e]
+        set sum [expr {$sum + $e}]
+    }
+    return [list $out $sum]
+}
+
+# The midpoints of the intervals to split next: where the error bound is
+# too large, and either side of a refused bias.
+proc ircap::ac::split_points {bl values {refused {}}} {
+    variable refine_tol
+    variable refine_min
+    set out {}
+    if {[llength $bl] >= 2} {
+        foreach ke [lindex [interval_bounds $bl $values] 0] {
+            lassign $ke k e
+            set a [lindex $bl [expr {$k - 1}]]
+            set b [lindex $bl $k]
+            if {$e > $refine_tol && $b - $a >= 2 * $refine_min} {
+                lappend out [format %.7g [expr {($a + $b) / 2.0}]]
+            }
+        }
+    }
+    set all [lsort -real [concat $bl [dict keys $refused]]]
+    foreach r [dict keys $refused] {
+        set k [lsearch -exact -real $all $r]
+        foreach n [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$n < 0 || $n >= [llength $all]} continue
+            set g [lindex $all $n]
+            if {abs($g - $r) >= 2 * $refine_min} {lappend out [format %.7g [expr {($g + $r) / 2.0}]]}
+        }
+    }
+    return $out
+}
+
+# Refinement passes of -bias sweep jobs: one ngspice run per job and pass
+# on the new biases only (its own folder r<pass>), until no interval needs
+# splitting.  A pass that fails makes the job an error.
+proc ircap::ac::refine {jobs workers launcher} {
+    variable refine_passes
+    for {set pass 1} {$pass <= $refine_passes} {incr pass} {
+        set more {}
+        set idx {}
+        set npts 0
+        set k -1
+        foreach j $jobs {
+            incr k
+            if {[dict get $j status] ne "ok"} continue
+            set pts {}
+            if {[catch {sweep_values $j} sv]} continue
+            dict for {id fx} $sv {
+                lappend pts {*}[split_points [dict get $fx biases] [lmap p [dict get $fx per] {lindex $p 1}] [dict get $fx refused]]
+            }
+            set pts [lsort -unique -real $pts]
+            if {![llength $pts]} continue
+            set o [dict merge [dict get $j opts] [list -bias_list $pts -pass $pass]]
+            lappend more [plan [dict get $j cell] [dict get $j corner] [dict get $j netlist] $o]
+            lappend idx $k
+            incr npts [llength $pts]
+        }
+        if {![llength $more]} break
+        ircap::progress "char_pincap: sweep refinement pass $pass: $npts new biases in [llength $more] jobs"
+        set res [ircap::ngspice::run_all $more -jobs $workers -label "char_pincap refine $pass" -launcher $launcher]
+        foreach k $idx r $res {
+            set j [lindex $jobs $k]
+            if {[dict get $r status] ne "ok"} {
+                dict set j status [dict get $r status]
+                dict set j message "refinement pass $pass: [dict get $r message]"
+                dict set j log [dict get $r log]
+            } else {
+                foreach b [dict get $r biases] {dict set j bias_dir $b [dict get $r dir]}
+                dict set j biases [lsort -real -unique [concat [dict get $j biases] [dict get $r biases]]]
+                dict set j passes $pass
+            }
+            lset jobs $k $j
+        }
+    }
+    return $jobs
+}
+
 # Trapezoid mean over the biases: the charge per volt over the swing,
 # which is what the transient method integrates.
 proc ircap::ac::bias_mean {bl values} {
@@ -233,14 +433,31 @@ proc ircap::ac::bias_mean {bl values} {
 proc ircap::ac::collect {job} {
     set rows {}
     set opts [dict get $job opts]
-    set bl [dict get $job biases]
-    set data {}
+    set sweep [expr {[dict get $opts -bias] eq "sweep"}]
     set readerr ""
+    set sv {}
     if {[dict get $job status] eq "ok"} {
-        foreach b $bl {
+        if {$sweep} {
+            if {[catch {sweep_values $job} sv]} {set readerr $sv}
+        } else {
+            # one bias: the strict rule, a band reaching f_dyn
+            set b [lindex [dict get $job biases] 0]
             set f [file join [dict get $job dir] ac_$b.txt]
-            if {![file exists $f]} {set readerr "ngspice wrote no $f"; break}
-            if {[catch {dict set data $b [read_data $f [dict get $job vectors]]} e]} {set readerr $e; break}
+            if {![file exists $f]} {
+                set readerr "ngspice wrote no $f"
+            } elseif {[catch {read_data $f [dict get $job vectors]} data]} {
+                set readerr $data
+            } else {
+                lassign $data freqs cols
+                dict for {id m} [dict get $job meta] {
+                    set res [analyse $freqs [ymatrix $cols $id]]
+                    if {[lindex $res 0]} {
+                        dict set sv $id [dict create biases [list $b] per [list [linsert $res end band]] refused {}]
+                    } else {
+                        dict set sv $id [dict create biases {} per {} refused [list $b [lindex $res 7]]]
+                    }
+                }
+            }
         }
     }
     dict for {id m} [dict get $job meta] {
@@ -255,30 +472,42 @@ proc ircap::ac::collect {job} {
             lappend rows $r
             continue
         }
-        set per {}
-        set err ""
-        foreach b $bl {
-            lassign [dict get $data $b] freqs cols
-            set res [analyse $freqs [ymatrix $cols $id]]
-            if {![lindex $res 0]} {set err "at bias $b V: [lindex $res 7]"; break}
-            lappend per $res
+        set fx [dict get $sv $id]
+        set refused [dict get $fx refused]
+        set bridged 0.0
+        if {[dict size $refused]} {
+            if {$sweep} {
+                lassign [refused_span [dict get $fx biases] $refused] ok bridged msg
+            } else {
+                set b [lindex [dict keys $refused] 0]
+                lassign [list 0 0 "at bias $b V: [dict get $refused $b]"] ok bridged msg
+            }
+            if {!$ok} {
+                dict set r status error
+                dict set r message $msg
+                lappend rows $r
+                continue
+            }
         }
-        if {$err ne ""} {
-            dict set r status error
-            dict set r message $err
-            lappend rows $r
-            continue
-        }
-        set cgg [bias_mean $bl [lmap p $per {lindex $p 1}]]
+        dict set r refused_points [dict size $refused]
+        dict set r bridged $bridged
+        set bl [dict get $fx biases]
+        set per [dict get $fx per]
+        set values [lmap p $per {lindex $p 1}]
+        set cgg [bias_mean $bl $values]
         # where over the swing Cgg peaks (kept for reports, not in the CSV)
-        set k [lindex [lsort -real -decreasing -indices [lmap p $per {lindex $p 1}]] 0]
-        dict set r peak_cgg [lindex $per $k 1]
+        set k [lindex [lsort -real -decreasing -indices $values] 0]
+        dict set r peak_cgg [lindex $values $k]
         dict set r peak_bias [lindex $bl $k]
+        dict set r passes [dict get $job passes]
         dict set r cgg $cgg
         dict set r rise_capacitance $cgg
         dict set r fall_capacitance $cgg
         dict set r rin [bias_mean $bl [lmap p $per {lindex $p 2}]]
         dict set r coupling [bias_mean $bl [lmap p $per {lindex $p 3}]]
+        dict set r bias_points [llength $bl]
+        dict set r plateau_points [llength [lsearch -all -exact [lmap p $per {lindex $p 8}] plateau]]
+        dict set r sweep_resid [lindex [interval_bounds $bl $values] 1]
         # the narrowest flat band over the biases, and the worst spread
         set narrow [lindex [lsort -real -index 0 [lmap p $per {
             list [expr {log10([lindex $p 5] / [lindex $p 4])}] [lindex $p 4] [lindex $p 5]}]] 0]

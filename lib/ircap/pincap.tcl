@@ -200,6 +200,9 @@ proc ircap::char_pincap {args} {
     }
     set jobs [pincap::rebalance $jobs $method [dict get $o -jobs]]
     set done [ngspice::run_all $jobs -jobs [dict get $o -jobs] -label char_pincap -launcher [dict get $o -launcher]]
+    if {$method eq "ac" && [dict get $o -bias] eq "sweep" && [dict get $o -launcher] ne "write"} {
+        set done [ac::refine $done [dict get $o -jobs] [dict get $o -launcher]]
+    }
     # -launcher write: the job list is written for the user's engine; the
     # results are read back later (ircap::launch::collect)
     set st [lsort -unique [lmap j $done {dict get $j status}]]
