@@ -26,7 +26,8 @@ append out [format "  an interval's trapezoid error bound |C(b)-C(a)|h/2 exceeds
     [expr {100*$ircap::ac::refine_tol}] [expr {1e3*$ircap::ac::refine_min}]]
 append out "  over the swing (trapezoid): the charge per volt the transient method integrates.  Where no flat band reaches\n"
 append out "  [ircap::eng $ircap::ac::f_dyn] Hz (an internal stage at its switching point) the sweep reads the quasi-static plateau, flat from\n"
-append out "  [ircap::eng $ircap::ac::fstart] Hz over >= 1 decade.  pts: biases used (plateau: of them read from the plateau).\n"
+append out "  [ircap::eng $ircap::ac::fstart] Hz over >= 1 decade; a bias with neither is bridged if all such span at most [ircap::eng $ircap::ac::exclude_max] V.\n"
+append out "  pts: biases used (plateau: of them read from the plateau).\n"
 append out "  Rin = real(1/Y11) at the top of the flat band.\n"
 append out "  coupling = -imag(Y12)/omega, the capacitance from the pin to the held output.\n"
 append out "held: transient, output tied to a DC source; settle = charge until settled / swing (mean of rise, fall);\n"
@@ -77,6 +78,11 @@ foreach r [lrange [lsort -decreasing -command {apply {{a b} {
         [dict get $r pin] [dict get $r state] [expr {[dict get $r cgg]*1e15}] [expr {[dict get $r peak_cgg]*1e15}] [dict get $r peak_bias]]
 }
 set pl [lmap r $ok {dict get $r bias_points}]
+set br [lmap r $ok {dict get $r bridged}]
+append out [format "biases without a plateau from %s Hz, bridged by the trapezoid: %d in %d states, widest %.3g mV of the swing (at most %.3g mV)\n" \
+    [ircap::eng $ircap::ac::fstart] [tcl::mathop::+ 0 {*}[lmap r $ok {dict get $r refused_points}]] \
+    [llength [lsearch -all -not -exact [lmap r $ok {dict get $r refused_points}] 0]] \
+    [expr {1e3 * [tcl::mathfunc::max 0 {*}$br]}] [expr {1e3 * $ircap::ac::exclude_max}]]
 append out "biases per state after refinement: [tcl::mathfunc::min {*}$pl] to [tcl::mathfunc::max {*}$pl]; passes at most [tcl::mathfunc::max {*}[lmap r $ok {dict get $r passes}]]\n"
 append out "states refused by the flatness check ([llength $refused]):\n"
 foreach x $refused {append out "  $x\n"}

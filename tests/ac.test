@@ -44,7 +44,7 @@ test ac-1.5 {sweep refinement: only the interval with the step is split} {
 
 test ac-1.6 {refused biases: bridged only when narrow and not at a rail} {
     list [lrange [ircap::ac::refused_span {0 0.5 0.5002 1.8} {0.5001 m}] 0 0] \
-        [string match {*a rail*} [lindex [ircap::ac::refused_span {0.5 1.8} {0 m}] 2]] \
+        [string match {*no usable bias between it and the rail*} [lindex [ircap::ac::refused_span {0.5 1.8} {0 m}] 2]] \
         [string match {1 biases refused over 100 mV*} [lindex [ircap::ac::refused_span {0 0.5 0.6 1.8} {0.55 m}] 2]]
 } {1 1 1}
 

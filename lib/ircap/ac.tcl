@@ -8,12 +8,11 @@
 # Port 2 is held, so the AC value is the output-held capacitance.
 
 namespace eval ircap::ac {
-    # Analysis band.  fstart is low enough that an internal stage at its
-    # switching point, its pole pulled down by a gain in the thousands,
-    # still shows its quasi-static plateau: from 1 kHz, fa_1/CIN and
-    # sdfxtp_1/SCE had biases over 2-5 mV with no plateau at all; from
-    # 1 Hz none (scripts/report_ac.tcl).  fstop passes every intrinsic pole.
-    variable fstart 1
+    # Analysis band: fstart low enough to see slow nodes, fstop high enough
+    # to pass every intrinsic pole.  1 Hz was tried: it gave fa_1 and
+    # sdfxtp_1 a plateau where 1 kHz gives none, moved no swept value by
+    # more than 1 %, and cost 50 % more points.
+    variable fstart 1e3
     variable fstop 1e9
     # The value is read from a flat band that reaches f_dyn: the transient
     # windows last at most ~5 ns, so charge that moves slower than
@@ -34,7 +33,7 @@ namespace eval ircap::ac {
     variable refine_tol 0.0005
     variable refine_min 1e-4
     variable refine_passes 9
-    variable exclude_max 1e-3  ;# V: see refused_span
+    variable exclude_max 10e-3 ;# V: see refused_span
 }
 
 # Biases of the pin (volts, as strings ngspice gets verbatim).
@@ -301,11 +300,14 @@ proc ircap::ac::sweep_values {job} {
 # Refused biases of a sweep: at the very switching point of an internal
 # stage whose gain, multiplied through a second stage, runs into the
 # thousands, its pole falls below fstart and Cgg has no plateau at all
-# (seen on fa_1/CIN: -270 fF to 3 pF over the band).  Such a bias is left
-# out of the integral only if it is not a rail and the usable biases either
-# side of it are within 2 refine_min; their interval is bridged by the
-# trapezoid, and all bridged intervals together may span at most
-# exclude_max.  Returns {ok width message}.
+# (fa_1/CIN: -270 fF to 3 pF over the band, over 4-5 mV of the swing;
+# sdfxtp_1/SCE 2 mV).  Such biases are left out of the integral, their
+# interval bridged by the trapezoid, only if none is a rail and all
+# bridged intervals together span at most exclude_max (0.55 % of 1.8 V);
+# wider, the pin is refused.  The bound is measured, not assumed: from
+# 1 Hz these regions have a plateau, and the sweep read through them
+# agreed with the transient within 1 % (fa_1, sdfxtp_1); the bridged
+# sweep's agreement is in reports/ac_miller.txt.  Returns {ok width message}.
 proc ircap::ac::refused_span {good refused} {
     variable exclude_max
     set spans {}
@@ -315,7 +317,7 @@ proc ircap::ac::refused_span {good refused} {
             if {$g < $r} {set a $g} elseif {$g > $r && $b eq ""} {set b $g}
         }
         if {$a eq "" || $b eq ""} {
-            return [list 0 0 "at bias $r V (a rail): $msg"]
+            return [list 0 0 "at bias $r V, with no usable bias between it and the rail: $msg"]
         }
         dict set spans $a $b
     }
@@ -367,6 +369,9 @@ proc ircap::ac::split_points {bl values {refused {}}} {
         foreach n [list [expr {$k - 1}] [expr {$k + 1}]] {
             if {$n < 0 || $n >= [llength $all]} continue
             set g [lindex $all $n]
+            # only at a cluster's edge, so a refused region adds at most
+            # two biases a pass
+            if {$g ni $bl} continue
             if {abs($g - $r) >= 2 * $refine_min} {lappend out [format %.7g [expr {($g + $r) / 2.0}]]}
         }
     }
