@@ -392,12 +392,18 @@ proc ircap::ac::refine {jobs workers launcher} {
             incr k
             if {[dict get $j status] ne "ok"} continue
             set pts {}
+            # converged in an earlier pass: its values are kept, not re-read
+            if {[dict exists $j sweep]} continue
             if {[catch {sweep_values $j} sv]} continue
             dict for {id fx} $sv {
                 lappend pts {*}[split_points [dict get $fx biases] [lmap p [dict get $fx per] {lindex $p 1}] [dict get $fx refused]]
             }
             set pts [lsort -unique -real $pts]
-            if {![llength $pts]} continue
+            if {![llength $pts]} {
+                dict set j sweep $sv
+                lset jobs $k $j
+                continue
+            }
             set o [dict merge [dict get $j opts] [list -bias_list $pts -pass $pass]]
             lappend more [plan [dict get $j cell] [dict get $j corner] [dict get $j netlist] $o]
             lappend idx $k
@@ -443,7 +449,11 @@ proc ircap::ac::collect {job} {
     set sv {}
     if {[dict get $job status] eq "ok"} {
         if {$sweep} {
-            if {[catch {sweep_values $job} sv]} {set readerr $sv}
+            if {[dict exists $job sweep]} {
+                set sv [dict get $job sweep]
+            } elseif {[catch {sweep_values $job} sv]} {
+                set readerr $sv
+            }
         } else {
             # one bias: the strict rule, a band reaching f_dyn
             set b [lindex [dict get $job biases] 0]
