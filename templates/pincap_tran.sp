@@ -16,6 +16,11 @@ Vvdd vdd 0 @VDD@
 * fixtures: one per pin, state, slew and load
 @FIXTURES@
 
+* step control: a breakpoint every ramp / 20 over each ramp and a little
+* after it, so the step is fine where the charge flows and grows on the
+* flat settle windows (lib/ircap/tran.tcl step_lines)
+@STEPS@
+
 * analysis: every fixture in one transient
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
 .end

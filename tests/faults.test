@@ -65,7 +65,9 @@ test faults-1.1 {singular matrix with .meas values printed: refused, node and pi
 test faults-1.2 {a pin tied to a source: singular matrix at the source branch, named a shorted source} -constraints ngspice -body {
     lassign [run_fault fault_vloop] rc rows csv
     set m [dict get [row_of $rows fault_vloop A] message]
-    list $rc [string match {pin A: ngspice: singular matrix at node vf1#branch (voltage sources in a loop: a shorted voltage source)*timestep too small*} $m] \
+    # the loop is the fixture's source and the cell's V1: ngspice names
+    # the branch of either, whichever its ordering meets first
+    list $rc [string match {pin A: ngspice: singular matrix at node *#branch (voltage sources in a loop: a shorted voltage source)*timestep too small*} $m] \
         [csv_of $csv fault_vloop A]
 } -result {0 1 {error {}}}
 
@@ -93,15 +95,16 @@ test faults-1.6 {the causes read from logs as ngspice prints them} -body {
 } -result {{} {{gmin stepping failed} {source stepping failed}} {{timestep too small (time = 1.2e-09, timestep = 1e-21: trouble with node "x1.n3")}}}
 
 # --- values no pin can have (the range: findings.tcl, with the tolerances)
+# the planted capacitors are -2 fF and 5 nF: the charge meter reads them exactly
 test faults-2.1 {a negative capacitance from a clean run is refused} -constraints ngspice -body {
     lassign [run_fault fault_negative] rc rows csv
     list $rc [dict get [row_of $rows fault_negative A] message] [csv_of $csv fault_negative A]
-} -match glob -result {0 {pin A: negative capacitance -1.995fF (rising ramp) (log: *)} {error {}}}
+} -match glob -result {0 {pin A: negative capacitance -2fF (rising ramp) (log: *)} {error {}}}
 
 test faults-2.2 {a capacitance above the sane range is refused, the range stated} -constraints ngspice -body {
     lassign [run_fault fault_huge] rc rows csv
     list $rc [dict get [row_of $rows fault_huge A] message] [csv_of $csv fault_huge A]
-} -match glob -result {0 {pin A: capacitance 4.999nF (rising ramp) outside the sane range 1aF to 1nF for a pin (log: *)} {error {}}}
+} -match glob -result {0 {pin A: capacitance 5nF (rising ramp) outside the sane range 1aF to 1nF for a pin (log: *)} {error {}}}
 
 test faults-2.3 {NaN printed by ngspice is no value} -constraints ngspice -body {
     set path $::env(PATH)

@@ -1,7 +1,9 @@
 # tran.tcl -- the transient method: a ramp on the pin from an ideal source,
 # the charge it delivers over a window, divided by the swing.
 #
-# Two windows are measured in every run:
+# The charge is a charge meter's (the source's current integrated by
+# ngspice into 1 fF, templates/pincap_tran_fixture.sp), read at the
+# window ends.  Two windows are measured in every run:
 #   ramp   -- the input ramp alone (0 to 100 % of the ramp);
 #   settle -- from the ramp's start until just before the next edge.
 # With full settling the net charge depends only on the end states, so rise
@@ -22,6 +24,17 @@ namespace eval ircap::tran {
     variable load_target {}
     variable settle 2e-9      ;# before the first edge: the .op state settles
     variable gap 5e-9         ;# after each ramp: the cell settles
+    # The step: fine (a ramp / 20) only while a ramp moves and for
+    # step_window after it, where the Miller charge flows; elsewhere the
+    # truncation-error control of ngspice, up to step_max.  A step of
+    # ramp / 20 everywhere spent 97 % of the time points on the flat
+    # settle windows (bench/tran_step.tcl measures both against a
+    # reference at ramp / 80; docs/SPEED.md).
+    # windows | everywhere (the old step, ramp / 20 throughout) | reference
+    # (ramp / 80 throughout: the bench's yardstick)
+    variable step_control windows
+    variable step_window 0.2e-9
+    variable step_max 1e-9
 }
 
 proc ircap::tran::default_slew_index {} {variable slew_index; return $slew_index}
@@ -39,6 +52,53 @@ proc ircap::tran::full_ramp {slew hd edge} {
 
 proc ircap::tran::sp {x} {return [format %.6g $x]}
 
+# The largest step of a deck whose fastest ramp is tmin.
+proc ircap::tran::tmax {tmin} {
+    variable step_control
+    variable step_max
+    switch -- $step_control {
+        everywhere {return [expr {min($tmin / 20.0, 20e-12)}]}
+        reference {return [expr {$tmin / 80.0}]}
+        windows {return $step_max}
+        default {ircap::fail tran "step_control '$step_control' is none of windows, everywhere, reference"}
+    }
+}
+
+# The step-control source of a deck: a breakpoint every ramp / 20 over
+# each ramp and step_window after it (ngspice never steps over a
+# breakpoint), none elsewhere.  fine: {start end ramp} per ramp.  Empty
+# with step_control everywhere, where TMAX alone holds the step.
+proc ircap::tran::step_lines {fine} {
+    variable step_control
+    variable step_window
+    if {$step_control ne "windows"} {return "* step: TMAX alone (step_control $step_control)"}
+    set ts {}
+    foreach f $fine {
+        lassign $f a b tramp
+        set h [expr {$tramp / 20.0}]
+        set n [expr {int(ceil(($b + $step_window - $a) / $h))}]
+        for {set k 0} {$k <= $n} {incr k} {lappend ts [expr {$a + $k * $h}]}
+    }
+    # one point where two windows' points fall within a femtosecond
+    set pts {}
+    set last -Inf
+    foreach t [lsort -real $ts] {
+        if {$t - $last < 1e-15} continue
+        lappend pts $t
+        set last $t
+    }
+    set lines {}
+    set line "Vsteps steps 0 PWL(0 0"
+    set v 0
+    foreach t $pts {
+        set v [expr {1e-3 - $v}]
+        append line " [sp $t] [sp $v]"
+        if {[string length $line] > 200} {lappend lines $line; set line "+"}
+    }
+    lappend lines "$line)" "Rsteps steps 0 1k"
+    return [join $lines \n]
+}
+
 proc ircap::tran::plan {cellname corner view opts} {
     lassign [ircap::pincap::setup $cellname $corner $view $opts] c kit info netfile ports pins
     set cond [ircap::pincap::conditions $cellname $corner $opts]
@@ -53,8 +113,10 @@ proc ircap::tran::plan {cellname corner view opts} {
     set expect {}
     set i 0
     set t1 $settle
-    set tstop 0
+    set tstop 0    ;# the last window's end; the run goes a little past it, so
+                   ;# that the meter's read at the end is inside the run
     set tmin Inf
+    set fine {}
     foreach pin $pins {
         # the pin's own conditions (its first arc's index, or the cell's)
         set pc [ircap::pincap::conditions $cellname $corner $opts $pin]
@@ -68,6 +130,7 @@ proc ircap::tran::plan {cellname corner view opts} {
         set tend [expr {$t4 + $gap}]
         set tstop [expr {max($tstop, $tend)}]
         set tmin [expr {min($tmin, $tramp)}]
+        lappend fine [list $t1 $t2 $tramp] [list $t3 $t4 $tramp]
         # the pin swings to its own supply domain's rail (a pad's iovdd)
         set swing [ircap::kit::node_volts $info [ircap::cell::pin_node $c $pin]]
         foreach s [ircap::pincap::states_for $cellname $pin $opts] {
@@ -101,8 +164,9 @@ proc ircap::tran::plan {cellname corner view opts} {
         VDD $vdd TEMP [dict get $info temp] DECK $deckname \
         MODELS [ircap::kit::model_lines $info] NETLIST_FILE $local \
         FIXTURES [ircap::deck::fill_each pincap_tran_fixture.sp $fixtures] \
-        TSTEP [sp [expr {min($tmin / 20.0, 10e-12)}]] TSTOP [sp $tstop] \
-        TMAX [sp [expr {min($tmin / 20.0, 20e-12)}]]]]
+        STEPS [step_lines $fine] \
+        TSTEP [sp [expr {min($tmin / 20.0, 10e-12)}]] TSTOP [sp [expr {$tstop + $gap / 100}]] \
+        TMAX [sp [tmax $tmin]]]]
     # one folder per set of conditions, so runs with other conditions
     # never share a deck
     set dir [ircap::build_dir runs $kit $corner $view \

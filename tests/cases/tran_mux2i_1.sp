@@ -19,68 +19,164 @@ Vf1 f1_A0 0 PWL(0 0 2e-09 0 2.20412e-09 1.8 7.20412e-09 1.8 7.40825e-09 0)
 Xf1 f1_A0 0 0 0 0 vdd vdd f1_Y sky130_fd_sc_hd__mux2i_1
 Cf1_Y f1_Y 0 5.8598e-15
 
+* the charge meter: the source's current into 1 fF, so v(qf1) in volts
+* is the charge in fC, integrated by ngspice's own rule at its own steps.
+* Exact whatever the step: integ sums the current by trapezoids, which
+* the backward-Euler step after every breakpoint breaks (measured: up to
+* 8 % on a settle window, bench/tran_step.tcl).  .ic starts it at 0.
+Fqf1 0 qf1 Vf1 1
+Cqf1 qf1 0 1e-15
+Rqf1 qf1 0 1e18
+.ic v(qf1)=0
+.meas tran f1_q1 find v(qf1) at=2e-09
+.meas tran f1_q2 find v(qf1) at=2.20412e-09
+.meas tran f1_q3 find v(qf1) at=7.20412e-09
+.meas tran f1_q4 find v(qf1) at=7.40825e-09
+.meas tran f1_q5 find v(qf1) at=1.24082e-08
 * charge over the input ramp alone, and until the cell settles
-.meas tran f1_rr integ i(Vf1) from=2e-09 to=2.20412e-09
-.meas tran f1_fr integ i(Vf1) from=7.20412e-09 to=7.40825e-09
-.meas tran f1_rs integ i(Vf1) from=2e-09 to=7.20412e-09
-.meas tran f1_fs integ i(Vf1) from=7.20412e-09 to=1.24082e-08
+.meas tran f1_rr param='(f1_q2-f1_q1)*1e-15'
+.meas tran f1_fr param='(f1_q4-f1_q3)*1e-15'
+.meas tran f1_rs param='(f1_q3-f1_q1)*1e-15'
+.meas tran f1_fs param='(f1_q5-f1_q3)*1e-15'
 
 * fixture f2: pin A0, state A1=1 S=0, slew 1.22474e-10 (ramp 2.04123e-10), outputs switching
 Vf2 f2_A0 0 PWL(0 0 2e-09 0 2.20412e-09 1.8 7.20412e-09 1.8 7.40825e-09 0)
 Xf2 f2_A0 vdd 0 0 0 vdd vdd f2_Y sky130_fd_sc_hd__mux2i_1
 Cf2_Y f2_Y 0 5.8598e-15
 
+* the charge meter: the source's current into 1 fF, so v(qf2) in volts
+* is the charge in fC, integrated by ngspice's own rule at its own steps.
+* Exact whatever the step: integ sums the current by trapezoids, which
+* the backward-Euler step after every breakpoint breaks (measured: up to
+* 8 % on a settle window, bench/tran_step.tcl).  .ic starts it at 0.
+Fqf2 0 qf2 Vf2 1
+Cqf2 qf2 0 1e-15
+Rqf2 qf2 0 1e18
+.ic v(qf2)=0
+.meas tran f2_q1 find v(qf2) at=2e-09
+.meas tran f2_q2 find v(qf2) at=2.20412e-09
+.meas tran f2_q3 find v(qf2) at=7.20412e-09
+.meas tran f2_q4 find v(qf2) at=7.40825e-09
+.meas tran f2_q5 find v(qf2) at=1.24082e-08
 * charge over the input ramp alone, and until the cell settles
-.meas tran f2_rr integ i(Vf2) from=2e-09 to=2.20412e-09
-.meas tran f2_fr integ i(Vf2) from=7.20412e-09 to=7.40825e-09
-.meas tran f2_rs integ i(Vf2) from=2e-09 to=7.20412e-09
-.meas tran f2_fs integ i(Vf2) from=7.20412e-09 to=1.24082e-08
+.meas tran f2_rr param='(f2_q2-f2_q1)*1e-15'
+.meas tran f2_fr param='(f2_q4-f2_q3)*1e-15'
+.meas tran f2_rs param='(f2_q3-f2_q1)*1e-15'
+.meas tran f2_fs param='(f2_q5-f2_q3)*1e-15'
 
 * fixture f3: pin A1, state A0=0 S=1, slew 1.22474e-10 (ramp 2.04123e-10), outputs switching
 Vf3 f3_A1 0 PWL(0 0 2e-09 0 2.20412e-09 1.8 7.20412e-09 1.8 7.40825e-09 0)
 Xf3 0 f3_A1 vdd 0 0 vdd vdd f3_Y sky130_fd_sc_hd__mux2i_1
 Cf3_Y f3_Y 0 5.8598e-15
 
+* the charge meter: the source's current into 1 fF, so v(qf3) in volts
+* is the charge in fC, integrated by ngspice's own rule at its own steps.
+* Exact whatever the step: integ sums the current by trapezoids, which
+* the backward-Euler step after every breakpoint breaks (measured: up to
+* 8 % on a settle window, bench/tran_step.tcl).  .ic starts it at 0.
+Fqf3 0 qf3 Vf3 1
+Cqf3 qf3 0 1e-15
+Rqf3 qf3 0 1e18
+.ic v(qf3)=0
+.meas tran f3_q1 find v(qf3) at=2e-09
+.meas tran f3_q2 find v(qf3) at=2.20412e-09
+.meas tran f3_q3 find v(qf3) at=7.20412e-09
+.meas tran f3_q4 find v(qf3) at=7.40825e-09
+.meas tran f3_q5 find v(qf3) at=1.24082e-08
 * charge over the input ramp alone, and until the cell settles
-.meas tran f3_rr integ i(Vf3) from=2e-09 to=2.20412e-09
-.meas tran f3_fr integ i(Vf3) from=7.20412e-09 to=7.40825e-09
-.meas tran f3_rs integ i(Vf3) from=2e-09 to=7.20412e-09
-.meas tran f3_fs integ i(Vf3) from=7.20412e-09 to=1.24082e-08
+.meas tran f3_rr param='(f3_q2-f3_q1)*1e-15'
+.meas tran f3_fr param='(f3_q4-f3_q3)*1e-15'
+.meas tran f3_rs param='(f3_q3-f3_q1)*1e-15'
+.meas tran f3_fs param='(f3_q5-f3_q3)*1e-15'
 
 * fixture f4: pin A1, state A0=1 S=1, slew 1.22474e-10 (ramp 2.04123e-10), outputs switching
 Vf4 f4_A1 0 PWL(0 0 2e-09 0 2.20412e-09 1.8 7.20412e-09 1.8 7.40825e-09 0)
 Xf4 vdd f4_A1 vdd 0 0 vdd vdd f4_Y sky130_fd_sc_hd__mux2i_1
 Cf4_Y f4_Y 0 5.8598e-15
 
+* the charge meter: the source's current into 1 fF, so v(qf4) in volts
+* is the charge in fC, integrated by ngspice's own rule at its own steps.
+* Exact whatever the step: integ sums the current by trapezoids, which
+* the backward-Euler step after every breakpoint breaks (measured: up to
+* 8 % on a settle window, bench/tran_step.tcl).  .ic starts it at 0.
+Fqf4 0 qf4 Vf4 1
+Cqf4 qf4 0 1e-15
+Rqf4 qf4 0 1e18
+.ic v(qf4)=0
+.meas tran f4_q1 find v(qf4) at=2e-09
+.meas tran f4_q2 find v(qf4) at=2.20412e-09
+.meas tran f4_q3 find v(qf4) at=7.20412e-09
+.meas tran f4_q4 find v(qf4) at=7.40825e-09
+.meas tran f4_q5 find v(qf4) at=1.24082e-08
 * charge over the input ramp alone, and until the cell settles
-.meas tran f4_rr integ i(Vf4) from=2e-09 to=2.20412e-09
-.meas tran f4_fr integ i(Vf4) from=7.20412e-09 to=7.40825e-09
-.meas tran f4_rs integ i(Vf4) from=2e-09 to=7.20412e-09
-.meas tran f4_fs integ i(Vf4) from=7.20412e-09 to=1.24082e-08
+.meas tran f4_rr param='(f4_q2-f4_q1)*1e-15'
+.meas tran f4_fr param='(f4_q4-f4_q3)*1e-15'
+.meas tran f4_rs param='(f4_q3-f4_q1)*1e-15'
+.meas tran f4_fs param='(f4_q5-f4_q3)*1e-15'
 
 * fixture f5: pin S, state A0=0 A1=1, slew 1.22474e-10 (ramp 2.04123e-10), outputs switching
 Vf5 f5_S 0 PWL(0 0 2e-09 0 2.20412e-09 1.8 7.20412e-09 1.8 7.40825e-09 0)
 Xf5 0 vdd f5_S 0 0 vdd vdd f5_Y sky130_fd_sc_hd__mux2i_1
 Cf5_Y f5_Y 0 5.8598e-15
 
+* the charge meter: the source's current into 1 fF, so v(qf5) in volts
+* is the charge in fC, integrated by ngspice's own rule at its own steps.
+* Exact whatever the step: integ sums the current by trapezoids, which
+* the backward-Euler step after every breakpoint breaks (measured: up to
+* 8 % on a settle window, bench/tran_step.tcl).  .ic starts it at 0.
+Fqf5 0 qf5 Vf5 1
+Cqf5 qf5 0 1e-15
+Rqf5 qf5 0 1e18
+.ic v(qf5)=0
+.meas tran f5_q1 find v(qf5) at=2e-09
+.meas tran f5_q2 find v(qf5) at=2.20412e-09
+.meas tran f5_q3 find v(qf5) at=7.20412e-09
+.meas tran f5_q4 find v(qf5) at=7.40825e-09
+.meas tran f5_q5 find v(qf5) at=1.24082e-08
 * charge over the input ramp alone, and until the cell settles
-.meas tran f5_rr integ i(Vf5) from=2e-09 to=2.20412e-09
-.meas tran f5_fr integ i(Vf5) from=7.20412e-09 to=7.40825e-09
-.meas tran f5_rs integ i(Vf5) from=2e-09 to=7.20412e-09
-.meas tran f5_fs integ i(Vf5) from=7.20412e-09 to=1.24082e-08
+.meas tran f5_rr param='(f5_q2-f5_q1)*1e-15'
+.meas tran f5_fr param='(f5_q4-f5_q3)*1e-15'
+.meas tran f5_rs param='(f5_q3-f5_q1)*1e-15'
+.meas tran f5_fs param='(f5_q5-f5_q3)*1e-15'
 
 * fixture f6: pin S, state A0=1 A1=0, slew 1.22474e-10 (ramp 2.04123e-10), outputs switching
 Vf6 f6_S 0 PWL(0 0 2e-09 0 2.20412e-09 1.8 7.20412e-09 1.8 7.40825e-09 0)
 Xf6 vdd 0 f6_S 0 0 vdd vdd f6_Y sky130_fd_sc_hd__mux2i_1
 Cf6_Y f6_Y 0 5.8598e-15
 
+* the charge meter: the source's current into 1 fF, so v(qf6) in volts
+* is the charge in fC, integrated by ngspice's own rule at its own steps.
+* Exact whatever the step: integ sums the current by trapezoids, which
+* the backward-Euler step after every breakpoint breaks (measured: up to
+* 8 % on a settle window, bench/tran_step.tcl).  .ic starts it at 0.
+Fqf6 0 qf6 Vf6 1
+Cqf6 qf6 0 1e-15
+Rqf6 qf6 0 1e18
+.ic v(qf6)=0
+.meas tran f6_q1 find v(qf6) at=2e-09
+.meas tran f6_q2 find v(qf6) at=2.20412e-09
+.meas tran f6_q3 find v(qf6) at=7.20412e-09
+.meas tran f6_q4 find v(qf6) at=7.40825e-09
+.meas tran f6_q5 find v(qf6) at=1.24082e-08
 * charge over the input ramp alone, and until the cell settles
-.meas tran f6_rr integ i(Vf6) from=2e-09 to=2.20412e-09
-.meas tran f6_fr integ i(Vf6) from=7.20412e-09 to=7.40825e-09
-.meas tran f6_rs integ i(Vf6) from=2e-09 to=7.20412e-09
-.meas tran f6_fs integ i(Vf6) from=7.20412e-09 to=1.24082e-08
+.meas tran f6_rr param='(f6_q2-f6_q1)*1e-15'
+.meas tran f6_fr param='(f6_q4-f6_q3)*1e-15'
+.meas tran f6_rs param='(f6_q3-f6_q1)*1e-15'
+.meas tran f6_fs param='(f6_q5-f6_q3)*1e-15'
 
+
+* step control: a breakpoint every ramp / 20 over each ramp and a little
+* after it, so the step is fine where the charge flows and grows on the
+* flat settle windows (lib/ircap/tran.tcl step_lines)
+Vsteps steps 0 PWL(0 0 2e-09 0.001 2.01021e-09 0 2.02041e-09 0.001 2.03062e-09 0 2.04082e-09 0.001 2.05103e-09 0 2.06124e-09 0.001 2.07144e-09 0 2.08165e-09 0.001 2.09186e-09 0 2.10206e-09 0.001 2.11227e-09 0
++ 2.12247e-09 0.001 2.13268e-09 0 2.14289e-09 0.001 2.15309e-09 0 2.1633e-09 0.001 2.1735e-09 0 2.18371e-09 0.001 2.19392e-09 0 2.20412e-09 0.001 2.21433e-09 0 2.22454e-09 0.001 2.23474e-09 0 2.24495e-09 0.001
++ 2.25515e-09 0 2.26536e-09 0.001 2.27557e-09 0 2.28577e-09 0.001 2.29598e-09 0 2.30619e-09 0.001 2.31639e-09 0 2.3266e-09 0.001 2.3368e-09 0 2.34701e-09 0.001 2.35722e-09 0 2.36742e-09 0.001 2.37763e-09 0
++ 2.38783e-09 0.001 2.39804e-09 0 2.40825e-09 0.001 7.20412e-09 0 7.21433e-09 0.001 7.22454e-09 0 7.23474e-09 0.001 7.24495e-09 0 7.25515e-09 0.001 7.26536e-09 0 7.27557e-09 0.001 7.28577e-09 0 7.29598e-09 0.001
++ 7.30618e-09 0 7.31639e-09 0.001 7.3266e-09 0 7.3368e-09 0.001 7.34701e-09 0 7.35722e-09 0.001 7.36742e-09 0 7.37763e-09 0.001 7.38783e-09 0 7.39804e-09 0.001 7.40825e-09 0 7.41845e-09 0.001 7.42866e-09 0
++ 7.43887e-09 0.001 7.44907e-09 0 7.45928e-09 0.001 7.46948e-09 0 7.47969e-09 0.001 7.4899e-09 0 7.5001e-09 0.001 7.51031e-09 0 7.52051e-09 0.001 7.53072e-09 0 7.54093e-09 0.001 7.55113e-09 0 7.56134e-09 0.001
++ 7.57155e-09 0 7.58175e-09 0.001 7.59196e-09 0 7.60216e-09 0.001 7.61237e-09 0)
+Rsteps steps 0 1k
 
 * analysis: every fixture in one transient
-.tran 1e-11 1.24082e-08 0 1.02062e-11
+.tran 1e-11 1.24582e-08 0 1e-09
 .end

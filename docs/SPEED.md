@@ -26,6 +26,29 @@ relative (they are identical: `.meas` values are printed to 10 digits,
 two PSP models, and the OSDI libraries of the kit's .spiceinit are loaded
 as before.
 
+## The step, and the charge meter
+
+With the models gone, a tran deck's time is its time points.  A step of
+ramp / 20 everywhere (TMAX) put about 97 % of them on the flat settle
+windows, where nothing moves.  So the step is held fine only where the
+charge flows: a step-control source (`Vsteps` in `templates/pincap_tran.sp`)
+puts a breakpoint every ramp / 20 over each ramp and for `step_window`
+(0.2 ns) after it, and elsewhere ngspice's truncation-error control grows
+the step up to `step_max` (1 ns) (`lib/ircap/tran.tcl`, `step_control`).
+
+ngspice takes a backward-Euler step after every breakpoint, and `.meas
+integ` sums the source current by trapezoids: the two disagree on every
+such step, by up to 8 % of a settle window's charge when the step then
+grows.  So the charge is not integrated by `.meas`: a charge meter per
+fixture (`templates/pincap_tran_fixture.sp`: an F source copying the pin
+source's current into 1 fF) lets ngspice integrate it with its own rule
+at its own steps, and the windows' charges are differences of the meter's
+voltage at the window ends, which are breakpoints.  The meter's charge is
+the same whatever the step.  bench/tran_step.tcl runs every pin and
+state of the shipped and the user's cells, three corners, with the step
+fine over the ramps only (the default), ramp / 20 throughout, and ramp /
+80 throughout as the yardstick, and writes reports/tran_step.txt.
+
 ## Job granularity
 
 With loading gone, a process costs about 0.1 s to start, so a cell's job
