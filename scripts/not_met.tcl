@@ -110,15 +110,20 @@ proc ccs_path {} {
 
 proc ihp_extracted {} {
     set out {}
+    set worst 0.0
     foreach {- c m w} [regexp -all -inline -line {^summary (\w+)\s+extracted\s+tran\s.*?median \|error\|\s+([0-9.]+)%\s+worst\s+([0-9.]+)%} [rpt ihp_sg13g2.txt]] {
         lappend out "$m % $c"
+        set worst [expr {max($worst, $m)}]
     }
     if {![llength $out]} {return [none "reports/ihp_sg13g2.txt has plain netlists only"]}
     set pre ""
     if {[regexp {default pre_layout=1[^\n]*\n\s*median \|error\| ([0-9.]+)%} [rpt ihp_sg13g2.txt] -> m]} {
         set pre "; $m % at tt with the models' default pre_layout=1"
     }
-    return "[join $out {, }] (reports/ihp_sg13g2.txt, devices with pre_layout=0$pre)"
+    set t "[join $out {, }] (reports/ihp_sg13g2.txt, devices with pre_layout=0$pre)"
+    # the bound: a median of 10 % at every corner
+    if {[llength $out] == 3 && $worst <= 10.0} {return [met $t]}
+    return $t
 }
 
 # The SG13G2 I/O cells' second methods of the output-held capacitance
