@@ -22,7 +22,7 @@ Met, and so off the list (the test or report that shows each):
 - identity of the subset and the full section, one cell per kit and method (tran, AC, timing) (12): tests/models.test: 6 identity tests (tran, AC, timing on sky130A and ihp-sg13g2)
 - test suite wall time on 2 cores, before and after the subset (12): stated: 731.0 s whole section, 226.1 s subset, 2 cores (reports/suite_time.txt)
 - SG13G2 shipped cells, extracted netlists, median |error| against the kit at typ/slow/fast (17): 9.9 % tt, 8.8 % ss, 9.6 % ff (reports/ihp_sg13g2.txt, devices with pre_layout=0; 23.6 % at tt with the models' default pre_layout=1)
-- SG13G2 I/O cells: transient (held) against AC, worst per pin, three corners (17): worst 0.95 % tt, 1.29 % ss, 0.74 % ff (both second methods, reports/iocells_sg13.txt); exceptions with a measured reason: lrbuf_1/A (the pin conducts: its charge against the edge rate) tt/ss/ff
+- SG13G2 I/O cells: transient (held) against AC, worst per pin, three corners (17): worst 0.80 % tt, 1.16 % ss, 0.62 % ff (both second methods, reports/iocells_sg13.txt); exceptions with a measured reason: lrbuf_1/A (the pin conducts: its charge against the edge rate) tt/ss/ff
 - SG13G2 I/O cells: NLDM arcs off-grid (17): tt delay 4.93 % (direct 695 ps, off by -34.3 ps), transition 3.77 %; ss delay 4.60 % (direct 1243 ps, off by -57.2 ps), transition 4.41 %; ff delay 4.76 % (direct 365 ps, off by -17.4 ps), transition 4.05 % (reports/timing_sg13_*.txt); a delay near zero judged against its floor (findings.tcl tol delay_floor)
 - files in lib/ircap (19): none over 700 lines (tests/style.test)
 - procs in lib/ircap (19): none over 80 lines (tests/style.test)
