@@ -88,4 +88,34 @@ test signals-1.4 {Ctrl-C (SIGINT to the process group) still ends everything} -c
     signal_run INT 1
 } -result {2 {}}
 
+# IRCAP_REUSE_RUNS=1: a finished run is read back, not run again; a run
+# whose deck differs, or that did not finish (no ngspice.rc), runs again.
+proc reuse_run {args} {
+    set ::env(IRCAP_BUILD) [file join $::tmp reuse]
+    set ::env(IRCAP_REUSE_RUNS) 1
+    try {
+        set rows [char_pincap -cells sky130_fd_sc_hd__clkbuf_8 -corners tt -netlists plain -jobs 1 \
+            -csv [file join $::tmp reuse.csv] {*}$args]
+    } finally {
+        unset ::env(IRCAP_BUILD) ::env(IRCAP_REUSE_RUNS)
+    }
+    set r [lindex $rows 0]
+    set log [lindex [glob -directory [file join $::tmp reuse runs] -- */*/*/*/sky130_fd_sc_hd__clkbuf_8/ngspice.log] 0]
+    list [dict get $r status] [dict get $r rise_capacitance] [file mtime $log] $log
+}
+test signals-2.1 {IRCAP_REUSE_RUNS: a finished run is read back, a changed or unfinished one runs again} -constraints ngspice -body {
+    ircap::shipped::define sky130_fd_sc_hd__clkbuf_8
+    file delete -force [file join $::tmp reuse]
+    lassign [reuse_run] s1 c1 m1 log
+    # a second's gap, so that a run again shows in the log's mtime
+    after 1100
+    lassign [reuse_run] s2 c2 m2
+    file delete [file join [file dirname $log] ngspice.rc]
+    after 1100
+    lassign [reuse_run] s3 c3 m3
+    after 1100
+    lassign [reuse_run -slew 50p] s4 c4 m4 log4
+    list $s1 $s2 $s3 $s4 [expr {$c1 == $c2}] [expr {$m2 == $m1}] [expr {$m3 > $m2}] [expr {$log4 ne $log || [file mtime $log4] > $m3}]
+} -result {ok ok ok ok 1 1 1 1}
+
 cleanupTests

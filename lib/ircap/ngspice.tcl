@@ -77,7 +77,6 @@ proc ircap::ngspice::prepare {job {threads 1}} {
     if {$text ne "" && ![string match *\n $text]} {append text \n}
     append text "* ircap: ngspice threads per process (BSIM4 OpenMP)\nset num_threads=$threads\n"
     ircap::write_atomic $si $text
-    file delete -force [file join $dir ngspice.log] [file join $dir ngspice.rc]
     set deck [file join $dir [dict get $job name]]
     set text [dict get $job text]
     # every method's deck loads only the devices it uses, unless the kit
@@ -90,8 +89,25 @@ proc ircap::ngspice::prepare {job {threads 1}} {
     } elseif {[dict exists $job info model_mode]} {
         ircap::models::check_sections $text [dict get $job info]
     }
+    if {[reusable $dir $deck $text]} {return [list $deck 1]}
+    file delete -force [file join $dir ngspice.log] [file join $dir ngspice.rc]
     ircap::write_atomic $deck $text
-    return $deck
+    return [list $deck 0]
+}
+
+# IRCAP_REUSE_RUNS=1: a job whose folder holds the very deck it would
+# write, from a run that ended with status 0 and left its log, is read
+# back instead of run again -- so that a long report stopped part way
+# (a killed session, a node lost) goes on from where it stopped.  The
+# deck names every input by path (netlist copy, model subset, fixtures),
+# so equal text is the same run; a run ircap did not finish (no
+# ngspice.rc, or not 0) is run again.  Off by default: a rerun is then
+# always a fresh run.
+proc ircap::ngspice::reusable {dir deck text} {
+    if {![info exists ::env(IRCAP_REUSE_RUNS)] || $::env(IRCAP_REUSE_RUNS) ne "1"} {return 0}
+    if {![file exists $deck] || ![file exists [file join $dir ngspice.log]]} {return 0}
+    if {[read_rc $dir] ne "0"} {return 0}
+    return [expr {[ircap::read_file $deck] eq $text}]
 }
 
 # Quote a word for sh.
@@ -317,7 +333,8 @@ proc ircap::ngspice::run_all {jobs args} {
     set workers [expr {min($o(-jobs), $n)}]
     set threads [threads_for $workers]
     set prepared {}
-    set refused {}
+    set settled {}
+    set nback 0
     set i 0
     foreach j $jobs {
         dict set j seq $i
@@ -325,17 +342,23 @@ proc ircap::ngspice::run_all {jobs args} {
         # a deck that cannot be written (a device the kit's models do not
         # define, an unreadable model file) is an error for that job alone
         if {[catch {prepare $j $threads} deck]} {
-            lappend refused [refuse $j $deck]
+            lappend settled [refuse $j $deck]
+        } elseif {[lindex $deck 1]} {
+            # read back, not run again (IRCAP_REUSE_RUNS, reusable)
+            dict set j deckfile [lindex $deck 0]
+            lappend settled [finish $j [file join [dict get $j dir] ngspice.log] 0 0.0]
+            incr nback
         } else {
-            dict set j deckfile $deck
+            dict set j deckfile [lindex $deck 0]
             lappend prepared $j
         }
         incr i
     }
+    if {$nback} {ircap::progress "$o(-label): $nback of $n runs read back from their folders (IRCAP_REUSE_RUNS)"}
     set bysq {apply {{a b} {expr {[dict get $a seq] - [dict get $b seq]}}}}
     if {$o(-launcher) ni {"" builtin}} {
         set ran [expr {[llength $prepared] ? [ircap::launch::run $prepared $o(-launcher) $workers $threads $o(-label)] : {}}]
-        return [lsort -integer -command $bysq [concat $ran $refused]]
+        return [lsort -integer -command $bysq [concat $ran $settled]]
     }
     # the heaviest first (a job's `weight`, where its planner gave one), so
     # that no long job starts last
@@ -344,7 +367,7 @@ proc ircap::ngspice::run_all {jobs args} {
         set wa [expr {[dict exists $a weight] ? [dict get $a weight] : 0}]
         set wb [expr {[dict exists $b weight] ? [dict get $b weight] : 0}]
         expr {$wa < $wb ? -1 : $wa > $wb}}}} $prepared]
-    set finished $refused
+    set finished $settled
     set t0 [clock milliseconds]
     array unset running
     set done 0

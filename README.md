@@ -112,6 +112,11 @@ A later run with the same conditions reuses the folder.  They can be removed at 
 
     rm -rf build/runs build/launch      # or the same under $IRCAP_BUILD when it is set
 
+A long report stopped part way (a killed session, a lost node) can go on where it stopped:
+with `IRCAP_REUSE_RUNS=1`, a run whose folder holds the very deck ircap would write, from a
+run that ended with status 0, is read back instead of run again (`ngspice::reusable`); any
+other run runs again.  It is off by default, so that a rerun is a fresh run.
+
 ## Figures not yet met
 
 docs/NOT_MET.md lists every figure of the open issues that is not met yet (what, bound,
