@@ -18,6 +18,12 @@ Vin in 0 PWL(0 0 @T1@ 0 @T2@ @VDD@ @T3@ @VDD@ @T4@ 0)
 
 @BLOCKS@
 
+* a 1e15 ohm shunt on every node: without it this deck's transient stopped
+* at its first steps (timestep too small at vin#branch) when one model's
+* capacitance moved by 0.1 % (4.363 -> 4.368 fF), while each block alone
+* ran; with it the crossings of a deck that ran without it move by under
+* 1e-5 relative (measured on the tt deck of scripts/report_receiver.tcl)
+.option rshunt=1e15
 .tran @TMAX@ @TSTOP@ 0 @TMAX@
 @MEASURES@
 .end

@@ -195,4 +195,26 @@ test arcfind-5.2 {a .control meas that finds no crossing is that measurement's f
     list $values [dict keys $errors] [string match "*out of interval*" [dict get $errors p1_f5_a1_1]] $fatal
 } -result {{p1_f5_v0 1.0} p1_f5_a1_1 1 {}}
 
+test arcfind-5.3 {only the points that ran short run again, the job's other points keep their values} -constraints ngspice -body {
+    set drive [dict get [ircap::arcfind::drive_of [dict create tt ircap_io__tbuf_2] extracted 2] tt ircap_io__tbuf_2]
+    set plan [list ircap_io__tbuf_2 tt extracted $drive {{1 1e-10 1e-12} {2 1e-10 2e-12} {3 1e-10 3e-12}} watch53 {}]
+    set j [ircap::timing::cell_job {*}$plan]
+    dict set j id watch; dict set j audit {}; dict set j plan $plan
+    # ngspice stands aside: point 2 runs short on the first pass, nothing after
+    rename ircap::ngspice::run_all real_run_all
+    proc ircap::ngspice::run_all {js args} {
+        lmap j $js {
+            set e [expr {[string match *-w2* [dict get $j dir]] ? {} : {p2_f1_a1_1 {out of interval}}}]
+            dict set j errors $e
+        }
+    }
+    try {
+        set done [ircap::arcfind::run_watched [list $j] 4]
+    } finally {
+        rename ircap::ngspice::run_all {}
+        rename real_run_all ircap::ngspice::run_all
+    }
+    lmap d $done {list [lindex [file split [dict get $d dir]] end-1] [lmap p [lindex [dict get $d plan] 4] {lindex $p 0}]}
+} -result {{watch53 {1 2 3}} {watch53-w2-r0 2}}
+
 cleanupTests

@@ -239,39 +239,76 @@ proc ircap::arcfind::measure {reqs view jobs {store {}}} {
 # not find before the run ended ("failed!" of a .meas line, "out of
 # interval" of a .control meas).
 proc ircap::arcfind::short_window {j} {
-    dict for {n msg} [dict get $j errors] {
-        if {[regexp {^p\d+_f\d+_a} $n] && [regexp {failed|out of interval} $msg]} {return 1}
-    }
-    return 0
+    return [expr {[llength [short_points $j]] > 0}]
 }
 
-# Run the audit's jobs; a job whose output never reached a level it
+# Run the audit's jobs; a point whose output never reached a level it
 # measures inside its window ("out of interval": the window is planned
 # from the drive probe, whose intercept can miss a pad's own capacitance by
 # 5x: SG13G2's IOPadInOut4mA released pad fell with 7.7 ns where 4 ns was
 # planned) runs again with its gaps doubled, at most twice; what is still
-# out of interval then stays an error of its points.
+# out of interval then stays an error of its points.  Where every point
+# of a job ran short, the job runs again whole (the same deck as before,
+# so IRCAP_REUSE_RUNS reads it back); otherwise only the short points run
+# again, split over the workers, and the job's other points keep their
+# values (a retried point's values override its errors in keep/value).
+# Measured: at typ, the InOut pads' second retry held 10-19 of 42 points,
+# and a whole part at 4x gaps took over an hour in one process.
 proc ircap::arcfind::run_watched {js jobs} {
     variable window_retries
     set done {}
     for {set k 0} {[llength $js]} {incr k} {
-        set again {}
+        set short {}
         foreach j [ircap::ngspice::run_all $js -jobs $jobs -label "qa_compare -timing[expr {$k ? " (window x[expr {1 << $k}])" : ""}]"] {
-            if {![short_window $j] || $k >= $window_retries} {
+            set tags [short_points $j]
+            if {![llength $tags] || $k >= $window_retries} {
                 lappend done $j
-                continue
+            } else {
+                lappend short [list $j $tags]
             }
+        }
+        set again {}
+        set per [expr {max(1, $jobs / max(1, [llength $short]))}]
+        foreach sj $short {
+            lassign $sj j tags
             lassign [dict get $j plan] cell corner view drive pts sub opts
             dict set opts window [expr {2.0 * ([dict exists $opts window] ? [dict get $opts window] : 1.0)}]
-            set plan [list $cell $corner $view $drive $pts $sub-w[expr {1 << ($k + 1)}] $opts]
-            set j2 [ircap::timing::cell_job {*}$plan]
-            foreach key {id audit} {dict set j2 $key [dict get $j $key]}
-            dict set j2 plan $plan
-            lappend again $j2
+            set w $sub-w[expr {1 << ($k + 1)}]
+            set retry [lmap p $pts {expr {[lindex $p 0] in $tags ? $p : [continue]}}]
+            if {[llength $retry] == [llength $pts]} {
+                lappend again [watched_job $j [list $cell $corner $view $drive $pts $w $opts] ""]
+                continue
+            }
+            lappend done $j
+            set n [expr {min($per, [llength $retry])}]
+            set size [expr {([llength $retry] + $n - 1) / $n}]
+            for {set i 0} {$i < [llength $retry]} {incr i $size} {
+                set part [lrange $retry $i [expr {$i + $size - 1}]]
+                lappend again [watched_job $j [list $cell $corner $view $drive $part $w-r[expr {$i / $size}] $opts] \
+                    " retry [expr {$i / $size}]"]
+            }
         }
         set js $again
     }
     return $done
+}
+
+# The tags of those points (short_window).
+proc ircap::arcfind::short_points {j} {
+    set tags {}
+    dict for {n msg} [dict get $j errors] {
+        if {[regexp {^p(\d+)_f\d+_a} $n -> t] && [regexp {failed|out of interval} $msg]} {lappend tags $t}
+    }
+    return [lsort -integer -unique $tags]
+}
+
+# A job of run_watched's again: the plan's points under the job's audit.
+proc ircap::arcfind::watched_job {j plan suffix} {
+    set j2 [ircap::timing::cell_job {*}$plan]
+    foreach key {id audit} {dict set j2 $key [dict get $j $key]}
+    dict append j2 id $suffix
+    dict set j2 plan $plan
+    return $j2
 }
 
 # Collect a finished job into the store, at its own thresholds and (for
