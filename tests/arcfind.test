@@ -197,7 +197,8 @@ test arcfind-5.2 {a .control meas that finds no crossing is that measurement's f
 
 test arcfind-5.3 {only the points that ran short run again, the job's other points keep their values} -constraints ngspice -body {
     set drive [dict get [ircap::arcfind::drive_of [dict create tt ircap_io__tbuf_2] extracted 2] tt ircap_io__tbuf_2]
-    set plan [list ircap_io__tbuf_2 tt extracted $drive {{1 1e-10 1e-12} {2 1e-10 2e-12} {3 1e-10 3e-12}} watch53 {}]
+    # a part of a request: its points' tags (5 6 7) are not their places in the deck (p1 p2 p3)
+    set plan [list ircap_io__tbuf_2 tt extracted $drive {{5 1e-10 1e-12} {6 1e-10 2e-12} {7 1e-10 3e-12}} watch53 {}]
     set j [ircap::timing::cell_job {*}$plan]
     dict set j id watch; dict set j audit {}; dict set j plan $plan
     # ngspice stands aside: point 2 runs short on the first pass, nothing after
@@ -215,6 +216,6 @@ test arcfind-5.3 {only the points that ran short run again, the job's other poin
         rename real_run_all ircap::ngspice::run_all
     }
     lmap d $done {list [lindex [file split [dict get $d dir]] end-1] [lmap p [lindex [dict get $d plan] 4] {lindex $p 0}]}
-} -result {{watch53 {1 2 3}} {watch53-w2-r0 2}}
+} -result {{watch53 {5 6 7}} {watch53-w2-r0 6}}
 
 cleanupTests

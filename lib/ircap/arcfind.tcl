@@ -274,7 +274,8 @@ proc ircap::arcfind::run_watched {js jobs} {
             lassign [dict get $j plan] cell corner view drive pts sub opts
             dict set opts window [expr {2.0 * ([dict exists $opts window] ? [dict get $opts window] : 1.0)}]
             set w $sub-w[expr {1 << ($k + 1)}]
-            set retry [lmap p $pts {expr {[lindex $p 0] in $tags ? $p : [continue]}}]
+            # a deck names its points p1, p2 ... in the job's order
+            set retry [lmap i $tags {lindex $pts [expr {$i - 1}]}]
             if {[llength $retry] == [llength $pts]} {
                 lappend again [watched_job $j [list $cell $corner $view $drive $pts $w $opts] ""]
                 continue
@@ -293,7 +294,7 @@ proc ircap::arcfind::run_watched {js jobs} {
     return $done
 }
 
-# The tags of those points (short_window).
+# The positions (1 ...) in the job of those points (short_window).
 proc ircap::arcfind::short_points {j} {
     set tags {}
     dict for {n msg} [dict get $j errors] {
