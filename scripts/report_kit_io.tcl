@@ -58,13 +58,23 @@ append out [format "   diode_breakdown: darea's internal breakdown voltage %.1f 
     [ircap::read_file [file join [ircap::kit::pdk_root] ihp-sg13g2 libs.tech ngspice models diodes.lib]]] 0]]]]
 append out [format "     reverse-biased 0 -> 3.3 V: shipped %s/%s fF, repaired %s/%s fF (rise/fall): charge changed by %.2f %%\n" \
     {*}[lmap x [concat [dict get $m shipped] [dict get $m repaired]] {fmt $x}] [expr {100 * [dict get $m change]}]]
+# the same run repaired and as shipped; as shipped it creeps (steps of
+# 1e-13 s at the pad's ramp: 0.08 ns of the run in 7 min), so it gets a
+# run limit of 30 times the repaired run's wall time, at least 60 s
+set t1 [clock milliseconds]
+char_pincap -cells sg13g2_IOPadIn -corners tt -netlists plain -jobs 1 -csv [ircap::build_dir results kit_io_on.csv]
+set trep [expr {([clock milliseconds] - $t1) / 1000.0}]
+set limit [expr {max(60, int(ceil(30 * $trep)))}]
 set_kit ihp-sg13g2 -fixes off
 set why ""
+set ::env(IRCAP_RUN_LIMIT) $limit
 if {[catch {char_pincap -cells sg13g2_IOPadIn -corners tt -netlists plain -jobs 1 -csv [ircap::build_dir results kit_io_off.csv]} err]} {
     set why $err
 }
+unset ::env(IRCAP_RUN_LIMIT)
 set_kit ihp-sg13g2 -fixes on
-append out "   as shipped, IOPadIn plain tt: [expr {$why eq "" ? "ran (unexpected)" : [string range $why 0 220]}]\n"
+append out [format "   as shipped, IOPadIn plain tt (repaired: %.1f s; as shipped limited to %d s): %s\n" $trep $limit \
+    [expr {$why eq "" ? "ran (unexpected)" : [string range $why 0 260]}]]
 # floating_nodes: the plain netlist runs with and without the shunt
 set sh {}
 foreach fx {on {global_sub diode_breakdown}} {

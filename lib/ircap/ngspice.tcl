@@ -129,9 +129,19 @@ proc ircap::ngspice::child_env {job threads} {
 }
 
 # The one shell line that runs a job: one line of a job list.
+# IRCAP_RUN_LIMIT=seconds: every run started while it is set is stopped
+# there (coreutils timeout, status 124) and is an error for its job,
+# never a number -- for a run known to creep, such as a kit as shipped.
 proc ircap::ngspice::job_line {job threads} {
     set assign [join [lmap {k v} [child_env $job $threads] {string cat $k= [shq $v]}]]
-    return "cd [shq [dict get $job dir]] && { $assign ngspice -b [shq [dict get $job name]] > ngspice.log 2>&1; echo \$? > ngspice.rc; }"
+    set limit [run_limit]
+    set cmd [expr {$limit eq "" ? "ngspice" : "timeout $limit ngspice"}]
+    return "cd [shq [dict get $job dir]] && { $assign $cmd -b [shq [dict get $job name]] > ngspice.log 2>&1; echo \$? > ngspice.rc; }"
+}
+proc ircap::ngspice::run_limit {} {
+    if {![info exists ::env(IRCAP_RUN_LIMIT)] || $::env(IRCAP_RUN_LIMIT) eq ""} {return ""}
+    ircap::check_integer IRCAP_RUN_LIMIT IRCAP_RUN_LIMIT $::env(IRCAP_RUN_LIMIT) 1
+    return $::env(IRCAP_RUN_LIMIT)
 }
 
 # Parse an ngspice batch log: measurement values and the error lines.
@@ -268,6 +278,8 @@ proc ircap::ngspice::finish {job log rc seconds} {
     set why ""
     if {$sig ne ""} {
         set why "ngspice killed by $sig"
+    } elseif {$rc eq "124" && [run_limit] ne ""} {
+        set why "ngspice stopped at the run limit of [run_limit] s (IRCAP_RUN_LIMIT)[reached $text]"
     } elseif {[llength $sick]} {
         set why "ngspice: [join $sick {; }]"
         if {[dict exists $job info]} {append why [ircap::kitfix::hint $why [dict get $job info]]}
@@ -305,6 +317,13 @@ proc ircap::ngspice::finish {job log rc seconds} {
         dict set job message ""
     }
     return $job
+}
+
+# How far a stopped transient got, from ngspice's progress lines.
+proc ircap::ngspice::reached {text} {
+    set m [regexp -all -inline {Reference value\s*:\s*([-+0-9.eE]+)} $text]
+    if {![llength $m]} {return ""}
+    return ", at t = [lindex $m end] s of the transient"
 }
 
 # Run one job now (blocking).
