@@ -265,8 +265,9 @@ foreach cell {sg13g2_IOPadIn sg13g2_IOPadInOut16mA} {
 set iolib [ircap::kit::liberty_file ihp-sg13g2 tt sg13g2_io]
 append out "\n5. Timing arcs at the kit's own index points (its 7 input transitions x 6 loads, 1 to 10 pF on a pad), its\n"
 append out "   thresholds, the plain netlist; per corner, arc type and table: points, median and worst of\n"
-append out "   (kit - ircap) / ircap.  typ comes from the audit of section 6 (its first stage), slow and fast from the same\n"
-append out "   measurement alone.\n"
+append out "   (kit - ircap) / ircap.  typ comes from the audit of section 6 (its first stage), every point of the kit's\n"
+append out "   grid; slow and fast from the same measurement alone, at the first, middle and last of each table's input\n"
+append out "   transitions and loads (9 of its 42 points: the whole grid at one corner is hours of runs, kitio::arc_compare).\n"
 append out [format "   %-6s %-20s %-16s %6s %8s %9s\n" corner type table points median worst]
 # typ: the audit of the kit's Liberty as if it were a user's (section 6)
 set pinrows_tt {}
@@ -286,7 +287,7 @@ set found {}
 dict set found tt [lmap f $found_tt {expr {[dict exists $f tables] ? $f : [continue]}}]
 foreach corner {ss ff} {
     dict set found $corner [ircap::kitio::arc_compare [ircap::kit::liberty_file ihp-sg13g2 $corner sg13g2_io] \
-        $corner plain $cells [ircap::ngspice::cores]]
+        $corner plain $cells [ircap::ngspice::cores] sub]
 }
 set arcsum {}
 foreach corner $corners {

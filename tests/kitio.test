@@ -106,4 +106,11 @@ test kitio-4.1 {pin capacitance of a pad of each kind, every state: ok, in range
     list [llength $rows] $out
 } -result {12 {}}
 
+test kitio-5.1 {the sub-grid of a table: the first, middle and last input transition and load} -body {
+    set e {}
+    foreach s {1 2 3 4 5 6 7} {foreach l {10 20 30 40 50 60} {lappend e [list 0 0 $s $l 1.0]}}
+    set a [ircap::kitio::subgrid [dict create tables [dict create cell_rise [dict create entries $e]]]]
+    lmap x [dict get $a tables cell_rise entries] {lrange $x 2 3}
+} -result {{1 10} {1 40} {1 60} {4 10} {4 40} {4 60} {7 10} {7 40} {7 60}}
+
 cleanupTests

@@ -168,10 +168,17 @@ proc ircap::kitio::range_stats {results kind {which ""}} {
 # The kit's timing tables against ircap at the kit's own index points,
 # the library's own thresholds and corner (stage 1 of the audit,
 # arcfind::audit, without the runs that look for causes): the judged arcs.
-proc ircap::kitio::arc_compare {libfile corner view cells jobs} {
+# grid "sub": each table at the first, middle and last of its input
+# transitions and of its loads only (9 of the kit's 42 points): the whole
+# grid of the ten pads at one corner is hours of runs (the InOut pads'
+# released outputs need their windows doubled twice), so the report takes
+# the whole grid at typ, where it looks for causes, and this sub-grid at
+# slow and fast.
+proc ircap::kitio::arc_compare {libfile corner view cells jobs {grid all}} {
     set h [ircap::cell::liberty_handle $libfile]
     set hd [ircap::liberty::header $h]
     set arcs [ircap::arcfind::library_arcs $h $cells]
+    if {$grid eq "sub"} {set arcs [lmap a $arcs {subgrid $a}]}
     set reqs {}
     foreach cell [lsort -unique [lmap a $arcs {dict get $a cell}]] {
         set pts [ircap::arcfind::points $arcs $cell]
@@ -180,6 +187,23 @@ proc ircap::kitio::arc_compare {libfile corner view cells jobs} {
     ircap::progress "kitio: [llength $arcs] arcs of [llength $reqs] cells at the kit's points, $corner"
     set store [ircap::arcfind::measure $reqs $view $jobs]
     return [lmap a $arcs {ircap::arcjudge::judge_arc $a $store}]
+}
+
+# An arc with each table's entries at the first, middle and last of its
+# index_1 and of its index_2 values only.
+proc ircap::kitio::subgrid {a} {
+    dict for {tn t} [dict get $a tables] {
+        set keep {}
+        foreach i {2 3} {
+            set vs [lsort -real -unique [lmap e [dict get $t entries] {lindex $e $i}]]
+            dict set keep $i [lsort -unique [list [lindex $vs 0] [lindex $vs [expr {[llength $vs] / 2}]] [lindex $vs end]]]
+        }
+        dict set t entries [lmap e [dict get $t entries] {
+            expr {[lindex $e 2] in [dict get $keep 2] && [lindex $e 3] in [dict get $keep 3] ? $e : [continue]}
+        }]
+        dict set a tables $tn $t
+    }
+    return $a
 }
 
 # Per arc type and table: the |errors| of every point of the judged arcs,
