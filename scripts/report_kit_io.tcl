@@ -60,7 +60,8 @@ append out [format "     reverse-biased 0 -> 3.3 V: shipped %s/%s fF, repaired %
     {*}[lmap x [concat [dict get $m shipped] [dict get $m repaired]] {fmt $x}] [expr {100 * [dict get $m change]}]]
 # the same run repaired and as shipped; as shipped it creeps (steps of
 # 1e-13 s at the pad's ramp: 0.08 ns of the run in 7 min), so it gets a
-# run limit of 30 times the repaired run's wall time, at least 60 s
+# run limit of 5 times the repaired run's wall time, at least 60 s (it stops
+# where the repaired run would long have ended)
 # (timed afresh: never read back from an earlier run)
 set reuse_runs [expr {[info exists ::env(IRCAP_REUSE_RUNS)] ? $::env(IRCAP_REUSE_RUNS) : ""}]
 set ::env(IRCAP_REUSE_RUNS) 0
@@ -68,7 +69,7 @@ set t1 [clock milliseconds]
 char_pincap -cells sg13g2_IOPadIn -corners tt -netlists plain -jobs 1 -csv [ircap::build_dir results kit_io_on.csv]
 set trep [expr {([clock milliseconds] - $t1) / 1000.0}]
 set ::env(IRCAP_REUSE_RUNS) $reuse_runs
-set limit [expr {max(60, int(ceil(30 * $trep)))}]
+set limit [expr {max(60, int(ceil(5 * $trep)))}]
 set_kit ihp-sg13g2 -fixes off
 set why ""
 set ::env(IRCAP_RUN_LIMIT) $limit
