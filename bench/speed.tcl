@@ -172,7 +172,10 @@ line [format "   sum of ngspice's Total analysis time                 %7.2f s   
 proc split_job {job} {
     set text [dict get $job text]
     set a [string first "\n* fixture " $text]
-    set z [string first "\n* analysis" $text]
+    # the fixtures end where the deck's step control (every deck needs
+    # it) or, without one, the analysis begins
+    set z [string first "\n* step control" $text]
+    if {$z < 0} {set z [string first "\n* analysis" $text]}
     set head [string range $text 0 $a]
     set tail [string range $text [expr {$z + 1}] end]
     set body [string range $text [expr {$a + 1}] $z]
@@ -206,6 +209,9 @@ set bval {}
 foreach j $done1 {dict for {k v} [dict get $j values] {dict set bval "[dict get $j cell] $k" $v}}
 foreach j $pdone {
     dict for {k v} [dict get $j values] {
+        # the window charges (not the charge meter's raw reads, whose
+        # first is 0 give or take the leakage before the ramp)
+        if {![regexp {_(rr|fr|rs|fs)$} $k]} continue
         set b [dict get $bval "[dict get $j cell] $k"]
         if {$b != 0} {set worst [expr {max($worst, abs($v - $b) / abs($b))}]}
     }

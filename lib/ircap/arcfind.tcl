@@ -305,11 +305,8 @@ proc ircap::arcfind::short_points {j} {
 
 # A job of run_watched's again: the plan's points under the job's audit.
 proc ircap::arcfind::watched_job {j plan suffix} {
-    set j2 [ircap::timing::cell_job {*}$plan]
-    foreach key {id audit} {dict set j2 $key [dict get $j $key]}
-    dict append j2 id $suffix
-    dict set j2 plan $plan
-    return $j2
+    return [dict merge [ircap::timing::cell_job {*}$plan] \
+        [dict create id [dict get $j id]$suffix audit [dict get $j audit] plan $plan]]
 }
 
 # Collect a finished job into the store, at its own thresholds and (for
