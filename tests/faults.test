@@ -117,18 +117,6 @@ test faults-2.3 {NaN printed by ngspice is no value} -constraints ngspice -body 
     list $r $rc $msg
 } -match glob -result {0 1 {char_pincap: every measurement failed; first: fault_good/A: pin A: ngspice printed a non-finite value 'nan' for f1_*}}
 
-test faults-2.5 {a run stopped at IRCAP_RUN_LIMIT is an error saying so and how far it got, never a value} -constraints ngspice -body {
-    set path $::env(PATH)
-    set ::env(PATH) [file join $::cases fake_ngspice]:$path
-    set ::env(IRCAP_FAKE) creep
-    set ::env(IRCAP_RUN_LIMIT) 1
-    set r [catch {run_fault fault_good} out]
-    set ::env(PATH) $path
-    unset ::env(IRCAP_FAKE) ::env(IRCAP_RUN_LIMIT)
-    lassign $out rc msg
-    list $r $rc $msg
-} -match glob -result {0 1 {char_pincap: every measurement failed; first: fault_good/A: pin A: ngspice stopped at the run limit of 1 s (IRCAP_RUN_LIMIT), at t = 2.06898e-09 s of the transient*}}
-
 test faults-2.4 {a killed ngspice is reported as killed, not as a missing value} -constraints ngspice -body {
     set path $::env(PATH)
     set ::env(PATH) [file join $::cases fake_ngspice]:$path

@@ -71,7 +71,7 @@ test launch-3.1 {GNU parallel and the built-in workers give identical numbers} -
     set ::own $own
     set ::par $par
     list [lmap j $own {dict get $j status}] [lmap j $par {dict get $j status}] \
-        [expr {[values $own] eq [values $par]}] [expr {[dict size [dict get [lindex $par 0] values]] == [llength [dict get [lindex $par 0] expect]]}]
+        [expr {[values $own] eq [values $par]}] [expr {0 ni [lmap n [dict get [lindex $par 0] expect] {dict exists [dict get [lindex $par 0] values] [string tolower $n]}]}]
 } -result {{ok ok} {ok ok} 1 1}
 
 test launch-3.2 {char_pincap -launcher parallel: the same rows as its own workers} -constraints {ngspice parallel} -body {
