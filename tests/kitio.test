@@ -5,7 +5,8 @@
 #      them: the pad swings to iovdd, the core pins to vdd;
 #  (c) the kit repairs (kitfix.tcl): what they change, and a run without
 #      them refused with ngspice's cause and the repair named;
-#  (d) pin capacitance of a pad of each kind runs, with values in range.
+#  (d) pin capacitance of a pad of each kind runs, with values in range;
+#  (e) the arcs: the sub-grid, and an InOut pad measured an output at a time.
 source [file join [file dirname [info script]] common.tcl]
 set ::ircap_no_main 1
 source [file join $::repo scripts write_cases.tcl]
@@ -112,5 +113,27 @@ test kitio-5.1 {the sub-grid of a table: the first, middle and last input transi
     set a [ircap::kitio::subgrid [dict create tables [dict create cell_rise [dict create entries $e]]]]
     lmap x [dict get $a tables cell_rise entries] {lrange $x 2 3}
 } -result {{1 10} {1 40} {1 60} {4 10} {4 40} {4 60} {7 10} {7 40} {7 60}}
+
+test kitio-5.2 {an InOut pad's arcs are measured per output: the pad's fixtures at the pad's loads, p2c's at p2c's} -body {
+    set h [ircap::cell::liberty_handle [ircap::kit::liberty_file ihp-sg13g2 tt sg13g2_io]]
+    set hd [ircap::liberty::header $h]
+    set arcs [ircap::arcfind::library_arcs $h sg13g2_IOPadInOut4mA]
+    set out {}
+    foreach r [ircap::arcfind::requests head sg13g2_IOPadInOut4mA tt $hd $arcs "" 1.0] {
+        set loads [lmap p [dict get $r points] {lindex $p 1}]
+        lappend out [dict get $r out] [llength [dict get $r points]] \
+            [format %.3g [tcl::mathfunc::min {*}$loads]] [format %.3g [tcl::mathfunc::max {*}$loads]]
+    }
+    # a job of one output runs only that output's fixtures, timed by its drive
+    set drv [dict create rise {k 1e3 t0 1e-11 d0 1e-10 r 700} fall {k 1e3 t0 1e-11 d0 1e-10 r 700}]
+    set p2c [dict create rise {k 1e4 t0 1e-11 d0 1e-10 r 7000} fall {k 1e4 t0 1e-11 d0 1e-10 r 7000}]
+    dict set drv outs [dict create pad $drv p2c $p2c]
+    set j [ircap::timing::cell_job sg13g2_IOPadInOut4mA tt plain $drv {{1 1e-10 24e-15}} kitio-5.2 {outs p2c}]
+    lappend out [lsort -unique [lmap f [dict get $j fixtures] {dict get $f out}]]
+    # gap = ramp (0.1 ns / 0.8) + 2 d0 + 4 (t0 + k 24 fF) with p2c's k 1e4 s/F: 1.33 ns
+    # (the pad's drive would give 0.46 ns)
+    set pt [lindex [dict get $j points] 0]
+    lappend out [format %.3g [expr {[dict get $pt t3] - [dict get $pt t1]}]]
+} -result {p2c 42 2.4e-14 2.4e-13 pad 42 1e-12 1e-11 p2c 1.33e-09}
 
 cleanupTests

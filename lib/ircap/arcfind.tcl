@@ -166,8 +166,36 @@ proc ircap::arcfind::points {arcs cell {which ""}} {
 # (head, slew:10/90, corner:ss, load:x1000, load:/1000), hd the header
 # whose thresholds set ramps and levels, factor the load scale, extra the
 # delay thresholds (fractions) also measured in the same run.
-proc ircap::arcfind::request {cond cell corner hd points factor {extra {}}} {
-    return [dict create cond $cond cell $cell corner $corner header $hd points $points factor $factor extra $extra]
+proc ircap::arcfind::request {cond cell corner hd points factor {extra {}} {out ""}} {
+    return [dict create cond $cond cell $cell corner $corner header $hd points $points factor $factor extra $extra out $out]
+}
+
+# The requests of a cell under a condition, one per output pin of its
+# arcs (only the tables in which, "" every table): each runs its
+# output's fixtures at its output's points.  Together, every fixture ran
+# at every point of the cell: an InOut pad's p2c points (24-240 fF) left
+# its released pad short of its window (the pad's own capacitance is 10x
+# the probe's intercept there), and its pad points (1-10 pF) put p2c's
+# small driver into 10 pF.
+proc ircap::arcfind::requests {cond cell corner hd arcs which factor {extra {}}} {
+    set outs [lsort -unique [lmap a $arcs {expr {[dict get $a cell] eq $cell ? [dict get $a out] : [continue]}}]]
+    set reqs {}
+    foreach o $outs {
+        set keys {}
+        foreach a $arcs {
+            if {[dict get $a cell] ne $cell || [dict get $a out] ne $o} continue
+            foreach tn [dict keys [dict get $a tables]] {
+                set k [list $o [dict get $a pin] [dict get $a type] $tn]
+                if {$which eq "" || $k in $which} {lappend keys $k}
+            }
+        }
+        if {![llength $keys]} continue
+        set pts [points $arcs $cell $keys]
+        if {[llength $pts]} {
+            lappend reqs [request $cond $cell $corner $hd $pts $factor $extra [expr {[llength $outs] > 1 ? $o : ""}]]
+        }
+    }
+    return $reqs
 }
 
 # The probe's drive of cells at corners, probed once per session (one
@@ -218,12 +246,14 @@ proc ircap::arcfind::measure {reqs view jobs {store {}}} {
         set size [expr {([llength $pts] + $n - 1) / $n}]
         set cond [dict get $r cond]
         set opts [dict create header [dict get $r header] extra_levels [dict get $r extra]]
+        set out [opt $r out ""]
+        if {$out ne ""} {dict set opts outs [list $out]}
         for {set i 0} {$i < [llength $pts]} {incr i $size} {
-            set sub audit-[string map {: - / _} $cond][expr {$n > 1 ? "-p[expr {$i / $size}]" : ""}]
+            set sub audit-[string map {: - / _} $cond][expr {$out ne "" ? "-$out" : ""}][expr {$n > 1 ? "-p[expr {$i / $size}]" : ""}]
             set plan [list [dict get $r cell] [dict get $r corner] $view \
                 [dict get $drive [dict get $r corner] [dict get $r cell]] [lrange $pts $i [expr {$i + $size - 1}]] $sub $opts]
             set j [ircap::timing::cell_job {*}$plan]
-            dict set j id "[dict get $r cell] $cond[expr {$n > 1 ? " part [expr {$i / $size}]" : ""}]"
+            dict set j id "[dict get $r cell] $cond[expr {$out ne "" ? " $out" : ""}][expr {$n > 1 ? " part [expr {$i / $size}]" : ""}]"
             dict set j audit $r
             dict set j plan $plan
             lappend js $j
@@ -369,10 +399,9 @@ proc ircap::arcfind::audit {libfile corner view cells jobs} {
     set reqs {}
     foreach cell [lsort -unique [lmap a $arcs {dict get $a cell}]] {
         ircap::cell::get $cell
-        set pts [points $arcs $cell]
-        if {[llength $pts]} {lappend reqs [request head $cell $corner $hd $pts 1.0 $extra]}
+        lappend reqs {*}[requests head $cell $corner $hd $arcs "" 1.0 $extra]
     }
-    ircap::progress "qa_compare -timing: [llength $arcs] arcs of [llength $reqs] cells at the library's points"
+    ircap::progress "qa_compare -timing: [llength $arcs] arcs in [llength $reqs] requests (a cell's output each) at the library's points"
     set store [measure $reqs $view $jobs]
     set found [lmap a $arcs {ircap::arcjudge::judge_arc $a $store}]
     foreach {stage what} {load_axis "the load axis scaled" thresholds_corners "other slew thresholds and corners"} {
@@ -434,9 +463,8 @@ proc ircap::arcfind::thresholds_corners {arcs found hd corner} {
     set reqs {}
     dict for {k keys} $want {
         lassign $k cell cond
-        set pts [points $arcs $cell $keys]
         if {[string match corner:* $cond]} {
-            lappend reqs [request $cond $cell [string range $cond 7 end] $hd $pts 1.0]
+            lappend reqs {*}[requests $cond $cell [string range $cond 7 end] $hd $arcs $keys 1.0]
             continue
         }
         lassign [split [string range $cond 5 end] /] lo hi
@@ -445,7 +473,7 @@ proc ircap::arcfind::thresholds_corners {arcs found hd corner} {
             dict set h2 slew_lower_threshold_pct_$e $lo
             dict set h2 slew_upper_threshold_pct_$e $hi
         }
-        lappend reqs [request $cond $cell $corner $h2 $pts 1.0]
+        lappend reqs {*}[requests $cond $cell $corner $h2 $arcs $keys 1.0]
     }
     return $reqs
 }
@@ -458,7 +486,7 @@ proc ircap::arcfind::load_axis {arcs found hd corner} {
     set reqs {}
     foreach {cond f} [list load:x1000 $load_factor load:/1000 [expr {1.0 / $load_factor}]] {
         dict for {cell keys} [unexplained $arcs $found $cond] {
-            lappend reqs [request $cond $cell $corner $hd [points $arcs $cell $keys] $f]
+            lappend reqs {*}[requests $cond $cell $corner $hd $arcs $keys $f]
         }
     }
     return $reqs

@@ -181,10 +181,9 @@ proc ircap::kitio::arc_compare {libfile corner view cells jobs {grid all}} {
     if {$grid eq "sub"} {set arcs [lmap a $arcs {subgrid $a}]}
     set reqs {}
     foreach cell [lsort -unique [lmap a $arcs {dict get $a cell}]] {
-        set pts [ircap::arcfind::points $arcs $cell]
-        if {[llength $pts]} {lappend reqs [ircap::arcfind::request head $cell $corner $hd $pts 1.0]}
+        lappend reqs {*}[ircap::arcfind::requests head $cell $corner $hd $arcs "" 1.0]
     }
-    ircap::progress "kitio: [llength $arcs] arcs of [llength $reqs] cells at the kit's points, $corner"
+    ircap::progress "kitio: [llength $arcs] arcs in [llength $reqs] requests (a cell's output each) at the kit's points, $corner"
     set store [ircap::arcfind::measure $reqs $view $jobs]
     return [lmap a $arcs {ircap::arcjudge::judge_arc $a $store}]
 }

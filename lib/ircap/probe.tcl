@@ -73,21 +73,46 @@ proc ircap::timing::probe_result {job} {
     lassign [lsort -real -unique [lmap p [dict get $job points] {dict get $p load}]] ca cb
     set out {}
     foreach s $samples {
-        dict set by [dict get $s cell] [dict get $s table] [dict get $s tag] [dict get $s value]
+        dict set by [dict get $s cell] [dict get $s out] [dict get $s table] [dict get $s tag] [dict get $s value]
     }
-    dict for {cell t} $by {
+    dict for {cell bo} $by {
+        # each output's own drive under outs; the cell's drive is its last
+        # output's (the one every job of the cell's outputs together is
+        # timed by, as before outputs had their own)
         set d {}
-        foreach e {rise fall} {
-            set ta [dict get $t ${e}_transition 1]
-            set tb [dict get $t ${e}_transition 2]
-            set kk [expr {($tb - $ta) / ($cb - $ca)}]
-            if {$kk <= 0} {ircap::fail char_timing "drive probe of $cell: the $e transition does not grow with the load"}
-            dict set d $e [dict create k $kk t0 [expr {$ta - $kk * $ca}] d0 [dict get $t cell_$e 1] \
-                r [expr {$kk / log(4.0)}]]
+        dict for {o t} $bo {
+            set d [probe_fit $cell $o $t $ca $cb]
+            dict set outs $o $d
         }
+        dict set d outs $outs
         dict set out $cell $d
+        unset outs
     }
     return $out
+}
+
+# One output's drive from its probe tables (transition at loads ca and
+# cb, tags 1 and 2): {rise {k t0 d0 r} fall {...}}.
+proc ircap::timing::probe_fit {cell o t ca cb} {
+    set d {}
+    foreach e {rise fall} {
+        set ta [dict get $t ${e}_transition 1]
+        set tb [dict get $t ${e}_transition 2]
+        set kk [expr {($tb - $ta) / ($cb - $ca)}]
+        if {$kk <= 0} {ircap::fail char_timing "drive probe of $cell/$o: the $e transition does not grow with the load"}
+        dict set d $e [dict create k $kk t0 [expr {$ta - $kk * $ca}] d0 [dict get $t cell_$e 1] \
+            r [expr {$kk / log(4.0)}]]
+    }
+    return $d
+}
+
+# The drive that times a job of some of a cell's outputs: the output's own
+# where the job has one output, else the cell's.
+proc ircap::timing::drive_for {drive outs} {
+    if {[llength $outs] == 1 && [dict exists $drive outs [lindex $outs 0]]} {
+        return [dict get $drive outs [lindex $outs 0]]
+    }
+    return $drive
 }
 
 # Timing of one point from the probe's drive: gaps long enough for the

@@ -466,12 +466,21 @@ proc ircap::timing::sense_of {type pieces} {
 }
 
 # The job of one cell at one corner over a list of {tag slew load} points
-# (opts as plan_job's: the header's thresholds also set the input ramps;
+# (opts as plan_job's, and outs: the outputs whose arcs it measures, all
+# when absent; the header's thresholds also set the input ramps;
 # ccs 1 also writes the output current of every point, ccs.tcl).
 proc ircap::timing::cell_job {name corner view drive pts subdir {opts {}}} {
     set c [ircap::cell::get $name]
     set hd [expr {[dict exists $opts header] ? [dict get $opts header] : [header_of $c]}]
     set fx [fixtures $name f]
+    # outs: only the fixtures of these outputs, timed by their own drive
+    # (an InOut pad's pad and p2c have tables at loads 40x apart)
+    if {[dict exists $opts outs]} {
+        set outs [dict get $opts outs]
+        set fx [lmap f $fx {expr {[dict get $f out] in $outs ? $f : [continue]}}]
+        if {![llength $fx]} {ircap::fail timing "cell '$name' has no arc to the outputs '$outs'"}
+        set drive [drive_for $drive $outs]
+    }
     # the measured level nearest a rail sets how long a released output is watched
     lassign [levels [thresholds $hd] [expr {[dict exists $opts extra_levels] ? [dict get $opts extra_levels] : {}}]] lv
     set far [tcl::mathfunc::min {*}[lmap v $lv {expr {min($v, 1 - $v)}}]]
