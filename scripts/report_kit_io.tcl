@@ -268,8 +268,12 @@ append out "\n5. Timing arcs at the kit's own index points (its 7 input transiti
 append out "   thresholds, the plain netlist; per corner, arc type and table: points, median and worst of\n"
 append out "   (kit - ircap) / ircap.  typ comes from the audit of section 6 (its first stage), every point of the kit's\n"
 append out "   grid; slow and fast from the same measurement alone, at the first, middle and last of each table's input\n"
-append out "   transitions and loads (9 of its 42 points: the whole grid at one corner is hours of runs, kitio::arc_compare).\n"
-append out [format "   %-6s %-20s %-16s %6s %8s %9s\n" corner type table points median worst]
+append out "   transitions and loads (9 of its 42 points: kitio::arc_compare).  Each cell's outputs are measured apart\n"
+append out "   (an InOut pad's p2c at p2c's loads, its pad at the pad's).  The disable arcs under both conventions:\n"
+append out "   ircap's (the released pad pulled by 30x the driver's resistance through the output threshold) and the\n"
+append out "   kit's, found by measurement (the driver turning off: the input threshold to the driving gate's half swing,\n"
+append out "   the transition written as that delay, lib/ircap/disable.tcl); the medians are the kit's convention.\n"
+append out [format "   %-6s %-20s %-16s %6s %8s %9s   %s\n" corner type table points median worst "(ircap's disable convention: median, worst)"]
 # typ: the audit of the kit's Liberty as if it were a user's (section 6)
 set pinrows_tt {}
 dict for {k bys} $groups {
@@ -284,29 +288,84 @@ set found_tt [qa_compare -liberty $iolib -rows $pinrows_tt -corner tt -netlist p
 set corrected [ircap::build_dir kit_io sg13g2_io_typ.corrected.lib]
 write_liberty -corrected $corrected
 set tfind [expr {[clock seconds] - $t1}]
+# the audit's first stage judged again under both disable conventions
 set found {}
-dict set found tt [lmap f $found_tt {expr {[dict exists $f tables] ? $f : [continue]}}]
+dict set found tt [ircap::kitio::judge_both [ircap::arcfind::library_arcs [ircap::cell::liberty_handle $iolib] $cells] \
+    $ircap::arcfind::last_store]
 foreach corner {ss ff} {
     dict set found $corner [ircap::kitio::arc_compare [ircap::kit::liberty_file ihp-sg13g2 $corner sg13g2_io] \
         $corner plain $cells [ircap::ngspice::cores] sub]
 }
+# the kit's tables no measurement at their own index made
+set synth {}
+foreach corner $corners {
+    set h [ircap::cell::liberty_handle [ircap::kit::liberty_file ihp-sg13g2 $corner sg13g2_io]]
+    foreach x [ircap::kitio::synthetic [ircap::arcfind::library_arcs $h $cells]] {
+        dict set synth [list $corner {*}[lrange $x 0 4]] [lindex $x 5]
+    }
+}
 set arcsum {}
 foreach corner $corners {
-    lassign [ircap::kitio::arc_errors [dict get $found $corner]] by bad
+    lassign [ircap::kitio::arc_errors [dict get $found $corner kit]] by bad
+    lassign [ircap::kitio::arc_errors [dict get $found $corner ircap]] byi
     set all {}
+    set real {}
     foreach k [lsort [dict keys $by]] {
         set es [dict get $by $k]
         lappend all {*}$es
-        append out [format "   %-6s %-20s %-16s %6d %7.1f%% %8.1f%%\n" $corner {*}$k [llength $es] \
-            [expr {100 * [ircap::median $es]}] [expr {100 * [ircap::maxabs $es]}]]
+        set alt ""
+        if {[lindex $k 0] eq "three_state_disable" && [dict exists $byi $k]} {
+            set alt [format "   (%5.1f%% %6.1f%%)" [expr {100 * [ircap::median [dict get $byi $k]]}] \
+                [expr {100 * [ircap::maxabs [dict get $byi $k]]}]]
+        }
+        append out [format "   %-6s %-20s %-16s %6d %7.1f%% %8.1f%%%s\n" $corner {*}$k [llength $es] \
+            [expr {100 * [ircap::median $es]}] [expr {100 * [ircap::maxabs $es]}] $alt]
+    }
+    foreach f [dict get $found $corner kit] {
+        dict for {tn t} [dict get $f tables] {
+            if {[dict get $t status] ne "ok"} continue
+            if {[dict exists $synth [list $corner [dict get $f cell] [dict get $f pin] [dict get $f out] [dict get $f type] $tn]]} continue
+            foreach e [dict get $t errs] {lappend real [expr {abs($e)}]}
+        }
     }
     foreach b $bad {append out "   $corner not judged: $b\n"}
-    dict set arcsum $corner [list [llength $all] [ircap::median $all] [ircap::maxabs $all] [llength $bad]]
+    dict set arcsum $corner [list [llength $all] [ircap::median $all] [ircap::maxabs $all] [llength $bad] \
+        [llength $real] [ircap::median $real] [ircap::maxabs $real]]
+}
+# the delays' offset: kit - ircap in time, core-side arcs (c2p, c2p_en), per load
+append out "   The core-side delays (c2p, c2p_en -> pad; disable at the gate): kit - ircap, median over the tables'\n"
+append out "   points at each load of the index (ps): the same offset at every load says it sits before the pad driver\n"
+foreach corner $corners {
+    set byl {}
+    foreach f [dict get $found $corner kit] {
+        if {[dict get $f pin] ni {c2p c2p_en}} continue
+        dict for {tn t} [dict get $f tables] {
+            if {[dict get $t status] ne "ok" || ![string match cell_* $tn]} continue
+            foreach e [dict get $t entries] m [dict get $t measured] {
+                dict lappend byl [format %.3g [lindex $e 3]] [expr {([lindex $e 4] - $m) * 1e12}]
+            }
+        }
+    }
+    set line "   $corner:"
+    foreach l [lsort -real [dict keys $byl]] {append line [format " %gpF %+.0f" [expr {$l * 1e12}] [ircap::median [dict get $byl $l]]]}
+    append out $line\n
+}
+append out "   The kit's tables that no measurement at their index made (kitio::synthetic; each line within 0.01 %):\n"
+set sby {}
+dict for {k why} $synth {dict lappend sby [list [lindex $k 0] [lindex $k 4] [lindex $k 5] $why] [regsub {^sg13g2_IOPad} [lindex $k 1] ""]}
+dict for {k cs} $sby {
+    lassign $k corner type tn why
+    append out [format "   %-3s %-20s %-16s %-42s %s\n" $corner $type $tn $why [join [lsort -unique $cs] " "]]
 }
 foreach corner $corners {
     lassign [dict get $arcsum $corner] n med worst nbad
     append out [format "summary arcs %-3s plain all tables points %4d  median |error| %5.1f%%  worst %6.1f%%  not judged %d\n" \
         $corner $n [expr {100 * $med}] [expr {100 * $worst}] $nbad]
+}
+foreach corner $corners {
+    lassign [dict get $arcsum $corner] - - - - nr medr worstr
+    append out [format "   %-3s without the kit's synthetic tables: points %4d  median |error| %5.1f%%  worst %6.1f%%\n" \
+        $corner $nr [expr {100 * $medr}] [expr {100 * $worstr}]]
 }
 
 # --- 6. the findings on the kit's Liberty

@@ -6,7 +6,8 @@
 #  (c) the kit repairs (kitfix.tcl): what they change, and a run without
 #      them refused with ngspice's cause and the repair named;
 #  (d) pin capacitance of a pad of each kind runs, with values in range;
-#  (e) the arcs: the sub-grid, and an InOut pad measured an output at a time.
+#  (e) the arcs: the sub-grid, an InOut pad measured an output at a time, the
+#      disable read at the driver's gate, the kit's synthetic tables named.
 source [file join [file dirname [info script]] common.tcl]
 set ::ircap_no_main 1
 source [file join $::repo scripts write_cases.tcl]
@@ -135,5 +136,23 @@ test kitio-5.2 {an InOut pad's arcs are measured per output: the pad's fixtures 
     set pt [lindex [dict get $j points] 0]
     lappend out [format %.3g [expr {[dict get $pt t3] - [dict get $pt t1]}]]
 } -result {p2c 42 2.4e-14 2.4e-13 pad 42 1e-12 1e-11 p2c 1.33e-09}
+
+test kitio-5.3 {a disable fixture of a pad reads its driving gate at half the pad's swing (plain netlist only)} -body {
+    set drv [dict create rise {k 1e3 t0 1e-11 d0 1e-10 r 700} fall {k 1e3 t0 1e-11 d0 1e-10 r 700}]
+    set out {}
+    foreach view {plain extracted} {
+        set j [ircap::timing::cell_job sg13g2_IOPadTriOut4mA tt $view $drv {{1 1e-10 1e-12}} kitio-5.3 \
+            {arcs {{pad c2p_en three_state_disable}}}]
+        lappend out [lmap f [dict get $j fixtures] {list [dict get $f kind] [dict get $f driven] [dict get $f gate]}]
+        lappend out [regexp -all -inline -line {^meas tran p1_f\d+_g .*$} [dict get $j text]]
+    }
+    set out
+} -result {{{disable 0 ngate} {disable 1 pgate}} {{meas tran p1_f3_g when v(xf3.ngate)=1.65 cross=1 td=1e-10} {meas tran p1_f5_g when v(xf5.pgate)=1.65 cross=1 td=1e-10}} {{disable 0 {}} {disable 1 {}}} {}}
+
+test kitio-5.4 {the kit's synthetic tables are named: disable transitions equal to their delays, flat lines} -body {
+    set h [ircap::cell::liberty_handle [ircap::kit::liberty_file ihp-sg13g2 tt sg13g2_io]]
+    set s [ircap::kitio::synthetic [ircap::arcfind::library_arcs $h {sg13g2_IOPadTriOut4mA sg13g2_IOPadIn}]]
+    lsort [lmap x $s {list [lindex $x 0] [lindex $x 3] [lindex $x 4] [lindex $x 5]}]
+} -result {{sg13g2_IOPadIn combinational cell_rise {flat along input transition (every line within 0.01 %)}} {sg13g2_IOPadTriOut4mA three_state_disable cell_fall {flat along load (every line within 0.01 %)}} {sg13g2_IOPadTriOut4mA three_state_disable cell_rise {flat along load (every line within 0.01 %)}} {sg13g2_IOPadTriOut4mA three_state_disable fall_transition {equal to its cell_fall, entry for entry}} {sg13g2_IOPadTriOut4mA three_state_disable fall_transition {flat along load (every line within 0.01 %)}} {sg13g2_IOPadTriOut4mA three_state_disable rise_transition {equal to its cell_rise, entry for entry}} {sg13g2_IOPadTriOut4mA three_state_disable rise_transition {flat along load (every line within 0.01 %)}}}
 
 cleanupTests

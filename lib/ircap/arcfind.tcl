@@ -22,6 +22,9 @@ namespace eval ircap::arcfind {
     # drives from the probe, {corner view cell} -> drive, so that a second
     # stage does not probe again
     variable drives {}
+    # the store of the last audit's first stage (measure): what the kit I/O
+    # report judges again under the kit's disable convention
+    variable last_store {}
 }
 
 proc ircap::arcfind::opt {d key default} {
@@ -166,13 +169,16 @@ proc ircap::arcfind::points {arcs cell {which ""}} {
 # (head, slew:10/90, corner:ss, load:x1000, load:/1000), hd the header
 # whose thresholds set ramps and levels, factor the load scale, extra the
 # delay thresholds (fractions) also measured in the same run.
-proc ircap::arcfind::request {cond cell corner hd points factor {extra {}} {out ""}} {
-    return [dict create cond $cond cell $cell corner $corner header $hd points $points factor $factor extra $extra out $out]
+proc ircap::arcfind::request {cond cell corner hd points factor {extra {}} {out ""} {arcs {}}} {
+    return [dict create cond $cond cell $cell corner $corner header $hd points $points factor $factor extra $extra \
+        out $out arcs $arcs]
 }
 
 # The requests of a cell under a condition, one per output pin of its
 # arcs (only the tables in which, "" every table): each runs its
-# output's fixtures at its output's points.  Together, every fixture ran
+# output's fixtures at its output's points; given tables, only the
+# fixtures of their arcs (a second stage that looks for a disable table's
+# cause need not run the enable and combinational fixtures again).  Together, every fixture ran
 # at every point of the cell: an InOut pad's p2c points (24-240 fF) left
 # its released pad short of its window (the pad's own capacitance is 10x
 # the probe's intercept there), and its pad points (1-10 pF) put p2c's
@@ -191,8 +197,9 @@ proc ircap::arcfind::requests {cond cell corner hd arcs which factor {extra {}}}
         }
         if {![llength $keys]} continue
         set pts [points $arcs $cell $keys]
+        set only [expr {$which eq "" ? {} : [lsort -unique [lmap k $keys {lrange $k 0 2}]]}]
         if {[llength $pts]} {
-            lappend reqs [request $cond $cell $corner $hd $pts $factor $extra [expr {[llength $outs] > 1 ? $o : ""}]]
+            lappend reqs [request $cond $cell $corner $hd $pts $factor $extra [expr {[llength $outs] > 1 ? $o : ""}] $only]
         }
     }
     return $reqs
@@ -248,6 +255,7 @@ proc ircap::arcfind::measure {reqs view jobs {store {}}} {
         set opts [dict create header [dict get $r header] extra_levels [dict get $r extra]]
         set out [opt $r out ""]
         if {$out ne ""} {dict set opts outs [list $out]}
+        if {[llength [opt $r arcs {}]]} {dict set opts arcs [dict get $r arcs]}
         for {set i 0} {$i < [llength $pts]} {incr i $size} {
             set sub audit-[string map {: - / _} $cond][expr {$out ne "" ? "-$out" : ""}][expr {$n > 1 ? "-p[expr {$i / $size}]" : ""}]
             set plan [list [dict get $r cell] [dict get $r corner] $view \
@@ -344,13 +352,25 @@ proc ircap::arcfind::watched_job {j plan suffix} {
 proc ircap::arcfind::keep {store j} {
     set r [dict get $j audit]
     set th [dict get $j th]
+    set pts [dict get $r points]
+    # the disable arcs read at the driver's gate (disable.tcl), where the
+    # library names its gates: under gate:<cond>
+    lassign [ircap::timing::gate_samples $j] gs ges
+    foreach s $gs {
+        lassign [lindex $pts [expr {[dict get $s tag] - 1}]] sl ld
+        dict set store gate:[dict get $r cond] vals [list [dict get $s cell] [dict get $s out] [dict get $s pin] \
+            [dict get $s type] [dict get $s table] [pkey $sl $ld]] [dict get $s value]
+    }
+    foreach e $ges {
+        lassign [lindex $pts [expr {[dict get $e tag] - 1}]] sl ld
+        dict set store gate:[dict get $r cond] errs [list [dict get $e cell] [dict get $e pin] [pkey $sl $ld]] [dict get $e message]
+    }
     set views [list [dict get $r cond] $th]
     foreach f [dict get $r extra] {
         set t2 $th
         foreach k {in_rise in_fall out_rise out_fall} {dict set t2 $k $f}
         lappend views delay:[format %g [expr {100 * $f}]] $t2
     }
-    set pts [dict get $r points]
     foreach {cond t} $views {
         lassign [ircap::timing::collect [dict set j th $t]] samples senses errors
         foreach s $samples {
@@ -404,6 +424,7 @@ proc ircap::arcfind::audit {libfile corner view cells jobs} {
     ircap::progress "qa_compare -timing: [llength $arcs] arcs in [llength $reqs] requests (a cell's output each) at the library's points"
     set store [measure $reqs $view $jobs]
     set found [lmap a $arcs {ircap::arcjudge::judge_arc $a $store}]
+    variable last_store $store
     foreach {stage what} {load_axis "the load axis scaled" thresholds_corners "other slew thresholds and corners"} {
         set reqs [$stage $arcs $found $hd $corner]
         if {![llength $reqs]} continue

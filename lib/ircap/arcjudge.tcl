@@ -10,6 +10,9 @@
 #   thresholds              fits ircap at other delay or slew thresholds;
 #   corner                  fits ircap at another corner of the kit;
 #   load unit               fits ircap with the load axis 1000x off;
+#   disable convention      a three_state_disable table fits the driver
+#                           turning off (its gate at half swing), not the
+#                           released output (disable.tcl);
 #   value (no cause found)  none fits.
 # A table can carry several causes, most likely first: a unit error or a
 # swap is named by its rule even when the values are also off, and then
@@ -290,6 +293,12 @@ proc ircap::arcjudge::fits {a tn t vals M store} {
             }
             corner:* {
                 lappend out [list corner "matches ircap at corner [string range $cond 7 end] (worst $w), not at the library's operating conditions" $d]
+            }
+            gate:* {
+                # only the disable arcs have values under gate:
+                if {[string range $cond 5 end] ne "head"} continue
+                set tr [expr {[kind $tn] eq "transition" ? "; the transition written as that delay" : ""}]
+                lappend out [list "disable convention" "matches ircap's disable delay read at the driver's gate (input threshold to the driving gate's half swing, disable.tcl; worst $w), not the released output through the output threshold$tr" $d]
             }
             load:* {
                 set how [expr {$cond eq "load:x1000" ? "1000x larger" : "1000x smaller"}]

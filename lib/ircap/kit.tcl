@@ -80,6 +80,7 @@ namespace eval ircap::kit {
                     extract_opts {{ext2spice short resistor}}
                     pull_factors {30 300}
                     probe {100e-12 {1e-12 4e-12} 10e-12}
+                    disable_gates {0 ngate 1 pgate}
                     corners {
                         tt {sections {mos_tt mos_tt dio_tt res_typ} liberty sg13g2_io_typ_1p2V_3p3V_25C.lib}
                         ss {sections {mos_ss mos_ss dio_ss res_wcs} liberty sg13g2_io_slow_1p08V_3p0V_125C.lib}

@@ -184,8 +184,35 @@ proc ircap::kitio::arc_compare {libfile corner view cells jobs {grid all}} {
         lappend reqs {*}[ircap::arcfind::requests head $cell $corner $hd $arcs "" 1.0]
     }
     ircap::progress "kitio: [llength $arcs] arcs in [llength $reqs] requests (a cell's output each) at the kit's points, $corner"
-    set store [ircap::arcfind::measure $reqs $view $jobs]
-    return [lmap a $arcs {ircap::arcjudge::judge_arc $a $store}]
+    return [judge_both $arcs [ircap::arcfind::measure $reqs $view $jobs]]
+}
+
+# The arcs judged under both disable conventions: {ircap found kit found}
+# (ircap: the released output through the output threshold; kit: the
+# driver's gate at half swing, transition written as the delay,
+# disable.tcl).
+proc ircap::kitio::judge_both {arcs store} {
+    set ks [kit_store $store]
+    return [dict create ircap [lmap a $arcs {ircap::arcjudge::judge_arc $a $store}] \
+        kit [lmap a $arcs {ircap::arcjudge::judge_arc $a $ks}]]
+}
+
+# A store whose three_state_disable values under head are those of the
+# driver-gate convention (gate:head); a disable point without one is left
+# unmeasured (its error, where the gate's run gave one, named).
+proc ircap::kitio::kit_store {store} {
+    if {![dict exists $store head vals]} {return $store}
+    set gv [expr {[dict exists $store gate:head vals] ? [dict get $store gate:head vals] : {}}]
+    set vals {}
+    dict for {k v} [dict get $store head vals] {
+        if {[lindex $k 3] ne "three_state_disable"} {dict set vals $k $v; continue}
+        if {[dict exists $gv $k]} {dict set vals $k [dict get $gv $k]}
+    }
+    dict set store head vals $vals
+    if {[dict exists $store gate:head errs]} {
+        dict for {k m} [dict get $store gate:head errs] {dict set store head errs $k $m}
+    }
+    return $store
 }
 
 # An arc with each table's entries at the first, middle and last of its
@@ -221,4 +248,38 @@ proc ircap::kitio::arc_errors {found} {
         }
     }
     return [list $by $bad]
+}
+
+# The library's tables that no measurement at their own index made: a
+# transition table equal to its arc's delay table entry for entry, and a
+# table flat along an axis (along each line of that axis every value
+# within rel of the line's first: the kit steps such lines by 1e-6 ns,
+# 1e-6 relative, so that they stay monotonic).  Returns
+# {{cell pin out type table why} ...}.
+proc ircap::kitio::synthetic {arcs {rel 1e-4}} {
+    set out {}
+    foreach a $arcs {
+        set tabs [dict get $a tables]
+        dict for {tn t} $tabs {
+            if {[dict exists $t unplaced] || [dict get $t shape] ne "2d"} continue
+            set E [dict get $t entries]
+            set key [list [dict get $a cell] [dict get $a pin] [dict get $a out] [dict get $a type] $tn]
+            set o [ircap::arcjudge::other $tn]
+            if {[string match *_transition $tn] && [dict exists $tabs $o entries]
+                    && [lmap e $E {lindex $e 4}] eq [lmap e [dict get $tabs $o entries] {lindex $e 4}]} {
+                lappend out [list {*}$key "equal to its $o, entry for entry"]
+            }
+            foreach axis {2 3} name {"input transition" "load"} {
+                set lines {}
+                foreach e $E {dict lappend lines [lindex $e [expr {$axis == 2 ? 3 : 2}]] [lindex $e 4]}
+                set flat 1
+                dict for {- vs} $lines {
+                    set v0 [lindex $vs 0]
+                    foreach v $vs {if {abs($v - $v0) > $rel * abs($v0)} {set flat 0}}
+                }
+                if {$flat} {lappend out [list {*}$key "flat along $name (every line within [expr {$rel * 100}] %)"]}
+            }
+        }
+    }
+    return $out
 }

@@ -184,6 +184,8 @@ proc ircap::timing::plan_job {id fixtures points corner view dir title {opts {}}
         dict set f vin [ircap::kit::node_volts $info [ircap::cell::pin_node $c [dict get $f pin]]]
         dict set f vout [ircap::kit::node_volts $info $onode]
         if {[dict get $f pull] eq "vdd"} {dict set f pull $onode}
+        # a disable fixture's driver gate, where its library names one (disable.tcl)
+        dict set f gate [disable_gate $f $view]
         set f
     }]
     set hd [expr {[dict exists $opts header] ? [dict get $opts header] : [header_of [ircap::cell::get [lindex $cells 0]]]}]
@@ -324,6 +326,12 @@ proc ircap::timing::point_text {pn pt fixtures vdd th lv} {
                 lassign [level_meas timing_meas_edge.sp ${b}_a1 $node $lv [dict get $f vout] {*}[lrange $windows 0 1]] l n
                 lappend meas {*}$l
                 lappend names {*}$n
+                # and the driver turning off (disable.tcl), where named
+                if {[dict get $f gate] ne ""} {
+                    lassign [gate_meas $f $b $pt] l n
+                    lappend meas {*}$l
+                    lappend names {*}$n
+                }
             }
         }
     }
@@ -467,7 +475,8 @@ proc ircap::timing::sense_of {type pieces} {
 
 # The job of one cell at one corner over a list of {tag slew load} points
 # (opts as plan_job's, and outs: the outputs whose arcs it measures, all
-# when absent; the header's thresholds also set the input ramps;
+# when absent; arcs: only these {out pin type}; the header's thresholds
+# also set the input ramps;
 # ccs 1 also writes the output current of every point, ccs.tcl).
 proc ircap::timing::cell_job {name corner view drive pts subdir {opts {}}} {
     set c [ircap::cell::get $name]
@@ -480,6 +489,14 @@ proc ircap::timing::cell_job {name corner view drive pts subdir {opts {}}} {
         set fx [lmap f $fx {expr {[dict get $f out] in $outs ? $f : [continue]}}]
         if {![llength $fx]} {ircap::fail timing "cell '$name' has no arc to the outputs '$outs'"}
         set drive [drive_for $drive $outs]
+    }
+    # arcs: only the fixtures of these {out pin type} (an audit's later stage)
+    if {[dict exists $opts arcs] && [llength [dict get $opts arcs]]} {
+        set types {comb combinational enable three_state_enable disable three_state_disable}
+        set fx [lmap f $fx {
+            expr {[list [dict get $f out] [dict get $f pin] [dict get $types [dict get $f kind]]] in [dict get $opts arcs] ? $f : [continue]}
+        }]
+        if {![llength $fx]} {ircap::fail timing "cell '$name' has none of the arcs '[dict get $opts arcs]'"}
     }
     # the measured level nearest a rail sets how long a released output is watched
     lassign [levels [thresholds $hd] [expr {[dict exists $opts extra_levels] ? [dict get $opts extra_levels] : {}}]] lv
