@@ -152,12 +152,14 @@ proc synth {tables} {
     }
     return [list $a $store $pts]
 }
-proc judge_one {tables tn libvals} {
+proc judge_one {tables tn libvals {more {}}} {
     lassign [synth $tables] a store pts
-    set e {}
-    foreach p $pts v $libvals ij {{0 0} {0 1} {1 0} {1 1}} {lappend e [list {*}$ij {*}$p $v]}
     set w [dict create template t n1 2 n2 2 roles {slew load}]
-    dict set a tables $tn [dict create shape 2d n1 2 n2 2 roles {slew load} entries $e write $w template t]
+    foreach {n vs} [list {*}$more $tn $libvals] {
+        set e {}
+        foreach p $pts v $vs ij {{0 0} {0 1} {1 0} {1 1}} {lappend e [list {*}$ij {*}$p $v]}
+        dict set a tables $n [dict create shape 2d n1 2 n2 2 roles {slew load} entries $e write $w template t]
+    }
     set f [ircap::arcjudge::judge_arc $a $store]
     return [lmap c [dict get $f tables $tn causes] {lindex $c 0}]
 }
@@ -175,6 +177,21 @@ test arcfind-4.2 {a rise/fall swap where the edges differ by 6 %, values otherwi
 test arcfind-4.3 {values off with no signature: "value (no cause found)" alone} -body {
     judge_one $::measured cell_rise {130e-12 300e-12 200e-12 330e-12}
 } -result {{value (no cause found)}}
+
+test arcfind-4.4 {a table flat along input transition where ircap's moves by 25-100 %: "flat along input transition"} -body {
+    judge_one $::measured cell_rise {150e-12 350e-12 150.000001e-12 350e-12}
+} -result {{flat along input transition}}
+
+test arcfind-4.5 {a transition table that repeats its delay table entry for entry: "transition copied from delay"} -body {
+    set d {150e-12 350e-12 250e-12 450e-12}
+    judge_one $::measured rise_transition $d [list cell_rise $d]
+} -result {{transition copied from delay}}
+
+test arcfind-4.6 {a flat table where ircap's moves by 1 % (under the tolerance) is no signature of its own} -body {
+    set m [dict replace $::measured cell_rise {100e-12 300e-12 101e-12 300e-12}]
+    set cs [judge_one $m cell_rise {150e-12 350e-12 150e-12 350e-12}]
+    list [lsearch -glob $cs flat*] [lindex $cs 0]
+} -result {-1 {value (no cause found)}}
 
 test arcfind-5.1 {a window too short for the released output runs again with its gaps doubled until every level is inside it} -constraints ngspice -body {
     # tbuf_2 at 1 pF with its gaps at 0.4 of the plan: the disable arc's

@@ -10,6 +10,9 @@
 #   thresholds              fits ircap at other delay or slew thresholds;
 #   corner                  fits ircap at another corner of the kit;
 #   load unit               fits ircap with the load axis 1000x off;
+#   transition copied from delay, flat along an axis
+#                           the library's own signatures of a table that
+#                           no measurement at its index made (made);
 #   disable convention      a three_state_disable table fits the driver
 #                           turning off (its gate at half swing), not the
 #                           released output (disable.tcl);
@@ -258,9 +261,9 @@ proc ircap::arcjudge::worst {vals refs} {
 # The structural causes whose reference fits the table within tolerance:
 # {{name evidence resid} ...}.
 proc ircap::arcjudge::fits {a tn t vals M store} {
-    set out {}
     set E [dict get $t entries]
     set tv [tol $tn]
+    set out [made $a $tn $t $vals $M]
     # the same edge's other kind of table
     set R [ref $store head $a [other $tn] $E]
     set d [dist $vals $R]
@@ -307,4 +310,56 @@ proc ircap::arcjudge::fits {a tn t vals M store} {
         }
     }
     return $out
+}
+
+# The signatures of a table no measurement at its own index made, read
+# from the library alone (no run explains them): a transition table that
+# repeats its arc's delay table entry for entry, and a table whose every
+# line along an axis is flat (within 1e-4: SG13G2's I/O Liberty steps
+# such lines by 1e-6 ns to keep them monotonic) where ircap's varies
+# along it by more than the tolerance.  {{name evidence resid} ...}, resid
+# 0: the signature is the library's own.
+proc ircap::arcjudge::made {a tn t vals M} {
+    set out {}
+    set E [dict get $t entries]
+    set o [other $tn]
+    if {[kind $tn] eq "transition" && [dict exists $a tables $o entries]
+            && $vals eq [lmap e [dict get $a tables $o entries] {lindex $e 4}]} {
+        lappend out [list "transition copied from delay" "equals its own $o entry for entry: no output edge was measured (as a characteriser writes for a released output)" 0.0]
+    }
+    if {[dict get $t shape] ne "2d"} {return $out}
+    foreach axis {2 3} name {"input transition" load} {
+        if {![flat $E $vals $axis 1e-4]} continue
+        set spread [expr {[spread $E $M $axis]}]
+        if {$spread <= [tol $tn]} continue
+        lappend out [list "flat along $name" [format "every line along %s within 0.01 %%, where ircap's moves by up to %.1f %%: the table was not measured along it" \
+            $name [expr {100 * $spread}]] 0.0]
+    }
+    return $out
+}
+
+# Whether every line of a table along an axis (2: input transition, 3:
+# load) holds its first value within rel.
+proc ircap::arcjudge::flat {E vals axis rel} {
+    set lines {}
+    foreach e $E v $vals {dict lappend lines [lindex $e [expr {5 - $axis}]] $v}
+    dict for {- vs} $lines {
+        set v0 [lindex $vs 0]
+        foreach v $vs {if {abs($v - $v0) > $rel * abs($v0)} {return 0}}
+    }
+    return 1
+}
+
+# The largest relative spread of ircap's values along an axis, over the lines.
+proc ircap::arcjudge::spread {E M axis} {
+    set lines {}
+    foreach e $E m $M {dict lappend lines [lindex $e [expr {5 - $axis}]] $m}
+    set w 0.0
+    dict for {- ms} $lines {
+        set lo [tcl::mathfunc::min {*}$ms]
+        set hi [tcl::mathfunc::max {*}$ms]
+        set base [expr {max(abs($lo), abs($hi))}]
+        if {$base > 0} {set w [expr {max($w, ($hi - $lo) / $base)}]}
+    }
+    return $w
 }

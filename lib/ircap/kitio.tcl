@@ -250,34 +250,27 @@ proc ircap::kitio::arc_errors {found} {
     return [list $by $bad]
 }
 
-# The library's tables that no measurement at their own index made: a
-# transition table equal to its arc's delay table entry for entry, and a
-# table flat along an axis (along each line of that axis every value
-# within rel of the line's first: the kit steps such lines by 1e-6 ns,
-# 1e-6 relative, so that they stay monotonic).  Returns
+# The library's tables that no measurement at their own index made, by
+# the library alone (the signatures of arcjudge::made, without ircap's
+# values): a transition table equal to its arc's delay table entry for
+# entry, and a table flat along an axis.  Returns
 # {{cell pin out type table why} ...}.
-proc ircap::kitio::synthetic {arcs {rel 1e-4}} {
+proc ircap::kitio::synthetic {arcs} {
     set out {}
     foreach a $arcs {
         set tabs [dict get $a tables]
         dict for {tn t} $tabs {
             if {[dict exists $t unplaced] || [dict get $t shape] ne "2d"} continue
             set E [dict get $t entries]
+            set vals [lmap e $E {lindex $e 4}]
             set key [list [dict get $a cell] [dict get $a pin] [dict get $a out] [dict get $a type] $tn]
             set o [ircap::arcjudge::other $tn]
             if {[string match *_transition $tn] && [dict exists $tabs $o entries]
-                    && [lmap e $E {lindex $e 4}] eq [lmap e [dict get $tabs $o entries] {lindex $e 4}]} {
+                    && $vals eq [lmap e [dict get $tabs $o entries] {lindex $e 4}]} {
                 lappend out [list {*}$key "equal to its $o, entry for entry"]
             }
             foreach axis {2 3} name {"input transition" "load"} {
-                set lines {}
-                foreach e $E {dict lappend lines [lindex $e [expr {$axis == 2 ? 3 : 2}]] [lindex $e 4]}
-                set flat 1
-                dict for {- vs} $lines {
-                    set v0 [lindex $vs 0]
-                    foreach v $vs {if {abs($v - $v0) > $rel * abs($v0)} {set flat 0}}
-                }
-                if {$flat} {lappend out [list {*}$key "flat along $name (every line within [expr {$rel * 100}] %)"]}
+                if {[ircap::arcjudge::flat $E $vals $axis 1e-4]} {lappend out [list {*}$key "flat along $name (every line within 0.01 %)"]}
             }
         }
     }
