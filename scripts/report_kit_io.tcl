@@ -50,7 +50,7 @@ set tsim [expr {[clock seconds] - $t0}]
 set out "ircap on the kit's own I/O pads: SG13G2 sg13g2_io against the kit's I/O Liberty\n"
 append out "(typ 1.2 V/3.3 V 25 C, slow 1.08 V/3.0 V 125 C, fast 1.32 V/3.6 V -40 C: the voltage_map of each corner's\n"
 append out "Liberty; models cornerMOSlv + cornerMOShv + cornerDIO + cornerRES).  Written by\n"
-append out "bin/ircap run scripts/report_kit_io.tcl; simulations took $tsim s.\n\n"
+append out "bin/ircap run scripts/report_kit_io.tcl; the pin runs took $tsim s; @RUNS@.\n\n"
 append out "1. Kit repairs (lib/ircap/kitfix.tcl; set_kit ihp-sg13g2 -fixes off runs the kit as shipped)\n"
 set m [ircap::kitfix::measure_diode ihp-sg13g2 sg13g2_io tt dantenna {l=1.26u w=27.78u} 3.3]
 append out [format "   diode_breakdown: darea's internal breakdown voltage %.1f V; one pad diode (dantenna 1.26 x 27.78 um)\n" \
@@ -362,6 +362,19 @@ foreach corner $corners {
     append out [format "summary arcs %-3s plain all tables points %4d  median |error| %5.1f%%  worst %6.1f%%  not judged %d\n" \
         $corner $n [expr {100 * $med}] [expr {100 * $worst}] $nbad]
 }
+# the extracted netlist at typ, on the sub-grid, beside the plain one:
+# how much of the delays' offset the layout's parasitics hold (its gate
+# nets are renamed, so its disable arcs only under ircap's convention)
+set fx [ircap::kitio::arc_compare $iolib tt extracted $cells [ircap::ngspice::cores] sub]
+lassign [ircap::kitio::arc_errors [dict get $fx ircap]] byx
+append out "   typ, extracted netlist (ircap's extraction of the kit's GDS), sub-grid, beside the plain netlist on the same points:\n"
+lassign [ircap::kitio::arc_errors [lmap f [dict get $found tt ircap] {ircap::kitio::subgrid_judged $f}]] byp
+foreach k [lsort [dict keys $byx]] {
+    if {[lindex $k 0] eq "three_state_disable"} continue
+    append out [format "   %-6s %-20s %-16s %6d %7.1f%% %8.1f%%   (plain: %5.1f%%)\n" tt {*}$k [llength [dict get $byx $k]] \
+        [expr {100 * [ircap::median [dict get $byx $k]]}] [expr {100 * [ircap::maxabs [dict get $byx $k]]}] \
+        [expr {[dict exists $byp $k] ? 100 * [ircap::median [dict get $byp $k]] : 0}]]
+}
 foreach corner $corners {
     lassign [dict get $arcsum $corner] - - - - nr medr worstr
     append out [format "   %-3s without the kit's synthetic tables: points %4d  median |error| %5.1f%%  worst %6.1f%%\n" \
@@ -417,5 +430,10 @@ dict for {k v} $summary {
     append out [format "summary %-3s %-9s %-4s pins x edges %3d  median |error| %5.1f%%  worst %6.1f%%  failed %d\n" \
         $corner $view $which $n [expr {100 * $med}] [expr {100 * $worst}] $failed]
 }
+# how much of it ran now: a report stopped part way goes on with
+# IRCAP_REUSE_RUNS=1, and its time above is then this process's only
+set out [string map [list @RUNS@ [format "the whole report %d s, %d ngspice runs, %d of them read back from an earlier run of the same deck (IRCAP_REUSE_RUNS)" \
+    [expr {[clock seconds] - $t0}] [expr {[dict get $ircap::ngspice::counts ran] + [dict get $ircap::ngspice::counts read_back]}] \
+    [dict get $ircap::ngspice::counts read_back]]] $out]
 ircap::write_atomic $outfile $out
 puts $out

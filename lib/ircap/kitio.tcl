@@ -219,17 +219,39 @@ proc ircap::kitio::kit_store {store} {
 # index_1 and of its index_2 values only.
 proc ircap::kitio::subgrid {a} {
     dict for {tn t} [dict get $a tables] {
-        set keep {}
-        foreach i {2 3} {
-            set vs [lsort -real -unique [lmap e [dict get $t entries] {lindex $e $i}]]
-            dict set keep $i [lsort -unique [list [lindex $vs 0] [lindex $vs [expr {[llength $vs] / 2}]] [lindex $vs end]]]
-        }
+        set keep [subgrid_keep [dict get $t entries]]
         dict set t entries [lmap e [dict get $t entries] {
             expr {[lindex $e 2] in [dict get $keep 2] && [lindex $e 3] in [dict get $keep 3] ? $e : [continue]}
         }]
         dict set a tables $tn $t
     }
     return $a
+}
+
+# The sub-grid's values of a table's entries: {2 slews 3 loads}, each the
+# first, middle and last of its axis.
+proc ircap::kitio::subgrid_keep {E} {
+    set keep {}
+    foreach i {2 3} {
+        set vs [lsort -real -unique [lmap e $E {lindex $e $i}]]
+        dict set keep $i [lsort -unique [list [lindex $vs 0] [lindex $vs [expr {[llength $vs] / 2}]] [lindex $vs end]]]
+    }
+    return $keep
+}
+
+# A judged arc with each table's points and errors cut to its sub-grid
+# (subgrid's points), to set a whole-grid judgement beside a sub-grid one.
+proc ircap::kitio::subgrid_judged {f} {
+    dict for {tn t} [dict get $f tables] {
+        if {[dict get $t status] ne "ok"} continue
+        set keep [subgrid_keep [dict get $t entries]]
+        set errs {}
+        foreach e [dict get $t entries] x [dict get $t errs] {
+            if {[lindex $e 2] in [dict get $keep 2] && [lindex $e 3] in [dict get $keep 3]} {lappend errs $x}
+        }
+        dict set f tables $tn errs $errs
+    }
+    return $f
 }
 
 # Per arc type and table: the |errors| of every point of the judged arcs,

@@ -40,6 +40,9 @@ namespace eval ircap::ngspice {
     # cost dearly when the machine is busy
     # (bench/speed.tcl prints the sweep); IRCAP_THREADS overrides
     variable max_threads 2
+    # runs started and runs read back (IRCAP_REUSE_RUNS) in this process,
+    # so that a report can say how much of it was simulated afresh
+    variable counts {ran 0 read_back 0}
 }
 
 # The default worker count: IRCAP_JOBS, else the machine's cores.
@@ -374,6 +377,9 @@ proc ircap::ngspice::run_all {jobs args} {
         incr i
     }
     if {$nback} {ircap::progress "$o(-label): $nback of $n runs read back from their folders (IRCAP_REUSE_RUNS)"}
+    variable counts
+    dict incr counts read_back $nback
+    dict incr counts ran [llength $prepared]
     set bysq {apply {{a b} {expr {[dict get $a seq] - [dict get $b seq]}}}}
     if {$o(-launcher) ni {"" builtin}} {
         set ran [expr {[llength $prepared] ? [ircap::launch::run $prepared $o(-launcher) $workers $threads $o(-label)] : {}}]

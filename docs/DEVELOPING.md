@@ -73,7 +73,8 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | deembed.tcl | open-short de-embedding equations; `char_deembed` (a pin through its access routing: open first, then the short) |
 | cref.tcl | the 1.5 fF reference-capacitance study (transmission-line fixtures; `use_itf` puts the fixture on a kit's metals from its ITF) |
 | timing.tcl | `char_timing`: arcs and fixtures from the functions (a pad's pin as an input too), decks (each fixture's input and output swing in its own supply domain), the measured delays, transitions and timing_sense |
-| probe.tcl | the drive probe (one run per corner: every cell's transition slope, delay, resistance; a kit library's own probe points) and the timing of each point from it (gaps, steps, the tri-state fixtures' resistors: `pull_factors`) |
+| probe.tcl | the drive probe (one run per corner: every cell's transition slope, delay, resistance, and each output's own under `outs`; a kit library's own probe points) and the timing of each point from it (gaps, steps, the tri-state fixtures' resistors: `pull_factors`) |
+| disable.tcl | a second convention for three_state_disable: the input threshold to the driving gate's half swing (the driver turning off), beside ircap's released output; a library names its drivers' gate nets (`disable_gates`, plain netlist) |
 | nldm.tcl | table indices, assembly (samples placed on a possibly refined index: `retag`), bilinear lookup (as OpenSTA), the Liberty library of the tables, the timing-sense check |
 | offgrid.tcl | the off-grid check (direct runs at interval middles against the bilinear lookup), its bound and a delay's floor (`judge`), and `char_timing -refine n`: missed middles made index points of their cell, on the axis the table bends along (`refine`, `split_axes`) |
 | ccs.tcl | `char_timing -ccs`: the output current of every driven edge from the grid runs, the sampling rule, the `output_current_rise/fall` vectors and their Liberty (docs/CCS.md) |
@@ -88,11 +89,11 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | tools.tcl | `ircap::tools::run_sta` (the one OpenSTA runner, tests use it too), `sta_read`, `yosys_check` |
 | launch.tcl | job lists for GNU parallel and Slurm (docs/SPEED.md) |
 | qa.tcl | `qa_compare` against a reference Liberty (the kit's library that holds the cell) |
-| kitio.tcl | a kit's I/O pads against the kit's I/O Liberty: the ways of reading a pin (state set, aggregate, window, input transition), the kit's values and ranges, per-pin results and their median/worst (scripts/report_kit_io.tcl, docs/KIT_IO.md) |
+| kitio.tcl | a kit's I/O pads against the kit's I/O Liberty: the ways of reading a pin (state set, aggregate, window, input transition), the kit's values and ranges, per-pin results and their median/worst; the arcs at the kit's points judged under both disable conventions (`arc_compare`, `judge_both`), the kit's synthetic tables (`synthetic`) (scripts/report_kit_io.tcl, docs/KIT_IO.md) |
 | kitio_path.tcl | a timed path through a kit's own I/O pads (pad input -> input pad -> core cell -> tri-state pad -> load): one ngspice transient on the kit's netlists (`path_run`) and OpenSTA with the pads' Liberty and the kit's core Liberty (`path_sta`) |
 | findings.tcl | `qa_compare -liberty`: per-pin findings and causes (a unit error and a swap named by their rules even when the values are also off; several causes a pin, most likely first), tolerances in one place (pins and timing tables), `write_findings`, the corrected Liberty |
-| arcfind.tcl | `qa_compare -liberty ... -timing`: the user's timing groups read as tables of points, measured at exactly those points through `timing::cell_job` (options `header`, `extra_levels`) under the conditions the causes need (stage 1: the library's thresholds and corner, delay-threshold candidates as extra levels; stage 2: load axis x1000 or /1000; stage 3: other slew thresholds, other corners), `arcfind::measure` and its store |
-| arcjudge.tcl | each table against ircap: worst and median error, the named causes each by its signature (timing_sense, time unit, rise/fall swap, delay/transition swap, index transposed, thresholds, corner, load unit, value) |
+| arcfind.tcl | `qa_compare -liberty ... -timing`: the user's timing groups read as tables of points, measured at exactly those points through `timing::cell_job` (options `header`, `extra_levels`, `outs`: a cell's outputs each in jobs of their own at their own tables' points, `arcs`: a later stage runs only the fixtures of the tables it explains) under the conditions the causes need (stage 1: the library's thresholds and corner, delay-threshold candidates as extra levels; stage 2: load axis x1000 or /1000; stage 3: other slew thresholds, other corners), `arcfind::measure` and its store |
+| arcjudge.tcl | each table against ircap: worst and median error, the named causes each by its signature (timing_sense, time unit, rise/fall swap, delay/transition swap, index transposed, thresholds, corner, load unit, disable convention, value), and the library's own signatures of a table no measurement made (`made`: transition copied from delay, flat along an axis) |
 | arcreport.tcl | the arc section of the findings report (a histogram per table kind) and the corrected timing groups (wrong tables replaced by ircap's values at the library's index, marked) |
 | agree.tcl | which methods agree on a pin's output-held capacitance (transient settle, AC along the branches + jump, quasi-static), the line the findings and reports/iocells_sg13.txt print (citing the report each kit's I/O cells register in `rate_report` for a keeper's edge-rate dependence) |
 | shipped.tcl, iocells.tcl, iocells_sg13.tcl | the shipped kit cells and the project's own I/O cells (cells/) on sky130 and on SG13G2 (same interface: `define`, `liberty`, `path`, `path_drivers`, `bus_cells`), with the timed path and the bus design's cells |
