@@ -94,3 +94,44 @@ net, of which the kit holds about 111 fF.  Neither the bond pad (the kit's
 package is in either.  ircap cannot tell what the kit's characteriser
 added; the report states both sides and the median bound is met by the
 plain netlist at every corner.
+
+## The arcs (report section 5)
+
+Every timing group of the ten pads is measured at the kit's own index
+points (7 input transitions x 6 loads, 1 to 10 pF on a pad, 24 to 240 fF
+on p2c), at the kit's thresholds: typ on the whole grid (the audit of
+section 6, its first stage), slow and fast on each table's 3x3 sub-grid.
+
+- **A cell's outputs apart.**  An InOut pad's p2c tables sit at 24-240 fF
+  and its pad tables at 1-10 pF.  Measured together, every fixture ran at
+  every point: the released pad at p2c's loads ran past its window (its own
+  capacitance is ten times the probe's intercept there), which cost the
+  typ audit two rounds of window retries, and p2c's small driver went into
+  10 pF.  `arcfind::requests` makes one request a cell's output, each timed
+  by that output's own drive from the probe.
+- **The disable convention.**  ircap's own: the released pad, pulled by 30x
+  the driver's resistance to the opposite rail, through the output
+  threshold; it takes 2-130 ns at 1-10 pF.  The kit's disable tables do
+  not move with the load and its transitions equal its delays, entry for
+  entry.  Measured on the tri-state pads, the input threshold to the
+  driving gate's half swing (ngate or pgate, the driver turning off)
+  reproduces the kit's disable as well as ircap reproduces its enable
+  (the same offset, below); the pad current falling to half its held value
+  does not (it waits for the gate to near its threshold: later the larger
+  the driver).  `lib/ircap/disable.tcl` measures it in the same runs
+  (`disable_gates {0 ngate 1 pgate}` in the library's entry, plain netlist
+  only: the extraction renames the nets) and the report gives both.
+- **The kit's synthetic tables** (`kitio::synthetic`, and in any audit
+  `arcjudge::made`): the disable transitions equal to their delays, the
+  disable delays flat along load to 1e-6 ns steps, and at typ the pad ->
+  p2c cell_rise flat along input transition, where ircap's falls to zero
+  and below at slow inputs (the receiver's threshold lies under 50 % of
+  iovdd).  No measurement at those index points made them; the report
+  gives the medians with and without them, and the bound is judged on all.
+- **The core-side offset.**  Every c2p and c2p_en delay of the kit is
+  longer than ircap's by about the same time at every load (the report
+  prints it per load), so it sits before the pad driver: the level-up
+  stage, whose thick-oxide NMOS is driven at the 1.2 V core supply, near
+  its threshold, so that its delay moves most with the models' thresholds.
+  The extracted netlist holds part of it (the report sets it beside the
+  plain one at typ); the rest ircap cannot tell from the models it has.
