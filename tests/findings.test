@@ -238,4 +238,13 @@ test findings-3.3 {the Miller cause: a library written with the output-held valu
     list [expr {$miller > [ircap::findings::tol value]}] [dict get $fd wrong] [dict get $fd cause]
 } -result {1 1 {Miller effect}}
 
+test findings-3.4 {one state: a library that holds one state's value of a pin that moves 40 % between states is "one state"} -body {
+    # as SG13G2's I/O pads' c2p_en, whose kit value is its c2p=0 state's
+    set m [dict create rise 30e-15 fall 30e-15 held "" ac "" plain_rise "" plain_fall "" routed "" deembedded "" \
+        rin "" states 2 by_state {c2p=0 {25e-15 24.5e-15} c2p=1 {35e-15 35.5e-15}}]
+    set j [ircap::findings::judge 25.5e-15 24.5e-15 $m]
+    list [dict get $j wrong] [dict get $j cause] [regexp {matches the state c2p=0} [dict get $j evidence]]
+} -result {1 {one state} 1}
+
+
 cleanupTests

@@ -198,9 +198,11 @@ proc ircap::arcjudge::causes {a tn t vals M store} {
     set E [dict get $t entries]
     # a measured condition that fits the values as written is the most
     # specific signature (a load axis 1000x off also puts library/ircap
-    # near 1/1000): it alone is named
+    # near 1/1000): it alone is named (a cause that leaves the values off,
+    # the other disable convention, is named with the rest below)
     set out [fits $a $tn $t $vals $M $store]
-    if {[llength $out]} {return [list [rank $out $tv] [ratio $vals $M]]}
+    if {[lsearch -exact [lmap c $out {expr {[lindex $c 2] <= $tv}}] 1] >= 0} {return [list [rank $out $tv] [ratio $vals $M]]}
+    set out {}
     set k [unit_power [ratio $vals $M]]
     if {$k != 0} {
         set fk [expr {pow([ircap::findings::tol unit], $k)}]
@@ -283,6 +285,13 @@ proc ircap::arcjudge::fits {a tn t vals M store} {
         if {$cond eq "head"} continue
         set R [ref $store $cond $a $tn $E]
         set d [dist $vals $R]
+        if {$cond eq "gate:head" && $d > $tv && $d < [dist $vals $M]} {
+            # the other disable convention, named even where the values are
+            # also off: it says how the table was made (ranked after the fits)
+            lappend out [list "disable convention" [format "lies nearer ircap's disable delay read at the driver's gate (input threshold to the driving gate's half swing, disable.tcl; worst %s) than the released output (worst %s): made as the driver turning off, the values off beside that" \
+                [pct [worst $vals $R]] [pct [worst $vals $M]]] $d]
+            continue
+        }
         if {$d > $tv} continue
         set w [pct [worst $vals $R]]
         switch -glob -- $cond {

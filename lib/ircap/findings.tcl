@@ -42,7 +42,8 @@ proc ircap::findings::asym {r f} {expr {($r - $f) / (($r + $f) / 2.0)}}
 #   output held) ac (small-signal over the swing or at its bias) plain_rise
 #   plain_fall routed deembedded rin
 proc ircap::findings::measured {rows cell pin corner view} {
-    set m [dict create rise "" fall "" held "" ac "" plain_rise "" plain_fall "" routed "" deembedded "" rin "" states ""]
+    set m [dict create rise "" fall "" held "" ac "" plain_rise "" plain_fall "" routed "" deembedded "" rin "" states "" \
+        by_state {}]
     set pick {}
     foreach r $rows {
         if {[dict get $r cell] ne $cell || [dict get $r pin] ne $pin || [dict get $r corner] ne $corner} continue
@@ -60,7 +61,13 @@ proc ircap::findings::measured {rows cell pin corner view} {
         set r [expr {[tcl::mathop::+ {*}[lmap x $rs {dict get $x rise_capacitance}]] / [llength $rs]}]
         set f [expr {[tcl::mathop::+ {*}[lmap x $rs {dict get $x fall_capacitance}]] / [llength $rs]}]
         switch -- $name {
-            sw {dict set m rise $r; dict set m fall $f; dict set m states [llength $rs]}
+            sw {
+                dict set m rise $r; dict set m fall $f; dict set m states [llength $rs]
+                # each state's own pair: a library may hold one state's value
+                foreach x $rs {
+                    dict set m by_state [dict get $x state] [list [dict get $x rise_capacitance] [dict get $x fall_capacitance]]
+                }
+            }
             held {dict set m held [mean2 $r $f]}
             plain {dict set m plain_rise $r; dict set m plain_fall $f}
             ac {
@@ -147,8 +154,8 @@ proc ircap::findings::causes {lr lf m} {
 
 # The probable cause of a pin still wrong after the unit and swap rules,
 # the first that fits in this order: rise/fall mismatch, then which other
-# measurement the library matches (Miller, residual fixture, wiring),
-# device change.  Returns {cause evidence}.
+# measurement the library matches (Miller, residual fixture, wiring, one
+# state of the other inputs), device change.  Returns {cause evidence}.
 proc ircap::findings::cause {lr lf m vals_ok asym_ok} {
     set tv [tol value]
     set mr [dict get $m rise]
@@ -180,6 +187,19 @@ proc ircap::findings::cause {lr lf m vals_ok asym_ok} {
     if {$pr ne "" && [matches $lm [mean2 $pr $pf] $mm $tv] && ![near $lm $mm $tv]} {
         return [list "layout wiring left out" [format "library %s matches the schematic netlist %s, not the extracted layout %s" \
             [ircap::eng $lm F] [ircap::eng [mean2 $pr $pf] F] [ircap::eng $mm F]]]
+    }
+    # one state: the library holds one state of the other inputs, not the
+    # mean over the states where the pin switches the output (a pin that
+    # moves between them: SG13G2's I/O pads' c2p_en by 20-40 %)
+    if {[dict size [dict get $m by_state]] > 1 && ![near $lm $mm $tv]} {
+        dict for {st v} [dict get $m by_state] {
+            lassign $v sr sf
+            if {[near $lr $sr $tv] && [near $lf $sf $tv]} {
+                return [list "one state" [format "library %s/%s matches the state %s (%s/%s), not the mean over the %d states %s/%s (rise/fall)" \
+                    [ircap::eng $lr F] [ircap::eng $lf F] $st [ircap::eng $sr F] [ircap::eng $sf F] \
+                    [dict size [dict get $m by_state]] [ircap::eng $mr F] [ircap::eng $mf F]]]
+            }
+        }
     }
     # device change: every measurement moved together away from the library
     set ratios [list [expr {$mr / $lr}] [expr {$mf / $lf}]]
