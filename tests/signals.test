@@ -100,7 +100,7 @@ proc reuse_run {args} {
         unset ::env(IRCAP_BUILD) ::env(IRCAP_REUSE_RUNS)
     }
     set r [lindex $rows 0]
-    set log [lindex [glob -directory [file join $::tmp reuse runs] -- */*/*/*/sky130_fd_sc_hd__clkbuf_8/ngspice.log] 0]
+    set log [lindex [glob -directory [file join $::tmp reuse runs] -- */*/*/[expr {"ac" in $args ? "ac-*" : "*"}]/sky130_fd_sc_hd__clkbuf_8/ngspice.log] 0]
     list [dict get $r status] [dict get $r rise_capacitance] [file mtime $log] $log
 }
 test signals-2.1 {IRCAP_REUSE_RUNS: a finished run is read back, a changed or unfinished one runs again} -constraints ngspice -body {
@@ -117,5 +117,20 @@ test signals-2.1 {IRCAP_REUSE_RUNS: a finished run is read back, a changed or un
     lassign [reuse_run -slew 50p] s4 c4 m4 log4
     list $s1 $s2 $s3 $s4 [expr {$c1 == $c2}] [expr {$m2 == $m1}] [expr {$m3 > $m2}] [expr {$log4 ne $log || [file mtime $log4] > $m3}]
 } -result {ok ok ok ok 1 1 1 1}
+
+test signals-2.2 {IRCAP_REUSE_RUNS and an AC sweep: read back with its data files, run again when one is gone} -constraints ngspice -body {
+    # the kit I/O report read back AC runs whose ac_<bias>.txt the planner
+    # had deleted, and every AC row failed ("ngspice wrote no ac_0.txt")
+    ircap::shipped::define sky130_fd_sc_hd__clkbuf_8
+    foreach d [glob -nocomplain -directory [file join $::tmp reuse runs] */*/*/ac-*] {file delete -force $d}
+    lassign [reuse_run -method ac] s1 c1 m1 log
+    after 1100
+    lassign [reuse_run -method ac] s2 c2 m2
+    set data [glob -directory [file dirname $log] ac_*.txt]
+    file delete [lindex $data 0]
+    after 1100
+    lassign [reuse_run -method ac] s3 c3 m3
+    list $s1 $s2 $s3 [expr {$c1 == $c2 && $c2 == $c3}] [expr {$m2 == $m1}] [expr {$m3 > $m2}] [file exists [lindex $data 0]]
+} -result {ok ok ok 1 1 1 1}
 
 cleanupTests

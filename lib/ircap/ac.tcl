@@ -135,14 +135,17 @@ proc ircap::ac::plan {cellname corner view opts} {
     set text [ircap::deck::fill [ircap::deck::template $tmpl] $values]
     set dir [ircap::build_dir runs $kit $corner $view ac-$mode [dict get $c name][ircap::pincap::part_tag $opts]]
     if {[dict exists $opts -pass]} {set dir [file join $dir r[dict get $opts -pass]]}
-    if {![dict exists $opts -pass]} {
-        # a fresh sweep: the folders of earlier refinement passes go
+    if {![dict exists $opts -pass] && ![ircap::ngspice::reusing]} {
+        # a fresh sweep: the folders of earlier refinement passes go (a
+        # report going on with IRCAP_REUSE_RUNS may read them back)
         foreach d [glob -nocomplain -type d [file join $dir r*]] {file delete -force $d}
     }
     file mkdir $dir
-    foreach b $bl {file delete -force [file join $dir ac_$b.txt]}
     file copy -force $netfile [file join $dir $local]
+    # outputs: the runner deletes them before a run, and reads a run back
+    # only where they are all there
     return [dict create id "[dict get $c name] $corner $view ac" name $deckname dir $dir \
+        outputs [lmap b $bl {string cat ac_ $b .txt}] \
         text $text info $info expect {ircap_ac_done} meta $meta cell [dict get $c name] \
         corner $corner netlist $view kit $kit vdd $vdd biases $bl opts $opts \
         vectors $vectors bias_dir [concat {*}[lmap b $bl {list $b $dir}]] passes 0]

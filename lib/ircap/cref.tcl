@@ -225,7 +225,7 @@ proc ircap::cref::job {fx dir sweep} {
     set text [ircap::deck::fill [ircap::deck::template cref_ac.sp] [dict create \
         ID $id PORT [port_text $fx fx_[string tolower $id]] PORTNAME fx_[string tolower $id] \
         CREF [num $cref] PPD $ppd FSTART [num $f1] FSTOP [num $f2] DATA y.data]]
-    return [dict create id $id name $name dir [file join $dir $id] text $text \
+    return [dict create id $id name $name dir [file join $dir $id] text $text outputs {y.data} \
         info [ircap::kit::no_kit] expect {cref_points} fixture $fx]
 }
 

@@ -138,9 +138,9 @@ proc ircap::deembed::plan {cellname pin corner files opts} {
         BIASES [join $bl] PPD $ircap::ac::ppd FSTART $ircap::ac::fstart FSTOP $ircap::ac::fstop VECTORS [join $vectors]]]
     set dir [ircap::build_dir runs $kit $corner deembed-[dict get $opts -bias] ${cellname}__$pin]
     file mkdir $dir
-    foreach b $bl {file delete -force [file join $dir ac_$b.txt]}
     foreach f $includes {file copy -force $f [file join $dir [file tail $f]]}
     return [dict create id "$cellname/$pin $corner deembed" name $deckname dir $dir text $text info $info \
+        outputs [lmap b $bl {string cat ac_ $b .txt}] \
         expect {ircap_ac_done} meta $meta cell $cellname pin $pin state [ircap::cell::state_text $st] \
         corner $corner kit $kit biases $bl vectors $vectors opts $opts files $files]
 }

@@ -92,8 +92,10 @@ proc ircap::ngspice::prepare {job {threads 1}} {
     } elseif {[dict exists $job info model_mode]} {
         ircap::models::check_sections $text [dict get $job info]
     }
-    if {[reusable $dir $deck $text]} {return [list $deck 1]}
-    file delete -force [file join $dir ngspice.log] [file join $dir ngspice.rc]
+    set outs [expr {[dict exists $job outputs] ? [dict get $job outputs] : {}}]
+    if {[reusable $dir $deck $text $outs]} {return [list $deck 1]}
+    # a file an earlier run wrote is never read as this run's
+    file delete -force [file join $dir ngspice.log] [file join $dir ngspice.rc] {*}[lmap f $outs {file join $dir $f}]
     ircap::write_atomic $deck $text
     return [list $deck 0]
 }
@@ -104,12 +106,17 @@ proc ircap::ngspice::prepare {job {threads 1}} {
 # (a killed session, a node lost) goes on from where it stopped.  The
 # deck names every input by path (netlist copy, model subset, fixtures),
 # so equal text is the same run; a run ircap did not finish (no
-# ngspice.rc, or not 0) is run again.  Off by default: a rerun is then
-# always a fresh run.
-proc ircap::ngspice::reusable {dir deck text} {
-    if {![info exists ::env(IRCAP_REUSE_RUNS)] || $::env(IRCAP_REUSE_RUNS) ne "1"} {return 0}
+# ngspice.rc, or not 0), or whose data files (a job's outputs: an AC
+# sweep's ac_<bias>.txt) are not all there, is run again.  Off by
+# default: a rerun is then always a fresh run.
+proc ircap::ngspice::reusing {} {
+    expr {[info exists ::env(IRCAP_REUSE_RUNS)] && $::env(IRCAP_REUSE_RUNS) eq "1"}
+}
+proc ircap::ngspice::reusable {dir deck text {outputs {}}} {
+    if {![reusing]} {return 0}
     if {![file exists $deck] || ![file exists [file join $dir ngspice.log]]} {return 0}
     if {[read_rc $dir] ne "0"} {return 0}
+    foreach f $outputs {if {![file exists [file join $dir $f]]} {return 0}}
     return [expr {[ircap::read_file $deck] eq $text}]
 }
 

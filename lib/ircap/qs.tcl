@@ -123,9 +123,9 @@ proc ircap::qs::plan {cellname corner view opts} {
     set dir [ircap::build_dir runs $kit $corner $view qs-[format %.4gns [expr {$ramp * 1e9}]] \
         [dict get $c name][ircap::pincap::part_tag $opts]]
     file mkdir $dir
-    foreach f [glob -nocomplain -directory $dir qs_*.txt] {file delete -force $f}
     file copy -force $netfile [file join $dir $local]
     return [dict create id "[dict get $c name] $corner $view qs" name $deckname dir $dir \
+        outputs [lmap w $writes {string cat qs_ [dict get $w ID] .txt}] \
         text $text info $info expect $expect meta $meta cell [dict get $c name] \
         corner $corner netlist $view kit $kit vdd $vdd opts $opts nets $nets]
 }

@@ -219,6 +219,7 @@ proc ircap::timing::plan_job {id fixtures points corner view dir title {opts {}}
     }
     set blocks {}
     set expect {}
+    set plist {}
     set k 0
     foreach pt $points {
         set pn p[incr k]
@@ -228,13 +229,15 @@ proc ircap::timing::plan_job {id fixtures points corner view dir title {opts {}}
         lappend expect {*}$names
         lappend plist $pt
     }
+    # the output-current waveforms a -ccs point writes (ccs.tcl)
+    set outputs [lmap pt $plist {expr {[dict exists $pt ccs] ? [ircap::ccs::wave_file [dict get $pt name]] : [continue]}}]
     set deckname [string map {" " _} $id].sp
     set text [ircap::deck::fill [ircap::deck::template timing_deck.sp] [dict create \
         TITLE $title KIT $kit CORNER $corner VDD $vdd TEMP [dict get $info temp] NETLIST_KIND $view \
         DECK $deckname MODELS [ircap::kit::model_lines $info] \
         INCLUDES [ircap::deck::fill_each timing_include.sp $includes] \
         FIXTURES [join $fx \n\n] POINTS [join $blocks \n]]]
-    return [dict create id $id name $deckname dir $dir text $text info $info expect $expect \
+    return [dict create id $id name $deckname dir $dir text $text info $info expect $expect outputs $outputs \
         fixtures $fixtures points $plist vdd $vdd th $th levels $lv corner $corner view $view kit $kit]
 }
 
