@@ -7,10 +7,20 @@
 #      measurement at typ: which states a pin's value averages, which
 #      window, which input transition of the pin's own index;
 #   3. every signal pin, rise and fall and their ranges, per corner and
-#      netlist, with the median and worst per corner.
+#      netlist, with the median and worst per corner; 3b the AC sweep and
+#      the quasi-static ramps against the transient, state by state;
+#   4. what the kit's pad value holds (netlist, extraction, pad ring);
+#   5. every timing arc at the kit's own index points (typ whole grid,
+#      slow and fast sub-grid), under both disable conventions, the kit's
+#      synthetic tables named, the extracted netlist beside at typ;
+#   6. the kit's Liberty audited as if it were a user's (findings);
+#   7. OpenSTA on ircap's corrected Liberty, and a pad-to-10 pF path
+#      against one ngspice run.
 # usage: bin/ircap run scripts/report_kit_io.tcl ?-out FILE? ?-reuse?   (default reports/kit_io_sg13g2.txt)
-#   -reuse: read the pin rows and the AC rows of the last run
-#   (build/results/kit_io.csv, kit_io_ac.csv) instead of simulating them again
+#   -reuse: read the pin rows, the AC and the quasi-static rows of the last
+#   run (build/results/kit_io.csv, kit_io_ac.csv, kit_io_qs.csv) instead of
+#   simulating them again.  IRCAP_REUSE_RUNS=1 reads back every finished
+#   run instead (a report stopped part way goes on where it stopped).
 set outfile [file join [ircap::root] reports kit_io_sg13g2.txt]
 set reuse 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -196,47 +206,70 @@ foreach corner $corners {
         }
     }
 }
-# --- 3b. AC against the transient, every state
-append out "\n3b. The second method: AC (Cgg swept over the pin's own swing, output held, lib/ircap/ac.tcl) against the\n"
-append out "   transient's whole charge (settle window), state by state, plain netlist; per pin the worst |AC / tran - 1|\n"
-set accsv [ircap::build_dir results kit_io_ac.csv]
-if {$reuse && [file exists $accsv]} {
-    set acrows [ircap::results::read $accsv]
-} else {
-    file delete -force $accsv
-    set acrows [char_pincap -cells $cells -corners $corners -netlists plain -method ac -bias sweep -states every \
-        -csv $accsv]
-}
-set acworst {}
-set acline {}
-foreach r $acrows {
-    set k [list [dict get $r cell] [dict get $r pin] [dict get $r corner] plain]
-    if {![dict exists $groups $k]} continue
-    set bys [dict get $groups $k]
-    set trow ""
-    foreach x [dict get $bys [lindex [lsort -real [dict keys $bys]] $bslew]] {
-        if {[dict get $x state] eq [dict get $r state] && [dict get $x status] eq "ok"} {set trow $x}
+# --- 3b. AC and the quasi-static ramps against the transient, every state
+append out "\n3b. The second and third methods against the transient's whole charge (settle window), state by state,\n"
+append out "   plain netlist, output held; per pin the worst |method / tran - 1|: AC (Cgg swept over the pin's own swing,\n"
+append out "   lib/ircap/ac.tcl) and the quasi-static ramps (the charge between the end states over a slow ramp up and\n"
+append out "   down, lib/ircap/qs.tcl).  A small-signal sweep cannot see a latch that flips as the pin crosses its\n"
+append out "   threshold (the output pads' level-up, driven straight from c2p): where AC falls short, the quasi-static\n"
+append out "   charge says whether the transient holds that switching charge.  A run ngspice did not converge is an\n"
+append out "   error, named with its cause.\n"
+# a row's message without the run folder's path (the run's log is named there)
+proc brief {m} {string range [regsub -all {\s*\(log: [^)]*\)} $m ""] 0 110}
+set mrows {}
+foreach {meth opts} {ac {-method ac -bias sweep} qs {-method qs}} {
+    set mcsv [ircap::build_dir results kit_io_$meth.csv]
+    if {$reuse && [file exists $mcsv]} {
+        dict set mrows $meth [ircap::results::read $mcsv]
+    } else {
+        file delete -force $mcsv
+        dict set mrows $meth [char_pincap -cells $cells -corners $corners -netlists plain {*}$opts -states every -csv $mcsv]
     }
-    if {[dict get $r status] ne "ok" || $trow eq ""} {
-        dict lappend acline [lrange $k 0 2] "[dict get $r state]: [expr {[dict get $r status] ne "ok" ? [string range [dict get $r message] 0 120] : "no transient row"}]"
-        continue
-    }
-    set tr [expr {([dict get $trow rise_settle] + [dict get $trow fall_settle]) / 2}]
-    set e [expr {[dict get $r cgg] / $tr - 1}]
-    set pk [lrange $k 0 2]
-    if {![dict exists $acworst $pk] || abs($e) > abs([dict get $acworst $pk])} {dict set acworst $pk $e}
 }
-set byc {}
-dict for {pk e} $acworst {
+# per method and pin {cell pin corner}: the worst error over the states, and the errors
+set mworst {}
+set mbad {}
+dict for {meth rows} $mrows {
+    foreach r $rows {
+        set k [list [dict get $r cell] [dict get $r pin] [dict get $r corner] plain]
+        if {![dict exists $groups $k]} continue
+        set bys [dict get $groups $k]
+        set trow ""
+        foreach x [dict get $bys [lindex [lsort -real [dict keys $bys]] $bslew]] {
+            if {[dict get $x state] eq [dict get $r state] && [dict get $x status] eq "ok"} {set trow $x}
+        }
+        set pk [lrange $k 0 2]
+        if {[dict get $r status] ne "ok" || $trow eq ""} {
+            dict lappend mbad [list $meth {*}$pk] "[dict get $r state]: [expr {[dict get $r status] ne "ok" ? [brief [dict get $r message]] : "no transient row"}]"
+            continue
+        }
+        set tr [expr {([dict get $trow rise_settle] + [dict get $trow fall_settle]) / 2}]
+        set e [expr {[dict get $r cgg] / $tr - 1}]
+        if {![dict exists $mworst $meth $pk] || abs($e) > abs([dict get $mworst $meth $pk])} {dict set mworst $meth $pk $e}
+    }
+}
+append out [format "   %-11s %-6s %-3s %9s %9s\n" cell pin corner "AC/tran" "qs/tran"]
+set pks [lsort -unique [concat [dict keys [dict get $mworst ac]] [dict keys [dict get $mworst qs]]]]
+foreach pk $pks {
     lassign $pk cell pin corner
-    dict lappend byc $corner [expr {abs($e)}]
-    append out [format "   %-11s %-6s %-3s %8s\n" [short $cell] $pin $corner [pct $e]]
+    set cols [lmap meth {ac qs} {expr {[dict exists $mworst $meth $pk] ? [pct [dict get $mworst $meth $pk]] : "-"}}]
+    append out [format "   %-11s %-6s %-3s %9s %9s\n" [short $cell] $pin $corner {*}$cols]
 }
-dict for {pk msgs} $acline {append out "   [short [lindex $pk 0]] [lindex $pk 1] [lindex $pk 2]: no AC value: [join $msgs {; }]\n"}
-foreach corner $corners {
-    if {![dict exists $byc $corner]} continue
-    append out [format "summary ac %-3s plain pins %2d  worst |AC / tran - 1| %5.2f%%\n" $corner [llength [dict get $byc $corner]] \
-        [expr {100 * [ircap::maxabs [dict get $byc $corner]]}]]
+dict for {k msgs} $mbad {
+    lassign $k meth cell pin corner
+    append out "   [short $cell] $pin $corner: no $meth value: [join $msgs {; }]\n"
+}
+foreach meth {ac qs} {
+    foreach corner $corners {
+        set es [lmap {pk e} [dict get $mworst $meth] {expr {[lindex $pk 2] eq $corner ? abs($e) : [continue]}}]
+        set nbad [llength [lmap k [dict keys $mbad] {expr {[lindex $k 0] eq $meth && [lindex $k 3] eq $corner ? 1 : [continue]}}]]
+        if {![llength $es]} {
+            append out [format "summary %-2s %-3s plain pins %2d  no value  pins without a value %d\n" $meth $corner 0 $nbad]
+            continue
+        }
+        append out [format "summary %-2s %-3s plain pins %2d  worst |%s / tran - 1| %5.2f%%  pins without a value %d\n" $meth $corner \
+            [llength $es] [string toupper $meth] [expr {100 * [ircap::maxabs $es]}] $nbad]
+    }
 }
 
 # --- 4. the pads: what the kit's value holds
