@@ -83,6 +83,19 @@ state's.  The kit's `_range` reads closer as the spread over the states
 than over the input transitions.  `ircap::kitio::convention` holds the
 choice, and the landing check uses it.
 
+## Three methods (report section 3b)
+
+State by state, output held, the AC sweep and the quasi-static ramps are
+set against the transient's whole charge.  On the output pads' c2p the AC
+sweep falls short of the transient by about 16 %: c2p drives the level-up
+latch straight, and the latch flips as c2p crosses its threshold, a charge
+no small-signal point sees; the quasi-static charge between the end
+states meets the transient there.  On the tri-state and bidirectional
+pads (c2p through core logic first) AC meets the transient within 2 %.
+Some AC sweeps at fast do not converge (gmin and source stepping fail at
+a bias near the latch's threshold): those pins are errors, named with
+ngspice's cause, never a value.
+
 ## The pads (report section 4)
 
 The kit's pad capacitance lies between the netlist's and the layout's:
