@@ -214,8 +214,12 @@ append out "   down, lib/ircap/qs.tcl).  A small-signal sweep cannot see a latch
 append out "   threshold (the output pads' level-up, driven straight from c2p): where AC falls short, the quasi-static\n"
 append out "   charge says whether the transient holds that switching charge.  A run ngspice did not converge is an\n"
 append out "   error, named with its cause.\n"
-# a row's message without the run folder's path (the run's log is named there)
-proc brief {m} {string range [regsub -all {\s*\(log: [^)]*\)} $m ""] 0 110}
+# a row's message without the run folder's path (the run's log is named
+# there), the build folder's named as build/
+proc brief {m} {
+    set m [string map [list [ircap::build_dir]/ build/] [regsub -all {\s*\(log: [^)]*\)} $m ""]]
+    string range $m 0 110
+}
 set mrows {}
 foreach {meth opts} {ac {-method ac -bias sweep} qs {-method qs}} {
     set mcsv [ircap::build_dir results kit_io_$meth.csv]

@@ -108,6 +108,29 @@ test kitio-4.1 {pin capacitance of a pad of each kind, every state: ok, in range
     list [llength $rows] $out
 } -result {12 {}}
 
+test kitio-4.2 {the quasi-static ramps on a bidirectional pad: the pad ramps to iovdd and is not held; every pin meets the held transient within 5 %} -constraints ngspice -body {
+    # the bound is agree.test's (the methods on the I/O cells); before, the
+    # pad's ramp source and its hold shorted (singular matrix) and the
+    # ramps went to the core supply
+    set cell sg13g2_IOPadInOut4mA
+    set j [ircap::qs::plan $cell tt plain [dict create -pins pad -states every -when ""]]
+    set deck [dict get $j text]
+    set short [regexp -line {^Vf\d+_pad } $deck]
+    regexp -line {^Vf1 f1_pad 0 PWL\(([^)]*)\)} $deck -> pwl
+    set csv [file join $tmp qs.csv]
+    set q [char_pincap -cells $cell -corners tt -netlists plain -method qs -states every -csv $csv]
+    set t [char_pincap -cells $cell -corners tt -netlists plain -states every -output held -csv $csv]
+    set out {}
+    foreach r $q {
+        foreach x $t {
+            if {[dict get $x pin] ne [dict get $r pin] || [dict get $x state] ne [dict get $r state]} continue
+            set e [expr {[dict get $r cgg] / (([dict get $x rise_settle] + [dict get $x fall_settle]) / 2) - 1}]
+            if {abs($e) > 0.05} {lappend out "[dict get $r pin] [dict get $r state]: [format %+.1f%% [expr {100 * $e}]]"}
+        }
+    }
+    list $short [lindex $pwl 5] [llength $q] [lsort -unique [lmap r $q {dict get $r status}]] $out
+} -result {0 3.3 6 ok {}}
+
 test kitio-5.1 {the sub-grid of a table: the first, middle and last input transition and load} -body {
     set e {}
     foreach s {1 2 3 4 5 6 7} {foreach l {10 20 30 40 50 60} {lappend e [list 0 0 $s $l 1.0]}}

@@ -90,24 +90,29 @@ proc ircap::qs::plan {cellname corner view opts} {
     set expect {ircap_qs_done}
     set i 0
     foreach pin $pins {
+        # the pin swings to its own supply domain's rail (a pad's iovdd), as
+        # in the transient method
+        set swing [ircap::kit::node_volts $info [ircap::cell::pin_node $c $pin]]
         foreach s [ircap::pincap::states_for $cellname $pin $opts] {
             set id f[incr i]
             set st [dict get $s state]
             set outs {}
             foreach p [ircap::cell::outputs $c] {
-                if {$p ni $ports} continue
-                set vh [expr {[ircap::cell::output_level $c $p $pin $st 0] ? $vdd : 0}]
+                # a bidirectional pad measured as an input is not held too
+                # (its ramp source and a hold would short)
+                if {$p ni $ports || $p eq $pin} continue
+                set vh [expr {[ircap::cell::output_level $c $p $pin $st 0] ? [ircap::kit::node_volts $info [ircap::cell::pin_node $c $p]] : 0}]
                 lappend outs [ircap::deck::fill [ircap::deck::template load_held.sp] [dict create ID $id OUT $p VHOLD $vh]]
             }
             lappend fixtures [dict create ID $id PIN $pin STATE [ircap::cell::state_text $st] \
-                TRAMP [ircap::tran::sp $ramp] VDD $vdd T1 [ircap::tran::sp $t1] T2 [ircap::tran::sp $t2] \
+                TRAMP [ircap::tran::sp $ramp] VDD $swing T1 [ircap::tran::sp $t1] T2 [ircap::tran::sp $t2] \
                 T3 [ircap::tran::sp $t3] T4 [ircap::tran::sp $t4] TEND [ircap::tran::sp $tend] \
                 CONNECT [join [ircap::pincap::connect $c $ports $id $pin $st]] \
                 SUBCKT [dict get $c subckt] OUTPUTS [join $outs \n]]
             lappend writes [dict create ID $id PIN $pin NODES [join [lmap n $nets {string cat "v(x$id.$n)"}]]]
             lappend expect ${id}_qu ${id}_qd
             dict set meta $id [dict create pin $pin state [ircap::cell::state_text $st] \
-                kind [dict get $s kind] rank [dict get $s rank]]
+                kind [dict get $s kind] rank [dict get $s rank] swing $swing]
         }
     }
     set deckname [dict get $c name].sp
@@ -135,8 +140,10 @@ proc ircap::qs::key {cell corner view pin state} {return [join [list $cell $corn
 proc ircap::qs::collect {job} {
     variable traj
     set rows {}
-    foreach k {vdd values errors} {set $k [dict get $job $k]}
+    foreach k {values errors} {set $k [dict get $job $k]}
     dict for {id m} [dict get $job meta] {
+        # the fixture's own swing (a job planned before fixtures had one: vdd)
+        set vdd [expr {[dict exists $m swing] ? [dict get $m swing] : [dict get $job vdd]}]
         set r [dict create cell [dict get $job cell] pin [dict get $m pin] kit [dict get $job kit] \
             corner [dict get $job corner] netlist [dict get $job netlist] method qs \
             state [dict get $m state] rank [dict get $m rank] sense_kind [dict get $m kind] \
