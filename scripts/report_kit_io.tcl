@@ -40,6 +40,12 @@ set fF [ircap::units::cap ff]
 proc fmt {x} {format %.2f [expr {$x / $::fF}]}
 proc pct {x} {format %+.1f%% [expr {100 * $x}]}
 proc short {c} {regsub {^sg13g2_IOPad} $c ""}
+# a message without the run folder's path (the run's log is named there),
+# the build folder's named as build/
+proc brief {m {n 110}} {
+    set m [string map [list [ircap::build_dir]/ build/] [regsub -all {\s*\(log: [^)]*\)} $m ""]]
+    string range $m 0 $n
+}
 
 # --- runs: every state, each input transition of the pin's own index
 set npts [llength [lindex [ircap::pincap::table_index [lindex $cells 0] tt pad] 0]]
@@ -89,7 +95,7 @@ if {[catch {char_pincap -cells sg13g2_IOPadIn -corners tt -netlists plain -jobs 
 unset ::env(IRCAP_RUN_LIMIT)
 set_kit ihp-sg13g2 -fixes on
 append out [format "   as shipped, IOPadIn plain tt (repaired: %.1f s; as shipped limited to %d s): %s\n" $trep $limit \
-    [expr {$why eq "" ? "ran (unexpected)" : [string range $why 0 260]}]]
+    [expr {$why eq "" ? "ran (unexpected)" : [brief $why 260]}]]
 # floating_nodes: the plain netlist runs with and without the shunt
 set sh {}
 foreach fx {on {global_sub diode_breakdown}} {
@@ -214,12 +220,6 @@ append out "   down, lib/ircap/qs.tcl).  A small-signal sweep cannot see a latch
 append out "   threshold (the output pads' level-up, driven straight from c2p): where AC falls short, the quasi-static\n"
 append out "   charge says whether the transient holds that switching charge.  A run ngspice did not converge is an\n"
 append out "   error, named with its cause.\n"
-# a row's message without the run folder's path (the run's log is named
-# there), the build folder's named as build/
-proc brief {m} {
-    set m [string map [list [ircap::build_dir]/ build/] [regsub -all {\s*\(log: [^)]*\)} $m ""]]
-    string range $m 0 110
-}
 set mrows {}
 foreach {meth opts} {ac {-method ac -bias sweep} qs {-method qs}} {
     set mcsv [ircap::build_dir results kit_io_$meth.csv]
@@ -365,7 +365,7 @@ foreach corner $corners {
             foreach e [dict get $t errs] {lappend real [expr {abs($e)}]}
         }
     }
-    foreach b $bad {append out "   $corner not judged: $b\n"}
+    foreach b $bad {append out "   $corner not judged: [brief $b 200]\n"}
     dict set arcsum $corner [list [llength $all] [ircap::median $all] [ircap::maxabs $all] [llength $bad] \
         [llength $real] [ircap::median $real] [ircap::maxabs $real]]
 }
