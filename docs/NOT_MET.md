@@ -10,9 +10,6 @@ No release is tagged while this list holds a row.
 | 1 | sky130 shipped cells, plain netlist, median \|error\| against the kit, every corner | 25 % | 30.3 % tt, 35.0 % ss, 31.4 % ff | `bin/ircap run scripts/report_tran.tcl` | 3 |
 | 2 | routed path with receiver models against ngspice at the driver input | within 3 %, not worse than NLDM | OpenSTA ccs_ceff with rxhys_1's CCS vectors, receiver library (max paths) 0.87 % against NLDM-only 0.45 % (dmp_ceff_elmore: 0.60 %; min paths 0.65 %, ngspice inside min..max 6/6), ngspice playback receiver model 0.09 % (NLDM C 0.86 %) (bound 3 %, not worse than NLDM: MISSED: OpenSTA 3.1.0 uses no receiver table, x10 moves 0 ps) | `bin/ircap run scripts/report_receiver.tcl` | 16 |
 | 3 | CCS: path delay and pad transition from OpenSTA ccs_ceff against ngspice, every route and load | delay 5 %, transition 10 % (goal 2 %/5 %), not worse than NLDM | worst delay 10.59 %, transition 41.06 % over 36 rows, worse than NLDM in 35 of 72 figures; OpenSTA 3.1's ccs_ceff far end is 2^(-t/tau), not one pole's e^(-t/tau) (minimal case: slew +27.12% at tau = T); the same calculation with e^(-t/tau): delay 3.74 %, transition 13.64 % (reports/ccs.txt) | `bin/ircap run scripts/report_ccs.tcl -out reports/ccs.txt` | 18 |
-| 4 | sg13g2_io cells: pin capacitance against the kit, typ/slow/fast | median 10 % (goal 5 %) | not measured: no reports/kit_io_sg13g2.txt | `bin/ircap run scripts/report_kit_io.tcl` | 20 |
-| 5 | sg13g2_io cells: arc tables against the kit's | median 10 % (goal 5 %) | not measured: no arc summary for every corner in reports/kit_io_sg13g2.txt | `bin/ircap run scripts/report_kit_io.tcl` | 20 |
-| 6 | Liberty of the ten sg13g2_io cells read by OpenSTA; pad to 10 pF path against ngspice | 0 warnings; path 10 % (goal 3 %) | not measured: no path summary in reports/kit_io_sg13g2.txt | `bin/ircap run scripts/report_kit_io.tcl` | 20 |
 
 Met, and so off the list (the test or report that shows each):
 - whole shipped set, tran, tt+ss+ff, plain+extracted, -jobs 8: wall with the model subset against the full section (12): 7.1x: 29.81 s with the whole section, 4.20 s with the subset (reports/speed.txt section 3)
@@ -29,5 +26,8 @@ Met, and so off the list (the test or report that shows each):
 - duplicates inside lib/ (19): no pairs of 6 or more lines in lib/
 - `help` in bin/ircap run lists every user command with its synopsis (19): help lists every command (tests/style.test runs it through bin/ircap run)
 - the reports regenerated after the split (19): regenerated with the split; no figure changed by it (the closing note of issue 19)
+- sg13g2_io cells: pin capacitance against the kit, typ/slow/fast (20): plain 6.7 % tt, 5.0 % ss, 8.1 % ff; extracted 19.1 % tt, 15.7 % ss, 21.7 % ff (reports/kit_io_sg13g2.txt; the pads' layout share in its section 4)
+- sg13g2_io cells: arc tables against the kit's (20): tt median 8.0 %, worst 3984.4 %; ss median 8.1 %, worst 229.5 %; ff median 8.5 %, worst 1301.9 % (reports/kit_io_sg13g2.txt section 5)
 - two supply domains visible in decks in tests/cases (one deck per cell kind) (20): tests/cases/kitio_*.sp: 4 decks (input, output, tri-state, bidirectional pad), vdd and iovdd sources; tests/kitio.test compares them
+- Liberty of the ten sg13g2_io cells read by OpenSTA; pad to 10 pF path against ngspice (20): OpenSTA warnings 0; path worst 1.7 % (reports/kit_io_sg13g2.txt section 7)
 - the landing check covers one sg13g2_io cell (20): tests/landing.test landing-4.1 (sg13g2_IOPadTriOut16mA, typ, against the kit's I/O Liberty)
