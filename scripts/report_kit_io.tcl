@@ -399,6 +399,12 @@ foreach corner $corners {
     append out [format "summary arcs %-3s plain all tables points %4d  median |error| %5.1f%%  worst %6.1f%%  not judged %d\n" \
         $corner $n [expr {100 * $med}] [expr {100 * $worst}] $nbad]
 }
+foreach corner $corners {
+    lassign [dict get $arcsum $corner] - - - - nr medr worstr
+    append out [format "   %-3s without the kit's synthetic tables: points %4d  median |error| %5.1f%%  worst %6.1f%%\n" \
+        $corner $nr [expr {100 * $medr}] [expr {100 * $worstr}]]
+}
+
 # the extracted netlist at typ, on the sub-grid, beside the plain one:
 # how much of the delays' offset the layout's parasitics hold (its gate
 # nets are renamed, so its disable arcs only under ircap's convention)
@@ -411,11 +417,6 @@ foreach k [lsort [dict keys $byx]] {
     append out [format "   %-6s %-20s %-16s %6d %7.1f%% %8.1f%%   (plain: %5.1f%%)\n" tt {*}$k [llength [dict get $byx $k]] \
         [expr {100 * [ircap::median [dict get $byx $k]]}] [expr {100 * [ircap::maxabs [dict get $byx $k]]}] \
         [expr {[dict exists $byp $k] ? 100 * [ircap::median [dict get $byp $k]] : 0}]]
-}
-foreach corner $corners {
-    lassign [dict get $arcsum $corner] - - - - nr medr worstr
-    append out [format "   %-3s without the kit's synthetic tables: points %4d  median |error| %5.1f%%  worst %6.1f%%\n" \
-        $corner $nr [expr {100 * $medr}] [expr {100 * $worstr}]]
 }
 
 # --- 6. the findings on the kit's Liberty
