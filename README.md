@@ -114,8 +114,8 @@ A later run with the same conditions reuses the folder.  They can be removed at 
 
 A long report stopped part way (a killed session, a lost node) can go on where it stopped:
 with `IRCAP_REUSE_RUNS=1`, a run whose folder holds the very deck ircap would write, from a
-run that ended with status 0, is read back instead of run again (`ngspice::reusable`); any
-other run runs again.  It is off by default, so that a rerun is a fresh run.
+run that ended with status 0, with every data file it writes (an AC sweep's `ac_<bias>.txt`),
+is read back instead of run again (`ngspice::reusable`); any other run runs again.  It is off by default, so that a rerun is a fresh run.
 `IRCAP_RUN_LIMIT=seconds` stops every run started while it is set at that wall time, as an
 error naming the limit and how far the transient got (for a run known to creep, such as a
 kit as shipped); never a value.
