@@ -193,6 +193,14 @@ test arcfind-4.6 {a flat table where ircap's moves by 1 % (under the tolerance) 
     list [lsearch -glob $cs flat*] [lindex $cs 0]
 } -result {-1 {value (no cause found)}}
 
+test arcfind-4.7 {library - ircap the same at every load is an added time, not a load axis off: no trend; a ratio that grows is load:x1000} -body {
+    set E {}
+    foreach p {{1e-11 1e-15} {1e-11 1e-13} {1e-9 1e-15} {1e-9 1e-13}} ij {{0 0} {0 1} {1 0} {1 1}} {lappend E [list {*}$ij {*}$p 0]}
+    set M {100e-12 300e-12 200e-12 400e-12}
+    list [ircap::arcjudge::trend $E [lmap m $M {expr {$m + 30e-12}}] $M 0.035] \
+        [ircap::arcjudge::trend $E [lmap m $M k {1.0 1.5 1.0 1.5} {expr {$m * $k}}] $M 0.035]
+} -result {{} load:x1000}
+
 test arcfind-5.1 {a window too short for the released output runs again with its gaps doubled until every level is inside it} -constraints ngspice -body {
     # tbuf_2 at 1 pF with its gaps at 0.4 of the plan: the disable arc's
     # released output misses the far level (measured: at 0.5 one level is

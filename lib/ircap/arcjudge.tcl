@@ -171,19 +171,30 @@ proc ircap::arcjudge::judge_table {a tn t store} {
 # slews of its change from the smallest to the largest load, beyond the
 # tolerance: load:x1000 (grows: the table was made at larger loads than
 # index_2 says), load:/1000 (falls), or "".  (A unit factor cancels.)
+# A time added at every load (library - ircap the same along each line of
+# the load axis, within the tolerance of the line's mean) makes the ratio
+# fall too, but no load unit adds a constant: no trend (SG13G2's I/O pads:
+# every core-side delay 180-210 ps over ircap's at typ, and the audit ran
+# the whole pad grid at 1-10 fF for nothing).
 proc ircap::arcjudge::trend {E vals M tv} {
     set by {}
+    set diff {}
     foreach e $E v $vals m $M {
         if {$m <= 0 || $v <= 0} continue
         dict lappend by [lindex $e 2] [list [lindex $e 3] [expr {$v / $m}]]
+        dict lappend diff [lindex $e 2] [list [expr {$v - $m}] $m]
     }
     set ch {}
+    set offset 1
     dict for {s pts} $by {
         if {[llength $pts] < 2} continue
         set pts [lsort -real -index 0 $pts]
         lappend ch [expr {[lindex $pts end 1] / [lindex $pts 0 1]}]
+        set ds [lmap x [dict get $diff $s] {lindex $x 0}]
+        set mean [expr {[tcl::mathop::+ {*}[lmap x [dict get $diff $s] {lindex $x 1}]] / [llength $ds]}]
+        if {[tcl::mathfunc::max {*}$ds] - [tcl::mathfunc::min {*}$ds] > $tv * $mean} {set offset 0}
     }
-    if {![llength $ch]} {return ""}
+    if {![llength $ch] || $offset} {return ""}
     set c [ircap::median $ch]
     if {$c > 1 + $tv} {return load:x1000}
     if {$c < 1 / (1 + $tv)} {return load:/1000}
