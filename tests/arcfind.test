@@ -187,11 +187,11 @@ test arcfind-4.5 {a transition table that repeats its delay table entry for entr
     judge_one $::measured rise_transition $d [list cell_rise $d]
 } -result {{transition copied from delay}}
 
-test arcfind-4.6 {a flat table where ircap's moves by 1 % (under the tolerance) is no signature of its own} -body {
+test arcfind-4.6 {a flat table where ircap's moves by 1 % (under the tolerance) is no "flat" signature (it is ircap's plus 50 ps: "time added")} -body {
     set m [dict replace $::measured cell_rise {100e-12 300e-12 101e-12 300e-12}]
     set cs [judge_one $m cell_rise {150e-12 350e-12 150e-12 350e-12}]
     list [lsearch -glob $cs flat*] [lindex $cs 0]
-} -result {-1 {value (no cause found)}}
+} -result {-1 {time added}}
 
 test arcfind-4.7 {library - ircap the same at every load is an added time, not a load axis off: no trend; a ratio that grows is load:x1000} -body {
     set E {}
@@ -200,6 +200,12 @@ test arcfind-4.7 {library - ircap the same at every load is an added time, not a
     list [ircap::arcjudge::trend $E [lmap m $M {expr {$m + 30e-12}}] $M 0.035] \
         [ircap::arcjudge::trend $E [lmap m $M k {1.0 1.5 1.0 1.5} {expr {$m * $k}}] $M 0.035]
 } -result {{} load:x1000}
+
+test arcfind-4.8 {a delay table 30 ps over ircap's at every point is "time added"; one that grows with the input transition is not} -body {
+    set a [judge_one $::measured cell_rise [lmap m [dict get $::measured cell_rise] {expr {$m + 30e-12}}]]
+    set b [judge_one $::measured cell_rise [lmap m [dict get $::measured cell_rise] k {1 1 5 5} {expr {$m + $k * 30e-12}}]]
+    list $a [expr {"time added" in $b}]
+} -result {{{time added}} 0}
 
 test arcfind-5.1 {a window too short for the released output runs again with its gaps doubled until every level is inside it} -constraints ngspice -body {
     # tbuf_2 at 1 pF with its gaps at 0.4 of the plan: the disable arc's

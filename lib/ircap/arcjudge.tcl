@@ -13,6 +13,8 @@
 #   transition copied from delay, flat along an axis
 #                           the library's own signatures of a table that
 #                           no measurement at its index made (made);
+#   time added              a delay table that is ircap's plus one time at
+#                           every point (added);
 #   disable convention      a three_state_disable table fits the driver
 #                           turning off (its gate at half swing), not the
 #                           released output (disable.tcl);
@@ -276,7 +278,7 @@ proc ircap::arcjudge::worst {vals refs} {
 proc ircap::arcjudge::fits {a tn t vals M store} {
     set E [dict get $t entries]
     set tv [tol $tn]
-    set out [made $a $tn $t $vals $M]
+    set out [concat [made $a $tn $t $vals $M] [added $tn $vals $M $tv]]
     # the same edge's other kind of table
     set R [ref $store head $a [other $tn] $E]
     set d [dist $vals $R]
@@ -382,4 +384,25 @@ proc ircap::arcjudge::spread {E M axis} {
         if {$base > 0} {set w [expr {max($w, ($hi - $lo) / $base)}]}
     }
     return $w
+}
+
+# A delay table that is ircap's plus one time at every point: library -
+# ircap the same over both axes (its spread within the tolerance of the
+# table's smallest delay), the rest within the tolerance.  An input
+# threshold shifted would scale with the input transition, another corner
+# or a load axis off with the values: a constant says the stage before the
+# output differs (an input stage, a level shifter, the models), as on
+# SG13G2's I/O pads (+180-210 ps on every core-side delay at typ).
+proc ircap::arcjudge::added {tn vals M tv} {
+    if {[kind $tn] ne "delay" || [lsearch -exact $M ""] >= 0} {return {}}
+    set ds [lmap v $vals m $M {expr {$v - $m}}]
+    set d [ircap::median $ds]
+    set small [tcl::mathfunc::min {*}[lmap m $M {expr {abs($m)}}]]
+    if {$d == 0 || $small <= 0 || abs($d) <= $tv * $small} {return {}}
+    set spread [expr {[tcl::mathfunc::max {*}$ds] - [tcl::mathfunc::min {*}$ds]}]
+    if {$spread > $tv * $small} {return {}}
+    set rest [dist [lmap v $vals {expr {$v - $d}}] $M]
+    if {$rest > $tv} {return {}}
+    return [list [list "time added" [format "library = ircap %+.0f ps at every point (spread %.0f ps over the table; the rest within %+.1f %%): the stage before the output differs (an input stage, a level shifter, the models), not the load or the input transition" \
+        [expr {$d * 1e12}] [expr {$spread * 1e12}] [expr {100 * [worst [lmap v $vals {expr {$v - $d}}] $M]}]] $rest]]
 }
