@@ -148,3 +148,7 @@ section 6, its first stage), slow and fast on each table's 3x3 sub-grid.
   its threshold, so that its delay moves most with the models' thresholds.
   The extracted netlist holds part of it (the report sets it beside the
   plain one at typ); the rest ircap cannot tell from the models it has.
+  The audit names such a table "time added" (`arcjudge::added`: library -
+  ircap the same over both axes, the rest within the tolerance) without a
+  run, and no longer reads the ratio that an added time makes fall along
+  the load as a load axis off (`arcjudge::trend`).
