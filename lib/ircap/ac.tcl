@@ -64,7 +64,7 @@ proc ircap::ac::port2 {c s} {
 # The pins' swing: their own supply domain's (char_pincap plans a cell
 # with pins in several domains as one job a domain).
 proc ircap::ac::swing {c info pins} {
-    set swings [lsort -unique [lmap p $pins {ircap::kit::node_volts $info [ircap::cell::pin_node $c $p]}]]
+    set swings [lsort -unique [lmap p $pins {ircap::cell::pin_volts $c $info $p}]]
     if {[llength $swings] > 1} {
         ircap::fail char_pincap "cell '[dict get $c name]': pins [join $pins {, }] swing to [join $swings { and }] V: one AC job a supply domain"
     }
@@ -98,13 +98,13 @@ proc ircap::ac::plan {cellname corner view opts} {
             # or with the pin high for -bias high
             set pinlev [expr {$mode eq "high"}]
             set row [dict create ID $id PIN $pin OUT $out STATE [ircap::cell::state_text $st] \
-                SUBCKT [dict get $c subckt] VOUT [expr {[ircap::cell::output_level $c $out $pin $st $pinlev] ? [ircap::kit::node_volts $info [ircap::cell::pin_node $c $out]] : 0}]]
+                SUBCKT [dict get $c subckt] VOUT [ircap::cell::held_volts $c $info $out $pin $st $pinlev]]
             foreach x {a b} {
                 set conn [ircap::pincap::connect $c $ports $id$x $pin $st]
                 set holds {}
                 foreach p [ircap::cell::outputs $c] {
                     if {$p eq $out || $p eq $pin || $p ni $ports} continue
-                    set vh [expr {[ircap::cell::output_level $c $p $pin $st $pinlev] ? [ircap::kit::node_volts $info [ircap::cell::pin_node $c $p]] : 0}]
+                    set vh [ircap::cell::held_volts $c $info $p $pin $st $pinlev]
                     lappend holds [ircap::deck::fill [ircap::deck::template load_held.sp] [dict create ID $id$x OUT $p VHOLD $vh]]
                 }
                 dict set row CONNECT_[string toupper $x] [join $conn]

@@ -298,14 +298,10 @@ proc ircap::arcjudge::fits {a tn t vals M store} {
         if {$cond eq "head"} continue
         set R [ref $store $cond $a $tn $E]
         set d [dist $vals $R]
-        if {$cond eq "gate:head" && $d > $tv && $d < [dist $vals $M]} {
-            # the other disable convention, named even where the values are
-            # also off: it says how the table was made (ranked after the fits)
-            lappend out [list "disable convention" [format "lies nearer ircap's disable delay read at the driver's gate (input threshold to the driving gate's half swing, disable.tcl; worst %s) than the released output (worst %s): made as the driver turning off, the values off beside that" \
-                [pct [worst $vals $R]] [pct [worst $vals $M]]] $d]
-            continue
-        }
-        if {$d > $tv} continue
+        # the other disable convention is named even where the values are
+        # also off, when it lies nearer than the released output: it says
+        # how the table was made (ranked after the fits)
+        if {$d > $tv && !($cond eq "gate:head" && $d < [dist $vals $M])} continue
         set w [pct [worst $vals $R]]
         switch -glob -- $cond {
             delay:* {
@@ -321,9 +317,14 @@ proc ircap::arcjudge::fits {a tn t vals M store} {
             }
             gate:* {
                 # only the disable arcs have values under gate:
-                if {[string range $cond 5 end] ne "head"} continue
+                if {$cond ne "gate:head"} continue
+                set how "input threshold to the driving gate's half swing, disable.tcl"
+                if {$d > $tv} {
+                    lappend out [list "disable convention" "lies nearer ircap's disable delay read at the driver's gate ($how; worst $w) than the released output (worst [pct [worst $vals $M]]): made as the driver turning off, the values off beside that" $d]
+                    continue
+                }
                 set tr [expr {[kind $tn] eq "transition" ? "; the transition written as that delay" : ""}]
-                lappend out [list "disable convention" "matches ircap's disable delay read at the driver's gate (input threshold to the driving gate's half swing, disable.tcl; worst $w), not the released output through the output threshold$tr" $d]
+                lappend out [list "disable convention" "matches ircap's disable delay read at the driver's gate ($how; worst $w), not the released output through the output threshold$tr" $d]
             }
             load:* {
                 set how [expr {$cond eq "load:x1000" ? "1000x larger" : "1000x smaller"}]
@@ -344,10 +345,8 @@ proc ircap::arcjudge::fits {a tn t vals M store} {
 proc ircap::arcjudge::made {a tn t vals M} {
     set out {}
     set E [dict get $t entries]
-    set o [other $tn]
-    if {[kind $tn] eq "transition" && [dict exists $a tables $o entries]
-            && $vals eq [lmap e [dict get $a tables $o entries] {lindex $e 4}]} {
-        lappend out [list "transition copied from delay" "equals its own $o entry for entry: no output edge was measured (as a characteriser writes for a released output)" 0.0]
+    if {[copied $a $tn $vals]} {
+        lappend out [list "transition copied from delay" "equals its own [other $tn] entry for entry: no output edge was measured (as a characteriser writes for a released output)" 0.0]
     }
     if {[dict get $t shape] ne "2d"} {return $out}
     foreach axis {2 3} name {"input transition" load} {
@@ -358,6 +357,14 @@ proc ircap::arcjudge::made {a tn t vals M} {
             $name [expr {100 * $spread}]] 0.0]
     }
     return $out
+}
+
+# Whether a transition table (its values vals) repeats its arc's delay
+# table of the same edge entry for entry.
+proc ircap::arcjudge::copied {a tn vals} {
+    set o [other $tn]
+    expr {[kind $tn] eq "transition" && [dict exists $a tables $o entries]
+        && $vals eq [lmap e [dict get $a tables $o entries] {lindex $e 4}]}
 }
 
 # Whether every line of a table along an axis (2: input transition, 3:

@@ -291,6 +291,18 @@ proc ircap::cell::pin_node {c pin} {
     return [string tolower [dict get $c domains $pg]]
 }
 
+# A pin's swing at a corner: its own supply domain's level (info from
+# corner_info).
+proc ircap::cell::pin_volts {c info pin} {
+    return [ircap::kit::node_volts $info [pin_node $c $pin]]
+}
+
+# The level an output is held at while pin is measured in state st (pin
+# at pinlev): its own domain's rail where the function gives 1, else 0.
+proc ircap::cell::held_volts {c info out pin st pinlev} {
+    expr {[output_level $c $out $pin $st $pinlev] ? [pin_volts $c $info $out] : 0}
+}
+
 # The corner info of a cell's decks: its kit's and library's (kit.tcl).
 proc ircap::cell::corner_info {c corner} {
     set info [ircap::kit::corner_info [dict get $c kit] $corner [dict get $c library]]

@@ -220,9 +220,7 @@ proc ircap::kitio::kit_store {store} {
 proc ircap::kitio::subgrid {a} {
     dict for {tn t} [dict get $a tables] {
         set keep [subgrid_keep [dict get $t entries]]
-        dict set t entries [lmap e [dict get $t entries] {
-            expr {[lindex $e 2] in [dict get $keep 2] && [lindex $e 3] in [dict get $keep 3] ? $e : [continue]}
-        }]
+        dict set t entries [lmap e [dict get $t entries] {expr {[on_subgrid $keep $e] ? $e : [continue]}}]
         dict set a tables $tn $t
     }
     return $a
@@ -239,6 +237,10 @@ proc ircap::kitio::subgrid_keep {E} {
     return $keep
 }
 
+proc ircap::kitio::on_subgrid {keep e} {
+    expr {[lindex $e 2] in [dict get $keep 2] && [lindex $e 3] in [dict get $keep 3]}
+}
+
 # A judged arc with each table's points and errors cut to its sub-grid
 # (subgrid's points), to set a whole-grid judgement beside a sub-grid one.
 proc ircap::kitio::subgrid_judged {f} {
@@ -247,7 +249,7 @@ proc ircap::kitio::subgrid_judged {f} {
         set keep [subgrid_keep [dict get $t entries]]
         set errs {}
         foreach e [dict get $t entries] x [dict get $t errs] {
-            if {[lindex $e 2] in [dict get $keep 2] && [lindex $e 3] in [dict get $keep 3]} {lappend errs $x}
+            if {[on_subgrid $keep $e]} {lappend errs $x}
         }
         dict set f tables $tn errs $errs
     }
@@ -280,16 +282,13 @@ proc ircap::kitio::arc_errors {found} {
 proc ircap::kitio::synthetic {arcs} {
     set out {}
     foreach a $arcs {
-        set tabs [dict get $a tables]
-        dict for {tn t} $tabs {
+        dict for {tn t} [dict get $a tables] {
             if {[dict exists $t unplaced] || [dict get $t shape] ne "2d"} continue
             set E [dict get $t entries]
             set vals [lmap e $E {lindex $e 4}]
             set key [list [dict get $a cell] [dict get $a pin] [dict get $a out] [dict get $a type] $tn]
-            set o [ircap::arcjudge::other $tn]
-            if {[string match *_transition $tn] && [dict exists $tabs $o entries]
-                    && $vals eq [lmap e [dict get $tabs $o entries] {lindex $e 4}]} {
-                lappend out [list {*}$key "equal to its $o, entry for entry"]
+            if {[ircap::arcjudge::copied $a $tn $vals]} {
+                lappend out [list {*}$key "equal to its [ircap::arcjudge::other $tn], entry for entry"]
             }
             foreach axis {2 3} name {"input transition" "load"} {
                 if {[ircap::arcjudge::flat $E $vals $axis 1e-4]} {lappend out [list {*}$key "flat along $name (every line within 0.01 %)"]}

@@ -81,14 +81,13 @@ proc ircap::timing::probe_result {job} {
         # each output's own drive under outs; the cell's drive is its last
         # output's (the one every job of the cell's outputs together is
         # timed by, as before outputs had their own)
-        set d {}
+        set outs {}
         dict for {o t} $bo {
             set d [probe_fit $cell $o $t $ca $cb]
             dict set outs $o $d
         }
         dict set d outs $outs
         dict set out $cell $d
-        unset outs
     }
     return $out
 }

@@ -92,7 +92,7 @@ proc ircap::qs::plan {cellname corner view opts} {
     foreach pin $pins {
         # the pin swings to its own supply domain's rail (a pad's iovdd), as
         # in the transient method
-        set swing [ircap::kit::node_volts $info [ircap::cell::pin_node $c $pin]]
+        set swing [ircap::cell::pin_volts $c $info $pin]
         foreach s [ircap::pincap::states_for $cellname $pin $opts] {
             set id f[incr i]
             set st [dict get $s state]
@@ -101,7 +101,7 @@ proc ircap::qs::plan {cellname corner view opts} {
                 # a bidirectional pad measured as an input is not held too
                 # (its ramp source and a hold would short)
                 if {$p ni $ports || $p eq $pin} continue
-                set vh [expr {[ircap::cell::output_level $c $p $pin $st 0] ? [ircap::kit::node_volts $info [ircap::cell::pin_node $c $p]] : 0}]
+                set vh [ircap::cell::held_volts $c $info $p $pin $st 0]
                 lappend outs [ircap::deck::fill [ircap::deck::template load_held.sp] [dict create ID $id OUT $p VHOLD $vh]]
             }
             lappend fixtures [dict create ID $id PIN $pin STATE [ircap::cell::state_text $st] \

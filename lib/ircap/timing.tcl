@@ -181,7 +181,7 @@ proc ircap::timing::plan_job {id fixtures points corner view dir title {opts {}}
     set fixtures [lmap f $fixtures {
         set c [ircap::cell::get [dict get $f cell]]
         set onode [ircap::cell::pin_node $c [dict get $f out]]
-        dict set f vin [ircap::kit::node_volts $info [ircap::cell::pin_node $c [dict get $f pin]]]
+        dict set f vin [ircap::cell::pin_volts $c $info [dict get $f pin]]
         dict set f vout [ircap::kit::node_volts $info $onode]
         if {[dict get $f pull] eq "vdd"} {dict set f pull $onode}
         # a disable fixture's driver gate, where its library names one (disable.tcl)

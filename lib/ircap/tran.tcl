@@ -132,7 +132,7 @@ proc ircap::tran::plan {cellname corner view opts} {
         set tmin [expr {min($tmin, $tramp)}]
         lappend fine [list $t1 $t2 $tramp] [list $t3 $t4 $tramp]
         # the pin swings to its own supply domain's rail (a pad's iovdd)
-        set swing [ircap::kit::node_volts $info [ircap::cell::pin_node $c $pin]]
+        set swing [ircap::cell::pin_volts $c $info $pin]
         foreach s [ircap::pincap::states_for $cellname $pin $opts] {
             set id f[incr i]
             set st [dict get $s state]
@@ -141,7 +141,7 @@ proc ircap::tran::plan {cellname corner view opts} {
                 if {$p eq $pin} continue
                 if {[dict exists $c pins $p] && [dict get $c pins $p direction] in {output inout}} {
                     if {[dict get $opts -output] eq "held"} {
-                        set vh [expr {[ircap::cell::output_level $c $p $pin $st 0] ? [ircap::kit::node_volts $info [ircap::cell::pin_node $c $p]] : 0}]
+                        set vh [ircap::cell::held_volts $c $info $p $pin $st 0]
                         lappend outs [ircap::deck::fill [ircap::deck::template load_held.sp] [dict create ID $id OUT $p VHOLD $vh]]
                     } else {
                         lappend outs [ircap::deck::fill [ircap::deck::template load_cap.sp] [dict create ID $id OUT $p LOAD [sp $load]]]

@@ -61,7 +61,7 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | models.tcl | the model subset: an index of a kit's corner section (which statement defines which device, cached under build/models), and `subset_deck` that ngspice::prepare applies to every deck, so a deck loads only the devices it instantiates; `set_kit -models full` keeps the whole section |
 | netlist.tcl | kit plain netlist (with the subcircuits a hierarchical cell uses: `closure`), Magic extraction (hierarchical; a library's `extract_opts`, `extract_fix`, `tie`; a GDS read once for a whole library with its netlist's port order: `gds_batch`) (`magic_extract kit cell ?mag?`; a kit with GDS only: `gds_layout` reads the cell with the kit's tech first; the kit's `postlayout` parameters on every device), `ports file subckt`, `net_cap` |
 | deck.tcl | templates/*.sp with `@NAME@` placeholders: `template name`, `fill text dict`, `fill_each name rows`; a missing value is an error |
-| cell.tcl | `define_cell` (`-liberty kit` finds the kit library that holds the cell), `define_pin`, Liberty functions (`compile`, `eval_fn`, `support`), `sensitise cell pin ?every?`, `measured_pins` (inputs and a bidirectional pad's pin), `rail_of` and `pin_node` (each pin's supply domain in a cell with several), `corner_info`, `cell::netlist name plain|extracted` |
+| cell.tcl | `define_cell` (`-liberty kit` finds the kit library that holds the cell), `define_pin`, Liberty functions (`compile`, `eval_fn`, `support`), `sensitise cell pin ?every?`, `measured_pins` (inputs and a bidirectional pad's pin), `rail_of` and `pin_node` (each pin's supply domain in a cell with several), `pin_volts` and `held_volts` (a pin's swing, a held output's level, each in its own domain), `corner_info`, `cell::netlist name plain|extracted` |
 | ngspice.tcl | the runner (each job under templates/run_guard.sh, so no ngspice outlives ircap): a job is {id name dir text info expect ...}; `run_all jobs -jobs N -label L ?-launcher builtin|parallel|write?` runs one ngspice per job, at most N at once (or hands the job list to GNU parallel / writes it for Slurm, launch.tcl), and returns the jobs with status ok/error, values (.meas name -> value), errors, message, log, seconds |
 | results.tcl | the one CSV (build/results/pincap.csv) every method writes (header checked before merging), the failure summary and `results::last` |
 | pincap.tcl | `char_pincap`: plan one job per cell/corner/netlist via `ircap::<method>::plan` (each starts from `pincap::setup`; pins that are not netlist ports become error rows: `port_check`; jobs split by `rebalance`), run, `collect` rows; `insane` (impossible capacitances) |
