@@ -14,6 +14,9 @@
 
 package require tcltest
 namespace import tcltest::*
+# ircap's tool runner (ircap::tools::run): every tool run below is judged by
+# its exit status and signal as well as its log
+source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::iocells {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -44,15 +47,17 @@ proc ::iocells::note {msg} {
 proc ::iocells::extract_all {} {
     variable root; variable out; variable pdk; variable extracted
     if {[info exists extracted]} { return $extracted }
-    set ::env(IRCAP_OUT) [file join $out cells]
     set rc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
-    set cwd [pwd]
-    cd $root
+    set dir [file join $out cells]
+    # every file the LVS and DRC read is this run's (removed first, then required)
+    set files {}
+    foreach cell [::ircap_cells::names] {
+        foreach x {lvs.spice pex.spice drc.txt} { lappend files [file join $dir $cell $cell.$x] }
+    }
     set extracted [catch {
-        exec timeout 300 magic -dnull -noconsole -rcfile $rc cells/gen/extract.tcl </dev/null 2>@1
+        ircap::tools::run magic [list -dnull -noconsole -rcfile $rc cells/gen/extract.tcl] -dir $root \
+            -log [file join $dir extract.log] -outputs $files -env [list IRCAP_OUT $dir] -prefix {timeout 300}
     } msg]
-    cd $cwd
-    unset ::env(IRCAP_OUT)
     if {$extracted} { set extracted "magic failed: $msg" } else { set extracted ok }
     return $extracted
 }
@@ -61,15 +66,9 @@ proc ::iocells::lvs {cell} {
     variable root; variable out; variable pdk
     set d [file join $out cells $cell]
     set setup [file join $pdk sky130A libs.tech netgen sky130A_setup.tcl]
-    set cwd [pwd]
-    cd $d
-    file delete -force comp.out
-    catch {
-        exec timeout 120 netgen -batch lvs "$cell.lvs.spice $cell" \
-            "[file join $root cells $cell $cell.spice] $cell" $setup comp.out \
-            </dev/null >netgen.log 2>@1
-    }
-    cd $cwd
+    ircap::tools::run netgen [list -batch lvs "$cell.lvs.spice $cell" \
+        "[file join $root cells $cell $cell.spice] $cell" $setup comp.out] \
+        -dir $d -log netgen.log -outputs comp.out -done "LVS Done." -prefix {timeout 120}
     set f [open [file join $d comp.out]]; set txt [read $f]; close $f
     set drc ""
     catch { set g [open [file join $d $cell.drc.txt]]; set drc [string trim [gets $g]]; close $g }
@@ -96,11 +95,7 @@ proc ::iocells::run_deck {name} {
     set f [open [file join $root tests cases $name.sp]]; set txt [read $f]; close $f
     set txt [string map [list @PDK_ROOT@ $pdk @CELLS@ [file join $root cells]] $txt]
     set f [open [file join $d $name.sp] w]; puts -nonewline $f $txt; close $f
-    set cwd [pwd]
-    cd $d
-    catch { exec timeout 120 ngspice -b $name.sp </dev/null >$name.log 2>@1 }
-    cd $cwd
-    set f [open [file join $d $name.log]]; set log [read $f]; close $f
+    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -prefix {timeout 120}]
     set res [dict create]
     foreach l [split $log \n] {
         if {[regexp {^RESULT\s+(\S+)\s+(\S+)} [string trim $l] -> k v]} {
@@ -155,7 +150,8 @@ set ::iocells::lib [file join $::iocells::root cells ircap_io__tt_025C_1v80.lib]
 
 test iocells-lib-sta "OpenSTA reads the Liberty file without warnings" \
     -constraints sta -body {
-        set log [exec timeout 60 sta -no_init -no_splash << "read_liberty $::iocells::lib\nexit\n" 2>@1]
+        set log [lindex [ircap::tools::run_sta "read_liberty $::iocells::lib" [file join $::iocells::out sta] lib_sta \
+            -prefix {timeout 60}] 0]
         regexp -nocase {warning|error} $log
     } -result 0
 
@@ -177,10 +173,9 @@ endmodule}
         # cells: "Library with only N cell classes cannot be used"), so it is
         # merged with the hd library as in a real flow.
         set hd [file join $::iocells::pdk sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
-        set ::env(TMPDIR) /tmp
-        set log [exec timeout 120 yosys -p "read_liberty -lib $::iocells::lib; read_liberty -lib $hd;\
-            read_verilog $v; synth -top t; abc -liberty $hd -liberty $::iocells::lib; stat" 2>@1]
-        set f [open [file join $d yosys.log] w]; puts $f $log; close $f
+        set log [ircap::tools::run yosys [list -p "read_liberty -lib $::iocells::lib; read_liberty -lib $hd;\
+            read_verilog $v; synth -top t; abc -liberty $hd -liberty $::iocells::lib; stat"] \
+            -log [file join $d yosys.log] -done "End of script." -env {TMPDIR /tmp} -prefix {timeout 120}]
         list [regexp {ERROR} $log] [regexp {ircap_io__tbuf_4} $log] \
              [regexp {sky130_fd_sc_hd__nand2_1} $log] [regexp {Liberty.*ircap_io__tt_025C_1v80.lib} $log]
     } -result {0 1 1 1}
@@ -240,10 +235,7 @@ echo \"RESULT ishort \$&ishort\"
 .endc
 .end"
         close $f
-        set cwd [pwd]; cd $d
-        catch { exec timeout 120 ngspice -b acc.sp </dev/null >acc.log 2>@1 }
-        cd $cwd
-        set f [open [file join $d acc.log]]; set log [read $f]; close $f
+        set log [ircap::tools::run ngspice {-b acc.sp} -dir $d -log acc.log -prefix {timeout 120}]
         set r [dict create]
         foreach l [split $log \n] {
             if {[regexp {^RESULT\s+(\S+)\s+(\S+)} [string trim $l] -> k v]} { dict set r $k $v }

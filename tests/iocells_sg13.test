@@ -23,13 +23,17 @@ testConstraint netgen [expr {[auto_execok netgen] ne ""}]
 proc ::io13::extract_all {} {
     variable root; variable out; variable pdk; variable extracted
     if {[info exists extracted]} {return $extracted}
-    set ::env(IRCAP_OUT) [file join $out cells]
     set rc [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set cwd [pwd]
-    cd $root
-    set extracted [catch {exec timeout 300 magic -dnull -noconsole -rcfile $rc cells/gen/sg13/extract.tcl </dev/null 2>@1} msg]
-    cd $cwd
-    unset ::env(IRCAP_OUT)
+    set dir [file join $out cells]
+    # every file the LVS and DRC read is this run's (removed first, then required)
+    set files {}
+    foreach cell [::ircap_cells_sg13::names] {
+        foreach x {lvs.spice pex.spice drc.txt} {lappend files [file join $dir $cell $cell.$x]}
+    }
+    set extracted [catch {
+        ircap::tools::run magic [list -dnull -noconsole -rcfile $rc cells/gen/sg13/extract.tcl] -dir $root \
+            -log [file join $dir extract.log] -outputs $files -env [list IRCAP_OUT $dir] -prefix {timeout 300}
+    } msg]
     set extracted [expr {$extracted ? "magic failed: $msg" : "ok"}]
     return $extracted
 }
@@ -37,12 +41,9 @@ proc ::io13::lvs {cell} {
     variable root; variable out; variable pdk
     set d [file join $out cells $cell]
     set setup [file join $pdk ihp-sg13g2 libs.tech netgen ihp-sg13g2_setup.tcl]
-    set cwd [pwd]
-    cd $d
-    file delete -force comp.out
-    catch {exec timeout 120 netgen -batch lvs "$cell.lvs.spice $cell" \
-        "[file join $root cells $cell $cell.spice] $cell" $setup comp.out </dev/null >netgen.log 2>@1}
-    cd $cwd
+    ircap::tools::run netgen [list -batch lvs "$cell.lvs.spice $cell" \
+        "[file join $root cells $cell $cell.spice] $cell" $setup comp.out] \
+        -dir $d -log netgen.log -outputs comp.out -done "LVS Done." -prefix {timeout 120}
     set txt [ircap::read_file [file join $d comp.out]]
     set drc [string trim [lindex [split [ircap::read_file [file join $d $cell.drc.txt]] \n] 0]]
     set ok [expr {[string match "*Circuits match uniquely*" $txt] && ![string match "*Property errors*" $txt]}]
@@ -66,12 +67,9 @@ proc ::io13::run_deck {name} {
     set txt [string map [list @PDK_ROOT@ $pdk @CELLS@ [file join $root cells]] \
         [ircap::read_file [file join $root tests cases $name.sp]]]
     ircap::write_atomic [file join $d $name.sp] $txt
-    set cwd [pwd]
-    cd $d
-    catch {exec env PDK=ihp-sg13g2 timeout 120 ngspice -b $name.sp </dev/null >$name.log 2>@1}
-    cd $cwd
+    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env {PDK ihp-sg13g2} -prefix {timeout 120}]
     set res [dict create]
-    foreach l [split [ircap::read_file [file join $d $name.log]] \n] {
+    foreach l [split $log \n] {
         if {[regexp {^RESULT\s+(\S+)\s+(\S+)} [string trim $l] -> k v] && [string is double -strict $v]} {dict set res $k $v}
     }
     puts "iocells_sg13: $name: $res"
@@ -119,8 +117,9 @@ test iocells_sg13-lib-yosys "Yosys maps a small design with it beside the kit's 
   ircap_sg13__tbuf_4  tb (.A(a), .TE_B(te_b), .Z(z));
   ircap_sg13__lrbuf_1 lb (.A(b), .X(x));
 endmodule\n"
-    set rc [catch {exec env TMPDIR=/tmp timeout 120 yosys -p "read_liberty -lib $lib; read_liberty -lib $kl;\
-        read_verilog $v; synth -top t; abc -liberty $kl -liberty $lib; stat" 2>@1} log]
+    set rc [catch {ircap::tools::run yosys [list -p "read_liberty -lib $lib; read_liberty -lib $kl;\
+        read_verilog $v; synth -top t; abc -liberty $kl -liberty $lib; stat"] \
+        -log [file join $::io13::out yosys.log] -done "End of script." -env {TMPDIR /tmp} -prefix {timeout 120}} log]
     list $rc [regexp {ERROR} $log] [regexp {ircap_sg13__tbuf_4} $log] [regexp {sg13g2_nand2_1} $log]
 } -result {0 0 1 1}
 

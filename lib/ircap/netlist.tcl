@@ -137,10 +137,10 @@ proc ircap::netlist::magic_extract {kit cell {mag ""} {library ""}} {
     set rc [ircap::kit::path $kit magicrc]
     set log [file join $dir magic.log]
     ircap::progress "netlist: extracting $cell with Magic"
-    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script >& $log} err]
-            || ![file exists $out.tmp]} {
-        ircap::fail netlist "magic extraction of '$cell' failed (log: $log): [string range $err 0 300]"
-    }
+    # judged by its status, signal, log and the netlist this run wrote
+    # (tools.tcl); a netlist an earlier run left is removed first
+    ircap::tools::run magic [list -dnull -noconsole -rcfile $rc $script] -log $log \
+        -outputs [list $out.tmp] -task "extracting '$cell' from [file tail $mag]"
     # the cell and, for a hierarchical layout, the subcells it uses
     set t [join [closure [ircap::read_file $out.tmp] $cell] \n]
     file delete $out.tmp
@@ -240,9 +240,8 @@ proc ircap::netlist::gds_layout {kit cell {library ""}} {
         ircap::write_atomic $script [ircap::deck::fill [ircap::deck::template magic_gds_read.tcl] [dict create \
             GDS [file normalize $gds] CELL $cell OUT [file normalize $tmp]]]
         set log [file join $dir $cell.read.log]
-        if {[catch {exec magic -dnull -noconsole -rcfile $rc $script >& $log} err] || ![file exists $tmp.mag]} {
-            ircap::fail netlist "magic could not read '$cell' from '$gds' (log: $log): [string range $err 0 300]"
-        }
+        ircap::tools::run magic [list -dnull -noconsole -rcfile $rc $script] -log $log \
+            -outputs [list $tmp.mag] -task "reading '$cell' from $gds"
         file rename -force $tmp.mag $out
         return $out
     }
@@ -267,9 +266,9 @@ proc ircap::netlist::gds_layout {kit cell {library ""}} {
         GDS [file normalize $gds] CELLS $named OUTDIR [file normalize $tmpdir] PORTS [file normalize $ports]]]
     set log [file join $dir $library.read.log]
     ircap::progress "netlist: reading the $library cells from [file tail $gds] with Magic"
-    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script >& $log} err] || ![file exists [file join $tmpdir $cell.mag]]} {
-        ircap::fail netlist "magic could not read '$cell' from '$gds' (log: $log): [string range $err 0 300]"
-    }
+    # tmpdir was emptied above: every view in it is this run's
+    ircap::tools::run magic [list -dnull -noconsole -rcfile $rc $script] -log $log \
+        -outputs [list [file join $tmpdir $cell.mag]] -task "reading the $library cells from $gds"
     foreach f [glob -directory $tmpdir *.mag] {file rename -force $f [file join $dir [file tail $f]]}
     file delete -force $tmpdir
     return $out
@@ -277,12 +276,18 @@ proc ircap::netlist::gds_layout {kit cell {library ""}} {
 
 # Total extracted capacitance on a net of an extracted netlist (coupling
 # caps count for both ends); used to explain plain/extracted differences.
-proc ircap::netlist::net_cap {file net} {
+# required: a net no capacitor names is an error (a routed wire), else 0.
+proc ircap::netlist::net_cap {file net {required 0}} {
     set sum 0.0
+    set n 0
     foreach line [split [ircap::read_file $file] \n] {
         if {![regexp -nocase {^\s*C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} continue
         if {$a ne $net && $b ne $net} continue
         set sum [expr {$sum + [ircap::spice_number $v]}]
+        incr n
     }
+    # a routed wire always has capacitance: none named is a wrong net name
+    # or a deck without parasitics, never 0 F
+    if {$required && !$n} {ircap::fail netlist "$file: no capacitor on net '$net'"}
     return $sum
 }

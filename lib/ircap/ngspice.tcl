@@ -12,7 +12,9 @@
 # every measurement it owed, with ngspice's own words; never a default.
 # A sick run (a singular matrix, failed gmin or source stepping, a timestep
 # too small, a shorted source or zero-ohm resistor) gives no value at all,
-# even where ngspice still printed .meas results; so does a killed ngspice.
+# even where ngspice still printed .meas results; so does a killed ngspice,
+# one that exited with a non-zero status (its first error line quoted: a
+# deck it could not read), and one that left no log or an empty one.
 #
 # The built-in workers start each job through templates/run_guard.sh, which
 # ends the job when ircap ends, however it ends (see there).
@@ -45,12 +47,21 @@ namespace eval ircap::ngspice {
     variable counts {ran 0 read_back 0}
 }
 
-# The default worker count: IRCAP_JOBS, else the machine's cores.
+# The default worker count: IRCAP_JOBS, else the machine's cores.  A set
+# IRCAP_JOBS that is not a positive integer is an error naming it (never
+# ignored, and never left for run_all to blame on a -jobs nobody typed).
 proc ircap::ngspice::cores {} {
-    if {[info exists ::env(IRCAP_JOBS)] && [string is integer -strict $::env(IRCAP_JOBS)]} {
-        return $::env(IRCAP_JOBS)
-    }
+    if {[info exists ::env(IRCAP_JOBS)]} {return [env_count IRCAP_JOBS "the default worker count"]}
     return [hw_cores]
+}
+
+# A positive integer from an environment variable, or an error naming it.
+proc ircap::ngspice::env_count {name what} {
+    set v $::env($name)
+    if {![string is integer -strict $v] || $v < 1} {
+        ircap::fail $name "$name '$v' is not a positive integer (it sets $what)"
+    }
+    return $v
 }
 
 # The machine's cores (what threads are shared out of).
@@ -62,10 +73,7 @@ proc ircap::ngspice::hw_cores {} {
 # Threads per ngspice process when `workers` run at once: cores / workers,
 # at most max_threads, at least 1.
 proc ircap::ngspice::threads_for {workers} {
-    if {[info exists ::env(IRCAP_THREADS)] && [string is integer -strict $::env(IRCAP_THREADS)]
-        && $::env(IRCAP_THREADS) > 0} {
-        return $::env(IRCAP_THREADS)
-    }
+    if {[info exists ::env(IRCAP_THREADS)]} {return [env_count IRCAP_THREADS "the threads of each ngspice process"]}
     variable max_threads
     return [expr {max(1, min([hw_cores] / max(1, $workers), $max_threads))}]
 }
@@ -274,34 +282,21 @@ proc ircap::ngspice::read_rc {dir} {
 proc ircap::ngspice::finish {job log rc seconds} {
     set text [expr {[file exists $log] ? [ircap::read_file $log] : ""}]
     lassign [parse_log $text [dict get $job expect]] values errors fatal
-    dict set job values $values
-    dict set job errors $errors
     dict set job log $log
     dict set job seconds $seconds
     dict set job ngspice_seconds [own_seconds $text]
     dict set job analysis_seconds [analysis_seconds $text]
-    dict set job fatal $fatal
     dict set job rc $rc
-    # no number from a sick or killed run; a non-finite value is no value
-    set sick [sick_causes $text]
-    set sig [killed_by $rc]
-    set why ""
-    if {$sig ne ""} {
-        set why "ngspice killed by $sig"
-    } elseif {$rc eq "124" && [run_limit] ne ""} {
-        set why "ngspice stopped at the run limit of [run_limit] s (IRCAP_RUN_LIMIT)[reached $text]"
-    } elseif {[llength $sick]} {
-        set why "ngspice: [join $sick {; }]"
-        if {[dict exists $job info]} {append why [ircap::kitfix::hint $why [dict get $job info]]}
-    }
+    # no number from a run that did not complete cleanly; a non-finite
+    # value is no value
+    set why [run_fault $job $log $text $rc]
     if {$why ne ""} {
         set values {}
-        dict set job values {}
         foreach n [dict get $job expect] {dict set errors [string tolower $n] $why}
         if {![llength [dict get $job expect]]} {dict set errors run $why}
         set fatal [linsert $fatal 0 $why]
-        dict set job fatal $fatal
     }
+    dict set job fatal $fatal
     dict for {n v} $values {
         if {![ircap::is_finite $v]} {
             dict unset values $n
@@ -309,24 +304,79 @@ proc ircap::ngspice::finish {job log rc seconds} {
         }
     }
     dict set job values $values
-    if {$rc eq "" && ![file exists $log]} {
-        set why "job did not run: no ngspice.log in [dict get $job dir]"
-        foreach n [dict get $job expect] {dict set errors [string tolower $n] $why}
-        if {![llength [dict get $job expect]]} {dict set errors run $why}
-    } elseif {$rc ne "" && $rc != 0 && [dict size $errors] == 0 && [llength [dict get $job expect]] == 0} {
-        dict set errors run "ngspice exited with status $rc"
-    }
     dict set job errors $errors
     if {[dict size $errors]} {
         dict set job status error
         set msg [expr {[llength $fatal] ? [join [lrange $fatal 0 2] "; "] : [lindex $errors 1]}]
-        if {$rc ne "" && $rc != 0 && $sig eq ""} {set msg "ngspice exit $rc: $msg"}
+        if {[string is integer -strict $rc] && $rc != 0 && [killed_by $rc] eq "" && ![string match "ngspice exit *" $msg]} {
+            set msg "ngspice exit $rc: $msg"
+        }
         dict set job message $msg
     } else {
         dict set job status ok
         dict set job message ""
     }
     return $job
+}
+
+# Why a finished job gave no numbers at all, in ngspice's words where it
+# has some ("" for a run that completed cleanly): killed, stopped at the run
+# limit, never run, no log or an empty one (ngspice always prints its
+# circuit title: an empty log is a run that did not happen), sick, or a
+# non-zero exit status (a deck ngspice could not read: its first error
+# line is quoted; every value it printed before is dropped).
+proc ircap::ngspice::run_fault {job log text rc} {
+    set sig [killed_by $rc]
+    if {$sig ne ""} {return "ngspice killed by $sig"}
+    if {$rc eq "124" && [run_limit] ne ""} {
+        return "ngspice stopped at the run limit of [run_limit] s (IRCAP_RUN_LIMIT)[reached $text]"
+    }
+    if {![file exists $log]} {
+        if {$rc eq ""} {return "job did not run: no ngspice.log in [dict get $job dir]"}
+        return "ngspice wrote no log: $log is missing"
+    }
+    if {[string trim $text] eq ""} {return "ngspice wrote nothing: empty log $log"}
+    set sick [sick_causes $text]
+    if {[llength $sick]} {
+        set why "ngspice: [join $sick {; }]"
+        if {[dict exists $job info]} {append why [ircap::kitfix::hint $why [dict get $job info]]}
+        return $why
+    }
+    if {$rc eq ""} {return "ngspice did not end: no exit status (ngspice.rc) in [dict get $job dir]"}
+    if {$rc != 0} {return "ngspice exit $rc: [first_error $text $log]"}
+    return ""
+}
+
+# The first line of an ngspice log that says what went wrong, with the
+# lines ngspice prints around it (the netlist line it names before, the
+# offending line and reason indented after): "Error on line 5 or its
+# substitute: c1 b 0 1p 2p 3p 4p unknown parameter (3p)".  Not its closing
+# "fatal error in ngspice" (that says only that something failed) unless
+# nothing else is there, nor a .meas that found no crossing (a value's
+# failure, which ngspice exits 0 on).
+proc ircap::ngspice::first_error {text log} {
+    set lines [split $text \n]
+    set generic {(?i)fatal error in ngspice|out of interval|^\s*simulation interrupted}
+    set re {(?i)^\s*(error\M|syntax error|expression err)|unknown subckt|could not find|unable to find|no such file}
+    set where {^\s*Netlist line no\.}
+    set i -1
+    set k 0
+    foreach line $lines {
+        if {([regexp $re $line] || [regexp $where $line]) && ![regexp $generic $line]} {set i $k; break}
+        incr k
+    }
+    if {$i < 0} {
+        set i [lsearch -regexp $lines {(?i)fatal error in ngspice}]
+        if {$i < 0} {return "no error line in its log $log (last line: [string trim [lindex [lsearch -all -inline -not -regexp $lines {^\s*$}] end]])"}
+    }
+    set out [string trim [lindex $lines $i]]
+    # "Netlist line no. N:" comes first, the reason on the next line
+    if {[regexp $where $out]} {append out " [string trim [lindex $lines [incr i]]]"}
+    foreach line [lrange $lines $i+1 $i+3] {
+        if {![regexp {^\s+\S} $line] || [regexp $generic $line]} break
+        append out " [string trim $line]"
+    }
+    return [string range $out 0 400]
 }
 
 # How far a stopped transient got, from ngspice's progress lines.

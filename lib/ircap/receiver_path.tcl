@@ -208,9 +208,14 @@ proc ircap::receiver::dcalc_runs {design calcs dir name} {
             READ_LIBERTY [join [lmap f [dict get $design libs] {string cat "read_liberty " $f}] \n] \
             MODULE [dict get $design module] ANNOTATE [dict get $design annotate] \
             FROM [dict get $design from] TO [dict get $design to]]]
-        set log [lindex [ircap::tools::run_sta $text $dir ${name}_$calc] 0]
+        # the crash is what this measures: recorded, not raised (any other
+        # failure of sta still raises)
+        set log [lindex [ircap::tools::run_sta $text $dir ${name}_$calc -crash record] 0]
         set sig [lsearch -inline -regexp [split $log \n] {(?i)child killed|segmentation|abort}]
         set line [expr {$sig ne "" ? $sig : [lsearch -inline -regexp [split $log \n] {^\s*Delay = }]}]
+        if {$line eq ""} {
+            ircap::fail receiver "OpenSTA ($calc) neither crashed nor printed the arc's delay: [file join $dir ${name}_$calc.log]"
+        }
         dict set out $calc [dict create crashed [expr {$sig ne ""}] line [string trim $line]]
     }
     return $out
