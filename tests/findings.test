@@ -113,9 +113,9 @@ test findings-1.5 {fault: the enable pin's timing_sense inverted} -constraints n
     set bad [string replace $txt $g [expr {$g + [string length {timing_sense : "negative_unate"}] - 1}] {timing_sense : "positive_unate"}]
     set lib [file join $tmp sense.lib]
     ircap::write_atomic $lib $bad
-    set res [qa_compare -liberty $lib -csv $csv -corner tt -netlist extracted -cells ircap_io__tbuf_4 -arcs $arcs]
+    set res [qa_compare -liberty $lib -rows [ircap::results::read $csv] -corner tt -netlist extracted -cells ircap_io__tbuf_4 -arcs $arcs]
     set wrong [lmap f $res {expr {[dict exists $f timing_type] && [dict get $f wrong] ? $f : [continue]}}]
-    set cleanres [qa_compare -liberty $clean -csv $csv -corner tt -netlist extracted -cells ircap_io__tbuf_4 -arcs $arcs]
+    set cleanres [qa_compare -liberty $clean -rows [ircap::results::read $csv] -corner tt -netlist extracted -cells ircap_io__tbuf_4 -arcs $arcs]
     set falsealarm [lmap f $cleanres {expr {[dict get $f wrong] ? $f : [continue]}}]
     foreach f $wrong {
         puts [format "%s %s -> %s %s: library %s, measured %s, cause: %s" [dict get $f cell] [dict get $f related_pin] \
@@ -129,7 +129,8 @@ test findings-2.1 {the corrected library: sta reads it with no warning, yosys ma
     set log [run_sta "read_liberty $lib" $tmp]
     set v [file join $tmp t.v]
     ircap::write_atomic $v "module t(input a, input en_n, output z);\n  ircap_io__tbuf_4 u0 (.A(a), .TE_B(en_n), .Z(z));\nendmodule\n"
-    set rc [catch {exec env TMPDIR=/tmp yosys -p "read_liberty -lib $lib; read_verilog $v; hierarchy -top t; stat -liberty $lib" 2>@1} ylog]
+    set rc [catch {ircap::tools::run yosys [list -p "read_liberty -lib $lib; read_verilog $v; hierarchy -top t; stat -liberty $lib"] \
+        -log [file join $tmp yosys_t.log] -done "End of script." -env {TMPDIR /tmp}} ylog]
     list [regexp -nocase {warning|error} $log] $rc [regexp {ircap_io__tbuf_4} $ylog]
 } -result {0 0 1}
 

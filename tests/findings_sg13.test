@@ -113,9 +113,9 @@ test findings_sg13-1.5 {fault: the enable pin's timing_sense inverted} -constrai
     set bad [string replace $txt $g [expr {$g + [string length {timing_sense : "negative_unate"}] - 1}] {timing_sense : "positive_unate"}]
     set lib [file join $tmp sense.lib]
     ircap::write_atomic $lib $bad
-    set res [qa_compare -liberty $lib -csv $csv -corner tt -netlist extracted -cells ircap_sg13__tbuf_4 -arcs $arcs]
+    set res [qa_compare -liberty $lib -rows [ircap::results::read $csv] -corner tt -netlist extracted -cells ircap_sg13__tbuf_4 -arcs $arcs]
     set wrong [lmap f $res {expr {[dict exists $f timing_type] && [dict get $f wrong] ? $f : [continue]}}]
-    set cleanres [qa_compare -liberty $clean -csv $csv -corner tt -netlist extracted -cells ircap_sg13__tbuf_4 -arcs $arcs]
+    set cleanres [qa_compare -liberty $clean -rows [ircap::results::read $csv] -corner tt -netlist extracted -cells ircap_sg13__tbuf_4 -arcs $arcs]
     set falsealarm [lmap f $cleanres {expr {[dict get $f wrong] ? $f : [continue]}}]
     foreach f $wrong {
         puts [format "%s %s -> %s %s: library %s, measured %s, cause: %s" [dict get $f cell] [dict get $f related_pin] \

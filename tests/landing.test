@@ -69,7 +69,8 @@ test landing-2.2 {Yosys maps a small design with the written Liberty} -constrain
   ircap_io__tbuf_4 drv (.A(q), .TE_B(en_n), .Z(z));
   ircap_io__rxhys_1 rx (.A(pad), .Y(y));
 endmodule\n"
-    set rc [stage "yosys maps" {catch {exec env TMPDIR=/tmp yosys -p "read_liberty -lib $lib; read_verilog $v; synth -top bus; dfflibmap -liberty $hd; abc -liberty $hd; stat" 2>@1} ylog}]
+    set rc [stage "yosys maps" {catch {ircap::tools::run yosys [list -p "read_liberty -lib $lib; read_verilog $v; synth -top bus; dfflibmap -liberty $hd; abc -liberty $hd; stat"] \
+        -log [file join $tmp yosys_bus.log] -done "End of script." -env {TMPDIR /tmp}} ylog}]
     list $rc [regexp {ircap_io__tbuf_4} $ylog] [regexp {sky130_fd_sc_hd__df} $ylog]
 } -result {0 1 1}
 
@@ -105,7 +106,8 @@ test landing-3.2 {SG13G2 I/O cell: measured pin capacitance written afresh; sta 
   reg q; always @(posedge clk) q <= d;
   $sgio drv (.A(q), .TE_B(en_n), .Z(z));
 endmodule\n"
-    set rc [stage "yosys maps (sg13g2)" {catch {exec env TMPDIR=/tmp yosys -p "read_liberty -lib $lib; read_verilog $v; synth -top bus; dfflibmap -liberty $kl; abc -liberty $kl; stat" 2>@1} ylog}]
+    set rc [stage "yosys maps (sg13g2)" {catch {ircap::tools::run yosys [list -p "read_liberty -lib $lib; read_verilog $v; synth -top bus; dfflibmap -liberty $kl; abc -liberty $kl; stat"] \
+        -log [file join $tmp yosys_bus_sg13.log] -done "End of script." -env {TMPDIR /tmp}} ylog}]
     list [regexp -nocase {warning|error} $log] $rc [regexp $sgio $ylog] [regexp {sg13g2_df} $ylog]
 } -result {0 0 1 1}
 

@@ -414,11 +414,21 @@ proc ircap::arcfind::audit {libfile corner view cells jobs} {
     variable delay_pcts
     set h [ircap::cell::liberty_handle $libfile]
     set hd [ircap::liberty::header $h]
-    set arcs [library_arcs $h $cells]
+    # a cell that is not defined has no netlist to time: its arcs are
+    # findings "not measured", never judged
+    set arcs {}
+    set undefined {}
+    foreach a [library_arcs $h $cells] {
+        if {[info exists ::ircap::cell::cells([dict get $a cell])]} {lappend arcs $a; continue}
+        lappend undefined [dict create cell [dict get $a cell] out [dict get $a out] pin [dict get $a pin] \
+            type [dict get $a type] group [dict get $a group] lib_sense [dict get $a sense] meas_sense "(not measured)" \
+            sense_wrong 0 tables {} wrong 0 causes {} \
+            status "not measured: cell '[dict get $a cell]' is not defined, so there is no netlist to time (define_cell)"]
+    }
+    if {![llength $arcs]} {return $undefined}
     set extra [lmap p $delay_pcts {expr {$p / 100.0}}]
     set reqs {}
     foreach cell [lsort -unique [lmap a $arcs {dict get $a cell}]] {
-        ircap::cell::get $cell
         lappend reqs {*}[requests head $cell $corner $hd $arcs "" 1.0 $extra]
     }
     ircap::progress "qa_compare -timing: [llength $arcs] arcs in [llength $reqs] requests (a cell's output each) at the library's points"
@@ -432,7 +442,7 @@ proc ircap::arcfind::audit {libfile corner view cells jobs} {
         set store [measure $reqs $view $jobs $store]
         set found [lmap a $arcs {ircap::arcjudge::judge_arc $a $store}]
     }
-    return $found
+    return [concat $found $undefined]
 }
 
 # The unexplained tables of each cell: {cell {{out pin type table} ...}};

@@ -76,12 +76,27 @@ proc ircap::arcreport::edits {text libfile found u} {
     set bl [ircap::liberty::blank_comments $text]
     set edits {}
     foreach f $found {
-        if {![dict get $f wrong]} continue
+        # a wrong arc is corrected; one not measured (whole or a table) is marked
+        if {![dict get $f wrong] && [dict get $f status] eq "ok"} continue
         lassign [ircap::findings::pin_span $bl [dict get $f cell] [dict get $f out] $libfile] ps pe
         lassign [group_span $bl $ps $pe {timing\s*\(\s*\)} [dict get $f group]] gs ge
         if {$gs < 0} {ircap::fail write_liberty "$libfile: timing group [dict get $f group] of [dict get $f cell]/[dict get $f out] not found"}
+        if {[string match "not measured*" [dict get $f status]]} {
+            # an arc of a kind ircap does not time: said so, left as written
+            set ob [string first "\{" $bl $gs]
+            lappend edits [list [expr {$ob + 1}] $ob "\n                /* ircap: not checked, left as written: [ircap::findings::comment_safe [dict get $f status]] */"]
+            continue
+        }
         dict for {tn t} [dict get $f tables] {
-            if {[dict get $t status] ne "ok" || ![dict get $t wrong]} continue
+            if {[dict get $t status] ne "ok"} {
+                # a table whose runs failed: left as written, and said so
+                lassign [group_span $bl [expr {$gs + 1}] $ge "$tn\\s*\\(\[^)\]*\\)" 1] ts te
+                if {$ts >= 0} {
+                    lappend edits [list $ts [expr {$ts - 1}] "/* ircap: not checked, left as written: not measured: [ircap::findings::comment_safe [dict get $t message]] */ "]
+                }
+                continue
+            }
+            if {![dict get $t wrong]} continue
             lassign [group_span $bl [expr {$gs + 1}] $ge "$tn\\s*\\(\[^)\]*\\)" 1] ts te
             if {$ts < 0} {ircap::fail write_liberty "$libfile: no $tn in timing group [dict get $f group] of [dict get $f cell]/[dict get $f out]"}
             set ls [string last \n $bl $ts]

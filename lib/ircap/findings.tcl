@@ -82,15 +82,25 @@ proc ircap::findings::measured {rows cell pin corner view} {
 }
 
 # Judge one pin: library values lr lf (SI) against measured m.
-# Returns {wrong 0|1 cause ... evidence ... causes {{cause evidence} ...}
-# err_rise err_fall}: cause and evidence are the most likely of causes.
-proc ircap::findings::judge {lr lf m} {
+# Returns {wrong 0|1 measured 0|1 cause ... evidence ... causes {{cause
+# evidence} ...} err_rise err_fall}: cause and evidence are the most
+# likely of causes.  A pin with no measurement (why: its cause) is a
+# finding of its own, "not measured: why", never ok; a library that gives
+# the pin no capacitance is a finding too.
+proc ircap::findings::judge {lr lf m {why "no measurement"}} {
     set mr [dict get $m rise]
     set mf [dict get $m fall]
-    set out [dict create wrong 0 cause "" evidence "" causes {} err_rise "" err_fall ""]
+    set out [dict create wrong 0 measured 1 cause "" evidence "" causes {} err_rise "" err_fall ""]
     if {$mr eq "" || $mf eq ""} {
-        dict set out cause "not measured"
-        return $out
+        set c "not measured: $why"
+        return [dict merge $out [dict create wrong 1 measured 0 cause $c evidence $c causes [list [list $c $why]]]]
+    }
+    if {$lr eq "" || $lf eq ""} {
+        set c "no capacitance in the library"
+        set ev [format "the library gives no %s for this pin; measured rise %s fall %s" \
+            [expr {$lr eq "" && $lf eq "" ? "capacitance" : ($lr eq "" ? "rise_capacitance" : "fall_capacitance")}] \
+            [ircap::eng $mr F] [ircap::eng $mf F]]
+        return [dict merge $out [dict create wrong 1 cause $c evidence $ev causes [list [list $c $ev]]]]
     }
     dict set out err_rise [expr {$lr / $mr - 1}]
     dict set out err_fall [expr {$lf / $mf - 1}]
@@ -215,24 +225,52 @@ proc ircap::findings::cause {lr lf m vals_ok asym_ok} {
         [expr {$h eq "" ? "-" : [ircap::eng $h F]}]]]
 }
 
-# Audit every input pin of the cells in a user library.
-proc ircap::findings::audit {libfile rows corner view cells} {
+# Audit every input pin (and bidirectional pin) of the cells in a user
+# library against the rows, source saying where they came from (for the
+# cause of a pin with none).  An output or internal pin is not audited; a
+# pin whose direction is missing or unknown is listed as not audited, and
+# counts with the pins not measured.
+proc ircap::findings::audit {libfile rows corner view cells {source "the rows given"}} {
     set h [ircap::cell::liberty_handle $libfile]
     set out {}
     foreach cell $cells {
         set lc [ircap::liberty::cell $h $cell]
         dict for {pin p} [dict get $lc pins] {
-            if {[dict get $p direction] ne "input"} continue
+            set dir [expr {[dict exists $p direction] ? [dict get $p direction] : ""}]
+            if {$dir in {output internal}} continue
             set c [expr {[dict exists $p capacitance] ? [dict get $p capacitance] : ""}]
             set lr [expr {[dict exists $p rise_capacitance] ? [dict get $p rise_capacitance] : $c}]
             set lf [expr {[dict exists $p fall_capacitance] ? [dict get $p fall_capacitance] : $c}]
+            set base [dict create cell $cell pin $pin corner $corner netlist $view lib_capacitance $c lib_rise $lr lib_fall $lf]
+            if {$dir ni {input inout}} {
+                set why [expr {$dir eq "" ? "the pin has no direction" : "direction '$dir' is not one of input, output, inout, internal"}]
+                set m [dict create rise "" fall "" held "" ac "" plain_rise "" plain_fall "" routed "" deembedded "" rin "" \
+                    states "" by_state {} held_settle "" qs "" qs_conduction "" agree ""]
+                set j [judge $lr $lf $m $why]
+                dict set j cause "not audited: $why"
+                dict set j evidence "not audited: $why"
+                lappend out [dict merge $base $m $j]
+                continue
+            }
             set m [measured $rows $cell $pin $corner $view]
-            set j [judge $lr $lf $m]
-            lappend out [dict merge [dict create cell $cell pin $pin corner $corner netlist $view \
-                lib_capacitance $c lib_rise $lr lib_fall $lf] $m $j]
+            set j [judge $lr $lf $m [unmeasured_why $rows $cell $pin $corner $view $source]]
+            lappend out [dict merge $base $m $j]
         }
     }
     return $out
+}
+
+# Why a pin has no ok measurement of its own (the transient, output
+# switching, on the view netlist): the failed row's message, or that no
+# row of it is among the rows and where they came from.
+proc ircap::findings::unmeasured_why {rows cell pin corner view source} {
+    foreach r $rows {
+        if {[dict get $r cell] ne $cell || [dict get $r pin] ne $pin || [dict get $r corner] ne $corner} continue
+        if {[dict get $r netlist] ne $view || [dict get $r method] ne "tran"} continue
+        if {[dict get $r output_mode] ni {switching ""} || [dict get $r status] eq "ok"} continue
+        return [dict get $r message]
+    }
+    return "no row of $cell/$pin at $corner (transient, output switching, $view netlist) in $source"
 }
 
 # Timing-sense findings: arcs as char_timing measures them (dicts with
@@ -263,8 +301,10 @@ proc ircap::findings::audit_sense {libfile arcs} {
 proc ircap::findings::fF {v} {expr {$v eq "" ? "-" : [format %.3f [expr {$v / [ircap::units::cap ff]}]]}}
 proc ircap::findings::pct {v} {expr {$v eq "" ? "-" : [format %+.1f%% [expr {$v * 100}]]}}
 
-proc ircap::findings::report_text {libfile pins {arcs {}} {timing {}}} {
+proc ircap::findings::report_text {libfile pins {arcs {}} {timing {}} {source ""}} {
     set out "ircap findings: [ircap::relpath $libfile]\n"
+    if {$source ne ""} {append out "Measurements: $source.\n"}
+    append out "A pin with no ok measurement is listed NOT MEASURED (with why) and counts as failed: no verdict without one.\n"
     append out "A pin is wrong when the library's rise or fall lies more than the value tolerance from ircap's transient\n"
     append out "value (output switching), or its rise/fall split disagrees beyond the asymmetry tolerance.  Tolerances:\n"
     variable tol
@@ -281,8 +321,10 @@ proc ircap::findings::report_text {libfile pins {arcs {}} {timing {}}} {
             [fF [expr {[dict get $p plain_rise] eq "" ? "" : [mean2 [dict get $p plain_rise] [dict get $p plain_fall]]}]] \
             [fF [dict get $p routed]] [fF [dict get $p deembedded]] \
             [pct [dict get $p err_rise]] [pct [dict get $p err_fall]] \
-            [expr {[dict get $p wrong] ? [join [lmap c [dict get $p causes] {lindex $c 0}] " + "] : "ok"}]]
-        if {[dict get $p wrong]} {
+            [expr {![dict get $p measured] ? "NOT MEASURED" : ([dict get $p wrong] ? [join [lmap c [dict get $p causes] {lindex $c 0}] " + "] : "ok")}]]
+        if {![dict get $p measured]} {
+            append out "    [dict get $p cause]\n"
+        } elseif {[dict get $p wrong]} {
             incr nwrong
             append out "    [dict get $p evidence]\n"
         }
@@ -299,10 +341,14 @@ proc ircap::findings::report_text {libfile pins {arcs {}} {timing {}}} {
         }
     }
     set causes {}
-    foreach p $pins {if {[dict get $p wrong]} {dict incr causes [dict get $p cause]}}
+    set nnot 0
+    foreach p $pins {
+        if {![dict get $p measured]} {incr nnot; continue}
+        if {[dict get $p wrong]} {dict incr causes [dict get $p cause]}
+    }
     append out "\nsummary: [llength $pins] pins, [expr {$nwrong}] findings"
     dict for {c n} $causes {append out "; $c $n"}
-    append out "\n"
+    append out "; not measured or not audited (failed) $nnot\n"
     if {[llength $errs]} {
         append out "median |err| [format %.1f%% [expr {100*[ircap::median [lmap e $errs {expr {abs($e)}}]]}]]\n"
         append out "\nhistogram of the library's error against ircap (rise and fall):\n"
@@ -340,6 +386,15 @@ proc ircap::findings::corrected_text {libfile pins {timing {}}} {
     # edits from the end of the file backwards, so offsets stay valid
     set edits {}
     foreach p $pins {
+        if {![dict get $p measured]} {
+            # left as written, and said so: the corrected library never
+            # claims a pin it has no measurement of
+            lassign [pin_span $text [dict get $p cell] [dict get $p pin] $libfile] ps pe
+            set nl [string first \n [string range $text $ps $pe]]
+            lappend edits [list [expr {$ps + $nl + 1}] [expr {$ps + $nl}] \
+                "            /* ircap: not checked, left as written: [comment_safe [dict get $p cause]] */\n"]
+            continue
+        }
         if {![dict get $p wrong] || [dict get $p rise] eq ""} continue
         lassign [pin_span $text [dict get $p cell] [dict get $p pin] $libfile] ps pe
         set new [dict create rise_capacitance [dict get $p rise] fall_capacitance [dict get $p fall] \
@@ -361,6 +416,12 @@ proc ircap::findings::corrected_text {libfile pins {timing {}}} {
     }
     # the timing groups' wrong tables and senses (arcreport.tcl)
     lappend edits {*}[ircap::arcreport::edits $text $libfile $timing $u]
+    # what the audit checked, first in the file
+    lassign [ircap::qa::failures $pins $timing] nfail
+    set nmeas [llength [lmap p $pins {expr {[dict get $p measured] ? $p : [continue]}}]]
+    set nchg [llength [lmap p $pins {expr {[dict get $p measured] && [dict get $p wrong] ? $p : [continue]}}]]
+    lappend edits [list 0 -1 [format "/* ircap audit (qa_compare -liberty): %d of %d pins measured and judged, %d corrected; %d pins or timing tables not measured or not audited, left as written and marked 'ircap: not checked' */\n" \
+        $nmeas [llength $pins] $nchg $nfail]]
     foreach e [lsort -integer -decreasing -index 0 $edits] {
         lassign $e s en rep
         # (an insert has en = s - 1, which string replace would ignore)
@@ -368,6 +429,9 @@ proc ircap::findings::corrected_text {libfile pins {timing {}}} {
     }
     return $text
 }
+
+# Text safe inside a /* */ comment.
+proc ircap::findings::comment_safe {t} {string map {*/ "* /" \n " "} $t}
 
 # Start and end offsets of a pin group inside a cell group.
 proc ircap::findings::pin_span {text cell pin file} {

@@ -260,76 +260,93 @@ proc ircap::char_pincap {args} {
         -slew_index [tran::default_slew_index] -load_index [tran::default_load_index] \
         -states all -when "" -output switching -bias low -branch none -jobs [ngspice::cores] -csv "" -pins "" -launcher "" -grid ""]
     check_argc char_pincap $args 0
-    set o [pincap::check_opts [array get k]]
+    set m [pincap::measure [pincap::check_opts [array get k]]]
+    # -launcher write: the job list is written for the user's engine; the
+    # results are read back later (ircap::launch::collect)
+    if {[dict get $m written] ne ""} {
+        progress "char_pincap: [dict get $m written]"
+        return {}
+    }
+    set rows [dict get $m rows]
+    # no ngspice run succeeded at all (models that do not load, say): an
+    # error, and no result file is touched.  A pin refused by a method's
+    # own check (a Cgg that is not flat) is a result: an error row.
+    if {![dict get $m jobs_ok]} {
+        set r [lindex $rows 0]
+        results::note char_pincap 0 [llength $rows] [dict get $r message]
+        fail char_pincap "every measurement failed; first: [dict get $r cell]/[dict get $r pin]: [dict get $r message]"
+    }
+    results::write $rows [dict get $m csv] char_pincap
+    results::summarize char_pincap $rows [dict get $m csv]
+    return $rows
+}
+
+# Plan, run and collect char_pincap's measurement for checked options o
+# (check_opts): {rows R csv F jobs_ok N written MSG}, jobs_ok the ngspice
+# runs that ended ok, written the launcher's message when the job list was
+# only written (-launcher write).  Nothing is written to the CSV here: the
+# caller (char_pincap, or an audit measuring for itself: qa.tcl) decides.
+proc ircap::pincap::measure {o} {
     set method [dict get $o -method]
     # -grid: the grid method (rgrid.tcl) plans one job per input transition
     set planner $method
     if {[dict get $o -grid] ne ""} {
-        set o [rgrid::check_grid $o]
+        set o [ircap::rgrid::check_grid $o]
         set planner rgrid
     }
     # the output before anything runs: a CSV that cannot be written, or is
     # not ircap's, fails here
-    if {[dict get $o -launcher] ne "write"} {set csv [results::check_target char_pincap [dict get $o -csv]]}
+    set csv ""
+    if {[dict get $o -launcher] ne "write"} {set csv [ircap::results::check_target char_pincap [dict get $o -csv]]}
     # the branch an AC sweep follows comes from quasi-static ramps, run first
-    if {[dict get $o -branch] ne "none"} {qs::prerun $o}
+    if {[dict get $o -branch] ne "none"} {ircap::qs::prerun $o}
     # plan everything before anything runs: a bad cell, pin, corner or
     # model path fails here, and nothing is written.  A pin that is not a
     # port of the netlist is an error row, not a job.
     set jobs {}
     set refused {}
     foreach cell [dict get $o -cells] {
-        set c [cell::get $cell]
+        set c [ircap::cell::get $cell]
         foreach corner [dict get $o -corners] {
-            cell::corner_info $c $corner
+            ircap::cell::corner_info $c $corner
             foreach nl [dict get $o -netlists] {
-                lassign [pincap::port_check $cell $corner $nl $method $o] pins bad
+                lassign [ircap::pincap::port_check $cell $corner $nl $method $o] pins bad
                 lappend refused {*}$bad
                 if {![llength $pins]} continue
                 set po $o
                 if {[llength $bad]} {dict set po -pins $pins}
                 if {$planner eq "rgrid"} {
-                    lappend jobs {*}[rgrid::plans $cell $corner $nl $po]
+                    lappend jobs {*}[ircap::rgrid::plans $cell $corner $nl $po]
                 } elseif {$method eq "ac"} {
                     # the AC sweep is over one swing: a job a supply domain
-                    foreach {dom dpins} [pincap::by_domain $c $pins] {
+                    foreach {dom dpins} [ircap::pincap::by_domain $c $pins] {
                         set pd $po
-                        set j [${method}::plan $cell $corner $nl [expr {[dict size [dict get $c domains]] ? \
+                        set j [ircap::${method}::plan $cell $corner $nl [expr {[dict size [dict get $c domains]] ? \
                             [dict merge $po [dict create -pins $dpins -part $dom]] : $po}]]
                         if {[dict size [dict get $c domains]]} {dict set j part $dom}
                         lappend jobs $j
                     }
                 } else {
-                    lappend jobs [${method}::plan $cell $corner $nl $po]
+                    lappend jobs [ircap::${method}::plan $cell $corner $nl $po]
                 }
             }
         }
     }
-    set jobs [pincap::rebalance $jobs $planner [dict get $o -jobs]]
-    set done [ngspice::run_all $jobs -jobs [dict get $o -jobs] -label char_pincap -launcher [dict get $o -launcher]]
+    set jobs [ircap::pincap::rebalance $jobs $planner [dict get $o -jobs]]
+    set done [ircap::ngspice::run_all $jobs -jobs [dict get $o -jobs] -label char_pincap -launcher [dict get $o -launcher]]
     if {$method eq "ac" && [dict get $o -bias] eq "sweep" && [dict get $o -launcher] ne "write"} {
-        set done [ac::refine $done [dict get $o -jobs] [dict get $o -launcher]]
+        set done [ircap::ac::refine $done [dict get $o -jobs] [dict get $o -launcher]]
     }
     # -launcher write: the job list is written for the user's engine; the
     # results are read back later (ircap::launch::collect)
     set st [lsort -unique [lmap j $done {dict get $j status}]]
     if {$st eq "written"} {
-        progress "char_pincap: [llength $done] jobs written, not run: [dict get [lindex $done 0] message]"
-        return {}
+        return [dict create rows {} csv $csv jobs_ok 0 written "[llength $done] jobs written, not run: [dict get [lindex $done 0] message]"]
     }
     set rows $refused
-    foreach j $done {lappend rows {*}[${planner}::collect $j]}
-    # no ngspice run succeeded at all (models that do not load, say): an
-    # error, and no result file is touched.  A pin refused by a method's
-    # own check (a Cgg that is not flat) is a result: an error row.
-    if {![llength [lsearch -all -exact [lmap j $done {dict get $j status}] ok]]} {
-        set r [lindex $rows 0]
-        results::note char_pincap 0 [llength $rows] [dict get $r message]
-        fail char_pincap "every measurement failed; first: [dict get $r cell]/[dict get $r pin]: [dict get $r message]"
-    }
-    results::write $rows $csv char_pincap
-    results::summarize char_pincap $rows $csv
-    return $rows
+    foreach j $done {lappend rows {*}[ircap::${planner}::collect $j]}
+    set nok [llength [lsearch -all -exact [lmap j $done {dict get $j status}] ok]]
+    return [dict create rows $rows csv $csv jobs_ok $nok written ""]
 }
 
 # char_pincap's options checked, before anything is planned; -slew and
@@ -347,8 +364,8 @@ proc ircap::pincap::check_opts {o} {
         ircap::fail char_pincap "-branch [dict get $o -branch] is an AC sweep's option; -method is $method"
     }
     foreach nl [dict get $o -netlists] {ircap::check_oneof char_pincap -netlists $nl {plain extracted}}
-    foreach key {-slew -load} {
-        if {[dict exists $o $key]} {dict set o $key [ircap::check_positive char_pincap $key [dict get $o $key]]}
+    foreach key {-slew -load} kind {transition capacitance} {
+        if {[dict exists $o $key]} {dict set o $key [ircap::check_quantity char_pincap $key [dict get $o $key] $kind]}
     }
     return $o
 }

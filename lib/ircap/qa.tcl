@@ -120,9 +120,15 @@ proc ircap::qa::report_text {cmp {unitname fF}} {
     return $out
 }
 
-ircap::define_cmd_args qa_compare {-reference liberty|kit | -liberty user.lib [-rows rows | -csv file]
-    [-combine chosen|mean|min|max] [-cells list] [-corner c] [-netlist extracted|plain] [-arcs list] [-timing]
-    [-jobs n] [-report file]}
+ircap::define_cmd_args qa_compare {-reference liberty|kit -rows rows|-csv file [-combine chosen|mean|min|max]
+    [-report file] | -liberty user.lib [-rows rows | -csv file] [-cells list] [-corner c] [-netlist extracted|plain]
+    [-arcs list] [-timing] [-jobs n] [-report file]} {
+    -liberty audits a user's library on measurements made for it only: with neither -rows nor -csv it
+    measures every cell of the library (or -cells) that define_cell defined, with the transient method at
+    the corner (output switching and held on the -netlist view; switching on the plain netlist too where the
+    cell has one); -rows: the rows handed to it; -csv: rows of the file that name this library.  A pin with no
+    ok measurement is a finding "not measured: cause" and counts as failed (bin/ircap run exits 3).
+    -reference compares only the rows named by -rows or -csv.}
 proc ircap::qa_compare {args} {
     parse_key_args qa_compare args k {-reference -rows -csv -combine -report -liberty -cells -corner -netlist -arcs -jobs} \
         flag {-timing}
@@ -130,34 +136,23 @@ proc ircap::qa_compare {args} {
     if {![info exists k(-reference)] && ![info exists k(-liberty)]} {
         fail qa_compare "-reference or -liberty missing. [usage qa_compare]"
     }
+    if {[info exists k(-reference)] && [info exists k(-liberty)]} {
+        fail qa_compare "-reference and -liberty are two different comparisons: give one. [usage qa_compare]"
+    }
+    if {[info exists k(-rows)] && [info exists k(-csv)]} {
+        fail qa_compare "-rows and -csv both given: the rows come from one of them"
+    }
     if {[info exists k(-report)]} {check_output qa_compare -report $k(-report)}
+    if {[info exists k(-liberty)]} {return [qa::audit [array get k] $flag(-timing)]}
+    # against a reference: only the rows named here, never a results file
+    # read because it happens to be there
     if {[info exists k(-rows)]} {
         set rows $k(-rows)
+    } elseif {[info exists k(-csv)]} {
+        if {![file exists $k(-csv)]} {fail qa_compare "-csv '$k(-csv)' does not exist"}
+        set rows [results::read $k(-csv) qa_compare]
     } else {
-        set f [expr {[info exists k(-csv)] ? $k(-csv) : [results::default_file]}]
-        if {![file exists $f]} {fail qa_compare "no results file '$f' (run char_pincap first)"}
-        set rows [results::read $f qa_compare]
-    }
-    if {[info exists k(-liberty)]} {
-        # audit a user's library: findings per pin
-        set lib $k(-liberty)
-        if {![file exists $lib]} {fail qa_compare "-liberty '$lib' does not exist"}
-        set corner [expr {[info exists k(-corner)] ? $k(-corner) : [kit::current_corner]}]
-        set view [expr {[info exists k(-netlist)] ? $k(-netlist) : "extracted"}]
-        check_oneof qa_compare -netlist $view {extracted plain}
-        set cells [expr {[info exists k(-cells)] ? $k(-cells) : [lsort -unique [lmap r $rows {dict get $r cell}]]}]
-        set pins [findings::audit $lib $rows $corner $view $cells]
-        set arcs [expr {[info exists k(-arcs)] ? [findings::audit_sense $lib $k(-arcs)] : {}}]
-        # -timing: every table of the cells' timing groups, simulated at the
-        # library's own points (arcfind.tcl)
-        set timing {}
-        if {$flag(-timing)} {
-            set jobs [expr {[info exists k(-jobs)] ? [check_integer qa_compare -jobs $k(-jobs) 1] : [ngspice::cores]}]
-            set timing [arcfind::audit $lib $corner $view $cells $jobs]
-        }
-        set qa::last [dict create liberty $lib pins $pins arcs $arcs timing $timing]
-        if {[info exists k(-report)]} {write_atomic $k(-report) [findings::report_text $lib $pins $arcs $timing] qa_compare}
-        return [concat $pins $arcs $timing]
+        fail qa_compare "-reference: give the rows to compare, -rows ROWS (what char_pincap returned) or -csv FILE"
     }
     # mean over the sensitising states: measured to match the kit best
     # (reports/tran_window.txt: worst 10.9 % against 14.9 % for the chosen state)
@@ -171,6 +166,159 @@ proc ircap::qa_compare {args} {
     return $cmp
 }
 
+# qa_compare -liberty: audit a user's library.  Its verdicts rest only on
+# rows measured for it: measured in this call (neither -rows nor -csv: the
+# transient method, output switching and output held, on the -netlist
+# view of every defined cell of the library at the corner), handed to it
+# (-rows), or read from a -csv whose rows of the audited cells at the
+# corner name the audited library file (results::liberty_of).  A pin with
+# no ok measurement is a finding of its own, never "ok"; the audit's
+# failures count in `bin/ircap run`'s exit status.
+proc ircap::qa::audit {o timing} {
+    set lib [dict get $o -liberty]
+    if {![file exists $lib]} {ircap::fail qa_compare "-liberty '$lib' does not exist"}
+    set corner [expr {[dict exists $o -corner] ? [dict get $o -corner] : [ircap::kit::current_corner]}]
+    set view [expr {[dict exists $o -netlist] ? [dict get $o -netlist] : "extracted"}]
+    ircap::check_oneof qa_compare -netlist $view {extracted plain}
+    set jobs [expr {[dict exists $o -jobs] ? [ircap::check_integer qa_compare -jobs [dict get $o -jobs] 1] : [ircap::ngspice::cores]}]
+    set h [ircap::cell::liberty_handle $lib]
+    set cells [expr {[dict exists $o -cells] ? [dict get $o -cells] : [ircap::liberty::cells $h]}]
+    ircap::check_nonempty qa_compare -cells $cells
+    foreach c $cells {
+        if {![ircap::liberty::has_cell $h $c]} {ircap::fail qa_compare "-cells: no cell '$c' in '$lib'"}
+    }
+    if {[dict exists $o -rows]} {
+        set rows [dict get $o -rows]
+        set source "the rows handed to it (-rows)"
+    } elseif {[dict exists $o -csv]} {
+        set rows [csv_rows [dict get $o -csv] $lib $cells $corner]
+        set source "[ircap::relpath [dict get $o -csv]] (-csv)"
+    } else {
+        lassign [measure $lib $cells $corner $view $jobs] rows source
+    }
+    set pins [ircap::findings::audit $lib $rows $corner $view $cells $source]
+    set arcs [expr {[dict exists $o -arcs] ? [ircap::findings::audit_sense $lib [dict get $o -arcs]] : {}}]
+    # -timing: every table of the cells' timing groups, simulated at the
+    # library's own points (arcfind.tcl)
+    set tfound [expr {$timing ? [ircap::arcfind::audit $lib $corner $view $cells $jobs] : {}}]
+    variable last
+    set last [dict create liberty $lib pins $pins arcs $arcs timing $tfound source $source corner $corner netlist $view]
+    lassign [failures $pins $tfound] nfail first
+    ircap::results::note qa_compare [expr {[llength $pins] - [llength [unmeasured $pins]]}] $nfail $first
+    if {$nfail} {
+        puts stderr "qa_compare: $nfail pins or tables of [ircap::relpath $lib] not measured or not audited; first: $first"
+        flush stderr
+    }
+    if {[dict exists $o -report]} {
+        ircap::write_atomic [dict get $o -report] [ircap::findings::report_text $lib $pins $arcs $tfound $source] qa_compare
+    }
+    return [concat $pins $arcs $tfound]
+}
+
+# The pins an audit has no verdict on (not measured, not audited).
+proc ircap::qa::unmeasured {pins} {
+    lmap p $pins {expr {[dict get $p measured] ? [continue] : $p}}
+}
+
+# What an audit could not judge: {count first}, pins not measured or not
+# audited, timing tables whose runs failed and arcs of a kind ircap does
+# not time.
+proc ircap::qa::failures {pins timing} {
+    set why {}
+    foreach p [unmeasured $pins] {lappend why "[dict get $p cell]/[dict get $p pin]: [dict get $p cause]"}
+    foreach f $timing {
+        set arc "[dict get $f cell] [dict get $f pin]->[dict get $f out] [dict get $f type]"
+        if {[string match "not measured*" [dict get $f status]]} {
+            lappend why "$arc: [dict get $f status]"
+            continue
+        }
+        dict for {tn t} [dict get $f tables] {
+            if {[dict get $t status] ne "ok"} {lappend why "$arc $tn: not measured: [dict get $t message]"}
+        }
+    }
+    return [list [llength $why] [lindex $why 0]]
+}
+
+# The rows of a -csv an audit may judge with: those of the audited cells
+# at the corner, each of which must name the audited library (the file the
+# cell's pins came from when it was measured).  A row measured for another
+# library, or written before ircap recorded one, is an error with its
+# line, never read silently.
+proc ircap::qa::csv_rows {file lib cells corner} {
+    if {![file exists $file]} {ircap::fail qa_compare "-csv '$file' does not exist"}
+    set want [file normalize $lib]
+    set rows {}
+    foreach r [ircap::results::read $file qa_compare] {
+        if {[dict get $r cell] ni $cells || [dict get $r corner] ne $corner} continue
+        set got [expr {[dict exists $r liberty] ? [dict get $r liberty] : ""}]
+        if {$got ne $want} {
+            set what [expr {$got eq "" ? "names no library (written before ircap recorded one)" : "was measured for '[ircap::relpath $got]'"}]
+            ircap::fail qa_compare "-csv '$file' line [dict get $r line]: the row of [dict get $r cell]/[dict get $r pin] at $corner $what, not for the audited '[ircap::relpath $lib]': measure again (qa_compare without -rows or -csv measures) or hand the rows with -rows"
+        }
+        # the corner names of two kits are the same words (tt): the kit too
+        set c [dict get $r cell]
+        if {[info exists ::ircap::cell::cells($c)] && [dict get $r kit] ne [dict get $::ircap::cell::cells($c) kit]} {
+            ircap::fail qa_compare "-csv '$file' line [dict get $r line]: the row of $c/[dict get $r pin] was measured on kit '[dict get $r kit]', the cell is defined on '[dict get $::ircap::cell::cells($c) kit]'"
+        }
+        lappend rows $r
+    }
+    return $rows
+}
+
+# The audit's own measurement: the transient method on every audited cell
+# that is defined (define_cell): output switching on the -netlist view
+# (the value judged) and output held (the Miller cause), and, when the
+# view is the extracted layout, output switching on the plain netlist
+# where the cell has one (the wiring cause); into a CSV of its own
+# (build/results/audit_<library>.csv, emptied first).  A cell that is not
+# defined gets an error row for each pin of it in the library.
+# Returns {rows source}.
+proc ircap::qa::measure {lib cells corner view jobs} {
+    set csv [ircap::build_dir results audit_[file rootname [file tail $lib]].csv]
+    file delete -force $csv
+    set h [ircap::cell::liberty_handle $lib]
+    set rows {}
+    set runs {}
+    foreach c $cells {
+        if {![info exists ::ircap::cell::cells($c)]} {
+            dict for {pn p} [dict get [ircap::liberty::cell $h $c] pins] {
+                lappend rows [dict create cell $c pin $pn kit "" corner $corner netlist $view method tran state "" rank "" \
+                    output_mode switching status error \
+                    message "cell '$c' is not defined, so there is no netlist to measure (define_cell -name $c -liberty [ircap::relpath $lib] -netlist ...)"]
+            }
+            continue
+        }
+        dict lappend runs [list $view held] $c
+        if {$view eq "extracted" && [has_plain $c]} {
+            dict lappend runs [list {extracted plain} switching] $c
+        } else {
+            dict lappend runs [list $view switching] $c
+        }
+    }
+    set what "transient: output switching and held on the $view netlist[expr {$view eq "extracted" ? ", switching on the plain netlist where the cell has one" : ""}]"
+    if {[dict size $runs]} {ircap::progress "qa_compare: measuring [llength [lsort -unique [concat {*}[dict values $runs]]]] cells of [ircap::relpath $lib] at $corner ($what)"}
+    dict for {run defined} $runs {
+        lassign $run nls out
+        set o [ircap::pincap::check_opts [dict create -cells $defined -pins "" -method tran -netlists $nls \
+            -corners $corner -slew_index [ircap::tran::default_slew_index] -load_index [ircap::tran::default_load_index] \
+            -states all -when "" -output $out -bias low -branch none -jobs $jobs -csv $csv -launcher "" -grid ""]]
+        lappend rows {*}[dict get [ircap::pincap::measure $o] rows]
+    }
+    if {[llength $rows]} {ircap::results::write $rows $csv qa_compare}
+    return [list $rows "measured in this call ([ircap::relpath $csv]; $what; $corner)"]
+}
+
+# A defined cell has a plain netlist: the user's (-netlist), or the kit's.
+proc ircap::qa::has_plain {name} {
+    set c [ircap::cell::get $name]
+    if {[dict exists $c netlists plain]} {return 1}
+    set src [ircap::kit::path [dict get $c kit] netlist [dict get $c library]]
+    if {![file exists $src]} {return 0}
+    upvar #0 ircap::netlist::kittext kt
+    if {![info exists kt($src)]} {set kt($src) [ircap::read_file $src]}
+    return [expr {[ircap::netlist::find_subckt $kt($src) [dict get $c subckt]] ne ""}]
+}
+
 namespace eval ircap::qa {variable last {}}
 
 ircap::define_cmd_args write_findings {filename}
@@ -179,5 +327,5 @@ proc ircap::write_findings {args} {
     if {![dict size $qa::last]} {fail write_findings "no audit yet: run qa_compare -liberty first"}
     check_output write_findings filename [lindex $args 0]
     write_atomic [lindex $args 0] [findings::report_text [dict get $qa::last liberty] \
-        [dict get $qa::last pins] [dict get $qa::last arcs] [dict get $qa::last timing]] write_findings
+        [dict get $qa::last pins] [dict get $qa::last arcs] [dict get $qa::last timing] [dict get $qa::last source]] write_findings
 }

@@ -6,7 +6,13 @@ namespace eval ircap::results {
     variable columns {cell pin kit corner netlist method state rank sense_kind output_mode
         slew load window rise_capacitance fall_capacitance rise_ramp fall_ramp rise_c1 rise_c2 fall_c1 fall_c2
         rise_settle fall_settle cgg rin flat_fmin flat_fmax flat_spread coupling
-        fixture_shunt fixture_series residue bias bias_points plateau_points refused_points bridged sweep_resid jump status message}
+        fixture_shunt fixture_series residue bias bias_points plateau_points refused_points bridged sweep_resid jump
+        liberty status message}
+    # the columns that hold a number (SI) or nothing: a row whose value there
+    # does not read as a finite number is refused with its file and line
+    variable numeric {slew load rise_capacitance fall_capacitance rise_ramp fall_ramp rise_c1 rise_c2 fall_c1 fall_c2
+        rise_settle fall_settle cgg rin flat_fmin flat_fmax flat_spread coupling fixture_shunt fixture_series residue
+        bias_points plateau_points refused_points bridged sweep_resid jump}
     # the fields that make a row unique: a later run replaces an earlier one
     variable key {cell pin kit corner netlist method state output_mode slew load bias}
 }
@@ -41,19 +47,59 @@ proc ircap::results::csv_split {line} {
     return $out
 }
 
+# Read a results CSV: a list of row dicts, each with its line (`line`,
+# not a column).  Every row must parse: as many fields as the header, a
+# status, and a number or nothing in each numeric column; anything else is
+# an error naming the file and the line, never a row kept and read back
+# later.  A quoted field may hold a newline (a message), so the text is
+# split into records here, not into lines.
 proc ircap::results::read {file {cmd results}} {
+    variable numeric
     if {![file exists $file]} {return {}}
-    set lines [split [string trimright [ircap::read_file $file] \n] \n]
-    set hdr [csv_split [lindex $lines 0]]
+    set recs [records [ircap::read_file $file] $file $cmd]
+    if {![llength $recs]} {return {}}
+    set hdr [lindex $recs 0 1]
     check_header $cmd $file $hdr
     set rows {}
-    foreach l [lrange $lines 1 end] {
-        if {$l eq ""} continue
+    foreach rec [lrange $recs 1 end] {
+        lassign $rec line fields
+        if {[llength $fields] != [llength $hdr]} {
+            ircap::fail $cmd "$file line $line: [llength $fields] fields where the header has [llength $hdr]: not a row of this CSV"
+        }
         set r {}
-        foreach h $hdr v [csv_split $l] {dict set r $h $v}
+        foreach h $hdr v $fields {dict set r $h $v}
+        if {[dict get $r status] eq ""} {ircap::fail $cmd "$file line $line: no status"}
+        foreach c $numeric {
+            if {[dict exists $r $c] && [dict get $r $c] ne "" && ![ircap::is_finite [dict get $r $c]]} {
+                ircap::fail $cmd "$file line $line: $c '[dict get $r $c]' is not a number"
+            }
+        }
+        dict set r line $line
         lappend rows $r
     }
     return $rows
+}
+
+# The records of a CSV text: {line fields} each, line the 1-based line the
+# record starts on.  A quoted field may run over lines (an even count of
+# quotes closes a record); a quote left open at the end is an error.
+proc ircap::results::records {text file cmd} {
+    set out {}
+    set buf ""
+    set open 0
+    set n 0
+    foreach l [split $text \n] {
+        incr n
+        set l [string trimright $l \r]
+        if {$open} {append buf \n$l} else {set buf $l; set start $n}
+        set open [expr {[regexp -all {"} $buf] % 2}]
+        if {$open} continue
+        # a blank line (the newline that ends the file) is no record
+        if {$buf eq ""} continue
+        lappend out [list $start [expr {[string first \" $buf] < 0 ? [split $buf ,] : [csv_split $buf]}]]
+    }
+    if {$open} {ircap::fail $cmd "$file line $start: a quoted field is not closed"}
+    return $out
 }
 
 proc ircap::results::row_key {r} {
@@ -88,6 +134,15 @@ proc ircap::results::check_target {cmd file} {
     return $file
 }
 
+# The Liberty file a defined cell took its pins and functions from
+# (normalized), "" for a cell defined without one: the provenance an
+# audit checks before it reads a row from a file (qa_compare -liberty -csv).
+proc ircap::results::liberty_of {cell} {
+    if {![info exists ::ircap::cell::cells($cell)]} {return ""}
+    set lf [dict get $::ircap::cell::cells($cell) liberty]
+    return [expr {$lf eq "" ? "" : [file normalize $lf]}]
+}
+
 # Merge rows into the CSV file (same key: the new row wins); atomic.
 # An earlier ok row replaced by an error row is counted in `replaced`, so
 # the command's summary can say so.
@@ -100,6 +155,7 @@ proc ircap::results::write {rows {file ""} {cmd results}} {
     foreach r [read $file $cmd] {dict set all [row_key $r] $r}
     set replaced 0
     foreach r $rows {
+        if {![dict exists $r liberty] || [dict get $r liberty] eq ""} {dict set r liberty [liberty_of [dict get $r cell]]}
         set k [row_key $r]
         if {[dict exists $all $k] && [dict get $all $k status] eq "ok" && [dict get $r status] ne "ok"} {
             incr replaced
@@ -118,9 +174,15 @@ proc ircap::results::write {rows {file ""} {cmd results}} {
 
 # ---------------------------------------------------------------- summary
 
-# The last characterisation's outcome, for `bin/ircap run`'s exit status:
-# {cmd C ok N failed M first CAUSE line SUMMARY}.
-namespace eval ircap::results {variable last {}}
+# The last characterisation's outcome: {cmd C ok N failed M first CAUSE
+# line SUMMARY}; and the tally over every command of this process (a
+# script), {failed N commands {{cmd failed first} ...}}, for `bin/ircap
+# run`'s exit status: a later command that succeeds never hides an
+# earlier one's failed rows.
+namespace eval ircap::results {
+    variable last {}
+    variable tally {failed 0 commands {}}
+}
 
 # Count a command's rows; with failures print one line on stderr (whatever
 # IRCAP_QUIET says): N ok, M failed, the first cause, and earlier ok rows of
@@ -153,5 +215,22 @@ proc ircap::results::summarize {cmd rows {file ""}} {
 
 proc ircap::results::note {cmd ok failed first {line ""}} {
     variable last
+    variable tally
     set last [dict create cmd $cmd ok $ok failed $failed first $first line $line]
+    if {$failed > 0} {
+        dict incr tally failed $failed
+        dict lappend tally commands [list $cmd $failed $first]
+    }
+}
+
+# Run a script's body whose failure is the point of it (the kit I/O
+# report's run of a kit as shipped, which must fail): the failed rows it
+# notes stay out of the tally, and its outcome {code result} comes back
+# for the caller to judge; a body that succeeds is the caller's error.
+proc ircap::results::expected_failure {body} {
+    variable tally
+    set saved $tally
+    set code [catch {uplevel 1 $body} res]
+    set tally $saved
+    return [list $code $res]
 }

@@ -5,14 +5,19 @@
 namespace eval ircap {
     variable cmd_args   ;# synopsis of every user command, for help and errors
     array set cmd_args {}
+    variable cmd_notes  ;# what `help` says under a synopsis, where a command has more to say
+    array set cmd_notes {}
 }
 
 # Declare a user command once: its synopsis (for `help` and usage errors)
-# and its export, as OpenSTA's define_cmd_args does.  ircap.tcl puts each
-# declared command behind its boundary (guard_cmds) once every file is in.
-proc ircap::define_cmd_args {cmd synopsis} {
+# and its export, as OpenSTA's define_cmd_args does; notes, where given,
+# are printed by `help` under the synopsis.  ircap.tcl puts each declared
+# command behind its boundary (guard_cmds) once every file is in.
+proc ircap::define_cmd_args {cmd synopsis {notes ""}} {
     variable cmd_args
+    variable cmd_notes
     set cmd_args($cmd) [string trim [regsub -all {\s+} $synopsis " "]]
+    if {$notes ne ""} {set cmd_notes($cmd) [string trim [regsub -all {\s+} $notes " "]]}
     namespace eval ::ircap [list namespace export $cmd]
 }
 
@@ -23,14 +28,20 @@ proc ircap::usage {cmd} {
 }
 
 ircap::define_cmd_args help {?pattern?}
-# Print the user commands whose names match pattern, with their synopses.
+# Print the user commands whose names match pattern, with their synopses
+# (and, when one command matches, its notes).
 proc ircap::help {args} {
     variable cmd_args
     check_argc help $args 0 1
     set pattern [expr {[llength $args] ? [lindex $args 0] : "*"}]
     set names [lsort [array names cmd_args $pattern]]
     if {![llength $names]} {fail help "no command matches '$pattern'"}
-    foreach c $names {puts "$c $cmd_args($c)"}
+    variable cmd_notes
+    foreach c $names {
+        puts "$c $cmd_args($c)"
+        # a list stays one line a command; one command named gets its notes
+        if {[llength $names] == 1 && [info exists cmd_notes($c)]} {puts "    $cmd_notes($c)"}
+    }
 }
 
 # Raise an ircap error.  who is the user command, or the internal layer
@@ -128,13 +139,26 @@ proc ircap::check_argc {cmd argv min {max ""}} {
 }
 
 # A positive quantity, as a number in SI or with a SPICE scale suffix and
-# unit (1p, 20ps, 1pF, 1e-12); returns the SI value.
-proc ircap::check_positive {cmd key value} {
+# unit (1p, 20ps, 1pF, 1e-12); returns the SI value.  With a kind
+# (units::ranges: transition, capacitance) the value must also lie in the
+# sane range of that kind: a bare 20 is 20 s, not 20 ps.
+proc ircap::check_positive {cmd key value {kind ""}} {
+    # (NaN, Inf and 1e999 are no value: units::user_value gives "")
     set v [units::user_value $value]
     if {$v eq "" || $v <= 0} {
         fail $cmd "$key '$value' is not a positive number"
     }
+    if {$kind ne ""} {
+        set why [units::outside $kind $v $value]
+        if {$why ne ""} {fail $cmd "$key '$value' is $why"}
+    }
     return $v
+}
+
+# A quantity option of a user command: positive and in the sane range of
+# its kind (units.tcl); returns SI.
+proc ircap::check_quantity {cmd key value kind} {
+    return [check_positive $cmd $key $value $kind]
 }
 
 # An integer, of at least min when min is given.

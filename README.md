@@ -30,8 +30,10 @@ Needs: ngspice 45, Magic 8.3, OpenSTA 3.x (`sta`), Yosys, Netgen, tclsh 8.6.
 
 A characterisation that ends with failed rows prints one line on stderr
 (N ok, M failed, the first cause, and any earlier ok rows of the CSV that
-error rows replaced), and `bin/ircap run` then exits with status 3;
-`bin/ircap run -allow_failures SCRIPT.tcl` accepts them.  No value comes
+error rows replaced), and so does an audit with pins it could not measure;
+`bin/ircap run` then exits with status 3, whichever command of the script
+failed, even when a later one succeeded; `bin/ircap run -allow_failures
+SCRIPT.tcl` accepts them.  No value comes
 from a sick ngspice run (singular matrix, failed gmin or source stepping,
 timestep too small, a shorted source or zero-ohm resistor, a killed
 process) or is physically impossible (negative, not finite, outside the
@@ -58,8 +60,32 @@ Commands:
 | `char_receiver -cells L -liberty FILE ?-corner c? ?-netlist v? ?-grid timing\|index\|{slews loads}? ?-points n? ?-refine n? ?-ccs?` | a library with rise/fall_capacitance_range and Liberty's CCS receiver models (pin-based, and arc-based where the load matters), on char_timing's NLDM arcs (`-ccs`: and its CCS driver models) (docs/RECEIVER.md) |
 | `char_deembed -cells L ?-pins? ?-no_open? ?-no_short? ?-dut F -open F -short F ?-cell_rc F??` | a pin through its access routing, open-short de-embedded (the short carries the route's resistance) |
 | `char_timing -cells L ... ?-ccs? ?-pad_cmax C? ?-refine n?` | NLDM timing arcs of the I/O cells (docs/TIMING.md); `-ccs` adds CCS driver models, `output_current_rise/fall` (docs/CCS.md); `-refine n`: the off-grid check at every interval middle, and up to n rounds that make a missed middle an index point of its cell |
-| `qa_compare -reference kit\|LIB` | ircap against a reference library: error per pin, median and worst |
-| `qa_compare -liberty USER.lib ?-timing?`, `write_findings FILE` | audit a user's library: wrong pins, by how much, probable causes; with `-timing` also every table of its timing arcs, simulated at the library's own index points (docs/TIMING.md) |
+| `qa_compare -reference kit\|LIB -rows ROWS\|-csv FILE` | ircap's rows against a reference library: error per pin, median and worst (only the rows named; no results file is read unless given) |
+| `qa_compare -liberty USER.lib ?-rows ROWS\|-csv FILE? ?-cells L? ?-corner c? ?-netlist v? ?-timing?`, `write_findings FILE` | audit a user's library: wrong pins, by how much, probable causes; with `-timing` also every table of its timing arcs, simulated at the library's own index points (docs/TIMING.md). Where its measurements come from: the next section |
+
+### Where the audit's measurements come from
+
+`qa_compare -liberty USER.lib` judges a pin only on a measurement made for it:
+
+- with neither `-rows` nor `-csv`, it measures the library's cells itself (every cell of
+  USER.lib, or `-cells`, that is defined with `define_cell`): the transient method at the
+  corner, output switching and output held on the `-netlist` view (extracted by default),
+  and output switching on the plain netlist where the cell has one (the wiring cause);
+  the rows go to `build/results/audit_<library>.csv`, emptied first.  The causes that
+  need other methods (the AC and quasi-static agreement, a residual fixture) need their
+  rows handed in, as `scripts/report_findings.tcl` does;
+- `-rows ROWS`: the rows handed to it (what `char_pincap` returned);
+- `-csv FILE`: the rows of FILE for the audited cells at the corner, each of which must
+  name USER.lib as the library its cell was defined from (the CSV's `liberty` column);
+  a row measured for another library is an error with its line.  No results file is
+  ever read because it happens to be in build/results.
+
+A pin with no ok measurement (a cell not defined, a run that failed, no row) is a
+finding of its own, `not measured: <cause>`, and a pin whose direction is missing or
+unknown is `not audited`; both count as failed in the summary, in `write_findings`,
+and in `bin/ircap run`'s exit status (3), as do timing tables whose runs failed and
+arcs of a kind ircap does not time.  The corrected Liberty leaves each of them as
+written, marked `ircap: not checked`, under a first line that counts what was measured.
 
 Reports (each written by one command, figures printed by the script):
 
@@ -88,7 +114,10 @@ See docs/DEVELOPING.md for how the layers fit.
 Inside ircap every value is SI (F, s, V, A); the library's units apply only
 when reading and writing Liberty.  Options that take a quantity accept it as
 SPICE and OpenSTA users type it: `-slew 20p`, `-slew 20ps`, `-load 1pF` or
-`-load 1e-12`.
+`-load 1e-12`.  A bare number is SI, and a value outside the sane range of
+its kind is refused with that range (lib/ircap/units.tcl `ranges`: an input
+transition 0.1 ps to 10 us, a capacitance 1 aF to 100 nF), so `-slew 20`
+(20 s) is an error that suggests `20p`.
 
 ## Layout
 

@@ -18,7 +18,9 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
   ?-defaults {-key value ...}? ?-required {-key ...}?`; checks
   `ircap::check_argc/check_oneof/check_positive/check_integer`.
   `check_positive` takes what a SPICE or OpenSTA user types (`1p`, `20ps`,
-  `1pF`, `1e-12`) and returns SI.
+  `1pF`, `1e-12`) and returns SI; a quantity option goes through
+  `check_quantity cmd key value kind`, which also refuses a value outside the
+  sane range of its kind (units.tcl `ranges`: a bare `-slew 20` is 20 s).
 - Errors: `ircap::fail who "message"`, who being the user command or the
   layer (deck, netlist, cell, timing, ...); the message starts with who
   and the errorcode is `{IRCAP who message}`.  Each declared command runs
@@ -41,10 +43,13 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 - Warnings on input (a duplicated cell or pin, an unknown direction) go through
   `ircap::warn` (OpenSTA style "Warning: FILE line N, ...", kept in `ircap::warnings`).
 - A run is `ok` only if ngspice finished it cleanly: `ngspice::finish` drops every value of
-  a sick run (`ngspice::sick_causes`) or a killed one, and non-finite values; methods refuse
+  a sick run (`ngspice::sick_causes`), a killed one, one that exited non-zero or left no or an
+  empty log, and non-finite values (a deck's error is quoted: `first_error`); methods refuse
   impossible capacitances with `pincap::insane` (range in findings.tcl's `tol`).
 - Characterisation commands end with `results::summarize cmd rows csv` (one stderr line when
-  rows failed; `results::last` feeds `bin/ircap run`'s exit status).
+  rows failed); every command's failures (`results::note`, also an audit's pins it could not
+  measure) add to `results::tally`, which sets `bin/ircap run`'s exit status: 3 when any
+  command of the script failed, not only the last.
 
 ## Layers
 | file | what |
@@ -63,8 +68,8 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | deck.tcl | templates/*.sp with `@NAME@` placeholders: `template name`, `fill text dict`, `fill_each name rows`; a missing value is an error |
 | cell.tcl | `define_cell` (`-liberty kit` finds the kit library that holds the cell), `define_pin`, Liberty functions (`compile`, `eval_fn`, `support`), `sensitise cell pin ?every?`, `measured_pins` (inputs and a bidirectional pad's pin), `rail_of` and `pin_node` (each pin's supply domain in a cell with several), `pin_volts` and `held_volts` (a pin's swing, a held output's level, each in its own domain), `corner_info`, `cell::netlist name plain|extracted` |
 | ngspice.tcl | the runner (each job under templates/run_guard.sh, so no ngspice outlives ircap): a job is {id name dir text info expect ...}; `run_all jobs -jobs N -label L ?-launcher builtin|parallel|write?` runs one ngspice per job, at most N at once (or hands the job list to GNU parallel / writes it for Slurm, launch.tcl), and returns the jobs with status ok/error, values (.meas name -> value), errors, message, log, seconds |
-| results.tcl | the one CSV (build/results/pincap.csv) every method writes (header checked before merging), the failure summary and `results::last` |
-| pincap.tcl | `char_pincap`: plan one job per cell/corner/netlist via `ircap::<method>::plan` (each starts from `pincap::setup`; pins that are not netlist ports become error rows: `port_check`; jobs split by `rebalance`), run, `collect` rows; `insane` (impossible capacitances) |
+| results.tcl | the one CSV (build/results/pincap.csv) every method writes (header checked before merging; each row names the Liberty its cell was defined from, `liberty`), read strictly (a row that does not parse is an error with file and line), the failure summary, `results::last` and the tally over a script (`results::tally`, `bin/ircap run`'s exit status) |
+| pincap.tcl | `char_pincap`: plan one job per cell/corner/netlist via `ircap::<method>::plan` (each starts from `pincap::setup`; pins that are not netlist ports become error rows: `port_check`; jobs split by `rebalance`), run, `collect` rows (`pincap::measure`, which an audit calls too); `insane` (impossible capacitances) |
 | tran.tcl | the transient method |
 | rgrid.tcl | the grid method of `char_pincap -grid`: input transition x output load, each edge from the .op state, C over the ramp and the receiver segments C1/C2 (templates/pincap_grid*.sp) |
 | ac.tcl | the small-signal method: two-port Y over frequency, Cgg with its flatness check (the parallel form where the pin conducts), Rin, coupling, bias sweep, along a branch (`-branch up|down`: templates/pincap_ac_branch.sp) |
@@ -86,12 +91,12 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | playback.tcl | the pin's input model and the drivers' Thevenin models played back against the path |
 | ccs_path.tcl | the routed path with a pad route (1x/5x) and pad loads in OpenSTA (default, `ccs_ceff`, `prima`, `arnoldi`) against ngspice at the pad and the driver pin, and the CCS playback in ngspice beside the Thevenin one |
 | ccs_ceff.tcl | what limits OpenSTA's `ccs_ceff` on a resistive route: the minimal case (a ramp driver behind R into C, templates/ccs_ramp*), the pad route's pi model and Elmore delay (`pi_elmore`), and ccs_ceff's calculation redone (`model`, its ramp response with 2^(-t/tau) as OpenSTA or e^(-t/tau)) |
-| tools.tcl | `ircap::tools::run_sta` (the one OpenSTA runner, tests use it too), `sta_read`, `yosys_check` |
+| tools.tcl | `ircap::tools::run` (the one runner of every external tool, sta, yosys, magic, netgen, klayout, and ngspice on a test's own deck: exit status, signal, log there and not empty and not an earlier run's, the tool's end-of-run line, the files it must write), `run_sta` (its script ends with a line the log must hold; `-crash record` for a caller that measures the crash), `sta_read`, `yosys_check` |
 | launch.tcl | job lists for GNU parallel and Slurm (docs/SPEED.md) |
-| qa.tcl | `qa_compare` against a reference Liberty (the kit's library that holds the cell) |
-| kitio.tcl | a kit's I/O pads against the kit's I/O Liberty: the ways of reading a pin (state set, aggregate, window, input transition), the kit's values and ranges, per-pin results and their median/worst; the arcs at the kit's points judged under both disable conventions (`arc_compare`, `judge_both`), the kit's synthetic tables (`synthetic`) (scripts/report_kit_io.tcl, docs/KIT_IO.md) |
+| qa.tcl | `qa_compare` against a reference Liberty (the kit's library that holds the cell), on the rows named only; the audit's sources of rows (`qa::audit`: measured in the call by `qa::measure`, `-rows`, or a `-csv` whose rows name the audited library: `csv_rows`) and what it could not judge (`qa::failures`) |
+| kitio.tcl | a kit's I/O pads against the kit's I/O Liberty: the ways of reading a pin (state set, aggregate, window, input transition), the kit's values and ranges, per-pin results and their median/worst; the arcs at the kit's points judged under both disable conventions (`arc_compare`, `judge_both`), the kit's synthetic tables (`synthetic`); the run of a kit as shipped that must fail (`shipped_verdict`) (scripts/report_kit_io.tcl, docs/KIT_IO.md) |
 | kitio_path.tcl | a timed path through a kit's own I/O pads (pad input -> input pad -> core cell -> tri-state pad -> load): one ngspice transient on the kit's netlists (`path_run`) and OpenSTA with the pads' Liberty and the kit's core Liberty (`path_sta`) |
-| findings.tcl | `qa_compare -liberty`: per-pin findings and causes (a unit error and a swap named by their rules even when the values are also off; several causes a pin, most likely first), tolerances in one place (pins and timing tables), `write_findings`, the corrected Liberty |
+| findings.tcl | `qa_compare -liberty`: per-pin findings and causes (a pin with no ok measurement: "not measured: why", a pin of unknown direction: "not audited"; never ok) (a unit error and a swap named by their rules even when the values are also off; several causes a pin, most likely first), tolerances in one place (pins and timing tables), `write_findings`, the corrected Liberty |
 | arcfind.tcl | `qa_compare -liberty ... -timing`: the user's timing groups read as tables of points, measured at exactly those points through `timing::cell_job` (options `header`, `extra_levels`, `outs`: a cell's outputs each in jobs of their own at their own tables' points, `arcs`: a later stage runs only the fixtures of the tables it explains) under the conditions the causes need (stage 1: the library's thresholds and corner, delay-threshold candidates as extra levels; stage 2: load axis x1000 or /1000; stage 3: other slew thresholds, other corners), `arcfind::measure` and its store |
 | arcjudge.tcl | each table against ircap: worst and median error, the named causes each by its signature (timing_sense, time unit, rise/fall swap, delay/transition swap, index transposed, thresholds, corner, load unit, disable convention, value), and the library's own signatures of a table no measurement made (`made`: transition copied from delay, flat along an axis) |
 | arcreport.tcl | the arc section of the findings report (a histogram per table kind) and the corrected timing groups (wrong tables replaced by ircap's values at the library's index, marked) |
@@ -105,9 +110,13 @@ through `ircap::tools::run_sta`, `kitlib corner`, constraints `sta ngspice
 yosys`); tests/faults.tcl plants known faults (`plant_sense`); `tclsh tests/all.tcl` runs
 them all, prints docs/NOT_MET.md (scripts/not_met.tcl) and ends with
 `N passed, N failed`; a skipped test counts as failed.  Bad input and faults:
-tests/inputs.test (Liberty, options, outputs), tests/faults.test (faults planted
+tests/inputs.test (Liberty, options and their sane ranges, outputs), tests/faults.test (faults planted
 in ideal-element netlists tests/cases/fault_*.sp with tests/cases/models_ideal.lib,
-and tests/cases/fake_ngspice), tests/signals.test (no ngspice left after a signal).
+and tests/cases/fake_ngspice), tests/signals.test (no ngspice left after a signal),
+tests/tools.test (every external tool's run judged: stand-ins in tests/cases/fake_tools
+that crash, exit 1, write nothing), tests/cannotrun.test (a check whose input is removed
+or garbled fails), tests/audit.test (no verdict without a measurement: the audit's sources
+of rows, pins not measured, the exit status; the hand-written tests/fixtures/audit_ideal.lib).
 Method agreement on the I/O cells: tests/agree.test (sky130, and the SG13G2 receiver and buffer); the de-embedding's series step: tests/deembed.test. 
 The arc audit: tests/arcfind.test on tests/cases/arc_clean.lib and arc_faults.lib
 (one fault of every kind on the drivers x2, x4, x8, listed in arc_faults.txt), both
