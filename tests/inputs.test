@@ -153,5 +153,183 @@ test inputs-3.10 {write_atomic names the file and the command} -body {
     ircap::write_atomic /proc/ircap_no_such/x.txt x write_findings
 } -returnCodes error -match glob -result {write_findings: cannot write '/proc/ircap_no_such/x.txt': *}
 
+# --- Liberty: capacitances that cannot be right (issue 25)
+# A copy of lib_units_pf.lib in scratch with one planted fault: map is a
+# string map that must change the text, tail is text put after it.  The
+# copy's first line says it is a deliberate test fault.
+proc faulted {name what map {tail ""}} {
+    set t [ircap::read_file [file join $::cases lib_units_pf.lib]]
+    set f [string map $map $t]
+    if {[llength $map] && $f eq $t} {error "faulted $name: '$map' planted nothing"}
+    set path [file join $::tmp $name]
+    ircap::write_atomic $path "/* deliberate test fault (tests/inputs.test): $what */\n$f$tail"
+    return $path
+}
+# The line of a file that holds text (the first), counted here, not by ircap.
+proc line_with {path text} {
+    set n 0
+    foreach l [split [ircap::read_file $path] \n] {
+        incr n
+        if {[string first $text $l] >= 0} {return $n}
+    }
+    error "no '$text' in $path"
+}
+# An error message with "FILE:LINE:" for path and the line holding text
+# (so that a result names the line the test counted).
+proc at_line {msg path text} {string map [list "$path:[line_with $path $text]:" FILE:LINE:] $msg}
+# Read a library and parse every cell: the reader is lazy.
+proc read_all {path} {
+    set h [read_liberty $path]
+    ircap::liberty::parse_all $h
+    return $h
+}
+
+test inputs-4.1 {a negative input-pin capacitance: error with file:line} -body {
+    set f [faulted cap_negative.lib "pin A capacitance negative" {{capacitance : 2.5e-3;} {capacitance : -2.5e-3;}}]
+    list [catch {read_all $f} msg] [at_line $msg $f {capacitance : -2.5e-3}]
+} -result [list 1 "read_liberty: FILE:LINE: pin 'A' capacitance '-2.5e-3' is negative: a capacitance is never below zero"]
+
+test inputs-4.2 {a negative value in a rise_capacitance_range: error with file:line} -body {
+    set f [faulted range_negative.lib "pin A rise_capacitance_range negative" \
+        {{fall_capacitance : 2.4E-3;} "fall_capacitance : 2.4E-3;\n      rise_capacitance_range (-0.001, 0.003);"}]
+    list [catch {read_all $f} msg] [at_line $msg $f {rise_capacitance_range (-0.001}]
+} -result [list 1 "read_liberty: FILE:LINE: pin 'A' rise_capacitance_range '-0.001' is negative: a capacitance is never below zero"]
+
+test inputs-4.3 {a negative limit (max_capacitance) on an output: error with file:line} -body {
+    set f [faulted max_negative.lib "pin Y max_capacitance negative" {{max_capacitance : 0.1;} {max_capacitance : -0.1;}}]
+    list [catch {read_all $f} msg] [at_line $msg $f {max_capacitance : -0.1}]
+} -result [list 1 "read_liberty: FILE:LINE: pin 'Y' max_capacitance '-0.1' is negative: a capacitance is never below zero"]
+
+test inputs-4.4 {a negative default_input_pin_cap in the header: error with file:line} -body {
+    set f [faulted default_negative.lib "default_input_pin_cap negative" {{nom_voltage : 1.8;} "nom_voltage : 1.8;\n  default_input_pin_cap : -0.002;"}]
+    list [catch {read_liberty $f} msg] [at_line $msg $f {default_input_pin_cap : -0.002}]
+} -result [list 1 "read_liberty: FILE:LINE: default_input_pin_cap '-0.002' is negative: a capacitance is never below zero"]
+
+test inputs-4.5 {zero capacitance on an input pin: error with file:line} -body {
+    set f [faulted cap_zero_in.lib "pin A rise_capacitance zero" {{rise_capacitance : 0.0026;} {rise_capacitance : 0;}}]
+    list [catch {read_all $f} msg] [at_line $msg $f {rise_capacitance : 0;}]
+} -result [list 1 "read_liberty: FILE:LINE: pin 'A' rise_capacitance '0' is zero: an input pin's capacitance is above zero (an output's may be 0)"]
+
+test inputs-4.6 {zero capacitance on an inout pin, its direction after it: error} -body {
+    set f [faulted cap_zero_inout.lib "pin A inout, capacitance zero, direction after it" \
+        {{direction : input;
+      capacitance : 2.5e-3;} {capacitance : 0.0;
+      direction : inout;}}]
+    list [catch {read_all $f} msg] [at_line $msg $f {capacitance : 0.0;}]
+} -result [list 1 "read_liberty: FILE:LINE: pin 'A' capacitance '0.0' is zero: an inout pin's capacitance is above zero (an output's may be 0)"]
+
+test inputs-4.7 {zero capacitance on an output pin reads, as sg13g2_sram's output buses have it} -body {
+    set f [faulted cap_zero_out.lib "pin Y capacitance zero (valid: outputs may)" {{direction : output;} "direction : output;\n      capacitance : 0;"}]
+    set h [read_all $f]
+    dict get [ircap::liberty::pin $h inv Y] capacitance
+} -result 0.0
+
+test inputs-4.8 {a built pin with a negative capacitance is never written} -body {
+    set h [ircap::liberty::create built [read_liberty [file join $cases lib_units_pf.lib]]]
+    set c [ircap::liberty::cell [read_liberty [file join $cases lib_units_pf.lib]] inv]
+    dict set c pins A rise_capacitance -1e-15
+    ircap::liberty::set_cell $h inv $c
+    set out [file join $tmp built_negative.lib]
+    file delete -force $out
+    list [catch {write_liberty $out -from $h} msg] $msg [file exists $out]
+} -result {1 {write_liberty: cell 'inv' pin 'A' rise_capacitance '-1e-15' is negative: a capacitance is never below zero; not written} 0}
+
+# --- Liberty: text after the library group's closing brace
+test inputs-4.9 {text after the closing brace: error naming its line} -body {
+    set f [faulted tail_text.lib "text after the library's closing brace" {} "\n\ncell (ghost) \{\n  area : 1;\n\}\n"]
+    # the library's closing brace: its last line, two blank lines before the cell
+    set brace [expr {[line_with $f {cell (ghost)}] - 3}]
+    list [catch {read_liberty $f} msg] [string map [list "(line $brace)" "(line BRACE)"] [at_line $msg $f {cell (ghost)}]]
+} -result [list 1 "read_liberty: FILE:LINE: text after the library group's closing brace (line BRACE): 'cell (ghost) \{'; only comments may follow it"]
+
+test inputs-4.10 {an attribute after the closing brace, no group: error naming its line} -body {
+    set f [faulted tail_attr.lib "an attribute after the library's closing brace" {} "  area : 2;\n"]
+    list [catch {read_liberty $f} msg] [at_line $msg $f {  area : 2;}]
+} -match glob -result [list 1 "read_liberty: FILE:LINE: text after the library group's closing brace (line *): 'area : 2;'; only comments may follow it"]
+
+test inputs-4.11 {comments and blank lines after the closing brace read} -body {
+    set f [faulted tail_comment.lib "(valid) comments after the closing brace" {} "\n/* the end */\n// really\n\n"]
+    ircap::liberty::cells [read_all $f]
+} -result inv
+
+# --- options: a bare number for a quantity outside its sane range
+# Each refusal below also gives an output that is refused later (-csv a
+# directory) or a cell without a Liberty, so that without the range check
+# the command fails there, before any run.
+test inputs-5.1 {-slew 20 (20 s) refused with the range and the unit-suffixed form} -body {
+    list [catch {char_pincap -cells $cell -slew 20 -csv $tmp} msg] $msg [nothing_ran]
+} -result {1 {char_pincap: -slew '20' is 20 s, outside the sane range of an input transition, 0.1ps to 10us: write it with its unit, as 20p or 20ps} 1}
+
+# accepted: the options pass their checks and the (later) -csv check refuses
+test inputs-5.2 {-slew 20p is accepted (the -csv check after it is what refuses)} -body {
+    list [catch {char_pincap -cells $cell -slew 20p -csv $tmp} msg] $msg [nothing_ran]
+} -result [list 1 "char_pincap: -csv '$tmp' is a directory, not a file" 1]
+
+# each bound of each kind, a hundredth either side (transition by -slew,
+# capacitance by -load): inside, the -csv check refuses; outside, the value
+foreach {n key value inside} {
+    3 -slew 0.099p 0   4 -slew 0.101p 1   5 -slew 9.9u 1   6 -slew 10.1u 0
+    7 -load 0.99a 0    8 -load 1.01a 1    9 -load 99n 1    10 -load 101n 0
+} {
+    set expect [expr {$inside ? "char_pincap: -csv '$tmp' is a directory, not a file" : "char_pincap: $key '$value' is *, outside the sane range of *"}]
+    test inputs-5.$n "$key $value is [expr {$inside ? "inside" : "outside"}] the sane range" -body {
+        list [catch {char_pincap -cells $cell $key $value -csv $tmp} msg] $msg [nothing_ran]
+    } -match glob -result [list 1 $expect 1]
+}
+
+test inputs-5.11 {-load 1 (1 F) refused with the fF form} -body {
+    list [catch {char_pincap -cells $cell -load 1 -csv $tmp} msg] $msg [nothing_ran]
+} -result {1 {char_pincap: -load '1' is 1 F, outside the sane range of a capacitance, 1aF to 100nF: write it with its unit, as 1f or 1fF} 1}
+
+test inputs-5.12 {-grid {slews loads}: a bare slew refused} -body {
+    list [catch {char_pincap -cells $cell -grid {{20 40p} {1f 2f}} -csv $tmp} msg] $msg [nothing_ran]
+} -result {1 {char_pincap: -grid -slews '20' is 20 s, outside the sane range of an input transition, 0.1ps to 10us: write it with its unit, as 20p or 20ps} 1}
+
+test inputs-5.13 {-grid {slews loads}: a bare load refused} -body {
+    list [catch {char_pincap -cells $cell -grid {{20p 40p} {1f 2}} -csv $tmp} msg] $msg [nothing_ran]
+} -result {1 {char_pincap: -grid -loads '2' is 2 F, outside the sane range of a capacitance, 1aF to 100nF: write it with its unit, as 2f or 2fF} 1}
+
+define_cell -name nolib -pins {{A input} {Y output !A}}
+test inputs-5.14 {char_timing -pad_cmax 30 (30 F) refused} -body {
+    list [catch {char_timing -cells nolib -pad_cmax 30} msg] $msg [nothing_ran]
+} -result {1 {char_timing: -pad_cmax '30' is 30 F, outside the sane range of a capacitance, 1aF to 100nF: write it with its unit, as 30f or 30fF} 1}
+
+test inputs-5.15 {char_receiver -grid with a bare load: refused before char_timing runs} -body {
+    list [catch {char_receiver -cells nolib -liberty [file join $tmp recv.lib] -grid {{20p 40p} {5 10f}}} msg] $msg [nothing_ran]
+} -result {1 {char_receiver: -grid -loads '5' is 5 F, outside the sane range of a capacitance, 1aF to 100nF: write it with its unit, as 5f or 5fF} 1}
+
+# --- char_timing on a cell with no output pin
+test inputs-6.1 {char_timing on a cell with no output names the cell, before any run} -body {
+    set f [file join $tmp noout.lib]
+    ircap::write_atomic $f "/* deliberate test fault (tests/inputs.test): cell noout has no output pin */
+library (noout_lib) {
+  time_unit : \"1ns\"; voltage_unit : \"1V\"; capacitive_load_unit (1, pf);
+  nom_voltage : 1.8; nom_temperature : 25; nom_process : 1;
+  cell (noout) {
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (B) { direction : input; capacitance : 0.002; }
+  }
+}
+"
+    define_cell -name noout -liberty $f
+    list [catch {char_timing -cells noout -netlist plain} msg] $msg [nothing_ran]
+} -result {1 {char_timing: cell 'noout' has no output pin (pins: A input, B input): it has no arc to time} 1}
+
+test inputs-6.2 {char_timing on a cell whose output is a constant names the cell, before any run} -body {
+    set f [file join $tmp tie.lib]
+    ircap::write_atomic $f "/* deliberate test fault (tests/inputs.test): cell tie's output is no function of an input */
+library (tie_lib) {
+  time_unit : \"1ns\"; voltage_unit : \"1V\"; capacitive_load_unit (1, pf);
+  nom_voltage : 1.8; nom_temperature : 25; nom_process : 1;
+  cell (tie) {
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (Y) { direction : output; function : \"1\"; }
+  }
+}
+"
+    define_cell -name tie -liberty $f
+    list [catch {char_timing -cells tie -netlist plain} msg] $msg [nothing_ran]
+} -result {1 {char_timing: cell 'tie' has no combinational arc: no input is in the function of its outputs (Y)} 1}
+
 if {$saved_build eq ""} {unset ::env(IRCAP_BUILD)} else {set ::env(IRCAP_BUILD) $saved_build}
 cleanupTests

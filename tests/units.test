@@ -42,6 +42,14 @@ test units-4.1 {engineering format} {
     list [ircap::eng 1.5e-15 F] [ircap::eng 2e7] [ircap::eng 0 F] [ircap::eng 1234.5 Hz]
 } {1.5fF 20M 0F 1.234kHz}
 
+test units-5.1 {a SPICE number whose mantissa does not read: an ircap error naming it, not a Tcl error} -body {
+    list [catch {ircap::spice_number 1.2.3p} msg] $msg [ircap::spice_number 1.5fF]
+} -result {1 {netlist: not a SPICE number: '1.2.3p'} 1.5000000000000001e-15}
+
+test units-5.2 {a user value of NaN, Inf or 1e999 is no value, not a Tcl error} -body {
+    list [ircap::units::user_value NaN] [ircap::units::user_value -inf] [ircap::units::user_value 1e999] [ircap::units::user_value 20p]
+} -result {{} {} {} 2e-11}
+
 test errors-1.1 {an internal layer's error inside a user command starts with that command} -body {
     catch {char_timing -cells no_such_cell} msg opts
     list $msg [lrange [dict get $opts -errorcode] 0 1] [lindex [dict get $opts -errorcode] end]

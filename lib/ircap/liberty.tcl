@@ -100,11 +100,19 @@ proc ircap::liberty::index {h} {
     # Comments blanked (same offsets and lines), so that a brace or a whole
     # cell inside /* */ is neither counted nor indexed.
     set plain [blank_comments $text]
-    # A quick balance check; only when it fails is the whole file parsed,
-    # to say where.
-    if {[regexp -all "\{" $plain] != [regexp -all "\}" $plain]} {
+    # The library group's closing brace; only when the braces do not
+    # balance is the whole file parsed, to say where.
+    set lend [library_end $plain]
+    if {$lend < 0} {
         parse_text $file $text 0 toks 1
         ircap::fail read_liberty "$file: unbalanced braces"
+    }
+    # Nothing but comments after it: text there was never read, and the
+    # writer blamed it on the last cell's line
+    if {[regexp -indices -start [expr {$lend + 1}] {\S} $plain at]} {
+        set at [lindex $at 0]
+        set what [string trim [lindex [split [string range $plain $at end] \n] 0]]
+        ircap::fail read_liberty "$file:[ircap::line_of $text $at]: text after the library group's closing brace (line [ircap::line_of $text $lend]): '[string range $what 0 59]'; only comments may follow it"
     }
     set starts [regexp -all -inline -indices -line {^[ \t]*cell[ \t]*\([ \t]*"?([^")]*)"?[ \t]*\)} $plain]
     set names {}
@@ -119,7 +127,7 @@ proc ircap::liberty::index {h} {
     foreach name $names {
         set s [lindex $offs $i]
         # the last cell ends before the library's closing brace
-        set e [expr {$i + 1 < [llength $offs] ? [lindex $offs [expr {$i+1}]] - 1 : [string last "\}" $plain] - 1}]
+        set e [expr {$i + 1 < [llength $offs] ? [lindex $offs [expr {$i+1}]] - 1 : $lend - 1}]
         incr i
         if {[info exists L($h,span,$name)]} {
             # OpenSTA warns and goes on; the first definition is kept, so
@@ -156,13 +164,20 @@ proc ircap::liberty::parse_header {h text} {
 # conditions and templates, as written; hctx {file text base} names the
 # line of a value that is not finite.
 proc ircap::liberty::header_groups {lib hctx} {
+    variable cap_attrs
     set hd [dict create name [lindex $lib 2 0] attrs {} complex {} \
         operating_conditions {} templates {} defines {}]
     foreach n [lindex $lib 3] {
         switch -- [lindex $n 0] {
             S {
-                not_finite $hctx [lindex $n 3] [lindex $n 1] [unquote [lindex $n 2]]
-                dict set hd attrs [lindex $n 1] [lindex $n 2]
+                lassign $n - nm raw tok
+                set v [unquote $raw]
+                not_finite $hctx $tok $nm $v
+                # default_input_pin_cap and the like: 0 in the kits, never negative
+                if {$nm in $cap_attrs && [string is double -strict $v] && [cap_problem $nm $v ""] ne ""} {
+                    ircap::fail read_liberty "[ctx_where $hctx $tok]: $nm '$v' [cap_problem $nm $v ""]"
+                }
+                dict set hd attrs $nm $raw
             }
             C {
                 lassign $n - nm argv tok
@@ -476,13 +491,16 @@ proc ircap::liberty::not_finite {ctx tok name v} {
 
 proc ircap::liberty::convert_pin {h ctx u n} {
     variable L
+    variable cap_attrs
     variable cap_complex
     lassign $n - - names children tok
     set p [dict create name [lindex $names 0] timing {}]
+    set caps {}
     foreach x $children {
         switch -- [lindex $x 0] {
             S {
                 dict set p [lindex $x 1] [convert_simple $ctx $u $x]
+                if {[lindex $x 1] in $cap_attrs} {lappend caps [list [lindex $x 1] [unquote [lindex $x 2]] [lindex $x 3]]}
                 if {[lindex $x 1] eq "direction" && [dict get $p direction] ni {input output inout internal}} {
                     ircap::warn "[lindex $ctx 0] line [ctx_line $ctx [lindex $x 3]], pin '[lindex $names 0]': unknown direction '[dict get $p direction]' (Liberty has input, output, inout, internal)."
                 }
@@ -491,6 +509,7 @@ proc ircap::liberty::convert_pin {h ctx u n} {
                 lassign $x - nm argv xtok
                 set argv [lmap a $argv {unquote $a}]
                 if {$nm in $cap_complex} {
+                    foreach a $argv {lappend caps [list $nm $a $xtok]}
                     set argv [lmap a $argv {si_number $ctx $xtok $nm $a [dict get $u cap]}]
                 }
                 dict set p $nm $argv
@@ -509,7 +528,30 @@ proc ircap::liberty::convert_pin {h ctx u n} {
             }
         }
     }
+    # the pin's direction may come after its capacitance: judged at the end
+    set dir [expr {[dict exists $p direction] ? [dict get $p direction] : ""}]
+    foreach c $caps {
+        lassign $c nm raw xtok
+        set why [cap_problem $nm $raw $dir]
+        if {$why ne ""} {ircap::fail read_liberty "[ctx_where $ctx $xtok]: pin '[lindex $names 0]' $nm '$raw' $why"}
+    }
     return $p
+}
+
+# Why a pin's capacitance attribute (a finite number, in any unit) cannot
+# be right, or "".  Negative never is, a limit's (max_, min_capacitance)
+# included.  Zero is an error on an input or inout pin's own capacitance
+# only: read on this machine, the kits' libraries (every corner of
+# sky130_fd_sc_hd, sky130_fd_io, sg13g2_stdcell, sg13g2_io, sg13g2_sram)
+# carry 0 on no input or inout pin, but on 114 output buses of sg13g2_sram
+# (`capacitance : 0`, an output's load pin capacitance left out) and in
+# the header's default_*_pin_cap.
+proc ircap::liberty::cap_problem {name v dir} {
+    if {$v < 0} {return "is negative: a capacitance is never below zero"}
+    if {$v == 0 && $dir in {input inout} && $name ni {max_capacitance min_capacitance}} {
+        return "is zero: an $dir pin's capacitance is above zero (an output's may be 0)"
+    }
+    return ""
 }
 
 proc ircap::liberty::convert_timing {h ctx u n} {

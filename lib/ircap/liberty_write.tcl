@@ -147,6 +147,7 @@ proc ircap::liberty::write_cell {h c u} {
         append out "        \}\n"
     }
     dict for {pn p} [dict get $c pins] {
+        check_pin_caps [dict get $c name] $pn $p
         append out "        pin (\"$pn\") \{\n"
         dict for {k v} $p {
             if {$k in $pin_drop || $k in $defs} continue
@@ -186,6 +187,21 @@ proc ircap::liberty::write_cell {h c u} {
     }
     append out "    \}\n"
     return $out
+}
+
+# A built pin's capacitances (SI) are checked as the reader checks a
+# file's (cap_problem): a value it would refuse is never written.
+proc ircap::liberty::check_pin_caps {cell pn p} {
+    variable cap_attrs
+    variable cap_complex
+    set dir [expr {[dict exists $p direction] ? [dict get $p direction] : ""}]
+    dict for {k v} $p {
+        if {$k ni $cap_attrs && $k ni $cap_complex} continue
+        foreach x $v {
+            set why [expr {[ircap::is_finite $x] ? [cap_problem $k $x $dir] : "is not a finite number"}]
+            if {$why ne ""} {ircap::fail write_liberty "cell '$cell' pin '$pn' $k '$x' $why; not written"}
+        }
+    }
 }
 
 proc ircap::liberty::write_table {h tn d u ind} {

@@ -154,6 +154,27 @@ proc ircap::liberty::group_follows {toks k} {
     return 0
 }
 
+# Offset of the brace that closes the first group of text (comments
+# blanked: the library group), or -1 when the braces of the whole text do
+# not balance or a '}' comes first (the caller then parses it to say
+# where).  One pass over the braces: 0.14 s on a kit library, what the two
+# counts it replaced cost.
+proc ircap::liberty::library_end {plain} {
+    set depth 0
+    set end -1
+    foreach pair [regexp -all -inline -indices {[{}]} $plain] {
+        set i [lindex $pair 0]
+        if {[string index $plain $i] eq "\{"} {
+            incr depth
+        } elseif {[incr depth -1] == 0 && $end < 0} {
+            set end $i
+        } elseif {$depth < 0} {
+            return -1
+        }
+    }
+    return [expr {$depth == 0 ? $end : -1}]
+}
+
 proc ircap::liberty::perr {tok msg} {
     return -code error -errorcode [list IRCAP PARSE $tok] $msg
 }

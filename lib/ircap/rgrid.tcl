@@ -46,9 +46,9 @@ proc ircap::rgrid::check_grid {o} {
     if {[catch {llength $g} n] || $n != 2} {
         ircap::fail char_pincap "-grid '$g' is neither 'index' nor {slews loads}"
     }
-    foreach key {-slews -loads} list $g {
+    foreach key {-slews -loads} list $g kind {transition capacitance} {
         ircap::check_nonempty char_pincap $key $list
-        dict set o $key [lsort -real [lmap x $list {ircap::check_positive char_pincap "-grid $key" $x}]]
+        dict set o $key [lsort -real [lmap x $list {ircap::check_quantity char_pincap "-grid $key" $x $kind}]]
     }
     return $o
 }

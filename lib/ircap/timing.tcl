@@ -524,7 +524,7 @@ proc ircap::char_timing {args} {
     check_argc char_timing $args 0
     set o [array get k]
     set pad_cmax [dict get $o -pad_cmax]
-    if {$pad_cmax ne ""} {set pad_cmax [check_positive char_timing -pad_cmax $pad_cmax]}
+    if {$pad_cmax ne ""} {set pad_cmax [check_quantity char_timing -pad_cmax $pad_cmax capacitance]}
     set refine [dict get $o -refine]
     if {$refine ne ""} {
         check_integer char_timing -refine $refine 0
@@ -547,6 +547,14 @@ proc ircap::char_timing {args} {
         set cd [cell::get $c]
         timing::header_of $cd
         foreach corner $corners {kit::corner_info [dict get $cd kit] $corner}
+        # a cell with nothing to time, named here: the drive probe would
+        # plan a deck of no cell (it times each cell's combinational arcs)
+        set outs [cell::outputs $cd]
+        set pins [join [lmap {p d} [dict get $cd pins] {string cat "$p " [dict get $d direction]}] {, }]
+        if {![llength $outs]} {fail char_timing "cell '$c' has no output pin (pins: $pins): it has no arc to time"}
+        if {"comb" ni [lmap a [timing::cell_arcs $c] {dict get $a kind}]} {
+            fail char_timing "cell '$c' has no combinational arc: no input is in the function of its outputs ([join $outs {, }])"
+        }
     }
     set drive [timing::drives $cells $corners $view $jobs]
     lassign [timing::grid_jobs $cells $drive $view [dict get $o -slew_points] [dict get $o -load_points] \

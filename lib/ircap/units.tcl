@@ -14,6 +14,60 @@ namespace eval ircap::units {
     variable names {s f v a ohm hz}
     # Liberty's capacitive_load_unit
     variable cap {ff 1e-15 pf 1e-12}
+    # The sane range of each kind of quantity a user option takes
+    # (check_quantity, util.tcl): {lo lo_text hi hi_text what unit scales},
+    # what naming the kind in errors, scales the suffixes offered for a bare
+    # number out of range (-slew 20: 20 s; the user meant 20p).  The bounds, from
+    # the index of every table of the kits' libraries on this machine
+    # (sky130_fd_sc_hd, sky130_fd_io, sg13g2_stdcell, sg13g2_io, sg13g2_sram):
+    #   transition   0.1 ps: 40x below the kits' smallest transition index
+    #                (4 ps, sg13g2_sram; 10 ps in sky130_fd_sc_hd);
+    #                10 us: 6.7x above their largest (1.5 us, sky130_fd_io's
+    #                gpiov2 pads); `-slew 20` (20 s) ran 11 minutes
+    #   capacitance  1 aF: findings.tcl's cap_min (a pin of the kits is 14 aF
+    #                or more; their smallest load index is 0.5 fF);
+    #                100 nF: 3x above the kits' largest load index (30 nF,
+    #                sg13g2_io's delay_template_2x2; a pad's -pad_cmax is
+    #                tens of pF), `-load 1` meant 1 pF or 1 fF
+    variable ranges {
+        transition  {1e-13 0.1ps 1e-5 10us {an input transition} s {p n}}
+        capacitance {1e-18 1aF 1e-7 100nF {a capacitance} F {f p}}
+    }
+}
+
+# The sane range of a kind of quantity: {lo hi}.
+proc ircap::units::range {kind} {
+    variable ranges
+    lassign [dict get $ranges $kind] lo - hi
+    return [list $lo $hi]
+}
+
+# Why an SI value v (typed as text) is outside the sane range of its kind,
+# or "" when it is inside: "20 s, outside the sane range of an input
+# transition, 0.1ps to 10us: write it with its unit, as 20p or 20ps".
+proc ircap::units::outside {kind v text} {
+    variable ranges
+    lassign [dict get $ranges $kind] lo lo_text hi hi_text what unit scales
+    if {$v >= $lo && $v <= $hi} {return ""}
+    # a size without a prefix reads "20 s" (a bare "20s" looks like a typo), with one "20ms"
+    set size [ircap::eng $v $unit]
+    if {[regexp {^[-+0-9.e]+$} [string range $size 0 end-[string length $unit]]]} {
+        set size "[string range $size 0 end-[string length $unit]] $unit"
+    }
+    set msg "$size, outside the sane range of $what, $lo_text to $hi_text"
+    # a bare number: the scale that brings it into range, as the user
+    # would type it (the first of the kind's usual scales that fits)
+    if {[string is double -strict [string trim $text]]} {
+        foreach s $scales {
+            set x [expr {$v * [prefix $s]}]
+            if {$x >= $lo && $x <= $hi} {
+                set n [string trim $text]
+                return "$msg: write it with its unit, as $n$s or $n$s$unit"
+            }
+        }
+        return "$msg: write it with its unit ([join [lmap s $scales {string cat $s $unit}] { or }])"
+    }
+    return $msg
 }
 
 # The scale of an SI prefix ("" for none).
@@ -64,7 +118,9 @@ proc ircap::units::liberty_string {value base} {
 proc ircap::spice_number {s} {
     set s [string tolower $s]
     if {[string is double -strict $s]} {return [expr {double($s)}]}
-    if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?} $s -> n suf]} {
+    # (a mantissa Tcl cannot read, 1.2.3, is no number: never a Tcl error)
+    if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?} $s -> n suf]
+            || ![string is double -strict $n]} {
         ircap::fail netlist "not a SPICE number: '$s'"
     }
     set m [expr {$suf eq "" ? 1 : [dict get $ircap::units::spice $suf]}]
@@ -77,7 +133,8 @@ proc ircap::spice_number {s} {
 proc ircap::units::user_value {s} {
     variable names
     set s [string tolower [string trim $s]]
-    if {[string is double -strict $s]} {return [expr {double($s)}]}
+    # NaN, Inf and 1e999 read as doubles in Tcl: no value, never a Tcl error
+    if {[string is double -strict $s]} {return [expr {[ircap::is_finite $s] ? double($s) : ""}]}
     if {![regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?([a-z]*)$} $s -> num - unit]
             || ![string is double -strict $num] || ($unit ne "" && $unit ni $names)} {
         return ""
