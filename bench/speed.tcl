@@ -125,9 +125,12 @@ proc section8 {} {
             dict set w $m [expr {([clock milliseconds] - $t0) / 1000.0}]
             dict set w ${m}_tail [expr {$rc ? "failed: $tail" : $tail}]
         }
-        line [format "   %-13s whole section %7.1f s   subset %7.1f s   %.1fx faster" $name [dict get $w full] [dict get $w subset] \
-            [expr {[dict get $w full] / [dict get $w subset]}]]
-        if {$name eq "scripts/test"} {line "                 last lines: [dict get $w full_tail] / [dict get $w subset_tail]"}
+        # a failed run's time is no timing of the command: no speed-up from
+        # it, and its last lines below (the suite's always: its counts)
+        set failed_run [expr {[string match failed:* [dict get $w full_tail]] || [string match failed:* [dict get $w subset_tail]]}]
+        line [format "   %-13s whole section %7.1f s   subset %7.1f s   %s" $name [dict get $w full] [dict get $w subset] \
+            [expr {$failed_run ? "FAILED: no speed-up" : [format "%.1fx faster" [expr {[dict get $w full] / [dict get $w subset]}]]}]]
+        if {$name eq "scripts/test" || $failed_run} {line "                 last lines: [dict get $w full_tail] / [dict get $w subset_tail]"}
     }
     if {!$suite} {line "   (scripts/test: run with -suite, or -suite_only)"}
 }

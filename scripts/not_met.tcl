@@ -83,10 +83,16 @@ proc identity_test {} {
 }
 
 proc suite_times {} {
-    if {[regexp {scripts/test\s+whole section\s+([0-9.]+) s\s+subset\s+([0-9.]+) s} [rpt suite_time.txt] -> f s]} {
+    set t [rpt suite_time.txt]
+    if {$t eq ""} {return [none "no reports/suite_time.txt"]}
+    # the time of a suite run that failed is no time of the suite: the bench
+    # writes no speed-up for it, and an earlier bench wrote 'failed:' in its
+    # last lines
+    if {[regexp {scripts/test\s+whole section\s+([0-9.]+) s\s+subset\s+([0-9.]+) s\s+[0-9.]+x faster} $t -> f s]
+        && ![regexp -line {last lines:.*(^|\s)failed:} $t]} {
         return [met "stated: $f s whole section, $s s subset, 2 cores (reports/suite_time.txt)"]
     }
-    return [none "no reports/suite_time.txt"]
+    return [none "no passing scripts/test run timed in reports/suite_time.txt"]
 }
 
 # CCS on the routed path: OpenSTA's ccs_ceff against ngspice, every route

@@ -87,15 +87,18 @@ set trep [expr {([clock milliseconds] - $t1) / 1000.0}]
 set ::env(IRCAP_REUSE_RUNS) $reuse_runs
 set limit [expr {max(60, int(ceil(5 * $trep)))}]
 set_kit ihp-sg13g2 -fixes off
-set why ""
 set ::env(IRCAP_RUN_LIMIT) $limit
-if {[catch {char_pincap -cells sg13g2_IOPadIn -corners tt -netlists plain -jobs 1 -csv [ircap::build_dir results kit_io_off.csv]} err]} {
-    set why $err
-}
+# its failed rows are the point of it, not a failure of this report
+# (results::expected_failure keeps them out of bin/ircap run's exit status)
+lassign [ircap::results::expected_failure {
+    char_pincap -cells sg13g2_IOPadIn -corners tt -netlists plain -jobs 1 -csv [ircap::build_dir results kit_io_off.csv]
+}] code err
 unset ::env(IRCAP_RUN_LIMIT)
 set_kit ihp-sg13g2 -fixes on
+# a run as shipped that does not fail is an error (kitio::shipped_verdict)
+set why [ircap::kitio::shipped_verdict $code $err "IOPadIn plain tt"]
 append out [format "   as shipped, IOPadIn plain tt (repaired: %.1f s; as shipped limited to %d s): %s\n" $trep $limit \
-    [expr {$why eq "" ? "ran (unexpected)" : [brief $why 260]}]]
+    [brief $why 260]]
 # floating_nodes: the plain netlist runs with and without the shunt
 set sh {}
 foreach fx {on {global_sub diode_breakdown}} {

@@ -20,6 +20,8 @@ proc short {c} {regsub {^ircap_[a-z0-9]+__} $c ""}
 # the planted fault of the sense check
 source [file join [ircap::root] tests faults.tcl]
 source [file join [ircap::root] scripts report_offgrid.tcl]
+source [file join [ircap::root] scripts report_yosys.tcl]
+need_yosys
 set tall [clock milliseconds]
 set cells [${cellset}::define]
 set drivers [${cellset}::path_drivers]
@@ -77,11 +79,7 @@ append out [offgrid_section $rows $failed [dict get $og rounds] $opt(-refine) $r
 set sdir [ircap::build_dir timing report $corner]
 lassign [ircap::tools::sta_read $lib $sdir] - bad
 append out "\nOpenSTA read_liberty [file tail $lib]: [llength $bad] warnings/errors\n"
-if {[auto_execok yosys] ne ""} {
-    lassign [ircap::tools::yosys_check $lib $kit $corner [file join $sdir yosys] [${cellset}::bus_cells]] - yerr ycells
-    append out "Yosys read_liberty -lib + synth, dfflibmap and abc with the kit's Liberty: [llength $yerr] errors; mapped cells: "
-    append out "[join [lmap {c n} $ycells {string cat $n x [regsub {^(ircap_[a-z0-9]+__|sky130_fd_sc_hd__)} $c ""]}] {, }]\n"
-}
+append out [yosys_section $lib $kit $corner [file join $sdir yosys] [${cellset}::bus_cells]]
 set fs {}
 foreach c $cells {lappend fs {*}[ircap::timing::check_sense $h $c [dict get $r arcs]]}
 append out "sense check, library against measurement: [llength $fs] findings\n"

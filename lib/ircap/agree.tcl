@@ -61,11 +61,20 @@ proc ircap::agree::methods {rows cell pin corner view m} {
 proc ircap::agree::mean {l} {expr {[tcl::mathop::+ {*}$l] / double([llength $l])}}
 
 # The line: each method's value, its difference from the transient's, and
-# which agree; report: the one that measures the edge-rate dependence.
+# which agree; report: the one that measures the edge-rate dependence.  A
+# value that is not a positive finite capacitance is an error naming the
+# method: the ratios would compare nothing ("all agree within -555 %").
 proc ircap::agree::line {t a q cond {report ""}} {
     variable bound
     set have [lmap {n v} [list "transient settle" $t "AC along the branches + jump" $a "quasi-static" $q] {
         expr {$v eq "" ? [continue] : [list $n $v]}}]
+    foreach h $have {
+        lassign $h n v
+        # (a NaN fails the comparison by error: caught, refused alike)
+        if {![string is double -strict $v] || [catch {expr {$v > 0 && $v < Inf}} pos] || !$pos} {
+            ircap::fail agree "method '$n': value '$v' F is not a positive capacitance, so no agreement can be stated"
+        }
+    }
     if {[llength $have] < 2} {return ""}
     set ref [lindex $have 0 1]
     set txt "methods (output held): [join [lmap h $have {

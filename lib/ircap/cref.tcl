@@ -102,21 +102,35 @@ proc ircap::cref::route {id ctot rtot {len 42e-6}} {
 # The distinct pin-access routes of the project's I/O cells, read from
 # cells/*/access/: one fixture per distinct (C open, R route) pair, named
 # after the pins that share it; cells: a glob of the cells (one kit's set,
-# scripts/cref_study.tcl names it).
-proc ircap::cref::io_routes {cells} {
+# scripts/cref_study.tcl names it); root: the folder holding cells/ (the
+# checkout's by default).  A route the study cannot read is an error naming
+# the file: no cells, an open deck without its dut RC deck, or an RC deck
+# with no resistor on the pad net (a route of 0 ohm would look ideal), an
+# open deck with no capacitance on it.
+proc ircap::cref::io_routes {cells {root ""}} {
+    if {$root eq ""} {set root [ircap::root]}
+    set pattern [file join $root cells $cells access *_open.pex.spice]
+    set opens [lsort [glob -nocomplain $pattern]]
+    if {![llength $opens]} {ircap::fail cref "no pin-access open deck matches '$pattern'"}
     set seen {}
-    foreach open [lsort [glob -nocomplain [file join [ircap::root] cells $cells access *_open.pex.spice]]] {
-        if {![regexp {^(.*)__(.*)_open\.pex\.spice$} [file tail $open] -> cell pin]} continue
+    foreach open $opens {
+        if {![regexp {^(.*)__(.*)_open\.pex\.spice$} [file tail $open] -> cell pin]} {
+            ircap::fail cref "'$open' is not named CELL__PIN_open.pex.spice"
+        }
         set rc [file join [file dirname $open] ${cell}__${pin}_dut.rc.spice]
-        if {![file exists $rc]} continue
+        if {![file exists $rc]} {ircap::fail cref "route $cell/$pin: no RC deck '$rc' beside '[file tail $open]'"}
         set c [ircap::netlist::net_cap $open ${pin}_PAD]
+        if {$c <= 0} {ircap::fail cref "route $cell/$pin: '$open' has no capacitance on ${pin}_PAD"}
         set r 0.0
+        set nr 0
         foreach line [split [ircap::read_file $rc] \n] {
             if {[regexp -nocase {^\s*R\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]
                 && ($a eq "${pin}_PAD" || $b eq "${pin}_PAD")} {
                 set r [expr {$r + [ircap::spice_number $v]}]
+                incr nr
             }
         }
+        if {!$nr} {ircap::fail cref "route $cell/$pin: '$rc' has no resistor on ${pin}_PAD"}
         set key [format "%.3f/%.2f" [expr {$c / [ircap::units::cap ff]}] $r]
         dict lappend seen $key [list [regsub {^.*__} $cell ""] $pin $c $r]
     }

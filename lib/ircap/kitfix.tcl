@@ -58,9 +58,16 @@ proc ircap::kitfix::patches_models {info} {
 
 # ngspice's internal breakdown voltage of a diode card's parameters (dict,
 # lower-case names, SI values), at the card's tnom; "" when it sets no
-# breakdown.  As ngspice's diotemp.c: BV - NBV*Vt*ln(1 + IBV/IS).
-proc ircap::kitfix::internal_bv {p} {
+# breakdown.  As ngspice's diotemp.c: BV - NBV*Vt*ln(1 + IBV/IS).  A
+# parameter it needs that is an expression is an error naming the card
+# (name): the repair cannot tell whether the card needs it.
+proc ircap::kitfix::internal_bv {p {name ""}} {
     if {![dict exists $p bv]} {return ""}
+    foreach k {bv is ibv nbv tnom} {
+        if {[dict exists $p $k] && ![string is double -strict [dict get $p $k]]} {
+            ircap::fail kitfix "diode card '$name': $k = [dict get $p $k] is an expression ircap does not evaluate: the diode_breakdown repair cannot tell its internal breakdown voltage"
+        }
+    }
     set is [expr {[dict exists $p is] ? [dict get $p is] : 1e-14}]
     set ibv [expr {[dict exists $p ibv] ? [dict get $p ibv] : 1e-3}]
     set nbv [expr {[dict exists $p nbv] ? [dict get $p nbv] : 1.0}]
@@ -69,14 +76,23 @@ proc ircap::kitfix::internal_bv {p} {
     return [expr {[dict get $p bv] - $nbv * $vt * log(1.0 + $ibv / $is)}]
 }
 
-# The parameters of a .model card of type D: a dict (lower-case names).
+# The parameters of a .model card of type D: a dict (lower-case names, SI
+# values; an expression, '...' or {...}, kept as its text, which ngspice
+# evaluates: a kit's schottky card has one).  A value that is neither a
+# number nor an expression (1.2.3, foo) is an error naming the card and the
+# parameter: a dropped bv or is would decide the repair on the defaults.
 proc ircap::kitfix::diode_params {card} {
     set p {}
-    regsub -all {\n\s*\+} $card " " t
-    if {![regexp -nocase {^\s*\.model\s+\S+\s+d\y(.*)$} $t -> body]} {return ""}
-    set body [string map {( " " ) " "} $body]
-    foreach {- k v} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([^\s()=]+)} $body] {
-        if {[catch {ircap::spice_number $v} x]} continue
+    # comment lines between a card's '+' lines hold no parameters
+    set lines [lmap l [split $card \n] {expr {[regexp {^\s*\*} $l] ? [continue] : $l}}]
+    regsub -all {\n\s*\+} [join $lines \n] " " t
+    if {![regexp -nocase {^\s*\.model\s+(\S+)\s+d\y(.*)$} $t -> name body]} {return ""}
+    foreach {- k v} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*('[^']*'|\{[^\}]*\}|[^\s()=]+)} $body] {
+        set x $v
+        if {[string index $v 0] ni {' \{}} {
+            set x [ircap::models::number $v]
+            if {$x eq ""} {ircap::fail kitfix "diode card '$name': $k = '$v' is not a number"}
+        }
         dict set p [string tolower $k] $x
     }
     return $p
@@ -89,7 +105,7 @@ proc ircap::kitfix::patch {body info} {
     if {![patches_models $info]} {return $body}
     if {![regexp -nocase {^\s*\.model\s+(\S+)\s+d\y} $body -> name]} {return $body}
     set p [diode_params $body]
-    set xbv [internal_bv $p]
+    set xbv [internal_bv $p $name]
     if {$xbv eq "" || $xbv > 0} {return $body}
     set out $body
     foreach k {bv ibv nbv} {

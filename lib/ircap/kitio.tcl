@@ -297,3 +297,17 @@ proc ircap::kitio::synthetic {arcs} {
     }
     return $out
 }
+
+# The verdict on the kit's run as shipped (set_kit -fixes off, report_kit_io
+# section 1): code and result as results::expected_failure gave them on
+# char_pincap.  The repairs exist because that run fails; its cause (the
+# error, or the first failed row's message) is what the report prints.  A
+# run with no failure is an error: the report would otherwise print a
+# repair that nothing shows to be needed.
+proc ircap::kitio::shipped_verdict {code result what} {
+    if {$code} {return $result}
+    foreach r $result {
+        if {[dict exists $r status] && [dict get $r status] ne "ok"} {return [dict get $r message]}
+    }
+    ircap::fail report_kit_io "$what as shipped (set_kit -fixes off) ran without an error (every one of its [llength $result] rows ok): the kit repairs' cause did not show"
+}

@@ -23,13 +23,15 @@
 namespace eval ircap::models {
     variable index   ;# key "file section" -> index dict, in memory
     array set index {}
-    variable format 2   ;# bump when the cached index's shape changes
+    # bump when the cached index's shape or its reading changes (3: a scale
+    # that does not parse is an error, no longer 1)
+    variable format 3
 }
 
 # --- reading the kit's section
 
-# Logical lines of a text: {first-line-number text} with '+' continuation
-# lines joined, the original lines kept for writing back.
+# Logical lines of a text: {text raw}, text with '+' continuation lines
+# joined, raw the original lines kept for writing back.
 proc ircap::models::logical_lines {text} {
     set out {}
     set cur ""
@@ -118,7 +120,7 @@ proc ircap::models::section_lines {file section} {
 
 # Walk logical lines into statements; appends to the caller's `stmts` and
 # records every visited file in `files`.
-proc ircap::models::walk {lines from search stmts_var files_var} {
+proc ircap::models::walk {lines from search stmts_var files_var section} {
     upvar 1 $stmts_var stmts
     upvar 1 $files_var files
     set n [llength $lines]
@@ -132,13 +134,13 @@ proc ircap::models::walk {lines from search stmts_var files_var} {
             .include - .inc {
                 set f [resolve [lindex $words 1] $from $search]
                 dict set files $f [file_key $f]
-                walk [logical_lines [ircap::read_file $f]] $f $search stmts files
+                walk [logical_lines [ircap::read_file $f]] $f $search stmts files $section
             }
             .lib {
                 if {[llength $words] >= 3} {
                     set f [resolve [lindex $words 1] $from $search]
                     dict set files $f [file_key $f]
-                    walk [section_lines $f [lindex $words 2]] $f $search stmts files
+                    walk [section_lines $f [lindex $words 2]] $f $search stmts files [lindex $words 2]
                 } else {
                     # a section definition in a file included whole: not
                     # selected, so skipped to its .endl
@@ -161,9 +163,36 @@ proc ircap::models::walk {lines from search stmts_var files_var} {
                 lappend stmts [list device [string tolower [lindex $words 1]] $raw]
             }
             .endl - .end {}
-            default {lappend stmts [list global "" $raw]}
+            default {
+                # read here, where the file is known, so that a scale that
+                # does not parse names its file and section
+                scale_of $t $from $section
+                lappend stmts [list global "" $raw]
+            }
         }
     }
+}
+
+# The value of a statement's .option scale (SI), "" when it sets none.  A
+# value that is not a positive finite SPICE number is an error naming the
+# file, the section and the value: instance sizes are scaled by it before
+# ngspice picks a bin, so a scale taken as 1 would keep the wrong bins.
+proc ircap::models::scale_of {t from section} {
+    if {![regexp -nocase {^\s*\.options?\M.*\mscale\s*=\s*(\S+)} $t -> v]} {return ""}
+    set x [number $v]
+    if {$x eq "" || $x <= 0} {
+        ircap::fail kit "$from, section '$section': .option scale '$v' is not a positive SPICE number (in '[string trim $t]')"
+    }
+    return $x
+}
+
+# A number of a kit's model text: SI, or "" when it is not a finite SPICE
+# number (a word, '1.2.3', '1u0x', NaN, Inf); a unit name may follow the
+# scale, as SPICE ignores it (units::user_value).
+proc ircap::models::number {v} {
+    if {[catch {ircap::units::user_value $v} x] || $x eq "" || ![string is double -strict $x]
+        || $x != $x || abs($x) == Inf} {return ""}
+    return $x
 }
 
 proc ircap::models::file_key {f} {
@@ -186,7 +215,7 @@ proc ircap::models::build {file section search} {
     variable format
     set stmts {}
     set files [dict create [file normalize $file] [file_key $file]]
-    walk [section_lines $file $section] $file $search stmts files
+    walk [section_lines $file $section] $file $search stmts files $section
     set defs {}
     set k 0
     foreach s $stmts {
@@ -211,14 +240,14 @@ proc ircap::models::build {file section search} {
         }
         incr k
     }
-    # the section's .option scale: instance sizes are scaled by it before
-    # ngspice picks a bin
+    # the section's .option scale (walk refused one that does not parse):
+    # instance sizes are scaled by it before ngspice picks a bin
     set scale 1.0
     foreach st $stmts {
         lassign $st kind name text
-        if {$kind eq "global" && [regexp -nocase {^\s*\.options?\M.*\mscale\s*=\s*(\S+)} $text -> v]} {
-            catch {set scale [ircap::spice_number $v]}
-        }
+        if {$kind ne "global"} continue
+        set s [scale_of [lindex [logical_lines $text] 0 0] $file $section]
+        if {$s ne ""} {set scale $s}
     }
     return [dict create format $format files $files stmts $stmts defs $defs deps $deps scale $scale]
 }

@@ -43,12 +43,16 @@ proc ircap::timing::wire {path {view extracted}} {
     }
     set far W; set r 0.0
     dict for {n d} $dist {if {$d > $r} {set r $d; set far $n}}
-    set cnet [ircap::netlist::net_cap $pex [dict get $path net]]
+    set cnet [ircap::netlist::net_cap $pex [dict get $path net] 1]
     set ccells [expr {[ircap::netlist::net_cap [ircap::cell::netlist [dict get $path rx] $view] Y] \
         + [ircap::netlist::net_cap [ircap::cell::netlist [dict get $path load] $view] A]}]
-    set len ""
+    # the route's length comes with its layout (cells/gen/path_wire.tcl):
+    # a report never prints a wire without it
     set drc [file join $dir path_wire.drc.txt]
-    if {[file exists $drc]} {regexp {length: ([0-9.]+) um} [ircap::read_file $drc] -> len}
+    if {![file exists $drc]} {ircap::fail wire "no $drc (the path wire's DRC and length, cells/gen/path_wire.tcl)"}
+    if {![regexp {length: ([0-9.]+) um} [ircap::read_file $drc] -> len]} {
+        ircap::fail wire "$drc: no 'length: N um' line"
+    }
     return [dict create r $r c [expr {$cnet - $ccells}] c_net $cnet c_cells $ccells far $far \
         length_um $len rc_file $rc pex_file $pex]
 }
