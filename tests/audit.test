@@ -179,6 +179,28 @@ test audit-3.1 {corrected Liberty: the unmeasured pin left as written and marked
         [format %.4g [expr {[dict get [ircap::liberty::pin $h fault_good A] rise_capacitance] * 1e15}]]
 } -result {1 1 6 2}
 
+# An arc finding as arcjudge gives it, for fault_good A->Y (the fixture's
+# one timing group): status, and its cell_rise table's status and message.
+proc arc_found {status tstatus {tmsg ""}} {
+    set t [dict create status $tstatus message $tmsg wrong 0 entries {} measured {} errs {} worst "" median "" at "" causes {}]
+    dict create cell fault_good out Y pin A type combinational group 1 lib_sense positive_unate \
+        meas_sense "(not measured)" sense_wrong 0 wrong 0 causes {} status $status \
+        tables [expr {$status eq "ok" || $status eq "error" ? [dict create cell_rise $t] : {}}]
+}
+test audit-3.2 {corrected Liberty: an arc ircap did not time is marked "not checked" in its timing group, and counted} -body {
+    set t [ircap::findings::corrected_text $fixlib {} [list [arc_found "not measured: cell 'x' is not defined" ok]]]
+    list [regexp {timing \(\) \{\n\s*/\* ircap: not checked, left as written: not measured: cell 'x' is not defined \*/} $t] \
+        [regexp {^/\* ircap audit[^\n]*0 of 0 pins measured and judged, 0 corrected; 1 pins or timing tables not measured} $t] \
+        [ircap::qa::failures {} [list [arc_found "not measured: cell 'x' is not defined" ok]]]
+} -result {1 1 {1 {fault_good A->Y combinational: not measured: cell 'x' is not defined}}}
+
+test audit-3.3 {corrected Liberty: a table whose runs failed is left as written, marked, and counted; its neighbours are not} -body {
+    set found [list [arc_found error error "p1: ngspice: singular matrix"]]
+    set t [ircap::findings::corrected_text $fixlib {} $found]
+    list [regexp {/\* ircap: not checked, left as written: not measured: p1: ngspice: singular matrix \*/ cell_rise \(d2x4\)} $t] \
+        [regexp -all {ircap: not checked, left as written} $t] [ircap::qa::failures {} $found]
+} -result {1 1 {1 {fault_good A->Y combinational cell_rise: not measured: p1: ngspice: singular matrix}}}
+
 # --- a script's exit status counts every failed row, not the last command's
 
 test audit-4.1 {a script whose first characterisation has failed rows and a later one succeeds exits 3} -constraints ngspice -body {
