@@ -108,6 +108,7 @@ Reports (each written by one command, figures printed by the script):
 | reports/timing_sg13_tt.txt (_ss, _ff) | `bin/ircap run scripts/report_timing.tcl -set sg13 -corner tt -out reports/timing_sg13_tt.txt` |
 | reports/cref_study_sg13.txt | `bin/ircap run scripts/cref_study.tcl -kit ihp-sg13g2 -out reports/cref_study_sg13.txt` |
 | reports/kit_io_sg13g2.txt, reports/findings_kit_io_typ.txt (the kit's own I/O pads against its I/O Liberty: pins, arcs, the audit, OpenSTA and a path; docs/KIT_IO.md) | `bin/ircap run scripts/report_kit_io.tcl` |
+| reports/audit_planted.txt (the audit as this README gives it, on copies of the I/O Liberty with a pin's rise_capacitance x3 and an arc's cell_rise/cell_fall exchanged, a stale CSV in build/results) | `bin/ircap run scripts/audit_planted.tcl` |
 
 See docs/DEVELOPING.md for how the layers fit.
 
