@@ -212,4 +212,17 @@ test receiver-3.3 {OpenSTA takes the capacitance range of the receiver library: 
     set out
 } -result {1 1 1}
 
+test receiver-4.1 {report_dcalc in processes of its own: ccs_ceff's crash on the kit's buf_1 pair recorded (not raised), dmp_ceff_elmore's delay read} -constraints sta -body {
+    set d [file join $::tmp dcalc]
+    file mkdir $d
+    set pair [file join $d dcalc_pair.v]
+    ircap::write_atomic $pair [ircap::deck::fill [ircap::deck::template dcalc_pair.v] \
+        [dict create MODULE dcalc_pair CELL sky130_fd_sc_hd__buf_1 IN A OUT X]]
+    set design [dict create title "kit pair" libs [list [ircap::kit::liberty_file sky130A tt]] verilog $pair \
+        module dcalc_pair annotate "" from u2/A to u2/X]
+    set r [ircap::receiver::dcalc_runs $design {ccs_ceff dmp_ceff_elmore} $d dcalc_pair]
+    list [dict get $r ccs_ceff crashed] [string match "child killed*" [dict get $r ccs_ceff line]] \
+        [dict get $r dmp_ceff_elmore crashed] [regexp {^Delay = 0\.0[0-9]+$} [dict get $r dmp_ceff_elmore line]]
+} -result {1 1 0 1}
+
 cleanupTests
