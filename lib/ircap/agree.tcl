@@ -70,8 +70,7 @@ proc ircap::agree::line {t a q cond {report ""}} {
         expr {$v eq "" ? [continue] : [list $n $v]}}]
     foreach h $have {
         lassign $h n v
-        # (a NaN fails the comparison by error: caught, refused alike)
-        if {![string is double -strict $v] || [catch {expr {$v > 0 && $v < Inf}} pos] || !$pos} {
+        if {![ircap::is_finite $v] || $v <= 0} {
             ircap::fail agree "method '$n': value '$v' F is not a positive capacitance, so no agreement can be stated"
         }
     }

@@ -420,10 +420,8 @@ proc ircap::arcfind::audit {libfile corner view cells jobs} {
     set undefined {}
     foreach a [library_arcs $h $cells] {
         if {[info exists ::ircap::cell::cells([dict get $a cell])]} {lappend arcs $a; continue}
-        lappend undefined [dict create cell [dict get $a cell] out [dict get $a out] pin [dict get $a pin] \
-            type [dict get $a type] group [dict get $a group] lib_sense [dict get $a sense] meas_sense "(not measured)" \
-            sense_wrong 0 tables {} wrong 0 causes {} \
-            status "not measured: cell '[dict get $a cell]' is not defined, so there is no netlist to time (define_cell)"]
+        lappend undefined [ircap::arcjudge::unmeasured $a \
+            "cell '[dict get $a cell]' is not defined, so there is no netlist to time (define_cell)"]
     }
     if {![llength $arcs]} {return $undefined}
     set extra [lmap p $delay_pcts {expr {$p / 100.0}}]

@@ -90,14 +90,11 @@ proc ircap::arcjudge::measured_sense {store a} {
 #    wrong causes {name ...} status}
 proc ircap::arcjudge::judge_arc {a store} {
     variable measured_types
+    if {[dict get $a type] ni $measured_types} {
+        return [unmeasured $a "ircap times combinational and three-state arcs only"]
+    }
     set f [dict create cell [dict get $a cell] out [dict get $a out] pin [dict get $a pin] type [dict get $a type] \
         group [dict get $a group] lib_sense [dict get $a sense] tables {} wrong 0 causes {} status ok]
-    if {[dict get $a type] ni $measured_types} {
-        dict set f status "not measured: ircap times combinational and three-state arcs only"
-        dict set f meas_sense "(not measured)"
-        dict set f sense_wrong 0
-        return $f
-    }
     set ms [measured_sense $store $a]
     dict set f meas_sense $ms
     dict set f sense_wrong [expr {$ms ne "(not measured)" && [dict get $a sense] ne $ms}]
@@ -127,6 +124,14 @@ proc ircap::arcjudge::judge_arc {a store} {
     set l [lmap {c kr} $best {list $c {*}$kr}]
     dict set f causes [lmap x [lsort -real -index 1 [lsort -real -index 2 $l]] {lindex $x 0}]
     return $f
+}
+
+# An arc judged without a measurement, and why: its status "not measured:
+# why", never ok (judge_arc's shape, no tables).
+proc ircap::arcjudge::unmeasured {a why} {
+    dict create cell [dict get $a cell] out [dict get $a out] pin [dict get $a pin] type [dict get $a type] \
+        group [dict get $a group] lib_sense [dict get $a sense] meas_sense "(not measured)" sense_wrong 0 \
+        tables {} wrong 0 causes {} status "not measured: $why"
 }
 
 # One table: {status message entries measured errs worst median at wrong

@@ -244,8 +244,7 @@ proc ircap::findings::audit {libfile rows corner view cells {source "the rows gi
             set base [dict create cell $cell pin $pin corner $corner netlist $view lib_capacitance $c lib_rise $lr lib_fall $lf]
             if {$dir ni {input inout}} {
                 set why [expr {$dir eq "" ? "the pin has no direction" : "direction '$dir' is not one of input, output, inout, internal"}]
-                set m [dict create rise "" fall "" held "" ac "" plain_rise "" plain_fall "" routed "" deembedded "" rin "" \
-                    states "" by_state {} held_settle "" qs "" qs_conduction "" agree ""]
+                set m [measured {} $cell $pin $corner $view]
                 set j [judge $lr $lf $m $why]
                 dict set j cause "not audited: $why"
                 dict set j evidence "not audited: $why"

@@ -90,7 +90,7 @@ proc ircap::kitfix::diode_params {card} {
     foreach {- k v} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*('[^']*'|\{[^\}]*\}|[^\s()=]+)} $body] {
         set x $v
         if {[string index $v 0] ni {' \{}} {
-            set x [ircap::models::number $v]
+            set x [ircap::units::user_value $v]
             if {$x eq ""} {ircap::fail kitfix "diode card '$name': $k = '$v' is not a number"}
         }
         dict set p [string tolower $k] $x

@@ -179,19 +179,11 @@ proc ircap::models::walk {lines from search stmts_var files_var section} {
 # ngspice picks a bin, so a scale taken as 1 would keep the wrong bins.
 proc ircap::models::scale_of {t from section} {
     if {![regexp -nocase {^\s*\.options?\M.*\mscale\s*=\s*(\S+)} $t -> v]} {return ""}
-    set x [number $v]
+    # (units::user_value: "" for a word, 1.2.3, 1u0x, NaN or Inf)
+    set x [ircap::units::user_value $v]
     if {$x eq "" || $x <= 0} {
         ircap::fail kit "$from, section '$section': .option scale '$v' is not a positive SPICE number (in '[string trim $t]')"
     }
-    return $x
-}
-
-# A number of a kit's model text: SI, or "" when it is not a finite SPICE
-# number (a word, '1.2.3', '1u0x', NaN, Inf); a unit name may follow the
-# scale, as SPICE ignores it (units::user_value).
-proc ircap::models::number {v} {
-    if {[catch {ircap::units::user_value $v} x] || $x eq "" || ![string is double -strict $x]
-        || $x != $x || abs($x) == Inf} {return ""}
     return $x
 }
 

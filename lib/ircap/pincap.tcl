@@ -256,9 +256,7 @@ ircap::define_cmd_args char_pincap {-cells list [-pins list] [-method tran|ac|qs
 proc ircap::char_pincap {args} {
     parse_key_args char_pincap args k {-cells -pins -method -netlists -corners -slew -slew_index
         -load -load_index -grid -states -when -output -bias -branch -jobs -csv -launcher} -required {-cells} \
-        -defaults [dict create -method tran -netlists extracted -corners [kit::current_corner] \
-        -slew_index [tran::default_slew_index] -load_index [tran::default_load_index] \
-        -states all -when "" -output switching -bias low -branch none -jobs [ngspice::cores] -csv "" -pins "" -launcher "" -grid ""]
+        -defaults [pincap::defaults]
     check_argc char_pincap $args 0
     set m [pincap::measure [pincap::check_opts [array get k]]]
     # -launcher write: the job list is written for the user's engine; the
@@ -347,6 +345,15 @@ proc ircap::pincap::measure {o} {
     foreach j $done {lappend rows {*}[ircap::${planner}::collect $j]}
     set nok [llength [lsearch -all -exact [lmap j $done {dict get $j status}] ok]]
     return [dict create rows $rows csv $csv jobs_ok $nok written ""]
+}
+
+# char_pincap's defaults (an audit that measures for itself starts from
+# them too: qa::measure).
+proc ircap::pincap::defaults {} {
+    dict create -method tran -netlists extracted -corners [ircap::kit::current_corner] \
+        -slew_index [ircap::tran::default_slew_index] -load_index [ircap::tran::default_load_index] \
+        -states all -when "" -output switching -bias low -branch none -jobs [ircap::ngspice::cores] -csv "" -pins "" \
+        -launcher "" -grid ""
 }
 
 # char_pincap's options checked, before anything is planned; -slew and

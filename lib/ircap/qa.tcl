@@ -299,9 +299,8 @@ proc ircap::qa::measure {lib cells corner view jobs} {
     if {[dict size $runs]} {ircap::progress "qa_compare: measuring [llength [lsort -unique [concat {*}[dict values $runs]]]] cells of [ircap::relpath $lib] at $corner ($what)"}
     dict for {run defined} $runs {
         lassign $run nls out
-        set o [ircap::pincap::check_opts [dict create -cells $defined -pins "" -method tran -netlists $nls \
-            -corners $corner -slew_index [ircap::tran::default_slew_index] -load_index [ircap::tran::default_load_index] \
-            -states all -when "" -output $out -bias low -branch none -jobs $jobs -csv $csv -launcher "" -grid ""]]
+        set o [ircap::pincap::check_opts [dict merge [ircap::pincap::defaults] [dict create -cells $defined \
+            -netlists $nls -corners $corner -output $out -jobs $jobs -csv $csv]]]
         lappend rows {*}[dict get [ircap::pincap::measure $o] rows]
     }
     if {[llength $rows]} {ircap::results::write $rows $csv qa_compare}

@@ -32,13 +32,7 @@ proc ircap::char_receiver {args} {
     check_output char_receiver -liberty [dict get $o -liberty]
     # a grid {slews loads} is checked now, not after char_timing has run
     set g [dict get $o -grid]
-    if {$g ni {timing index}} {
-        if {[catch {llength $g} n] || $n != 2} {fail char_receiver "-grid '$g' is neither timing, index nor {slews loads}"}
-        foreach key {-slews -loads} list $g kind {transition capacitance} {
-            check_nonempty char_receiver "-grid $key" $list
-            foreach x $list {check_quantity char_receiver "-grid $key" $x $kind}
-        }
-    }
+    if {$g ni {timing index}} {rgrid::grid_lists char_receiver $g "timing, index"}
     set corner [dict get $o -corner]
     set view [dict get $o -netlist]
     set jobs [dict get $o -jobs]

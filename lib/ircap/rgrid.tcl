@@ -43,14 +43,24 @@ proc ircap::rgrid::check_grid {o} {
     if {[dict get $o -method] ne "tran"} {ircap::fail char_pincap "-grid needs -method tran, not '[dict get $o -method]'"}
     if {[dict get $o -output] ne "switching"} {ircap::fail char_pincap "-grid loads the outputs: -output must be switching"}
     if {$g eq "index"} {return [dict merge $o {-slews {} -loads {}}]}
+    lassign [grid_lists char_pincap $g "'index'"] slews loads
+    return [dict merge $o [dict create -slews $slews -loads $loads]]
+}
+
+# A -grid {slews loads} as a user types it -> {slews loads} in SI, each
+# sorted and every value in the sane range of its kind; words: the other
+# forms the command takes, for the message when g is not two lists
+# (char_pincap and char_receiver both take it).
+proc ircap::rgrid::grid_lists {cmd g words} {
     if {[catch {llength $g} n] || $n != 2} {
-        ircap::fail char_pincap "-grid '$g' is neither 'index' nor {slews loads}"
+        ircap::fail $cmd "-grid '$g' is neither $words nor {slews loads}"
     }
+    set out {}
     foreach key {-slews -loads} list $g kind {transition capacitance} {
-        ircap::check_nonempty char_pincap $key $list
-        dict set o $key [lsort -real [lmap x $list {ircap::check_quantity char_pincap "-grid $key" $x $kind}]]
+        ircap::check_nonempty $cmd "-grid $key" $list
+        lappend out [lsort -real [lmap x $list {ircap::check_quantity $cmd "-grid $key" $x $kind}]]
     }
-    return $o
+    return $out
 }
 
 # Every job of a cell, corner and netlist: one per input transition.

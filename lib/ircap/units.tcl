@@ -35,13 +35,6 @@ namespace eval ircap::units {
     }
 }
 
-# The sane range of a kind of quantity: {lo hi}.
-proc ircap::units::range {kind} {
-    variable ranges
-    lassign [dict get $ranges $kind] lo - hi
-    return [list $lo $hi]
-}
-
 # Why an SI value v (typed as text) is outside the sane range of its kind,
 # or "" when it is inside: "20 s, outside the sane range of an input
 # transition, 0.1ps to 10us: write it with its unit, as 20p or 20ps".
