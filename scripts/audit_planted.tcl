@@ -4,7 +4,7 @@
 # one pin's rise_capacitance x3 and one arc's cell_rise and cell_fall
 # tables exchanged; with a stale results CSV left in build/results that
 # agrees with the faulted values (an audit that read it would pass them).
-# Two copies: the hand-written library (cells/, itself wrong on every pin
+# Two copies: the library of estimates (cells/, itself wrong on every pin
 # and table: reports/findings_iocells_tt.txt) and ircap's corrected one
 # (reports/, the same library with ircap's values), so the planted faults
 # are seen on a library that is otherwise right as well.
@@ -65,7 +65,7 @@ proc plant_stale {lib} {
 set out "audit_planted: the audit as the README gives it, on copies of the project's I/O Liberty with two deliberate faults\n"
 append out "(bin/ircap run scripts/audit_planted.tcl; every figure below printed by it)\n"
 append out "planted: $pcell/$ppin rise_capacitance x3; $acell $apin->$aout cell_rise and cell_fall exchanged\n"
-foreach {label base} [list "hand-written" [ircap::iocells::liberty] \
+foreach {label base} [list "estimated" [ircap::iocells::liberty] \
         "ircap-corrected" [file join [ircap::root] reports ircap_io__tt_025C_1v80.corrected.lib]] {
     set lib [plant $base planted_[string map {- _} $label].lib]
     set stale [plant_stale $lib]

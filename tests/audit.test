@@ -4,8 +4,8 @@
 # library); a pin with no ok measurement is a finding that counts as
 # failed, in the report, the corrected Liberty and `bin/ircap run`'s exit
 # status.  Cells: the ideal-element netlists of tests/cases (fault_good:
-# 2 fF on A; fault_shorted: every run fails) with the hand-written Liberty
-# tests/fixtures/audit_ideal.lib and models_ideal.lib, so every run is short.
+# 2 fF on A; fault_shorted: every run fails) with the Liberty written for
+# them, tests/fixtures/audit_ideal.lib and models_ideal.lib, so every run is short.
 source [file join [file dirname [info script]] common.tcl]
 
 set tmp [scratch audit]

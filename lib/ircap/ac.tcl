@@ -1,5 +1,7 @@
-# ac.tcl -- the small-signal method (RF two-port extraction, ../shared/refs:
-# thesis sections 1.5 and 2.4).  Port 1 is the input pin, port 2 the output,
+# ac.tcl -- the small-signal method (RF two-port extraction: the thesis
+# "Contribution to on-wafer characterization of millimeterwave FD-SOI MOS transistors",
+# sections 1.5 "Types of De-embedding" and 2.4 "Extraction of Small Signal
+# Equivalent Circuit").  Port 1 is the input pin, port 2 the output,
 # both held at DC; two excitations give the 2x2 Y matrix over frequency:
 #   Cgg = -1 / (omega * imag(1/Y11))      Rin = real(1/Y11)
 #   coupling to the output = -imag(Y12) / omega

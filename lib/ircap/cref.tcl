@@ -1,8 +1,10 @@
 # cref.tcl -- the 1.5 fF reference-capacitance study (issue 6, part 3):
 # how far open-short de-embedding recovers a known capacitor C_Ref from a
-# pad-and-line fixture, against frequency and fixture size (../shared/refs
-# 004, section II "LUMPED FIXTURE MODELLING"; equations: thesis 000,
-# section 1.5.1, deembed.tcl).
+# pad-and-line fixture, against frequency and fixture size (the paper
+# "Extending the Open-Short de-embedding frequency via metal-I on-wafer calibration approaches",
+# section II "LUMPED FIXTURE MODELLING"; equations: the thesis
+# "Contribution to on-wafer characterization of millimeterwave FD-SOI MOS transistors",
+# section 1.5.1 "Short-Open De-embedding", deembed.tcl).
 #
 # A fixture is a dict {id kind ...}:
 #   kind padline: pad (square, side padlen) then access line (linelen), both
@@ -16,7 +18,7 @@ namespace eval ircap::cref {
     variable cref 1.5e-15
     variable c0 299792458.0
     variable eta0 376.730313668
-    # substrate and line of the document's fixture (thesis 000, section 2.1:
+    # substrate and line of the document's fixture (the thesis, section 2.1:
     # line LB over the M1+M2 ground plane, 3.68 um apart, LB 2.11 um thick,
     # 50 ohm line 5.1 um wide, 15 um access line; section 2.2.2: 0.3 ohm
     # for 17 um of line).  The oxide's permittivity is not given: SiO2.
@@ -305,7 +307,7 @@ proc ircap::cref::read_data {path} {
 # computed as  Ydev = (Yshort - Yopen) inv(Yshort - Ydut) (Ydut - Yopen),
 # the same algebra without inverting Ydut - Yopen, which is singular when the
 # DUT has no path to ground (a series C_Ref; an empty port).
-# ircap::deembed::open_short (thesis 1.5.1, "Short-Open") is exact for the
+# ircap::deembed::open_short (the thesis, section 1.5.1, "Short-Open") is exact for the
 # other order, series outer and shunt inner.
 proc ircap::cref::open_then_short {ydut yopen yshort} {
     set a [ircap::cmath::sub2 $ydut $yopen]

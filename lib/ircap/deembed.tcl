@@ -1,12 +1,15 @@
 # deembed.tcl -- open-short de-embedding of a two-port fixture (the RF
-# device engineers' lumped model; ../shared/refs, thesis section 1.5.1):
+# device engineers' lumped model; the thesis
+# "Contribution to on-wafer characterization of millimeterwave FD-SOI MOS transistors",
+# section 1.5.1 "Short-Open De-embedding"):
 #   Z'dut  = Zdut  - Zshort
 #   Z'open = Zopen - Zshort
 #   Ydev   = inv(Z'dut) - inv(Z'open)
 # Subtracting the short's Z first removes a series element on the outer
 # (probe) side, then the open's Y a shunt element on the inner (DUT) side;
 # the formula is exact for that order only.  For a shunt pad outside a
-# series line (004's Fig. 1 b) the open comes first:
+# series line (the paper "Extending the Open-Short de-embedding frequency via metal-I on-wafer calibration approaches",
+# section II, Fig. 1 b) the open comes first:
 # ircap::cref::open_then_short (reports/cref_study.txt compares both).
 # Matrices are 2x2 complex lists {y11 y12 y21 y22} (cmath.tcl).
 
@@ -39,7 +42,7 @@ proc ircap::deembed::short_only {ydut yshort} {
 # its bias).  The fixture sits on port 1 only; port 2 (the cell's output,
 # held) has none.  The I/O cells' extraction puts the route's capacitance
 # on the pad node and its resistance between the pad and the cell: a
-# shunt outside a series element (004's Fig. 1 b), for which the open
+# shunt outside a series element (that paper's Fig. 1 b), for which the open
 # comes first (cref::open_then_short, for a port-1 fixture):
 #   Y1 = Ydut - [yopen 0; 0 0]
 #   Ydev = inv(inv(Y1) - [inv(yshort - yopen) 0; 0 0])

@@ -1,8 +1,10 @@
 # ircap I/O test cells
 
-Five small sky130 cells, hand-made for ircap's tests. They are the real test
-inputs: ircap measures their pin capacitance and audits the hand-written Liberty
-file `ircap_io__tt_025C_1v80.lib` against the measurement.
+Five small sky130 cells made for ircap's tests (`gen/` writes their netlists and
+draws their layouts). They are the real test inputs: ircap measures their pin
+capacitance and audits the Liberty file `ircap_io__tt_025C_1v80.lib`, whose values
+are estimates (gate area x Cox, a delay formula: its header says how), against the
+measurement.
 
 | cell | function | ports (sky130 order) |
 |---|---|---|
@@ -46,8 +48,9 @@ layouts, pin-access structures and tests all read it.
   `sky130_fd_sc_hd.spice`), so simulate it with `.option scale=1e-6`.
 * `<cell>/<cell>.mag`: the Magic layout, generated.
 * `<cell>/access/`: the extracted pin-access decks (see below).
-* `ircap_io__tt_025C_1v80.lib`: the hand-written Liberty file. Its header
-  conventions follow sky130_fd_sc_hd tt_025C_1v80.
+* `ircap_io__tt_025C_1v80.lib`: the Liberty file under audit, its values
+  estimates, not characterisation results. Its header conventions follow
+  sky130_fd_sc_hd tt_025C_1v80.
 * `gen/`: the generators.
   * `celldefs.tcl`: the cell data.
   * `netlist.tcl`: writes the netlists (tclsh).

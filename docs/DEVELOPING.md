@@ -116,7 +116,7 @@ and tests/cases/fake_ngspice), tests/signals.test (no ngspice left after a signa
 tests/tools.test (every external tool's run judged: stand-ins in tests/cases/fake_tools
 that crash, exit 1, write nothing), tests/cannotrun.test (a check whose input is removed
 or garbled fails), tests/audit.test (no verdict without a measurement: the audit's sources
-of rows, pins not measured, the exit status; the hand-written tests/fixtures/audit_ideal.lib).
+of rows, pins not measured, the exit status; the Liberty written for it, tests/fixtures/audit_ideal.lib).
 Method agreement on the I/O cells: tests/agree.test (sky130, and the SG13G2 receiver and buffer); the de-embedding's series step: tests/deembed.test. 
 The arc audit: tests/arcfind.test on tests/cases/arc_clean.lib and arc_faults.lib
 (one fault of every kind on the drivers x2, x4, x8, listed in arc_faults.txt), both
