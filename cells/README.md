@@ -136,9 +136,9 @@ Or step by step:
 `build.sh` also runs Netgen LVS for each cell, with the kit's
 `sky130A_setup.tcl`, into `build/cells/<cell>/comp.out`.
 
-`ircap_io__tt_025C_1v80.lib` is hand-written and no script regenerates it.
+`ircap_io__tt_025C_1v80.lib` is an input, not an output: no script regenerates it.
 
-## The Liberty file: hand estimates, not results
+## The Liberty file: estimates, not results
 
 The pin capacitances are gate area × Cox. They ignore the Miller effect,
 overlap and fringe capacitance, junctions and routing. Cox = 3.9·ε0 / TOXE,
@@ -149,7 +149,7 @@ with TOXE from the tt models:
 
 The arithmetic is in a comment beside each pin:
 
-| pin | hand estimate (fF) |
+| pin | estimate (fF) |
 |---|---|
 | rxhys_1/A | 4.072 |
 | tbuf_N/A | 1.308 |
