@@ -112,19 +112,10 @@ proc ircap::netlist::children {text} {
 # the cell alone leaves floating tied to the port the pad ring ties them to
 # (extract_fix).
 proc ircap::netlist::magic_extract {kit cell {mag ""} {library ""}} {
-    if {$mag eq "" && [ircap::kit::get $kit magdir $library] eq "" && [ircap::kit::get $kit gds $library] ne ""} {
-        set mag [gds_layout $kit $cell $library]
-    }
-    if {$mag eq ""} {set mag [file join [ircap::kit::path $kit magdir $library] $cell.mag]}
-    if {![file exists $mag]} {ircap::fail netlist "no layout '$mag' for cell '$cell'"}
+    set mag [layout_file $kit $cell $mag $library]
     set dir [ircap::build_dir netlists $kit extracted $cell]
     set out [ircap::build_dir netlists $kit extracted $cell.spice]
-    set head "* $cell: extracted by Magic from [file tail $mag], parasitic capacitances kept[postlayout_note $kit]"
-    # the library's own options are part of what the file is
-    foreach key {extract_opts extract_ties} {
-        set v [ircap::kit::get $kit $key $library]
-        if {$v ne ""} {append head "; $key [join $v {, }]"}
-    }
+    set head "* $cell: extracted by Magic from [file tail $mag], parasitic capacitances kept[postlayout_note $kit][options_note $kit $library]"
     if {[file exists $out] && [file mtime $out] >= [file mtime $mag]
             && [lindex [split [ircap::read_file $out] \n] 0] eq $head} {return $out}
     if {[auto_execok magic] eq ""} {ircap::fail netlist "magic is not on PATH; needed to extract '$cell'"}
@@ -149,6 +140,29 @@ proc ircap::netlist::magic_extract {kit cell {mag ""} {library ""}} {
     set nt [expr {[llength $notes] ? "[join $notes \n]\n" : ""}]
     ircap::write_atomic $out "$head\n$nt[postlayout $kit $t]\n"
     return $out
+}
+
+# The layout a cell is extracted from: mag, or the kit's (its Magic view,
+# or for a kit with GDS only the view gds_layout saves); a missing file is
+# an error naming it.
+proc ircap::netlist::layout_file {kit cell mag library} {
+    if {$mag eq "" && [ircap::kit::get $kit magdir $library] eq "" && [ircap::kit::get $kit gds $library] ne ""} {
+        set mag [gds_layout $kit $cell $library]
+    }
+    if {$mag eq ""} {set mag [file join [ircap::kit::path $kit magdir $library] $cell.mag]}
+    if {![file exists $mag]} {ircap::fail netlist "no layout '$mag' for cell '$cell'"}
+    return $mag
+}
+
+# The library's own extraction options, part of what an extracted file is
+# (its first line names them).
+proc ircap::netlist::options_note {kit library} {
+    set s ""
+    foreach key {extract_opts extract_ties} {
+        set v [ircap::kit::get $kit $key $library]
+        if {$v ne ""} {append s "; $key [join $v {, }]"}
+    }
+    return $s
 }
 
 # An extracted netlist with nets tied to ports (extract_fix's ties) as a
@@ -291,3 +305,4 @@ proc ircap::netlist::net_cap {file net {required 0}} {
     if {$required && !$n} {ircap::fail netlist "$file: no capacitor on net '$net'"}
     return $sum
 }
+
