@@ -245,7 +245,9 @@ proc ircap::define_pin {args} {
 
 proc ircap::cell::liberty_handle {file} {return [ircap::liberty::open $file]}
 
-# The netlist file of a view (plain | extracted), made on first use.
+# The netlist file of a view (plain | extracted | rc), made on first use:
+# the kit's netlist, Magic's extraction with capacitances, or with the
+# wires' resistance as well (netlist.tcl magic_extract_rc).
 proc ircap::cell::netlist {name view} {
     set c [get $name]
     if {[dict exists $c netlists $view]} {return [dict get $c netlists $view]}
@@ -253,7 +255,8 @@ proc ircap::cell::netlist {name view} {
     switch -- $view {
         plain {set f [ircap::netlist::kit_plain $kit [dict get $c subckt] [dict get $c library]]}
         extracted {set f [ircap::netlist::magic_extract $kit [dict get $c subckt] [dict get $c layout] [dict get $c library]]}
-        default {ircap::fail char_pincap "unknown netlist '$view', expected plain or extracted"}
+        rc {set f [ircap::netlist::magic_extract_rc $kit [dict get $c subckt] [dict get $c layout] [dict get $c library]]}
+        default {ircap::fail char_pincap "unknown netlist '$view', expected plain, extracted or rc"}
     }
     variable cells
     dict set cells($name) netlists $view $f
