@@ -499,7 +499,9 @@ proc ircap::netlist::rc_caps {text ref weights} {
     set nets [lsort -unique [concat [ports_of $ref] {*}[lmap e $rels {lindex $e 2}]]]
     set groups [rc_groups $els [ports_of $text] $nets $weights]
     set caps {}
-    foreach e $rels {
+    # in the order of their nets (Magic lists them in another each run), so
+    # that every run sums and writes the same file
+    foreach e [lsort -index 2 $rels] {
         lassign $e kind name ends value
         if {$kind ne "C"} continue
         set v [ircap::spice_number $value]
@@ -522,7 +524,7 @@ proc ircap::netlist::rc_caps {text ref weights} {
         if {![regexp -nocase {^\s*(c|\.ends\M)} $line]} {lappend lines $line}
     }
     set i 0
-    dict for {pair v} $caps {lappend lines "C[incr i] [join $pair] [format %.6g $v]"}
+    foreach pair [lsort [dict keys $caps]] {lappend lines "C[incr i] [join $pair] [format %.6g [dict get $caps $pair]]"}
     lappend lines .ends
     return [join $lines \n]
 }
