@@ -26,11 +26,16 @@
 #     cell_fall 1.64, 1.85, 1.94; rise_transition / fall_transition 3.30,
 #     2.36, 2.10.  A swapped edge or sense is thus 39 % off or more, x2 and
 #     x0.5 100 % and 50 %.
-# The bound, 10 %, is three times the largest gap and a quarter of the
-# nearest confusion.  The other sensitising state, A1 = 1 (A0 still
-# matters while S = 0), differs at point 1 by -21 % (cell_fall), +35 %
-# (cell_rise) and -13 % (rise_transition) from A1 = 0 (a copy of the deck
-# with A1 tied high), so the bound tells the states apart too.
+# The bound, 6 %, is a little under twice the largest gap (a difference
+# between two deterministic runs, not noise) and a sixth of the nearest
+# confusion.  It also tells apart what a looser bound lets through:
+#   ircap's input ramps 0.8 times as long (about what reading the input
+#     transition as 10-90 % gives): up to 9.9 % off (fall_transition at
+#     point 3), 8.9 % on cell_fall (a copy of ircap with tran::full_ramp
+#     changed; a 10 % bound passed it);
+#   the other sensitising state, A1 = 1 (A0 still matters while S = 0):
+#     at point 1 -21 % (cell_fall), +35 % (cell_rise), -13 %
+#     (rise_transition) from A1 = 0 (a copy of the deck with A1 tied high).
 source [file join [file dirname [info script]] common.tcl]
 set env(IRCAP_QUIET) 1
 
@@ -45,7 +50,7 @@ namespace eval indep {
     variable state {A1 0 S 0}
     # the deck's sense: A0's rising edge times Y's fall, its falling edge Y's rise
     variable deck_sense {rise fall fall rise}
-    variable bound 0.10
+    variable bound 0.06
 }
 
 # A result computed once for every test; a failure is kept and raised again.
