@@ -283,6 +283,21 @@ test indep-1.3 {the points are the kit's index points (1,1) (4,4) (6,6) of A0 ->
     indep::points
 } -result {{p1 2.30506e-11 1.13573e-15} {p2 2.82311e-10 1.33103e-14} {p3 1.5e-09 6.86745e-14}}
 
+test indep-1.4 {samples that carry their state: the deck's state A1=0 S=0 is taken, A1=1 left, whatever the fixture} -body {
+    set s {cell sky130_fd_sc_hd__mux2i_1 out Y pin A0 type combinational table cell_rise tag p1}
+    set samples [list [dict merge $s {fixture f2 state {A1 1 S 0} sense negative_unate value 2.0}] \
+        [dict merge $s {fixture f1 state {S 0 A1 0} sense negative_unate value 1.0}] \
+        [dict merge $s {pin A1 fixture f3 state {A0 0 S 1} sense negative_unate value 3.0}]]
+    set senses [list {fixture f2 state {A1 1 S 0} out Y pin A0 type combinational in_edge rise out_edge rise} \
+        {fixture f1 state {A1 0 S 0} out Y pin A0 type combinational in_edge rise out_edge fall}]
+    indep::pick $samples $senses {}
+} -result {values {{p1 cell_rise} 1.0} senses {{rise fall}} unate negative_unate}
+
+test indep-1.5 {samples without a state: a fixture of A0 -> Y in another state than the deck's is an error} -body {
+    set fx {{id f1 kind comb pin A0 out Y state {A1 1 S 0}}}
+    indep::pick {{fixture f1 cell c out Y pin A0 type combinational table cell_rise tag p1 value 1.0}} {} $fx
+} -returnCodes error -result {ircap measures A0 -> Y in the state A1=1 S=0; the deck holds A1=0 S=0}
+
 # ---------------------------------------------------------------- planted faults
 
 foreach tb $indep::tables {
