@@ -19,9 +19,10 @@
 #   the gap, ircap against the deck: at most 3.3 % (point 1's
 #     rise_transition, 71.8 ps against 74.2 ps; point 1's cell_rise
 #     -0.55 %, point 2's rise_transition -0.35 %, every other value within
-#     0.06 %).  ircap's A0 falls 0.54 ns after it rose at point 1, the
-#     deck's 15 ns after: a floating node of the cell leaks in between and
-#     Y's rise puts more charge back (the deck's comment);
+#     0.06 %).  At point 1 ircap's A0 starts falling 0.54 ns after its
+#     rise ends, the deck's 15 ns after: a floating node of the cell leaks
+#     in between and Y's rise puts more charge back (the deck's comment
+#     above its .tran);
 #   the quantities a fault would confuse, at each point: cell_rise /
 #     cell_fall 1.64, 1.85, 1.94; rise_transition / fall_transition 3.30,
 #     2.36, 2.10.  A swapped edge or sense is thus 39 % off or more, x2 and
