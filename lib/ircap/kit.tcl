@@ -38,6 +38,7 @@ namespace eval ircap::kit {
             netgen      sky130A/libs.tech/netgen/sky130A_setup.tcl
             power       {VPWR VPB KAPWR}
             ground      {VGND VNB}
+            disable_gates {convention current}
             corners {
                 tt {section tt liberty sky130_fd_sc_hd__tt_025C_1v80.lib}
                 ss {section ss liberty sky130_fd_sc_hd__ss_100C_1v60.lib}
