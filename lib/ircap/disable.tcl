@@ -23,14 +23,18 @@
 #                         of its value before the edge (sky130's hd
 #                         library: flat along the load, transitions written
 #                         as 0, the 1->Z delay negative at slow inputs).
-#                         Of the conventions measured at its 49 points on
-#                         ebufn_2 (the gate at half swing, at its threshold,
-#                         at 10 % of the swing; the released output's
-#                         current at 50/10/5 %; the output moving 2-50 %)
-#                         it is the one whose 1->Z delay falls through zero
-#                         as the kit's does: a gate cannot, ebufn's pull-up
-#                         is switched by TE_B itself, whose half swing is
-#                         the input threshold.  No net is named: both views.
+#                         Measured at its 49 points on ebufn_2 against the
+#                         gate at half swing, at its threshold and at 10 %
+#                         of the swing, the released output's current and
+#                         the output moving 2-50 % (docs/TIMING.md): a gate
+#                         cannot make the 1->Z delay, ebufn's pull-up is
+#                         switched by TE_B itself, whose half swing is the
+#                         input threshold; the held current is flat along
+#                         the load and goes negative at slow inputs, as the
+#                         kit's; 10 % is a characteriser's stated fraction,
+#                         and on Magic's extraction it gives the kit's 0->Z
+#                         within 5 % median at tt.  No net is named: both
+#                         views.
 #   {convention gate}     the driving gate's half swing, the gate found
 #                         in the netlist (driver_gates): both views.
 #

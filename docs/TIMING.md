@@ -84,6 +84,73 @@ in that case.
     1→Z delay through zero at slow TE_B edges (the pull-up weakens before
     TE_B reaches 50 %), where a relative interpolation error means
     nothing.
+* **The kit's disable convention** (lib/ircap/disable.tcl). A kit's
+  Liberty times the disable as its driver turning off, not as a released
+  output, and two kits do it two ways. Each library says which in its
+  `disable_gates` (kit.tcl); the arc audit stores these values under
+  `gate:head` beside ircap's and judges a kit under both
+  (`kitio::arc_compare`). A convention other than named gates applies to
+  the kit's own cells only (defined from a Liberty under `$PDK_ROOT`).
+  * sky130 hd, `{convention current}`: a second run per point and disable
+    fixture, up to the next input edge, with the output held at its pull
+    rail (the pull resistor made R_drive / 100, the load removed:
+    templates/disable_held.sp); the delay runs from the input threshold
+    to the current through that short falling to 10 % of its value at the
+    edge's start. The kit's ebufn_2 TE_B→Z tables are flat along the load
+    and the 1→Z delay goes negative at slow inputs (−61 ps at 1.5 ns, tt).
+    Measured at all 49 of the kit's points (tt, plain netlist; median and
+    worst |kit − ircap| over |ircap|, then in ps; 0→Z is cell_rise, 1→Z
+    cell_fall; the currents other than the row in bold read through 0 V
+    sources in series with the output devices, in an exploratory run; the
+    bold row is disable.tcl's):
+
+    | convention | 0→Z median, worst | 1→Z median, worst |
+    |---|---|---|
+    | released output through 50 % (ircap's) | 72 %, 98 % (195, 2077 ps) | 98 %, 149 % (720, 6566 ps) |
+    | driver's gate at half swing | 101 %, 250 % (37, 114 ps) | delay 0 (37, 104 ps) |
+    | gate at the device's BSIM4 vth (0.77 V n, vdd − 0.85 V p) | 76 %, 151 % (33, 96 ps) | 570 %, 8897 % (36, 167 ps) |
+    | gate at 0.4 V (n) / vdd − 0.4 V (p) | 51 %, 83 % (25, 57 ps) | 101 %, 715 % (33, 798 ps) |
+    | gate at 10 % of the swing from its end | 30 %, 60 % (19, 35 ps) | 101 %, 466 % (47, 1104 ps) |
+    | released output's current to 50 % | 66 %, 337 % (30, 123 ps) | 100 %, 1258 % (25, 188 ps) |
+    | released output's current to 10 % | 50 %, 98 % (106, 208 ps) | 95 %, 194 % (440, 835 ps) |
+    | held output's current to 50 % | 128 %, 7886 % (43, 162 ps) | 198 %, 834 % (70, 508 ps) |
+    | **held output's current to 10 %** | 56 %, 189 % (27, 104 ps) | 65 %, 655 % (20, 66 ps) |
+    | held output's current to 5 % | 31 %, 133 % (18, 91 ps) | 18 %, 604 % (5, 89 ps) |
+    | output moved 10 % of the swing | 35 %, 173 % (44, 355 ps) | 80 %, 217 % (114, 1172 ps) |
+
+    A gate convention cannot make the 1→Z delay: ebufn's pull-up is
+    switched by TE_B itself (the gate is the input, its half swing the
+    input threshold). The held output's current is flat along the load as
+    the kit's tables are, and its 1→Z goes negative at slow inputs as the
+    kit's does; of its fractions, 10 % is a characteriser's stated setting
+    ("output short circuit current < 10 %", a disable method beside a
+    disable transition of 0); 5 % fits the plain netlist closer (table)
+    and the extraction's 1→Z worse (22 ps median against 8, the stack's
+    currents read through 0 V sources). The kit's values look made with the
+    parasitics: on Magic's extraction the same convention is 4.8 % (3.8 ps)
+    median for 0→Z at tt, 17 % (26 ps) ss, 1.0 % (0.4 ps) ff; 1→Z 13, 27,
+    8 ps median (a relative error means little around zero), and its 1→Z
+    turns negative between the same slews as the kit's (282 and 651 ps).
+    At ss and ff on the plain netlist: 0→Z 72 % (66 ps) and 51 % (17 ps)
+    median, 1→Z 50 % (44 ps) and 50 % (11 ps).
+  * SG13G2's sg13g2_io, `{0 ngate 1 pgate}`: the driving gate's half
+    swing, the nets named, on the plain netlist only (its pads are
+    hierarchical: the drivers sit in sg13g2_Clamp_N2N2D/P2N2D, where the
+    topology below, which reads the top .subckt, does not look).
+  * `{convention gate}`: the half swing of the gate the netlist shows.
+  * The driver is found in the netlist, so that both views work
+    (`timing::driver_gates`): the series stack of nmos (pmos) from the
+    output to a supply, and of its gates the first the input switches
+    (the pin itself, or a net a device gated by it drives). On the nine
+    tri-state cells of sky130 hd tried (ebufn_1/2/4/8, einvn_0/1/8,
+    einvp_1/8) the plain netlist and Magic's extraction give the same
+    nets; a netlist with no transistor on the output is refused, saying
+    so.
+  * Transitions: sky130 writes them as a scalar 0 (no edge of its own),
+    sg13g2_io equal to its delays. Under this convention ircap writes the
+    delay, sg13g2_io's way: the audit judges a transition by its relative
+    error, which a reference of 0 makes 0/0, so sky130's 0 reads as 100 %
+    off until the judge compares a 0 against a 0 as equal.
 * **timing_sense** is measured, not read from the library:
   * combinational: the output's direction after each input edge (same
     direction: positive_unate, opposite: negative_unate, both: non_unate);
