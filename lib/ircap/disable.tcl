@@ -1,9 +1,9 @@
 # disable.tcl -- a second convention for the three_state_disable arc,
 # beside ircap's own (the released output pulled by a resistor through the
 # output threshold, timing.tcl): the time the output driver turns off, as
-# a kit's Liberty was made.  Two kits made it two ways (docs/TIMING.md,
-# "Disable convention"), each named by its library's disable_gates
-# (kit.tcl, read by kit_param):
+# a kit's Liberty was made.  The two kits made it two ways (docs/TIMING.md,
+# "The kit's disable convention"), each named by its library's
+# disable_gates (kit.tcl, read by kit_param):
 #
 #   {0 ngate 1 pgate}     the driving gate's half swing, the gate nets
 #                         named by the level they drive (SG13G2's
@@ -50,10 +50,10 @@ namespace eval ircap::timing {
     # the hold: the pull resistor made R_drive / 100 (1/1000 of the 10 x
     # R_drive pull) and the load removed: the output moves by about 1 % of
     # the swing, and the cell's own output capacitance delays the current
-    # through the short by its RC, 0.05-0.2 ps on ebufn_2 (R_drive / 1000
-    # moved no value by more than 0.22 ps and took twice as long: the
-    # stiffer node).  The load is removed for the same reason: at
-    # R_drive / 100 the kit's 128 fF made that RC 10 ps.
+    # through the short by its RC only (on ebufn_2, against R_drive / 1000,
+    # no value moved more than 0.22 ps, and the runs took half as long: the
+    # smaller resistor makes the node stiff).  The load is removed for the
+    # same reason: the kit's 128 fF behind R_drive / 100 is an RC of 10 ps.
     variable disable_hold 1e-3
 }
 
@@ -112,9 +112,13 @@ proc ircap::timing::driver_gates {cell view out pin} {
     if {$text eq ""} {ircap::fail timing "$file: no .subckt '[dict get $c subckt]'"}
     set ports [ircap::netlist::ports_of $text]
     set rails [lmap p $ports {expr {[ircap::cell::rail_of $c $p] ne "" ? $p : [continue]}}]
-    set g [stack_gates [mos_devices $text] $out $pin $ports $rails]
-    if {![dict size $g]} {
+    set devs [mos_devices $text]
+    if {![llength [lmap d $devs {expr {$out in [list [lindex $d 1] [lindex $d 3]] ? $d : [continue]}}]]} {
         ircap::fail timing "cell '$cell' ($view netlist $file): no transistor has its drain or source on the output '$out': no driver whose turning off a disable could time"
+    }
+    set g [stack_gates $devs $out $pin $ports $rails]
+    if {![dict size $g]} {
+        ircap::fail timing "cell '$cell' ($view netlist $file): no stack of transistors from the output '$out' to a supply has a gate that '$pin' switches"
     }
     return $g
 }
