@@ -368,6 +368,42 @@ proc corners_built {} {
 }
 proc not_built {what} {return "not built: $what"}
 
+# --- the shipped cells' timing arcs against the kit's tables (issue 27)
+
+# The gate lines of reports/timing_kit_sky130.txt whose item matches a
+# claims.tcl key pattern {kit cell arc corner view edge}: "corner view
+# edge X %" each; met when every one is within bound (a fraction).
+proc kit_arc {pat bound} {
+    set t [rpt timing_kit_sky130.txt]
+    if {$t eq ""} {return [none "reports/timing_kit_sky130.txt is missing"]}
+    set figs {}
+    set worst 0.0
+    foreach line [split $t \n] {
+        if {![regexp {^\s*gate timing_kit_\S+ (.+?)\s+([0-9.]+) %\s} $line -> key fig]} continue
+        set k [split $key /]
+        if {[llength $k] != [llength $pat]} continue
+        set hit 1
+        foreach p $pat v $k {if {![string match $p $v]} {set hit 0; break}}
+        if {!$hit} continue
+        lappend figs "[join [lrange $k 3 end]] $fig %"
+        set worst [expr {max($worst, $fig / 100.0)}]
+    }
+    if {![llength $figs]} {return [none "reports/timing_kit_sky130.txt has no gate line for [join $pat /]"]}
+    set txt "[join $figs {, }] (reports/timing_kit_sky130.txt)"
+    return [expr {$worst <= $bound ? [met $txt] : $txt}]
+}
+
+# The medians per table kind over the claimed tables, every corner and
+# netlist: "   CORNER VIEW N claimed tables: cell_rise X% ... (bound B %: met|MISSED)".
+proc kit_kinds {} {
+    set t [rpt timing_kit_sky130.txt]
+    set lines [regexp -all -inline -line {^\s+(?:tt|ss|ff)\s+(?:extracted|plain)\s+\d+ claimed tables:.*$} $t]
+    if {[llength $lines] != 6} {return [none "reports/timing_kit_sky130.txt has [llength $lines] of the 6 lines of medians per table kind"]}
+    set miss [lsearch -all -inline $lines *MISSED*]
+    set txt "[join [lmap l $lines {string trim $l}] {; }] (reports/timing_kit_sky130.txt)"
+    return [expr {[llength $miss] ? $txt : [met $txt]}]
+}
+
 # --- the rows beside claims.tcl's: {section issue what bound measure command}
 set rows {
     {"left out" 16 {receiver models: a pin's pin-based receiver_capacitance form, or every form, that misses the off-grid bound (char_receiver leaves it out)}
@@ -390,8 +426,10 @@ set rows {
         {5 %, no sweep refused} agree_sg13 {bin/ircap run scripts/report_iocells_sg13.tcl}}
     {"not met" 20 {sg13g2_io arcs at slow and fast on the kit's full index}
         {every index point} kitio_subgrid {bin/ircap run scripts/report_kit_io.tcl}}
-    {"not built" 27 {the shipped cells' timing arcs against the kit's tables (sky130_fd_sc_hd sample, tt/ss/ff, plain and extracted)}
-        {median 10 % extracted} {not_built "no arc of a shipped cell is timed against the kit"} {issue 27}}
+    {"gate" 27 {the shipped cells' timing arcs against the kit's tables (ebufn_2, mux2i_1, a2bb2o_1, fa_1, clkbuf_8), tt, extracted: every claimed edge in CI, the claimed arcs' Liberty read by OpenSTA and mapped by Yosys}
+        {median 10 % an edge} {passed {landing-5.1 landing-5.2 landing-5.3 landing-5.4} "every claimed edge within 10 %; the gate fails a copy past it; OpenSTA 0 warnings, Yosys maps the five cells"} {bash scripts/test}}
+    {"gate" 27 {the shipped cells' timing arcs against the kit's tables, tt/ss/ff, extracted and plain: the median per table kind over the claimed tables}
+        {median 10 % extracted, 25 % plain} kit_kinds {bin/ircap run scripts/report_timing_kit.tcl}}
     {"not built" 31 {the flip-flop's sequential arcs: rising_edge, setup_rising, hold_rising, min_pulse_width, and recovery/removal where a cell has them}
         {against the kit's tables} {not_built "char_timing times combinational and tri-state arcs only"} {issue 31}}
     {"not built" 32 {internal_power and leakage_power against the kit's tables}

@@ -8,7 +8,8 @@
 # Do a delay table's four values around (s, l) differ in sign (the delay
 # passes through zero inside the interval)?
 proc sign_change {r corner x} {
-    set a [ircap::timing::find_arc [dict get $r arcs] [dict get $x cell] $corner [dict get $x out] [dict get $x pin] [dict get $x type]]
+    set a [ircap::timing::find_arc [dict get $r arcs] [dict get $x cell] $corner [dict get $x out] [dict get $x pin] [dict get $x type] \
+        [dict get $x sense]]
     set i [lindex [ircap::timing::axis_pos [dict get $a index_1] [dict get $x slew]] 0]
     set j [lindex [ircap::timing::axis_pos [dict get $a index_2] [dict get $x load]] 0]
     set t [dict get $a tables [dict get $x table]]
@@ -41,11 +42,11 @@ proc offgrid_section {rows failed rounds nref r corner} {
     }
     append out [history_lines [dict get $r offgrid history]]
     set left {}
-    foreach l [dict get $r left_out] {dict set left [lmap k {cell corner out pin type table} {dict get $l $k}] $l}
+    foreach l [dict get $r left_out] {dict set left [lmap k {cell corner out pin type sense table} {dict get $l $k}] $l}
     append out [format "  %-18s %-24s %-16s %9s %9s  %s\n" cell arc table "worst" "at (ns, pF)" "direct ns, table - direct ps (, error against the floor where it exceeds |direct|)"]
     set wd 0.0; set wt 0.0; set ad 0.0; set at 0.0
     dict for {k x} [ircap::timing::table_worst $rows] {
-        lassign $k c - o p ty tb
+        lassign $k c - o p ty - tb
         set e [expr {abs([dict get $x judged])}]
         set gone [dict exists $left $k]
         if {[string match cell_* $tb]} {

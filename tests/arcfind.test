@@ -147,9 +147,10 @@ proc synth {tables} {
     set pts {{1e-11 1e-15} {1e-11 1e-13} {1e-9 1e-15} {1e-9 1e-13}}
     foreach tn $ircap::arcfind::tables {
         foreach p $pts v [dict get $tables $tn] {
-            dict set store head vals [list c Z A combinational $tn [ircap::arcfind::pkey {*}$p]] $v
+            dict set store head vals [list c Z A combinational $tn [ircap::arcfind::pkey {*}$p] positive_unate] $v
         }
     }
+    dict set store head senses_of {c Z A combinational} positive_unate
     return [list $a $store $pts]
 }
 proc judge_one {tables tn libvals {more {}}} {

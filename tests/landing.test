@@ -186,4 +186,81 @@ test landing-4.1 {SG13G2 I/O pad, tt/ss/ff, plain: the kit median against the ki
     dict get $g verdict
 } -result met
 
+# The shipped cells' timing arcs against the kit's own tables (issue 27):
+# the five cells at tt on the extracted netlists, at every point of the
+# kit's tables, every state of the side inputs kept and made one by
+# char_timing's side rule (the rule reports/timing_kit_sky130.txt chose by
+# measurement).  The gate judges each arc's edge (its delay table with its
+# transition table, the larger median |error|) against 10 %: a claimed
+# edge that misses or was not measured fails CI; an edge
+# lib/ircap/claims.tcl leaves out is reported with its figure.
+set tcells $ircap::shipped::timing_cells
+proc kit_found {} {
+    if {![info exists ::kit_tt]} {
+        ircap::shipped::define $::tcells
+        set lib [dict get [ircap::kit::corner_info sky130A tt] liberty]
+        set ::kit_tt [stage "kit arcs tt extracted" {ircap::kitarcs::measure $lib tt extracted $::tcells [ircap::ngspice::cores]}]
+    }
+    lassign $::kit_tt arcs store
+    set st [ircap::kitarcs::with_rule $store $ircap::timing::side_inputs]
+    return [list $arcs $st [ircap::kitarcs::judge $arcs $st]]
+}
+proc kit_gate {name items} {
+    set g [ircap::claims::gate $name 0.10 $items]
+    puts [join [dict get $g lines] \n]
+    return [dict get $g verdict]
+}
+test landing-5.1 {shipped cells' timing arcs, tt, extracted, every point of the kit's tables: every claimed edge's median within 10 %, and each table kind's median over the claimed tables} -constraints ngspice -body {
+    lassign [kit_found] arcs st found
+    set items [ircap::kitarcs::items sky130A $found tt extracted]
+    set rows [lmap r [ircap::kitarcs::rows $found] {
+        set e [expr {[string match *rise* [dict get $r table]] ? "rise" : "fall"}]
+        expr {[ircap::claims::left_out arc [list sky130A [dict get $r cell] [dict get $r arc] tt extracted $e]] ? [continue] : $r}
+    }]
+    set km [ircap::kitarcs::kind_medians $rows]
+    puts "landing-5.1: medians per table kind over the claimed tables: $km"
+    list [kit_gate landing-5.1 $items] [llength $items] [dict size $km] \
+        [llength [lmap m [dict values $km] {expr {$m ne "" && $m <= 0.10 ? [continue] : $m}}]]
+} -result {met 42 4 0}
+
+# The gate on a copy of the items: one claimed edge just past 10 % or not
+# measured fails; just inside passes; a left-out edge that meets fails.
+test landing-5.2 {the arc gate fails on a copy with one claimed edge at 10.01 % or unmeasured, passes at 9.99 %, fails on a left-out edge at 9.99 %} -constraints ngspice -body {
+    lassign [kit_found] arcs st found
+    set items [ircap::kitarcs::items sky130A $found tt extracted]
+    set ci [lsearch -exact [lmap it $items {ircap::claims::left_out arc [lindex $it 1]}] 0]
+    set li [lsearch -exact [lmap it $items {ircap::claims::left_out arc [lindex $it 1]}] 1]
+    set out {}
+    foreach v {0.1001 0.0999 ""} {
+        lappend out [dict get [ircap::claims::gate t 0.10 [lreplace $items $ci $ci [lreplace [lindex $items $ci] 2 2 $v]]] verdict]
+    }
+    if {$li >= 0} {
+        lappend out [dict get [ircap::claims::gate t 0.10 [lreplace $items $li $li [lreplace [lindex $items $li] 2 2 0.0999]]] verdict]
+    } else {lappend out missed}
+    set out
+} -result {missed met missed missed}
+
+# The Liberty of the claimed edges at the kit's indices, read by OpenSTA
+# with no warning, mapped by Yosys with every one of the five cells.
+test landing-5.3 {the claimed arcs' Liberty at the kit's points: OpenSTA reads it with no warning, Yosys maps a design with the five cells} -constraints {ngspice sta yosys} -body {
+    lassign [kit_found] arcs st found
+    set ca [ircap::kitarcs::claimed_arcs sky130A $arcs $found $st tt extracted]
+    set rows [stage "kit arcs pin caps" {char_pincap -cells $::tcells -corners tt -netlists extracted -method tran -csv $::csv}]
+    set f [file join $::tmp ircap_hd_timing__tt.lib]
+    ircap::kitarcs::write_library ircap_hd_timing__tt tt $ca $rows $f
+    lassign [ircap::tools::sta_read $f [file join $::tmp sta_hd]] log bad
+    lassign [ircap::kitarcs::yosys_map $f [file join $::tmp yosys_hd]] ylog ycells
+    list [llength $bad] [lsort [lmap {c n} $ycells {regsub {^sky130_fd_sc_hd__} $c ""}]]
+} -result {0 {a2bb2o_1 clkbuf_8 ebufn_2 fa_1 mux2i_1}}
+
+# char_timing's default side rule is the one the report chose by
+# measurement on the choice cells (a default typed otherwise fails).
+test landing-5.4 {char_timing's default side rule is the rule reports/timing_kit_sky130.txt chose on the kit} -body {
+    set t [ircap::read_file [file join [ircap::root] reports timing_kit_sky130.txt]]
+    if {![regexp {chosen on the choice cells, tt extracted: (\w+) \(char_timing -side_inputs} $t -> chosen]} {
+        error "reports/timing_kit_sky130.txt: no line naming the chosen side rule"
+    }
+    list $chosen [expr {$chosen eq $ircap::timing::side_inputs}]
+} -result [list $ircap::timing::side_inputs 1]
+
 cleanupTests

@@ -83,11 +83,11 @@ test timing-1.7 {refinement splits the axis a table bends along; a delay through
     set out
 } -result {1 2 {1 2} {200.000 2.500 0 0.025} {0.000 2.500 0 2.500}}
 
-# rows of an off-grid check of one cell's arcs: {cell corner out pin type table judged}
+# rows of an off-grid check of one cell's arcs: {cell corner out pin type sense table judged}
 proc ::og_rows {spec} {
     lmap x $spec {
         lassign $x type table judged
-        dict create cell c corner tt out Z pin TE_B type $type table $table judged $judged
+        dict create cell c corner tt out Z pin TE_B type $type sense negative_unate table $table judged $judged
     }
 }
 
@@ -99,8 +99,8 @@ test timing-1.9 {a table beyond the bound leaves the Liberty with the other tabl
     set left [ircap::timing::leave_out $rows]
     set out [lmap l $left {list [dict get $l type] [dict get $l table] [dict get $l worst] [dict get $l by]}]
     set tb [dict create cell_rise 1 cell_fall 1 rise_transition 1 fall_transition 1]
-    set arcs [list [dict create cell c corner tt out Z pin TE_B type three_state_enable tables $tb] \
-        [dict create cell c corner tt out Z pin TE_B type three_state_disable tables $tb]]
+    set arcs [list [dict create cell c corner tt out Z pin TE_B type three_state_enable sense negative_unate tables $tb] \
+        [dict create cell c corner tt out Z pin TE_B type three_state_disable sense negative_unate tables $tb]]
     lappend out [lmap a [ircap::timing::written_arcs $arcs $left] {list [dict get $a type] [dict keys [dict get $a tables]]}]
     lappend out [ircap::timing::left_text [lindex $left 0]] [ircap::timing::left_text [lindex $left 1]]
 } -result {{three_state_enable cell_rise -0.42 cell_rise} {three_state_enable rise_transition 0.03 cell_rise} {three_state_disable cell_rise 0.06 cell_rise} {three_state_disable rise_transition 0.01 cell_rise} {three_state_disable cell_fall 0.01 fall_transition} {three_state_disable fall_transition 0.07 fall_transition} {{three_state_enable {cell_fall fall_transition}}} {c TE_B->Z three_state_enable cell_rise: off-grid worst 42.00 % (bound 5 %)} {c TE_B->Z three_state_enable rise_transition: off-grid worst 3.00 % (bound 5 %), with cell_rise (its edge's other table)}}
@@ -277,7 +277,7 @@ test timing-2.10 {refinement: the middles a 2x2 grid misses become index points,
 test timing-2.11 {a table left out: the Liberty without its edge, a comment naming it, OpenSTA reads it without a word and times the other edge} -constraints {pdk ngspice sta} -body {
     set r [result]
     set c ircap_io__tbuf_4
-    set rows [list [dict create cell $c corner tt out Z pin TE_B type three_state_enable table cell_rise judged -0.42]]
+    set rows [list [dict create cell $c corner tt out Z pin TE_B type three_state_enable sense negative_unate table cell_rise judged -0.42]]
     set v [file join $::tmp leftout]
     file mkdir $v
     ircap::write_atomic [file join $v t.v] "module top (a, te_b, z);\n  input a, te_b;\n  output z;\n  $c u1 (.A(a), .TE_B(te_b), .Z(z));\nendmodule\n"

@@ -59,7 +59,11 @@ proc ircap::arcfind::library_arcs {h cells} {
             }
         }
     }
-    return $out
+    # each group's siblings' senses (a non-unate input written as one
+    # group a sense: arcjudge::judge_arc judges the pin's senses together)
+    set by {}
+    foreach a $out {dict lappend by [lmap x {cell out pin type} {dict get $a $x}] [dict get $a sense]}
+    return [lmap a $out {dict set a pin_senses [dict get $by [lmap x {cell out pin type} {dict get $a $x}]]}]
 }
 
 # The role of a template variable: slew or load (the only two ircap times).
@@ -253,6 +257,7 @@ proc ircap::arcfind::measure {reqs view jobs {store {}}} {
         set size [expr {([llength $pts] + $n - 1) / $n}]
         set cond [dict get $r cond]
         set opts [dict create header [dict get $r header] extra_levels [dict get $r extra]]
+        if {[opt $r side ""] ne ""} {dict set opts side [dict get $r side]}
         set out [opt $r out ""]
         if {$out ne ""} {dict set opts outs [list $out]}
         if {[llength [opt $r arcs {}]]} {dict set opts arcs [dict get $r arcs]}
@@ -358,8 +363,7 @@ proc ircap::arcfind::keep {store j} {
     lassign [ircap::timing::gate_samples $j] gs ges
     foreach s $gs {
         lassign [lindex $pts [expr {[dict get $s tag] - 1}]] sl ld
-        dict set store gate:[dict get $r cond] vals [list [dict get $s cell] [dict get $s out] [dict get $s pin] \
-            [dict get $s type] [dict get $s table] [pkey $sl $ld]] [dict get $s value]
+        dict set store gate:[dict get $r cond] vals [vkey $s [pkey $sl $ld]] [dict get $s value]
     }
     foreach e $ges {
         lassign [lindex $pts [expr {[dict get $e tag] - 1}]] sl ld
@@ -372,11 +376,22 @@ proc ircap::arcfind::keep {store j} {
         lappend views delay:[format %g [expr {100 * $f}]] $t2
     }
     foreach {cond t} $views {
-        lassign [ircap::timing::collect [dict set j th $t]] samples senses errors
-        foreach s $samples {
+        lassign [ircap::timing::collect [dict set j th $t] 1] raw senses errors
+        # each state's value kept (the side-input study of a report), the
+        # states' values made one by the job's side rule
+        foreach s $raw {
             lassign [lindex $pts [expr {[dict get $s tag] - 1}]] sl ld
-            dict set store $cond vals [list [dict get $s cell] [dict get $s out] [dict get $s pin] \
-                [dict get $s type] [dict get $s table] [pkey $sl $ld]] [dict get $s value]
+            set k [vkey $s [pkey $sl $ld]]
+            set had [expr {[dict exists $store $cond states $k] ? [dict get $store $cond states $k] : {}}]
+            dict set store $cond states $k [linsert $had end [list [dict get $s state] [dict get $s value]]]
+        }
+        foreach s [ircap::timing::side_reduce $raw [dict get $j side]] {
+            lassign [lindex $pts [expr {[dict get $s tag] - 1}]] sl ld
+            set k [vkey $s [pkey $sl $ld]]
+            dict set store $cond vals $k [dict get $s value]
+            set ak [lrange $k 0 3]
+            set had [expr {[dict exists $store $cond senses_of $ak] ? [dict get $store $cond senses_of $ak] : {}}]
+            if {[lindex $k 6] ni $had} {dict set store $cond senses_of $ak [lsort [concat $had [list [lindex $k 6]]]]}
         }
         foreach e $errors {
             lassign [lindex $pts [expr {[dict get $e tag] - 1}]] sl ld
@@ -390,12 +405,38 @@ proc ircap::arcfind::keep {store j} {
     return $store
 }
 
+# A store's key of a sample at a point: {cell out pin type table point
+# sense} (sense "" where the sample has none: the gate convention's).
+proc ircap::arcfind::vkey {s pk} {
+    list [dict get $s cell] [dict get $s out] [dict get $s pin] [dict get $s type] [dict get $s table] $pk \
+        [opt $s sense ""]
+}
+
+# The senses a store's values of an arc's table come under: the library's
+# where it was measured; both of a non_unate group (the larger value
+# taken, value); the one measured where that is all there is (a sense
+# the library has wrong is judged by arcjudge::measured_sense, the
+# values are still compared); "" (a value with no sense).
+proc ircap::arcfind::senses_for {store cond a} {
+    set ak [lmap x {cell out pin type} {dict get $a $x}]
+    set ms [expr {[dict exists $store $cond senses_of $ak] ? [dict get $store $cond senses_of $ak] : {}}]
+    set ls [dict get $a sense]
+    if {$ls in $ms} {return [list $ls]}
+    if {$ls eq "non_unate" && [llength $ms] == 2} {return $ms}
+    if {[llength $ms] == 1} {return $ms}
+    return {""}
+}
+
 # The measured value of a table name at a point under a condition, or
 # {} with the reason as the second element when there is none.
 proc ircap::arcfind::value {store cond a tn s l} {
     set pk [pkey $s $l]
-    set k [list [dict get $a cell] [dict get $a out] [dict get $a pin] [dict get $a type] $tn $pk]
-    if {[dict exists $store $cond vals $k]} {return [list [dict get $store $cond vals $k] ""]}
+    set vs {}
+    foreach sn [senses_for $store $cond $a] {
+        set k [list [dict get $a cell] [dict get $a out] [dict get $a pin] [dict get $a type] $tn $pk $sn]
+        if {[dict exists $store $cond vals $k]} {lappend vs [dict get $store $cond vals $k]}
+    }
+    if {[llength $vs]} {return [list [tcl::mathfunc::max {*}$vs] ""]}
     set ek [list [dict get $a cell] [dict get $a pin] $pk]
     if {[dict exists $store $cond errs $ek]} {return [list "" [dict get $store $cond errs $ek]]}
     return [list "" "not measured under $cond"]

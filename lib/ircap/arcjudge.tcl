@@ -16,8 +16,10 @@
 #   time added              a delay table that is ircap's plus one time at
 #                           every point (added);
 #   disable convention      a three_state_disable table fits the driver
-#                           turning off (its gate at half swing), not the
-#                           released output (disable.tcl);
+#                           turning off (the kit's convention of the
+#                           cell's library: its gate at half swing, or its
+#                           held current down to 10 %), not the released
+#                           output (disable.tcl);
 #   value (no cause found)  none fits.
 # A table can carry several causes, most likely first: a unit error or a
 # swap is named by its rule even when the values are also off, and then
@@ -73,6 +75,10 @@ proc ircap::arcjudge::ref {store cond a tn entries} {
     lmap e $entries {lindex [ircap::arcfind::value $store $cond $a $tn [lindex $e 2] [lindex $e 3]] 0}
 }
 
+# The sense measured of an arc's input (non_unate where its states give
+# both), and whether the library has it wrong: the senses of the
+# library's groups of that input (one non_unate group, or one group a
+# sense) against the measured ones.  Returns {sense wrong}.
 proc ircap::arcjudge::measured_sense {store a} {
     set pieces {}
     if {[dict exists $store head senses]} {
@@ -82,7 +88,9 @@ proc ircap::arcjudge::measured_sense {store a} {
         }
     }
     set s [ircap::timing::sense_of [dict get $a type] $pieces]
-    return [expr {$s eq "" ? "(not measured)" : $s}]
+    if {$s eq ""} {return {"(not measured)" 0}}
+    set lib [expr {[dict exists $a pin_senses] ? [dict get $a pin_senses] : [list [dict get $a sense]]}]
+    return [list $s [expr {[ircap::timing::unate_set $lib] ne [ircap::timing::unate_set $s]}]]
 }
 
 # One arc: its sense and every table judged.  Returns
@@ -95,9 +103,9 @@ proc ircap::arcjudge::judge_arc {a store} {
     }
     set f [dict create cell [dict get $a cell] out [dict get $a out] pin [dict get $a pin] type [dict get $a type] \
         group [dict get $a group] lib_sense [dict get $a sense] tables {} wrong 0 causes {} status ok]
-    set ms [measured_sense $store $a]
+    lassign [measured_sense $store $a] ms wrong
     dict set f meas_sense $ms
-    dict set f sense_wrong [expr {$ms ne "(not measured)" && [dict get $a sense] ne $ms}]
+    dict set f sense_wrong $wrong
     set names {}
     if {[dict get $f sense_wrong]} {
         dict set f wrong 1
@@ -134,6 +142,14 @@ proc ircap::arcjudge::unmeasured {a why} {
         tables {} wrong 0 causes {} status "not measured: $why"
 }
 
+# The error of a library value against ircap's, (v - m) / |m|: a 0 against
+# a 0 agrees (a convention that writes a released output's transition as
+# 0, sky130's disable arcs); any other value against a 0 is infinitely off.
+proc ircap::arcjudge::rel {v m} {
+    if {$m == 0} {return [expr {$v == 0 ? 0.0 : "Inf"}]}
+    return [expr {($v - $m) / abs($m)}]
+}
+
 # One table: {status message entries measured errs worst median at wrong
 # causes {{name evidence resid} ...} unexplained ratio}.
 proc ircap::arcjudge::judge_table {a tn t store} {
@@ -154,7 +170,7 @@ proc ircap::arcjudge::judge_table {a tn t store} {
         }
         lappend M $m
     }
-    set errs [lmap v $vals m $M {expr {($v - $m) / abs($m)}}]
+    set errs [lmap v $vals m $M {rel $v $m}]
     set abs [lmap x $errs {expr {abs($x)}}]
     set w [ircap::maxabs $errs]
     set at [lindex $E [lsearch -exact -real $abs $w]]
@@ -323,13 +339,13 @@ proc ircap::arcjudge::fits {a tn t vals M store} {
             gate:* {
                 # only the disable arcs have values under gate:
                 if {$cond ne "gate:head"} continue
-                set how "input threshold to the driving gate's half swing, disable.tcl"
+                set how "the driver turning off as the cell's kit library times it, disable.tcl"
                 if {$d > $tv} {
-                    lappend out [list "disable convention" "lies nearer ircap's disable delay read at the driver's gate ($how; worst $w) than the released output (worst [pct [worst $vals $M]]): made as the driver turning off, the values off beside that" $d]
+                    lappend out [list "disable convention" "lies nearer ircap's disable delay read at the driver ($how; worst $w) than the released output (worst [pct [worst $vals $M]]): made as the driver turning off, the values off beside that" $d]
                     continue
                 }
                 set tr [expr {[kind $tn] eq "transition" ? "; the transition written as that delay" : ""}]
-                lappend out [list "disable convention" "matches ircap's disable delay read at the driver's gate ($how; worst $w), not the released output through the output threshold$tr" $d]
+                lappend out [list "disable convention" "matches ircap's disable delay read at the driver ($how; worst $w), not the released output through the output threshold$tr" $d]
             }
             load:* {
                 set how [expr {$cond eq "load:x1000" ? "1000x larger" : "1000x smaller"}]

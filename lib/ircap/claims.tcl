@@ -27,6 +27,9 @@ namespace eval ircap::claims {
     #   pin:    {kit library class}: one class of a library's pins
     #   cellpin: {kit cell pin}: one pin of one cell
     #   format: {name}: a Liberty group ircap can compute but does not write
+    #   arc:    {kit cell arc corner view edge}: one edge of a shipped cell's
+    #           timing arc (its delay table with its transition table)
+    #           against the kit's tables (kitarcs.tcl), arc "PIN->OUT TYPE SENSE"
     variable left_out {
         {view {sky130A sky130_fd_sc_hd * plain}
             {sky130 shipped cells, plain netlists (no wiring): pin capacitance median against the kit}

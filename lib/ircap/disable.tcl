@@ -40,8 +40,8 @@
 #
 # A convention other than named gates applies to the kit's own cells (a
 # Liberty under $PDK_ROOT); a user's cell is timed by ircap's only.  The
-# transition is written as the delay (sg13g2_io's way); sky130 writes 0,
-# which the judge cannot yet compare (a relative error over 0).
+# transition is written as the delay (sg13g2_io's way) or as 0 (sky130's,
+# gate_samples); the judge takes a 0 against a 0 as agreement.
 
 namespace eval ircap::timing {
     # the held output's current falling to this fraction of its value
@@ -231,11 +231,15 @@ proc ircap::timing::gate_samples {job} {
                 continue
             }
             set d [expr {[dict get $job values $n] - [t_in $e1 [dict get $job th]]}]
-            # driven 1 -> Z is Liberty's cell_fall, 0 -> Z its cell_rise
+            # driven 1 -> Z is Liberty's cell_fall, 0 -> Z its cell_rise;
+            # the transition as the library writes it: the delay (named
+            # gates, sg13g2_io) or 0 (the held current, sky130 hd: a
+            # released output has no edge of its own)
             set od [expr {[dict get $f driven] ? "fall" : "rise"}]
-            foreach tn [list cell_$od ${od}_transition] {
+            set tr [expr {[dict get [disable_convention [dict get $f cell]] how] eq "current" ? 0.0 : $d}]
+            foreach tn [list cell_$od ${od}_transition] v [list $d $tr] {
                 lappend samples [dict create fixture [dict get $f id] cell [dict get $f cell] out [dict get $f out] \
-                    pin [dict get $f pin] type three_state_disable table $tn value $d \
+                    pin [dict get $f pin] type three_state_disable table $tn value $v \
                     tag [dict get $pt tag] slew [dict get $pt slew] load [dict get $pt load]]
             }
         }

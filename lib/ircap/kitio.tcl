@@ -189,8 +189,8 @@ proc ircap::kitio::arc_compare {libfile corner view cells jobs {grid all}} {
 
 # The arcs judged under both disable conventions: {ircap found kit found}
 # (ircap: the released output through the output threshold; kit: the
-# driver's gate at half swing, transition written as the delay,
-# disable.tcl).
+# driver turning off as the kit's library times it, disable.tcl: sg13g2_io's
+# gate at half swing, its transition written as the delay).
 proc ircap::kitio::judge_both {arcs store} {
     set ks [kit_store $store]
     return [dict create ircap [lmap a $arcs {ircap::arcjudge::judge_arc $a $store}] \
@@ -206,7 +206,9 @@ proc ircap::kitio::kit_store {store} {
     set vals {}
     dict for {k v} [dict get $store head vals] {
         if {[lindex $k 3] ne "three_state_disable"} {dict set vals $k $v; continue}
-        if {[dict exists $gv $k]} {dict set vals $k [dict get $gv $k]}
+        # the gate's values have no sense of their own (arcfind::vkey)
+        set gk [lreplace $k 6 6 ""]
+        if {[dict exists $gv $gk]} {dict set vals $k [dict get $gv $gk]}
     }
     dict set store head vals $vals
     if {[dict exists $store gate:head errs]} {

@@ -71,6 +71,8 @@ proc ircap::timing::indices {name drive n1 n2 {pad_cmax ""}} {
 # ---------------------------------------------------------------- tables
 
 # Arcs with full tables from the samples of grid jobs: one dict per arc
+# and sense (a non-unate input, a mux's select, is two arcs, as Liberty
+# writes it: one timing group a sense)
 #   {cell corner out pin type sense index_1 index_2 tables {NAME rows} pieces}
 # A table with a missing point is an error for the arc (never filled).
 proc ircap::timing::assemble {cell corner ix samples senses errors} {
@@ -79,22 +81,24 @@ proc ircap::timing::assemble {cell corner ix samples senses errors} {
     set arcs {}
     set by {}
     foreach s $samples {
-        dict set by [list [dict get $s out] [dict get $s pin] [dict get $s type]] [dict get $s table] [dict get $s tag] [dict get $s value]
+        dict set by [lmap k {out pin type sense} {dict get $s $k}] [dict get $s table] [dict get $s tag] [dict get $s value]
     }
     set sp {}
-    foreach s $senses {dict lappend sp [list [dict get $s out] [dict get $s pin] [dict get $s type]] $s}
-    # every arc the cell has (so that an arc with no sample at all is seen)
+    foreach s $senses {dict lappend sp [lmap k {out pin type sense} {dict get $s $k}] $s}
+    # every arc the cell has (so that an arc with no sample at all is
+    # seen): each sense measured, else the function's
     set keys {}
     foreach a [cell_arcs $cell] {
-        if {[dict get $a kind] eq "comb"} {
-            lappend keys [list [dict get $a out] [dict get $a pin] combinational]
-        } else {
-            lappend keys [list [dict get $a out] [dict get $a pin] three_state_enable] \
-                [list [dict get $a out] [dict get $a pin] three_state_disable]
+        set types [expr {[dict get $a kind] eq "comb" ? "combinational" : {three_state_enable three_state_disable}}]
+        foreach type $types {
+            set k [list [dict get $a out] [dict get $a pin] $type]
+            set ss [lsort -unique [lmap x [dict keys $sp] {expr {[lrange $x 0 2] eq $k ? [lindex $x 3] : [continue]}}]]
+            if {![llength $ss]} {set ss [expr {$type eq "combinational" ? [lsort -unique [dict get $a senses]] : {""}}]}
+            foreach sn $ss {lappend keys [list {*}$k $sn]}
         }
     }
     foreach key $keys {
-        lassign $key out pin type
+        lassign $key out pin type sn
         set names {cell_rise cell_fall rise_transition fall_transition}
         set tables {}
         set missing {}
@@ -311,8 +315,9 @@ proc ircap::timing::library_name {kit corner} {
 
 # Compare the library's timing_sense of every arc of a cell with the
 # measured one.  measured: arcs as char_timing returns them (dicts with
-# cell out pin type sense).  Returns findings, one per disagreement or arc
-# missing on either side:
+# cell out pin type sense; a non-unate input one a sense).  An arc may be
+# one group a sense or one non_unate group, in either.  Returns findings,
+# one per disagreement or arc missing on either side:
 #   {cell pin related_pin timing_type library_sense measured_sense}
 proc ircap::timing::check_sense {lib cell measured} {
     set found {}
@@ -322,27 +327,37 @@ proc ircap::timing::check_sense {lib cell measured} {
         foreach t [dict get $p timing] {
             set ty [expr {[dict exists $t timing_type] ? [dict get $t timing_type] : "combinational"}]
             set ls [expr {[dict exists $t timing_sense] ? [dict get $t timing_sense] : ""}]
-            dict set have [list $pn [dict get $t related_pin] $ty] $ls
+            dict lappend have [list $pn [dict get $t related_pin] $ty] $ls
         }
     }
-    set seen {}
+    set meas {}
     foreach a $measured {
         if {[dict get $a cell] ne $cell} continue
-        set k [list [dict get $a out] [dict get $a pin] [dict get $a type]]
-        lappend seen $k
-        set ls [expr {[dict exists $have $k] ? [dict get $have $k] : "(none)"}]
-        if {$ls ne [dict get $a sense]} {
-            lappend found [dict create cell $cell pin [dict get $a out] related_pin [dict get $a pin] \
-                timing_type [dict get $a type] library_sense $ls measured_sense [dict get $a sense]]
-        }
+        dict lappend meas [list [dict get $a out] [dict get $a pin] [dict get $a type]] [dict get $a sense]
     }
-    dict for {k ls} $have {
-        if {$k in $seen} continue
+    dict for {k ms} $meas {
+        set ls [expr {[dict exists $have $k] ? [dict get $have $k] : {}}]
+        if {[unate_set $ls] eq [unate_set $ms]} continue
         lassign $k out pin ty
         lappend found [dict create cell $cell pin $out related_pin $pin timing_type $ty \
-            library_sense $ls measured_sense "(not measured)"]
+            library_sense [expr {[llength $ls] ? [join $ls /] : "(none)"}] measured_sense [join $ms /]]
+    }
+    dict for {k ls} $have {
+        if {[dict exists $meas $k]} continue
+        lassign $k out pin ty
+        lappend found [dict create cell $cell pin $out related_pin $pin timing_type $ty \
+            library_sense [join $ls /] measured_sense "(not measured)"]
     }
     return $found
+}
+
+# The unate senses a list of timing senses stands for (non_unate: both).
+proc ircap::timing::unate_set {senses} {
+    set out {}
+    foreach s $senses {
+        if {$s eq "non_unate"} {lappend out negative_unate positive_unate} else {lappend out $s}
+    }
+    return [lsort -unique $out]
 }
 
 # Input capacitances from char_pincap rows: {corner cell pin} -> {rise fall},

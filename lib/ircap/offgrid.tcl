@@ -86,7 +86,8 @@ proc ircap::timing::offgrid_check {result corner pts subdir jobs} {
         lassign [collect $j] samples senses errors
         lappend failed {*}$errors
         foreach s $samples {
-            set a [find_arc [dict get $result arcs] $cell $corner [dict get $s out] [dict get $s pin] [dict get $s type]]
+            set a [find_arc [dict get $result arcs] $cell $corner [dict get $s out] [dict get $s pin] [dict get $s type] \
+                [dict get $s sense]]
             set i1 [dict get $a index_1]; set i2 [dict get $a index_2]
             set rws [dict get $a tables [dict get $s table]]
             set x [dict get $s slew]; set y [dict get $s load]
@@ -94,7 +95,7 @@ proc ircap::timing::offgrid_check {result corner pts subdir jobs} {
             set dv [dict get $s value]
             set rel [expr {$dv != 0 ? ($tv - $dv) / $dv : ($tv == $dv ? 0.0 : 1e300)}]
             lappend rows [judge [dict create cell $cell corner $corner pin [dict get $s pin] out [dict get $s out] \
-                type [dict get $s type] table [dict get $s table] slew $x load $y table_value $tv direct $dv \
+                type [dict get $s type] sense [dict get $s sense] table [dict get $s table] slew $x load $y table_value $tv direct $dv \
                 slope [lookup_slope $i1 $i2 $rws $x $y] error $rel]]
         }
     }
@@ -124,14 +125,18 @@ proc ircap::timing::parts {jobs ncells} {
     expr {max(1, (2 * $jobs + $ncells - 1) / max(1, $ncells))}
 }
 
+# An arc's key: a non-unate input's two arcs differ by their sense.
 proc ircap::timing::arc_key {a} {
-    return [lmap k {cell corner out pin type} {dict get $a $k}]
+    return [lmap k {cell corner out pin type sense} {dict get $a $k}]
 }
 
-proc ircap::timing::find_arc {arcs cell corner out pin type} {
+# The arc of a cell's output, input and type (and sense, where given: a
+# non-unate input has one arc a sense).
+proc ircap::timing::find_arc {arcs cell corner out pin type {sense ""}} {
     foreach a $arcs {
         if {[dict get $a cell] eq $cell && [dict get $a corner] eq $corner && [dict get $a out] eq $out
-                && [dict get $a pin] eq $pin && [dict get $a type] eq $type} {return $a}
+                && [dict get $a pin] eq $pin && [dict get $a type] eq $type
+                && ($sense eq "" || [dict get $a sense] eq $sense)} {return $a}
     }
     ircap::fail char_timing "no arc $cell $pin->$out $type at $corner"
 }
@@ -179,7 +184,7 @@ proc ircap::timing::rel {diff base} {
 proc ircap::timing::table_worst {rows} {
     set worst {}
     foreach r $rows {
-        set k [lmap x {cell corner out pin type table} {dict get $r $x}]
+        set k [lmap x {cell corner out pin type sense table} {dict get $r $x}]
         if {![dict exists $worst $k] || abs([dict get $r judged]) > abs([dict get $worst $k judged])} {
             dict set worst $k $r
         }
@@ -208,7 +213,7 @@ proc ircap::timing::leave_out {rows} {
             set k2 [lreplace $k end end $t]
             if {[dict exists $out $k2] && [dict get $out $k2 by] eq $t} continue
             set d [dict create worst "" row {} by $tb]
-            foreach n {cell corner out pin type table} v $k2 {dict set d $n $v}
+            foreach n {cell corner out pin type sense table} v $k2 {dict set d $n $v}
             if {[dict exists $worst $k2]} {
                 dict set d row [dict get $worst $k2]
                 dict set d worst [dict get $worst $k2 judged]
@@ -279,7 +284,8 @@ proc ircap::timing::misses {result rows} {
         if {[dict get $r ok]} continue
         set key [list [dict get $r corner] [dict get $r cell]]
         if {![dict exists $adds $key]} {dict set adds $key {{} {}}}
-        set a [find_arc [dict get $result arcs] {*}[lreverse $key] [dict get $r out] [dict get $r pin] [dict get $r type]]
+        set a [find_arc [dict get $result arcs] {*}[lreverse $key] [dict get $r out] [dict get $r pin] [dict get $r type] \
+            [dict get $r sense]]
         lassign [dict get $adds $key] s l
         foreach axis [split_axes $a [dict get $r table] [dict get $r slew] [dict get $r load]] {
             if {$axis == 1} {lappend s [dict get $r slew]} else {lappend l [dict get $r load]}

@@ -49,7 +49,8 @@ proc ircap::timing::probe {cells corner view} {
 #                 slew threshold (SG13G2's TriOut16mA at 0.87 V of 3.3 V;
 #                 30x keeps it under 6 %)
 #   disable_gates {level net ...}: the driver's gate net by the level it
-#                 drives, for the disable convention of disable.tcl
+#                 drives, or {convention gate|current}: the disable
+#                 convention of disable.tcl
 proc ircap::timing::kit_param {cell key default} {
     set c [ircap::cell::get $cell]
     set own [ircap::kit::get [dict get $c kit] $key [dict get $c library]]

@@ -37,3 +37,16 @@ proc ircap::shipped::define_io {{which ""}} {
     foreach c $which {ircap::define_cell -name $c -liberty kit}
     return $which
 }
+
+# The shipped cells whose combinational and three-state arcs are timed
+# against the kit's tables (scripts/report_timing_kit.tcl), and the ones
+# the kit's conventions are chosen on: ebufn_2 (the only three-state
+# disable arc) and mux2i_1 (side inputs in two states, a non-unate
+# select); the others report each convention without choosing it.
+namespace eval ircap::shipped {
+    variable timing_cells {
+        sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__a2bb2o_1
+        sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__clkbuf_8
+    }
+    variable timing_choice {sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__mux2i_1}
+}

@@ -27,6 +27,12 @@ namespace eval ircap::timing {
     # The probe: two loads at one fast input transition.
     variable probe_slew 20e-12
     variable probe_loads {5e-15 50e-15}
+    # The side inputs of an arc with no `when`: which of the states that
+    # sensitise it gives the table (side_reduce): the first of each sense,
+    # the mean over them, or the worst (largest) value of each point
+    # (char_timing -side_inputs; docs/TIMING.md).
+    variable side_rules {first mean worst}
+    variable side_inputs first
 }
 
 proc ircap::timing::sp {x} {return [format %.6g $x]}
@@ -84,10 +90,13 @@ proc ircap::timing::header_of {c} {
 # ---------------------------------------------------------------- arcs
 
 # The timing arcs of a cell from its functions: for every output with a
-# function, each input of the function is a combinational arc (measured in
-# its first sensitising state) and each input of three_state an enable
-# and a disable arc (measured in every state of the data inputs).
-# Returns {out pin kind comb|tristate states {state ...} driven {v ...}}.
+# function, each input of the function is a combinational arc (with every
+# state of the other inputs that sensitises it, and the sense the function
+# gives in each: a mux's select is positive in one and negative in
+# another) and each input of three_state an enable and a disable arc
+# (measured in every state of the data inputs).
+# Returns {out pin kind comb|tristate states {state ...} senses {s ...}
+# driven {v ...}}.
 proc ircap::timing::cell_arcs {name} {
     set c [ircap::cell::get $name]
     set arcs {}
@@ -121,26 +130,57 @@ proc ircap::timing::cell_arcs {name} {
                 }
                 lappend arcs [dict create out $o pin $p kind tristate states $states driven $driven three_state $ts]
             } else {
-                lappend arcs [dict create out $o pin $p kind comb states [lrange $states 0 0]]
+                set senses [lmap st $states {function_sense $fn $p $st}]
+                lappend arcs [dict create out $o pin $p kind comb states $states senses $senses]
             }
         }
     }
     return $arcs
 }
 
-# Fixtures of a cell: comb -> one (input rises then falls); tristate ->
+# The sense the function gives an input in a state of the others:
+# positive_unate where the output follows it, negative_unate where it
+# goes against it.
+proc ircap::timing::function_sense {fn p st} {
+    set a $st
+    foreach v [ircap::cell::support $fn] {if {![dict exists $a $v]} {dict set a $v 0}}
+    dict set a $p 0; set y0 [ircap::cell::eval_fn $fn $a]
+    dict set a $p 1; set y1 [ircap::cell::eval_fn $fn $a]
+    return [expr {$y1 > $y0 ? "positive_unate" : "negative_unate"}]
+}
+
+# The states of a combinational arc its fixtures measure under a side
+# rule: the first of each sense (first), or every one (mean, worst).
+# Returns {state sense ...}.
+proc ircap::timing::side_states {a rule} {
+    set out {}
+    set seen {}
+    foreach st [dict get $a states] sn [dict get $a senses] {
+        if {$rule eq "first" && $sn in $seen} continue
+        lappend seen $sn
+        lappend out $st $sn
+    }
+    return $out
+}
+
+# Fixtures of a cell: comb -> one a measured state (side_states: the
+# input rises then falls); tristate ->
 # per data state an enable fixture (input goes from disabling to enabling
 # level and back, a bleeder holds the output at the opposite rail before)
 # and a disable fixture (enabling -> disabling -> enabling, output pulled
 # to the opposite rail by a resistor).
-proc ircap::timing::fixtures {name prefix} {
+proc ircap::timing::fixtures {name prefix {rule ""}} {
+    variable side_inputs
+    if {$rule eq ""} {set rule $side_inputs}
     set out {}
     set i 0
     foreach a [cell_arcs $name] {
         set p [dict get $a pin]
         if {[dict get $a kind] eq "comb"} {
-            lappend out [dict create id $prefix[incr i] cell $name kind comb pin $p out [dict get $a out] \
-                state [lindex [dict get $a states] 0] v_start 0 pull ""]
+            foreach {st sn} [side_states $a $rule] {
+                lappend out [dict create id $prefix[incr i] cell $name kind comb pin $p out [dict get $a out] \
+                    state $st sense $sn v_start 0 pull ""]
+            }
             continue
         }
         foreach st [dict get $a states] drv [dict get $a driven] {
@@ -165,11 +205,19 @@ proc ircap::timing::fixtures {name prefix} {
 
 # ---------------------------------------------------------------- decks
 
+# The side rule of a job's options (side: first, mean or worst), else
+# char_timing's.
+proc ircap::timing::side_rule {opts} {
+    variable side_inputs
+    expr {[dict exists $opts side] ? [dict get $opts side] : $side_inputs}
+}
+
 # Plan one job: fixtures (of one or several cells) and points.  A point is
 # a dict {tag slew load tr tf t1 t3 tstop tmax rpull {fixture R}}.
 # opts: header (thresholds other than the cell's Liberty's), extra_levels
 # (output levels measured besides the header's), window (every gap times
-# this: arcfind::run_watched).
+# this: arcfind::run_watched), side (the side rule collect reduces the
+# states' values by, side_reduce).
 proc ircap::timing::plan_job {id fixtures points corner view dir title {opts {}}} {
     set cells [lsort -unique [lmap f $fixtures {dict get $f cell}]]
     set kit [dict get [ircap::cell::get [lindex $cells 0]] kit]
@@ -238,7 +286,8 @@ proc ircap::timing::plan_job {id fixtures points corner view dir title {opts {}}
         INCLUDES [ircap::deck::fill_each timing_include.sp $includes] \
         FIXTURES [join $fx \n\n] POINTS [join $blocks \n]]]
     return [dict create id $id name $deckname dir $dir text $text info $info expect $expect outputs $outputs \
-        fixtures $fixtures points $plist vdd $vdd th $th levels $lv corner $corner view $view kit $kit]
+        fixtures $fixtures points $plist vdd $vdd th $th levels $lv corner $corner view $view kit $kit \
+        side [side_rule $opts]]
 }
 
 # The input edges of a fixture at a point: {dir t_start ramp} for edge 1
@@ -354,11 +403,14 @@ proc ircap::timing::point_text {pn pt fixtures vdd th lv} {
 # ---------------------------------------------------------------- collect
 
 # The measured samples of a finished job: a list of
-#   {tag T fixture F out O pin P type TYPE table NAME value V}
-# senses: {fixture F out O pin P type TYPE in_edge E out_edge E} (the
+#   {tag T fixture F out O pin P type TYPE sense S table NAME value V states {STATE ...}}
+# one a point and table of each arc and sense, the states' values made one
+# by the job's side rule (side_reduce; raw 1: one sample a state, with
+# its state);
+# senses: {fixture F out O pin P type TYPE sense S in_edge E out_edge E} (the
 # input edge that makes the output rise/fall, enable or disable it);
 # errors: {tag T fixture F message M}.
-proc ircap::timing::collect {job} {
+proc ircap::timing::collect {job {raw 0}} {
     set values [dict get $job values]
     set errs [dict get $job errors]
     set vdd [dict get $job vdd]
@@ -377,11 +429,43 @@ proc ircap::timing::collect {job} {
                 continue
             }
             lassign $res s sn
-            foreach x $s {lappend samples [dict merge $x [dict create tag [dict get $pt tag] slew [dict get $pt slew] load [dict get $pt load]]]}
+            foreach x $s {
+                lappend samples [dict merge $x [dict create tag [dict get $pt tag] slew [dict get $pt slew] \
+                    load [dict get $pt load] state [dict get $f state]]]
+            }
             lappend senses {*}$sn
         }
     }
+    if {!$raw} {
+        set samples [side_reduce $samples [expr {[dict exists $job side] ? [dict get $job side] : "first"}]]
+    }
     return [list $samples $senses $errors]
+}
+
+# The samples of several states of one arc, sense, table and point made one
+# by a side rule: the first state's, the mean, or the worst (largest)
+# value; each result names its states.  A state a fixture could not
+# measure is an error of that fixture (collect), never left out of a mean.
+proc ircap::timing::side_reduce {samples rule} {
+    set by {}
+    foreach s $samples {
+        dict lappend by [lmap k {cell out pin type sense table tag} {dict get $s $k}] $s
+    }
+    set out {}
+    dict for {k ss} $by {
+        set vals [lmap s $ss {dict get $s value}]
+        switch -- $rule {
+            first {set v [lindex $vals 0]}
+            mean {set v [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]}
+            worst {set v [tcl::mathfunc::max {*}$vals]}
+            default {ircap::fail timing "unknown side rule '$rule', expected one of: first mean worst"}
+        }
+        set s [dict remove [lindex $ss 0] state fixture]
+        if {$rule eq "first"} {set ss [lrange $ss 0 0]}
+        lappend out [dict merge $s [dict create value $v states [lmap x $ss {dict get $x state}] \
+            fixtures [lmap x $ss {dict get $x fixture}]]]
+    }
+    return $out
 }
 
 proc ircap::timing::val {values errs name} {
@@ -414,9 +498,11 @@ proc ircap::timing::fixture_samples {f pt b values errs vdd th idx} {
                 set od [{*}$dirof $from $to $vdd]
                 if {$od eq "none"} {ircap::fail timing "output $o did not switch on the [lindex $edge 0] edge of $p ([format %.3f $from] V -> [format %.3f $to] V)"}
                 lassign [edge_numbers $get ${b}_a$e $edge $od $th $idx] d t
-                lappend samples [dict create fixture [dict get $f id] cell $cell out $o pin $p type combinational table cell_$od value $d]
-                lappend samples [dict create fixture [dict get $f id] cell $cell out $o pin $p type combinational table ${od}_transition value $t]
-                lappend senses [dict create fixture [dict get $f id] cell $cell out $o pin $p type combinational in_edge [lindex $edge 0] out_edge $od]
+                set sn [expr {[lindex $edge 0] eq $od ? "positive_unate" : "negative_unate"}]
+                set k [dict create fixture [dict get $f id] cell $cell out $o pin $p type combinational sense $sn]
+                lappend samples [dict merge $k [dict create table cell_$od value $d]] \
+                    [dict merge $k [dict create table ${od}_transition value $t]]
+                lappend senses [dict merge $k [dict create in_edge [lindex $edge 0] out_edge $od]]
             }
         }
         enable {
@@ -426,9 +512,11 @@ proc ircap::timing::fixture_samples {f pt b values errs vdd th idx} {
             }
             set od [{*}$dirof $v0 $v1 $vdd]
             lassign [edge_numbers $get ${b}_a1 $e1 $od $th $idx] d t
-            lappend samples [dict create fixture [dict get $f id] cell $cell out $o pin $p type three_state_enable table cell_$od value $d]
-            lappend samples [dict create fixture [dict get $f id] cell $cell out $o pin $p type three_state_enable table ${od}_transition value $t]
-            lappend senses [dict create fixture [dict get $f id] cell $cell out $o pin $p type three_state_enable in_edge [lindex $e1 0] out_edge $od]
+            set k [dict create fixture [dict get $f id] cell $cell out $o pin $p type three_state_enable \
+                sense [expr {[lindex $e1 0] eq "rise" ? "positive_unate" : "negative_unate"}]]
+            lappend samples [dict merge $k [dict create table cell_$od value $d]] \
+                [dict merge $k [dict create table ${od}_transition value $t]]
+            lappend senses [dict merge $k [dict create in_edge [lindex $e1 0] out_edge $od]]
         }
         disable {
             set rail [expr {[dict get $f pull] eq "0" ? 0.0 : $vdd}]
@@ -438,10 +526,11 @@ proc ircap::timing::fixture_samples {f pt b values errs vdd th idx} {
             # 1 -> Z is Liberty's cell_fall of a disable arc, 0 -> Z its cell_rise
             set od [expr {$v0 > $rail ? "fall" : "rise"}]
             lassign [edge_numbers $get ${b}_a1 $e1 $od $th $idx] d t
-            lappend samples [dict create fixture [dict get $f id] cell $cell out $o pin $p type three_state_disable table cell_$od value $d]
-            lappend samples [dict create fixture [dict get $f id] cell $cell out $o pin $p type three_state_disable table ${od}_transition value $t]
-            lappend senses [dict create fixture [dict get $f id] cell $cell out $o pin $p type three_state_disable in_edge [lindex $e1 0] \
-                out_edge [expr {$v0 > $rail ? "fall" : "rise"}]]
+            set k [dict create fixture [dict get $f id] cell $cell out $o pin $p type three_state_disable \
+                sense [expr {[lindex $e1 0] eq "rise" ? "positive_unate" : "negative_unate"}]]
+            lappend samples [dict merge $k [dict create table cell_$od value $d]] \
+                [dict merge $k [dict create table ${od}_transition value $t]]
+            lappend senses [dict merge $k [dict create in_edge [lindex $e1 0] out_edge $od]]
         }
     }
     return [list $samples $senses]
@@ -484,7 +573,7 @@ proc ircap::timing::sense_of {type pieces} {
 proc ircap::timing::cell_job {name corner view drive pts subdir {opts {}}} {
     set c [ircap::cell::get $name]
     set hd [expr {[dict exists $opts header] ? [dict get $opts header] : [header_of $c]}]
-    set fx [fixtures $name f]
+    set fx [fixtures $name f [side_rule $opts]]
     # outs: only the fixtures of these outputs, timed by their own drive
     # (an InOut pad's pad and p2c have tables at loads 40x apart)
     if {[dict exists $opts outs]} {
@@ -511,169 +600,3 @@ proc ircap::timing::cell_job {name corner view drive pts subdir {opts {}}} {
     return [plan_job "$name $corner" $fx $points $corner $view $dir "$name, $subdir" $opts]
 }
 
-# ---------------------------------------------------------------- char_timing
-
-ircap::define_cmd_args char_timing {-cells list [-corners {tt ...}] [-netlist extracted|plain]
-    [-slew_points n] [-load_points n] [-jobs n] [-liberty_dir dir] [-pincap rows|auto] [-ccs] [-pad_cmax C]
-    [-refine n]}
-proc ircap::char_timing {args} {
-    parse_key_args char_timing args k {-cells -corners -netlist -slew_points -load_points -jobs -liberty_dir -pincap -pad_cmax -refine} \
-        f {-ccs} -required {-cells} -defaults [dict create -corners [kit::current_corner] -netlist extracted \
-        -slew_points $timing::points -load_points $timing::points -jobs [ngspice::cores] \
-        -liberty_dir [build_dir timing] -pincap auto -pad_cmax "" -refine ""]
-    check_argc char_timing $args 0
-    set o [array get k]
-    set pad_cmax [dict get $o -pad_cmax]
-    if {$pad_cmax ne ""} {set pad_cmax [check_quantity char_timing -pad_cmax $pad_cmax capacitance]}
-    set refine [dict get $o -refine]
-    if {$refine ne ""} {
-        check_integer char_timing -refine $refine 0
-        # the output current vectors are taken on the first grid only
-        if {$f(-ccs)} {fail char_timing "-refine and -ccs together: the CCS vectors would miss the refined points"}
-    }
-    foreach key {-cells -corners} {check_unique char_timing $key [check_nonempty char_timing $key [dict get $o $key]]}
-    check_integer char_timing -jobs [dict get $o -jobs] 1
-    check_output_dir char_timing -liberty_dir [dict get $o -liberty_dir]
-    check_oneof char_timing -netlist [dict get $o -netlist] {plain extracted}
-    foreach key {-slew_points -load_points} {check_integer char_timing $key [dict get $o $key] 2}
-    set cells [dict get $o -cells]
-    set corners [dict get $o -corners]
-    set view [dict get $o -netlist]
-    set jobs [dict get $o -jobs]
-    set t0 [clock milliseconds]
-    # plan first: unknown cells and corners fail before anything runs
-    foreach c $cells {
-        set cd [cell::get $c]
-        timing::header_of $cd
-        foreach corner $corners {kit::corner_info [dict get $cd kit] $corner}
-        # a cell with nothing to time, named here: the drive probe would
-        # plan a deck of no cell (it times each cell's combinational arcs)
-        set outs [cell::outputs $cd]
-        set pins [join [lmap {p d} [dict get $cd pins] {string cat "$p " [dict get $d direction]}] {, }]
-        if {![llength $outs]} {fail char_timing "cell '$c' has no output pin (pins: $pins): it has no arc to time"}
-        if {"comb" ni [lmap a [timing::cell_arcs $c] {dict get $a kind}]} {
-            fail char_timing "cell '$c' has no combinational arc: no input is in the function of its outputs ([join $outs {, }])"
-        }
-    }
-    set drive [timing::drives $cells $corners $view $jobs]
-    lassign [timing::grid_jobs $cells $drive $view [dict get $o -slew_points] [dict get $o -load_points] \
-        $f(-ccs) $pad_cmax] cjobs ixs
-    set done [ngspice::run_all $cjobs -jobs $jobs -label char_timing]
-    set store [timing::grid_store $done]
-    set arcs [timing::grid_arcs $store $ixs]
-    if {$f(-ccs)} {set arcs [ccs::attach $arcs $done]}
-    set r [dict create arcs $arcs drive $drive indices $ixs netlist $view jobs $jobs store $store left_out {} \
-        run_seconds [lmap j $done {list [dict get $j id] [dict get $j seconds]}]]
-    if {$refine ne ""} {
-        set t1 [clock milliseconds]
-        set r [timing::refine $r $refine]
-        dict set r offgrid seconds [expr {([clock milliseconds] - $t1) / 1000.0}]
-        # the tables the check finds beyond the bound stay out of the Liberty
-        dict set r left_out [timing::leave_out [dict get $r offgrid rows]]
-    }
-    # the input capacitance at the first index's middle, refined or not
-    if {[dict get $o -pincap] eq "auto"} {
-        set rows [timing::input_caps $cells $corners $view $ixs $jobs]
-    } else {
-        set rows [dict get $o -pincap]
-    }
-    set pincap [timing::pin_caps $rows]
-    set libs [timing::write_libraries $cells $corners [dict get $r arcs] $pincap [dict get $r indices] \
-        [dict get $o -liberty_dir] [dict get $r left_out]]
-    dict set r libraries $libs
-    dict set r pincap $pincap
-    dict set r seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
-    return [dict remove $r store]
-}
-
-# The drive of every cell at every corner from one probe run per corner:
-# {corner {cell drive}}.
-proc ircap::timing::drives {cells corners view jobs} {
-    set pj [lmap corner $corners {probe $cells $corner $view}]
-    set pj [ircap::ngspice::run_all $pj -jobs $jobs -label "char_timing probe"]
-    set drive {}
-    foreach corner $corners j $pj {dict set drive $corner [probe_result $j]}
-    return $drive
-}
-
-# The grid jobs of every cell and corner (n1 x n2 points each) and their
-# indices: {jobs {corner {cell index}}}.  ccs: with the output currents;
-# pad_cmax: the last load of a pad driver's index (nldm.tcl indices).
-proc ircap::timing::grid_jobs {cells drive view n1 n2 {ccs 0} {pad_cmax ""}} {
-    set jobs {}
-    set ixs {}
-    dict for {corner dc} $drive {
-        foreach c $cells {
-            set ix [indices $c [dict get $dc $c] $n1 $n2 $pad_cmax]
-            dict set ixs $corner $c $ix
-            set pts {}
-            set i 0
-            foreach s [dict get $ix index_1] {
-                set j 0
-                foreach l [dict get $ix index_2] {lappend pts [list [list $i $j] $s $l]; incr j}
-                incr i
-            }
-            lappend jobs [cell_job $c $corner $view [dict get $dc $c] $pts \
-                grid-${n1}x$n2[expr {$ccs ? "-ccs" : ""}][expr {$pad_cmax ne "" ? "-pad$pad_cmax" : ""}] [dict create ccs $ccs]]
-        }
-    }
-    return [list $jobs $ixs]
-}
-
-# The samples, senses and errors of finished grid jobs added to a store:
-# {{corner cell} {samples S senses N errors E}}.
-proc ircap::timing::grid_store {done {store {}}} {
-    foreach j $done {
-        set key [list [dict get $j corner] [lindex [dict get $j id] 0]]
-        lassign [collect $j] samples senses errors
-        foreach k {samples senses errors} v [list $samples $senses $errors] {
-            dict set store $key $k [concat [expr {[dict exists $store $key $k] ? [dict get $store $key $k] : {}}] $v]
-        }
-    }
-    return $store
-}
-
-# The arcs of a store's cells on their indices, tables full; an arc with
-# a failed point is an error and no library is written.
-proc ircap::timing::grid_arcs {store ixs} {
-    set arcs {}
-    dict for {key d} $store {
-        lassign $key corner cell
-        set ix [dict get $ixs $corner $cell]
-        lappend arcs {*}[assemble $cell $corner $ix [retag [dict get $d samples] $ix] \
-            [dict get $d senses] [dict get $d errors]]
-    }
-    set bad {}
-    foreach a $arcs {
-        if {[llength [dict get $a missing]] || [dict get $a sense] eq ""} {
-            set e [lindex [dict get $a errors] 0]
-            set why [expr {$e ne "" ? [dict get $e message] : "no sample"}]
-            lappend bad "[dict get $a cell] [dict get $a pin]->[dict get $a out] [dict get $a type] ([dict get $a corner]): [llength [dict get $a missing]] points failed; first: $why"
-        }
-    }
-    ircap::results::note char_timing [expr {[llength $arcs] - [llength $bad]}] [llength $bad] [lindex $bad 0]
-    if {[llength $bad]} {ircap::fail char_timing "[llength $bad] arcs have failed points, no library written:
-[join $bad 
-]"}
-    return $arcs
-}
-
-# Input capacitance: the transient method on the same netlists, one run
-# per corner: input transition at the middle of the index, load at the
-# middle of the load index of the cell with the smallest range (an on-chip
-# load; the inputs drive internal stages, so it barely matters).
-proc ircap::timing::input_caps {cells corners view ixs jobs} {
-    set rows {}
-    foreach corner $corners {
-        set best ""
-        foreach c $cells {
-            set ix [dict get $ixs $corner $c]
-            if {$best eq "" || [dict get $ix cmax] < [dict get $best cmax]} {set best $ix}
-        }
-        set s [lindex [dict get $best index_1] [expr {[llength [dict get $best index_1]] / 2}]]
-        set l [lindex [dict get $best index_2] [expr {[llength [dict get $best index_2]] / 2}]]
-        lappend rows {*}[ircap::char_pincap -cells $cells -corners $corner -netlists $view -method tran \
-            -slew $s -load $l -states all -jobs $jobs -csv [ircap::build_dir timing pincap_$corner.csv]]
-    }
-    return $rows
-}

@@ -175,22 +175,29 @@ proc ircap::tools::sta_read {lib dir} {
 # and maps the bus design (templates/timing_bus.v, timing_yosys.ys);
 # cells fills the design's cell placeholders {RX name TB2 name ...}.
 # Returns {log errors cells} (cells: the cell names in the mapped stat).
-# Yosys stops at its first ERROR with status 1, so a run that returns has
-# none; errors stays for callers that print the count.
 proc ircap::tools::yosys_check {lib kit corner dir cells} {
+    return [yosys_map timing_bus.v timing_yosys.ys [dict merge $cells [dict create LIBERTY $lib \
+        KITLIB [ircap::kit::liberty_file $kit $corner]]] $dir "mapping with $lib"]
+}
+
+# Yosys maps a design: the Verilog and script templates filled with fill
+# (MODULE, VERILOG added) in dir.  Returns {log errors cells} (cells: the
+# cell names in the mapped stat).  Yosys stops at its first ERROR with
+# status 1, so a run that returns has none; errors stays for callers that
+# print the count.
+proc ircap::tools::yosys_map {vtemplate ystemplate fill dir task} {
     variable yosys_mark
     if {[auto_execok yosys] eq ""} {ircap::fail yosys "yosys is not on PATH"}
     file mkdir $dir
-    set v [file join $dir timing_bus.v]
-    ircap::write_atomic $v [ircap::deck::fill [ircap::deck::template timing_bus.v] \
-        [dict merge $cells [dict create MODULE ircap_bus]]]
-    set ys [file join $dir timing_yosys.ys]
-    ircap::write_atomic $ys [ircap::deck::fill [ircap::deck::template timing_yosys.ys] [dict create \
-        LIBERTY $lib KITLIB [ircap::kit::liberty_file $kit $corner] VERILOG $v MODULE ircap_bus]]
+    set fill [dict merge $fill [dict create MODULE ircap_bus]]
+    set v [file join $dir $vtemplate]
+    ircap::write_atomic $v [ircap::deck::fill [ircap::deck::template $vtemplate] $fill]
+    set ys [file join $dir $ystemplate]
+    ircap::write_atomic $ys [ircap::deck::fill [ircap::deck::template $ystemplate] [dict merge $fill [dict create VERILOG $v]]]
     set ylog [file join $dir yosys.log]
     # yosys and ABC write their temporary files under TMPDIR
     set log [run yosys [list -q -l $ylog -s $ys] -log $ylog -capture 0 -done $yosys_mark \
-        -env {TMPDIR /tmp} -task "mapping with $lib"]
+        -env {TMPDIR /tmp} -task $task]
     set errors [lsearch -all -inline -regexp [split $log \n] {ERROR}]
     # the cells of the last statistics (synth prints its own before)
     set found {}

@@ -1,0 +1,137 @@
+# report_timing_kit_conv.tcl -- section 2 of scripts/report_timing_kit.tcl
+# (sourced by it): the kit's conventions found by measurement, each chosen
+# on the choice cells and reported on the held-out cells as well.
+
+# The side inputs of an arc with no `when`: the kit's values against each
+# sensitising state and against the rules that make the states one
+# (first of each sense, mean, worst), pooled over every point of every
+# table of the arcs with more than one state.  Sets ::side_rule.
+proc side_lines {} {
+    global M choice held
+    set rules {first mean worst}
+    set out "2a. Side inputs of an arc with no `when` (the kit's arcs have none): which sensitising state the kit's\n"
+    append out "    values are, or which rule over them; median |error| over every point of every table of the arcs\n"
+    append out "    that have more than one sensitising state (the rule changes nothing on the others):\n"
+    lassign [dict get $M tt extracted] arcs store
+    set study [ircap::kitarcs::side_study [ircap::kitarcs::multi_arcs $arcs $store $choice] $store $rules]
+    set ::side_rule [ircap::kitarcs::best $study]
+    foreach view $::views {
+        lassign [dict get $M tt $view] arcs store
+        foreach {label set} [list "choice cells" $choice "held-out cells" $held] {
+            set multi [ircap::kitarcs::multi_arcs $arcs $store $set]
+            if {![llength $multi]} {append out [format "    tt %-9s %-15s (no arc with more than one state)\n" $view $label]; continue}
+            set s [ircap::kitarcs::side_study $multi $store $rules]
+            append out [format "    tt %-9s %-15s %3d arcs:" $view $label [llength $multi]]
+            dict for {rule mn} $s {append out [format "  %s %s %%" $rule [pc [lindex $mn 0]]]}
+            append out "\n"
+        }
+    }
+    append out "    chosen on the choice cells, tt extracted: $::side_rule (char_timing -side_inputs; its default is\n"
+    append out "    $ircap::timing::side_inputs)\n"
+    append out "    each arc against each of its states (state k: the k-th sensitising state, cell::sensitise's order),\n"
+    append out "    tt extracted, median |error| over the arc's four tables:\n"
+    lassign [dict get $M tt extracted] arcs store
+    set n [ircap::kitarcs::max_states $store]
+    foreach a [ircap::kitarcs::multi_arcs $arcs $store [concat $choice $held]] {
+        set line [format "      %-9s %-44s" [short [dict get $a cell]] \
+            [format "%s->%s %s" [dict get $a pin] [dict get $a out] [dict get $a sense]]]
+        for {set k 0} {$k < $n} {incr k} {
+            set m [lindex [ircap::kitarcs::pooled [ircap::kitarcs::judge [list $a] [ircap::kitarcs::with_rule $store $k]]] 0]
+            if {$m ne ""} {append line [format " state%d %5s" $k [pc $m]]}
+        }
+        foreach rule $rules {
+            append line [format " %s %5s" $rule [pc [lindex [ircap::kitarcs::pooled [ircap::kitarcs::judge [list $a] [ircap::kitarcs::with_rule $store $rule]]] 0]]]
+        }
+        append out $line\n
+    }
+    return $out
+}
+
+# Extraction with resistance (Magic extresist, the rc view) against
+# capacitance only, at the largest loads of each table, where the output's
+# wiring resistance matters most: tt, every arc of the cells, the median
+# |error| over the points at the two largest loads of every table.  Sets
+# ::rc_choice (rc or extracted) from the choice cells.
+proc rc_lines {} {
+    global M choice held kit jobs cells
+    set lib [dict get [ircap::kit::corner_info $kit tt] liberty]
+    lassign [ircap::kitarcs::measure $lib tt rc $cells $jobs] arcs store
+    dict set M tt rc [list $arcs $store]
+    set out "2c. Extraction with resistance (Magic extresist: the rc view, netlist.tcl) against capacitance only\n"
+    append out "    (the extracted view), tt, at the two largest loads of every table, median |error| (side rule $::side_rule):\n"
+    set fig {}
+    foreach view {extracted rc} {
+        lassign [dict get $M tt $view] arcs store
+        set found [ircap::kitarcs::judge $arcs [ircap::kitarcs::with_rule $store $::side_rule]]
+        foreach {label set} [list "choice cells" $choice "held-out cells" $held] {
+            set f [lmap x $found {expr {[dict get $x cell] in $set ? $x : [continue]}}]
+            dict set fig $view $label [ircap::kitarcs::pooled [ircap::kitarcs::big_loads $f 2]]
+            dict set fig $view $label,all [ircap::kitarcs::pooled $f]
+        }
+    }
+    foreach label {"choice cells" "held-out cells"} {
+        append out [format "    %-15s large loads: extracted %s %%, rc %s %%; every point: extracted %s %%, rc %s %%\n" $label \
+            [pc [lindex [dict get $fig extracted $label] 0]] [pc [lindex [dict get $fig rc $label] 0]] \
+            [pc [lindex [dict get $fig extracted $label,all] 0]] [pc [lindex [dict get $fig rc $label,all] 0]]]
+    }
+    set e [lindex [dict get $fig extracted "choice cells"] 0]
+    set r [lindex [dict get $fig rc "choice cells"] 0]
+    set ::rc_choice [expr {$r < $e ? "rc" : "extracted"}]
+    append out "    chosen on the choice cells: [expr {$::rc_choice eq "rc" ? "with resistance" : "capacitance only"}] (the extracted figures below are\n"
+    append out "    [expr {$::rc_choice eq "rc" ? "the rc view's" : "the capacitance-only view's"}])\n"
+    foreach c $cells {
+        set line [format "      %-9s" [short $c]]
+        foreach view {extracted rc} {
+            lassign [dict get $M tt $view] arcs store
+            set f [lmap x [ircap::kitarcs::judge $arcs [ircap::kitarcs::with_rule $store $::side_rule]] {expr {[dict get $x cell] eq $c ? $x : [continue]}}]
+            append line [format "  %s: large loads %5s %%, every point %5s %%" $view \
+                [pc [lindex [ircap::kitarcs::pooled [ircap::kitarcs::big_loads $f 2]] 0]] [pc [lindex [ircap::kitarcs::pooled $f] 0]]]
+        }
+        append out $line\n
+    }
+    return $out
+}
+
+# The three-state disable: ircap's released output (pulled by 10 x
+# R_drive through the output threshold) against the driver's current into
+# an output held at the opposite rail falling to 10 % (disable.tcl,
+# transitions written 0), on ebufn_2, the only cell with a disable arc:
+# chosen on it at tt extracted, no held-out cell to report it on.  Sets
+# ::disable_store (the command that gives a store the chosen convention's
+# disable values) and ::disable_name.
+proc disable_lines {} {
+    global M
+    set convs [list "released output (ircap's)" [list apply {{s} {return $s}}] \
+        "held current to 10 %" ircap::kitio::kit_store]
+    set out "2d. Three-state disable (ebufn_2 TE_B->Z, the only disable arc): ircap's released output (pulled by\n"
+    append out "    10 x R_drive, input threshold to output threshold) against the driver's current into an output held\n"
+    append out "    at the opposite rail falling to 10 % of its value (disable.tcl; transition written 0, as the kit\n"
+    append out "    writes it), median / worst |error| % over the 49 points, at tt:\n"
+    set best ""
+    foreach view $::views {
+        foreach {name cmd} $convs {
+            lassign [dict get $M tt $view] arcs store
+            set st [{*}$cmd [ircap::kitarcs::with_rule $store $::side_rule]]
+            set dis [lmap a $arcs {expr {[dict get $a type] eq "three_state_disable" ? $a : [continue]}}]
+            set found [ircap::kitarcs::judge $dis $st]
+            set line [format "    %-9s %-26s" $view $name]
+            foreach r [ircap::kitarcs::rows $found] {
+                append line [format " %s %s/%s" [dict get $r table] [pc [dict get $r median]] [pc [dict get $r worst]]]
+            }
+            set m [lindex [ircap::kitarcs::pooled $found] 0]
+            append out "$line; all four tables [pc $m]\n"
+            if {$view eq "extracted" && $m ne "" && ($best eq "" || $m < [lindex $best 0])} {set best [list $m $name $cmd]}
+        }
+    }
+    lassign $best - ::disable_name ::disable_store
+    append out "    chosen on ebufn_2, tt extracted: $::disable_name\n"
+    return $out
+}
+
+proc conventions_section {} {
+    set out "2. The kit's conventions, by measurement\n"
+    append out [side_lines]
+    append out [rc_lines]
+    append out [disable_lines]
+    return $out\n
+}

@@ -67,7 +67,7 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | models.tcl | the model subset: an index of a kit's corner section (which statement defines which device, cached under build/models), and `subset_deck` that ngspice::prepare applies to every deck, so a deck loads only the devices it instantiates; `set_kit -models full` keeps the whole section |
 | netlist.tcl | kit plain netlist (with the subcircuits a hierarchical cell uses: `closure`), Magic extraction (hierarchical; a library's `extract_opts`, `extract_fix`, `tie`; a GDS read once for a whole library with its netlist's port order: `gds_batch`) (`magic_extract kit cell ?mag?`; a kit with GDS only: `gds_layout` reads the cell with the kit's tech first; the kit's `postlayout` parameters on every device), `ports file subckt`, `net_cap`; the rc view (`magic_extract_rc kit cell ?mag? ?library?`, a kit's Magic views only): Magic's extresist networks (templates/magic_extract_rc.tcl; wells single nodes: `rc_body_nets`) with the extracted view's ports, devices and capacitors, each spread on the nodes of the nets extresist split (`rc_caps`: Magic 8.3.629 writes a net's couplings twice), judged by `rc_check` (the same devices; a resistor on every net above `rc_wire_ohms`), `rc_net_cap` |
 | deck.tcl | templates/*.sp with `@NAME@` placeholders: `template name`, `fill text dict`, `fill_each name rows`; a missing value is an error |
-| cell.tcl | `define_cell` (`-liberty kit` finds the kit library that holds the cell), `define_pin`, Liberty functions (`compile`, `eval_fn`, `support`), `sensitise cell pin ?every?`, `measured_pins` (inputs and a bidirectional pad's pin), `rail_of` and `pin_node` (each pin's supply domain in a cell with several), `pin_volts` and `held_volts` (a pin's swing, a held output's level, each in its own domain), `corner_info`, `cell::netlist name plain|extracted` |
+| cell.tcl | `define_cell` (`-liberty kit` finds the kit library that holds the cell), `define_pin`, Liberty functions (`compile`, `eval_fn`, `support`), `sensitise cell pin ?every?`, `measured_pins` (inputs and a bidirectional pad's pin), `rail_of` and `pin_node` (each pin's supply domain in a cell with several), `pin_volts` and `held_volts` (a pin's swing, a held output's level, each in its own domain), `corner_info`, `cell::netlist name plain|extracted|rc` |
 | ngspice.tcl | the runner (each job under templates/run_guard.sh, so no ngspice outlives ircap): a job is {id name dir text info expect ...}; `run_all jobs -jobs N -label L ?-launcher builtin|parallel|write?` runs one ngspice per job, at most N at once (or hands the job list to GNU parallel / writes it for Slurm, launch.tcl), and returns the jobs with status ok/error, values (.meas name -> value), errors, message, log, seconds |
 | results.tcl | the one CSV (build/results/pincap.csv) every method writes (header checked before merging; each row names the Liberty its cell was defined from, `liberty`), read strictly (a row that does not parse is an error with file and line), the failure summary, `results::last` and the tally over a script (`results::tally`, `bin/ircap run`'s exit status) |
 | pincap.tcl | `char_pincap`: plan one job per cell/corner/netlist via `ircap::<method>::plan` (each starts from `pincap::setup`; pins that are not netlist ports become error rows: `port_check`; jobs split by `rebalance`), run, `collect` rows (`pincap::measure`, which an audit calls too); `insane` (impossible capacitances) |
@@ -78,9 +78,10 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | access.tcl | the short dummy of a pin-access structure: the route's resistance from the dut's and the cell's RC extractions |
 | deembed.tcl | open-short de-embedding equations; `char_deembed` (a pin through its access routing: open first, then the short) |
 | cref.tcl | the 1.5 fF reference-capacitance study (transmission-line fixtures; `use_itf` puts the fixture on a kit's metals from its ITF) |
-| timing.tcl | `char_timing`: arcs and fixtures from the functions (a pad's pin as an input too), decks (each fixture's input and output swing in its own supply domain), the measured delays, transitions and timing_sense |
+| timing.tcl | the arcs and fixtures from the functions (a pad's pin as an input too; a combinational arc in every state of the side inputs that sensitises it, with the sense the function gives there), decks (each fixture's input and output swing in its own supply domain), the measured delays, transitions and timing_sense, and the states' values made one by the side rule (`side_reduce`: first of each sense, mean, worst; a non-unate input is one arc a sense) |
+| chartiming.tcl | the `char_timing` command (`-side_inputs` sets the side rule of every job it runs): the drive probe, the grid jobs on the probe-sized indices, their samples into arcs with full tables, the input capacitances, the libraries written |
 | probe.tcl | the drive probe (one run per corner: every cell's transition slope, delay, resistance, and each output's own under `outs`; a kit library's own probe points) and the timing of each point from it (gaps, steps, the tri-state fixtures' resistors: `pull_factors`) |
-| disable.tcl | a second convention for three_state_disable: the input threshold to the driving gate's half swing (the driver turning off), beside ircap's released output; a library names its drivers' gate nets (`disable_gates`, plain netlist) |
+| disable.tcl | a second convention for three_state_disable, the driver turning off as a kit's library times it, beside ircap's released output: the driving gate at half swing (sg13g2_io names its gate nets: `disable_gates`, plain netlist) or the driver's current into an output held at the opposite rail down to 10 % (sky130 hd, templates/disable_held.sp, transitions 0), the driver's gates found by topology on either view (`driver_gates`) |
 | nldm.tcl | table indices, assembly (samples placed on a possibly refined index: `retag`), bilinear lookup (as OpenSTA), the Liberty library of the tables, the timing-sense check |
 | offgrid.tcl | the off-grid check (direct runs at interval middles against the bilinear lookup), its bound on every value (`judge`; a delay's floor printed beside a miss, never a pass), the tables left out of the Liberty with their edge's other table (`leave_out`, `left_text`), and `char_timing -refine n`: missed middles made index points of their cell, on the axis the table bends along (`refine`, `split_axes`) |
 | ccs.tcl | `char_timing -ccs`: the output current of every driven edge from the grid runs, the sampling rule, the `output_current_rise/fall` vectors and their Liberty groups, written only while claims.tcl does not leave them out (today they are: a comment and one progress line take their place); `write_study`, the study library the CCS and receiver reports hand to OpenSTA's ccs_ceff, its first line saying it is no model ircap claims (docs/CCS.md) |
@@ -92,7 +93,7 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | playback.tcl | the pin's input model and the drivers' Thevenin models played back against the path |
 | ccs_path.tcl | the routed path with a pad route (1x/5x) and pad loads in OpenSTA (default, `ccs_ceff`, `prima`, `arnoldi`) against ngspice at the pad and the driver pin, and the CCS playback in ngspice beside the Thevenin one |
 | ccs_ceff.tcl | what limits OpenSTA's `ccs_ceff` on a resistive route: the minimal case (a ramp driver behind R into C, templates/ccs_ramp*), the pad route's pi model and Elmore delay (`pi_elmore`), and ccs_ceff's calculation redone (`model`, its ramp response with 2^(-t/tau) as OpenSTA or e^(-t/tau)) |
-| tools.tcl | `ircap::tools::run` (the one runner of every external tool, sta, yosys, magic, netgen, klayout, and ngspice on a test's own deck: exit status, signal, log there and not empty and not an earlier run's, the tool's end-of-run line, the files it must write), `run_sta` (its script ends with a line the log must hold; `-crash record` for a caller that measures the crash), `sta_read`, `yosys_check` |
+| tools.tcl | `ircap::tools::run` (the one runner of every external tool, sta, yosys, magic, netgen, klayout, and ngspice on a test's own deck: exit status, signal, log there and not empty and not an earlier run's, the tool's end-of-run line, the files it must write), `run_sta` (its script ends with a line the log must hold; `-crash record` for a caller that measures the crash), `sta_read`, `yosys_map` (a design and script from templates) and `yosys_check` (the I/O cells' bus design) |
 | launch.tcl | job lists for GNU parallel and Slurm (docs/SPEED.md) |
 | qa.tcl | `qa_compare` against a reference Liberty (the kit's library that holds the cell), on the rows named only; the audit's sources of rows (`qa::audit`: measured in the call by `qa::measure`, `-rows`, or a `-csv` whose rows name the audited library: `csv_rows`) and what it could not judge (`qa::failures`) |
 | kitio.tcl | a kit's I/O pads against the kit's I/O Liberty: the ways of reading a pin (state set, aggregate, window, input transition), the kit's values and ranges, per-pin results and their median/worst; the arcs at the kit's points judged under both disable conventions (`arc_compare`, `judge_both`), the kit's synthetic tables (`synthetic`); the run of a kit as shipped that must fail (`shipped_verdict`); a pin's class (`pin_class`: pad or core by its supply), what claims.tcl leaves out of the pads (`unclaimed`, the audit's corrected Liberty `corrected_text`, the report's `claim_lines` and `miss_lines`) (scripts/report_kit_io.tcl, docs/KIT_IO.md) |
@@ -100,6 +101,7 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | findings.tcl | `qa_compare -liberty`: per-pin findings and causes (a pin with no ok measurement: "not measured: why", a pin of unknown direction: "not audited"; never ok) (a unit error and a swap named by their rules even when the values are also off; several causes a pin, most likely first), tolerances in one place (pins and timing tables), `write_findings`, the corrected Liberty |
 | arcfind.tcl | `qa_compare -liberty ... -timing`: the user's timing groups read as tables of points, measured at exactly those points through `timing::cell_job` (options `header`, `extra_levels`, `outs`: a cell's outputs each in jobs of their own at their own tables' points, `arcs`: a later stage runs only the fixtures of the tables it explains) under the conditions the causes need (stage 1: the library's thresholds and corner, delay-threshold candidates as extra levels; stage 2: load axis x1000 or /1000; stage 3: other slew thresholds, other corners), `arcfind::measure` and its store |
 | arcjudge.tcl | each table against ircap: worst and median error, the named causes each by its signature (timing_sense, time unit, rise/fall swap, delay/transition swap, index transposed, thresholds, corner, load unit, disable convention, value), and the library's own signatures of a table no measurement made (`made`: transition copied from delay, flat along an axis) |
+| kitarcs.tcl | a kit's shipped cells' arcs against the kit's own tables at every point of them (`measure`: every sensitising state kept; `with_rule` makes them one by a side rule or a state's place), the figures per arc and table (`rows`, `kind_medians`, `histogram`), the gate items per arc edge (`items`, claims.tcl kind `arc`), the Liberty of the claimed edges at the kit's indices (`claimed_arcs`, `write_library`) and the Yosys design that maps it (`yosys_map`) (scripts/report_timing_kit.tcl) |
 | arcreport.tcl | the arc section of the findings report (a histogram per table kind) and the corrected timing groups (wrong tables replaced by ircap's values at the library's index, marked) |
 | agree.tcl | which methods agree on a pin's output-held capacitance (transient settle, AC along the branches + jump, quasi-static), the line the findings and reports/iocells_sg13.txt print (citing the report each kit's I/O cells register in `rate_report` for a keeper's edge-rate dependence) |
 | shipped.tcl, iocells.tcl, iocells_sg13.tcl | the shipped kit cells and the project's own I/O cells (cells/) on sky130 and on SG13G2 (same interface: `define`, `liberty`, `path`, `path_drivers`, `bus_cells`), with the timed path and the bus design's cells |

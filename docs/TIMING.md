@@ -4,7 +4,7 @@
 writes them as Liberty; `scripts/report_timing.tcl` puts that Liberty
 through OpenSTA and Yosys and compares a timed path with one
 transistor-level transient. Code: `lib/ircap/timing.tcl` (arcs, decks,
-probe, `char_timing`), `nldm.tcl` (indices, tables, Liberty, sense
+side rules), `probe.tcl`, `chartiming.tcl` (`char_timing`), `nldm.tcl` (indices, tables, Liberty, sense
 check), `offgrid.tcl` (off-grid check, refinement), `wire.tcl`, `path.tcl`, `playback.tcl`, `tools.tcl`
 (OpenSTA and Yosys runs). The project's path cells and bus design cells
 are named in `iocells.tcl` (`ircap::iocells::path`, `bus_cells`). Decks:
@@ -14,7 +14,8 @@ in that file.
 
     char_timing -cells {ircap_io__rxhys_1 ircap_io__tbuf_4} -corners {tt ss ff} \
         [-netlist extracted|plain] [-slew_points 7] [-load_points 7] [-jobs n] \
-        [-liberty_dir build/timing] [-pincap auto|rows] [-ccs] [-pad_cmax C] [-refine n]
+        [-liberty_dir build/timing] [-pincap auto|rows] [-ccs] [-pad_cmax C] [-refine n] \
+        [-side_inputs first|mean|worst]
 
 `-refine n` runs the off-grid check at every interval middle and refines
 the index where it misses (below, "Off-grid check"); the dict then also
@@ -38,10 +39,22 @@ in that case.
 ## Measurement
 
 * **Arcs** come from the Liberty functions of the cell. Each input of
-  `function` gives a combinational arc, measured in its first sensitising
-  state (`cell::sensitise`). Each input of `three_state` gives a
-  `three_state_enable` arc and a `three_state_disable` arc, measured in
-  every state of the data inputs (for tbuf, A = 0 and A = 1).
+  `function` gives a combinational arc, with every state of the other
+  inputs that sensitises it (`cell::sensitise`) and the sense the function
+  gives there. Each input of `three_state` gives a `three_state_enable`
+  arc and a `three_state_disable` arc, measured in every state of the data
+  inputs (for tbuf, A = 0 and A = 1).
+* **Side inputs** of an arc with no `when` (`char_timing -side_inputs
+  first|mean|worst`, `timing::side_reduce`): the table is the first
+  sensitising state's of each sense (`first`), the mean over the states
+  (`mean`), or the largest value of each point (`worst`); `mean` and
+  `worst` measure every state, `first` one a sense. An input the function
+  makes positive in one state and negative in another (a mux's select, a
+  full adder's sum) is two arcs, one timing group a sense, as Liberty
+  writes it; `check_sense` and the audit take a library's two groups or
+  one `non_unate` group for it. The rule the kit's sky130 tables were made
+  with was measured: reports/timing_kit_sky130.txt section 2a, and the
+  default of `-side_inputs` is the rule chosen there.
 * **Fixtures**: one cell instance per arc (and per data state for the
   tri-state arcs). One ngspice runs them all, once per cell and corner.
   A `.control` loop does one transient per (input transition, load)
@@ -98,41 +111,20 @@ in that case.
     to the current through that short falling to 10 % of its value at the
     edge's start. The kit's ebufn_2 TE_B→Z tables are flat along the load
     and the 1→Z delay goes negative at slow inputs (−61 ps at 1.5 ns, tt).
-    Measured at all 49 of the kit's points (tt, plain netlist; median and
-    worst |kit − ircap| over |ircap|, then in ps; 0→Z is cell_rise, 1→Z
-    cell_fall; the currents other than the row in bold read through 0 V
-    sources in series with the output devices, in an exploratory run; the
-    bold row is disable.tcl's):
-
-    | convention | 0→Z median, worst | 1→Z median, worst |
-    |---|---|---|
-    | released output through 50 % (ircap's) | 72 %, 98 % (195, 2077 ps) | 98 %, 149 % (720, 6566 ps) |
-    | driver's gate at half swing | 101 %, 250 % (37, 114 ps) | delay 0 (37, 104 ps) |
-    | gate at the device's BSIM4 vth (0.77 V n, vdd − 0.85 V p) | 76 %, 151 % (33, 96 ps) | 570 %, 8897 % (36, 167 ps) |
-    | gate at 0.4 V (n) / vdd − 0.4 V (p) | 51 %, 83 % (25, 57 ps) | 101 %, 715 % (33, 798 ps) |
-    | gate at 10 % of the swing from its end | 30 %, 60 % (19, 35 ps) | 101 %, 466 % (47, 1104 ps) |
-    | released output's current to 50 % | 66 %, 337 % (30, 123 ps) | 100 %, 1258 % (25, 188 ps) |
-    | released output's current to 10 % | 50 %, 98 % (106, 208 ps) | 95 %, 194 % (440, 835 ps) |
-    | held output's current to 50 % | 128 %, 7886 % (43, 162 ps) | 198 %, 834 % (70, 508 ps) |
-    | **held output's current to 10 %** | 56 %, 189 % (27, 104 ps) | 65 %, 655 % (20, 66 ps) |
-    | held output's current to 5 % | 31 %, 133 % (18, 91 ps) | 18 %, 604 % (5, 89 ps) |
-    | output moved 10 % of the swing | 35 %, 173 % (44, 355 ps) | 80 %, 217 % (114, 1172 ps) |
-
-    A gate convention cannot make the 1→Z delay: ebufn's pull-up is
-    switched by TE_B itself (the gate is the input, its half swing the
-    input threshold). The held output's current is flat along the load as
-    the kit's tables are, and its 1→Z goes negative at slow inputs as the
-    kit's does; of its fractions, 10 % is a characteriser's stated setting
-    ("output short circuit current < 10 %", a disable method beside a
-    disable transition of 0); 5 % fits the plain netlist closer (table)
-    and the extraction's 1→Z worse (22 ps median against 8, the stack's
-    currents read through 0 V sources). The kit's values look made with the
-    parasitics: on Magic's extraction the same convention is 4.8 % (3.8 ps)
-    median for 0→Z at tt, 17 % (26 ps) ss, 1.0 % (0.4 ps) ff; 1→Z 13, 27,
-    8 ps median (a relative error means little around zero), and its 1→Z
-    turns negative between the same slews as the kit's (282 and 651 ps).
-    At ss and ff on the plain netlist: 0→Z 72 % (66 ps) and 51 % (17 ps)
-    median, 1→Z 50 % (44 ps) and 50 % (11 ps).
+    Why this one, from an exploratory run on ebufn_2 at the kit's 49 points
+    (tt, plain netlist; its figures are not kept): a gate convention
+    cannot make the 1→Z delay, ebufn's pull-up is switched by TE_B itself
+    (the gate is the input, its half swing the input threshold); the gate
+    at the device's threshold, at 0.4 V from its rail or at 10 % of its
+    swing, the released output's current, and the output moved 10 % of its
+    swing were each further from the kit on one edge or both. The held
+    output's current is flat along the load as the kit's tables are, and
+    its 1→Z goes negative at slow inputs as the kit's does; of its
+    fractions, 10 % is a characteriser's stated setting ("output short
+    circuit current < 10 %", a disable method beside a disable transition
+    of 0). The measured comparison with ircap's released output, both
+    netlists and every corner, is section 2d and 3 of
+    reports/timing_kit_sky130.txt (`bin/ircap run scripts/report_timing_kit.tcl`).
   * SG13G2's sg13g2_io, `{0 ngate 1 pgate}`: the driving gate's half
     swing, the nets named, on the plain netlist only (its pads are
     hierarchical: the drivers sit in sg13g2_Clamp_N2N2D/P2N2D, where the
@@ -147,10 +139,9 @@ in that case.
     nets; a netlist with no transistor on the output is refused, saying
     so.
   * Transitions: sky130 writes them as a scalar 0 (no edge of its own),
-    sg13g2_io equal to its delays. Under this convention ircap writes the
-    delay, sg13g2_io's way: the audit judges a transition by its relative
-    error, which a reference of 0 makes 0/0, so sky130's 0 reads as 100 %
-    off until the judge compares a 0 against a 0 as equal.
+    sg13g2_io equal to its delays; ircap writes them each library's way
+    (`gate_samples`), and the audit takes a 0 against a 0 as agreement
+    (`arcjudge::rel`).
 * **timing_sense** is measured, not read from the library:
   * combinational: the output's direction after each input edge (same
     direction: positive_unate, opposite: negative_unate, both: non_unate);
