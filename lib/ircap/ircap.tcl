@@ -11,7 +11,7 @@ namespace eval ircap {
 }
 
 foreach f {util units claims liberty libparse liberty_write commands cmath kit kitfix models netlist deck cell ngspice results
-        pincap tran rgrid ac qs access deembed cref timing probe disable nldm offgrid ccs receiver receiver_path receiver_cmd wire path playback ccs_path ccs_ceff tools launch qa kitio kitio_path findings agree arcfind arcjudge arcreport
+        pincap tran rgrid ac qs access deembed cref timing probe drivewave disable nldm offgrid ccs receiver receiver_path receiver_cmd wire path playback ccs_path ccs_ceff tools launch qa kitio kitio_path findings agree arcfind arcjudge arcreport
         shipped iocells iocells_sg13 demo} {
     source [file join [file dirname [info script]] $f.tcl]
 }

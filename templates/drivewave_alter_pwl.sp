@@ -1,0 +1,1 @@
+alter @v@ID@[pwl] = [ @PWL@ ]
