@@ -287,14 +287,19 @@ proc ircap::drivewave::pwl {f pt waves derate} {
     return [join $out]
 }
 
+# How long an edge of a shape lasts, in units of its slew-threshold time.
+proc ircap::drivewave::span {waves dir} {
+    set w [dict get $waves $dir]
+    return [expr {[lindex $w end 0] - [lindex $w 0 0]}]
+}
+
 # The timing of a point: char_timing's (probe.tcl), each gap made longer
 # by what the shaped edge lasts beyond the linear ramp (its tail), so the
 # output settles as long after the input does.
 proc ircap::drivewave::point {tag slew load drive hd fx far waves} {
     set pt [ircap::timing::point_timing $tag $slew $load $drive $hd $fx $far]
     set s [expr {$slew * [dict get $hd slew_derate_from_library]}]
-    set dur 0.0
-    dict for {e w} $waves {set dur [expr {max($dur, ([lindex $w end 0] - [lindex $w 0 0]) * $s)}]}
+    set dur [expr {max([span $waves rise], [span $waves fall]) * $s}]
     set extra [expr {$dur - max([dict get $pt tr], [dict get $pt tf])}]
     # (a linear ramp lasts its ramp: no change, not even a rounding)
     if {$extra > 1e-6 * $dur} {
@@ -316,6 +321,13 @@ proc ircap::drivewave::point_text {pt fixtures waves th lv ilv} {
     set tend [expr {[dict get $pt t3] + 0.99 * ([dict get $pt tstop] - [dict get $pt t3])}]
     set windows [list [dict get $pt t1] [dict get $pt t3] [dict get $pt t3] $tend]
     foreach f $fixtures {
+        # the input's windows change over where it is flat, half way from
+        # the end of its first edge to t3: a window from t3 printed to 6
+        # digits can start past the sample at t3 and miss a 10 ps edge's
+        # first level (a2bb2o_1 extracted, 1.58e-13 F: out of interval)
+        set d1 [expr {[span $waves [lindex [ircap::timing::edges $f $pt] 0 0]] * [dict get $pt slew] * [dict get $th derate]}]
+        set tm [expr {[dict get $pt t3] - 0.5 * ([dict get $pt t3] - [dict get $pt t1] - $d1)}]
+        set iwin [list [expr {0.5 * [dict get $pt t1]}] $tm $tm $tend]
         set fid [dict get $f id]
         set b ${pn}_$fid
         lappend alters [ircap::deck::fill [ircap::deck::template drivewave_alter_pwl.sp] \
@@ -330,10 +342,10 @@ proc ircap::drivewave::point_text {pt fixtures waves th lv ilv} {
         }
         # each edge's crossings, the input's and the output's, the last of
         # each level before the next input edge
-        foreach e {1 2} {td to} $windows {
-            foreach {pre node levels volts} [list ${b}_a$e $onode $lv [dict get $f vout] \
-                    ${b}_i$e ${fid}_[dict get $f pin] $ilv [dict get $f vin]] {
-                lassign [ircap::timing::level_meas timing_meas_edge.sp $pre $node $levels $volts $td $to] l n
+        foreach e {1 2} {td to} $windows {ti tj} $iwin {
+            foreach {pre node levels volts a z} [list ${b}_a$e $onode $lv [dict get $f vout] $td $to \
+                    ${b}_i$e ${fid}_[dict get $f pin] $ilv [dict get $f vin] $ti $tj] {
+                lassign [ircap::timing::level_meas timing_meas_edge.sp $pre $node $levels $volts $a $z] l n
                 lappend meas {*}$l
                 lappend names {*}$n
             }

@@ -80,6 +80,7 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | cref.tcl | the 1.5 fF reference-capacitance study (transmission-line fixtures; `use_itf` puts the fixture on a kit's metals from its ITF) |
 | timing.tcl | `char_timing`: arcs and fixtures from the functions (a pad's pin as an input too), decks (each fixture's input and output swing in its own supply domain), the measured delays, transitions and timing_sense |
 | probe.tcl | the drive probe (one run per corner: every cell's transition slope, delay, resistance, and each output's own under `outs`; a kit library's own probe points) and the timing of each point from it (gaps, steps, the tri-state fixtures' resistors: `pull_factors`) |
+| drivewave.tcl | which input waveform a kit's tables were made with: a cell's combinational tables at given points (`measure cell corner view {{slew load} ...} ramp\|cell ?jobs?`, `run` also returns the failed points) under a linear ramp (a PWL source, the control against char_timing's pulse) or under the kit driving cell's edge (`shape corner ?view? ?edge?`: buf_2 into 10 fF, normalised, resampled) scaled to each slew; the input's crossings measured in the deck (templates/drivewave_*.sp), a point whose input transition is 1 % off its slew fails |
 | disable.tcl | a second convention for three_state_disable: the input threshold to the driving gate's half swing (the driver turning off), beside ircap's released output; a library names its drivers' gate nets (`disable_gates`, plain netlist) |
 | nldm.tcl | table indices, assembly (samples placed on a possibly refined index: `retag`), bilinear lookup (as OpenSTA), the Liberty library of the tables, the timing-sense check |
 | offgrid.tcl | the off-grid check (direct runs at interval middles against the bilinear lookup), its bound on every value (`judge`; a delay's floor printed beside a miss, never a pass), the tables left out of the Liberty with their edge's other table (`leave_out`, `left_text`), and `char_timing -refine n`: missed middles made index points of their cell, on the axis the table bends along (`refine`, `split_axes`) |
