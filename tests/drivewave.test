@@ -127,7 +127,7 @@ proc made_job {tin} {
     lassign [ircap::timing::levels $th] lv
     lassign [ircap::drivewave::in_levels $th] ilv
     set f [dict create id f1 cell $::cell kind comb pin B1 out X state {} v_start 0 vin 1.8 vout 1.8]
-    set pt [dict create name p1 tag 1 slew 100e-12 load 5e-15 tr 1e-10 tf 1e-10 t1 1e-9 t3 5e-9 tstop 9e-9]
+    set pt [dict create name p1 tag 1 slew 100e-12 load 5e-15 tr 1e-10 tf 1e-10 t1 1e-9 t3 5e-9 tstop 9e-9 tmax 1e-12]
     set v [dict create p1_f1_v0 0 p1_f1_v1 1.8 p1_f1_v2 0]
     foreach e {1 2} t0 {1e-9 5e-9} up {1 0} {
         foreach l $ilv k [lsearch -all $ilv *] {
@@ -160,5 +160,19 @@ test drivewave-4.3 {the made job's delay is from the input's measured threshold 
     lassign [ircap::drivewave::collect [made_job 100e-12]] s
     lmap x $s {list [dict get $x table] [format %.4g [dict get $x value]]}
 } -result {{cell_rise 7.5e-11} {rise_transition 5e-11} {cell_fall 7.5e-11} {fall_transition 5e-11}}
+
+test drivewave-4.4 {the input's second window starts where the input is flat, before t3 (a t3 printed to 6 digits rounds past it)} -body {
+    set job [made_job 100e-12]
+    set pt [lindex [dict get $job points] 0]
+    dict set pt t3 7.34730919e-09
+    set waves [dict create rise {{-0.8333 0.0} {0.8333 1.0}} fall {{-0.8333 0.0} {0.8333 1.0}}]
+    lassign [ircap::drivewave::point_text $pt [dict get $job fixtures] $waves [dict get $job th] [dict get $job levels] \
+        [lindex [ircap::drivewave::in_levels [dict get $job th]] 0]] text
+    set tds {}
+    foreach l [split $text \n] {
+        if {[regexp {^meas tran p1_f1_i2_\d+ .* td=(\S+)} $l -> td]} {lappend tds $td}
+    }
+    list [llength $tds] [expr {[tcl::mathfunc::max {*}$tds] < [dict get $pt t3]}]
+} -result {3 1}
 
 cleanupTests
