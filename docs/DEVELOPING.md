@@ -81,12 +81,8 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | timing.tcl | the arcs and fixtures from the functions (a pad's pin as an input too; a combinational arc in every state of the side inputs that sensitises it, with the sense the function gives there), decks (each fixture's input and output swing in its own supply domain), the measured delays, transitions and timing_sense, and the states' values made one by the side rule (`side_reduce`: first of each sense, mean, worst; a non-unate input is one arc a sense) |
 | chartiming.tcl | the `char_timing` command (`-side_inputs` sets the side rule of every job it runs): the drive probe, the grid jobs on the probe-sized indices, their samples into arcs with full tables, the input capacitances, the libraries written |
 | probe.tcl | the drive probe (one run per corner: every cell's transition slope, delay, resistance, and each output's own under `outs`; a kit library's own probe points) and the timing of each point from it (gaps, steps, the tri-state fixtures' resistors: `pull_factors`) |
-<<<<<<< HEAD
-| disable.tcl | a second convention for three_state_disable, the driver turning off as a kit's library times it, beside ircap's released output: the driving gate at half swing (sg13g2_io names its gate nets: `disable_gates`, plain netlist) or the driver's current into an output held at the opposite rail down to 10 % (sky130 hd, templates/disable_held.sp, transitions 0), the driver's gates found by topology on either view (`driver_gates`) |
-=======
 | drivewave.tcl | which input waveform a kit's tables were made with: a cell's combinational tables at given points (`measure cell corner view {{slew load} ...} ramp\|cell ?jobs?`, `run` also returns the failed points) under a linear ramp (a PWL source, the control against char_timing's pulse) or under the kit driving cell's edge (`shape corner ?view? ?edge?`: buf_2 into 10 fF, normalised, resampled) scaled to each slew; the input's crossings measured in the deck (templates/drivewave_*.sp), a point whose input transition is 1 % off its slew fails |
-| disable.tcl | a second convention for three_state_disable: the input threshold to the driving gate's half swing (the driver turning off), beside ircap's released output; a library names its drivers' gate nets (`disable_gates`, plain netlist) |
->>>>>>> h27-wave
+| disable.tcl | a second convention for three_state_disable, the driver turning off as a kit's library times it, beside ircap's released output: the driving gate at half swing (sg13g2_io names its gate nets: `disable_gates`, plain netlist) or the driver's current into an output held at the opposite rail down to 10 % (sky130 hd, templates/disable_held.sp, transitions 0), the driver's gates found by topology on either view (`driver_gates`) |
 | nldm.tcl | table indices, assembly (samples placed on a possibly refined index: `retag`), bilinear lookup (as OpenSTA), the Liberty library of the tables, the timing-sense check |
 | offgrid.tcl | the off-grid check (direct runs at interval middles against the bilinear lookup), its bound on every value (`judge`; a delay's floor printed beside a miss, never a pass), the tables left out of the Liberty with their edge's other table (`leave_out`, `left_text`), and `char_timing -refine n`: missed middles made index points of their cell, on the axis the table bends along (`refine`, `split_axes`) |
 | ccs.tcl | `char_timing -ccs`: the output current of every driven edge from the grid runs, the sampling rule, the `output_current_rise/fall` vectors and their Liberty groups, written only while claims.tcl does not leave them out (today they are: a comment and one progress line take their place); `write_study`, the study library the CCS and receiver reports hand to OpenSTA's ccs_ceff, its first line saying it is no model ircap claims (docs/CCS.md) |
