@@ -47,6 +47,62 @@ proc side_lines {} {
     return $out
 }
 
+# The input waveform: a linear ramp between the header's slew thresholds
+# (ircap's, and the kit's declared normalized_driver_waveform "ramp")
+# against the edge of a kit driving cell (drivewave.tcl: buf_2's output,
+# scaled to each input transition), at every point of the kit's tables of
+# the combinational arcs, tt extracted.  Sets ::wave_choice.
+proc wave_lines {} {
+    global M choice held kit cells jobs
+    set lib [dict get [ircap::kit::corner_info $kit tt] liberty]
+    set h [ircap::cell::liberty_handle $lib]
+    set comb [lmap a [ircap::arcfind::library_arcs $h $cells] {expr {[dict get $a type] eq "combinational" ? $a : [continue]}}]
+    set out "2b. Input waveform: a linear ramp at the header's slew thresholds (ircap's; the kit's Liberty declares\n"
+    append out "    normalized_driver_waveform \"ramp\") against the output edge of a kit driving cell (buf_2, drivewave.tcl)\n"
+    append out "    scaled to each input transition; the combinational arcs at every point of the kit's tables, tt extracted,\n"
+    append out "    side rule $::side_rule, median |error| over every point of every table:\n"
+    # every state measured (the side rule makes them one), then restored
+    set saved $ircap::timing::side_inputs
+    set ircap::timing::side_inputs worst
+    try {
+        foreach shape {ramp cell} {
+            set samples {}
+            foreach c $cells {
+                set pts [lsort -unique [concat {*}[lmap a $comb {
+                    if {[dict get $a cell] ne $c} continue
+                    concat {*}[lmap {tn t} [dict get $a tables] {lmap e [dict get $t entries] {lrange $e 2 3}}]
+                }]]]
+                if {![llength $pts]} continue
+                lappend samples {*}[ircap::drivewave::measure $c tt extracted $pts $shape $jobs]
+            }
+            set st [ircap::kitarcs::with_rule [ircap::kitarcs::store_of $samples] $::side_rule]
+            dict set fig $shape [ircap::kitarcs::judge $comb $st]
+        }
+    } finally {
+        set ircap::timing::side_inputs $saved
+    }
+    foreach {label set} [list "choice cells" $choice "held-out cells" $held] {
+        append out [format "    %-15s" $label]
+        foreach shape {ramp cell} {
+            set f [lmap x [dict get $fig $shape] {expr {[dict get $x cell] in $set ? $x : [continue]}}]
+            append out [format "  %s %s %%" $shape [pc [lindex [ircap::kitarcs::pooled $f] 0]]]
+        }
+        append out "\n"
+    }
+    set f [lmap shape {ramp cell} {lindex [ircap::kitarcs::pooled [lmap x [dict get $fig $shape] {expr {[dict get $x cell] in $choice ? $x : [continue]}}]] 0}]
+    set ::wave_choice [expr {[lindex $f 1] < [lindex $f 0] ? "cell" : "ramp"}]
+    append out "    chosen on the choice cells: $::wave_choice\n"
+    foreach c $cells {
+        set line [format "      %-9s" [short $c]]
+        foreach shape {ramp cell} {
+            set f [lmap x [dict get $fig $shape] {expr {[dict get $x cell] eq $c ? $x : [continue]}}]
+            append line [format "  %s %5s %%" $shape [pc [lindex [ircap::kitarcs::pooled $f] 0]]]
+        }
+        append out $line\n
+    }
+    return $out
+}
+
 # Extraction with resistance (Magic extresist, the rc view) against
 # capacitance only, at the largest loads of each table, where the output's
 # wiring resistance matters most: tt, every arc of the cells, the median
@@ -55,37 +111,39 @@ proc side_lines {} {
 proc rc_lines {} {
     global M choice held kit jobs cells
     set lib [dict get [ircap::kit::corner_info $kit tt] liberty]
-    lassign [ircap::kitarcs::measure $lib tt rc $cells $jobs] arcs store
+    # the rc view at the two largest loads only (its runs take 2-3 x the
+    # extracted view's), the extracted view's arcs cut to the same points
+    lassign [ircap::kitarcs::measure $lib tt rc $cells $jobs {ircap::kitarcs::big_arcs 2}] arcs store
     dict set M tt rc [list $arcs $store]
+    lassign [dict get $M tt extracted] xarcs xstore
+    dict set M tt extracted_big [list [lmap a $xarcs {ircap::kitarcs::big_arcs 2 $a}] $xstore]
     set out "2c. Extraction with resistance (Magic extresist: the rc view, netlist.tcl) against capacitance only\n"
-    append out "    (the extracted view), tt, at the two largest loads of every table, median |error| (side rule $::side_rule):\n"
+    append out "    (the extracted view), tt, at the two largest loads of every table, median |error| (side rule $::side_rule,\n"
+    append out "    disable: $::disable_name):\n"
     set fig {}
-    foreach view {extracted rc} {
+    set judged {}
+    foreach view {extracted_big rc} {
         lassign [dict get $M tt $view] arcs store
-        set found [ircap::kitarcs::judge $arcs [ircap::kitarcs::with_rule $store $::side_rule]]
+        set found [ircap::kitarcs::judge $arcs [{*}$::disable_store [ircap::kitarcs::with_rule $store $::side_rule]]]
+        dict set judged $view $found
         foreach {label set} [list "choice cells" $choice "held-out cells" $held] {
-            set f [lmap x $found {expr {[dict get $x cell] in $set ? $x : [continue]}}]
-            dict set fig $view $label [ircap::kitarcs::pooled [ircap::kitarcs::big_loads $f 2]]
-            dict set fig $view $label,all [ircap::kitarcs::pooled $f]
+            dict set fig $view $label [ircap::kitarcs::pooled [lmap x $found {expr {[dict get $x cell] in $set ? $x : [continue]}}]]
         }
     }
     foreach label {"choice cells" "held-out cells"} {
-        append out [format "    %-15s large loads: extracted %s %%, rc %s %%; every point: extracted %s %%, rc %s %%\n" $label \
-            [pc [lindex [dict get $fig extracted $label] 0]] [pc [lindex [dict get $fig rc $label] 0]] \
-            [pc [lindex [dict get $fig extracted $label,all] 0]] [pc [lindex [dict get $fig rc $label,all] 0]]]
+        append out [format "    %-15s extracted %s %%, rc %s %%\n" $label \
+            [pc [lindex [dict get $fig extracted_big $label] 0]] [pc [lindex [dict get $fig rc $label] 0]]]
     }
-    set e [lindex [dict get $fig extracted "choice cells"] 0]
+    set e [lindex [dict get $fig extracted_big "choice cells"] 0]
     set r [lindex [dict get $fig rc "choice cells"] 0]
     set ::rc_choice [expr {$r < $e ? "rc" : "extracted"}]
-    append out "    chosen on the choice cells: [expr {$::rc_choice eq "rc" ? "with resistance" : "capacitance only"}] (the extracted figures below are\n"
-    append out "    [expr {$::rc_choice eq "rc" ? "the rc view's" : "the capacitance-only view's"}])\n"
+    append out "    chosen on the choice cells: [expr {$::rc_choice eq "rc" ? "with resistance" : "capacitance only"}]; section 3's extracted\n"
+    append out "    figures are the capacitance-only view's[expr {$::rc_choice eq "rc" ? " (the rc view at every point and corner: docs/NOT_MET.md)" : ""}]\n"
     foreach c $cells {
         set line [format "      %-9s" [short $c]]
-        foreach view {extracted rc} {
-            lassign [dict get $M tt $view] arcs store
-            set f [lmap x [ircap::kitarcs::judge $arcs [ircap::kitarcs::with_rule $store $::side_rule]] {expr {[dict get $x cell] eq $c ? $x : [continue]}}]
-            append line [format "  %s: large loads %5s %%, every point %5s %%" $view \
-                [pc [lindex [ircap::kitarcs::pooled [ircap::kitarcs::big_loads $f 2]] 0]] [pc [lindex [ircap::kitarcs::pooled $f] 0]]]
+        foreach view {extracted_big rc} {
+            set f [lmap x [dict get $judged $view] {expr {[dict get $x cell] eq $c ? $x : [continue]}}]
+            append line [format "  %s %5s %%" [string map {_big ""} $view] [pc [lindex [ircap::kitarcs::pooled $f] 0]]]
         }
         append out $line\n
     }
@@ -131,7 +189,8 @@ proc disable_lines {} {
 proc conventions_section {} {
     set out "2. The kit's conventions, by measurement\n"
     append out [side_lines]
-    append out [rc_lines]
+    append out [wave_lines]
     append out [disable_lines]
+    append out [rc_lines]
     return $out\n
 }

@@ -39,6 +39,14 @@ test disable-2.1 {ebufn_2's driver gates by topology, the same on the plain and 
     list [ircap::timing::driver_gates $::cell plain Z TE_B] [ircap::timing::driver_gates $::cell extracted Z TE_B]
 } -result {{0 a_214_47# 1 TE_B} {0 a_214_47# 1 TE_B}}
 
+# The rc view splits each net into nodes joined by wire resistors
+# (NET.n0, NET.t1, ...): joined makes them one net again, so the driver is
+# found there too, its gate a node of the extracted view's net.
+test disable-2.1b {the driver gates on the rc view: its resistors joined, the extracted view's nets} -constraints magic -body {
+    set g [ircap::timing::driver_gates $::cell rc Z TE_B]
+    list [dict keys $g] [regsub {[.#].*$} [dict get $g 0] ""] [dict get $g 1]
+} -result {{0 1} a_214_47 TE_B}
+
 # Devices as mos_devices gives them ({type d g s}), in both orders of the
 # stack: the gate the pin switches, not the held data gate, wherever it sits.
 test disable-2.2 {a stacked driver: the enable device's gate at the rail side, the data gate held} -body {
@@ -69,15 +77,16 @@ test disable-2.4 {no device on the output, or a stack that reaches no rail: no l
         [ircap::timing::stack_gates {{n Y en_b mid} {p VDD EN en_b} {n VSS EN en_b}} Y EN $ports {VDD VSS}]
 } -result {{} {}}
 
-# A copy of the kit's ebufn_2 whose output is reached through a resistor
-# only: the first lines say it is a deliberate test fault.
+# A copy of the kit's ebufn_2 whose output is coupled to its drivers through
+# a capacitor only (a resistor would join the nets, as the rc view's wires
+# do: timing::joined): the first lines say it is a deliberate test fault.
 test disable-2.5 {a disable fixture whose netlist has no driver on the output fails, saying why} -body {
     set src [ircap::cell::netlist $::cell plain]
-    set lines [list "* deliberate test fault (disable.test): the output Z reached through a resistor," \
+    set lines [list "* deliberate test fault (disable.test): the output Z coupled to the drivers through a capacitor," \
         "* no transistor's drain or source on it"]
     foreach l [split [ircap::read_file $src] \n] {
         if {[regexp {^X} $l]} {set l [regsub -all { Z } "$l " { zr }]}
-        if {[regexp -nocase {^\.ends} $l]} {lappend lines "R0 zr Z 1k"}
+        if {[regexp -nocase {^\.ends} $l]} {lappend lines "C0 zr Z 1f"}
         lappend lines [string trimright $l]
     }
     set nf [file join $::tmp ebufn_2_nodriver.spice]

@@ -112,7 +112,7 @@ proc ircap::timing::driver_gates {cell view out pin} {
     if {$text eq ""} {ircap::fail timing "$file: no .subckt '[dict get $c subckt]'"}
     set ports [ircap::netlist::ports_of $text]
     set rails [lmap p $ports {expr {[ircap::cell::rail_of $c $p] ne "" ? $p : [continue]}}]
-    set devs [mos_devices $text]
+    set devs [joined [mos_devices $text] $text $ports]
     if {![llength [lmap d $devs {expr {$out in [list [lindex $d 1] [lindex $d 3]] ? $d : [continue]}}]]} {
         ircap::fail timing "cell '$cell' ($view netlist $file): no transistor has its drain or source on the output '$out': no driver whose turning off a disable could time"
     }
@@ -121,6 +121,35 @@ proc ircap::timing::driver_gates {cell view out pin} {
         ircap::fail timing "cell '$cell' ($view netlist $file): no stack of transistors from the output '$out' to a supply has a gate that '$pin' switches"
     }
     return $g
+}
+
+# Devices (mos_devices') with the nets a resistor joins made one, so that
+# the rc view (Magic's extresist: a net split into nodes NET.n0, NET.t1,
+# ... by its wire resistors) has the extracted view's nets; each joined
+# net is named by its port where it holds one, else by its shortest name.
+proc ircap::timing::joined {devs text ports} {
+    set up {}
+    set find [list apply {{upVar n} {
+        upvar 1 $upVar up
+        while {[dict exists $up $n]} {set n [dict get $up $n]}
+        return $n
+    }}]
+    foreach line [ircap::netlist::body_lines $text] {
+        if {![regexp -nocase {^\s*R\S*\s+(\S+)\s+(\S+)} $line -> a b]} continue
+        set ra [{*}$find up $a]; set rb [{*}$find up $b]
+        if {$ra eq $rb} continue
+        # the root: a port, else the shorter name
+        if {$ra in $ports || ($rb ni $ports && [string length $ra] <= [string length $rb])} {
+            dict set up $rb $ra
+        } else {
+            dict set up $ra $rb
+        }
+    }
+    if {![dict size $up]} {return $devs}
+    lmap d $devs {
+        lassign $d t dn gn sn
+        list $t [{*}$find up $dn] [{*}$find up $gn] [{*}$find up $sn]
+    }
 }
 
 # The MOS devices of a .subckt text: {type d g s} each, type n or p by the

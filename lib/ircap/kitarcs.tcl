@@ -18,12 +18,15 @@ namespace eval ircap::kitarcs {
 }
 
 # Every arc of cells in a kit Liberty measured at every point of its
-# tables, each sensitising state of the side inputs kept (side worst
-# measures them all; with_rule makes them one).  Returns {arcs store}.
-proc ircap::kitarcs::measure {libfile corner view cells jobs} {
+# tables (or those a command only keeps of each arc, big_arcs), each
+# sensitising state of the side inputs kept (side worst measures them all;
+# with_rule makes them one).  Returns {arcs store}.
+proc ircap::kitarcs::measure {libfile corner view cells jobs {only ""}} {
     set h [ircap::cell::liberty_handle $libfile]
     set hd [ircap::liberty::header $h]
     set arcs [ircap::arcfind::library_arcs $h $cells]
+    # only: a command that cuts each arc's tables to some of their points
+    if {$only ne ""} {set arcs [lmap a $arcs {{*}$only $a}]}
     set reqs {}
     foreach cell [lsort -unique [lmap a $arcs {dict get $a cell}]] {
         foreach r [ircap::arcfind::requests head $cell $corner $hd $arcs "" 1.0] {
@@ -283,18 +286,30 @@ proc ircap::kitarcs::yosys_map {lib dir {corner tt}} {
     return [list $log $cells]
 }
 
-# Judged arcs with each table's errors cut to the points at its n largest
-# loads (where an output's wiring resistance matters most).
-proc ircap::kitarcs::big_loads {found n} {
-    lmap f $found {
-        dict for {tn t} [dict get $f tables] {
-            if {[dict get $t status] ne "ok"} continue
-            set E [dict get $t entries]
-            set big [lrange [lsort -real -unique -decreasing [lmap e $E {lindex $e 3}]] 0 [expr {$n - 1}]]
-            set errs {}
-            foreach e $E x [dict get $t errs] {if {[lindex $e 3] in $big} {lappend errs $x}}
-            dict set f tables $tn errs $errs
-        }
-        set f
+# An arc with each table's entries cut to its n largest loads.
+proc ircap::kitarcs::big_arcs {n a} {
+    dict for {tn t} [dict get $a tables] {
+        if {![dict exists $t entries]} continue
+        set E [dict get $t entries]
+        set big [lrange [lsort -real -unique -decreasing [lmap e $E {lindex $e 3}]] 0 [expr {$n - 1}]]
+        dict set a tables $tn entries [lmap e $E {expr {[lindex $e 3] in $big ? $e : [continue]}}]
     }
+    return $a
+}
+
+# A store (arcfind::keep's shape, head only) of samples of every state
+# made elsewhere (drivewave::measure): vals by the first state, states,
+# senses_of; with_rule then makes the states one.
+proc ircap::kitarcs::store_of {samples} {
+    set store {}
+    foreach s $samples {
+        set k [ircap::arcfind::vkey $s [ircap::arcfind::pkey [dict get $s slew] [dict get $s load]]]
+        set had [expr {[dict exists $store head states $k] ? [dict get $store head states $k] : {}}]
+        dict set store head states $k [linsert $had end [list [dict get $s state] [dict get $s value]]]
+        if {![dict exists $store head vals $k]} {dict set store head vals $k [dict get $s value]}
+        set ak [lrange $k 0 3]
+        set ss [expr {[dict exists $store head senses_of $ak] ? [dict get $store head senses_of $ak] : {}}]
+        if {[lindex $k 6] ni $ss} {dict set store head senses_of $ak [lsort [concat $ss [list [lindex $k 6]]]]}
+    }
+    return $store
 }
