@@ -50,17 +50,23 @@ proc side_lines {} {
 # The input waveform: a linear ramp between the header's slew thresholds
 # (ircap's, and the kit's declared normalized_driver_waveform "ramp")
 # against the edge of a kit driving cell (drivewave.tcl: buf_2's output,
-# scaled to each input transition), at every point of the kit's tables of
+# scaled to each input transition), at the sub-grid of the kit's tables of
 # the combinational arcs, tt extracted.  Sets ::wave_choice.
 proc wave_lines {} {
     global M choice held kit cells jobs
     set lib [dict get [ircap::kit::corner_info $kit tt] liberty]
     set h [ircap::cell::liberty_handle $lib]
-    set comb [lmap a [ircap::arcfind::library_arcs $h $cells] {expr {[dict get $a type] eq "combinational" ? $a : [continue]}}]
+    # the sub-grid of each table (first, middle and last input transition
+    # and load: 9 of 49 points): the driving cell's edge on every point
+    # of fa_1's 18 fixtures in one process took over 17 min
+    set comb [lmap a [ircap::arcfind::library_arcs $h $cells] {
+        expr {[dict get $a type] eq "combinational" ? [ircap::kitio::subgrid $a] : [continue]}
+    }]
     set out "2b. Input waveform: a linear ramp at the header's slew thresholds (ircap's; the kit's Liberty declares\n"
     append out "    normalized_driver_waveform \"ramp\") against the output edge of a kit driving cell (buf_2, drivewave.tcl)\n"
-    append out "    scaled to each input transition; the combinational arcs at every point of the kit's tables, tt extracted,\n"
-    append out "    side rule $::side_rule, median |error| over every point of every table:\n"
+    append out "    scaled to each input transition; the combinational arcs at the sub-grid of the kit's tables (the first,\n"
+    append out "    middle and last input transition and load: 9 of 49 points), tt extracted, side rule $::side_rule, median\n"
+    append out "    |error| over those points of every table:\n"
     # every state measured (the side rule makes them one), then restored
     set saved $ircap::timing::side_inputs
     set ircap::timing::side_inputs worst

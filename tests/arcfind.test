@@ -179,6 +179,19 @@ test arcfind-4.3 {values off with no signature: "value (no cause found)" alone} 
     judge_one $::measured cell_rise {130e-12 300e-12 200e-12 330e-12}
 } -result {{value (no cause found)}}
 
+# A 3 x 3 table judged at its corners only (a sub-grid, kitio::subgrid):
+# its transpose is not among the entries judged, so that check is not
+# made (it read entries past the four and failed on an empty value).
+test arcfind-4.3b {a sub-grid of a square table off with no signature: judged, "value (no cause found)", no transpose read} -body {
+    lassign [synth $::measured] a store pts
+    set w [dict create template t n1 3 n2 3 roles {slew load}]
+    set e {}
+    foreach p $pts v {130e-12 300e-12 200e-12 330e-12} ij {{0 0} {0 2} {2 0} {2 2}} {lappend e [list {*}$ij {*}$p $v]}
+    dict set a tables cell_rise [dict create shape 2d n1 3 n2 3 roles {slew load} entries $e write $w template t]
+    set f [ircap::arcjudge::judge_arc $a $store]
+    list [dict get $f tables cell_rise status] [lmap c [dict get $f tables cell_rise causes] {lindex $c 0}]
+} -result {ok {{value (no cause found)}}}
+
 test arcfind-4.4 {a table flat along input transition where ircap's moves by 25-100 %: "flat along input transition"} -body {
     judge_one $::measured cell_rise {150e-12 350e-12 150.000001e-12 350e-12}
 } -result {{flat along input transition}}

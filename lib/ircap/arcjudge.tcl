@@ -306,8 +306,10 @@ proc ircap::arcjudge::fits {a tn t vals M store} {
     if {$d <= [tol [other $tn]]} {
         lappend out [list "delay/transition swap" [format "matches ircap's %s (worst %s), not its own %s" [other $tn] [pct [worst $vals $R]] $tn] $d]
     }
-    # a square table read with its axes exchanged
-    if {[dict get $t shape] eq "2d" && [dict get $t n1] == [dict get $t n2] && [dict get $t n1] > 1} {
+    # a square table read with its axes exchanged (its whole grid judged:
+    # a sub-grid's entries, kitio::subgrid, have no transpose among them)
+    if {[dict get $t shape] eq "2d" && [dict get $t n1] == [dict get $t n2] && [dict get $t n1] > 1
+            && [llength $E] == [dict get $t n1] * [dict get $t n2]} {
         set n [dict get $t n1]
         set T [lmap e $E {lindex $vals [expr {[lindex $e 1] * $n + [lindex $e 0]}]}]
         set d [dist $T $M]

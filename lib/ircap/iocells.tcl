@@ -1,5 +1,5 @@
 # iocells.tcl -- the project's own I/O cells (cells/): the designer's
-# netlists, Magic layouts, pin-access structures and hand-written Liberty.
+# netlists, Magic layouts, pin-access structures and Liberty of estimates.
 
 namespace eval ircap::iocells {
     variable cells {ircap_io__rxhys_1 ircap_io__tbuf_2 ircap_io__tbuf_4 ircap_io__tbuf_8 ircap_io__lrbuf_1}
@@ -11,10 +11,10 @@ proc ircap::iocells::dir {args} {return [file join [ircap::root] cells {*}$args]
 # charge against the edge rate with it (ircap::agree cites it).
 dict set ircap::agree::rate_report sky130A reports/ac_miller.txt
 
-# The hand-written Liberty ircap audits (an input, not a result).
+# The Liberty of estimates ircap audits (an input, not a result).
 proc ircap::iocells::liberty {} {return [dir ircap_io__tt_025C_1v80.lib]}
 
-# Define the I/O cells: pins and functions from the hand-written Liberty,
+# Define the I/O cells: pins and functions from the Liberty of estimates,
 # the designer's netlist as the plain view, the layout for extraction.
 proc ircap::iocells::define {{which ""}} {
     variable cells

@@ -1,7 +1,7 @@
 # netlist.tcl -- cell netlists: the kit's plain netlist, a Magic extraction
 # of the kit's (or a user's) layout with parasitic capacitances, or a user
 # file.  Every netlist a deck includes is a file in the build folder holding
-# one .subckt, so a deck can be read and rerun by hand.
+# one .subckt, so a deck can be read and rerun on its own.
 
 namespace eval ircap::netlist {
     variable kittext   ;# kit netlist text by path, read once

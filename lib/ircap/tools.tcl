@@ -134,7 +134,7 @@ proc ircap::tools::pop_env {old} {
 }
 
 # Run OpenSTA on a script: the text is written to dir/name.tcl and the log
-# to dir/name.log, so a run can be repeated by hand.  Returns {log bad},
+# to dir/name.log, so a run can be repeated on its own.  Returns {log bad},
 # bad the log's warning and error lines (a warning is what some callers
 # look for: a completed run that warned is still a completed run).
 # OpenSTA 3.1 with -exit stops at the first command that fails and exits

@@ -327,6 +327,48 @@ missing axis is the middle of that table's. Code: `arcfind.tcl`
   arc_faults.lib (one fault of every kind on each driver,
   tests/cases/arc_faults.txt).
 
+## The shipped cells against the kit's tables (issue 27)
+
+    bin/ircap run scripts/report_timing_kit.tcl [-out reports/timing_kit_sky130.txt] [-jobs n] \
+        [-corners {tt ss ff}] [-views {extracted plain}]
+
+Every combinational and three-state arc of sky130_fd_sc_hd ebufn_2,
+mux2i_1, a2bb2o_1, fa_1 and clkbuf_8 (`ircap::shipped::timing_cells`),
+at every point of the kit's own tables (7 × 7), tt/ss/ff, the kit's
+plain netlists and Magic's extraction: the audit's runs
+(`arcfind::measure`, one ngspice a cell, corner, netlist and output, the
+tables' points in parts), every sensitising state of the side inputs
+kept (`kitarcs::measure`), judged by `arcjudge::judge_arc` (error =
+(kit − ircap) / ircap). Code: `lib/ircap/kitarcs.tcl`; the report's
+sections are scripts/report_timing_kit_conv.tcl, _figs.tcl and _lib.tcl.
+
+* **Conventions by measurement** (section 2), each chosen on ebufn_2 and
+  mux2i_1 (`shipped::timing_choice`) at tt on the extracted netlists and
+  reported on a2bb2o_1, fa_1 and clkbuf_8 as well: the side rule (each
+  arc against each of its sensitising states, and first/mean/worst); the
+  input waveform (ircap's ramp against buf_2's edge, `drivewave.tcl`);
+  the three-state disable (ircap's released output against the held
+  current, above; ebufn_2 is the only disable arc, so no held-out cell);
+  extraction with resistance (the rc view: Magic's extresist, netlist.tcl)
+  against capacitance only, at the two largest loads of each table.
+* **Claims** (section 3): an arc's edge (its delay table with its
+  transition table, as `leave_out` pairs them) is claimed when the larger
+  of the two medians is within 10 % (extracted) or 25 % (plain); the
+  edges that miss are entries of `lib/ircap/claims.tcl` (kind `arc`),
+  rows of docs/NOT_MET.md with their figures, and in no Liberty ircap
+  writes. The gate lines judge every edge: a claimed edge that misses or
+  was not measured fails, a listed edge that meets makes the list stale.
+  CI runs the tt extracted set (tests/landing.test landing-5.x).
+* **The audit of the kit's own library** (section 4): `qa_compare
+  -liberty` on the kit's tt Liberty with `-timing`: every table it calls
+  wrong is a false alarm (the kit is the reference); each is named with
+  ircap's own median and worst error against it, beside arcjudge's
+  tolerance, which stays as it is.
+* **The Liberty of the claimed edges** (section 5): at the kit's index
+  points, input capacitances from `char_pincap -method tran`, read by
+  OpenSTA and mapped by Yosys (the kit's Liberty beside it for the cells
+  abc needs, `-ignore_redef` so that it replaces none of the five).
+
 ## The path
 
 The path runs pad input (ideal ramp, 0.5 ns input transition) →
