@@ -370,27 +370,32 @@ proc not_built {what} {return "not built: $what"}
 
 # --- the shipped cells' timing arcs against the kit's tables (issue 27)
 
-# The gate lines of reports/timing_kit_sky130.txt whose item matches a
-# claims.tcl key pattern {kit cell arc corner view edge}: "corner view
-# edge X %" each; met when every one is within bound (a fraction).
+# The rows of section 3 of reports/timing_kit_sky130.txt whose arc's edge
+# matches a claims.tcl key pattern {kit cell arc corner view edge}: each
+# edge's figure is the larger median of its delay and transition tables
+# ("   CORNER VIEW CELL ARC cr/w cf/w rt/w ft/w claim"); "corner view
+# edge X %" each, met when every one is within bound (a fraction).
 proc kit_arc {pat bound} {
     set t [rpt timing_kit_sky130.txt]
     if {$t eq ""} {return [none "reports/timing_kit_sky130.txt is missing"]}
     set figs {}
     set worst 0.0
+    set re {^\s+(tt|ss|ff)\s+(extracted|plain)\s+(\S+)\s+(\S+ \S+ \S+)\s+([0-9.]+)/\s*\S+\s+([0-9.]+)/\s*\S+\s+([0-9.]+)/\s*\S+\s+([0-9.]+)/}
     foreach line [split $t \n] {
-        if {![regexp {^\s*gate timing_kit_\S+ (.+?)\s+([0-9.]+) %\s} $line -> key fig]} continue
-        set k [split $key /]
-        if {[llength $k] != [llength $pat]} continue
-        set hit 1
-        foreach p $pat v $k {if {![string match $p $v]} {set hit 0; break}}
-        if {!$hit} continue
-        lappend figs "[join [lrange $k 3 end]] $fig %"
-        set worst [expr {max($worst, $fig / 100.0)}]
+        if {![regexp $re $line -> corner view cell arc cr cf rt ft]} continue
+        foreach edge {rise fall} fig [list [expr {max($cr, $rt)}] [expr {max($cf, $ft)}]] {
+            set k [list [lindex $pat 0] sky130_fd_sc_hd__$cell $arc $corner $view $edge]
+            set hit 1
+            foreach p $pat v $k {if {![string match $p $v]} {set hit 0; break}}
+            if {!$hit} continue
+            lappend figs "$cell $arc $corner $view $edge [format %.1f $fig] %"
+            set worst [expr {max($worst, $fig / 100.0)}]
+        }
     }
-    if {![llength $figs]} {return [none "reports/timing_kit_sky130.txt has no gate line for [join $pat /]"]}
+    if {![llength $figs]} {return [none "reports/timing_kit_sky130.txt has no row for [join $pat /]"]}
     set txt "[join $figs {, }] (reports/timing_kit_sky130.txt)"
-    return [expr {$worst <= $bound ? [met $txt] : $txt}]
+    # the rows print 0.1 %: met only where the rounding cannot hide a miss
+    return [expr {$worst <= $bound - 0.0005 ? [met $txt] : $txt}]
 }
 
 # The medians per table kind over the claimed tables, every corner and

@@ -95,9 +95,14 @@ proc wave_lines {} {
         }
         append out "\n"
     }
+    # the driving cell's edge replaces the kit's declared ramp only where it
+    # is closer by more than its own spread: its driver's load (4 fF
+    # against 10 fF) moves its values by up to 1.2 % (drivewave.tcl)
     set f [lmap shape {ramp cell} {lindex [ircap::kitarcs::pooled [lmap x [dict get $fig $shape] {expr {[dict get $x cell] in $choice ? $x : [continue]}}]] 0}]
-    set ::wave_choice [expr {[lindex $f 1] < [lindex $f 0] ? "cell" : "ramp"}]
-    append out "    chosen on the choice cells: $::wave_choice\n"
+    set ::wave_choice [expr {[lindex $f 1] < [lindex $f 0] - 0.01 ? "cell" : "ramp"}]
+    append out "    chosen on the choice cells: $::wave_choice (buf_2's edge would replace the ramp the kit declares only\n"
+    append out "    where its median is lower by more than 1 point: its own driver's load, 4 fF against 10 fF, moves its\n"
+    append out "    values by up to 1.2 %, drivewave.tcl)\n"
     foreach c $cells {
         set line [format "      %-9s" [short $c]]
         foreach shape {ramp cell} {

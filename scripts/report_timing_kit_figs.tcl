@@ -19,7 +19,8 @@ proc figures_section {} {
     set out "3. Every arc against the kit (side rule $::side_rule, three-state disable: $::disable_name); per table\n"
     append out "   kind: median / worst |error| % over its 49 points (worst signed); an arc's edge (its delay table with\n"
     append out "   its transition table) whose larger median misses the bound of its netlist (extracted 10 %, plain 25 %)\n"
-    append out "   is left out of every Liberty ircap writes (lib/ircap/claims.tcl, docs/NOT_MET.md); the edges claimed:\n"
+    append out "   is left out of every Liberty ircap writes (lib/ircap/claims.tcl, docs/NOT_MET.md); the last column names\n"
+    append out "   the edges claimed and those left out:\n"
     append out [format "   %-2s %-9s %-9s %-42s %13s %13s %13s %13s  %s\n" "" netlist cell arc cell_rise cell_fall rise_trans fall_trans claim]
     set items {}
     set hist ""
@@ -38,8 +39,11 @@ proc figures_section {} {
                     if {[dict get $t status] ne "ok"} {append line [format " %13s" FAILED]; continue}
                     append line [format " %6s/%6s" [pc [dict get $t median]] [pc [dict get $t worst]]]
                 }
-                set cl [lmap e {rise fall} {expr {[ircap::kitarcs::claimed $kit $f $corner $view $e] ? $e : [continue]}}]
-                append out "$line  [expr {[llength $cl] ? [join $cl +] : "left out"}]\n"
+                set cl {}; set lo {}
+                foreach e {rise fall} {
+                    if {[ircap::kitarcs::claimed $kit $f $corner $view $e]} {lappend cl $e} else {lappend lo $e}
+                }
+                append out "$line  [join [concat [lmap e $cl {string cat $e}] [lmap e $lo {string cat $e " left out"}]] {, }]\n"
             }
             # the claimed edges' tables only
             set rows [lmap r $rows {
@@ -57,11 +61,14 @@ proc figures_section {} {
     }
     append out "\n   medians per table kind over the claimed arcs' points:\n$kinds"
     append out "\n   |error| histograms:\n$hist"
-    append out "\n   the gate (an arc's edge, the larger median of its two tables, against its netlist's bound):\n"
+    append out "\n   the gate (an arc's edge, the larger median of its two tables, against its netlist's bound; every edge\n"
+    append out "   is a row above, the edges the gate fails listed here):\n"
     foreach view $views {
         set g [ircap::claims::gate timing_kit_$view [dict get $ircap::kitarcs::bounds $view] \
             [lmap it $items {expr {[lindex $it 1 4] eq $view ? $it : [continue]}}]]
-        foreach l [dict get $g lines] {append out "   $l\n"}
+        foreach l [dict get $g lines] {
+            if {[string match "*FAIL*" $l] || [regexp {^gate \S+: } $l]} {append out "   $l\n"}
+        }
     }
     return $out\n
 }

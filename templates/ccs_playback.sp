@@ -11,7 +11,7 @@
 *        first sample;
 *   Thevenin: playback.tcl's ramp behind R, fitted at the same point.
 * Times are those of the transistor run.  Ideal elements only.
-* Rerun by hand: ngspice -b @DECK@
+* To rerun it: ngspice -b @DECK@
 
 .include pad_route.spice
 

@@ -2,7 +2,7 @@
 * Each block: the near end is an exact ramp 0 -> @VDD@ V in @T@ s (what the CCS
 * vectors of templates/ccs_ramp.lib give at any load), behind R into the far
 * end's C (the SPEF's net).  Ideal elements only.
-* Rerun by hand: ngspice -b @DECK@
+* To rerun it: ngspice -b @DECK@
 
 @BLOCKS@
 

@@ -6,7 +6,7 @@
 * inputs at a sensitising state and a load capacitor on the output.
 * The .control block runs one transient per (input transition, load)
 * point: it alters the sources and loads, runs, measures the input's and
-* the output's crossings, frees the plot.  Rerun by hand: ngspice -b @DECK@
+* the output's crossings, frees the plot.  To rerun it: ngspice -b @DECK@
 * (with .spiceinit here).
 
 * models: the kit's library file and corner section

@@ -3,7 +3,7 @@
 * An ideal ramp on the driver's input @PIN@ rises at @T1@ s and falls at
 * @T3@ s; the driver's output @OUT@ drives a load capacitor; wrdata writes
 * the output voltage at every time point, from which ircap takes the shape
-* of each edge (lib/ircap/drivewave.tcl).  Rerun by hand: ngspice -b @DECK@
+* of each edge (lib/ircap/drivewave.tcl).  To rerun it: ngspice -b @DECK@
 * (with .spiceinit here).
 
 * models: the kit's library file and corner section

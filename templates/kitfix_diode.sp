@@ -2,7 +2,7 @@
 * device @DEVICE@ (@SIZE@), kit @KIT@ library @LIBRARY@, corner @CORNER@, @TEMP@ C,
 * repairs: @FIXES@.  The junction is reverse-biased by a ramp from 0 to
 * @SWING@ V and back, the swing of a pad; C = charge / swing.
-* Rerun by hand: ngspice -b @DECK@ (with .spiceinit here).
+* To rerun it: ngspice -b @DECK@ (with .spiceinit here).
 
 @MODELS@
 .temp @TEMP@

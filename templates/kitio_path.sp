@@ -4,7 +4,7 @@
 * @TRAMP@ s, 0 to @VPAD@ V) drives: the input pad -> a core cell -> the
 * tri-state pad, enabled -> @LOAD@ F off chip.  The pad output's crossings
 * are measured for the rising (edge 1) and the falling (edge 2) input.
-* Rerun by hand: ngspice -b @DECK@ (with .spiceinit here).
+* To rerun it: ngspice -b @DECK@ (with .spiceinit here).
 
 @MODELS@
 * the cells

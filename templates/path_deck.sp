@@ -5,7 +5,7 @@
 * which drives the off-chip load.  The crossings of the receiver output
 * (_y), the wire end (_a) and the pad output (_z) are measured for the
 * rising (edge 1) and the falling (edge 2) input.
-* Rerun by hand: ngspice -b @DECK@ (with .spiceinit here).
+* To rerun it: ngspice -b @DECK@ (with .spiceinit here).
 
 * models: the kit's library file and corner section
 @MODELS@

@@ -6,7 +6,7 @@
 * "b" port 2, so one AC analysis gives Y11, Y21 (from a) and Y12, Y22 (from
 * b): Yij = -i(Vj source)/1 V.  The control block repeats the analysis at
 * each bias of the pin and writes the port currents to ac_<bias>.txt.
-* Rerun by hand: ngspice -b @DECK@ (with .spiceinit here).
+* To rerun it: ngspice -b @DECK@ (with .spiceinit here).
 
 * models: the kit's library file and corner section
 @MODELS@

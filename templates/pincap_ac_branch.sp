@@ -5,7 +5,7 @@
 * node voltages on the @BRANCH@ branch, as the quasi-static ramp left them
 * (.nodeset): an operating point solved from scratch inside a Schmitt
 * trigger's hysteresis window may land on either stable state, or on the
-* unstable one between them.  Rerun by hand: ngspice -b @DECK@.
+* unstable one between them.  To rerun it: ngspice -b @DECK@.
 
 * models: the kit's library file and corner section
 @MODELS@

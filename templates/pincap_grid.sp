@@ -8,7 +8,7 @@
 * source delivers over the whole ramp (C) and over the two receiver
 * segments: near slew threshold to delay threshold (C1), delay threshold
 * to far slew threshold (C2).  C = charge / voltage step of the window.
-* Rerun by hand: ngspice -b @DECK@ (with .spiceinit here).
+* To rerun it: ngspice -b @DECK@ (with .spiceinit here).
 
 * models: the kit's library file and corner section
 @MODELS@

@@ -9,7 +9,7 @@
 * conducts (a keeper) gives its conduction charge back on the other ramp.
 * The control block writes each pin's voltage, delivered charge and the
 * cell's internal nodes over time (qs_<fixture>.txt), the branches the
-* small-signal sweep follows.  Rerun by hand: ngspice -b @DECK@.
+* small-signal sweep follows.  To rerun it: ngspice -b @DECK@.
 
 * models: the kit's library file and corner section
 @MODELS@

@@ -6,7 +6,7 @@
 * near slew threshold to the delay threshold, C2 beyond it), taken from the
 * arc-based tables at the transition the transistor-level path shows at the
 * pin and at the pad load.  The same input ramp as the path deck (@SLEW@ s).
-* Rerun by hand: ngspice -b @DECK@ (with .spiceinit here).
+* To rerun it: ngspice -b @DECK@ (with .spiceinit here).
 
 @MODELS@
 @INCLUDES@

@@ -6,7 +6,7 @@
 * The .control block runs one transient per (input transition, load) point:
 * it alters the ramps, loads and resistors, runs, measures, frees the plot.
 * Times of the input thresholds are those of the ideal ramps (known);
-* the output crossings are measured.  Rerun by hand: ngspice -b @DECK@
+* the output crossings are measured.  To rerun it: ngspice -b @DECK@
 * (with .spiceinit here).
 
 * models: the kit's library file and corner section

@@ -5,7 +5,7 @@
 * (b) each driver's output as a Thevenin source (a ramp behind a resistor,
 *     fitted from the driver's tables) into the pad load.
 * The same input ramp as the path deck (@SLEW@ s input transition).
-* Rerun by hand: ngspice -b @DECK@ (with .spiceinit here).
+* To rerun it: ngspice -b @DECK@ (with .spiceinit here).
 
 @MODELS@
 @INCLUDES@

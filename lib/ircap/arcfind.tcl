@@ -381,17 +381,11 @@ proc ircap::arcfind::keep {store j} {
         # states' values made one by the job's side rule
         foreach s $raw {
             lassign [lindex $pts [expr {[dict get $s tag] - 1}]] sl ld
-            set k [vkey $s [pkey $sl $ld]]
-            set had [expr {[dict exists $store $cond states $k] ? [dict get $store $cond states $k] : {}}]
-            dict set store $cond states $k [linsert $had end [list [dict get $s state] [dict get $s value]]]
+            add_state store $cond [vkey $s [pkey $sl $ld]] [dict get $s state] [dict get $s value]
         }
         foreach s [ircap::timing::side_reduce $raw [dict get $j side]] {
             lassign [lindex $pts [expr {[dict get $s tag] - 1}]] sl ld
-            set k [vkey $s [pkey $sl $ld]]
-            dict set store $cond vals $k [dict get $s value]
-            set ak [lrange $k 0 3]
-            set had [expr {[dict exists $store $cond senses_of $ak] ? [dict get $store $cond senses_of $ak] : {}}]
-            if {[lindex $k 6] ni $had} {dict set store $cond senses_of $ak [lsort [concat $had [list [lindex $k 6]]]]}
+            add_value store $cond [vkey $s [pkey $sl $ld]] [dict get $s value]
         }
         foreach e $errors {
             lassign [lindex $pts [expr {[dict get $e tag] - 1}]] sl ld
@@ -403,6 +397,24 @@ proc ircap::arcfind::keep {store j} {
         }
     }
     return $store
+}
+
+# One state's value added to a store under a condition's states (the
+# side-input study; kitarcs::with_rule makes them one).
+proc ircap::arcfind::add_state {storeVar cond k state value} {
+    upvar 1 $storeVar store
+    set had [expr {[dict exists $store $cond states $k] ? [dict get $store $cond states $k] : {}}]
+    dict set store $cond states $k [linsert $had end [list $state $value]]
+}
+
+# A value set in a store under a condition, its sense added to those
+# measured of its arc (senses_of, which senses_for reads).
+proc ircap::arcfind::add_value {storeVar cond k value} {
+    upvar 1 $storeVar store
+    dict set store $cond vals $k $value
+    set ak [lrange $k 0 3]
+    set had [expr {[dict exists $store $cond senses_of $ak] ? [dict get $store $cond senses_of $ak] : {}}]
+    if {[lindex $k 6] ni $had} {dict set store $cond senses_of $ak [lsort [concat $had [list [lindex $k 6]]]]}
 }
 
 # A store's key of a sample at a point: {cell out pin type table point

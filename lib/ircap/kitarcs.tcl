@@ -10,9 +10,8 @@
 
 namespace eval ircap::kitarcs {
     # the specification's bounds on the median |error| against the kit's
-    # tables, per netlist view (extracted: goal 5 %)
+    # tables, per netlist view
     variable bounds {extracted 0.10 plain 0.25}
-    variable goal 0.05
     # |error| histogram bins (fractions), the last open
     variable bins {0.02 0.05 0.10 0.25 0.50}
 }
@@ -49,12 +48,7 @@ proc ircap::kitarcs::with_rule {store rule} {
             dict set vals $k [lindex $vs $rule]
             continue
         }
-        switch -- $rule {
-            first {dict set vals $k [lindex $vs 0]}
-            mean {dict set vals $k [expr {[tcl::mathop::+ {*}$vs] / double([llength $vs])}]}
-            worst {dict set vals $k [tcl::mathfunc::max {*}$vs]}
-            default {ircap::fail kitarcs "unknown side rule '$rule', expected first, mean, worst or a state's place"}
-        }
+        dict set vals $k [ircap::timing::side_value $rule $vs]
     }
     dict set store head vals $vals
     return $store
@@ -304,12 +298,8 @@ proc ircap::kitarcs::store_of {samples} {
     set store {}
     foreach s $samples {
         set k [ircap::arcfind::vkey $s [ircap::arcfind::pkey [dict get $s slew] [dict get $s load]]]
-        set had [expr {[dict exists $store head states $k] ? [dict get $store head states $k] : {}}]
-        dict set store head states $k [linsert $had end [list [dict get $s state] [dict get $s value]]]
-        if {![dict exists $store head vals $k]} {dict set store head vals $k [dict get $s value]}
-        set ak [lrange $k 0 3]
-        set ss [expr {[dict exists $store head senses_of $ak] ? [dict get $store head senses_of $ak] : {}}]
-        if {[lindex $k 6] ni $ss} {dict set store head senses_of $ak [lsort [concat $ss [list [lindex $k 6]]]]}
+        ircap::arcfind::add_state store head $k [dict get $s state] [dict get $s value]
+        if {![dict exists $store head vals $k]} {ircap::arcfind::add_value store head $k [dict get $s value]}
     }
     return $store
 }

@@ -442,6 +442,17 @@ proc ircap::timing::collect {job {raw 0}} {
     return [list $samples $senses $errors]
 }
 
+# The values of several states made one by a side rule: the first, the
+# mean, or the worst (largest).
+proc ircap::timing::side_value {rule vals} {
+    switch -- $rule {
+        first {return [lindex $vals 0]}
+        mean {return [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]}
+        worst {return [tcl::mathfunc::max {*}$vals]}
+    }
+    ircap::fail timing "unknown side rule '$rule', expected one of: first mean worst"
+}
+
 # The samples of several states of one arc, sense, table and point made one
 # by a side rule: the first state's, the mean, or the worst (largest)
 # value; each result names its states.  A state a fixture could not
@@ -453,13 +464,7 @@ proc ircap::timing::side_reduce {samples rule} {
     }
     set out {}
     dict for {k ss} $by {
-        set vals [lmap s $ss {dict get $s value}]
-        switch -- $rule {
-            first {set v [lindex $vals 0]}
-            mean {set v [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]}
-            worst {set v [tcl::mathfunc::max {*}$vals]}
-            default {ircap::fail timing "unknown side rule '$rule', expected one of: first mean worst"}
-        }
+        set v [side_value $rule [lmap s $ss {dict get $s value}]]
         set s [dict remove [lindex $ss 0] state fixture]
         if {$rule eq "first"} {set ss [lrange $ss 0 0]}
         lappend out [dict merge $s [dict create value $v states [lmap x $ss {dict get $x state}] \

@@ -3,7 +3,7 @@
 * Each fixture below drives one input pin with a rising then a falling ramp
 * from an ideal source, holds the other inputs in a sensitising state, loads
 * (or holds) the outputs, and integrates the current its source delivers:
-* C = charge / swing.  Rerun by hand: ngspice -b sky130_fd_sc_hd__clkbuf_8.sp (with .spiceinit here).
+* C = charge / swing.  To rerun it: ngspice -b sky130_fd_sc_hd__clkbuf_8.sp (with .spiceinit here).
 
 * models: the kit's library file and corner section
 .lib "${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice" tt
