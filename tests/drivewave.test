@@ -19,7 +19,8 @@ proc runs {} {
     set k 0
     set j [ircap::timing::cell_job $::cell tt plain $drive [lmap p $::pts {list [incr k] {*}$p}] drivewave-test]
     set j [lindex [ircap::ngspice::run_all [list $j] -jobs 2 -label drivewave-test] 0]
-    lassign [ircap::timing::collect $j] cs - errs
+    # each state's own samples (raw), as drivewave's: one a fixture
+    lassign [ircap::timing::collect $j 1] cs - errs
     if {[llength $errs]} {ircap::fail test "cell_job failed: [dict get [lindex $errs 0] message]"}
     set ::runs [list $r $s $cs]
     return $::runs

@@ -176,7 +176,8 @@ proc indep::ircap_run {pts} {
     set job [ircap::timing::cell_job $cell tt plain $drive $pts indep]
     set j [lindex [ircap::ngspice::run_all [list $job] -jobs 2 -label indep] 0]
     if {[dict get $j status] ne "ok"} {error "ircap's run failed: [dict get $j message]"}
-    lassign [ircap::timing::collect $j] samples senses errors
+    # each state's own samples (raw), the deck's state picked below
+    lassign [ircap::timing::collect $j 1] samples senses errors
     if {[llength $errors]} {error "ircap measured no value: [dict get [lindex $errors 0] message]"}
     return [pick $samples $senses [dict get $j fixtures]]
 }

@@ -202,7 +202,7 @@ proc kit_found {} {
         set ::kit_tt [stage "kit arcs tt extracted" {ircap::kitarcs::measure $lib tt extracted $::tcells [ircap::ngspice::cores]}]
     }
     lassign $::kit_tt arcs store
-    set st [ircap::kitarcs::with_rule $store $ircap::timing::side_inputs]
+    set st [ircap::kitarcs::conventional $store]
     return [list $arcs $st [ircap::kitarcs::judge $arcs $st]]
 }
 proc kit_gate {name items} {
@@ -250,17 +250,23 @@ test landing-5.3 {the claimed arcs' Liberty at the kit's points: OpenSTA reads i
     ircap::kitarcs::write_library ircap_hd_timing__tt tt $ca $rows $f
     lassign [ircap::tools::sta_read $f [file join $::tmp sta_hd]] log bad
     lassign [ircap::kitarcs::yosys_map $f [file join $::tmp yosys_hd]] ylog ycells
-    list [llength $bad] [lsort [lmap {c n} $ycells {regsub {^sky130_fd_sc_hd__} $c ""}]]
-} -result {0 {a2bb2o_1 clkbuf_8 ebufn_2 fa_1 mux2i_1}}
+    # the five instantiated, besides whatever kit cells abc maps the rest to
+    list [llength $bad] [lmap c $::tcells {dict exists $ycells $c}]
+} -result {0 {1 1 1 1 1}}
 
 # char_timing's default side rule is the one the report chose by
 # measurement on the choice cells (a default typed otherwise fails).
-test landing-5.4 {char_timing's default side rule is the rule reports/timing_kit_sky130.txt chose on the kit} -body {
+test landing-5.4 {the conventions the CI gate takes are those reports/timing_kit_sky130.txt chose on the kit: char_timing's default side rule, the held current for the disable} -body {
     set t [ircap::read_file [file join [ircap::root] reports timing_kit_sky130.txt]]
     if {![regexp {chosen on the choice cells, tt extracted: (\w+) \(char_timing -side_inputs} $t -> chosen]} {
         error "reports/timing_kit_sky130.txt: no line naming the chosen side rule"
     }
-    list $chosen [expr {$chosen eq $ircap::timing::side_inputs}]
-} -result [list $ircap::timing::side_inputs 1]
+    if {![regexp -line {chosen on ebufn_2, tt extracted: (.*)$} $t -> dis]} {
+        error "reports/timing_kit_sky130.txt: no line naming the chosen disable convention"
+    }
+    ircap::shipped::define sky130_fd_sc_hd__ebufn_2
+    list [expr {$chosen eq $ircap::timing::side_inputs}] $dis \
+        [dict get [ircap::timing::disable_convention sky130_fd_sc_hd__ebufn_2] how]
+} -result {1 {held current to 10 %} current}
 
 cleanupTests

@@ -54,6 +54,14 @@ proc ircap::kitarcs::with_rule {store rule} {
     return $store
 }
 
+# A store under the conventions ircap takes for a kit's tables (the ones
+# reports/timing_kit_sky130.txt chose by measurement): char_timing's side
+# rule, and the disable as the kit's library times it (kitio::kit_store:
+# sky130's held current).
+proc ircap::kitarcs::conventional {store} {
+    return [ircap::kitio::kit_store [with_rule $store $ircap::timing::side_inputs]]
+}
+
 # The most sensitising states any arc of a store has.
 proc ircap::kitarcs::max_states {store} {
     set n 0
