@@ -504,10 +504,7 @@ proc ircap::timing::fixture_samples {f pt b values errs vdd th idx} {
                 if {$od eq "none"} {ircap::fail timing "output $o did not switch on the [lindex $edge 0] edge of $p ([format %.3f $from] V -> [format %.3f $to] V)"}
                 lassign [edge_numbers $get ${b}_a$e $edge $od $th $idx] d t
                 set sn [expr {[lindex $edge 0] eq $od ? "positive_unate" : "negative_unate"}]
-                set k [dict create fixture [dict get $f id] cell $cell out $o pin $p type combinational sense $sn]
-                lappend samples [dict merge $k [dict create table cell_$od value $d]] \
-                    [dict merge $k [dict create table ${od}_transition value $t]]
-                lappend senses [dict merge $k [dict create in_edge [lindex $edge 0] out_edge $od]]
+                add_edge $f combinational $sn [lindex $edge 0] $od $d $t
             }
         }
         enable {
@@ -517,11 +514,8 @@ proc ircap::timing::fixture_samples {f pt b values errs vdd th idx} {
             }
             set od [{*}$dirof $v0 $v1 $vdd]
             lassign [edge_numbers $get ${b}_a1 $e1 $od $th $idx] d t
-            set k [dict create fixture [dict get $f id] cell $cell out $o pin $p type three_state_enable \
-                sense [expr {[lindex $e1 0] eq "rise" ? "positive_unate" : "negative_unate"}]]
-            lappend samples [dict merge $k [dict create table cell_$od value $d]] \
-                [dict merge $k [dict create table ${od}_transition value $t]]
-            lappend senses [dict merge $k [dict create in_edge [lindex $e1 0] out_edge $od]]
+            add_edge $f three_state_enable [expr {[lindex $e1 0] eq "rise" ? "positive_unate" : "negative_unate"}] \
+                [lindex $e1 0] $od $d $t
         }
         disable {
             set rail [expr {[dict get $f pull] eq "0" ? 0.0 : $vdd}]
@@ -531,14 +525,22 @@ proc ircap::timing::fixture_samples {f pt b values errs vdd th idx} {
             # 1 -> Z is Liberty's cell_fall of a disable arc, 0 -> Z its cell_rise
             set od [expr {$v0 > $rail ? "fall" : "rise"}]
             lassign [edge_numbers $get ${b}_a1 $e1 $od $th $idx] d t
-            set k [dict create fixture [dict get $f id] cell $cell out $o pin $p type three_state_disable \
-                sense [expr {[lindex $e1 0] eq "rise" ? "positive_unate" : "negative_unate"}]]
-            lappend samples [dict merge $k [dict create table cell_$od value $d]] \
-                [dict merge $k [dict create table ${od}_transition value $t]]
-            lappend senses [dict merge $k [dict create in_edge [lindex $e1 0] out_edge $od]]
+            add_edge $f three_state_disable [expr {[lindex $e1 0] eq "rise" ? "positive_unate" : "negative_unate"}] \
+                [lindex $e1 0] $od $d $t
         }
     }
     return [list $samples $senses]
+}
+
+# One measured output edge of a fixture added to the caller's samples (its
+# delay and transition tables) and senses (the input edge that made it).
+proc ircap::timing::add_edge {f type sense in od d t} {
+    upvar 1 samples samples senses senses
+    set k [dict create fixture [dict get $f id] cell [dict get $f cell] out [dict get $f out] pin [dict get $f pin] \
+        type $type sense $sense]
+    lappend samples [dict merge $k [dict create table cell_$od value $d]] \
+        [dict merge $k [dict create table ${od}_transition value $t]]
+    lappend senses [dict merge $k [dict create in_edge $in out_edge $od]]
 }
 
 # Delay and transition of one output edge from its crossing times.
