@@ -131,6 +131,11 @@ that crash, exit 1, write nothing), tests/cannotrun.test (a check whose input is
 or garbled fails), tests/audit.test (no verdict without a measurement: the audit's sources
 of rows, pins not measured, the exit status; the Liberty written for it, tests/fixtures/audit_ideal.lib).
 Method agreement on the I/O cells: tests/agree.test (sky130, and the SG13G2 receiver and buffer); the de-embedding's series step: tests/deembed.test. 
+The shipped cells' arcs against the kit's tables: tests/landing.test landing-5.x (tt, extracted, every
+kit point; the gate per arc edge), tests/indep_timing.test (mux2i_1 A0->Y against a deck in
+tests/cases/indep_mux2i_1.sp that ircap's code did not write), tests/disable.test (the kits'
+disable conventions, the driver by topology), tests/drivewave.test (the input waveform study),
+tests/netlist_rc.test (the rc view).
 The arc audit: tests/arcfind.test on tests/cases/arc_clean.lib and arc_faults.lib
 (one fault of every kind on the drivers x2, x4, x8, listed in arc_faults.txt), both
 written by `bin/ircap run scripts/write_arc_faults.tcl`.  The whole suite must end well
