@@ -27,7 +27,7 @@ library (bad_braces) {
       rise_capacitance : 0.0026;   /* inline comment */
       fall_capacitance : 2.4E-3;
     }
-      my_note : "measured by hand";
+      my_note : "an attribute ircap does not know";
     }
     pin (Y) {
       direction : output;

@@ -30,7 +30,7 @@ library (comments) {
       capacitance : 2.5e-3; /* } a closing brace in a comment */
       rise_capacitance : 0.0026;   /* inline comment */
       fall_capacitance : 2.4E-3;
-      my_note : "measured by hand";
+      my_note : "an attribute ircap does not know";
     }
     pin (Y) {
       direction : output;

@@ -24,7 +24,7 @@ library (inf) {
       capacitance : 2.5e-3;
       rise_capacitance : 0.0026;   /* inline comment */
       fall_capacitance : 2.4E-3;
-      my_note : "measured by hand";
+      my_note : "an attribute ircap does not know";
     }
     pin (Y) {
       direction : output;

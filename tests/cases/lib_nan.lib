@@ -24,7 +24,7 @@ library (nan) {
       capacitance : 2.5e-3;
       rise_capacitance : NaN;   /* inline comment */
       fall_capacitance : 2.4E-3;
-      my_note : "measured by hand";
+      my_note : "an attribute ircap does not know";
     }
     pin (Y) {
       direction : output;

@@ -26,7 +26,7 @@ library (units_ff) {
       capacitance : 2.5;
       rise_capacitance : 2.6;   /* inline comment */
       fall_capacitance : 2.4E0;
-      my_note : "measured by hand";
+      my_note : "an attribute ircap does not know";
     }
     pin (Y) {
       direction : output;
