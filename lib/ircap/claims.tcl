@@ -29,11 +29,8 @@ namespace eval ircap::claims {
     #   format: {name}: a Liberty group ircap can compute but does not write
     #   arc:    {kit cell arc corner view edge}: one edge of a shipped cell's
     #           timing arc (its delay table with its transition table)
-    #           against the kit's tables (kitarcs.tcl), arc "PIN->OUT TYPE SENSE"
-    #           (the edges that miss, from reports/timing_kit_sky130.txt; the
-    #           gate there and in tests/landing.test fails an entry that
-    #           covers an edge within its bound, so each covers only edges
-    #           that miss)
+    #           against the kit's tables (kitarcs.tcl), arc "PIN->OUT TYPE SENSE";
+    #           its entries are made from arc_misses below
     variable left_out {
         {view {sky130A sky130_fd_sc_hd * plain}
             {sky130 shipped cells, plain netlists (no wiring): pin capacitance median against the kit}
@@ -50,155 +47,79 @@ namespace eval ircap::claims {
         {format {ccs_output_current}
             {CCS driver vectors (output_current_rise/fall): OpenSTA ccs_ceff on the routed path against ngspice}
             {delay 5 %, transition 10 %, not worse than NLDM} ccs_path {bin/ircap run scripts/report_ccs.tcl -out reports/ccs.txt} 18}
-        {arc {sky130A * * ss extracted fall}
-            {sky130 hd every cell, every arc, ss, extracted netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A * * ss extracted fall} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__a2bb2o_1 * ff extracted *}
-            {sky130 hd a2bb2o_1, every arc, ff, extracted netlist, both edges: timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__a2bb2o_1 * ff extracted *} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__a2bb2o_1 * tt extracted rise}
-            {sky130 hd a2bb2o_1, every arc, tt, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__a2bb2o_1 * tt extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__a2bb2o_1 {A1_N->X combinational negative_unate} tt extracted fall}
-            {sky130 hd a2bb2o_1, A1_N->X combinational negative_unate, tt, extracted netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__a2bb2o_1 {A1_N->X combinational negative_unate} tt extracted fall} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__a2bb2o_1 {A2_N->X combinational negative_unate} tt extracted fall}
-            {sky130 hd a2bb2o_1, A2_N->X combinational negative_unate, tt, extracted netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__a2bb2o_1 {A2_N->X combinational negative_unate} tt extracted fall} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__clkbuf_8 {A->X combinational positive_unate} ff extracted fall}
-            {sky130 hd clkbuf_8, A->X combinational positive_unate, ff, extracted netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__clkbuf_8 {A->X combinational positive_unate} ff extracted fall} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__clkbuf_8 {A->X combinational positive_unate} ss extracted rise}
-            {sky130 hd clkbuf_8, A->X combinational positive_unate, ss, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__clkbuf_8 {A->X combinational positive_unate} ss extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__clkbuf_8 {A->X combinational positive_unate} tt extracted rise}
-            {sky130 hd clkbuf_8, A->X combinational positive_unate, tt, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__clkbuf_8 {A->X combinational positive_unate} tt extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__ebufn_2 * * extracted fall}
-            {sky130 hd ebufn_2, every arc, tt, ss and ff, extracted netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__ebufn_2 * * extracted fall} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__ebufn_2 {A->Z combinational positive_unate} * extracted rise}
-            {sky130 hd ebufn_2, A->Z combinational positive_unate, tt, ss and ff, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__ebufn_2 {A->Z combinational positive_unate} * extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__ebufn_2 {TE_B->Z three_state_disable positive_unate} ss extracted rise}
-            {sky130 hd ebufn_2, TE_B->Z three_state_disable positive_unate, ss, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__ebufn_2 {TE_B->Z three_state_disable positive_unate} ss extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__ebufn_2 {TE_B->Z three_state_enable negative_unate} * extracted rise}
-            {sky130 hd ebufn_2, TE_B->Z three_state_enable negative_unate, tt, ss and ff, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__ebufn_2 {TE_B->Z three_state_enable negative_unate} * extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 * ff extracted *}
-            {sky130 hd fa_1, every arc, ff, extracted netlist, both edges: timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 * ff extracted *} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {A->COUT combinational positive_unate} tt extracted rise}
-            {sky130 hd fa_1, A->COUT combinational positive_unate, tt, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {A->COUT combinational positive_unate} tt extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {A->SUM combinational negative_unate} tt extracted rise}
-            {sky130 hd fa_1, A->SUM combinational negative_unate, tt, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {A->SUM combinational negative_unate} tt extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {A->SUM combinational positive_unate} ss extracted rise}
-            {sky130 hd fa_1, A->SUM combinational positive_unate, ss, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {A->SUM combinational positive_unate} ss extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {B->SUM combinational negative_unate} tt extracted rise}
-            {sky130 hd fa_1, B->SUM combinational negative_unate, tt, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {B->SUM combinational negative_unate} tt extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {B->SUM combinational positive_unate} ss extracted rise}
-            {sky130 hd fa_1, B->SUM combinational positive_unate, ss, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {B->SUM combinational positive_unate} ss extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {CIN->SUM combinational negative_unate} tt extracted rise}
-            {sky130 hd fa_1, CIN->SUM combinational negative_unate, tt, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {CIN->SUM combinational negative_unate} tt extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {CIN->SUM combinational positive_unate} ss extracted rise}
-            {sky130 hd fa_1, CIN->SUM combinational positive_unate, ss, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {CIN->SUM combinational positive_unate} ss extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__mux2i_1 * ff extracted rise}
-            {sky130 hd mux2i_1, every arc, ff, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__mux2i_1 * ff extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__mux2i_1 {A0->Y combinational negative_unate} * extracted rise}
-            {sky130 hd mux2i_1, A0->Y combinational negative_unate, tt, ss and ff, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__mux2i_1 {A0->Y combinational negative_unate} * extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__mux2i_1 {A0->Y combinational negative_unate} ff extracted fall}
-            {sky130 hd mux2i_1, A0->Y combinational negative_unate, ff, extracted netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__mux2i_1 {A0->Y combinational negative_unate} ff extracted fall} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__mux2i_1 {A1->Y combinational negative_unate} * extracted rise}
-            {sky130 hd mux2i_1, A1->Y combinational negative_unate, tt, ss and ff, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__mux2i_1 {A1->Y combinational negative_unate} * extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__mux2i_1 {A1->Y combinational negative_unate} ff extracted fall}
-            {sky130 hd mux2i_1, A1->Y combinational negative_unate, ff, extracted netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__mux2i_1 {A1->Y combinational negative_unate} ff extracted fall} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__mux2i_1 {S->Y combinational positive_unate} ff extracted fall}
-            {sky130 hd mux2i_1, S->Y combinational positive_unate, ff, extracted netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__mux2i_1 {S->Y combinational positive_unate} ff extracted fall} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__mux2i_1 {S->Y combinational positive_unate} ss extracted rise}
-            {sky130 hd mux2i_1, S->Y combinational positive_unate, ss, extracted netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 10 %} {kit_arc {sky130A sky130_fd_sc_hd__mux2i_1 {S->Y combinational positive_unate} ss extracted rise} 0.10} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__a2bb2o_1 * ss plain *}
-            {sky130 hd a2bb2o_1, every arc, ss, plain netlist, both edges: timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__a2bb2o_1 * ss plain *} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__a2bb2o_1 {A1_N->X combinational negative_unate} tt plain fall}
-            {sky130 hd a2bb2o_1, A1_N->X combinational negative_unate, tt, plain netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__a2bb2o_1 {A1_N->X combinational negative_unate} tt plain fall} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__a2bb2o_1 {A2_N->X combinational negative_unate} tt plain fall}
-            {sky130 hd a2bb2o_1, A2_N->X combinational negative_unate, tt, plain netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__a2bb2o_1 {A2_N->X combinational negative_unate} tt plain fall} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__clkbuf_8 {A->X combinational positive_unate} ss plain rise}
-            {sky130 hd clkbuf_8, A->X combinational positive_unate, ss, plain netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__clkbuf_8 {A->X combinational positive_unate} ss plain rise} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__clkbuf_8 {A->X combinational positive_unate} tt plain rise}
-            {sky130 hd clkbuf_8, A->X combinational positive_unate, tt, plain netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__clkbuf_8 {A->X combinational positive_unate} tt plain rise} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__ebufn_2 * ss plain fall}
-            {sky130 hd ebufn_2, every arc, ss, plain netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__ebufn_2 * ss plain fall} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__ebufn_2 {TE_B->Z three_state_disable positive_unate} * plain *}
-            {sky130 hd ebufn_2, TE_B->Z three_state_disable positive_unate, tt, ss and ff, plain netlist, both edges: timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__ebufn_2 {TE_B->Z three_state_disable positive_unate} * plain *} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 * ss plain *}
-            {sky130 hd fa_1, every arc, ss, plain netlist, both edges: timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 * ss plain *} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {A->COUT combinational positive_unate} tt plain *}
-            {sky130 hd fa_1, A->COUT combinational positive_unate, tt, plain netlist, both edges: timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {A->COUT combinational positive_unate} tt plain *} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {A->SUM combinational negative_unate} * plain fall}
-            {sky130 hd fa_1, A->SUM combinational negative_unate, tt, ss and ff, plain netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {A->SUM combinational negative_unate} * plain fall} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {A->SUM combinational negative_unate} tt plain rise}
-            {sky130 hd fa_1, A->SUM combinational negative_unate, tt, plain netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {A->SUM combinational negative_unate} tt plain rise} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {A->SUM combinational positive_unate} tt plain *}
-            {sky130 hd fa_1, A->SUM combinational positive_unate, tt, plain netlist, both edges: timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {A->SUM combinational positive_unate} tt plain *} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {B->COUT combinational positive_unate} tt plain *}
-            {sky130 hd fa_1, B->COUT combinational positive_unate, tt, plain netlist, both edges: timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {B->COUT combinational positive_unate} tt plain *} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {B->SUM combinational negative_unate} tt plain fall}
-            {sky130 hd fa_1, B->SUM combinational negative_unate, tt, plain netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {B->SUM combinational negative_unate} tt plain fall} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {B->SUM combinational positive_unate} tt plain *}
-            {sky130 hd fa_1, B->SUM combinational positive_unate, tt, plain netlist, both edges: timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {B->SUM combinational positive_unate} tt plain *} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {CIN->COUT combinational positive_unate} tt plain *}
-            {sky130 hd fa_1, CIN->COUT combinational positive_unate, tt, plain netlist, both edges: timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {CIN->COUT combinational positive_unate} tt plain *} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {CIN->SUM combinational negative_unate} tt plain fall}
-            {sky130 hd fa_1, CIN->SUM combinational negative_unate, tt, plain netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {CIN->SUM combinational negative_unate} tt plain fall} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__fa_1 {CIN->SUM combinational positive_unate} tt plain rise}
-            {sky130 hd fa_1, CIN->SUM combinational positive_unate, tt, plain netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__fa_1 {CIN->SUM combinational positive_unate} tt plain rise} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__mux2i_1 * ss plain fall}
-            {sky130 hd mux2i_1, every arc, ss, plain netlist, fall edge (cell_fall, fall_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__mux2i_1 * ss plain fall} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__mux2i_1 {A1->Y combinational negative_unate} ss plain rise}
-            {sky130 hd mux2i_1, A1->Y combinational negative_unate, ss, plain netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__mux2i_1 {A1->Y combinational negative_unate} ss plain rise} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__mux2i_1 {S->Y combinational positive_unate} ss plain rise}
-            {sky130 hd mux2i_1, S->Y combinational positive_unate, ss, plain netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__mux2i_1 {S->Y combinational positive_unate} ss plain rise} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
-        {arc {sky130A sky130_fd_sc_hd__mux2i_1 {S->Y combinational positive_unate} tt plain rise}
-            {sky130 hd mux2i_1, S->Y combinational positive_unate, tt, plain netlist, rise edge (cell_rise, rise_transition): timing tables against the kit's}
-            {median 25 %} {kit_arc {sky130A sky130_fd_sc_hd__mux2i_1 {S->Y combinational positive_unate} tt plain rise} 0.25} {bin/ircap run scripts/report_timing_kit.tcl} 27}
+    }
+    # the shipped sky130 hd cells' timing arc edges that miss against the
+    # kit's tables (reports/timing_kit_sky130.txt; the gate there and in
+    # tests/landing.test fails a pattern that covers an edge within its
+    # bound, so each covers only edges that miss): {cell arc corner view
+    # edge}, the cell without its library prefix; each an entry of kind
+    # arc (arc_entry)
+    variable arc_misses {
+        {* * ss extracted fall}
+        {a2bb2o_1 * ff extracted *}
+        {a2bb2o_1 * tt extracted rise}
+        {a2bb2o_1 {A1_N->X combinational negative_unate} tt extracted fall}
+        {a2bb2o_1 {A2_N->X combinational negative_unate} tt extracted fall}
+        {clkbuf_8 {A->X combinational positive_unate} ff extracted fall}
+        {clkbuf_8 {A->X combinational positive_unate} ss extracted rise}
+        {clkbuf_8 {A->X combinational positive_unate} tt extracted rise}
+        {ebufn_2 * * extracted fall}
+        {ebufn_2 {A->Z combinational positive_unate} * extracted rise}
+        {ebufn_2 {TE_B->Z three_state_disable positive_unate} ss extracted rise}
+        {ebufn_2 {TE_B->Z three_state_enable negative_unate} * extracted rise}
+        {fa_1 * ff extracted *}
+        {fa_1 {A->COUT combinational positive_unate} tt extracted rise}
+        {fa_1 {A->SUM combinational negative_unate} tt extracted rise}
+        {fa_1 {A->SUM combinational positive_unate} ss extracted rise}
+        {fa_1 {B->SUM combinational negative_unate} tt extracted rise}
+        {fa_1 {B->SUM combinational positive_unate} ss extracted rise}
+        {fa_1 {CIN->SUM combinational negative_unate} tt extracted rise}
+        {fa_1 {CIN->SUM combinational positive_unate} ss extracted rise}
+        {mux2i_1 * ff extracted rise}
+        {mux2i_1 {A0->Y combinational negative_unate} * extracted rise}
+        {mux2i_1 {A0->Y combinational negative_unate} ff extracted fall}
+        {mux2i_1 {A1->Y combinational negative_unate} * extracted rise}
+        {mux2i_1 {A1->Y combinational negative_unate} ff extracted fall}
+        {mux2i_1 {S->Y combinational positive_unate} ff extracted fall}
+        {mux2i_1 {S->Y combinational positive_unate} ss extracted rise}
+        {a2bb2o_1 * ss plain *}
+        {a2bb2o_1 {A1_N->X combinational negative_unate} tt plain fall}
+        {a2bb2o_1 {A2_N->X combinational negative_unate} tt plain fall}
+        {clkbuf_8 {A->X combinational positive_unate} ss plain rise}
+        {clkbuf_8 {A->X combinational positive_unate} tt plain rise}
+        {ebufn_2 * ss plain fall}
+        {ebufn_2 {TE_B->Z three_state_disable positive_unate} * plain *}
+        {fa_1 * ss plain *}
+        {fa_1 {A->COUT combinational positive_unate} tt plain *}
+        {fa_1 {A->SUM combinational negative_unate} * plain fall}
+        {fa_1 {A->SUM combinational negative_unate} tt plain rise}
+        {fa_1 {A->SUM combinational positive_unate} tt plain *}
+        {fa_1 {B->COUT combinational positive_unate} tt plain *}
+        {fa_1 {B->SUM combinational negative_unate} tt plain fall}
+        {fa_1 {B->SUM combinational positive_unate} tt plain *}
+        {fa_1 {CIN->COUT combinational positive_unate} tt plain *}
+        {fa_1 {CIN->SUM combinational negative_unate} tt plain fall}
+        {fa_1 {CIN->SUM combinational positive_unate} tt plain rise}
+        {mux2i_1 * ss plain fall}
+        {mux2i_1 {A1->Y combinational negative_unate} ss plain rise}
+        {mux2i_1 {S->Y combinational positive_unate} ss plain rise}
+        {mux2i_1 {S->Y combinational positive_unate} tt plain rise}
     }
 }
+
+# The left_out entry of an arc_misses pattern: its key, what, bound, the
+# scripts/not_met.tcl measure, command and issue, made from the pattern.
+proc ircap::claims::arc_entry {m} {
+    lassign $m cell arc corner view edge
+    set key [list sky130A [expr {$cell eq "*" ? "*" : "sky130_fd_sc_hd__$cell"}] $arc $corner $view $edge]
+    set b [dict get {extracted 10 plain 25} $view]
+    set what [format "sky130 hd %s, %s, %s, %s netlist, %s: timing tables against the kit's" \
+        [expr {$cell eq "*" ? "every cell" : $cell}] [expr {$arc eq "*" ? "every arc" : $arc}] \
+        [expr {$corner eq "*" ? "tt, ss and ff" : $corner}] $view \
+        [dict get {* "both edges" rise "rise edge (cell_rise, rise_transition)" fall "fall edge (cell_fall, fall_transition)"} $edge]]
+    return [list arc $key $what "median $b %" [list kit_arc $key 0.$b] {bin/ircap run scripts/report_timing_kit.tcl} 27]
+}
+foreach m $ircap::claims::arc_misses {lappend ircap::claims::left_out [ircap::claims::arc_entry $m]}
 
 # The entry that leaves out an item of this kind, or "".
 proc ircap::claims::entry {kind key} {
