@@ -31,16 +31,21 @@ proc side_lines {} {
     append out "    each arc against each of its states (state k: the k-th sensitising state, cell::sensitise's order),\n"
     append out "    tt extracted, median |error| over the arc's four tables:\n"
     lassign [dict get $M tt extracted] arcs store
-    set n [ircap::kitarcs::max_states $store]
+    # each state's and each rule's store made once, every arc judged on it
+    set ks {}
+    for {set k 0} {$k < [ircap::kitarcs::max_states $store]} {incr k} {lappend ks $k}
+    set by {}
+    foreach r [concat $ks $rules] {dict set by $r [ircap::kitarcs::with_rule $store $r]}
     foreach a [ircap::kitarcs::multi_arcs $arcs $store [concat $choice $held]] {
         set line [format "      %-9s %-44s" [short [dict get $a cell]] \
             [format "%s->%s %s" [dict get $a pin] [dict get $a out] [dict get $a sense]]]
-        for {set k 0} {$k < $n} {incr k} {
-            set m [lindex [ircap::kitarcs::pooled [ircap::kitarcs::judge [list $a] [ircap::kitarcs::with_rule $store $k]]] 0]
-            if {$m ne ""} {append line [format " state%d %5s" $k [pc $m]]}
-        }
-        foreach rule $rules {
-            append line [format " %s %5s" $rule [pc [lindex [ircap::kitarcs::pooled [ircap::kitarcs::judge [list $a] [ircap::kitarcs::with_rule $store $rule]]] 0]]]
+        dict for {r st} $by {
+            set m [lindex [ircap::kitarcs::pooled [ircap::kitarcs::judge [list $a] $st]] 0]
+            if {$r in $rules} {
+                append line [format " %s %5s" $r [pc $m]]
+            } elseif {$m ne ""} {
+                append line [format " state%d %5s" $r [pc $m]]
+            }
         }
         append out $line\n
     }

@@ -46,10 +46,7 @@ proc figures_section {} {
                 append out "$line  [join [concat [lmap e $cl {string cat $e}] [lmap e $lo {string cat $e " left out"}]] {, }]\n"
             }
             # the claimed edges' tables only
-            set rows [lmap r $rows {
-                set e [expr {[string match *rise* [dict get $r table]] ? "rise" : "fall"}]
-                expr {[ircap::claims::left_out arc [list $kit [dict get $r cell] [dict get $r arc] $corner $view $e]] ? [continue] : $r}
-            }]
+            set rows [ircap::kitarcs::claimed_rows $kit $rows $corner $view]
             set km [ircap::kitarcs::kind_medians $rows]
             set b [dict get $ircap::kitarcs::bounds $view]
             append kinds [format "   %-2s %-9s %3d claimed tables:" $corner $view [llength $rows]]

@@ -213,10 +213,7 @@ proc kit_gate {name items} {
 test landing-5.1 {shipped cells' timing arcs, tt, extracted, every point of the kit's tables: every claimed edge's median within 10 %, and each table kind's median over the claimed tables} -constraints ngspice -body {
     lassign [kit_found] arcs st found
     set items [ircap::kitarcs::items sky130A $found tt extracted]
-    set rows [lmap r [ircap::kitarcs::rows $found] {
-        set e [expr {[string match *rise* [dict get $r table]] ? "rise" : "fall"}]
-        expr {[ircap::claims::left_out arc [list sky130A [dict get $r cell] [dict get $r arc] tt extracted $e]] ? [continue] : $r}
-    }]
+    set rows [ircap::kitarcs::claimed_rows sky130A [ircap::kitarcs::rows $found] tt extracted]
     set km [ircap::kitarcs::kind_medians $rows]
     puts "landing-5.1: medians per table kind over the claimed tables: $km"
     list [kit_gate landing-5.1 $items] [llength $items] [dict size $km] \

@@ -127,7 +127,7 @@ proc ircap::kitarcs::kind_medians {rows} {
 proc ircap::kitarcs::items {kit found corner view} {
     set by {}
     foreach r [rows $found] {
-        set edge [expr {[string match *rise* [dict get $r table]] ? "rise" : "fall"}]
+        set edge [edge_of [dict get $r table]]
         set k [list $kit [dict get $r cell] [dict get $r arc] $corner $view $edge]
         if {![dict exists $by $k]} {dict set by $k 0.0}
         if {[dict get $r status] ne "ok" || [dict get $by $k] eq ""} {dict set by $k ""; continue}
@@ -138,9 +138,20 @@ proc ircap::kitarcs::items {kit found corner view} {
     return $out
 }
 
+# The edge a table belongs to: rise (cell_rise, rise_transition) or fall.
+proc ircap::kitarcs::edge_of {tn} {expr {[string match *rise* $tn] ? "rise" : "fall"}}
+
 # Is an arc's edge claimed at a corner and view (claims.tcl)?
 proc ircap::kitarcs::claimed {kit f corner view edge} {
     expr {![ircap::claims::left_out arc [list $kit [dict get $f cell] [arc_name $f] $corner $view $edge]]}
+}
+
+# The rows (rows) of the claimed edges' tables at a corner and view.
+proc ircap::kitarcs::claimed_rows {kit rows corner view} {
+    lmap r $rows {
+        set key [list $kit [dict get $r cell] [dict get $r arc] $corner $view [edge_of [dict get $r table]]]
+        expr {[ircap::claims::left_out arc $key] ? [continue] : $r}
+    }
 }
 
 # A text histogram of |error| over rows: one line a bin, a bar of #.
@@ -230,7 +241,7 @@ proc ircap::kitarcs::claimed_arcs {kit arcs found store corner view} {
             # a scalar the kit writes (its disable transitions, 0) is placed
             # at its arc's table's points (arcfind::place): written there
             if {[dict get $t shape] ne "2d" && ![dict exists $t like]} continue
-            if {![claimed $kit $f $corner $view [expr {[string match *rise* $tn] ? "rise" : "fall"}]]} continue
+            if {![claimed $kit $f $corner $view [edge_of $tn]]} continue
             set E [dict get $t entries]
             set i1 {}; set i2 {}
             foreach e $E {
