@@ -10,10 +10,10 @@
 #   4. the analysis share per method: sum of ngspice's "Total analysis
 #      time" over the sum of its "Total elapsed time" (tran, AC, timing),
 #      and over ircap's wall time times the workers (tran, AC; -jobs 1, N);
-#   5. scaling: the whole set at 1, 2, 4 and N workers;
+#   5. scaling: the whole set at 1, 2, 4 and N workers, one thread a run
+#      (parallelism is across runs only: ngspice.tcl);
 #   6. job granularity: the whole set at -jobs N, jobs split finer or not;
-#   7. threads per ngspice process on the largest deck;
-#   8. wall time of `ircap demo` (and, with -suite, of the test suite on
+#   7. wall time of `ircap demo` (and, with -suite, of the test suite on
 #      two cores, as CI runs it) with the whole section (IRCAP_MODELS=full)
 #      and with the subset.
 # N is min(8, cores).
@@ -100,11 +100,11 @@ proc opts {} {
         -output switching -bias low -pins ""
 }
 
-proc section8 {} {
+proc section7 {} {
     global cores suite out
-    # --- 8: the user's commands, whole section against subset
+    # --- 7: the user's commands, whole section against subset
     line ""
-    line "8. wall time of the README's commands, whole section (IRCAP_MODELS=full) against the model subset"
+    line "7. wall time of the README's commands, whole section (IRCAP_MODELS=full) against the model subset"
     set ircap_bin [file join [ircap::root] bin ircap]
     set runs [list demo [list $ircap_bin demo]]
     # the suite as CI runs it: two cores (taskset where the machine has it), two workers
@@ -141,7 +141,7 @@ catch {exec ngspice -v} v
 regexp {ngspice-[0-9.]+} $v v
 line [format "machine: %d cores (nproc); load average at start %s; %s" $cores [loadavg] $v]
 if {$suite_only} {
-    section8
+    section7
     line [format "bench took %.0f s; load average at end %s" [expr {([clock milliseconds] - $t_all) / 1000.0}] [loadavg]]
     if {$outfile ne ""} {ircap::write_atomic $outfile $out}
     return
@@ -276,7 +276,7 @@ line [format "   %-6s %6.1f s of %6.1f s: %.2f   (char_timing, tbuf_2 and rxhys_
 
 # --- 5: scaling
 line ""
-line "5. scaling: the whole set, tran, model subset (threads a process = min(cores / workers, $ircap::ngspice::max_threads))"
+line "5. scaling: the whole set, tran, model subset (one thread a run: workers are runs)"
 set lj {1 2 4}
 if {$N ni $lj} {lappend lj $N}
 foreach n $lj {
@@ -299,22 +299,7 @@ foreach f {0 1 2 4 8} {
 }
 set ircap::pincap::split_factor $saved
 
-# --- 7: threads a process on the largest deck
-set big [lindex $done1 0]
-foreach j $done1 {if {[dict get $j ngspice_seconds] > [dict get $big ngspice_seconds]} {set big $j}}
-set bigplan [lindex $jobs1 [lsearch -exact [lmap j $jobs1 {dict get $j id}] [dict get $big id]]]
-line ""
-line "7. threads a process (one ngspice on the largest deck, [dict get $big cell], nothing else of ircap running)"
-set tl {1 2 4}
-if {$cores ni $tl} {lappend tl $cores}
-foreach t $tl {
-    set ::env(IRCAP_THREADS) $t
-    set j [ircap::ngspice::run $bigplan]
-    unset ::env(IRCAP_THREADS)
-    line [format "   num_threads %-2d  ngspice %6.2f s  (%s)" $t [dict get $j ngspice_seconds] [dict get $j status]]
-}
-
-section8
+section7
 line ""
 line [format "bench took %.0f s; load average at end %s (other work on the machine inflates every time above)" \
     [expr {([clock milliseconds] - $t_all) / 1000.0}] [loadavg]]

@@ -445,8 +445,8 @@ set rows {
         {median 10 %} {not_built "sky130_fd_io is not a library ircap defines cells from"} {bin/ircap run scripts/report_kit_io.tcl}}
     {"not built" 26 {findings, de-embedding and receiver models at ss and ff}
         {as at tt} {not_built "scripts/report_findings.tcl, report_deembed.tcl and report_receiver.tcl run at tt only"} {bin/ircap run scripts/report_findings.tcl}}
-    {"not built" 28 {the run-limit fault in CI (faults-2.5: a run stopped at its limit is an error naming it)}
-        {a CI test} {not_built "faults-2.5 was taken out after one failure in a clean-clone run, cause not found"} {issue 28}}
+    {"gate" 28 {the runner's rules in CI: a run stopped at its limit by count (IRCAP_RUN_POINTS) is an error naming it, never a value; one thread a run; one worker a run folder; no test decided by a clock}
+        {a CI test each} {passed {faults-2.5 faults-2.6 faults-2.7 launch-1.2 launch-1.3 launch-4.1 launch-6.1 launch-7.1 launch-7.2 launch-7.3 launch-7.4 signals-1.1 signals-1.2 signals-1.3 signals-1.4 signals-2.1 signals-2.2 tools-5.4 tools-6.1} "the run limit by count, one thread, the folder lock, signals and reuse decided by counts"} {bash scripts/test}}
     {"not built" 26 {CI reads the SG13G2 timing libraries (char_timing -set sg13) in OpenSTA and maps a design with them in Yosys}
         {no error or warning} {not_built "read in reports/timing_sg13_*.txt only"} {bash scripts/test}}
     {"not built" 26 {CI reads the ss and ff timing libraries in OpenSTA and maps a design with them in Yosys}

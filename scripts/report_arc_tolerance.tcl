@@ -2,9 +2,10 @@
 # tolerances (lib/ircap/findings.tcl: delay, transition).  The audit runs
 # every table at the library's own points, so what is left between a right
 # table and ircap's run is:
-#   1. run-to-run: the same point measured again, with another thread
-#      count, in a deck of other points (another order and neighbours), and
-#      with the time step halved (the step sets the numerical error);
+#   1. run-to-run: the same point measured again in a deck of other
+#      points (another order and neighbours), and with the time step
+#      halved (the step sets the numerical error); every run has one
+#      thread (ngspice.tcl), so a thread count is no variant;
 #   2. off-grid interpolation: a right library whose tables were
 #      interpolated from a characterisation grid to these points carries
 #      that grid's off-grid error, read from reports/timing_tt.txt
@@ -41,9 +42,6 @@ proc reqs {cond pts} {
     lmap c $cells {ircap::arcfind::request $cond $c $corner $hd $pts 1.0}
 }
 set base [run base [reqs head $pts]]
-set ::env(IRCAP_THREADS) 1
-set thr [run "one thread" [reqs head $pts]]
-unset ::env(IRCAP_THREADS)
 set deck [run "another deck" [reqs head $other]]
 set saved $ircap::timing::tdiv
 set ircap::timing::tdiv [expr {2 * $saved}]
@@ -66,7 +64,7 @@ append txt "cells [join $cells {, }], $corner, $view netlists; 3x3 points: input
 append txt "every arc's four tables at every point ([dict size [dict get $base head vals]] values); figure = worst |variant / base - 1|\n\n"
 append txt [format "%-34s %10s %10s   %s\n" "run-to-run variant" delay transition "worst at (delay)"]
 set rr {delay 0 transition 0}
-foreach {name var} [list "one thread (IRCAP_THREADS=1)" $thr "another deck (order, neighbours)" $deck "half the time step" $step] {
+foreach {name var} [list "another deck (order, neighbours)" $deck "half the time step" $step] {
     set w [worst $base $var]
     foreach k {delay transition} {dict set rr $k [expr {max([dict get $rr $k], [lindex [dict get $w $k] 0])}]}
     lassign [dict get $w delay] - at

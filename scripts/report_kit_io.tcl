@@ -77,30 +77,40 @@ append out [format "   diode_breakdown: darea's internal breakdown voltage %.1f 
     [ircap::read_file [file join [ircap::kit::pdk_root] ihp-sg13g2 libs.tech ngspice models diodes.lib]]] 0]]]]
 append out [format "     reverse-biased 0 -> 3.3 V: shipped %s/%s fF, repaired %s/%s fF (rise/fall): charge changed by %.2f %%\n" \
     {*}[lmap x [concat [dict get $m shipped] [dict get $m repaired]] {fmt $x}] [expr {100 * [dict get $m change]}]]
-# the same run repaired and as shipped; as shipped it creeps (steps of
-# 1e-13 s at the pad's ramp: 0.08 ns of the run in 7 min), so it gets a
-# run limit of 5 times the repaired run's wall time, at least 60 s (it stops
-# where the repaired run would long have ended)
-# (timed afresh: never read back from an earlier run)
+# the same run repaired and as shipped; a kit as shipped may creep (an
+# earlier deck took steps of 1e-13 s at the pad's ramp), so the run as
+# shipped gets a run limit by count, never by seconds: 100 times the
+# points of the repaired run's transient, at least 50000 (IRCAP_RUN_POINTS:
+# ngspice stops the analysis there, an error naming the limit).  The
+# repaired run's points are read from its own log ("No. of Data Rows").
+# (run afresh: never read back from an earlier run)
 set reuse_runs [expr {[info exists ::env(IRCAP_REUSE_RUNS)] ? $::env(IRCAP_REUSE_RUNS) : ""}]
 set ::env(IRCAP_REUSE_RUNS) 0
+# the runner's finished jobs, for the repaired run's log
+proc keep_jobs {cmd code res op} {set ::kept_jobs $res}
+trace add execution ircap::ngspice::run_all leave keep_jobs
 set t1 [clock milliseconds]
 char_pincap -cells sg13g2_IOPadIn -corners tt -netlists plain -jobs 1 -csv [ircap::build_dir results kit_io_on.csv]
 set trep [expr {([clock milliseconds] - $t1) / 1000.0}]
+trace remove execution ircap::ngspice::run_all leave keep_jobs
 set ::env(IRCAP_REUSE_RUNS) $reuse_runs
-set limit [expr {max(60, int(ceil(5 * $trep)))}]
+set replog [dict get [lindex $::kept_jobs 0] log]
+if {[llength $::kept_jobs] != 1 || ![regexp {No\. of Data Rows : (\d+)} [ircap::read_file $replog] -> npts]} {
+    ircap::fail report_kit_io "the repaired IOPadIn run left no point count in $replog (\"No. of Data Rows\"): its limit as shipped cannot be set"
+}
+set limit [expr {max(50000, 100 * $npts)}]
 set_kit ihp-sg13g2 -fixes off
-set ::env(IRCAP_RUN_LIMIT) $limit
+set ::env(IRCAP_RUN_POINTS) $limit
 # its failed rows are the point of it, not a failure of this report
 # (results::expected_failure keeps them out of bin/ircap run's exit status)
 lassign [ircap::results::expected_failure {
     char_pincap -cells sg13g2_IOPadIn -corners tt -netlists plain -jobs 1 -csv [ircap::build_dir results kit_io_off.csv]
 }] code err
-unset ::env(IRCAP_RUN_LIMIT)
+unset ::env(IRCAP_RUN_POINTS)
 set_kit ihp-sg13g2 -fixes on
 # a run as shipped that does not fail is an error (kitio::shipped_verdict)
 set why [ircap::kitio::shipped_verdict $code $err "IOPadIn plain tt"]
-append out [format "   as shipped, IOPadIn plain tt (repaired: %.1f s; as shipped limited to %d s): %s\n" $trep $limit \
+append out [format "   as shipped, IOPadIn plain tt (repaired: %d points, %.1f s; as shipped limited to %d points): %s\n" $npts $trep $limit \
     [brief $why 260]]
 # floating_nodes: the plain netlist runs with and without the shunt
 set sh {}

@@ -23,3 +23,9 @@ proc run_sta {text dir} {lindex [ircap::tools::run_sta $text $dir sta_[pid]] 0}
 testConstraint sta [expr {[auto_execok sta] ne ""}]
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 testConstraint yosys [expr {[auto_execok yosys] ne ""}]
+# The words a test runs before an external tool on its own decks and
+# layouts (Magic, Netgen, ngspice, Yosys): a safety net that stops a tool
+# that hung, so that CI ends.  Its stop is a failure naming the tool
+# (tools::judge), never a pass or a value; nothing is decided by how long a
+# run took, and the net is far above any run's time on two loaded cores.
+set ::safety_net {timeout 1200}

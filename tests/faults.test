@@ -129,6 +129,55 @@ test faults-2.4 {a killed ngspice is reported as killed, not as a missing value}
     list $r $rc $msg [file exists $csv]
 } -match glob -result {0 1 {char_pincap: every measurement failed; first: fault_good/A: pin A: ngspice killed by SIGKILL (log: *)} 0}
 
+# --- the run limit: a count of points that ngspice itself applies
+# (IRCAP_RUN_POINTS puts `stop after N` in the deck), never seconds
+proc with_env {pairs script} {
+    set saved [ircap::tools::push_env $pairs]
+    try {uplevel 1 $script} finally {ircap::tools::pop_env $saved}
+}
+test faults-2.5 {a run stopped at IRCAP_RUN_POINTS is an error saying so and how far it got, never a value (a creeping stand-in)} -constraints ngspice -body {
+    with_env [list PATH [file join $::cases fake_ngspice]:$::env(PATH) IRCAP_FAKE creep IRCAP_RUN_POINTS 1000] {
+        set r [catch {run_fault fault_good} out]
+    }
+    lassign $out rc msg csv
+    list $r $rc $msg [file exists $csv]
+} -match glob -result {0 1 {char_pincap: every measurement failed; first: fault_good/A: pin A: ngspice stopped at the run limit of 1000 points of an analysis (IRCAP_RUN_POINTS), at t = 2.06898e-09 s of the transient*} 0}
+
+# The real ngspice: the run has P points (its log's "No. of Data Rows");
+# a limit of P stops it at its last point (ngspice 45 stops when the count
+# reaches the limit), P + 1 lets it end, with the values of a run without
+# a limit, and the deck carries the limit in both.
+proc points_of {} {
+    set log [glob [file join $::env(IRCAP_BUILD) runs * * plain tran-* fault_good ngspice.log]]
+    regexp {No\. of Data Rows : (\d+)} [ircap::read_file [lindex $log 0]] -> p
+    return $p
+}
+proc deck_stop {} {
+    set d [lindex [glob [file join $::env(IRCAP_BUILD) runs * * plain tran-* fault_good fault_good.sp]] 0]
+    regexp -inline -line {^stop after \d+$} [ircap::read_file $d]
+}
+test faults-2.6 {IRCAP_RUN_POINTS on a real run: P points stop it, P + 1 do not and change no value} -constraints ngspice -body {
+    lassign [run_fault fault_good] rc0 rows0
+    set p [points_of]
+    set v0 [dict get [row_of $rows0 fault_good A] rise_capacitance]
+    set free [deck_stop]
+    with_env [list IRCAP_RUN_POINTS [expr {$p + 1}]] {lassign [run_fault fault_good] rc1 rows1}
+    set in1 [deck_stop]
+    with_env [list IRCAP_RUN_POINTS $p] {lassign [run_fault fault_good] rc2 msg2 csv2}
+    list [expr {$p > 10}] $rc0 $free $rc1 [dict get [row_of $rows1 fault_good A] status] \
+        [expr {[dict get [row_of $rows1 fault_good A] rise_capacitance] == $v0}] [expr {$in1 eq "{stop after [expr {$p + 1}]}"}] \
+        $rc2 [string match "*ngspice stopped at the run limit of $p points of an analysis (IRCAP_RUN_POINTS)*" $msg2] [file exists $csv2]
+} -result {1 0 {} 0 ok 1 1 1 1 0}
+
+test faults-2.7 {the run limit garbled, zero, or in seconds (IRCAP_RUN_LIMIT), and IRCAP_THREADS: refused, never ignored} -constraints ngspice -body {
+    set out {}
+    foreach pair {{IRCAP_RUN_POINTS abc} {IRCAP_RUN_POINTS 0} {IRCAP_RUN_POINTS -5} {IRCAP_RUN_LIMIT 60} {IRCAP_THREADS 2}} {
+        with_env $pair {lassign [run_fault fault_good] rc msg}
+        lappend out $rc [regexp -- "^char_pincap: .*[lindex $pair 0] '[lindex $pair 1]'" $msg]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1}
+
 # --- pins and ports
 test faults-3.1 {a Liberty pin that is not a port of the netlist: an error row, not 0 F} -constraints ngspice -body {
     lassign [run_fault fault_nopin] rc rows csv

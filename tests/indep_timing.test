@@ -102,7 +102,7 @@ proc indep::run_deck {text name} {
     file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $d .spiceinit]
     ircap::write_atomic [file join $d $name.sp] $text
     set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log \
-        -done "Total elapsed time" -prefix {timeout 600} -task "independent deck $name"]
+        -done "Total elapsed time" -prefix $::safety_net -task "independent deck $name"]
     set sick [ircap::ngspice::sick_causes $log]
     if {[llength $sick]} {error "independent deck $name: sick run: [join $sick {; }]"}
     set m {}

@@ -56,7 +56,7 @@ proc ::iocells::extract_all {} {
     }
     set extracted [catch {
         ircap::tools::run magic [list -dnull -noconsole -rcfile $rc cells/gen/extract.tcl] -dir $root \
-            -log [file join $dir extract.log] -outputs $files -env [list IRCAP_OUT $dir] -prefix {timeout 300}
+            -log [file join $dir extract.log] -outputs $files -env [list IRCAP_OUT $dir] -prefix $::safety_net
     } msg]
     if {$extracted} { set extracted "magic failed: $msg" } else { set extracted ok }
     return $extracted
@@ -68,7 +68,7 @@ proc ::iocells::lvs {cell} {
     set setup [file join $pdk sky130A libs.tech netgen sky130A_setup.tcl]
     ircap::tools::run netgen [list -batch lvs "$cell.lvs.spice $cell" \
         "[file join $root cells $cell $cell.spice] $cell" $setup comp.out] \
-        -dir $d -log netgen.log -outputs comp.out -done "LVS Done." -prefix {timeout 120}
+        -dir $d -log netgen.log -outputs comp.out -done "LVS Done." -prefix $::safety_net
     set f [open [file join $d comp.out]]; set txt [read $f]; close $f
     set drc ""
     catch { set g [open [file join $d $cell.drc.txt]]; set drc [string trim [gets $g]]; close $g }
@@ -95,7 +95,7 @@ proc ::iocells::run_deck {name} {
     set f [open [file join $root tests cases $name.sp]]; set txt [read $f]; close $f
     set txt [string map [list @PDK_ROOT@ $pdk @CELLS@ [file join $root cells]] $txt]
     set f [open [file join $d $name.sp] w]; puts -nonewline $f $txt; close $f
-    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -prefix {timeout 120}]
+    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -prefix $::safety_net]
     set res [dict create]
     foreach l [split $log \n] {
         if {[regexp {^RESULT\s+(\S+)\s+(\S+)} [string trim $l] -> k v]} {
@@ -151,7 +151,7 @@ set ::iocells::lib [file join $::iocells::root cells ircap_io__tt_025C_1v80.lib]
 test iocells-lib-sta "OpenSTA reads the Liberty file without warnings" \
     -constraints sta -body {
         set log [lindex [ircap::tools::run_sta "read_liberty $::iocells::lib" [file join $::iocells::out sta] lib_sta \
-            -prefix {timeout 60}] 0]
+            -prefix $::safety_net] 0]
         regexp -nocase {warning|error} $log
     } -result 0
 
@@ -175,7 +175,7 @@ endmodule}
         set hd [file join $::iocells::pdk sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
         set log [ircap::tools::run yosys [list -p "read_liberty -lib $::iocells::lib; read_liberty -lib $hd;\
             read_verilog $v; synth -top t; abc -liberty $hd -liberty $::iocells::lib; stat"] \
-            -log [file join $d yosys.log] -done "End of script." -env {TMPDIR /tmp} -prefix {timeout 120}]
+            -log [file join $d yosys.log] -done "End of script." -env {TMPDIR /tmp} -prefix $::safety_net]
         list [regexp {ERROR} $log] [regexp {ircap_io__tbuf_4} $log] \
              [regexp {sky130_fd_sc_hd__nand2_1} $log] [regexp {Liberty.*ircap_io__tt_025C_1v80.lib} $log]
     } -result {0 1 1 1}
@@ -235,7 +235,7 @@ echo \"RESULT ishort \$&ishort\"
 .endc
 .end"
         close $f
-        set log [ircap::tools::run ngspice {-b acc.sp} -dir $d -log acc.log -prefix {timeout 120}]
+        set log [ircap::tools::run ngspice {-b acc.sp} -dir $d -log acc.log -prefix $::safety_net]
         set r [dict create]
         foreach l [split $log \n] {
             if {[regexp {^RESULT\s+(\S+)\s+(\S+)} [string trim $l] -> k v]} { dict set r $k $v }

@@ -32,7 +32,7 @@ proc ::io13::extract_all {} {
     }
     set extracted [catch {
         ircap::tools::run magic [list -dnull -noconsole -rcfile $rc cells/gen/sg13/extract.tcl] -dir $root \
-            -log [file join $dir extract.log] -outputs $files -env [list IRCAP_OUT $dir] -prefix {timeout 300}
+            -log [file join $dir extract.log] -outputs $files -env [list IRCAP_OUT $dir] -prefix $::safety_net
     } msg]
     set extracted [expr {$extracted ? "magic failed: $msg" : "ok"}]
     return $extracted
@@ -43,7 +43,7 @@ proc ::io13::lvs {cell} {
     set setup [file join $pdk ihp-sg13g2 libs.tech netgen ihp-sg13g2_setup.tcl]
     ircap::tools::run netgen [list -batch lvs "$cell.lvs.spice $cell" \
         "[file join $root cells $cell $cell.spice] $cell" $setup comp.out] \
-        -dir $d -log netgen.log -outputs comp.out -done "LVS Done." -prefix {timeout 120}
+        -dir $d -log netgen.log -outputs comp.out -done "LVS Done." -prefix $::safety_net
     set txt [ircap::read_file [file join $d comp.out]]
     set drc [string trim [lindex [split [ircap::read_file [file join $d $cell.drc.txt]] \n] 0]]
     set ok [expr {[string match "*Circuits match uniquely*" $txt] && ![string match "*Property errors*" $txt]}]
@@ -67,7 +67,7 @@ proc ::io13::run_deck {name} {
     set txt [string map [list @PDK_ROOT@ $pdk @CELLS@ [file join $root cells]] \
         [ircap::read_file [file join $root tests cases $name.sp]]]
     ircap::write_atomic [file join $d $name.sp] $txt
-    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env {PDK ihp-sg13g2} -prefix {timeout 120}]
+    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env {PDK ihp-sg13g2} -prefix $::safety_net]
     set res [dict create]
     foreach l [split $log \n] {
         if {[regexp {^RESULT\s+(\S+)\s+(\S+)} [string trim $l] -> k v] && [string is double -strict $v]} {dict set res $k $v}
@@ -119,7 +119,7 @@ test iocells_sg13-lib-yosys "Yosys maps a small design with it beside the kit's 
 endmodule\n"
     set rc [catch {ircap::tools::run yosys [list -p "read_liberty -lib $lib; read_liberty -lib $kl;\
         read_verilog $v; synth -top t; abc -liberty $kl -liberty $lib; stat"] \
-        -log [file join $::io13::out yosys.log] -done "End of script." -env {TMPDIR /tmp} -prefix {timeout 120}} log]
+        -log [file join $::io13::out yosys.log] -done "End of script." -env {TMPDIR /tmp} -prefix $::safety_net} log]
     list $rc [regexp {ERROR} $log] [regexp {ircap_sg13__tbuf_4} $log] [regexp {sg13g2_nand2_1} $log]
 } -result {0 0 1 1}
 

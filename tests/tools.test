@@ -5,8 +5,10 @@
 # error naming the tool and the file, never "0 warnings" or a number.  A
 # log or output an earlier run left is never read as this run's.  Real
 # runs: a clean read, a Liberty sta cannot parse, an ngspice deck with a
-# syntax error (its first error line quoted).  IRCAP_JOBS and IRCAP_THREADS
-# that are not positive integers are errors naming them.
+# syntax error (its first error line quoted).  IRCAP_JOBS that is not a
+# positive integer is an error naming it, and so is IRCAP_THREADS, which
+# is no longer read (one thread a run).  A tool that hangs and is stopped by
+# the tests' safety net is a failure naming the tool.
 source [file join [file dirname [info script]] common.tcl]
 
 set tmp [scratch tools]
@@ -236,9 +238,15 @@ test tools-5.3 {IRCAP_JOBS empty or negative is refused; a positive integer is t
     set out
 } -result {{1 {IRCAP_JOBS: IRCAP_JOBS '' is not a positive integer (it sets the default worker count)}} {1 {IRCAP_JOBS: IRCAP_JOBS '-1' is not a positive integer (it sets the default worker count)}} {0 3} 1}
 
-test tools-5.4 {IRCAP_THREADS=0 is an error naming it, not the computed count} -body {
-    with_env IRCAP_THREADS 0 {ircap::ngspice::threads_for 1}
-} -result {1 {IRCAP_THREADS: IRCAP_THREADS '0' is not a positive integer (it sets the threads of each ngspice process)}}
+test tools-5.4 {IRCAP_THREADS set to any value is an error naming it: every run has one thread} -body {
+    lmap v {0 1 2} {with_env IRCAP_THREADS $v {ircap::ngspice::check_env}}
+} -result {{1 {IRCAP_THREADS: IRCAP_THREADS '0' is not read: every ngspice run has one thread; runs go in parallel (-jobs, IRCAP_JOBS)}} {1 {IRCAP_THREADS: IRCAP_THREADS '1' is not read: every ngspice run has one thread; runs go in parallel (-jobs, IRCAP_JOBS)}} {1 {IRCAP_THREADS: IRCAP_THREADS '2' is not read: every ngspice run has one thread; runs go in parallel (-jobs, IRCAP_JOBS)}}}
+
+# The stand-in never ends, so the safety net stops it whatever the
+# machine's speed: the outcome is no clock's.
+test tools-6.1 {a tool that hangs, stopped by the safety net: a failure naming the tool and the net, never a pass} -constraints magic -body {
+    faked hang {ircap::tools::run magic {-dnull -noconsole} -dir [file join $tmp hang] -log magic.log -prefix {timeout 2}}
+} -match glob -result {1 {magic: magic exited with status 124 (stopped by its safety net 'timeout 2': it hung); log */hang/magic.log*}}
 
 if {$saved_build eq ""} {unset ::env(IRCAP_BUILD)} else {set ::env(IRCAP_BUILD) $saved_build}
 cleanupTests

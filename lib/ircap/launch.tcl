@@ -10,6 +10,8 @@
 #   joblog.txt          GNU parallel's job log (start time, run time)
 # Each job's results stay in its own folder (ngspice.log, ngspice.rc), and
 # ircap::ngspice::finish reads them exactly as it does for its own workers.
+# A written batch holds its jobs' folders (runlock.tcl) until `collect`
+# reads it back: no other run of ircap works in them meanwhile.
 
 namespace eval ircap::launch {
     variable serial 0
@@ -19,7 +21,7 @@ namespace eval ircap::launch {
 proc ircap::launch::engines {} {return {"" builtin parallel write}}
 
 # Write the batch folder for prepared jobs; returns its path.
-proc ircap::launch::write {jobs workers threads label} {
+proc ircap::launch::write {jobs workers label} {
     variable serial
     set tag [string map {" " _ / _} $label]
     set dir [ircap::build_dir launch [format "%s-%s-%d-%d" $tag \
@@ -28,14 +30,14 @@ proc ircap::launch::write {jobs workers threads label} {
     set lines {}
     set saved {}
     foreach j $jobs {
-        lappend lines [ircap::ngspice::job_line $j $threads]
+        lappend lines [ircap::ngspice::job_line $j]
         dict unset j text
         lappend saved $j
     }
     ircap::write_atomic [file join $dir jobs.txt] [join $lines \n]\n
     ircap::write_atomic [file join $dir jobs.tcl] $saved
     set values [dict create JOBS $workers JOBLOG joblog.txt JOBLIST jobs.txt \
-        NJOBS [llength $jobs] THREADS $threads NAME ircap-$tag DIR $dir]
+        NJOBS [llength $jobs] NAME ircap-$tag DIR $dir]
     foreach {t out} {launch_parallel.sh launch_parallel.sh slurm_array.sbatch slurm_array.sbatch} {
         ircap::write_atomic [file join $dir $out] \
             [ircap::deck::fill [ircap::deck::template $t] $values]
@@ -44,10 +46,11 @@ proc ircap::launch::write {jobs workers threads label} {
 }
 
 # Run prepared jobs by an engine; returns the finished jobs in order.
-proc ircap::launch::run {jobs engine workers threads label} {
-    set dir [write $jobs $workers $threads $label]
+proc ircap::launch::run {jobs engine workers label} {
+    set dir [write $jobs $workers $label]
     switch -- $engine {
         write {
+            foreach j $jobs {ircap::runlock::hand_over [dict get $j dir] $dir}
             ircap::progress "$label: [llength $jobs] jobs written to $dir: run 'sh $dir/launch_parallel.sh' or 'sbatch $dir/slurm_array.sbatch', then ircap::launch::collect $dir"
             return [lmap j $jobs {not_run $j $dir}]
         }
@@ -171,6 +174,7 @@ proc ircap::launch::collect {dir} {
         incr i
         set e [expr {[dict exists $log $i] ? [dict get $log $i] : {}}]
         lappend out [finish_one $j $e]
+        ircap::runlock::release_batch [dict get $j dir] $dir
     }
     return $out
 }

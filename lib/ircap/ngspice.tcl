@@ -7,7 +7,7 @@
 #   message (why the whole run failed)  log (file)  seconds (launch to exit)
 #   start (epoch s)  ngspice_seconds (ngspice's own "Total elapsed time")
 #   analysis_seconds (ngspice's "Total analysis time")
-#   threads (ngspice's thread count)  rc (ngspice's exit status)
+#   rc (ngspice's exit status)
 # A run that fails, does not converge or measures nothing is an error for
 # every measurement it owed, with ngspice's own words; never a default.
 # A sick run (a singular matrix, failed gmin or source stepping, a timestep
@@ -25,11 +25,22 @@
 # launch.tcl) runs the same lines from a job list.  Either way the job is
 # finished by `finish` from its folder, so results are identical.
 #
-# Threads: ngspice's BSIM4 is OpenMP-parallel, and ngspice sets its thread
-# count itself at every circuit setup (omp_set_num_threads from the
-# num_threads variable, 2 when unset), which overrides OMP_NUM_THREADS.
-# So the thread count goes into the folder's .spiceinit (set num_threads);
-# OMP_NUM_THREADS is set as well for any other OpenMP code.
+# One thread a run: ngspice's BSIM4 is OpenMP-parallel, and ngspice sets
+# its thread count itself at every circuit setup from its num_threads
+# variable, 2 when unset, which overrides OMP_NUM_THREADS.  OpenMP threads
+# spin while they wait, so runs of two threads each, as many runs as cores,
+# slow one another down.  Every run gets `set num_threads=1` in its
+# folder's .spiceinit and OMP_NUM_THREADS=1; parallelism is across runs
+# only (-jobs, IRCAP_JOBS).
+#
+# One worker a run folder: the runner takes a lock in a job's folder
+# (ircap.lock, made with O_EXCL) before it writes anything there, and
+# releases it when the job is finished (lock.tcl says how).
+#
+# Limits by count, never by seconds: IRCAP_RUN_POINTS=N puts ngspice's
+# own breakpoint `stop after N` into every deck started while it is set,
+# so that an analysis stops after N accepted points; such a run is an
+# error naming the limit, never a value (limit_points, run_fault).
 
 namespace eval ircap::ngspice {
     variable running   ;# pipe channel -> job
@@ -38,10 +49,6 @@ namespace eval ircap::ngspice {
     variable pending
     variable finished
     variable t0
-    # more threads than this per process do not pay on a standard cell, and
-    # cost dearly when the machine is busy
-    # (bench/speed.tcl prints the sweep); IRCAP_THREADS overrides
-    variable max_threads 2
     # runs started and runs read back (IRCAP_REUSE_RUNS) in this process,
     # so that a report can say how much of it was simulated afresh
     variable counts {ran 0 read_back 0}
@@ -64,29 +71,32 @@ proc ircap::ngspice::env_count {name what} {
     return $v
 }
 
-# The machine's cores (what threads are shared out of).
+# The machine's cores (the default worker count).
 proc ircap::ngspice::hw_cores {} {
     if {![catch {exec nproc} n] && [string is integer -strict $n] && $n > 0} {return $n}
     return 1
 }
 
-# Threads per ngspice process when `workers` run at once: cores / workers,
-# at most max_threads, at least 1.
-proc ircap::ngspice::threads_for {workers} {
-    if {[info exists ::env(IRCAP_THREADS)]} {return [env_count IRCAP_THREADS "the threads of each ngspice process"]}
-    variable max_threads
-    return [expr {max(1, min([hw_cores] / max(1, $workers), $max_threads))}]
+# Variables this runner no longer reads are refused, never ignored: a set
+# IRCAP_THREADS or IRCAP_RUN_LIMIT would otherwise seem to take effect.
+proc ircap::ngspice::check_env {} {
+    if {[info exists ::env(IRCAP_THREADS)]} {
+        ircap::fail IRCAP_THREADS "IRCAP_THREADS '$::env(IRCAP_THREADS)' is not read: every ngspice run has one thread; runs go in parallel (-jobs, IRCAP_JOBS)"
+    }
+    if {[info exists ::env(IRCAP_RUN_LIMIT)]} {
+        ircap::fail IRCAP_RUN_LIMIT "IRCAP_RUN_LIMIT '$::env(IRCAP_RUN_LIMIT)' is not read: a run's limit is a count of points, IRCAP_RUN_POINTS=N, never seconds"
+    }
 }
 
-# Write a job's deck and .spiceinit (the kit's, plus the thread count)
-# into its folder; remove what an earlier run left.
-proc ircap::ngspice::prepare {job {threads 1}} {
+# Write a job's deck and .spiceinit (the kit's, plus one thread) into its
+# folder, which the caller holds (lock.tcl); remove what an earlier run left.
+proc ircap::ngspice::prepare {job} {
     set dir [dict get $job dir]
     ircap::kit::prepare_rundir [dict get $job info] $dir
     set si [file join $dir .spiceinit]
     set text [expr {[file exists $si] ? [ircap::read_file $si] : ""}]
     if {$text ne "" && ![string match *\n $text]} {append text \n}
-    append text "* ircap: ngspice threads per process (BSIM4 OpenMP)\nset num_threads=$threads\n"
+    append text "* ircap: one thread a run (ngspice's default when unset is 2)\nset num_threads=1\n"
     ircap::write_atomic $si $text
     set deck [file join $dir [dict get $job name]]
     set text [dict get $job text]
@@ -100,6 +110,7 @@ proc ircap::ngspice::prepare {job {threads 1}} {
     } elseif {[dict exists $job info model_mode]} {
         ircap::models::check_sections $text [dict get $job info]
     }
+    set text [limit_points $text [run_points]]
     set outs [expr {[dict exists $job outputs] ? [dict get $job outputs] : {}}]
     if {[reusable $dir $deck $text $outs]} {return [list $deck 1]}
     # a file an earlier run wrote is never read as this run's
@@ -133,13 +144,13 @@ proc ircap::ngspice::shq {s} {
     return "'[string map {' '\\''} $s]'"
 }
 
-# Environment for a child: the kit's variables, and the thread count.
-proc ircap::ngspice::child_env {job threads} {
+# Environment for a child: the kit's variables, and one thread.
+proc ircap::ngspice::child_env {job} {
     set env {}
     if {[dict exists $job info env]} {
         dict for {k v} [dict get $job info env] {lappend env $k $v}
     }
-    lappend env OMP_NUM_THREADS $threads
+    lappend env OMP_NUM_THREADS 1
     # .meas values to 10 significant digits (ngspice prints 6 by default),
     # so that runs can be compared far below the tolerances
     lappend env NGSPICE_MEAS_PRECISION 9
@@ -147,19 +158,40 @@ proc ircap::ngspice::child_env {job threads} {
 }
 
 # The one shell line that runs a job: one line of a job list.
-# IRCAP_RUN_LIMIT=seconds: every run started while it is set is stopped
-# there (coreutils timeout, status 124) and is an error for its job,
-# never a number -- for a run known to creep, such as a kit as shipped.
-proc ircap::ngspice::job_line {job threads} {
-    set assign [join [lmap {k v} [child_env $job $threads] {string cat $k= [shq $v]}]]
-    set limit [run_limit]
-    set cmd [expr {$limit eq "" ? "ngspice" : "timeout $limit ngspice"}]
-    return "cd [shq [dict get $job dir]] && { $assign $cmd -b [shq [dict get $job name]] > ngspice.log 2>&1; echo \$? > ngspice.rc; }"
+proc ircap::ngspice::job_line {job} {
+    set assign [join [lmap {k v} [child_env $job] {string cat $k= [shq $v]}]]
+    return "cd [shq [dict get $job dir]] && { $assign ngspice -b [shq [dict get $job name]] > ngspice.log 2>&1; echo \$? > ngspice.rc; }"
 }
-proc ircap::ngspice::run_limit {} {
-    if {![info exists ::env(IRCAP_RUN_LIMIT)] || $::env(IRCAP_RUN_LIMIT) eq ""} {return ""}
-    ircap::check_integer IRCAP_RUN_LIMIT IRCAP_RUN_LIMIT $::env(IRCAP_RUN_LIMIT) 1
-    return $::env(IRCAP_RUN_LIMIT)
+
+# IRCAP_RUN_POINTS=N: the run limit, a count of accepted points of one
+# analysis ("" when unset).  For a run known to creep, such as a kit as
+# shipped: ngspice itself stops the analysis there (limit_points), and the
+# run is an error, never a value.
+proc ircap::ngspice::run_points {} {
+    check_env
+    if {![info exists ::env(IRCAP_RUN_POINTS)] || $::env(IRCAP_RUN_POINTS) eq ""} {return ""}
+    return [env_count IRCAP_RUN_POINTS "the run limit, points of one analysis"]
+}
+
+# A deck with ngspice's breakpoint `stop after N`: first thing in the
+# deck's first .control block, or in a block of its own before .end for a
+# deck whose analyses are dot lines (ngspice -b runs the control block once
+# the circuit is read, then the dot analyses, with the breakpoint set).  A
+# new analysis counts its points afresh, so N holds for each analysis.
+# N "" leaves the deck as it is.
+proc ircap::ngspice::limit_points {text n} {
+    if {$n eq ""} {return $text}
+    set stop "* run limit (IRCAP_RUN_POINTS): ngspice stops an analysis after $n points\nstop after $n"
+    if {[regexp -indices -line -nocase {^\.control\s*$} $text m]} {
+        set at [expr {[lindex $m 1] + 1}]
+        return "[string range $text 0 [expr {$at - 1}]]\n$stop[string range $text $at end]"
+    }
+    set block ".control\n$stop\n.endc\n"
+    if {[regexp -indices -line -nocase {^\.end\s*$} $text m]} {
+        set at [lindex [lindex [regexp -all -indices -line -nocase -inline {^\.end\s*$} $text] end] 0]
+        return "[string range $text 0 [expr {$at - 1}]]$block[string range $text $at end]"
+    }
+    return "[string trimright $text \n]\n$block"
 }
 
 # Parse an ngspice batch log: measurement values and the error lines.
@@ -321,15 +353,17 @@ proc ircap::ngspice::finish {job log rc seconds} {
 
 # Why a finished job gave no numbers at all, in ngspice's words where it
 # has some ("" for a run that completed cleanly): killed, stopped at the run
-# limit, never run, no log or an empty one (ngspice always prints its
+# limit (IRCAP_RUN_POINTS), never run, no log or an empty one (ngspice always prints its
 # circuit title: an empty log is a run that did not happen), sick, or a
 # non-zero exit status (a deck ngspice could not read: its first error
 # line is quoted; every value it printed before is dropped).
 proc ircap::ngspice::run_fault {job log text rc} {
     set sig [killed_by $rc]
     if {$sig ne ""} {return "ngspice killed by $sig"}
-    if {$rc eq "124" && [run_limit] ne ""} {
-        return "ngspice stopped at the run limit of [run_limit] s (IRCAP_RUN_LIMIT)[reached $text]"
+    # ngspice's own words when its breakpoint stopped an analysis; the
+    # values it printed after it are of a partial run
+    if {[regexp {condition met: stop\s+after\s+(\d+)} $text -> n]} {
+        return "ngspice stopped at the run limit of $n points of an analysis (IRCAP_RUN_POINTS)[reached $text]"
     }
     if {![file exists $log]} {
         if {$rc eq ""} {return "job did not run: no ngspice.log in [dict get $job dir]"}
@@ -407,62 +441,88 @@ proc ircap::ngspice::run_all {jobs args} {
     ircap::check_argc run_all $args 0
     ircap::check_oneof run_all -launcher $o(-launcher) [ircap::launch::engines]
     ircap::check_integer run_all -jobs $o(-jobs) 1
+    # a garbled or retired variable fails the whole call, before any run
+    run_points
     set n [llength $jobs]
     if {$n == 0} {return {}}
     set workers [expr {min($o(-jobs), $n)}]
-    set threads [threads_for $workers]
+    # every folder this call locks is released however it ends (a job
+    # handed to a written job list is held by that list instead)
+    set locked {}
+    try {
+        lassign [ready $jobs $o(-label) locked] prepared settled
+        set bysq {apply {{a b} {expr {[dict get $a seq] - [dict get $b seq]}}}}
+        if {$o(-launcher) ni {"" builtin}} {
+            set ran [expr {[llength $prepared] ? [ircap::launch::run $prepared $o(-launcher) $workers $o(-label)] : {}}]
+            return [lsort -integer -command $bysq [concat $ran $settled]]
+        }
+        # the heaviest first (a job's `weight`, where its planner gave one), so
+        # that no long job starts last
+        # (lsort is a merge sort: jobs of equal weight keep their order)
+        set pending [lsort -decreasing -command {apply {{a b} {
+            set wa [expr {[dict exists $a weight] ? [dict get $a weight] : 0}]
+            set wb [expr {[dict exists $b weight] ? [dict get $b weight] : 0}]
+            expr {$wa < $wb ? -1 : $wa > $wb}}}} $prepared]
+        set finished $settled
+        set t0 [clock milliseconds]
+        array unset running
+        set done 0
+        while {[llength $finished] < $n} {
+            while {[array size running] < $workers && [llength $pending]} {
+                set j [lindex $pending 0]
+                set pending [lrange $pending 1 end]
+                launch $j
+            }
+            vwait ircap::ngspice::done
+            progress_line $o(-label) [llength $finished] $n [lindex $finished end] $t0
+        }
+        return [lsort -integer -command $bysq $finished]
+    } finally {
+        foreach d $locked {ircap::runlock::release $d}
+    }
+}
+
+# Each job's folder locked, then its deck written: {prepared settled}, the
+# jobs to run and those already finished (refused: its folder held by
+# another run or another job of this one, or a deck that cannot be written;
+# read back: IRCAP_REUSE_RUNS).  The folders locked are added to the
+# caller's list lockedVar.
+proc ircap::ngspice::ready {jobs label lockedVar} {
+    upvar 1 $lockedVar locked
     set prepared {}
     set settled {}
     set nback 0
     set i 0
     foreach j $jobs {
         dict set j seq $i
-        dict set j threads $threads
+        incr i
+        set why [ircap::runlock::take [dict get $j dir] [dict get $j id]]
+        if {$why ne ""} {
+            lappend settled [refuse $j $why]
+            continue
+        }
+        lappend locked [dict get $j dir]
         # a deck that cannot be written (a device the kit's models do not
         # define, an unreadable model file) is an error for that job alone
-        if {[catch {prepare $j $threads} deck]} {
+        if {[catch {prepare $j} deck]} {
             lappend settled [refuse $j $deck]
+            ircap::runlock::release [dict get $j dir]
         } elseif {[lindex $deck 1]} {
             # read back, not run again (IRCAP_REUSE_RUNS, reusable)
             dict set j deckfile [lindex $deck 0]
             lappend settled [finish $j [file join [dict get $j dir] ngspice.log] 0 0.0]
+            ircap::runlock::release [dict get $j dir]
             incr nback
         } else {
             dict set j deckfile [lindex $deck 0]
             lappend prepared $j
         }
-        incr i
     }
-    if {$nback} {ircap::progress "$o(-label): $nback of $n runs read back from their folders (IRCAP_REUSE_RUNS)"}
+    if {$nback} {ircap::progress "$label: $nback of [llength $jobs] runs read back from their folders (IRCAP_REUSE_RUNS)"}
     variable counts
     dict incr counts read_back $nback
     dict incr counts ran [llength $prepared]
-    set bysq {apply {{a b} {expr {[dict get $a seq] - [dict get $b seq]}}}}
-    if {$o(-launcher) ni {"" builtin}} {
-        set ran [expr {[llength $prepared] ? [ircap::launch::run $prepared $o(-launcher) $workers $threads $o(-label)] : {}}]
-        return [lsort -integer -command $bysq [concat $ran $settled]]
-    }
-    # the heaviest first (a job's `weight`, where its planner gave one), so
-    # that no long job starts last
-    # (lsort is a merge sort: jobs of equal weight keep their order)
-    set pending [lsort -decreasing -command {apply {{a b} {
-        set wa [expr {[dict exists $a weight] ? [dict get $a weight] : 0}]
-        set wb [expr {[dict exists $b weight] ? [dict get $b weight] : 0}]
-        expr {$wa < $wb ? -1 : $wa > $wb}}}} $prepared]
-    set finished $settled
-    set t0 [clock milliseconds]
-    array unset running
-    set done 0
-    while {[llength $finished] < $n} {
-        while {[array size running] < $workers && [llength $pending]} {
-            set j [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            launch $j $threads
-        }
-        vwait ircap::ngspice::done
-        progress_line $o(-label) [llength $finished] $n [lindex $finished end] $t0
-    }
-    return [lsort -integer -command $bysq $finished]
+    return [list $prepared $settled]
 }
 
 # A job refused before ngspice ran: an error for every measurement it owed.
@@ -471,7 +531,7 @@ proc ircap::ngspice::refuse {job msg} {
     foreach n [dict get $job expect] {dict set errors [string tolower $n] $msg}
     if {![dict size $errors]} {dict set errors run $msg}
     return [dict merge $job [dict create status error values {} errors $errors message $msg \
-        log "" seconds 0 ngspice_seconds "" analysis_seconds "" start "" rc "" fatal [list $msg] threads 0]]
+        log "" seconds 0 ngspice_seconds "" analysis_seconds "" start "" rc "" fatal [list $msg]]]
 }
 
 # The guard every job runs under (templates/run_guard.sh).
@@ -484,10 +544,10 @@ proc ircap::ngspice::signal_number {name} {
     return [expr {[dict exists $n $name] ? [dict get $n $name] : 0}]
 }
 
-proc ircap::ngspice::launch {job threads} {
+proc ircap::ngspice::launch {job} {
     variable running
     # r+: the guard's stdin is a pipe from here, closed when ircap ends
-    set ch [open |[list sh [guard] [job_line $job $threads] 2>@1] r+]
+    set ch [open |[list sh [guard] [job_line $job] 2>@1] r+]
     fconfigure $ch -blocking 0
     dict set job started [clock milliseconds]
     set running($ch) $job
@@ -520,6 +580,7 @@ proc ircap::ngspice::reap {ch} {
     set rc [read_rc $dir]
     if {$rc eq "" && $shrc != 0} {set rc $shrc}
     lappend finished [finish $job [file join $dir ngspice.log] $rc $secs]
+    ircap::runlock::release $dir
     incr done
 }
 

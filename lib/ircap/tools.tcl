@@ -32,7 +32,9 @@ namespace eval ircap::tools {
 # as this one's.  Relative paths are taken in -dir, the folder the tool
 # runs in.  -done: the text a line of the log must start with (the tool's
 # end-of-run mark).  -outputs: files the run must write (not empty).
-# -prefix: words before the tool (the tests' `timeout N`).  -env: variables
+# -prefix: words before the tool (the tests' safety net `timeout N`, which
+# stops a tool that hung: that stop is a failure naming the tool, never a
+# pass; nothing is decided by how long a run took).  -env: variables
 # for the child only.  -task: what the run was for, in messages.
 # A non-zero exit status, a signal, a missing or empty log, a log without
 # its end mark or an output not written is an error (`fail tool`) naming
@@ -75,14 +77,14 @@ proc ircap::tools::attempt {tool argv args} {
     set ec [expr {$failed ? [dict get $opts -errorcode] : ""}]
     set text [expr {[file isfile $log] ? [ircap::read_file $log] : ""}]
     set sig [expr {[lindex $ec 0] eq "CHILDKILLED" ? [lindex $ec 2] : ""}]
-    set why [judge $who [lindex $k(-prefix) 0] $ec $out $log $text $k(-done) $outs]
+    set why [judge $who $k(-prefix) $ec $out $log $text $k(-done) $outs]
     return [dict create log $text out $out signal $sig why $why]
 }
 
 # Why a finished run did not complete ("" when it did): status and signal
-# first, then the log, its end mark, the outputs.  wrapper: the first word
-# of -prefix (a `timeout` that stopped the tool exits 124).
-proc ircap::tools::judge {who wrapper ec out log text done outs} {
+# first, then the log, its end mark, the outputs.  prefix: the words run
+# before the tool (a `timeout` that stopped the tool exits 124).
+proc ircap::tools::judge {who prefix ec out log text done outs} {
     switch -- [lindex $ec 0] {
         "" {}
         CHILDKILLED {
@@ -91,7 +93,7 @@ proc ircap::tools::judge {who wrapper ec out log text done outs} {
         }
         CHILDSTATUS {
             set st [lindex $ec 2]
-            set limit [expr {$wrapper eq "timeout" && $st == 124 ? " (stopped at its time limit)" : ""}]
+            set limit [expr {[lindex $prefix 0] eq "timeout" && $st == 124 ? " (stopped by its safety net '[join $prefix]': it hung)" : ""}]
             return "$who exited with status $st$limit; log $log[first_error $text $out]"
         }
         default {return "$who could not run: [string range $out 0 300]"}

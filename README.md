@@ -146,9 +146,15 @@ A long report stopped part way (a killed session, a lost node) can go on where i
 with `IRCAP_REUSE_RUNS=1`, a run whose folder holds the very deck ircap would write, from a
 run that ended with status 0, with every data file it writes (an AC sweep's `ac_<bias>.txt`),
 is read back instead of run again (`ngspice::reusable`); any other run runs again.  It is off by default, so that a rerun is a fresh run.
-`IRCAP_RUN_LIMIT=seconds` stops every run started while it is set at that wall time, as an
-error naming the limit and how far the transient got (for a run known to creep, such as a
-kit as shipped); never a value.
+`IRCAP_RUN_POINTS=N` limits every run started while it is set to N accepted points of an
+analysis: ngspice's own breakpoint (`stop after N`) goes into the deck, and a run it stops
+is an error naming the limit, never a value (for a run known to creep, such as a kit as
+shipped).  Limits are counts, never seconds; `IRCAP_RUN_LIMIT` (seconds) is refused.
+
+One worker a run folder, one thread a run: the runner locks a job's folder (`ircap.lock`)
+before it writes there and releases it when the job is finished, so a second run wanting a
+folder another live run holds is an error naming the holder; every run has one ngspice
+thread, and runs go in parallel instead (docs/SPEED.md).
 
 ## What is not met
 

@@ -68,7 +68,8 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | netlist.tcl | kit plain netlist (with the subcircuits a hierarchical cell uses: `closure`), Magic extraction (hierarchical; a library's `extract_opts`, `extract_fix`, `tie`; a GDS read once for a whole library with its netlist's port order: `gds_batch`) (`magic_extract kit cell ?mag?`; a kit with GDS only: `gds_layout` reads the cell with the kit's tech first; the kit's `postlayout` parameters on every device), `ports file subckt`, `net_cap`; the rc view (`magic_extract_rc kit cell ?mag? ?library?`, a kit's Magic views only): Magic's extresist networks (templates/magic_extract_rc.tcl; wells single nodes: `rc_body_nets`) with the extracted view's ports, devices and capacitors, each spread on the nodes of the nets extresist split (`rc_caps`: Magic 8.3.629 writes a net's couplings twice), judged by `rc_check` (the same devices; a resistor on every net above `rc_wire_ohms`), `rc_net_cap` |
 | deck.tcl | templates/*.sp with `@NAME@` placeholders: `template name`, `fill text dict`, `fill_each name rows`; a missing value is an error |
 | cell.tcl | `define_cell` (`-liberty kit` finds the kit library that holds the cell), `define_pin`, Liberty functions (`compile`, `eval_fn`, `support`), `sensitise cell pin ?every?`, `measured_pins` (inputs and a bidirectional pad's pin), `rail_of` and `pin_node` (each pin's supply domain in a cell with several), `pin_volts` and `held_volts` (a pin's swing, a held output's level, each in its own domain), `corner_info`, `cell::netlist name plain|extracted|rc` |
-| ngspice.tcl | the runner (each job under templates/run_guard.sh, so no ngspice outlives ircap): a job is {id name dir text info expect ...}; `run_all jobs -jobs N -label L ?-launcher builtin|parallel|write?` runs one ngspice per job, at most N at once (or hands the job list to GNU parallel / writes it for Slurm, launch.tcl), and returns the jobs with status ok/error, values (.meas name -> value), errors, message, log, seconds |
+| ngspice.tcl | the runner (each job under templates/run_guard.sh, so no ngspice outlives ircap): a job is {id name dir text info expect ...}; `run_all jobs -jobs N -label L ?-launcher builtin|parallel|write?` runs one ngspice per job, at most N at once (or hands the job list to GNU parallel / writes it for Slurm, launch.tcl), and returns the jobs with status ok/error, values (.meas name -> value), errors, message, log, seconds; one thread a run (`set num_threads=1`, OMP_NUM_THREADS=1), parallelism across runs only; `IRCAP_RUN_POINTS=N` puts ngspice's `stop after N` into every deck (`limit_points`), a run it stops an error naming the limit |
+| runlock.tcl | one worker a run folder: the lock (`ircap.lock`, made with O_EXCL) that `run_all` takes in a job's folder before writing there and releases when the job is finished (`take`, `release`); a written job list holds its folders until `launch::collect` (`hand_over`, `release_batch`); a lock whose process or batch is gone is stale and taken over |
 | results.tcl | the one CSV (build/results/pincap.csv) every method writes (header checked before merging; each row names the Liberty its cell was defined from, `liberty`), read strictly (a row that does not parse is an error with file and line), the failure summary, `results::last` and the tally over a script (`results::tally`, `bin/ircap run`'s exit status) |
 | pincap.tcl | `char_pincap`: plan one job per cell/corner/netlist via `ircap::<method>::plan` (each starts from `pincap::setup`; pins that are not netlist ports become error rows: `port_check`; jobs split by `rebalance`), run, `collect` rows (`pincap::measure`, which an audit calls too); `insane` (impossible capacitances) |
 | tran.tcl | the transient method |
@@ -125,9 +126,11 @@ method agreement in timing, receiver and agree tests) fail CI when a claimed ite
 tests/gates.test holds the gate itself.  Bad input and faults:
 tests/inputs.test (Liberty, options and their sane ranges, outputs), tests/faults.test (faults planted
 in ideal-element netlists tests/cases/fault_*.sp with tests/cases/models_ideal.lib,
-and tests/cases/fake_ngspice), tests/signals.test (no ngspice left after a signal),
+and tests/cases/fake_ngspice: the run limit by count faults-2.5 to 2.7), tests/signals.test (no ngspice left after a signal; the
+stand-in ngspice hangs until killed, and every wait is a count of polls), tests/launch.test (launchers, one thread a run, one
+worker a folder: launch-1.2, 1.3, 7.x; two runs at once shown by a rendezvous of stand-ins, not by clocks),
 tests/tools.test (every external tool's run judged: stand-ins in tests/cases/fake_tools
-that crash, exit 1, write nothing), tests/cannotrun.test (a check whose input is removed
+that crash, exit 1, write nothing, or hang, stopped by the tests' safety net in common.tcl as a failure), tests/cannotrun.test (a check whose input is removed
 or garbled fails), tests/audit.test (no verdict without a measurement: the audit's sources
 of rows, pins not measured, the exit status; the Liberty written for it, tests/fixtures/audit_ideal.lib).
 Method agreement on the I/O cells: tests/agree.test (sky130, and the SG13G2 receiver and buffer); the de-embedding's series step: tests/deembed.test. 

@@ -61,26 +61,35 @@ hands them to an existing engine (`lib/ircap/launch.tcl`).
 
 Every job is the same shell line, wherever it runs:
 
-    cd '<job folder>' && { OMP_NUM_THREADS='<t>' ngspice -b '<cell>.sp' > ngspice.log 2>&1; echo $? > ngspice.rc; }
+    cd '<job folder>' && { OMP_NUM_THREADS='1' NGSPICE_MEAS_PRECISION='9' ngspice -b '<cell>.sp' > ngspice.log 2>&1; echo $? > ngspice.rc; }
 
 and every job is finished the same way (`ircap::ngspice::finish` reads
 `ngspice.log` and `ngspice.rc` in the job's folder), so the built-in
 workers, GNU parallel and Slurm give identical numbers
 (tests/launch.test checks this for the first two).
 
-## Threads
+## One thread a run, one worker a folder
 
 ngspice's BSIM4 code is OpenMP-parallel, and ngspice sets its own thread
-count at every circuit setup from its `num_threads` variable (2 when unset);
-that call overrides `OMP_NUM_THREADS`.  So the runner writes
-`set num_threads=<t>` into each job folder's `.spiceinit` (after the kit's
-own lines), and sets `OMP_NUM_THREADS` too.  With N workers,
-t = cores / N, at least 1 and at most `ircap::ngspice::max_threads` (2:
-more threads gain little on a standard cell when the machine is idle and
-cost dearly when it is busy, since OpenMP threads spin while they wait;
-bench/speed.tcl measures one deck at 1, 2, 4 and all cores' threads).
-`IRCAP_THREADS=t` sets the count by hand, `IRCAP_JOBS=n` the default worker
-count.
+count at every circuit setup from its `num_threads` variable (2 when
+unset); that call overrides `OMP_NUM_THREADS`.  OpenMP threads spin while
+they wait, so runs of two threads each, as many runs as cores, slow one
+another down.  So every run has one thread: the runner writes
+`set num_threads=1` into each job folder's `.spiceinit` (after the kit's
+own lines, so it is the last word) and sets `OMP_NUM_THREADS=1` in the job
+line, and parallelism is across runs only: `-jobs N` (default
+`IRCAP_JOBS`, else the cores).  `IRCAP_THREADS`, which set a thread count
+before, is refused when set, never ignored.  tests/launch.test checks that
+no deck, `.spiceinit` or job line ircap plans asks for more than one
+thread.
+
+One worker a run folder: the runner takes the folder's lock
+(`ircap.lock`, lib/ircap/runlock.tcl) before it writes anything there and
+releases it when the job is finished.  A folder held by another live run
+of ircap, or by a job list written for GNU parallel or Slurm that has not
+been collected yet, is an error for the job that wanted it, naming the
+holder; so is a second job of the same run planned into the folder of a
+first.  A lock whose process is gone is taken over.
 
 ## On a laptop (built-in workers)
 
@@ -123,12 +132,12 @@ Write the batch without running it, submit it, then read it back:
     sbatch build/launch/<batch>/slurm_array.sbatch
 
     # when the array is done, in ircap:
-    ircap::launch::collect build/launch/<batch>      ;# the finished jobs
+    ircap::launch::collect build/launch/<batch>      ;# the finished jobs; releases their folders
     ircap::launch::rows build/launch/<batch> build/results/pincap.csv   ;# rows + CSV
 
 `templates/slurm_array.sbatch` is an array job: task i runs line i of
 `jobs.txt`; `--array=1-<jobs>%<-jobs N>` caps how many run at once,
-`--cpus-per-task` is the thread count written into the `.spiceinit` files,
+`--cpus-per-task` is 1 (one thread a run),
 `--chdir` is the batch folder, and each task's output goes to
 `slurm-<array>_<task>.out` there.  The job folders (under build/) must be on
 a file system the compute nodes share, and ngspice and `$PDK_ROOT` must be
@@ -141,9 +150,8 @@ the same on them.  The same folder also runs anywhere with
 (its header comment lists the sections): overhead at -jobs 1; batched decks
 against one process a measurement; the whole shipped set with the subset
 against the whole section; the analysis share per method (tran, AC,
-timing); scaling over 1, 2, 4 and 8 workers; job granularity; threads a
-process; and the wall time of `ircap demo` both ways (`-suite` adds the
-test suite).  The analysis share is measured the same way for every
+timing); scaling over 1, 2, 4 and 8 workers; job granularity; and the
+wall time of `ircap demo` both ways (`-suite` adds the test suite).  The analysis share is measured the same way for every
 method: 1 - (time of a load-only twin of each deck) / (time of the deck),
 since decks that run their analyses from `.control` print no totals.
 
