@@ -1,8 +1,12 @@
 # cref_study.tcl -- issue 6, part 3: the 1.5 fF reference-capacitance study
-# of the paper 'Extending the Open-Short de-embedding frequency via metal-I on-wafer calibration approaches' (section II) reproduced in ngspice: C_Ref in a
+# of the paper 'Extending the Open-Short de-embedding frequency via metal-I on-wafer calibration approaches'
+# (section II. LUMPED FIXTURE MODELLING) reproduced in ngspice: C_Ref in a
 # pad-and-line fixture, ideal open and short dummies, de-embedded, error
 # against frequency and fixture size; plus the pin-access routes of the
-# project's I/O cells.
+# project's I/O cells.  The fixture's geometry and the short-first equations
+# are those of the thesis 'Contribution to on-wafer characterization of millimeterwave FD-SOI MOS transistors'
+# (sections 2.1 Test Structure Description, 2.2.2 Pad Load, 1.5.1
+# Short-Open De-embedding).
 #   usage: bin/ircap run scripts/cref_study.tcl ?-kit ihp-sg13g2? ?-out reports/cref_study.txt?
 # -kit ihp-sg13g2: the same fixture on SG13G2's metals (pad and line on
 # TopMetal2 over a Metal1+Metal2 ground, from the kit's ITF) with the
@@ -17,6 +21,11 @@ foreach {k v} $argv {
     if {![info exists opt($k)]} {error "cref_study: unknown option '$k' (-kit, -out)"}
     set opt($k) $v
 }
+# the kits the study has a stack for: SG13G2 from its ITF; without -kit the
+# thesis' own stack (with the sky130 I/O cells' routes)
+if {$opt(-kit) ni {"" ihp-sg13g2}} {
+    error "cref_study: unknown -kit '$opt(-kit)': the study knows ihp-sg13g2 (and the thesis' own stack without -kit)"
+}
 set t0 [clock milliseconds]
 set dir [ircap::build_dir cref {*}[expr {$opt(-kit) eq "" ? "" : $opt(-kit)}]]
 set itf ""
@@ -24,8 +33,6 @@ set iocells ircap_io__*
 if {$opt(-kit) eq "ihp-sg13g2"} {
     set itf [ircap::cref::use_itf [file join [ircap::kit::pdk_root] ihp-sg13g2 libs.tech parasitics itf sg13g2_typ.itf] TopMetal2 Metal2]
     set iocells ircap_sg13__*
-} elseif {$opt(-kit) ne ""} {
-    error "cref_study: -kit '$opt(-kit)': the study knows ihp-sg13g2 (the thesis' own stack without -kit)"
 }
 set sweep {1e9 1e12 100}
 set pads {20e-6 30e-6 40e-6 50e-6 60e-6 70e-6 80e-6}
@@ -66,7 +73,7 @@ foreach id $ids {
 }
 
 set o "ircap C_Ref study: a 1.5 fF reference capacitor de-embedded from a pad-and-line fixture\n"
-append o "(issue 6, part 3; the paper 'Extending the Open-Short de-embedding frequency via metal-I on-wafer calibration approaches', section II;\nequations: the paper's ref. \[1\], open first, and the thesis 'Contribution to on-wafer characterization of millimeterwave FD-SOI MOS transistors',\nsection 1.5.1, short first)\n\n"
+append o "(issue 6, part 3; the paper 'Extending the Open-Short de-embedding frequency via metal-I on-wafer calibration approaches',\nsection II. LUMPED FIXTURE MODELLING; equations: the paper's ref. \[1\], open first, and the thesis 'Contribution to\non-wafer characterization of millimeterwave FD-SOI MOS transistors', section 1.5.1 Short-Open De-embedding, short first)\n\n"
 append o "Set-up\n"
 append o "  one ngspice session per fixture size (templates/cref_ac.sp): DUT, open and short, each twice\n"
 append o "  (port 1 driven with port 2 at AC ground, and the reverse); Y_ij = I_i / V_j, V_j = 1 V.\n"
@@ -75,8 +82,8 @@ append o "  Fixture per port: the pad, then the access line to the DUT plane, ea
 append o "  (R, L, C per metre, G = 0; exact in AC, so no segmentation error, unlike an RLGC ladder; TXL is not used\n"
 append o "  because LTRA's AC model is the closed form).  The pad is a line section as wide and as long as the pad side\n"
 append o "  (its shunt C grows with the pad area); the line is the thesis' 50 ohm access line.  The paper uses a CPWG model\n"
-append o "  in ADS but gives no CPWG dimensions; the thesis (section 2.1) gives the microstrip: line on LB over the\n"
-append o "  M1+M2 ground, h = 3.68 um, t = 2.11 um, W = 5.1 um, access line 15 um; 0.3 ohm per 17 um (section 2.2.2).\n"
+append o "  in ADS but gives no CPWG dimensions; the thesis (section 2.1 Test Structure Description) gives the microstrip: line on LB over the\n"
+append o "  M1+M2 ground, h = 3.68 um, t = 2.11 um, W = 5.1 um, access line 15 um; 0.3 ohm per 17 um (section 2.2.2 Pad Load).\n"
 append o "  Per-metre L and C: Hammerstad-Jensen microstrip with thickness correction, er = 3.9 (SiO2: not given).\n"
 append o "  Pad R per metre: the line's, scaled by 5.1 um / pad side.  Dummies ideal: open = C_Ref removed,\n"
 append o "  short = DUT plane tied to ground (the paper, section II: \"the open and short conditions ... are ideal terminations\").\n"
@@ -119,12 +126,12 @@ foreach {id what} {lumped_ps "shunt C 50 fF at the pad, then 5 ohm + 20 pH (the 
         append o [format "    %-56s max |error| %s %%\n" $name [string trim [pct $mx]]]
     }
 }
-append o "  So each formula is exact only for its own order of elements.  The document's fixture (pad shunt at the probe,\n"
+append o "  So each formula is exact only for its own order of elements.  The paper's fixture (pad shunt at the probe,\n"
 append o "  line towards the DUT) is the open-first order: the results below use it (method os, ircap::cref::open_then_short);\n"
 append o "  ircap::deembed::open_short on the same data is listed as method so.\n"
 
 set fs {10e9 30e9 50e9 100e9 150e9 200e9 300e9 500e9 1000e9}
-foreach {m title} {os "open-short (document's order) -- the study" so "ircap::deembed::open_short (thesis short-open order)"
+foreach {m title} {os "open-short (the paper's order) -- the study" so "ircap::deembed::open_short (thesis short-open order)"
                    open "open only" raw "raw (no de-embedding)"} {
     append o "\nRelative C_Ref error, %, $title; reading sh (C_Ref at port 1)\n"
     append o [format "  %-16s" "fixture \\ GHz"]
@@ -165,10 +172,10 @@ append o [format "  open-short 10%% limit: %.0f GHz for the 20 um pad down to %.
 append o "\nThe paper's figures, for comparison\n"
 append o "  - Section II, Fig. 4 a): relative C_Ref error surface against frequency and square pad side, with a 10 % plane\n"
 append o "    marking \"the limit frequency for a given dimension of the pad/line\"; Fig. 6: W_pad varied \"between 20 and 80\".\n"
-append o "  - Section III (reading Fig. 4 a)): accurate data \"up to 300 GHz (i.e., error of a few %)\" with open-short\n"
+append o "  - Section III. M1 ON-WAFER CALIBRATION FIXTURE (reading Fig. 4 a)): accurate data \"up to 300 GHz (i.e., error of a few %)\" with open-short\n"
 append o "    requires the pad-line parasitics to be absorbed in the calibration, i.e. the classical 20-80 um fixture\n"
 append o "    exceeds a few % below 300 GHz.\n"
-append o "  - Section I: as frequencies approach 200 GHz the pad-line delay becomes comparable to the signal rise time,\n"
+append o "  - Section I. INTRODUCTION: as frequencies approach 200 GHz the pad-line delay becomes comparable to the signal rise time,\n"
 append o "    \"often considered the limit of lumped model representation\".\n"
 append o "  - Section II, Fig. 6 b): the peak C_Ref error goes with the resonance of the lumped model's transmission.\n"
 append o "  The paper's text copy carries no numbers read off Fig. 4 or 6 (the figures are images), so the\n"

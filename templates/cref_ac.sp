@@ -13,8 +13,9 @@ Vser22 ser2p2 0 dc 0 ac 1
 Xser2a ser2p1 ser2d1 @PORTNAME@
 Xser2b ser2p2 ser2d2 @PORTNAME@
 Cser2 ser2d1 ser2d2 @CREF@
-* dutsh: C_Ref from the port-1 DUT plane to ground (the paper's Fig. 2,
-* one port; port 2 is the empty fixture)
+* dutsh: C_Ref from the port-1 DUT plane to ground (Fig. 2 of the paper
+* 'Extending the Open-Short de-embedding frequency via metal-I on-wafer calibration approaches',
+* section II. LUMPED FIXTURE MODELLING: one port; port 2 is the empty fixture)
 Vsh11 sh1p1 0 dc 0 ac 1
 Vsh12 sh1p2 0 dc 0 ac 0
 Xsh1a sh1p1 sh1d1 @PORTNAME@

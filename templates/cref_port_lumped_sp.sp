@@ -1,6 +1,7 @@
-* cref port fixture @NAME@: ideal lumped series-then-shunt model (thesis
-* Fig. 1.15, the order ircap::deembed::open_short is exact for): series R-L
-* from the pad, shunt C at the DUT plane.
+* cref port fixture @NAME@: ideal lumped series-then-shunt model (Fig. 1.15
+* of the thesis 'Contribution to on-wafer characterization of millimeterwave FD-SOI MOS transistors',
+* section 1.5.1 Short-Open De-embedding: the order ircap::deembed::open_short
+* is exact for): series R-L from the pad, shunt C at the DUT plane.
 .subckt @NAME@ p d
 Rser p m @RSER@
 Lser m d @LSER@

@@ -1,6 +1,12 @@
 # cref.test -- the 1.5 fF reference-capacitance study (issue 6, part 3):
-# de-embedding equations on hand-made matrices, and ngspice runs of ideal
-# lumped and line fixtures.   tclsh tests/all.tcl -file cref.test
+# de-embedding equations on matrices the test builds from known fixture
+# elements, and ngspice runs of ideal lumped and line fixtures.  The two
+# orders of the fixture's elements: Fig. 1.15 of the thesis 'Contribution to
+# on-wafer characterization of millimeterwave FD-SOI MOS transistors'
+# (section 1.5.1 Short-Open De-embedding: series outer, shunt inner) and
+# Fig. 1 b) of the paper 'Extending the Open-Short de-embedding frequency via
+# metal-I on-wafer calibration approaches' (section II. LUMPED FIXTURE
+# MODELLING: shunt outer, series inner).   tclsh tests/all.tcl -file cref.test
 source [file join [file dirname [info script]] common.tcl]
 set env(IRCAP_QUIET) 1
 if {![namespace exists ircap::cref]} {
@@ -18,7 +24,7 @@ namespace eval cref_test {
     proc diag {a b} {return [list $a [c 0] [c 0] $b]}
 }
 
-# (c) hand-made 2x2 cases -------------------------------------------------------
+# (c) 2x2 cases built from known elements ----------------------------------------
 
 test cref-c1 {deembed::open_short: exact on series-outer, shunt-inner (thesis Fig. 1.15)} -body {
     namespace eval cref_test {
@@ -33,7 +39,7 @@ test cref-c1 {deembed::open_short: exact on series-outer, shunt-inner (thesis Fi
     }
 } -result 1
 
-test cref-c2 {deembed::open_short: a case worked by hand} -body {
+test cref-c2 {deembed::open_short: a case solved in closed form} -body {
     # Zs = 1 ohm each port, Yp = 1 S each port, Ydev = [[2 -1] [-1 2]] S.
     # Ydev + Yp = [[3 -1] [-1 3]]; its inverse [[3 1] [1 3]] / 8;
     # Zdut = [[11 1] [1 11]] / 8; Zopen = [[2 0] [0 2]]; Zshort = [[1 0] [0 1]].
@@ -44,7 +50,7 @@ test cref-c2 {deembed::open_short: a case worked by hand} -body {
     }
 } -result {2.000000000000 -1.000000000000 -1.000000000000 2.000000000000}
 
-test cref-c3 {open_then_short: exact on shunt-outer, series-inner (004 Fig. 1 b)), also for a series-only DUT} -body {
+test cref-c3 {open_then_short: exact on shunt-outer, series-inner (the paper's Fig. 1 b)), also for a series-only DUT} -body {
     namespace eval cref_test {
         set yp [diag [c 1e-5 2e-3] [c 2e-5 3e-3]]
         set zs [diag [c 3 40] [c 5 60]]
@@ -54,7 +60,7 @@ test cref-c3 {open_then_short: exact on shunt-outer, series-inner (004 Fig. 1 b)
         foreach ydev [list [list [c 2e-3 1e-3] [c -1e-3 -5e-4] [c -1.2e-3 -4e-4] [c 3e-3 2e-3]] \
                           [list $yc [sub [c 0] $yc] [sub [c 0] $yc] $yc]] {
             # Ydut = Yp + Y of (series Zs, then the device); built through ABCD-free
-            # algebra: node voltages of the inner plane solved by hand
+            # algebra: node voltages of the inner plane solved in closed form
             #   I = Zs^-1 (V - Vi),  Zs^-1 (V - Vi) = Ydev Vi  =>  Vi = (Zs^-1 + Ydev)^-1 Zs^-1 V
             set gs [y2z $zs]
             set t [ircap::cref::mul2 [inv2 [add2 $gs $ydev]] $gs]

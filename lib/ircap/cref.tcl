@@ -18,9 +18,10 @@ namespace eval ircap::cref {
     variable cref 1.5e-15
     variable c0 299792458.0
     variable eta0 376.730313668
-    # substrate and line of the document's fixture (the thesis, section 2.1:
-    # line LB over the M1+M2 ground plane, 3.68 um apart, LB 2.11 um thick,
-    # 50 ohm line 5.1 um wide, 15 um access line; section 2.2.2: 0.3 ohm
+    # substrate and line of the thesis' fixture (section 2.1 "Test
+    # Structure Description": line LB over the M1+M2 ground plane, 3.68 um
+    # apart, LB 2.11 um thick, 50 ohm line 5.1 um wide, 15 um access line;
+    # section 2.2.2 "Pad Load": 0.3 ohm
     # for 17 um of line).  The oxide's permittivity is not given: SiO2.
     variable geom [dict create h 3.68e-6 t 2.11e-6 er 3.9 linew 5.1e-6 \
         linelen 15e-6 line_rpul [expr {0.3 / 17e-6}]]
@@ -68,7 +69,7 @@ proc ircap::cref::eeff0 {u er} {
 
 # --- fixtures ----------------------------------------------------------------
 
-# The document's fixture with a square pad of side wpad (m).  The pad is a
+# The paper's fixture with a square pad of side wpad (m).  The pad is a
 # line section wpad wide and wpad long (its shunt C grows as wpad^2), the
 # access line the thesis' 50 ohm line; the line's resistance per metre is
 # the thesis figure, the pad's scales with 1/width.
@@ -199,7 +200,7 @@ proc ircap::cref::use_itf {file line ground {z0 50.0}} {
 }
 
 # Ideal lumped fixtures: order ps = shunt C at the pad then series R-L (the
-# document's Fig. 1 b)); order sp = series R-L then shunt C at the DUT plane
+# paper's Fig. 1 b)); order sp = series R-L then shunt C at the DUT plane
 # (the thesis' Fig. 1.15).
 proc ircap::cref::lumped {id cpad rser lser {order ps}} {
     ircap::check_oneof cref order $order {ps sp}
@@ -300,14 +301,14 @@ proc ircap::cref::read_data {path} {
 
 # --- de-embedding ------------------------------------------------------------
 
-# Open-short in the order of the document's reference [1] (Koolen 1991) and
+# Open-short in the order of the paper's reference [1] (Koolen 1991) and
 # its Fig. 1 b): the open gives the shunt element at the pad (outer side),
 # open and short together the series element towards the DUT (inner side):
 #   Ydev = inv( inv(Ydut - Yopen) - inv(Yshort - Yopen) )
 # computed as  Ydev = (Yshort - Yopen) inv(Yshort - Ydut) (Ydut - Yopen),
 # the same algebra without inverting Ydut - Yopen, which is singular when the
 # DUT has no path to ground (a series C_Ref; an empty port).
-# ircap::deembed::open_short (the thesis, section 1.5.1, "Short-Open") is exact for the
+# ircap::deembed::open_short (the thesis, section 1.5.1 "Short-Open De-embedding") is exact for the
 # other order, series outer and shunt inner.
 proc ircap::cref::open_then_short {ydut yopen yshort} {
     set a [ircap::cmath::sub2 $ydut $yopen]
