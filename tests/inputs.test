@@ -338,5 +338,38 @@ library (tie_lib) {
     list [catch {char_timing -cells tie -netlist plain} msg] $msg [nothing_ran]
 } -result {1 {char_timing: cell 'tie' has no combinational arc: no input is in the function of its outputs (Y)} 1}
 
+# --- kits: only the kits on this machine; the made-up kit nokit is refused
+# (nokit is also the kit name of ideal-element decks, kit::no_kit, so no
+# command may take it for a kit)
+test inputs-7.1 {set_kit nokit is refused, naming the command, the value and the known kits; the kit stays} -body {
+    set before [ircap::kit::current]
+    list [catch {set_kit nokit} msg] $msg [expr {[ircap::kit::current] eq $before}]
+} -result {1 {set_kit: unknown kit 'nokit', expected one of: sky130A, ihp-sg13g2} 1}
+
+test inputs-7.2 {define_cell -kit nokit is refused before the cell is defined} -body {
+    list [catch {define_cell -name nokit_inv -kit nokit -pins {{A input} {Y output !A}}} msg] $msg \
+        [expr {"nokit_inv" in [ircap::cell::names]}]
+} -result {1 {define_cell: unknown kit 'nokit', expected one of: sky130A, ihp-sg13g2} 0}
+
+test inputs-7.3 {define_cell -kit nokit -liberty kit (the kit's own library) is refused the same way} -body {
+    list [catch {define_cell -name sky130_fd_sc_hd__inv_1 -kit nokit -liberty kit} msg] $msg
+} -result {1 {define_cell: unknown kit 'nokit', expected one of: sky130A, ihp-sg13g2}}
+
+test inputs-7.4 {char_pincap takes its kit from the cell: a cell of kit nokit cannot exist to be measured} -body {
+    list [catch {char_pincap -cells nokit_inv -csv [file join $tmp nokit.csv]} msg] $msg [nothing_ran]
+} -result {1 {char_pincap: no cell 'nokit_inv' defined (define_cell -name nokit_inv ...)} 1}
+
+test inputs-7.5 {the ideal-element decks' kit is nokit, which set_kit refuses as any unknown kit} -body {
+    set k [dict get [ircap::kit::no_kit] kit]
+    list $k [catch {set_kit $k} msg] $msg
+} -result {nokit 1 {set_kit: unknown kit 'nokit', expected one of: sky130A, ihp-sg13g2}}
+
+test inputs-7.6 {scripts/cref_study.tcl -kit nokit is refused before anything runs} -body {
+    set rc [catch {exec [info nameofexecutable] [file join $::repo bin ircap] run \
+        [file join $::repo scripts cref_study.tcl] -kit nokit 2>@1} out]
+    list $rc [string match "*cref_study: unknown -kit 'nokit': the study knows ihp-sg13g2*" $out] \
+        [file exists [file join $tmp build cref]] [nothing_ran]
+} -result {1 1 0 1}
+
 if {$saved_build eq ""} {unset ::env(IRCAP_BUILD)} else {set ::env(IRCAP_BUILD) $saved_build}
 cleanupTests

@@ -292,9 +292,11 @@ proc ircap::kit::prepare_rundir {info dir} {
     }
 }
 
-# The corner info of a deck that uses no kit: ideal elements only.
+# The corner info of a deck that uses no kit: ideal elements only.  Its
+# kit is named nokit, the one made-up kit name the project uses, which no
+# kit command accepts (kit::get refuses it); it has no corner.
 proc ircap::kit::no_kit {} {
-    return [dict create kit none corner none env {} spiceinit "" vdd 0 temp 27]
+    return [dict create kit nokit corner none env {} spiceinit "" vdd 0 temp 27]
 }
 
 # --- user commands
