@@ -19,8 +19,8 @@ set corner tt
 set view extracted
 set jobs [ircap::ngspice::cores]
 set hd [ircap::liberty::header [ircap::cell::liberty_handle [ircap::iocells::liberty]]]
-# 3x3 points over the hand library's own index range (input transition,
-# load): the ends and a middle of each axis
+# 3x3 points over the index range of the I/O cells' Liberty of estimates
+# (input transition, load): the ends and a middle of each axis
 set slews {10e-12 122e-12 1500e-12}
 set loads {0.5e-15 11e-15 125e-15}
 set pts {}

@@ -1,6 +1,6 @@
 # report_findings.tcl -- audit the I/O cells' Liberty of estimates at tt:
 # measure every input pin (transient switching and held on the extracted
-# layout, transient on the designer's netlist, AC over the swing along the
+# layout, transient on the cell's own netlist, AC over the swing along the
 # rising and the falling branch, the quasi-static ramps, through the
 # pin-access routing with open-short de-embedding), audit every timing
 # table of the cells' arcs at the library's own index points (-timing),

@@ -11,9 +11,9 @@
 
 namespace eval ircap::ac {
     # Analysis band: fstart low enough to see slow nodes, fstop high enough
-    # to pass every intrinsic pole.  1 Hz was tried: it gave fa_1 and
-    # sdfxtp_1 a plateau where 1 kHz gives none, moved no swept value by
-    # more than 1 %, and cost 50 % more points.
+    # to pass every intrinsic pole.  1 Hz, in a run not reproduced by a
+    # committed command, gave fa_1 and sdfxtp_1 a plateau where 1 kHz gives
+    # none, moved no swept value by more than 1 %, and cost 50 % more points.
     variable fstart 1e3
     variable fstop 1e9
     # The value is read from a flat band that reaches f_dyn: the transient

@@ -5,9 +5,10 @@
 # every time point of ngspice; one edge of it becomes one `vector`.  The
 # load's current is C dv/dt, the central difference over the neighbouring
 # time points (ngspice's own capacitor current, @c[i], rings from point to
-# point under the trapezoidal rule on long steps: exploratory run, tbuf_4
-# at 40 pF, +5 uA / -1 uA alternating on a 4 uA tail).  The disable arcs have none: their output is
-# released, and its current is the pull resistor's, not the cell's.
+# point under the trapezoidal rule on long steps: tbuf_4 at 40 pF, +5 uA /
+# -1 uA alternating on a 4 uA tail, in a run not reproduced by a committed
+# command).  The disable arcs have none: their output is released, and its
+# current is the pull resistor's, not the cell's.
 #
 # The sampling rule (docs/CCS.md):
 #   * window: from the last time point before the output's 50 % crossing at

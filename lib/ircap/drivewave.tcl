@@ -11,8 +11,8 @@
 # instance per point and fixture: on a2bb2o_1's seven diagonal points of
 # the kit's index (tt, plain) the loop ran in 3.1 s and the one transient
 # in 99 s (every instance at the smallest step over the longest window),
-# their values within 0.08 % of each other.  The
-# gaps and time steps come from char_timing's drive probe (probe.tcl, the
+# their values within 0.08 % of each other (not reproduced by a committed
+# command).  The gaps and time steps come from char_timing's drive probe (probe.tcl, the
 # same cached probe as the arc audit's), so that a ramp point is the very
 # run cell_job makes.  The driving cell's edges come from one more run per
 # kit, corner and view (templates/drivewave_driver.sp).  A point whose
@@ -21,19 +21,21 @@
 namespace eval ircap::drivewave {
     # The driving cell of each kit: a buffer, two inverters, so that the
     # edge at its output is shaped by its own first stage and not by the
-    # ideal ramp at its input.  Exploratory run (sky130 tt, plain, 2, 10
-    # and 50 fF): buf_2's normalised edge moved by at most 0.05 of its
-    # 20-80 % time between 20 ps and 200 ps input ramps, inv_2's by up to
-    # 0.7 (its edge follows its input's).
+    # ideal ramp at its input.  In a run not reproduced by a committed command
+    # (sky130 tt, plain, 2, 10 and 50 fF), buf_2's normalised edge moved by
+    # at most 0.05 of its 20-80 % time between 20 ps and 200 ps input
+    # ramps, inv_2's by up to 0.7 (its edge follows its input's).
     variable drivers {sky130A sky130_fd_sc_hd__buf_2}
     # Its load: about four inputs like its own (a fanout of four).  The
     # shape depends on it: 4 fF or 40 fF in its place moved a2bb2o_1's
-    # values (tt, plain, the kit's 49 points) by up to 1.2 % and 3.0 %.
+    # values (tt, plain, the kit's 49 points) by up to 1.2 % and 3.0 %
+    # (not reproduced by a committed command).
     variable driver_load 10e-15
     # The ideal ramp at the driver's input (20-80 %), the time each edge
     # has to settle, and the largest time step (buf_2's fastest edge at
     # 10 fF is 36 ps 20-80 %: 140 steps).  A 200 ps ramp in place of 20 ps
-    # moved the values above by up to 0.44 %.
+    # moved the values above by up to 0.44 % (not reproduced by a committed
+    # command).
     variable driver_slew 20e-12
     variable driver_gap 2e-9
     variable driver_tmax 0.25e-12
@@ -41,7 +43,8 @@ namespace eval ircap::drivewave {
     # where the edge flattens and time runs fastest per volt), plus the
     # slew and input thresholds exactly; the first and last levels are
     # read at eps and 1 - eps of the swing and written as 0 and 1.  On the
-    # values above, with the deck at reltol 1e-4: 96 levels moved none by
+    # values above, in runs not reproduced by a committed command, with the
+    # deck at reltol 1e-4: 96 levels moved none by
     # more than 0.06 %, 24 levels 39 of 784 by more than 0.1 % (up to
     # 0.23 %), eps 1e-4 none by more than 0.08 %.  At ngspice's default
     # reltol (1e-3, the decks' own) 96 levels moved 2 of 784 by 0.10-0.13 %:

@@ -1,5 +1,6 @@
-# iocells.tcl -- the project's own I/O cells (cells/): the designer's
-# netlists, Magic layouts, pin-access structures and Liberty of estimates.
+# iocells.tcl -- the project's own I/O cells (cells/): their netlists,
+# Magic layouts and pin-access structures (written by cells/gen) and their
+# Liberty of estimates.
 
 namespace eval ircap::iocells {
     variable cells {ircap_io__rxhys_1 ircap_io__tbuf_2 ircap_io__tbuf_4 ircap_io__tbuf_8 ircap_io__lrbuf_1}
@@ -15,7 +16,8 @@ dict set ircap::agree::rate_report sky130A reports/ac_miller.txt
 proc ircap::iocells::liberty {} {return [dir ircap_io__tt_025C_1v80.lib]}
 
 # Define the I/O cells: pins and functions from the Liberty of estimates,
-# the designer's netlist as the plain view, the layout for extraction.
+# the cell's own netlist (cells/gen) as the plain view, the layout for
+# extraction.
 proc ircap::iocells::define {{which ""}} {
     variable cells
     if {$which eq ""} {set which $cells}

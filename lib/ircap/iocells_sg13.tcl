@@ -16,8 +16,8 @@ dict set ircap::agree::rate_report ihp-sg13g2 reports/iocells_sg13.txt
 # The Liberty of estimates ircap audits (an input, not a result).
 proc ircap::iocells_sg13::liberty {} {return [ircap::iocells::dir ircap_sg13__typ_1p20V_25C.lib]}
 
-# Pins and functions from the Liberty of estimates, the designer's netlist
-# as the plain view, the Magic layout (the kit's tech) for extraction.
+# Pins and functions from the Liberty of estimates, the cell's own netlist
+# (cells/gen) as the plain view, the Magic layout (the kit's tech) for extraction.
 proc ircap::iocells_sg13::define {{which ""}} {
     variable cells
     variable kit

@@ -185,9 +185,10 @@ proc ircap::receiver::offgrid_points {slews loads} {
 # for C, and for C1 and C2 the larger of |direct| and the pin's C over
 # the whole ramp at that point.  A receiver segment can pass through zero
 # (lrbuf_1's keeper: C2 from +1.8 to -1.9 fF between 1.04 and 1.5 ns,
-# about -0.03 fF between them), where its own relative error means
-# nothing (+80 % of -0.03 fF, exploratory run); measured against the
-# pin's C it is the share of the edge's charge the model misplaces.
+# reports/receiver_models.txt), where its own relative error means
+# nothing (+80 % of about -0.03 fF at a point between them, in a run
+# not reproduced by a committed command); measured against the pin's C
+# it is the share of the edge's charge the model misplaces.
 # Forms: arc (bilinear) and pin (linear in the transition).  only: {corner
 # cell} -> the transitions to run (default: every interval's middle).
 proc ircap::receiver::offgrid {tables view jobs {only {}}} {

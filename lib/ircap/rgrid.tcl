@@ -98,7 +98,8 @@ proc ircap::rgrid::plan {cellname corner view opts} {
     # the ramp starts soon after 0: the .op state needs no settling (as
     # char_timing's t1), and a fixed time step before the ramp would cost
     # as much as the ramp itself at the fast transitions (2 ns of settling
-    # moved no value of mux2i_1 by 0.001 fF, exploratory run)
+    # moved no value of mux2i_1 by 0.001 fF, in a run not reproduced by a
+    # committed command)
     set t1 $ircap::timing::t1
     set ramps [dict create rise [ircap::tran::full_ramp $slew $hd rise] fall [ircap::tran::full_ramp $slew $hd fall]]
     set fixtures {}

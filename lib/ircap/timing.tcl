@@ -14,14 +14,18 @@ namespace eval ircap::timing {
     # Tri-state conventions: the disable is measured with the output pulled
     # by pull_k x the driver's resistance to the opposite rail, from the
     # input threshold to the output threshold (a 10 %-of-swing criterion
-    # puts the delay through zero at slow inputs, exploratory run); the
-    # enable starts from a bleeder of bleed_k x the driver's resistance
-    # holding the opposite rail.
+    # put the delay through zero at slow inputs in a run not reproduced by
+    # a committed command); the enable starts from a bleeder of bleed_k x
+    # the driver's resistance holding the opposite rail.
     variable pull_k 10.0
     variable bleed_k 100.0
     # Time step: at most the fastest expected output 20-80 % edge / tdiv.
-    # Against 50 steps per edge, 25 moved no table value by more than
-    # 0.4 % (tbuf_4, 7x7, exploratory run); 10 moved them by 1.7 %.
+    # Against 50 steps per edge, 25 moves no value of rxhys_1's and
+    # tbuf_4's arcs at 3x3 points by more than 0.24 %
+    # (reports/arc_tolerance.txt, "half the time step": bin/ircap run
+    # scripts/report_arc_tolerance.tcl); on tbuf_4's 7x7 tables by no more
+    # than 0.4 %, and 10 steps moved them by 1.7 % (not reproduced by a
+    # committed command).
     variable tdiv 25.0
     variable t1 0.1e-9        ;# first edge: the .op state needs no settling
     # The probe: two loads at one fast input transition.

@@ -135,16 +135,17 @@ elements (`templates/ccs_playback.sp`):
   waveform back; behind the route's resistance the near end runs ahead and
   draws the current the driver gives at that voltage.  A current source
   that follows the table in time instead stops when the table ends while
-  the far load still charges (exploratory run: the 5x route at 30 pF never
-  reached 20 %).
+  the far load still charges (the 5x route at 30 pF never reached 20 %, in
+  a run not reproduced by a committed command).
   Its pad delay is furthest off at the smallest pad load with the fastest
   drivers: while the input still turns the driver on, the driver's current
   is limited in time, and a near end that runs ahead draws more than it
   would.  Capping the current by the table's current at that time while
   that current still rises brought those rows closer but the 5x route at
-  30 pF further off (exploratory run, x8 fall: -15 % to -5 % at 1 pF,
-  0 % to +8 % at 30 pF); the transition, the bound of issue 18, was within
-  2 % either way, and the simpler source stays.
+  30 pF further off (x8 fall: -15 % to -5 % at 1 pF, 0 % to +8 % at 30 pF,
+  in a run not reproduced by a committed command); the transition, the
+  bound of issue 18, was within 2 % either way, and the simpler source
+  stays.
 * **Thevenin**: playback.tcl's ramp behind R, fitted at the same point.
 
 ## What limits OpenSTA's ccs_ceff here
@@ -196,10 +197,11 @@ limits ccs_ceff"):
   the vectors ended at 99 % of their charge.  ircap keeps its window:
   with OpenSTA 3.1's `2^(-t/tau)` an earlier end trades delay for
   transition (the report prints the same calculation with `2^(-t/tau)`
-  and the vectors ended at 99 %; exploratory runs of the model with the
-  ends at 90, 95, 98, 99.5 and 99.9 % of the charge never brought the
-  worst delay under its 10.6 % with the vectors as written), and such a
-  rule would be tuned to one calculator's region boundaries.
+  and the vectors ended at 99 %; runs of the model with the ends at 90,
+  95, 98, 99.5 and 99.9 % of the charge, not reproduced by a committed
+  command, never brought the worst delay under its 10.6 % with the vectors
+  as written, reports/ccs.txt), and such a rule would be tuned to one
+  calculator's region boundaries.
 * **OpenSTA's other calculators** on the same Liberty and SPEF:
   `prima` plays the vectors as a current source into the reduced RC
   network, as ircap's playback does, but with a fixed time step (the

@@ -93,10 +93,10 @@ in that case.
   * The transition is the 20–80 % time of the released output. It mostly
     measures the resistor and is written because OpenSTA wants transition
     tables on the arc.
-  * Why not a 10 %-of-swing criterion: in an exploratory run it put the
-    1→Z delay through zero at slow TE_B edges (the pull-up weakens before
-    TE_B reaches 50 %), where a relative interpolation error means
-    nothing.
+  * Why not a 10 %-of-swing criterion: in a run not reproduced by a
+    committed command it put the 1→Z delay through zero at slow TE_B
+    edges (the pull-up weakens before TE_B reaches 50 %), where a relative
+    interpolation error means nothing.
 * **The kit's disable convention** (lib/ircap/disable.tcl). A kit's
   Liberty times the disable as its driver turning off, not as a released
   output, and two kits do it two ways. Each library says which in its
@@ -111,9 +111,9 @@ in that case.
     to the current through that short falling to 10 % of its value at the
     edge's start. The kit's ebufn_2 TE_B→Z tables are flat along the load
     and the 1→Z delay goes negative at slow inputs (−61 ps at 1.5 ns, tt).
-    Why this one, from an exploratory run on ebufn_2 at the kit's 49 points
-    (tt, plain netlist; its figures are not kept): a gate convention
-    cannot make the 1→Z delay, ebufn's pull-up is switched by TE_B itself
+    Why this one, from a run on ebufn_2 at the kit's 49 points (tt, plain
+    netlist; not reproduced by a committed command, its figures not
+    kept): a gate convention cannot make the 1→Z delay, ebufn's pull-up is switched by TE_B itself
     (the gate is the input, its half swing the input threshold); the gate
     at the device's threshold, at 0.4 V from its rail or at 10 % of its
     swing, the released output's current, and the output moved 10 % of its
@@ -150,9 +150,12 @@ in that case.
     positive_unate.
   * A driven level is one more than half the swing away from the pull
     rail. Every fixture checks the level before and after each edge.
-* **Time step**: at most the fastest expected output edge / 25. In an
-  exploratory run on tbuf_4 (7 × 7), halving the step moved no value by
-  more than 0.4 %.
+* **Time step**: at most the fastest expected output edge / 25. Halving
+  the step moves no value of rxhys_1's and tbuf_4's arcs at 3 × 3 points
+  (extracted, tt) by more than 0.24 % (reports/arc_tolerance.txt, "half the
+  time step": `bin/ircap run scripts/report_arc_tolerance.tcl`); on
+  tbuf_4's 7 × 7 tables it moved none by more than 0.4 % in a run
+  not reproduced by a committed command.
 * **Gaps** between edges come from the probe. The slowest output edge
   settles (4 edges of 20–80 %). For the disable, the released output
   passes the far slew threshold (2.2 time constants of the pull
@@ -177,7 +180,8 @@ in that case.
   with the input transition when the output switches while the input is
   still moving (slow inputs). The square law keeps the last intervals
   narrower than a geometric series would, and the last intervals held the
-  worst off-grid errors in exploratory runs with a geometric series.
+  worst off-grid errors in runs with a geometric series (not reproduced
+  by a committed command).
 * **Refined**: with `char_timing -refine n` a cell's index gains the
   middles where the off-grid check missed (below); the input capacitance
   keeps the first index's middle.
