@@ -36,6 +36,13 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
   sample cells in shipped.tcl.
 - One concern a file, no file over 700 lines, no proc over 80 lines (or a
   one-line reason beside it); tests/style.test holds these.
+- Text: a reference document is cited by its title and section, never by a
+  number or its file name (tests/style.test reads the names from the
+  documents' INDEX.md, and fails without it), and a short form of its name
+  comes after its full title; no file says a person did what the code or
+  its runs did (the phrases are style.test's `person_res`), and a reason
+  from a run names the command that reproduces it or says that none does
+  (style-3.x, style-4.x).
 - Output targets are checked before anything runs: `ircap::check_output cmd key path`,
   `check_output_dir` (a real probe file: permission bits say nothing to root); counts by
   `check_integer`, list options by `check_nonempty`.  `write_atomic path text cmd` names the
