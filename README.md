@@ -124,12 +124,17 @@ transition 0.1 ps to 10 us, a capacitance 1 aF to 100 nF), so `-slew 20`
 
     bin/ircap        entry point
     lib/ircap/       package ircap, one file a concern (util, liberty, commands, ...)
-    templates/       SPICE deck templates
-    cells/           the I/O cells: netlists, Magic layouts, Liberty of estimates
-    tests/           tcltest files (all.tcl runs them), cases/ (inputs ircap writes), fixtures/ (inputs from elsewhere)
+    templates/       templates of the SPICE decks and of the OpenSTA, Magic and Yosys scripts and inputs
+    cells/           the I/O cells: netlists and Magic layouts (cells/gen writes them), Liberty of estimates
+    tests/           tcltest files (all.tcl runs them)
+    tests/cases/     what they read: decks, Liberty files and tool stand-ins written for a test,
+                     and the decks and faulted Liberty ircap's scripts write (scripts/write_cases.tcl,
+                     scripts/write_arc_faults.tcl)
+    tests/fixtures/  the Liberty written for tests/audit.test (audit_ideal.lib)
     bench/           benchmarks: `tclsh bench/liberty_read.tcl`
     reports/         short committed reports, each written by one command
-    build/           generated output (git-ignored)
+    build/           generated output (git-ignored, as are *.raw, *.ext, *.log, *.spef and *.def
+                     anywhere but the two SPEF inputs in templates/)
 
 ## Run folders
 
