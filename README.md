@@ -16,11 +16,19 @@ On a fresh machine with the process kits in `$PDK_ROOT` (sky130A, ihp-sg13g2):
 
 Both call `scripts/setup`, which installs what is missing from Debian's
 packages by name: `tcl8.6 tcllib gnuplot-nox parallel`, and `ngspice`,
-`netgen-lvs`, `yosys`, `klayout` when the machine has none on PATH.
+`netgen-lvs`, `yosys`, `klayout`, `patch` (and `procps`, `util-linux` for
+`pkill` and `setsid`) when the machine has none on PATH.
 Two tools are not served by Debian 13 in a usable version and must come with
 the machine's EDA image: Magic (no Debian package) and OpenSTA (Debian's
 `opensta` is a 2019 snapshot; OpenROAD's `sta` 3.x replaces it).
 Needs: ngspice 45, Magic 8.3, OpenSTA 3.x (`sta`), Yosys, Netgen, tclsh 8.6.
+Setup then checks those four versions (`ngspice -v`, `magic --version`,
+`sta -version`, tclsh's own) and, under `$PDK_ROOT`, every file ircap reads
+from both kits before a run (each library's model files, ngspice init file,
+cell netlist and Liberty at every corner, as lib/ircap/kit.tcl names them).
+A failed `apt-get update` or install, a missing tool, another version or a
+missing kit file stops it with a message naming what failed, and the demo
+and the tests with it.
 
 ## Use
 
