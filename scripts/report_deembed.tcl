@@ -3,22 +3,37 @@
 # alone, Cgg and Rin; the short's resistance against the route's geometry
 # and the kit's sheet resistances; the route's inductance; what the series
 # step changes; the finding without the short (and on a route 25 times
-# as resistive); the residual-fixture finding without the open.
+# as resistive: a deliberate test fault planted in a copy of the dut deck,
+# tests/faults.tcl); the residual-fixture finding without the open.  A
+# de-embedding without a dummy is asked for as a user without it would:
+# the pin's files given, that dummy not among them.
 # usage: bin/ircap run scripts/report_deembed.tcl ?-out FILE?
+source [file join [ircap::root] tests faults.tcl]
 set cells [ircap::iocells::define]
 set csv [ircap::build_dir results report_deembed.csv]
 file delete -force $csv
 set t0 [clock seconds]
 set rows [char_deembed -cells $cells -csv $csv]
-set noshort [char_deembed -cells $cells -no_short -csv $csv]
-set noopen [char_deembed -cells $cells -no_open -csv $csv]
+# every input pin de-embedded with its files but the one dummy left out
+proc without {cells dummy csv} {
+    set rows {}
+    foreach cell $cells {
+        foreach pin [ircap::cell::inputs [ircap::cell::get $cell]] {
+            set f [dict remove [ircap::deembed::iocell_files $cell $pin] $dummy]
+            lappend rows {*}[char_deembed -cells $cell -pins $pin {*}[concat {*}[lmap {k v} $f {list -$k $v}]] -csv $csv]
+        }
+    }
+    return $rows
+}
+set noshort [without $cells short $csv]
+set noopen [without $cells open $csv]
 # a route 25 times as resistive as drawn (tbuf_2/A), without its short
 set rcell ircap_io__tbuf_2
 set rpin A
 set f [ircap::deembed::iocell_files $rcell $rpin]
-set rdut [ircap::access::resistive_route [list [dict get $f dut] ${rcell}__${rpin}_dut ${rpin}_PAD] \
-    [list [dict get $f cell_rc] ${rcell}__${rpin}_cell $rpin] 25 [ircap::build_dir access resistive ${rcell}__${rpin}_dut.rc.spice]]
-set long [char_deembed -cells $rcell -pins $rpin -dut $rdut -open [dict get $f open] -cell_rc [dict get $f cell_rc] -no_short -csv $csv]
+set rdut [plant_resistive_route [list [dict get $f dut] ${rcell}__${rpin}_dut ${rpin}_PAD] \
+    [list [dict get $f cell_rc] ${rcell}__${rpin}_cell $rpin] 25 [ircap::build_dir faults resistive ${rcell}__${rpin}_dut.rc.spice]]
+set long [char_deembed -cells $rcell -pins $rpin -dut $rdut -open [dict get $f open] -cell_rc [dict get $f cell_rc] -csv $csv]
 set secs [expr {[clock seconds] - $t0}]
 
 # the route's geometry (cells/gen/access.tcl, layout.tcl) and the kit's
@@ -118,8 +133,9 @@ foreach r [concat $noshort $long] {
 }
 set nf [llength [lsearch -all -exact [lmap r $noshort {expr {[dict get $r netlist] eq "open_only" ? [dict get $r status] : [continue]}}] "residual series resistance"]]
 set lf [lindex [lmap r $long {expr {[dict get $r netlist] eq "open_only" ? [dict get $r status] : [continue]}}] 0]
-append out "  The drawn routes: $nf of [llength $errs] pins above the tolerance.  The route 25 times as resistive (its resistance\n"
-append out "  scaled in the dut's RC deck, its capacitance as drawn; tbuf_2/A): $lf.\n"
+append out "  The drawn routes: $nf of [llength $errs] pins above the tolerance.  The route 25 times as resistive (a deliberate\n"
+append out "  test fault planted in a copy of tbuf_2/A's dut RC deck by tests/faults.tcl: its resistance scaled, its\n"
+append out "  capacitance as drawn): $lf.\n"
 
 append out "\nwithout the open dummy (series-only correction), residual-fixture tolerance $ircap::deembed::residual_share of the pin:\n"
 foreach r $noopen {

@@ -1,6 +1,10 @@
 # deembed.test -- open-short de-embedding of the I/O cells' pin-access
-# routing, and the residual-fixture finding when the open is left out.
+# routing, and the residual-fixture finding when the open is left out.  A
+# de-embedding without a dummy is asked for as a user without it would: the
+# pin's files given, that dummy not among them (char_deembed has no switch
+# that leaves one out).
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] faults.tcl]
 set tmp [scratch deembed]
 set env(IRCAP_QUIET) 1
 ircap::iocells::define ircap_io__tbuf_4
@@ -42,8 +46,14 @@ test deembed-2.1 {tbuf_4: de-embedded Cgg within 2 % of the cell alone, every in
     set out
 } -result {1 1}
 
+# a pin's files as char_deembed options, one dummy left out
+proc files_without {cell pin dummy} {
+    set f [dict remove [ircap::deembed::iocell_files $cell $pin] $dummy]
+    return [concat {*}[lmap {k v} $f {list -$k $v}]]
+}
+
 test deembed-3.1 {the open left out: a residual-fixture finding with its residue, not a value} -constraints ngspice -body {
-    set rows [char_deembed -cells ircap_io__tbuf_4 -pins A -no_open -csv [file join $tmp n.csv]]
+    set rows [char_deembed -cells ircap_io__tbuf_4 -pins A {*}[files_without ircap_io__tbuf_4 A open] -csv [file join $tmp n.csv]]
     set r [lindex [lmap x $rows {expr {[dict get $x netlist] eq "short_only" ? $x : [continue]}}] 0]
     set cell [lindex [lmap x $rows {expr {[dict get $x netlist] eq "extracted" ? [dict get $x cgg] : [continue]}}] 0]
     puts "tbuf_4/A: [dict get $r message]"
@@ -84,14 +94,62 @@ test deembed-4.2 {rxhys_1 and tbuf_2: Zshort non-zero, de-embedded Cgg within 2 
 } -result {1 1 1}
 
 test deembed-4.3 {the short left out: the drawn route stays below the tolerance, a route 25 times as resistive is a finding of its own} -constraints ngspice -body {
-    set n [dict get [rows_of [char_deembed -cells ircap_io__tbuf_2 -pins A -no_short -csv [file join $tmp ns.csv]]] A open_only]
+    set n [dict get [rows_of [char_deembed -cells ircap_io__tbuf_2 -pins A {*}[files_without ircap_io__tbuf_2 A short] \
+        -csv [file join $tmp ns.csv]]] A open_only]
     set f [ircap::deembed::iocell_files ircap_io__tbuf_2 A]
-    set dut [ircap::access::resistive_route [list [dict get $f dut] ircap_io__tbuf_2__A_dut A_PAD] \
+    set dut [plant_resistive_route [list [dict get $f dut] ircap_io__tbuf_2__A_dut A_PAD] \
         [list [dict get $f cell_rc] ircap_io__tbuf_2__A_cell A] 25 [file join $tmp long ircap_io__tbuf_2__A_dut.rc.spice]]
     set l [dict get [rows_of [char_deembed -cells ircap_io__tbuf_2 -pins A -dut $dut -open [dict get $f open] \
-        -cell_rc [dict get $f cell_rc] -no_short -csv [file join $tmp ns.csv]]] A open_only]
+        -cell_rc [dict get $f cell_rc] -csv [file join $tmp ns.csv]]] A open_only]
     puts "tbuf_2/A drawn: [dict get $n status], residue [format %.1f [dict get $n residue]] ohm; route x25: [dict get $l message]"
     list [dict get $n status] [dict get $l status] [dict exists $l cgg]
 } -result {ok {residual series resistance} 1}
+
+# The planted copy of 4.3 says so in its first line, and what it plants.
+test deembed-4.4 {the route made 25 times as resistive is a copy whose first line says it is a deliberate test fault, and what it plants} -body {
+    set f [ircap::deembed::iocell_files ircap_io__tbuf_2 A]
+    set dut [plant_resistive_route [list [dict get $f dut] ircap_io__tbuf_2__A_dut A_PAD] \
+        [list [dict get $f cell_rc] ircap_io__tbuf_2__A_cell A] 25 [file join $tmp long4 ircap_io__tbuf_2__A_dut.rc.spice]]
+    set first [lindex [split [ircap::read_file $dut] \n] 0]
+    puts $first
+    # below the header, one line changed: the first resistor at the pad
+    set was [split [ircap::read_file [dict get $f dut]] \n]
+    set now [lrange [split [ircap::read_file $dut] \n] 1 end]
+    set changed [lmap a $was b $now {expr {$a eq $b ? [continue] : [list $a $b]}}]
+    list [string match "\\* DELIBERATE TEST FAULT (tests/faults.tcl plant_resistive_route): a copy of ircap_io__tbuf_2__A_dut.rc.spice whose route is 25 times as resistive*" $first] \
+        [llength $was] [llength $now] [llength $changed] [regexp {^R\S* A_PAD } [lindex $changed 0 1]]
+} -match glob -result {1 * * 1 1}
+
+# No switch plants a fault: the dummies are files the user gives or not.
+test deembed-5.1 {char_deembed -no_open and -no_short are unknown options: an error naming the command and the key} -body {
+    set out {}
+    foreach key {-no_open -no_short} {
+        set rc [catch {char_deembed -cells ircap_io__tbuf_4 -pins A $key} msg opts]
+        lappend out $rc [lrange [dict get $opts -errorcode] 0 1] [string match "char_deembed: unknown option '$key'*" $msg]
+    }
+    set out
+} -result {1 {IRCAP char_deembed} 1 1 {IRCAP char_deembed} 1}
+
+test deembed-5.2 {a dummy given without the dut it belongs to, and a dut with neither dummy, are refused} -body {
+    set f [ircap::deembed::iocell_files ircap_io__tbuf_4 A]
+    set out {}
+    foreach args [list [list -open [dict get $f open]] [list -short [dict get $f short]] \
+        [list -dut [dict get $f dut] -cell_rc [dict get $f cell_rc]]] {
+        set rc [catch {char_deembed -cells ircap_io__tbuf_4 -pins A {*}$args} msg]
+        puts $msg
+        lappend out $rc [regexp {^char_deembed: (-open is a file of the dut's fixture: give it with -dut|-short is a file of the dut's fixture: give it with -dut|-dut without -open or -short: nothing to de-embed)} $msg]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+test deembed-5.3 {without a dummy ircap says what that de-embedding can and cannot remove; with both it says nothing} -body {
+    set f [ircap::deembed::iocell_files ircap_io__tbuf_4 A]
+    set noopen [ircap::deembed::missing_note [dict remove $f open]]
+    set noshort [ircap::deembed::missing_note [dict remove $f short]]
+    puts "$noopen\n$noshort"
+    list [regexp {^no -open: .*removes the series impedance.*not the pad's and route's shunt capacitance, which stays in the value} $noopen] \
+        [regexp {^no -short: .*removes the pad's and route's shunt capacitance, not the route's series resistance and inductance, which stay in Rin} $noshort] \
+        [ircap::deembed::missing_note $f]
+} -result {1 1 {}}
 
 cleanupTests

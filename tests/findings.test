@@ -34,6 +34,12 @@ proc plant {from to map} {
     ircap::write_atomic $to $n
     return $to
 }
+# A pin's de-embedding files as char_deembed options, one dummy left out
+# (a user who has no such dummy gives none).
+proc files_without {cell pin dummy} {
+    set f [dict remove [ircap::deembed::iocell_files $cell $pin] $dummy]
+    return [concat {*}[lmap {k v} $f {list -$k $v}]]
+}
 
 test findings-0.1 {measure, audit the hand library, write the clean (corrected) one} -constraints ngspice -body {
     char_pincap -cells $cells -netlists extracted -csv $csv
@@ -90,7 +96,7 @@ test findings-1.3 {fault: the receiver's input transistor length doubled (netlis
 } -result {1 1 {device change}}
 
 test findings-1.4 {fault: the open dummy left out, fixture above 5 % of the pin} -constraints ngspice -body {
-    set rows [char_deembed -cells ircap_io__tbuf_4 -pins TE_B -no_open -csv [file join $tmp d.csv]]
+    set rows [char_deembed -cells ircap_io__tbuf_4 -pins TE_B {*}[files_without ircap_io__tbuf_4 TE_B open] -csv [file join $tmp d.csv]]
     set r [lindex [lmap x $rows {expr {[dict get $x netlist] eq "short_only" ? $x : [continue]}}] 0]
     set cell [lindex [lmap x $rows {expr {[dict get $x netlist] eq "extracted" ? [dict get $x cgg] : [continue]}}] 0]
     puts [format "tbuf_4/TE_B: cell alone %s, residue %s, tolerance %.0f%%, cause: %s" [ircap::eng $cell F] \

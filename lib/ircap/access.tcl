@@ -101,26 +101,3 @@ proc ircap::access::short_from_rc {dut cell out {ground VGND}} {
     ircap::write_atomic $out $text
     return [list $out $route $rd $rc]
 }
-
-# A dut deck whose route is k times as resistive as drawn (a long or
-# narrow route; its capacitance as drawn, so the open still fits): the
-# first resistor of the dut's chain from the pad grows by (k - 1) times
-# the route's resistance.  The case where leaving out the short is a
-# finding of its own.  Returns the file.
-proc ircap::access::resistive_route {dut cell k out} {
-    set route [lindex [route_ohm $dut $cell] 0]
-    lassign $dut file sub port
-    set t [ircap::read_file $file]
-    set done 0
-    set lines {}
-    foreach l [split $t \n] {
-        set w [regexp -all -inline {\S+} $l]
-        if {!$done && [string match -nocase r* [lindex $w 0]] && $port in [lrange $w 1 2]} {
-            set l [format "%s %s %s %.6g" {*}[lrange $w 0 2] [expr {[ircap::spice_number [lindex $w 3]] + ($k - 1) * $route}]]
-            set done 1
-        }
-        lappend lines $l
-    }
-    ircap::write_atomic $out "* [file tail $file] with its route [format %g $k] times as resistive (lib/ircap/access.tcl)\n[join $lines \n]"
-    return $out
-}

@@ -53,6 +53,10 @@ proc ircap::deembed::short_only {ydut yshort} {
 # at f_dyn (ac.tcl), which every flat band reaches, so that the rows of a
 # pin compare at one frequency (at the top of each band they would not:
 # tbuf_2/A's cell alone gives 887 ohm at 100 MHz, 763 ohm at 1 GHz).
+# A user with no open or no short dummy gives none (-dut with -short, or
+# with -open): the result is then the short step alone (row short_only) or
+# the open step alone (open_only), judged by residual and residual_r, and
+# missing_note says in one progress line what stays in it.
 namespace eval ircap::deembed {
     # above this share of the pin's capacitance a fixture left in the
     # result is a finding, not a value (issue 6)
@@ -315,10 +319,34 @@ proc ircap::deembed::iocell_files {cell pin} {
     return [dict create dut $rc open [ircap::iocells::access $cell $pin open] short [lindex $short 0] cell_rc $crc]
 }
 
+# What a de-embedding without one of its dummies leaves in the value, in
+# one line (char_deembed prints it before the runs): "" when both are given.
+# files: the dict char_deembed plans with (dut open short cell_rc).
+proc ircap::deembed::missing_note {files} {
+    set open [dict exists $files open]
+    set short [dict exists $files short]
+    if {$open && $short} {return ""}
+    if {!$open} {
+        return [format "no -open: the short step alone removes the series impedance the short dummy holds (the route's resistance and inductance), not the pad's and route's shunt capacitance, which stays in the value (the residual fixture: a finding above %.0f %% of the pin)" \
+            [expr {100 * $ircap::deembed::residual_share}]]
+    }
+    return [format "no -short: the open step alone removes the pad's and route's shunt capacitance, not the route's series resistance and inductance, which stay in Rin (a finding above %.0f %% of the cell's Rin; the row keeps its Cgg)" \
+        [expr {100 * $ircap::deembed::residual_r_share}]]
+}
+
+# The files of a pin: given (-dut, with -open, -short, -cell_rc as the user
+# has them: a dummy not given is not used) or the I/O cell's own.
+proc ircap::deembed::files_of {o cell pin} {
+    if {![dict exists $o -dut]} {return [iocell_files $cell $pin]}
+    set files [dict create dut [dict get $o -dut]]
+    foreach w {open short cell_rc} {if {[dict exists $o -$w]} {dict set files $w [dict get $o -$w]}}
+    return $files
+}
+
 ircap::define_cmd_args char_deembed {-cells list [-pins list] [-corners list] [-bias low|high|mid]
-    [-dut file -open file -short file [-cell_rc file]] [-no_open] [-no_short] [-jobs n] [-csv file]}
+    [-dut file [-open file] [-short file] [-cell_rc file]] [-jobs n] [-csv file]}
 proc ircap::char_deembed {args} {
-    parse_key_args char_deembed args k {-cells -pins -corners -bias -dut -open -short -cell_rc -jobs -csv} f {-no_open -no_short} \
+    parse_key_args char_deembed args k {-cells -pins -corners -bias -dut -open -short -cell_rc -jobs -csv} \
         -required {-cells} -defaults [dict create -corners [kit::current_corner] -bias low \
         -jobs [ngspice::cores] -csv "" -pins ""]
     check_argc char_deembed $args 0
@@ -326,29 +354,33 @@ proc ircap::char_deembed {args} {
     foreach key {-cells -corners} {check_unique char_deembed $key [check_nonempty char_deembed $key [dict get $o $key]]}
     check_integer char_deembed -jobs [dict get $o -jobs] 1
     check_oneof char_deembed -bias [dict get $o -bias] {low high mid}
+    if {![dict exists $o -dut]} {
+        foreach w {-open -short -cell_rc} {
+            if {[dict exists $o $w]} {fail char_deembed "$w is a file of the dut's fixture: give it with -dut"}
+        }
+    } elseif {![dict exists $o -open] && ![dict exists $o -short]} {
+        fail char_deembed "-dut without -open or -short: nothing to de-embed (give the open dummy, the short dummy, or both)"
+    }
     set csv [results::check_target char_deembed [dict get $o -csv]]
     set jobs {}
+    set notes {}
     foreach cell [dict get $o -cells] {
         set c [cell::get $cell]
         set pins [dict get $o -pins]
         if {$pins eq ""} {set pins [cell::inputs $c]}
         foreach pin $pins {
-            if {[dict exists $o -dut]} {
-                set files [dict create dut [dict get $o -dut]]
-                foreach w {open short cell_rc} {if {[dict exists $o -$w]} {dict set files $w [dict get $o -$w]}}
-            } else {
-                set files [deembed::iocell_files $cell $pin]
-            }
-            if {$f(-no_open)} {dict unset files open}
-            if {$f(-no_short)} {dict unset files short}
+            set files [deembed::files_of $o $cell $pin]
             foreach w [dict keys $files] {
                 if {![file exists [dict get $files $w]]} {fail char_deembed "-$w '[dict get $files $w]' does not exist"}
             }
+            set n [deembed::missing_note $files]
+            if {$n ne "" && $n ni $notes} {lappend notes $n}
             foreach corner [dict get $o -corners] {
                 lappend jobs [deembed::plan $cell $pin $corner $files $o]
             }
         }
     }
+    foreach n $notes {progress "char_deembed: $n"}
     set done [ngspice::run_all $jobs -jobs [dict get $o -jobs] -label char_deembed]
     set rows {}
     foreach j $done {lappend rows {*}[deembed::collect $j]}

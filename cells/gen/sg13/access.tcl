@@ -24,8 +24,9 @@
 #                     corrects the doubled coupling as for sky130)
 #   <cell>__P_cell.rc.spice  the cell alone, extresist on its pin P (drive
 #                     point: the pin's own label), so that a de-embedded pin
-#                     (and char_deembed -no_open) can be compared with the
-#                     cell's own Rin
+#                     (and one de-embedded without the short: char_deembed
+#                     -dut -open -cell_rc) can be compared with the cell's
+#                     own Rin
 # Devices get pre_layout=0, the kit's post-layout models (lib/ircap/kit.tcl).
 # The .spice results are copied to cells/<cell>/access/.
 

@@ -76,7 +76,7 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | ac.tcl | the small-signal method: two-port Y over frequency, Cgg with its flatness check (the parallel form where the pin conducts), Rin, coupling, bias sweep, along a branch (`-branch up|down`: templates/pincap_ac_branch.sp) |
 | qs.tcl | the quasi-static method (`-method qs`): slow ramps up and down, the charge between end states, the hysteresis window and its jumps, a keeper's conduction; the branches an AC sweep follows |
 | access.tcl | the short dummy of a pin-access structure: the route's resistance from the dut's and the cell's RC extractions |
-| deembed.tcl | open-short de-embedding equations; `char_deembed` (a pin through its access routing: open first, then the short) |
+| deembed.tcl | open-short de-embedding equations; `char_deembed` (a pin through its access routing: open first, then the short; a dummy the user does not give is not used, and `missing_note` says in one progress line what that de-embedding leaves in the value) |
 | cref.tcl | the 1.5 fF reference-capacitance study (transmission-line fixtures; `use_itf` puts the fixture on a kit's metals from its ITF) |
 | timing.tcl | the arcs and fixtures from the functions (a pad's pin as an input too; a combinational arc in every state of the side inputs that sensitises it, with the sense the function gives there), decks (each fixture's input and output swing in its own supply domain), the measured delays, transitions and timing_sense, and the states' values made one by the side rule (`side_reduce`: first of each sense, mean, worst; a non-unate input is one arc a sense) |
 | chartiming.tcl | the `char_timing` command (`-side_inputs` sets the side rule of every job it runs): the drive probe, the grid jobs on the probe-sized indices, their samples into arcs with full tables, the input capacitances, the libraries written |
@@ -111,7 +111,10 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 ## Tests
 tests/NAME.test sources tests/common.tcl (`scratch name`, `run_sta text dir`
 through `ircap::tools::run_sta`, `kitlib corner`, constraints `sta ngspice
-yosys`); tests/faults.tcl plants known faults (`plant_sense`); `tclsh tests/all.tcl` runs
+yosys`); tests/faults.tcl plants known faults in copies, each copy's first line saying
+that it is a deliberate test fault and what it plants (`write_fault`, `mark_fault`;
+`plant_sense`, `plant_receiver_axis`, `plant_resistive_route`; `apply_patch` applies a
+patch of tests/cases/*.patch with GNU patch); the product has no switch that plants a fault; `tclsh tests/all.tcl` runs
 them all, writes each test's outcome to build/ci/tests.txt, prints docs/NOT_MET.md with its
 row count (`scripts/not_met.tcl -check`: a stale list is a failure) and ends with
 `N passed, N failed`; a skipped test counts as failed.
