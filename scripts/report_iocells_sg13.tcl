@@ -6,15 +6,23 @@
 # quasi-static ramps; which agree per pin and by how much, and the
 # keeper's charge against the edge rate where they differ; the Miller
 # part; the pin through its access routing open-short de-embedded against
-# the cell alone; then the audit of the typ Liberty of estimates
-# (findings, corrected Liberty).  Extracted netlists (Magic, the kit's
-# tech, pre_layout=0).  The measuring and the rate series are
+# the cell alone; then the audit at typ of the cells' own Liberty (kept
+# clean) and of a copy of it with two slips planted by
+# tests/cases/ircap_sg13_slips.patch, a deliberate test fault (GNU patch,
+# Debian's package `patch`): the findings and the corrected Liberty are the
+# copy's.  Extracted netlists (Magic, the kit's tech, pre_layout=0).  The measuring and the rate series are
 # scripts/report_ac_io.tcl's (sky130's I/O cells in reports/ac_miller.txt).
 # usage: bin/ircap run scripts/report_iocells_sg13.tcl ?-out DIR?   (default reports/)
 #   writes DIR/iocells_sg13.txt, DIR/findings_sg13_typ.txt and
 #   DIR/ircap_sg13__typ_1p20V_25C.corrected.lib
 source [file join [file dirname [info script]] report_ac_io.tcl]
 set outdir [expr {[lindex $argv 0] eq "-out" ? [lindex $argv 1] : [file join [ircap::root] reports]}]
+# the copy with the slips, made first: a patch that no longer applies stops
+# the report before its runs
+source [file join [ircap::root] tests faults.tcl]
+set lib [ircap::iocells_sg13::liberty]
+set slipped [apply_patch $lib [file join [ircap::root] tests cases ircap_sg13_slips.patch] \
+    [ircap::build_dir faults sg13 [file tail $lib]]]
 set cells [ircap::iocells_sg13::define]
 set corners {tt ss ff}
 set csv [ircap::build_dir results iocells_sg13.csv]
@@ -168,14 +176,41 @@ foreach c $corners {
     append out [format "  %s: worst |error| %.2f %% over %d pins\n" $c [expr {100*[ircap::maxabs [dict get $derr $c]]}] [llength [dict get $derr $c]]]
 }
 
-# the audit of the typ Liberty of estimates
-set lib [ircap::iocells_sg13::liberty]
-qa_compare -liberty $lib -csv $csv -corner tt -netlist extracted
+# the audit at typ: the cells' own Liberty (clean), then a copy with the
+# slips planted, whose findings and corrected Liberty are written.  The
+# copy's cells, pins and functions are the library's (the patch changes two
+# pins' values and comments), so the rows measured for the library are
+# handed to its audit (-rows: -csv takes only rows measured for the file
+# audited)
+proc pin_line {res cell pin} {
+    foreach f $res {
+        if {[dict get $f cell] ne $cell || [dict get $f pin] ne $pin} continue
+        set errs [lmap e {err_rise err_fall} {expr {[dict get $f $e] eq "" ? "-" : [format %+.1f%% [expr {100 * [dict get $f $e]}]]}}]
+        set cause [expr {[dict get $f cause] eq "" ? "ok" : [dict get $f cause]}]
+        return [format "library %.3f fF, %s (rise %s, fall %s)" [expr {[dict get $f lib_rise] * 1e15}] $cause {*}$errs]
+    }
+    return "no row"
+}
+proc summary {file} {
+    set out ""
+    foreach line [split [ircap::read_file $file] \n] {if {[string match "summary:*" $line] || [string match "median*" $line]} {append out "  $line\n"}}
+    return $out
+}
+set clean [qa_compare -liberty $lib -csv $csv -corner tt -netlist extracted]
+write_findings [ircap::build_dir faults sg13 findings_clean_typ.txt]
+set cleansum [summary [ircap::build_dir faults sg13 findings_clean_typ.txt]]
+set slips [qa_compare -liberty $slipped -rows [ircap::results::read $csv] -corner tt -netlist extracted]
 write_findings [file join $outdir findings_sg13_typ.txt]
-write_liberty -corrected [file join $outdir [file rootname [file tail $lib]].corrected.lib]
-set ft [ircap::read_file [file join $outdir findings_sg13_typ.txt]]
-append out "\nfindings on [file tail $lib] at typ (reports/findings_sg13_typ.txt, corrected Liberty beside it):\n"
-foreach line [split $ft \n] {if {[string match "summary:*" $line] || [string match "median*" $line]} {append out "  $line\n"}}
+write_liberty -corrected [file join $outdir [file rootname [file tail $slipped]].corrected.lib]
+append out "\nfindings at typ on a copy of [file tail $lib] with two slips planted by tests/cases/ircap_sg13_slips.patch,\n"
+append out "a deliberate test fault (the copy: [ircap::relpath $slipped], audited on the rows of\n"
+append out "[ircap::relpath $csv] handed with -rows; reports/findings_sg13_typ.txt, the corrected Liberty beside it):\n"
+append out [summary [file join $outdir findings_sg13_typ.txt]]
+append out "the library itself, clean ([ircap::relpath $lib], -csv):\n$cleansum"
+append out "the two slipped pins, clean | with the slip:\n"
+foreach {cell pin} {ircap_sg13__rxhys_1 A ircap_sg13__tbuf_8 TE_B} {
+    append out [format "  %s/%s: %s | %s\n" [short $cell] $pin [pin_line $clean $cell $pin] [pin_line $slips $cell $pin]]
+}
 append out "\nruntime: $secs s wall (transient switching, plain and extracted, and held; quasi-static ramps; AC from scratch, up and\ndown; de-embedding; [llength $corners] corners; the rate series apart) on [ircap::ngspice::cores] workers\n"
 puts $out
 ircap::write_atomic [file join $outdir iocells_sg13.txt] $out

@@ -2,9 +2,9 @@
 
 Five small sky130 cells made for ircap's tests (`gen/` writes their netlists and
 draws their layouts). They are the real test inputs: ircap measures their pin
-capacitance and audits the Liberty file `ircap_io__tt_025C_1v80.lib`, whose values
-are estimates (gate area x Cox, a delay formula: its header says how), against the
-measurement.
+capacitance and audits the cells' own Liberty file `ircap_io__tt_025C_1v80.lib`,
+written as a designer's estimates before any run (gate area x Cox, a closed-form
+delay formula: its header says how), against the measurement.
 
 | cell | function | ports (sky130 order) |
 |---|---|---|
@@ -158,7 +158,7 @@ The arithmetic is in a comment beside each pin:
 | tbuf_8/TE_B | 11.104 |
 | lrbuf_1/A | 1.763 |
 
-The timing tables come from the stated hand formula (t = t0 + 0.3·slew + R·C).
+The timing tables come from the stated closed-form formula (t = t0 + 0.3·slew + R·C).
 The Liberty file is an input for the audit, so these values are expected to be
 somewhat wrong.
 
@@ -266,16 +266,22 @@ the kit's models for a post-layout netlist (lib/ircap/kit.tcl says why).
 * Pin-access structures as for sky130: `<cell>/access/` (the cell placed at
   its origin; the short's pad tied to VSS).  The timed path's wire:
   `cells/path_sg13/` (0.20 um metal2, 427 um, 216 ohm).
-* A Liberty of estimates, `ircap_sg13__typ_1p20V_25C.lib`, in the kit's units
-  (ns, pF, kohm) and header conventions (sg13g2_stdcell_typ_1p20V_25C: 50 %
-  delay and 20-80 % slew thresholds, its transition index, no pg_pin groups).
-  Pin capacitances are gate area x Cox with Cox from the models' TOXO
-  (nmos 2.2404 nm: 15.413 fF/um^2, pmos 1.9704 nm: 17.525 fF/um^2).  As a
-  designer wrote it, it carries two slips beside the method's own omissions
-  (no Miller, overlap, junction or wiring): the receiver's pmos gates are
-  counted with the nmos oxide, and tbuf_8/TE_B is tbuf_4's block copied
-  without its output device updated.  The timing tables come from the
-  stated hand formula.
+* The cells' own Liberty, `ircap_sg13__typ_1p20V_25C.lib`, written as a
+  designer's estimates before any run, in the kit's units (ns, pF, kohm) and
+  header conventions (sg13g2_stdcell_typ_1p20V_25C: 50 % delay and 20-80 %
+  slew thresholds, its transition index, no pg_pin groups).  Pin
+  capacitances are gate area x Cox, each device with its own oxide's Cox
+  from the models' TOXO (nmos 2.2404 nm: 15.413 fF/um^2, pmos 1.9704 nm:
+  17.525 fF/um^2) and its W and L from `gen/sg13/celldefs.tcl`; the method
+  leaves out Miller, overlap, junction and wiring capacitance.
+  `tests/findings_sg13.test` recomputes every pin by that method.  The
+  library is kept clean: the two slips the audit is shown finding are a
+  deliberate test fault, `tests/cases/ircap_sg13_slips.patch` (the
+  receiver's pmos gates counted with the nmos oxide; tbuf_8/TE_B as tbuf_4's
+  block, its output device not updated), which
+  `scripts/report_iocells_sg13.tcl` and `tests/findings_sg13.test` apply to
+  a copy (GNU patch).  The timing tables come from the stated closed-form
+  formula.
 
 Regenerate: `bash cells/gen/sg13/build.sh` (netlists, layouts, DRC,
 extraction, LVS into `build/cells/`, access structures), and

@@ -114,7 +114,8 @@ through `ircap::tools::run_sta`, `kitlib corner`, constraints `sta ngspice
 yosys`); tests/faults.tcl plants known faults in copies, each copy's first line saying
 that it is a deliberate test fault and what it plants (`write_fault`, `mark_fault`;
 `plant_sense`, `plant_receiver_axis`, `plant_resistive_route`; `apply_patch` applies a
-patch of tests/cases/*.patch with GNU patch); the product has no switch that plants a fault; `tclsh tests/all.tcl` runs
+patch of tests/cases/*.patch with GNU patch, such as the two slips of the SG13G2 cells'
+Liberty, which is kept clean); the product has no switch that plants a fault; `tclsh tests/all.tcl` runs
 them all, writes each test's outcome to build/ci/tests.txt, prints docs/NOT_MET.md with its
 row count (`scripts/not_met.tcl -check`: a stale list is a failure) and ends with
 `N passed, N failed`; a skipped test counts as failed.
