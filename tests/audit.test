@@ -107,7 +107,8 @@ test audit-1.8 {-csv written before ircap named the library (no liberty column):
     set k [lsearch -exact $hdr liberty]
     set out {}
     foreach l $lines {lappend out [join [lreplace [ircap::results::csv_split $l] $k $k] ,]}
-    set old [file join $::tmp old.csv]
+    # (a CSV has no comment line: the copy's name says it is a deliberate test fault)
+    set old [file join $::tmp deliberate_test_fault_no_liberty_column.csv]
     ircap::write_atomic $old [join $out \n]\n
     list [catch {qa_compare -liberty $fixlib -csv $old -corner tt -netlist plain -cells fault_good} msg] $msg
 } -match glob -result {1 {*line 2: the row of fault_good/A at tt names no library (written before ircap recorded one)*}}
@@ -211,10 +212,12 @@ test audit-4.1 {a script whose first characterisation has failed rows and a late
 
 # --- a -csv that does not parse: the file and the line, never its junk kept
 
+# A garbled copy of other.csv: a CSV has no comment line (its first line is
+# the header), so the copy's name says that it is a deliberate test fault.
 proc garbled {name edit} {
     set t [ircap::read_file [file join $::tmp other.csv]]
     set lines [split [string trimright $t \n] \n]
-    set f [file join $::tmp $name]
+    set f [file join $::tmp deliberate_test_fault_$name]
     ircap::write_atomic $f [join [{*}$edit $lines] \n]\n
     return $f
 }

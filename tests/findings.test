@@ -1,7 +1,10 @@
 # findings.test -- the audit of a user's Liberty: no false alarm on a clean
 # library, and each planted fault caught by a value outside its tolerance on
-# that pin (not by a simulator error), with the cause.
+# that pin (not by a simulator error), with the cause.  Each fault is
+# planted in a copy whose first line says that it is a deliberate test
+# fault and what it plants (tests/faults.tcl: write_fault, mark_fault).
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] faults.tcl]
 set tmp [scratch findings]
 set env(IRCAP_QUIET) 1
 set cells {ircap_io__rxhys_1 ircap_io__tbuf_4}
@@ -27,12 +30,12 @@ proc finding {res cell pin} {
     foreach f $res {if {[dict get $f cell] eq $cell && [dict get $f pin] eq $pin} {return $f}}
     error "no row for $cell/$pin"
 }
-proc plant {from to map} {
+# A copy of a file with a string map planted in it (what: what it plants).
+proc plant {from to map what} {
     set t [ircap::read_file $from]
     set n [string map $map $t]
     if {$n eq $t} {error "plant: nothing changed"}
-    ircap::write_atomic $to $n
-    return $to
+    return [write_fault $to tests/findings.test "a copy of [file tail $from] with $what" $n]
 }
 # A pin's de-embedding files as char_deembed options, one dummy left out
 # (a user who has no such dummy gives none).
@@ -41,12 +44,12 @@ proc files_without {cell pin dummy} {
     return [concat {*}[lmap {k v} $f {list -$k $v}]]
 }
 
-test findings-0.1 {measure, audit the hand library, write the clean (corrected) one} -constraints ngspice -body {
+test findings-0.1 {measure, audit the cells' own library of estimates, write the clean (corrected) one} -constraints ngspice -body {
     char_pincap -cells $cells -netlists extracted -csv $csv
     char_pincap -cells $cells -netlists extracted -output held -csv $csv
     set res [audit [ircap::iocells::liberty]]
     write_liberty -corrected [file join $tmp clean.lib]
-    write_findings [file join $tmp hand_findings.txt]
+    write_findings [file join $tmp estimates_findings.txt]
     list [llength [lmap f $res {expr {[dict get $f wrong] ? 1 : [continue]}}]] [file exists [file join $tmp clean.lib]]
 } -result {3 1}
 
@@ -60,7 +63,8 @@ test findings-1.1 {fault: rise and fall swapped on a pin whose measured split ex
     # rxhys_1/A: swap the two values in the pin group
     regexp {pin \("A"\) \{.*?fall_capacitance : ([0-9.]+);.*?rise_capacitance : ([0-9.]+);} $clean -> f r
     set lib [plant [file join $tmp clean.lib] [file join $tmp swap.lib] \
-        [list "fall_capacitance : $f;" "fall_capacitance : $r;" "rise_capacitance : $r;" "rise_capacitance : $f;"]]
+        [list "fall_capacitance : $f;" "fall_capacitance : $r;" "rise_capacitance : $r;" "rise_capacitance : $f;"] \
+        "rxhys_1/A's rise_capacitance and fall_capacitance exchanged"]
     set fd [finding [audit $lib] ircap_io__rxhys_1 A]
     show $fd
     set split [expr {abs([ircap::findings::asym [dict get $fd rise] [dict get $fd fall]])}]
@@ -68,7 +72,8 @@ test findings-1.1 {fault: rise and fall swapped on a pin whose measured split ex
 } -result {1 {rise/fall swap} 1}
 
 test findings-1.2 {fault: capacitive_load_unit off by 1000} -constraints ngspice -body {
-    set lib [plant [file join $tmp clean.lib] [file join $tmp unit.lib] {{capacitive_load_unit(1.0000000000, "pf")} {capacitive_load_unit(1.0000000000, "ff")}}]
+    set lib [plant [file join $tmp clean.lib] [file join $tmp unit.lib] {{capacitive_load_unit(1.0000000000, "pf")} {capacitive_load_unit(1.0000000000, "ff")}} \
+        "capacitive_load_unit ff, its values written in pf"]
     set res [audit $lib]
     show [lindex $res 0]
     lsort -unique [lmap f $res {dict get $f cause}]
@@ -84,8 +89,8 @@ test findings-1.3 {fault: the receiver's input transistor length doubled (netlis
         if {[regexp {^X\S+ \S+ A \S+ } $line] && [regsub {l=0\.15\M} $line {l=0.3} line]} {incr n}
         lappend out $line
     }
-    set bad [file join $tmp rxhys_longL.spice]
-    ircap::write_atomic $bad [join $out \n]
+    set bad [write_fault [file join $tmp rxhys_longL.spice] tests/findings.test \
+        "a copy of [file tail $ext] with the gates on A drawn twice as long (l=0.15 -> l=0.3 on $n devices)" [join $out \n]]
     define_cell -name ircap_io__rxhys_1 -kit sky130A -liberty [ircap::iocells::liberty] -extracted $bad
     set rows [concat [char_pincap -cells ircap_io__rxhys_1 -netlists extracted -csv [file join $tmp bad.csv]] \
         [char_pincap -cells ircap_io__rxhys_1 -netlists extracted -output held -csv [file join $tmp bad.csv]]]
@@ -117,8 +122,8 @@ test findings-1.5 {fault: the enable pin's timing_sense inverted} -constraints n
     set k [string first {timing_type : "three_state_enable"} $txt $c0]
     set g [string last {timing_sense : "negative_unate"} $txt $k]
     set bad [string replace $txt $g [expr {$g + [string length {timing_sense : "negative_unate"}] - 1}] {timing_sense : "positive_unate"}]
-    set lib [file join $tmp sense.lib]
-    ircap::write_atomic $lib $bad
+    set lib [write_fault [file join $tmp sense.lib] tests/findings.test \
+        "a copy of clean.lib with tbuf_4 TE_B->Z three_state_enable's timing_sense written positive_unate" $bad]
     set res [qa_compare -liberty $lib -rows [ircap::results::read $csv] -corner tt -netlist extracted -cells ircap_io__tbuf_4 -arcs $arcs]
     set wrong [lmap f $res {expr {[dict exists $f timing_type] && [dict get $f wrong] ? $f : [continue]}}]
     set cleanres [qa_compare -liberty $clean -rows [ircap::results::read $csv] -corner tt -netlist extracted -cells ircap_io__tbuf_4 -arcs $arcs]
@@ -171,8 +176,8 @@ test findings-3.1 {unit error with the values also 20-70 % off on every pin: "un
         set t [string replace $t $s $e $body]
     }
     set t [string map {{capacitive_load_unit(1.0000000000, "pf")} {capacitive_load_unit(1.0000000000, "ff")}} $t]
-    set lib [file join $tmp unit_off.lib]
-    ircap::write_atomic $lib $t
+    set lib [write_fault [file join $tmp unit_off.lib] tests/findings.test \
+        "a copy of clean.lib with capacitive_load_unit ff (values in pf) and each input pin's values scaled by one of $factors" $t]
     set res [audit $lib]
     foreach f $res {
         show $f
@@ -211,6 +216,7 @@ test findings-3.2 {a rise/fall swap on a pin whose measured split is between 5 %
     ircap::liberty::set_cell $b $c $lc
     set lib [file join $tmp swap_split.lib]
     ircap::liberty::write $lib $b
+    mark_fault $lib tests/findings.test "$c/$pn written with ircap's measured values, rise_capacitance and fall_capacitance exchanged"
     set fd [finding [qa_compare -liberty $lib -rows $rows -corner tt -netlist extracted -cells $c] $c $pn]
     show $fd
     puts [format "measured split %.1f %%, asymmetry tolerance %.0f %%" [expr {100 * $sp}] [expr {100 * [ircap::findings::tol asymmetry]}]]
@@ -239,6 +245,7 @@ test findings-3.3 {the Miller cause: a library written with the output-held valu
     ircap::liberty::set_cell $b $inv $lc
     set lib [file join $tmp miller.lib]
     ircap::liberty::write $lib $b
+    mark_fault $lib tests/findings.test "the kit's $inv with A written at its output-held value (the Miller part left out)"
     set fd [finding [qa_compare -liberty $lib -rows $rows -corner tt -netlist plain -cells $inv] $inv A]
     show $fd
     puts [format "Miller part (switching - held) / switching %.1f %% against the value tolerance %.0f %%" [expr {100 * $miller}] [expr {100 * [ircap::findings::tol value]}]]
@@ -261,7 +268,9 @@ set ::ircap_no_main 1
 source [file join $::repo scripts measure_tol.tcl]
 unset ::ircap_no_main
 # the reports measure_tol.tcl reads, copied to a scratch folder with
-# lines replaced ({regexp replacement ...} per file); returns the folder
+# lines replaced ({regexp replacement ...} per file), each edited copy under
+# a first line that says so (the readers' patterns start at a line's start
+# with the report's own words); returns the folder
 proc report_copy {name edits} {
     set d [file join $::tmp $name]
     file delete -force $d
@@ -269,9 +278,12 @@ proc report_copy {name edits} {
     foreach f {tran_kit_agreement.txt ihp_sg13g2.txt arc_tolerance.txt} {
         set t [ircap::read_file [file join $::repo reports $f]]
         if {[dict exists $edits $f]} {
+            set what {}
             foreach {re rep} [dict get $edits $f] {
                 if {![regsub -line -- $re $t $rep t]} {error "report_copy: no line '$re' in $f"}
+                lappend what "'$re' -> '$rep'"
             }
+            set t "DELIBERATE TEST FAULT (tests/findings.test): a copy of reports/$f with lines replaced: [join $what {; }]\n$t"
         }
         ircap::write_atomic [file join $d $f] $t
     }
