@@ -7,7 +7,10 @@
 # Every number is ircap's: the planted tables are ircap's own measurements
 # made under the fault's condition (the ss corner, 10-90 % slew thresholds,
 # 30 % delay thresholds) or ircap's values transformed as the fault says.
+# arc_faults.lib's first line says that it is a deliberate test fault and
+# what it plants (tests/faults.tcl: mark_fault).
 # usage: bin/ircap run scripts/write_arc_faults.tcl ?-out DIR?   (default tests/cases)
+source [file join [ircap::root] tests faults.tcl]
 set outdir [expr {[lindex $argv 0] eq "-out" ? [lindex $argv 1] : [file join [ircap::root] tests cases]}]
 set cells {ircap_io__tbuf_2 ircap_io__tbuf_4 ircap_io__tbuf_8}
 ircap::iocells::define $cells
@@ -51,7 +54,12 @@ foreach c $cells {
         foreach ty $types {
             set a [dict create cell $c corner $corner out [dict get $ca out] pin [dict get $ca pin] type $ty \
                 index_1 $slews index_2 $loads tables {}]
-            dict set a sense [ircap::arcjudge::measured_sense $store $a]
+            # the measured sense (measured_sense's first element; its second
+            # says whether a library's sense differs: the library is being
+            # written, so the placeholder sense it compares with is not used)
+            set ms [lindex [ircap::arcjudge::measured_sense $store [dict merge $a {sense positive_unate}]] 0]
+            if {$ms ni {positive_unate negative_unate non_unate}} {error "$c [dict get $a pin]->[dict get $a out] $ty: sense $ms"}
+            dict set a sense $ms
             foreach tn $ircap::arcfind::tables {dict set a tables $tn [table $store head $a $tn]}
             lappend arcs $a
         }
@@ -139,7 +147,10 @@ proc write_lib {name file arcs pincap cmax} {
 }
 write_lib ircap_arc_clean [file join $outdir arc_clean.lib] $arcs $pincap $cmax
 write_lib ircap_arc_faults [file join $outdir arc_faults.lib] [lmap a $arcs {plant $a $store}] $pincap $cmax
-set txt "# arc_faults.txt -- the faults planted in arc_faults.lib (scripts/write_arc_faults.tcl):\n# cell related_pin timing_type table cause how\n"
+set causes [lsort -unique [lmap p [planted [lindex $cells 0]] {lindex $p 4}]]
+mark_fault [file join $outdir arc_faults.lib] scripts/write_arc_faults.tcl \
+    "ircap's own tables of [join $cells {, }] ($corner, $view) at a 2x2 table, with one fault of each kind planted on every driver ([join $causes {, }]), [llength [planted [lindex $cells 0]]] a driver, listed in arc_faults.txt"
+set txt "# arc_faults.txt -- the deliberate test faults planted in arc_faults.lib (scripts/write_arc_faults.tcl):\n# cell related_pin timing_type table cause how\n"
 foreach c $cells {foreach p [planted $c] {append txt [join [lmap x $p {expr {[llength $x] > 1 ? "{$x}" : $x}}] " "] \n}}
 ircap::write_atomic [file join $outdir arc_faults.txt] $txt
 puts "wrote [ircap::relpath [file join $outdir arc_faults.txt]]"

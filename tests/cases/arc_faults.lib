@@ -1,3 +1,4 @@
+/* DELIBERATE TEST FAULT (scripts/write_arc_faults.tcl): ircap's own tables of ircap_io__tbuf_2, ircap_io__tbuf_4, ircap_io__tbuf_8 (tt, extracted) at a 2x2 table, with one fault of each kind planted on every driver (corner, delay/transition swap, index transposed, load unit, rise/fall swap, thresholds, time unit, timing_sense, value (no cause found)), 12 a driver, listed in arc_faults.txt */
 library ("ircap_arc_faults") {
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -77,24 +78,24 @@ library ("ircap_arc_faults") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.004138173584;
+            capacitance : 0.004143514671;
             clock : false;
             direction : "input";
-            fall_capacitance : 0.003925352778;
+            fall_capacitance : 0.003930323534;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.00435099439;
+            rise_capacitance : 0.004356705809;
         }
         pin ("TE_B") {
-            capacitance : 0.007938307575;
+            capacitance : 0.007949724956;
             clock : false;
             direction : "input";
-            fall_capacitance : 0.007829024836;
+            fall_capacitance : 0.007838635997;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.008047590314;
+            rise_capacitance : 0.008060813914;
         }
         pin ("Z") {
             direction : "output";
@@ -219,24 +220,24 @@ library ("ircap_arc_faults") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.004341787981;
+            capacitance : 0.004345038474;
             clock : false;
             direction : "input";
-            fall_capacitance : 0.004054914434;
+            fall_capacitance : 0.004060367972;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.004628661529;
+            rise_capacitance : 0.004629708976;
         }
         pin ("TE_B") {
-            capacitance : 0.01017962237;
+            capacitance : 0.01019073011;
             clock : false;
             direction : "input";
-            fall_capacitance : 0.009976022056;
+            fall_capacitance : 0.009986553886;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.01038322268;
+            rise_capacitance : 0.01039490634;
         }
         pin ("Z") {
             direction : "output";
@@ -361,24 +362,24 @@ library ("ircap_arc_faults") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.004700761179;
+            capacitance : 0.004707149455;
             clock : false;
             direction : "input";
-            fall_capacitance : 0.004371262197;
+            fall_capacitance : 0.004377443478;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.00503026016;
+            rise_capacitance : 0.005036855432;
         }
         pin ("TE_B") {
-            capacitance : 0.01466469365;
+            capacitance : 0.0146791071;
             clock : false;
             direction : "input";
-            fall_capacitance : 0.01429927013;
+            fall_capacitance : 0.0143153129;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.01503011716;
+            rise_capacitance : 0.01504290131;
         }
         pin ("Z") {
             direction : "output";
