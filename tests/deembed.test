@@ -130,7 +130,7 @@ test deembed-5.1 {char_deembed -no_open and -no_short are unknown options: an er
     set out
 } -result {1 {IRCAP char_deembed} 1 1 {IRCAP char_deembed} 1}
 
-test deembed-5.2 {a dummy given without the dut it belongs to, and a dut with neither dummy, are refused} -body {
+test deembed-5.2 {a dummy given without the dut it belongs to, a dut with neither dummy, and one pin's dut for two pins are refused} -body {
     set f [ircap::deembed::iocell_files ircap_io__tbuf_4 A]
     set out {}
     foreach args [list [list -open [dict get $f open]] [list -short [dict get $f short]] \
@@ -139,8 +139,11 @@ test deembed-5.2 {a dummy given without the dut it belongs to, and a dut with ne
         puts $msg
         lappend out $rc [regexp {^char_deembed: (-open is a file of the dut's fixture: give it with -dut|-short is a file of the dut's fixture: give it with -dut|-dut without -open or -short: nothing to de-embed)} $msg]
     }
-    set out
-} -result {1 1 1 1 1 1}
+    # one pin's dut handed for both of tbuf_4's inputs (no -pins)
+    set rc [catch {char_deembed -cells ircap_io__tbuf_4 -dut [dict get $f dut] -open [dict get $f open]} msg]
+    puts $msg
+    lappend out $rc [string match "char_deembed: -dut is one pin's fixture, given for 2 pins (ircap_io__tbuf_4/A, ircap_io__tbuf_4/TE_B)*" $msg]
+} -result {1 1 1 1 1 1 1 1}
 
 test deembed-5.3 {without a dummy ircap says what that de-embedding can and cannot remove; with both it says nothing} -body {
     set f [ircap::deembed::iocell_files ircap_io__tbuf_4 A]
@@ -151,5 +154,19 @@ test deembed-5.3 {without a dummy ircap says what that de-embedding can and cann
         [regexp {^no -short: .*removes the pad's and route's shunt capacitance, not the route's series resistance and inductance, which stay in Rin} $noshort] \
         [ircap::deembed::missing_note $f]
 } -result {1 1 {}}
+
+test deembed-5.4 {a de-embedding without its open: char_deembed says so once, in a progress line, before its runs} -constraints ngspice -body {
+    rename ircap::progress ::saved_progress
+    proc ircap::progress {msg} {lappend ::said $msg}
+    set ::said {}
+    set rc [catch {char_deembed -cells ircap_io__tbuf_4 -pins A {*}[files_without ircap_io__tbuf_4 A open] -csv [file join $tmp p.csv]} msg]
+    rename ircap::progress {}
+    rename ::saved_progress ircap::progress
+    if {$rc} {error $msg}
+    set notes [lsearch -all -inline -glob $::said "char_deembed: no -*"]
+    puts [join $notes \n]
+    list [llength $notes] [string match "char_deembed: no -open: *shunt capacitance, which stays in the value*" [lindex $notes 0]] \
+        [expr {[lsearch -glob $::said "char_deembed: no -*"] < [lsearch -glob $::said "char_deembed 1/*"]}]
+} -result {1 1 1}
 
 cleanupTests

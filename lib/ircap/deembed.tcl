@@ -362,22 +362,26 @@ proc ircap::char_deembed {args} {
         fail char_deembed "-dut without -open or -short: nothing to de-embed (give the open dummy, the short dummy, or both)"
     }
     set csv [results::check_target char_deembed [dict get $o -csv]]
+    set todo {}
+    foreach cell [dict get $o -cells] {
+        set pins [dict get $o -pins]
+        if {$pins eq ""} {set pins [cell::inputs [cell::get $cell]]}
+        foreach pin $pins {lappend todo $cell $pin}
+    }
+    if {[dict exists $o -dut] && [llength $todo] > 2} {
+        fail char_deembed "-dut is one pin's fixture, given for [expr {[llength $todo] / 2}] pins ([join [lmap {c p} $todo {string cat $c/$p}] {, }]): give one cell and -pins with one pin"
+    }
     set jobs {}
     set notes {}
-    foreach cell [dict get $o -cells] {
-        set c [cell::get $cell]
-        set pins [dict get $o -pins]
-        if {$pins eq ""} {set pins [cell::inputs $c]}
-        foreach pin $pins {
-            set files [deembed::files_of $o $cell $pin]
-            foreach w [dict keys $files] {
-                if {![file exists [dict get $files $w]]} {fail char_deembed "-$w '[dict get $files $w]' does not exist"}
-            }
-            set n [deembed::missing_note $files]
-            if {$n ne "" && $n ni $notes} {lappend notes $n}
-            foreach corner [dict get $o -corners] {
-                lappend jobs [deembed::plan $cell $pin $corner $files $o]
-            }
+    foreach {cell pin} $todo {
+        set files [deembed::files_of $o $cell $pin]
+        foreach w [dict keys $files] {
+            if {![file exists [dict get $files $w]]} {fail char_deembed "-$w '[dict get $files $w]' does not exist"}
+        }
+        set n [deembed::missing_note $files]
+        if {$n ne "" && $n ni $notes} {lappend notes $n}
+        foreach corner [dict get $o -corners] {
+            lappend jobs [deembed::plan $cell $pin $corner $files $o]
         }
     }
     foreach n $notes {progress "char_deembed: $n"}

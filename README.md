@@ -58,7 +58,7 @@ Commands:
 | `char_pincap -cells L ?-method tran\|ac\|qs? ?-slew S? ?-load C? ?-netlists {plain extracted}? ?-corners ...? ?-output switching\|held? ?-bias low\|high\|mid\|sweep? ?-branch none\|up\|down? ?-states all\|chosen\|every? ?-when EXPR? ?-jobs N?` | pin capacitance (qs: quasi-static ramps; `-branch`: an AC sweep along the branch the rising or falling ramp follows, with the jump of a hysteresis); results to build/results/pincap.csv |
 | `char_pincap -cells L -grid index\|{slews loads} ...` | the same over input transition x output load (each cell's own delay-table index, or given): C, and the receiver segments C1/C2, per pin, state, edge and point (rgrid.tcl) |
 | `char_receiver -cells L -liberty FILE ?-corner c? ?-netlist v? ?-grid timing\|index\|{slews loads}? ?-points n? ?-refine n? ?-ccs?` | a library with rise/fall_capacitance_range and Liberty's CCS receiver models (each form, pin-based or arc-based, only where its off-grid check meets 5 %; the arc-based also where the load matters), on char_timing's NLDM arcs (`-ccs`: the CCS driver vectors are computed, and left out of the library while docs/NOT_MET.md lists them) (docs/RECEIVER.md) |
-| `char_deembed -cells L ?-pins? ?-dut F ?-open F? ?-short F? ?-cell_rc F??` | a pin through its access routing, open-short de-embedded (the short carries the route's resistance); the I/O cells' own decks unless `-dut` is given.  Without an open dummy give none (`-dut` with `-short`): the pad's and route's shunt capacitance stays in the value, a finding above 5 % of the pin; without a short give none (`-dut` with `-open`): the route's series resistance and inductance stay in Rin, a finding above 10 % of the cell's; one progress line says which |
+| `char_deembed -cells L ?-pins? ?-dut F ?-open F? ?-short F? ?-cell_rc F??` | a pin through its access routing, open-short de-embedded (the short carries the route's resistance); the I/O cells' own decks unless `-dut` is given (one pin's fixture: one cell, one pin).  Without an open dummy give none (`-dut` with `-short`): the pad's and route's shunt capacitance stays in the value, a finding above 5 % of the pin; without a short give none (`-dut` with `-open`): the route's series resistance and inductance stay in Rin, a finding above 10 % of the cell's; one progress line says which |
 | `char_timing -cells L ... ?-ccs? ?-pad_cmax C? ?-refine n?` | NLDM timing arcs of the I/O cells (docs/TIMING.md); `-ccs` computes CCS driver models, `output_current_rise/fall`, which no library ircap writes holds while OpenSTA's ccs_ceff path misses its bound (docs/NOT_MET.md, docs/CCS.md); `-refine n`: the off-grid check at every interval middle, and up to n rounds that make a missed middle an index point of its cell |
 | `qa_compare -reference kit\|LIB -rows ROWS\|-csv FILE` | ircap's rows against a reference library: error per pin, median and worst (only the rows named; no results file is read unless given) |
 | `qa_compare -liberty USER.lib ?-rows ROWS\|-csv FILE? ?-cells L? ?-corner c? ?-netlist v? ?-timing?`, `write_findings FILE` | audit a user's library: wrong pins, by how much, probable causes; with `-timing` also every table of its timing arcs, simulated at the library's own index points (docs/TIMING.md). Where its measurements come from: the next section |
