@@ -45,7 +45,7 @@ proc plant_sense {libfile out cell pin related type sense} {
     foreach cn [ircap::liberty::cells $h] {ircap::liberty::cell $h $cn}
     ircap::liberty::set_cell $h $cell $c
     ircap::liberty::write $out $h
-    return [mark_fault $out tests/faults.tcl plant_sense \
+    return [mark_fault $out "tests/faults.tcl plant_sense" \
         "a copy of [file tail $libfile] with $cell $related->$pin $type's timing_sense written $sense"]
 }
 
