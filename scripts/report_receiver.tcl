@@ -218,8 +218,8 @@ lassign [ircap::tools::sta_read $planted $sdir] - pbad
 append out "planted fault (one arc-based receiver_capacitance2_fall on a template of related_pin_transition): [llength $pbad] warning(s): [string map [list [file dirname $planted]/ {}] [string trim [lindex $pbad 0]]]\n"
 set text [ircap::read_file [dict get $rs file]]
 set n [regsub {(receiver_capacitance \(\) \{\s*receiver_capacitance1_rise \("ircap_rcv_[0-9]+"\) \{\s*index_1\("[^"]*"\);\s*values\()"[^"]*"} $text {\1"not, a, number"} text]
-set planted [file join $sdir planted_pin_[file tail [dict get $rs file]]]
-ircap::write_atomic $planted $text
+set planted [write_fault [file join $sdir planted_pin_[file tail [dict get $rs file]]] scripts/report_receiver.tcl \
+    "$n pin-based receiver_capacitance1_rise with values \"not, a, number\"" $text]
 lassign [ircap::tools::sta_read $planted $sdir] - pbad
 append out "planted fault ($n pin-based receiver_capacitance1_rise with values \"not, a, number\"): [llength $pbad] warning(s): OpenSTA\n"
 append out "[expr {[llength $pbad] ? "reads" : "skips"}] the pin-based receiver_capacitance group; the arc-based tables are what it takes\n"

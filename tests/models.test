@@ -91,7 +91,7 @@ test models-1.2 {a device the kit does not define is an error naming it, for tha
     # a netlist that names a device no section defines
     set net [glob [file join [dict get $j dir] *.spice]]
     set t [ircap::read_file $net]
-    ircap::write_atomic $net [regsub {sky130_fd_pr__nfet_01v8 } $t {sky130_fd_pr__nfet_01v8_nosuch }]
+    ircap::write_atomic $net "* DELIBERATE TEST FAULT (tests/models.test): sky130_fd_pr__nfet_01v8 renamed sky130_fd_pr__nfet_01v8_nosuch, a device no section defines\n[regsub {sky130_fd_pr__nfet_01v8 } $t {sky130_fd_pr__nfet_01v8_nosuch }]"
     set r [lindex [ircap::ngspice::run_all [list $j] -jobs 1] 0]
     list [dict get $r status] [string match {*sky130_fd_pr__nfet_01v8_nosuch not defined*set_kit -models full*} [dict get $r message]]
 } -result {error 1}

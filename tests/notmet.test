@@ -12,7 +12,11 @@ proc notmet {files {results ""} args} {
     set d [file join $::tmp r[incr ::nrun]]
     file delete -force $d
     file mkdir $d
-    dict for {name text} $files {ircap::write_atomic [file join $d $name] $text}
+    # each crafted report says so in its first line: its figures are
+    # planted, some just past a bound on purpose
+    dict for {name text} $files {
+        ircap::write_atomic [file join $d $name] "DELIBERATE TEST FAULT (tests/notmet.test): a crafted report, its figures planted\n$text"
+    }
     set res [file join $d tests.txt]
     ircap::write_atomic $res $results
     set rc [catch {exec [info nameofexecutable] $::script -reports $d -results $res {*}$args 2>@1} out]

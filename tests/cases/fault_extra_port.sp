@@ -1,4 +1,4 @@
-* fault_extra_port.sp -- port C is neither a pin nor a power pin of the cell
+* fault_extra_port.sp -- DELIBERATE TEST FAULT: port C is neither a pin nor a power pin of the cell
 * (tests/faults.test; ideal elements, with models_ideal.lib)
 .subckt fault_extra_port A Y C VPWR VGND
 C1 A VGND 2f

@@ -1,4 +1,4 @@
-* fault_shorted.sp -- a voltage source with both ends on A: ngspice refuses a shorted VSRC
+* fault_shorted.sp -- DELIBERATE TEST FAULT: a voltage source with both ends on A: ngspice refuses a shorted VSRC
 * (tests/faults.test; ideal elements, with models_ideal.lib)
 .subckt fault_shorted A Y VPWR VGND
 C1 A VGND 2f

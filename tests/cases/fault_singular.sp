@@ -1,4 +1,4 @@
-* fault_singular.sp -- A drives a floating node pair fed by a current source: singular matrix, gmin and source stepping fail, yet ngspice still prints .meas values
+* fault_singular.sp -- DELIBERATE TEST FAULT: A drives a floating node pair fed by a current source: singular matrix, gmin and source stepping fail, yet ngspice still prints .meas values
 * (tests/faults.test; ideal elements, with models_ideal.lib)
 .subckt fault_singular A Y VPWR VGND
 C1 A VGND 2f

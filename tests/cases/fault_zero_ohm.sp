@@ -1,4 +1,4 @@
-* fault_zero_ohm.sp -- A shorted to ground by a zero-ohm resistor: ngspice makes it 1e-12 ohm and prints a charge of hundreds of farads
+* fault_zero_ohm.sp -- DELIBERATE TEST FAULT: A shorted to ground by a zero-ohm resistor: ngspice makes it 1e-12 ohm and prints a charge of hundreds of farads
 * (tests/faults.test; ideal elements, with models_ideal.lib)
 .subckt fault_zero_ohm A Y VPWR VGND
 C1 A VGND 2f

@@ -1,6 +1,6 @@
-/* A small library written for ircap's tests: capacitive_load_unit in pF,
-   with the syntax the reader must take (comments, continuations, define,
-   exponents). */
+/* DELIBERATE TEST FAULT: lib_units_pf.lib with one closing brace too many
+   (line 29, after pin A's group): read_liberty must refuse it with the
+   file and line (tests/liberty.test, inputs.test). */
 library (bad_braces) {
   define(my_note, pin, string); // a user-defined attribute
   delay_model : table_lookup;

@@ -1,6 +1,6 @@
-/* A small library written for ircap's tests: capacitive_load_unit in pF,
-   with the syntax the reader must take (comments, continuations, define,
-   exponents). */
+/* DELIBERATE TEST FAULT: lib_units_pf.lib with the colon of pin A's
+   rise_capacitance taken out (line 27): read_liberty must refuse it with
+   the file and line (tests/liberty.test, inputs.test). */
 library (bad_syntax) {
   define(my_note, pin, string); // a user-defined attribute
   delay_model : table_lookup;

@@ -1,6 +1,6 @@
-/* A small library written for ircap's tests: capacitive_load_unit in pF,
-   with the syntax the reader must take (comments, continuations, define,
-   exponents). */
+/* DELIBERATE TEST FAULT: lib_units_pf.lib with capacitive_load_unit in
+   uf, a unit Liberty does not have (line 10): read_liberty must refuse it
+   naming the unit (tests/liberty.test, inputs.test). */
 library (bad_unit) {
   define(my_note, pin, string); // a user-defined attribute
   delay_model : table_lookup;

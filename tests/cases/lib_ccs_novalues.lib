@@ -1,4 +1,4 @@
-/* A small library written for ircap's tests: a CCS vector without its values (an error)
+/* DELIBERATE TEST FAULT: a small library with a CCS vector without its values (an error)
    (output_current_rise) in the library's units (ps, uA, pf), read into SI. */
 library (ccs_vectors) {
   delay_model : table_lookup;

@@ -1,4 +1,4 @@
-/* lib_dups.lib: cell inv defined twice, pin A defined twice, a misspelt direction: each a warning, the first definition kept */
+/* DELIBERATE TEST FAULT (lib_dups.lib): cell inv defined twice, pin A defined twice, a misspelt direction: each a warning, the first definition kept */
 library (dups) {
   define(my_note, pin, string); // a user-defined attribute
   delay_model : table_lookup;

@@ -1,4 +1,4 @@
-/* lib_inf.lib: an Inf in a delay table (line 39): refused with file:line */
+/* DELIBERATE TEST FAULT (lib_inf.lib): an Inf in a delay table (line 39): refused with file:line */
 library (inf) {
   define(my_note, pin, string); // a user-defined attribute
   delay_model : table_lookup;

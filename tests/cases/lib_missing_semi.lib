@@ -1,4 +1,4 @@
-/* lib_missing_semi.lib: area without its ';' before pin (A) {: the error names the line of area (21) */
+/* DELIBERATE TEST FAULT (lib_missing_semi.lib): area without its ';' before pin (A) {: the error names the line of area (21) */
 library (missing_semi) {
   define(my_note, pin, string); // a user-defined attribute
   delay_model : table_lookup;

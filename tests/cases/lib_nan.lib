@@ -1,4 +1,4 @@
-/* lib_nan.lib: a NaN capacitance (line 25): read_liberty must refuse it with file:line */
+/* DELIBERATE TEST FAULT (lib_nan.lib): a NaN capacitance (line 25): read_liberty must refuse it with file:line */
 library (nan) {
   define(my_note, pin, string); // a user-defined attribute
   delay_model : table_lookup;

@@ -112,7 +112,7 @@ Reports (each written by one command, figures printed by the script):
 | reports/ccs.txt | `bin/ircap run scripts/report_ccs.tcl -out reports/ccs.txt` |
 | reports/arc_tolerance.txt | `bin/ircap run scripts/report_arc_tolerance.tcl -out reports/arc_tolerance.txt` |
 | reports/ihp_sg13g2.txt (SG13G2 shipped cells, plain and extracted, typ/slow/fast) | `bin/ircap run scripts/report_ihp.tcl -out reports/ihp_sg13g2.txt` |
-| reports/iocells_sg13.txt, reports/findings_sg13_typ.txt, reports/ircap_sg13__typ_1p20V_25C.corrected.lib | `bin/ircap run scripts/report_iocells_sg13.tcl` |
+| reports/iocells_sg13.txt, reports/findings_sg13_typ.txt, reports/ircap_sg13__typ_1p20V_25C.corrected.lib | `bin/ircap run scripts/report_iocells_sg13.tcl` (the findings on a copy of the clean library with the deliberate test faults of tests/cases/ircap_sg13_slips.patch applied) |
 | reports/timing_sg13_tt.txt (_ss, _ff) | `bin/ircap run scripts/report_timing.tcl -set sg13 -corner tt -out reports/timing_sg13_tt.txt` |
 | reports/cref_study_sg13.txt | `bin/ircap run scripts/cref_study.tcl -kit ihp-sg13g2 -out reports/cref_study_sg13.txt` |
 | reports/kit_io_sg13g2.txt, reports/findings_kit_io_typ.txt (the kit's own I/O pads against its I/O Liberty: pins, arcs, the audit, OpenSTA and a path; docs/KIT_IO.md) | `bin/ircap run scripts/report_kit_io.tcl` |
