@@ -135,7 +135,7 @@ proc ircap::tolfig::arc_figures {dir} {
     set name [ircap::relpath [file join $dir $name]]
     set num {([0-9.]+)%\s+([0-9.]+)%}
     set out {}
-    foreach lab {{one thread} {another deck} {half the time step}} {
+    foreach lab {{another deck} {half the time step}} {
         lassign [need $t "^$lab\\M.*?\\s$num" $name "'$lab ...'"] d tr
         dict set out delay variants $lab $d
         dict set out transition variants $lab $tr

@@ -447,6 +447,8 @@ set rows {
         {as at tt} {not_built "scripts/report_findings.tcl, report_deembed.tcl and report_receiver.tcl run at tt only"} {bin/ircap run scripts/report_findings.tcl}}
     {"gate" 28 {the runner's rules in CI: a run stopped at its limit by count (IRCAP_RUN_POINTS) is an error naming it, never a value; one thread a run; one worker a run folder; no test decided by a clock}
         {a CI test each} {passed {faults-2.5 faults-2.6 faults-2.7 launch-1.2 launch-1.3 launch-4.1 launch-6.1 launch-7.1 launch-7.2 launch-7.3 launch-7.4 signals-1.1 signals-1.2 signals-1.3 signals-1.4 signals-2.1 signals-2.2 tools-5.4 tools-6.1} "the run limit by count, one thread, the folder lock, signals and reuse decided by counts"} {bash scripts/test}}
+    {"not built" 28 {one worker a run folder at planning: the planners write a job's inputs (the netlist copy, wire and route decks; an AC sweep clears its earlier passes' folders) into its run folder before the runner takes the folder's lock, so a second process planning a folder a live run holds rewrites that run's inputs}
+        {no write into a held folder} {not_built "the runner's lock (runlock.tcl) covers the deck, .spiceinit, log and exit status from prepare to finish; the planners' writes come before it"} {issue 28}}
     {"not built" 26 {CI reads the SG13G2 timing libraries (char_timing -set sg13) in OpenSTA and maps a design with them in Yosys}
         {no error or warning} {not_built "read in reports/timing_sg13_*.txt only"} {bash scripts/test}}
     {"not built" 26 {CI reads the ss and ff timing libraries in OpenSTA and maps a design with them in Yosys}
