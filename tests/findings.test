@@ -50,8 +50,9 @@ test findings-0.1 {measure, audit the cells' own library of estimates, write the
     set res [audit [ircap::iocells::liberty]]
     write_liberty -corrected [file join $tmp clean.lib]
     write_findings [file join $tmp estimates_findings.txt]
-    list [llength [lmap f $res {expr {[dict get $f wrong] ? 1 : [continue]}}]] [file exists [file join $tmp clean.lib]]
-} -result {3 1}
+    # the pins judged (rxhys_1/A, tbuf_4/A and TE_B), then those wrong
+    list [llength $res] [llength [lmap f $res {expr {[dict get $f wrong] ? 1 : [continue]}}]] [file exists [file join $tmp clean.lib]]
+} -result {3 3 1}
 
 test findings-0.2 {the clean library: no false alarm} -constraints ngspice -body {
     set res [audit [file join $tmp clean.lib]]
@@ -76,8 +77,9 @@ test findings-1.2 {fault: capacitive_load_unit off by 1000} -constraints ngspice
         "capacitive_load_unit ff, its values written in pf"]
     set res [audit $lib]
     show [lindex $res 0]
-    lsort -unique [lmap f $res {dict get $f cause}]
-} -result {{unit error}}
+    # every pin judged: an empty or short audit is no pass
+    list [llength $res] [lsort -unique [lmap f $res {dict get $f cause}]]
+} -result {3 {{unit error}}}
 
 test findings-1.3 {fault: the receiver's input transistor length doubled (netlist)} -constraints ngspice -body {
     # the layout ircap measures, with the gates on A drawn twice as long
@@ -132,8 +134,12 @@ test findings-1.5 {fault: the enable pin's timing_sense inverted} -constraints n
         puts [format "%s %s -> %s %s: library %s, measured %s, cause: %s" [dict get $f cell] [dict get $f related_pin] \
             [dict get $f pin] [dict get $f timing_type] [dict get $f library_sense] [dict get $f measured_sense] [dict get $f cause]]
     }
-    list [llength $wrong] [dict get [lindex $wrong 0] related_pin] [dict get [lindex $wrong 0] cause] [llength $falsealarm]
-} -result {1 TE_B timing_sense 0}
+    # what each audit judged: tbuf_4's two input pins and its arcs, the
+    # same arcs in both (none judged would make the false-alarm count 0)
+    set narcs [lmap r [list $res $cleanres] {llength [lmap f $r {expr {[dict exists $f timing_type] ? $f : [continue]}}]}]
+    list [expr {[llength $cleanres] - [lindex $narcs 1]}] [expr {[lindex $narcs 0] > 0 && [lindex $narcs 0] == [lindex $narcs 1]}] \
+        [llength $wrong] [dict get [lindex $wrong 0] related_pin] [dict get [lindex $wrong 0] cause] [llength $falsealarm]
+} -result {2 1 1 TE_B timing_sense 0}
 
 test findings-2.1 {the corrected library: sta reads it with no warning, yosys maps with it} -constraints {ngspice sta yosys} -body {
     set lib [file join $tmp clean.lib]
@@ -183,10 +189,10 @@ test findings-3.1 {unit error with the values also 20-70 % off on every pin: "un
         show $f
         puts "    [dict get $f evidence]"
     }
-    list [lsort -unique [lmap f $res {dict get $f cause}]] \
+    list [llength $res] [lsort -unique [lmap f $res {dict get $f cause}]] \
         [lsort -unique [lmap f $res {expr {abs(([dict get $f err_rise] + 1) * 1e3 - 1) >= 0.2 ? "off 20-70 %" : "within 20 %"}}]] \
         [lsort -unique [lmap f $res {expr {[llength [dict get $f causes]] > 1}}]]
-} -result {{{unit error}} {{off 20-70 %}} 1}
+} -result {3 {{unit error}} {{off 20-70 %}} 1}
 
 test findings-3.2 {a rise/fall swap on a pin whose measured split is between 5 % and 8 %, values otherwise exact} -constraints ngspice -body {
     # the driver x2 measured too: its pins' splits (TE_B about 7 %) widen the choice
@@ -331,8 +337,9 @@ test findings-4.3 {a report line the figures need (or the report) removed from a
         puts "$f without '$re': $msg"
         lappend out [list $rc [lrange [dict get $opts -errorcode] 0 1] [string match "*$f*" $msg]]
     }
-    lsort -unique $out
-} -result {{1 {IRCAP measure_tol} 1}}
+    # the seven cuts, each an error
+    list [llength $out] [lsort -unique $out]
+} -result {7 {{1 {IRCAP measure_tol} 1}}}
 
 # --- the corrected Liberty writes no value measured on a view ircap does
 # not claim (lib/ircap/claims.tcl)
