@@ -58,8 +58,9 @@ test findings_sg13-0.1 {measure tt and ff, audit the library with its two slips 
     write_liberty -corrected [file join $tmp clean.lib]
     audit $slipped ff
     write_liberty -corrected [file join $tmp clean_ff.lib]
-    list [llength [lmap f $res {expr {[dict get $f wrong] ? 1 : [continue]}}]] [file exists [file join $tmp clean.lib]]
-} -result {3 1}
+    # four pins judged (rxhys_1/A, tbuf_4/A and TE_B, lrbuf_1/A): an empty audit fails
+    list [llength $res] [llength [lmap f $res {expr {[dict get $f wrong] ? 1 : [continue]}}]] [file exists [file join $tmp clean.lib]]
+} -result {4 3 1}
 
 test findings_sg13-0.2 {the clean libraries: no false alarm} -constraints ngspice -body {
     list [lmap f [audit [file join $tmp clean.lib]] {dict get $f wrong}] \
@@ -139,8 +140,8 @@ test findings_sg13-1.2 {fault: capacitive_load_unit off by 1000} -constraints ng
         "capacitive_load_unit ff, its values written in pf"]
     set res [audit $lib]
     show [lindex $res 0]
-    lsort -unique [lmap f $res {dict get $f cause}]
-} -result {{not claimed} {unit error}}
+    list [llength $res] [lsort -unique [lmap f $res {dict get $f cause}]]
+} -result {4 {{not claimed} {unit error}}}
 
 test findings_sg13-1.3 {fault: the receiver's input transistor length doubled (netlist)} -constraints ngspice -body {
     set ext [ircap::cell::netlist ircap_sg13__rxhys_1 extracted]
@@ -190,8 +191,11 @@ test findings_sg13-1.5 {fault: the enable pin's timing_sense inverted} -constrai
         puts [format "%s %s -> %s %s: library %s, measured %s, cause: %s" [dict get $f cell] [dict get $f related_pin] \
             [dict get $f pin] [dict get $f timing_type] [dict get $f library_sense] [dict get $f measured_sense] [dict get $f cause]]
     }
-    list [llength $wrong] [dict get [lindex $wrong 0] related_pin] [dict get [lindex $wrong 0] cause] [llength $falsealarm]
-} -result {1 TE_B timing_sense 0}
+    # both audits judge the same arcs, and some: no false alarm on nothing
+    set narcs [llength [lmap f $cleanres {expr {[dict exists $f timing_type] ? 1 : [continue]}}]]
+    list [llength $wrong] [dict get [lindex $wrong 0] related_pin] [dict get [lindex $wrong 0] cause] [llength $falsealarm] \
+        [expr {$narcs > 0 && $narcs == [llength [lmap f $res {expr {[dict exists $f timing_type] ? 1 : [continue]}}]]}]
+} -result {1 TE_B timing_sense 0 1}
 
 test findings_sg13-2.1 {the corrected library: sta reads it with no warning} -constraints {ngspice sta} -body {
     set log [run_sta "read_liberty [file join $tmp clean.lib]" $tmp]
