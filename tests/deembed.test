@@ -169,4 +169,245 @@ test deembed-5.4 {a de-embedding without its open: char_deembed says so once, in
         [expr {[lsearch -glob $::said "char_deembed: no -*"] < [lsearch -glob $::said "char_deembed 1/*"]}]
 } -result {1 1 1}
 
+# --- the residual checks on numbers (issue 29): a pin's rows and analyses
+# as collect hands them to residual and residual_r.  The cell alone's Cgg
+# and Rin are ircap's own figures of five I/O pins (reports/deembed.txt,
+# columns "alone").  The bounds are typed here as the rule states them (5 %
+# of the pin's Cgg, 10 % of the cell's Rin), never read from the code, so
+# that a bound moved in the code fails these tests.  e = 0.05: a residue is
+# tried at b(1-e) and b(1+e) of its bound, above and below the cell alone.
+set pins5 {
+    ircap_io__rxhys_1 A    8.133e-15 1409.5
+    ircap_io__tbuf_2  A    3.561e-15 916.8
+    ircap_io__tbuf_2  TE_B 7.901e-15 360.6
+    ircap_io__tbuf_4  A    3.760e-15 997.7
+    ircap_io__tbuf_4  TE_B 10.830e-15 442.7
+}
+set share 0.05
+set share_r 0.10
+set e 0.05
+# ac::analyse's list of a flat band: ok cgg rin coupling fmin fmax spread message how
+proc an {cgg rin} {list 1 $cgg $rin 0.0 1e3 1e8 0.001 "" band}
+proc an_failed {msg} {list 0 "" "" "" "" "" "" $msg none}
+# One pin's rows and analyses {rows res}: netlist -> {cgg rin} in pairs;
+# a pair "failed" stands for an analysis that found no flat band.
+proc pin_case {cell pin pairs} {
+    set rows {}
+    set res {}
+    foreach {nl v} $pairs {
+        set a [expr {$v eq "failed" ? [an_failed "Cgg is not flat"] : [an {*}$v]}]
+        dict set res $nl $a
+        set r [dict merge [dict create cell $cell pin $pin netlist $nl] [ircap::deembed::analysis_fields $a]]
+        if {[lindex $a 0]} {dict set r rin [lindex $a 2]}
+        lappend rows $r
+    }
+    list $rows $res
+}
+# The short-only case of a pin (no open dummy): the cell alone at {c r},
+# the routed and series-only results at cgg so.
+proc so_case {cell pin c r so} {
+    pin_case $cell $pin [list extracted [list $c $r] routed [list $so $r] short_only [list $so $r]]
+}
+# The open-only case (no short dummy): the cell alone with its pin net's
+# resistance at {c r}; the C-only extraction's Rin 20 % above it, so that
+# a check against the wrong reference reads another residue.
+proc oo_case {cell pin c r oo} {
+    pin_case $cell $pin [list extracted [list $c [expr {$r * (1 + 2 * $::share_r)}]] cell_rc [list $c $r] \
+        routed [list $c $oo] open_only [list $c $oo]]
+}
+# A row of rows by netlist.
+proc row_of {rows nl} {lindex $rows [lsearch -exact [lmap r $rows {dict get $r netlist}] $nl]}
+
+foreach {sign word} {1 above -1 below} {
+    foreach {side f ok} [list in [expr {1 - $e}] 1 out [expr {1 + $e}] 0] {
+        test deembed-6.$word-$side "residual: a series-only Cgg [expr {100 * $share * $f}] % $word the cell alone's is [expr {$ok ? "a value" : "a residual-fixture finding, its value dropped"}]" -body {
+            lassign [lrange $pins5 0 3] cell pin c r
+            set so [expr {$c * (1 + $sign * $f * $share)}]
+            set r [row_of [ircap::deembed::residual {*}[so_case $cell $pin $c $r $so]] short_only]
+            set msg [expr {[dict exists $r message] ? [dict get $r message] : ""}]
+            list [dict get $r status] [dict exists $r cgg] [expr {abs([dict get $r residue] / ($so - $c) - 1) < 1e-9}] \
+                [string match [expr {$sign > 0 ? "no open dummy: the series-only result keeps the fixture's shunt capacitance, * over the cell alone (8.133fF), 5.2% of the pin, above the 5% tolerance" \
+                    : "no open dummy: the series-only result is * below the cell alone (8.133fF), -5.2% of the pin, beyond the 5% tolerance: a fixture adds capacitance, so this is no value of the pin"}] $msg]
+        } -result [expr {$ok ? {ok 1 1 0} : {{residual fixture} 0 1 1}}]
+
+        test deembed-7.$word-$side "residual_r: an open-only Rin [expr {100 * $share_r * $f}] % $word the cell's own (with its pin net's resistance) is [expr {$ok ? "passed" : "a residual-series-resistance finding"}]" -body {
+            lassign [lrange $pins5 4 7] cell pin c r
+            set oo [expr {$r * (1 + $sign * $f * $share_r)}]
+            set x [row_of [ircap::deembed::residual_r {*}[oo_case $cell $pin $c $r $oo]] open_only]
+            list [dict get $x status] [dict exists $x cgg] [expr {abs([dict get $x residue] / ($oo - $r) - 1) < 1e-9}] \
+                [string match [format "no short dummy: Rin %.1f ohm against the cell alone's 916.8 ohm, %+.1f ohm (%s" $oo [expr {$oo - $r}] \
+                    [expr {$sign > 0 ? "10.5% of Rin, above the 10% tolerance): the routing's resistance is left in" \
+                    : "-10.5% of Rin, beyond the 10% tolerance): a route left in adds resistance, so this is no Rin of the pin"}]] \
+                [expr {[dict exists $x message] ? [dict get $x message] : ""}]]
+        } -result [expr {$ok ? {ok 1 1 0} : {{residual series resistance} 1 1 1}}]
+    }
+}
+
+# Every pin just inside the bound, the residues alternating in sign; one
+# pin just past it: that pin's judged row alone is a finding.
+foreach {sign word} {1 above -1 below} {
+    test deembed-6.5-$word {residual over five pins: one planted [expr {100 * $share * (1 + $e)}] % $word its cell alone, the rest [expr {100 * $share * (1 - $e)}] % either way: that pin's series-only row alone is a finding} -body {
+        set n 0
+        set bad {}
+        set k 0
+        foreach {cell pin c r} $pins5 {
+            set f [expr {$cell eq "ircap_io__tbuf_2" && $pin eq "TE_B" ? $sign * (1 + $e) : ($k % 2 ? -1 : 1) * (1 - $e)}]
+            set rows [ircap::deembed::residual {*}[so_case $cell $pin $c $r [expr {$c * (1 + $f * $share)}]]]
+            foreach x $rows {
+                incr n
+                if {[dict get $x status] ne "ok" || ![dict exists $x cgg]} {lappend bad [list [dict get $x cell] [dict get $x pin] [dict get $x netlist] [dict get $x status]]}
+            }
+            incr k
+        }
+        list $n $bad
+    } -result {15 {{ircap_io__tbuf_2 TE_B short_only {residual fixture}}}}
+
+    test deembed-7.5-$word {residual_r over five pins: one planted [expr {100 * $share_r * (1 + $e)}] % $word its cell's Rin, the rest [expr {100 * $share_r * (1 - $e)}] % either way: that pin's open-only row alone is a finding} -body {
+        set n 0
+        set bad {}
+        set k 0
+        foreach {cell pin c r} $pins5 {
+            set f [expr {$cell eq "ircap_io__tbuf_4" && $pin eq "A" ? $sign * (1 + $e) : ($k % 2 ? -1 : 1) * (1 - $e)}]
+            set rows [ircap::deembed::residual_r {*}[oo_case $cell $pin $c $r [expr {$r * (1 + $f * $share_r)}]]]
+            foreach x $rows {
+                incr n
+                if {[dict get $x status] ne "ok"} {lappend bad [list [dict get $x cell] [dict get $x pin] [dict get $x netlist] [dict get $x status]]}
+            }
+            incr k
+        }
+        list $n $bad
+    } -result {20 {{ircap_io__tbuf_4 A open_only {residual series resistance}}}}
+}
+
+test deembed-7.6 {residual_r: without the RC extraction of the cell alone its C-only one is the reference} -body {
+    lassign [lrange $pins5 4 7] cell pin c r
+    set out {}
+    foreach f [list [expr {1 - $e}] [expr {1 + $e}]] {
+        set oo [expr {$r * (1 + $f * $share_r)}]
+        lassign [pin_case $cell $pin [list extracted [list $c $r] routed [list $c $oo] open_only [list $c $oo]]] rows res
+        lappend out [dict get [row_of [ircap::deembed::residual_r $rows $res] open_only] status]
+    }
+    set out
+} -result {ok {residual series resistance}}
+
+test deembed-6.7 {residual: a cell alone or series-only Cgg that is NaN, a word, empty, zero or not measured cannot be judged: an error row without a value; no rows at all fail} -body {
+    lassign [lrange $pins5 0 3] cell pin c r
+    set so [expr {$c * (1 + 0.5 * $share)}]
+    set out {}
+    foreach {nl v} [list extracted NaN extracted abc extracted {} extracted 0.0 extracted [expr {-$c}] extracted failed \
+            short_only NaN short_only abc short_only {}] {
+        lassign [so_case $cell $pin $c $r $so] rows res
+        if {$v eq "failed"} {
+            dict set res $nl [an_failed "Cgg is not flat"]
+        } else {
+            dict set res $nl [lreplace [dict get $res $nl] 1 1 $v]
+        }
+        set x [row_of [ircap::deembed::residual $rows $res] short_only]
+        lappend out [list [dict get $x status] [dict exists $x cgg] [string match "no open dummy: the residual fixture cannot be judged: *" [dict get $x message]]]
+    }
+    lassign [so_case $cell $pin $c $r $so] rows res
+    lappend out [list [dict get [row_of [ircap::deembed::residual $rows [dict remove $res extracted]] short_only] status]]
+    lappend out [catch {ircap::deembed::residual {} {}}] [catch {ircap::deembed::residual [lrange $rows 0 1] $res}]
+} -result [concat [lrepeat 9 {error 0 1}] error 1 1]
+
+test deembed-7.7 {residual_r: a Rin that is NaN, a word, empty, zero or missing, or a cell alone in error, cannot be judged: an error row without a value; no rows at all fail} -body {
+    lassign [lrange $pins5 4 7] cell pin c r
+    set oo [expr {$r * (1 + 0.5 * $share_r)}]
+    set out {}
+    foreach {nl v} {cell_rc NaN cell_rc abc cell_rc {} cell_rc 0.0 cell_rc missing cell_rc failed open_only NaN open_only abc open_only missing} {
+        lassign [oo_case $cell $pin $c $r $oo] rows res
+        set k [lsearch -exact [lmap x $rows {dict get $x netlist}] $nl]
+        switch -- $v {
+            missing {lset rows $k [dict remove [lindex $rows $k] rin]}
+            failed {lset rows $k [dict merge [lindex $rows $k] {status error message {Cgg is not flat}}]}
+            default {lset rows $k [dict replace [lindex $rows $k] rin $v]}
+        }
+        set x [row_of [ircap::deembed::residual_r $rows $res] open_only]
+        lappend out [list [dict get $x status] [dict exists $x rin] [dict exists $x cgg] \
+            [string match "no short dummy: the residual series resistance cannot be judged: *" [dict get $x message]]]
+    }
+    lappend out [catch {ircap::deembed::residual_r {} {}}]
+} -result [concat [lrepeat 9 {error 0 0 1}] 1]
+
+# --- collect from the data ngspice writes: the rows of a pin are judged
+# where they are made.  A fixture here is a series R and C on port 1 (Cgg
+# C and Rin R exactly, by formula) and the same on port 2; the open, when
+# there is one, draws no current.
+proc ac_line {f fixtures} {
+    set w [expr {2 * 3.14159265358979 * $f}]
+    set out [list [format %.10e $f]]
+    foreach fx $fixtures {
+        if {$fx eq "open"} {lappend out 0.0 0.0; continue}
+        lassign $fx r c
+        # y = 1 / (R + 1/(j w C)) = (R + j/(w C)) / (R^2 + 1/(w C)^2); the
+        # source's current is -y on the driven side, nothing across
+        set d [expr {$r * $r + 1.0 / ($w * $c) ** 2}]
+        set y [list [expr {$r / $d}] [expr {1.0 / ($w * $c) / $d}]]
+        set neg [list [expr {-[lindex $y 0]}] [expr {-[lindex $y 1]}]]
+        lappend out {*}$neg 0.0 0.0 0.0 0.0 {*}$neg
+    }
+    join [lmap x $out {format %.10e $x}] " "
+}
+# A finished de-embedding job: the cell alone f1 at {r c}, the dut f2 at
+# {r c}, the open f3 (dummy "open") or an ideal short (dummy "short").
+proc de_job {dir dummy cell dut {lines ""}} {
+    file delete -force $dir
+    file mkdir $dir
+    set vectors {}
+    foreach id {f1 f2} {foreach x {a_p a_o b_p b_o} {lappend vectors "i(V$id$x)"}}
+    set meta {cell f1 dut f2}
+    set fx [list $cell $dut]
+    if {$dummy eq "open"} {
+        lappend vectors "i(Vf3a_p)"
+        dict set meta open f3
+        lappend fx open
+    } else {
+        dict set meta short_ideal 1
+    }
+    if {$lines eq ""} {
+        for {set k 0} {$k <= 60} {incr k} {lappend lines [ac_line [expr {1e3 * 10 ** ($k / 10.0)}] $fx]}
+    }
+    if {$lines ne "none"} {
+        set ch [open [file join $dir ac_0.txt] w]
+        puts $ch "frequency [join $vectors]\n[join [lmap l $lines {expr {$l eq "header" ? [continue] : $l}}] \n]"
+        close $ch
+    }
+    dict create status ok meta $meta dir $dir biases {0} vectors $vectors cell ircap_io__tbuf_2 pin A \
+        kit sky130A corner tt state "TE_B=0" opts {-bias low} log run.log message ""
+}
+
+test deembed-8.1 {collect: without the open, a dut [expr {100 * $share * (1 - $e)}] % above the cell alone gives its value, [expr {100 * $share * (1 + $e)}] % a residual-fixture finding} -body {
+    lassign [lrange $pins5 4 7] cell pin c r
+    set out {}
+    foreach f [list [expr {1 - $e}] [expr {1 + $e}]] {
+        set rows [ircap::deembed::collect [de_job [file join $tmp de8] short [list $r $c] [list $r [expr {$c * (1 + $f * $share)}]]]]
+        set x [row_of $rows short_only]
+        lappend out [llength $rows] [dict get $x status] [dict exists $x cgg] \
+            [expr {abs([dict get [row_of $rows extracted] cgg] / $c - 1) < 1e-6}]
+    }
+    set out
+} -result {3 ok 1 1 3 {residual fixture} 0 1}
+
+test deembed-8.2 {collect: without the short, a dut Rin [expr {100 * $share_r * (1 - $e)}] % below the cell alone's passes, [expr {100 * $share_r * (1 + $e)}] % a residual-series-resistance finding} -body {
+    lassign [lrange $pins5 4 7] cell pin c r
+    set out {}
+    foreach f [list [expr {1 - $e}] [expr {1 + $e}]] {
+        set rows [ircap::deembed::collect [de_job [file join $tmp de8] open [list $r $c] [list [expr {$r * (1 - $f * $share_r)}] $c]]]
+        set x [row_of $rows open_only]
+        lappend out [llength $rows] [dict get $x status] [expr {abs([dict get [row_of $rows extracted] rin] / $r - 1) < 1e-6}]
+    }
+    set out
+} -result {3 ok 1 3 {residual series resistance} 1}
+
+test deembed-8.3 {collect: no data file, one without a frequency point, a word or NaN for a number: one error row, never a value} -body {
+    lassign [lrange $pins5 4 7] cell pin c r
+    set good [ac_line 1e3 [list [list $r $c] [list $r $c]]]
+    set out {}
+    foreach lines [list none header [list [regsub {^(\S+ \S+) \S+} $good {\1 abc}]] [list [regsub {^(\S+ \S+) \S+} $good {\1 nan}]]] {
+        set rows [ircap::deembed::collect [de_job [file join $tmp de8] short [list $r $c] [list $r $c] $lines]]
+        lappend out [llength $rows] [dict get [lindex $rows 0] status] [dict exists [lindex $rows 0] cgg]
+    }
+    set out
+} -result {1 error 0 1 error 0 1 error 0 1 error 0}
+
 cleanupTests

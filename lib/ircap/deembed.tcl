@@ -169,8 +169,21 @@ proc ircap::deembed::collect {job} {
         dict set base message "[dict get $job message] (log: [dict get $job log])"
         return [list [dict merge $base {netlist routed}]]
     }
-    set y [matrices $job]
+    # data that cannot be read (no file, a word or NaN where a number
+    # belongs) or that holds no frequency point has nothing to judge: an
+    # error row, never an empty result
+    set data ac_[lindex [dict get $job biases] 0].txt
+    if {[catch {matrices $job} y]} {
+        dict set base status error
+        dict set base message "$data: $y (log: [dict get $job log])"
+        return [list [dict merge $base {netlist routed}]]
+    }
     set freqs [dict get $y freqs]
+    if {![llength $freqs]} {
+        dict set base status error
+        dict set base message "ngspice wrote no frequency point to $data (log: [dict get $job log])"
+        return [list [dict merge $base {netlist routed}]]
+    }
     set zshort [dict get $y zshort]
     set rows {}
     set res {}
@@ -259,48 +272,120 @@ proc ircap::deembed::analysis_fields {a} {
 }
 
 # Without the open, the short-only value keeps the fixture's shunt
-# capacitance: above residual_share of the pin's it is a finding, and the
-# short-only row loses its value.
+# capacitance: a residue (short-only less the cell alone) beyond
+# residual_share of the pin's capacitance, either sign, is a finding, and
+# the short-only row loses its value.  A fixture only adds capacitance, so
+# a residue below the cell alone's by as much is no pin's value either.
+# A residue that cannot be formed (the cell alone or the short-only
+# result without a finite value) makes the row an error: an unjudged
+# value is never passed on.
 proc ircap::deembed::residual {rows res} {
     variable residual_share
-    if {![lindex [dict get $res extracted] 0] || ![lindex [dict get $res short_only] 0]} {return $rows}
+    set k [lsearch -exact [lmap r $rows {dict get $r netlist}] short_only]
+    if {$k < 0} {
+        ircap::fail char_deembed "no open dummy and no series-only result: the residual fixture cannot be judged"
+    }
+    set r [lindex $rows $k]
+    # its own analysis failed: the row is an error already
+    if {[dict get $r status] ne "ok"} {return $rows}
+    set why [unjudged $res extracted "the cell alone's Cgg" 1]
+    if {$why eq ""} {set why [unjudged $res short_only "the series-only Cgg" 0]}
+    if {$why ne ""} {
+        set r [dict remove $r cgg rise_capacitance fall_capacitance]
+        dict set r status error
+        dict set r message "no open dummy: the residual fixture cannot be judged: $why"
+        lset rows $k $r
+        return $rows
+    }
     set cell [lindex [dict get $res extracted] 1]
     set so [lindex [dict get $res short_only] 1]
     set residue [expr {$so - $cell}]
-    set k [lsearch -exact [lmap r $rows {dict get $r netlist}] short_only]
-    set r [lindex $rows $k]
     dict set r residue $residue
-    if {$residue > $residual_share * $cell} {
+    if {abs($residue) > $residual_share * $cell} {
         dict set r status "residual fixture"
-        dict set r message [format "no open dummy: the series-only result keeps the fixture's shunt capacitance, %s over the cell alone (%s), %.0f%% of the pin, above the %.0f%% tolerance" \
-            [ircap::eng $residue F] [ircap::eng $cell F] [expr {100 * $residue / $cell}] [expr {100 * $residual_share}]]
-        dict unset r cgg
-        dict unset r rise_capacitance
-        dict unset r fall_capacitance
+        if {$residue > 0} {
+            dict set r message [format "no open dummy: the series-only result keeps the fixture's shunt capacitance, %s over the cell alone (%s), %.1f%% of the pin, above the %.0f%% tolerance" \
+                [ircap::eng $residue F] [ircap::eng $cell F] [expr {100 * $residue / $cell}] [expr {100 * $residual_share}]]
+        } else {
+            dict set r message [format "no open dummy: the series-only result is %s below the cell alone (%s), %.1f%% of the pin, beyond the %.0f%% tolerance: a fixture adds capacitance, so this is no value of the pin" \
+                [ircap::eng [expr {-$residue}] F] [ircap::eng $cell F] [expr {100 * $residue / $cell}] [expr {100 * $residual_share}]]
+        }
+        set r [dict remove $r cgg rise_capacitance fall_capacitance]
     }
     lset rows $k $r
     return $rows
 }
 
+# Why the Cgg of analysis name in res (ac::analyse's list) cannot be
+# judged: "" when it is there and finite and, for a reference (positive
+# 1), above zero.
+proc ircap::deembed::unjudged {res name what positive} {
+    if {![dict exists $res $name]} {return "$what was not measured"}
+    set a [dict get $res $name]
+    if {![lindex $a 0]} {return "$what has no value ([lindex $a 7])"}
+    return [bad_value [lindex $a 1] $what $positive]
+}
+
+# "" when v is a finite number (above zero when positive is 1), else why not.
+proc ircap::deembed::bad_value {v what positive} {
+    if {![ircap::is_finite $v]} {return "$what is not a finite number ('$v')"}
+    if {$positive && $v <= 0} {return "$what is not above zero ($v)"}
+    return ""
+}
+
 # Without the short, the open-only result keeps the fixture's series
-# resistance in its Rin: above residual_r_share of the cell's Rin it is a
-# finding (its Cgg is kept: the series step does not move it, 0.00 % on
-# every I/O pin in reports/deembed.txt).
+# resistance in its Rin: a residue (open-only Rin less the cell's own)
+# beyond residual_r_share of the cell's Rin, either sign, is a finding (its
+# Cgg is kept: the series step does not move it, 0.00 % on every I/O pin
+# in reports/deembed.txt).  A route left in only adds resistance, so a Rin
+# below the cell's own by as much is a finding too.  A residue that cannot
+# be formed (either Rin missing or not a finite number) makes the row an
+# error.
 proc ircap::deembed::residual_r {rows res} {
     variable residual_r_share
+    set names [lmap r $rows {dict get $r netlist}]
+    set k [lsearch -exact $names open_only]
+    if {$k < 0} {
+        ircap::fail char_deembed "no short dummy and no open-only result: the residual series resistance cannot be judged"
+    }
+    set r [lindex $rows $k]
+    if {[dict get $r status] ne "ok"} {return $rows}
     # the cell's own Rin: with its pin net's resistance when extracted so
     set ref [expr {[dict exists $res cell_rc] ? "cell_rc" : "extracted"}]
-    if {![lindex [dict get $res $ref] 0] || ![lindex [dict get $res open_only] 0]} {return $rows}
-    set names [lmap r $rows {dict get $r netlist}]
-    set cell [dict get [lindex $rows [lsearch -exact $names $ref]] rin]
-    set k [lsearch -exact $names open_only]
-    set r [lindex $rows $k]
+    set kr [lsearch -exact $names $ref]
+    set c [lindex $rows $kr]
+    if {$kr < 0} {
+        set why "the cell alone ($ref) was not measured"
+    } elseif {[dict get $c status] ne "ok"} {
+        set why "the cell alone ($ref) has no value ([dict get $c message])"
+    } elseif {![dict exists $c rin]} {
+        set why "the cell alone ($ref) has no Rin"
+    } else {
+        set why [bad_value [dict get $c rin] "the cell alone's Rin ($ref)" 1]
+    }
+    if {$why eq ""} {
+        set why [expr {[dict exists $r rin] ? [bad_value [dict get $r rin] "the open-only Rin" 0] : "the open-only result has no Rin"}]
+    }
+    if {$why ne ""} {
+        set r [dict remove $r cgg rise_capacitance fall_capacitance rin]
+        dict set r status error
+        dict set r message "no short dummy: the residual series resistance cannot be judged: $why"
+        lset rows $k $r
+        return $rows
+    }
+    set cell [dict get $c rin]
     set oo [dict get $r rin]
     dict set r residue [expr {$oo - $cell}]
-    if {$oo - $cell > $residual_r_share * $cell} {
+    if {abs($oo - $cell) > $residual_r_share * $cell} {
         dict set r status "residual series resistance"
-        dict set r message [format "no short dummy: Rin %.1f ohm against the cell alone's %.1f ohm, %+.1f ohm (%.0f%% of Rin, above the %.0f%% tolerance): the routing's resistance is left in" \
-            $oo $cell [expr {$oo - $cell}] [expr {100 * ($oo - $cell) / $cell}] [expr {100 * $residual_r_share}]]
+        set pct [format %.0f [expr {100 * $residual_r_share}]]
+        if {$oo > $cell} {
+            set tail "above the $pct% tolerance): the routing's resistance is left in"
+        } else {
+            set tail "beyond the $pct% tolerance): a route left in adds resistance, so this is no Rin of the pin"
+        }
+        dict set r message [format "no short dummy: Rin %.1f ohm against the cell alone's %.1f ohm, %+.1f ohm (%.1f%% of Rin, %s" \
+            $oo $cell [expr {$oo - $cell}] [expr {100 * ($oo - $cell) / $cell}] $tail]
     }
     lset rows $k $r
     return $rows
