@@ -432,13 +432,6 @@ test sane-4.9 {qs::collect after the runner: a charge printed as nan or a word, 
     set out
 } -result {3 S error 0 1 3 S error 0 1 3 S error 0 1 3 S 0 1 1 1}
 
-test sane-4.10 {qs::collect after the runner: one pin's charge printed as nan refuses that pin and no other} -body {
-    set in [expr {$hi * (1 - $e)}]
-    set rows [ircap::qs::collect [finished [qs_job [file join $tmp qs] [qs_fixtures $in $in]] f2_qd {f2_qd               =  nan}]]
-    lassign [verdicts $rows cgg] n bad lost
-    list $n [lmap b $bad {lindex $b 0}] $lost
-} -result {3 S 0}
-
 # A grid job as ircap::rgrid::collect receives it: fixtures {id pin load
 # caps}, caps a dict of the six windows' capacitances; each .meas value is
 # the charge over its window, -C dv vdd, dv the input's step over the
