@@ -1,9 +1,7 @@
-# pincap2.test -- a check over several pins that names more than the one
-# whose input is garbled: the quasi-static method's collect after the
-# runner, one fixture's charge printed as nan (issue 29).  Apart from
-# pincap.test so that the mutation runs on pincap.test read a file that
-# passes whole: this file's test fails until qs::collect refuses that pin
-# only (the job's status stands for every fixture today).
+# pincap2.test -- a check over several pins names the one whose input is
+# garbled and no other: the quasi-static method's collect after the
+# runner, one fixture's charge printed as nan (issue 29; qs::collect
+# once refused every fixture of a job whose status was error).
 source [file join [file dirname [info script]] common.tcl]
 set tmp [scratch pincap2]
 set env(IRCAP_QUIET) 1
@@ -34,14 +32,11 @@ proc finished {job m line} {
     dict for {n v} [dict get $job values] {
         if {$n ne $m} {lappend lines [format "%-20s=  %.5e" $n $v]} elseif {$line ne ""} {lappend lines $line}
     }
-    set dir [file join $::tmp finish]
-    file mkdir $dir
-    set log [file join $dir ngspice.log]
+    set log [file join [dict get $job dir] ngspice.log]
     set ch [open $log w]
     puts $ch "Circuit: a test's log\n[join $lines \n]"
     close $ch
     dict set job expect [dict keys [dict get $job values]]
-    dict set job dir $dir
     return [ircap::ngspice::finish [dict remove $job values errors] $log 0 0.1]
 }
 

@@ -149,7 +149,17 @@ proc ircap::qs::collect {job} {
             state [dict get $m state] rank [dict get $m rank] sense_kind [dict get $m kind] \
             output_mode held slew "" load "" window settle bias ""]
         set bad [lmap k {qu qd} {expr {[dict exists $errors ${id}_$k] ? [dict get $errors ${id}_$k] : [continue]}}]
-        if {[dict get $job status] ne "ok" && ![llength $bad]} {lappend bad [dict get $job message]}
+        # a failed run takes every value away (ngspice::finish), so a
+        # fixture with both charges is whole; one without them is refused
+        # with the job's message, never read as 0
+        if {![llength $bad]} {
+            foreach k {qu qd} {
+                if {![dict exists $values ${id}_$k]} {
+                    lappend bad [expr {[dict get $job status] ne "ok" ? [dict get $job message] : "no value ${id}_$k"}]
+                    break
+                }
+            }
+        }
         if {![llength $bad]} {
             set rise [expr {-[dict get $values ${id}_qu] / $vdd}]
             set fall [expr {[dict get $values ${id}_qd] / $vdd}]
