@@ -5,7 +5,9 @@
 # driver on one routed load (x4, the 1x pad route, 1 pF) in OpenSTA's
 # ccs_ceff and in the ngspice playback against the transistor-level run.
 # The full matrix (x2/x4/x8, routes 1x/5x, 1/10/30 pF) is
-# scripts/report_ccs.tcl's (reports/ccs.txt).
+# scripts/report_ccs.tcl's (reports/ccs.txt).  The charge bound and the
+# sampling rule on numbers alone, at each limit and with one planted
+# item (ccs-3.x).
 source [file join [file dirname [info script]] common.tcl]
 
 set tmp [scratch ccs]
@@ -139,6 +141,246 @@ test ccs-1.9 {the one-pole ramp response: e^(-t/tau) lags a long ramp by tau, 2^
     set se [expr {[ircap::ccs::pole_ramp 1e-6 1.0 1.0 e] / 1e-6}]
     list [format %.6f $e] [format %.4f $s2] [format %.4f $se]
 } -result {19.000000 0.3069 0.0000}
+
+# --- the charge bound (1 %) and the sampling rule (eps 0.1 % of the swing at
+# the window's ends, tol_total 0.1 % and tol_interval 0.05 % of the charge)
+# on numbers, no tools: ccs::charge_error, charge_checks, edge_vector's
+# window, refine, read_wave and collect on waveforms written here.  "Just
+# inside" and "just past" are 5 % of the bound's own size.
+
+test ccs-3.1 {charge bound: a vector 0.95 % off the load's charge passes (its error returned), 1.05 % off fails; above and below, rising and falling output} -body {
+    set out {}
+    foreach dir {rise fall} q {2e-12 -2e-12} {
+        foreach side {above below} sign {1 -1} {
+            foreach d {0.0095 0.0105} {
+                set rc [catch {ircap::ccs::charge_error [expr {$q * (1 + $sign * $d)}] $q} r]
+                lappend out "$dir $side $d: [expr {$rc ? $r : [format %+.4f%% [expr {100 * $r}]]}]"
+            }
+        }
+    }
+    join $out \n
+} -result {rise above 0.0095: +0.9500%
+rise above 0.0105: ccs: sampled charge +1.05 % from the load's
+rise below 0.0095: -0.9500%
+rise below 0.0105: ccs: sampled charge -1.05 % from the load's
+fall above 0.0095: +0.9500%
+fall above 0.0105: ccs: sampled charge +1.05 % from the load's
+fall below 0.0095: -0.9500%
+fall below 0.0105: ccs: sampled charge -1.05 % from the load's}
+
+# Twelve vectors (three points, two fixtures, both output edges), charges
+# 0.5 % off the load's in turn above and below, one planted {tag fixture
+# dir d} d off.
+proc citems {plant} {
+    set items {}
+    set n 0
+    foreach tag {{0 0} {0 1} {1 0}} {
+        foreach fx {f1 f2} {
+            foreach dir {rise fall} q {2e-12 -2e-12} {
+                set d [expr {$n % 2 ? -0.005 : 0.005}]
+                if {[list $tag $fx $dir] eq [lrange $plant 0 2]} {set d [lindex $plant 3]}
+                lappend items [dict create tag $tag fixture $fx dir $dir file ccs_p$n.txt want $d \
+                    vec [dict create charge [expr {$q * (1 + $d)}] q_load $q]]
+                incr n
+            }
+        }
+    }
+    return $items
+}
+
+test ccs-3.2 {charge bound over vectors: one planted 1.05 % off (above, below; rising, falling output) is the one error, the other eleven pass; 0.95 %: all twelve pass} -body {
+    set out {}
+    foreach plant {{{0 1} f2 rise 0.0105} {{1 0} f1 rise -0.0105} {{0 0} f2 fall 0.0105} {{0 1} f1 fall -0.0105}
+        {{0 1} f2 rise 0.0095} {{1 0} f1 fall -0.0095}} {
+        lassign [ircap::ccs::charge_checks [citems $plant]] passed errors
+        set named [lmap e $errors {list [dict get $e tag] [dict get $e fixture] [dict get $e dir]}]
+        # each passed keeps its own error
+        set bad [lmap g $passed {expr {abs([dict get $g vec charge_error] - [dict get $g want]) < 1e-12 ? [continue] : $g}}]
+        lappend out [llength $passed] $named [llength $bad]
+    }
+    set out
+} -result {11 {{{0 1} f2 rise}} 0 11 {{{1 0} f1 rise}} 0 11 {{{0 0} f2 fall}} 0 11 {{{0 1} f1 fall}} 0 12 {} 0 12 {} 0}
+
+test ccs-3.3 {charge bound: a charge that is not a number, a load's charge of 0 or no vector at all is an error, never a pass} -body {
+    set out {}
+    foreach {c q} {NaN 2e-12 abc 2e-12 {} 2e-12 2e-12 0 2e-12 Inf} {
+        lappend out [catch {ircap::ccs::charge_error $c $q} msg] $msg
+    }
+    lappend out [catch {ircap::ccs::charge_checks {}} msg] $msg
+    # an item whose charge is garbled is that item's error
+    set items [citems {}]
+    set it [lindex $items 3]
+    dict set it vec charge x
+    lset items 3 $it
+    lassign [ircap::ccs::charge_checks $items] passed errors
+    lappend out [llength $passed] [lmap e $errors {dict get $e message}]
+    join $out \n
+} -result {1
+ccs: sampled charge 'NaN' is not a finite number
+1
+ccs: sampled charge 'abc' is not a finite number
+1
+ccs: sampled charge '' is not a finite number
+1
+ccs: the load's charge is 0: no edge to match
+1
+ccs: load's charge 'Inf' is not a finite number
+1
+ccs: charge check: no vector to check
+11
+{ccs: sampled charge 'x' is not a finite number (fall edge, ccs_p3.txt)}}
+
+# An edge at the time points of the swing's fractions fr, 10 ps apart,
+# rising 0 -> 1.8 V or falling: {t v}.
+proc fr_edge {fr dir} {
+    set t {}; set v {}
+    set k 0
+    foreach f $fr {
+        lappend t [expr {$k * 10e-12}]
+        lappend v [expr {$dir eq "rise" ? 1.8 * $f : 1.8 * (1 - $f)}]
+        incr k
+    }
+    list $t $v
+}
+
+test ccs-3.4 {sampling rule, window: it starts at the last point that moved at most 0.1 % of the swing (0.095 %, not 0.105 %) and ends at the first within 0.1 % of the final level (99.905 %, not 99.895 %); rising and falling} -body {
+    set fr {0 0.0005 0.00095 0.00105 0.01 0.05 0.2 0.5 0.8 0.95 0.99 0.99895 0.99905 0.9995 1.0}
+    set out {}
+    foreach dir {rise fall} {
+        lassign [fr_edge $fr $dir] t v
+        set c 1e-12
+        set vec [ircap::ccs::edge_vector $t $v [ircap::ccs::load_current $t $v $c] 0 [lindex $t end] 0 $c 1.8]
+        # the window's ends as fractions of the swing
+        set ts [dict get $vec times]
+        lappend out $dir [lindex $fr [expr {round([lindex $ts 0] / 10e-12)}]] [lindex $fr [expr {round([lindex $ts end] / 10e-12)}]]
+    }
+    set out
+} -result {rise 0.00095 0.99905 fall 0.00095 0.99905}
+
+# refine on a linear edge of seven time points (0 -> 1.8 V or back, 10 ps
+# apart, C 1 pF), samples {0 2 4 6}, current I0 = C dv/dt at every point
+# times (1 + d) at the points of `at` ({k d} ...), at is "all" for every
+# point: the samples refine returns.
+proc refine_on {dir at} {
+    set c 1e-12
+    set sg [expr {$dir eq "rise" ? 1.0 : -1.0}]
+    set t {}; set v {}; set i {}
+    for {set k 0} {$k <= 6} {incr k} {
+        lappend t [expr {$k * 10e-12}]
+        lappend v [expr {$dir eq "rise" ? 0.3 * $k : 1.8 - 0.3 * $k}]
+        set d 0.0
+        foreach {kk dd} $at {if {$kk eq "all" || $kk == $k} {set d $dd}}
+        lappend i [expr {$sg * $c * 0.3 / 10e-12 * (1 + $d)}]
+    }
+    ircap::ccs::refine $t $v $i {0 2 4 6} $c
+}
+
+test ccs-3.5 {sampling rule, the sum: trapezoids 0.095 % off C dv in total (each interval 0.032 %) stop the refinement, 0.105 % refine; above and below, rising and falling} -body {
+    # three equal intervals, each a third of the charge: d of the total, d/3 of it an interval
+    set out {}
+    foreach dir {rise fall} {
+        foreach d {0.00095 -0.00095 0.00105 -0.00105} {lappend out "$dir $d: [refine_on $dir [list all $d]]"}
+    }
+    join $out \n
+} -result {rise 0.00095: 0 2 4 6
+rise -0.00095: 0 2 4 6
+rise 0.00105: 0 1 2 3 4 5 6
+rise -0.00105: 0 1 2 3 4 5 6
+fall 0.00095: 0 2 4 6
+fall -0.00095: 0 2 4 6
+fall 0.00105: 0 1 2 3 4 5 6
+fall -0.00105: 0 1 2 3 4 5 6}
+
+test ccs-3.6 {sampling rule, an interval: one interval 0.0475 % of the charge off C dv (its neighbour 0.024 %) stops the refinement, 0.0525 % gets a sample in that interval and no other; first or last interval, above and below, rising and falling} -body {
+    # the current at an end interval's two points (1 + d): that interval
+    # d/3 of the charge off, its neighbour d/6, the total d/2
+    set out {}
+    foreach dir {rise fall} {
+        foreach ends {{0 2} {4 6}} sign {1 -1} {
+            foreach e {0.000475 0.000525} {
+                set d [expr {$sign * 3 * $e}]
+                lappend out "$dir [lindex {first last} [expr {[lindex $ends 0] / 4}]] [expr {$sign * $e}]: [refine_on $dir [list [lindex $ends 0] $d [lindex $ends 1] $d]]"
+            }
+        }
+    }
+    join $out \n
+} -result {rise first 0.000475: 0 2 4 6
+rise first 0.000525: 0 1 2 4 6
+rise last -0.000475: 0 2 4 6
+rise last -0.000525: 0 2 4 5 6
+fall first 0.000475: 0 2 4 6
+fall first 0.000525: 0 1 2 4 6
+fall last -0.000475: 0 2 4 6
+fall last -0.000525: 0 2 4 5 6}
+
+test ccs-3.7 {a waveform file that is missing, empty, a header alone, a short row, a word or NaN is an error naming the file and line} -body {
+    set d [file join $::tmp wave]
+    file mkdir $d
+    set out {}
+    foreach {name text} {
+        empty ""
+        header "time v(f1_Z)\n"
+        short "time v(f1_Z)\n0 0\n1e-12\n"
+        word "time v(f1_Z)\n0 0\n1e-12 x\n"
+        nan "time v(f1_Z)\n0 0\n1e-12 0.1\n2e-12 nan\n"
+    } {
+        set f [file join $d $name.txt]
+        ircap::write_atomic $f $text
+        lappend out [catch {ircap::ccs::read_wave $f} msg] [string map [list $d/ ""] $msg]
+    }
+    lappend out [catch {ircap::ccs::read_wave [file join $d none.txt]} msg] [string map [list $d/ ""] $msg]
+    join $out \n
+} -result {1
+ccs: empty.txt: no waveform (0 line(s), 0 column name(s))
+1
+ccs: header.txt: no waveform (1 line(s), 2 column name(s))
+1
+ccs: short.txt line 3: a row of 1 columns, not 2
+1
+ccs: word.txt line 3: 'x' is not a finite number
+1
+ccs: nan.txt line 4: 'nan' is not a finite number
+1
+ccs: no waveform file 'none.txt' (the run did not reach this point)}
+
+# A grid job of one combinational fixture at three points, its waveforms
+# written here: the output rises after t1 and falls after t3 (time
+# constant 0.4 ns, 5 ps steps); planted {name text} replaces a point's file.
+proc wave_job {dir planted} {
+    file mkdir $dir
+    set pts {}
+    foreach tag {{0 0} {0 1} {1 0}} name {p0 p1 p2} load {1e-12 2e-12 1e-12} {
+        set pt [dict create name $name tag $tag slew 100e-12 load $load tr 100e-12 tf 100e-12 t1 0.1e-9 t3 5e-9 tstop 10e-9]
+        lappend pts $pt
+        set text "time v(f1_Z)\n"
+        set v3 [expr {1.8 * (1 - exp(-(5e-9 - 0.15e-9) / 0.4e-9))}]
+        for {set k 0} {$k <= 2000} {incr k} {
+            set x [expr {$k * 5e-12}]
+            if {$x <= 0.15e-9} {set y 0.0} elseif {$x <= 5.05e-9} {set y [expr {1.8 * (1 - exp(-($x - 0.15e-9) / 0.4e-9))}]} \
+                else {set y [expr {$v3 * exp(-($x - 5.05e-9) / 0.4e-9)}]}
+            append text [format "%.6e %.9e\n" $x $y]
+        }
+        if {[dict exists $planted $name]} {set text [dict get $planted $name]}
+        ircap::write_atomic [file join $dir [ircap::ccs::wave_file $name]] $text
+    }
+    dict create dir $dir vdd 1.8 th {in_rise 0.5 in_fall 0.5} points $pts \
+        fixtures {{id f1 out Z pin A kind comb v_start 0}}
+}
+
+test ccs-3.8 {collect: a point whose waveform is garbled or empty is that point's error, the others give their vectors (charges within 1 %)} -body {
+    set out {}
+    foreach planted [list {} [dict create p1 "time v(f1_Z)\n0 0\n5e-12 word\n"] [dict create p2 ""]] {
+        lassign [ircap::ccs::collect [wave_job [file join $::tmp collect] $planted]] vecs errors
+        set got {}
+        set worst 0.0
+        dict for {k byt} $vecs {
+            lappend got [lindex $k end] [dict keys $byt]
+            dict for {tag v} $byt {set worst [expr {max($worst, abs([dict get $v charge_error]))}]}
+        }
+        lappend out $got [lmap e $errors {dict get $e tag}] [expr {$worst <= $ircap::ccs::charge_bound}]
+    }
+    set out
+} -result {{rise {{0 0} {0 1} {1 0}} fall {{0 0} {0 1} {1 0}}} {} 1 {rise {{0 0} {1 0}} fall {{0 0} {1 0}}} {{0 1}} 1 {rise {{0 0} {0 1}} fall {{0 0} {0 1}}} {{1 0}} 1}
 
 # --- characterisation
 test ccs-2.1 {every driven arc has a vector at every grid point, each edge; the disable arcs none} -constraints {pdk ngspice} -body {

@@ -8,6 +8,8 @@
 # (from a study library: the libraries written leave them out while
 # lib/ircap/claims.tcl does) under ccs_ceff: what OpenSTA 3.1 takes of a
 # receiver library (its capacitance range, no receiver table).
+# The judges (the off-grid bound, the arc-form choice) also on numbers
+# alone, at each limit and with one planted item (receiver-5.x, 6.x).
 # 2 x 2 grids and 2 x 2 NLDM tables keep it short; the cells' own 7 x 7
 # grids and the path against ngspice are in scripts/report_receiver.tcl.
 source [file join [file dirname [info script]] common.tcl]
@@ -55,6 +57,337 @@ test receiver-1.2 {-grid is a transient with the outputs loaded} -body {
 test receiver-1.3 {a grid value that is not a quantity names it} -body {
     char_pincap -cells sky130_fd_sc_hd__mux2i_1 -grid {{10p x} {1f 2f}} -csv [file join $::tmp bad.csv]
 } -returnCodes error -result {char_pincap: -grid -slews 'x' is not a positive number}
+
+# --- the off-grid bound (5 %) and the arc-form choice (2 %) on numbers, no
+# tools: receiver::offgrid_error and point_rows (offgrid's rows),
+# form_checks, beyond (refine's transitions to refine), choose (add_models'
+# forms), left_out_pins and arc_difference_at; every expected number is
+# computed here by formula.  "Just inside" and "just past" are 5 % of the
+# bound's own size: 4.75 % and 5.25 %, 1.9 % and 2.1 %.
+
+# A pin's tables, 3 transitions x 3 loads: each row of C1 and C2 has the
+# mean P (by edge, quantity and transition) and its loads at P (1 + d)
+# (the load index i mod 3) and P (1 - d/2), so the arc-based values stand
+# d and d/2 from the pin-based one (the row mean); plant {edge q i j d2}
+# puts row i's P (1 + d2) at load j instead.
+set ::psl {100e-12 200e-12 400e-12}
+set ::pld {1e-15 4e-15 16e-15}
+proc ptab {d {plant {}}} {
+    set t [dict create slews $::psl loads $::pld states s0]
+    foreach edge {rise fall} p0 {1.0e-15 0.9e-15} {
+        foreach q {c1 c2} k {1.0 1.2} {
+            set rows {}
+            for {set i 0} {$i < 3} {incr i} {
+                set p [expr {$p0 * $k * (1 + 0.2 * $i)}]
+                set at [expr {$i % 3}]; set dd $d
+                if {[lrange $plant 0 2] eq [list $edge $q $i]} {lassign [lrange $plant 3 4] at dd}
+                set row {}
+                for {set j 0} {$j < 3} {incr j} {lappend row [expr {$j == $at ? $p * (1 + $dd) : $p * (1 - $dd / 2)}]}
+                lappend rows $row
+            }
+            dict set t $edge $q $rows
+        }
+        dict set t $edge c [lmap r1 [dict get $t $edge c1] r2 [dict get $t $edge c2] {lmap a $r1 b $r2 {expr {($a + $b) / 2}}}]
+    }
+    return $t
+}
+
+# The off-grid rows of pin X/pin at two transitions (each edge, C, C1, C2
+# and form: 24 rows), every error e0 but the planted ones ({form edge q
+# slew e} each): the model made from the direct value by formula so that
+# (model - direct) / base is the error wanted, base direct for C and the
+# larger of |direct| and C for C1 and C2 (C1 above C: its own base; C2
+# near zero: C's).
+set ::omid {150e-12 300e-12}
+proc orows {pin e0 plants} {
+    set out {}
+    set c 2e-15
+    foreach s $::omid {
+        foreach edge {rise fall} {
+            foreach q {c c1 c2} x [list $c 2.4e-15 0.1e-15] base [list $c 2.4e-15 $c] {
+                foreach form {arc pin} {
+                    set e $e0
+                    foreach p $plants {if {[lrange $p 0 3] eq [list $form $edge $q $s]} {set e [lindex $p 4]}}
+                    set m [expr {$x + $e * $base}]
+                    lappend out [dict merge [dict create cell X pin $pin edge $edge q $q form $form slew $s load 2e-15 \
+                        model $m direct $x] [ircap::receiver::offgrid_error $q $m $x $c]]
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# The verdict over pins A, B and S, the rest at 1 %, pin `where` with the
+# planted rows, every pin's tables differing by 3 % (so its arc-based form
+# is written where it meets): {pin-based left out} {both left out}
+# {arc-based not written} {transitions refine makes grid points} {rows judged}.
+proc rverdict {where plants} {
+    set off {}
+    foreach pn {A B S} {lappend off {*}[orows $pn 0.01 [expr {$pn eq $where ? $plants : {}}]]}
+    set checks [ircap::receiver::form_checks $off]
+    set what {}
+    foreach pn {A B S} {dict set what X $pn [ircap::receiver::choose [ptab 0.03] [dict get $checks X $pn]]}
+    set left [ircap::receiver::left_out_pins $what]
+    set noarc [lmap pn {A B S} {expr {[dict get $what X $pn arc] ? [continue] : "X/$pn"}}]
+    list [dict keys [dict get $left pin]] [dict keys [dict get $left both]] $noarc [ircap::receiver::beyond $off] [llength $off]
+}
+
+# Every kind (form, edge, C/C1/C2, side) planted in turn, at a pin and a
+# transition that move from case to case: the cases whose verdict is not
+# what `want` (a script of form, pin, slew) says, and the count of cases.
+proc rcases {size want} {
+    set bad {}
+    set n 0
+    foreach form {pin arc} {
+        foreach edge {rise fall} {
+            foreach q {c c1 c2} {
+                foreach side {1 -1} {
+                    set pn [lindex {A B S} [expr {$n % 3}]]
+                    set s [lindex $::omid [expr {$n % 2}]]
+                    set got [rverdict $pn [list [list $form $edge $q $s [expr {$side * $size}]]]]
+                    set exp [apply [list {form pn s} $want] $form $pn $s]
+                    if {$got ne $exp} {lappend bad [list $form $edge $q $side $got]}
+                    incr n
+                }
+            }
+        }
+    }
+    list $n $bad
+}
+
+test receiver-5.1 {off-grid error: C against the direct value, C1 and C2 against the larger of |direct| and C} -body {
+    set out {}
+    # C 4.75 % above; C2 near zero, 5.25 % of C below; C1 of -3 fF (|C1| > C) 4.75 % of |C1| below
+    foreach q {c c2 c1} m [list 1.0475e-15 [expr {0.1e-15 - 0.0525 * 2e-15}] [expr {-3e-15 - 0.0475 * 3e-15}]] \
+        x {1e-15 0.1e-15 -3e-15} c {1e-15 2e-15 2e-15} {
+        set r [ircap::receiver::offgrid_error $q $m $x $c]
+        lappend out $q [format %.6g [dict get $r base]] [format %.6f [dict get $r error]] [format %.4f [dict get $r rel]]
+    }
+    set out
+} -result {c 1e-15 0.047500 0.0475 c2 2e-15 -0.052500 -1.0500 c1 3e-15 -0.047500 0.0475}
+
+test receiver-5.2 {off-grid bound: a row of any kind 4.75 % off (above or below, C, C1, C2, rise, fall, either form) among rows at 1 %: every form written, no transition refined} -body {
+    rcases 0.0475 {list {} {} {} {} 72}
+} -result {24 {}}
+
+test receiver-5.3 {off-grid bound: one pin-based row of any kind 5.25 % off: that pin alone loses its pin-based form (the arc-based one stands in); nothing refined} -body {
+    rcases 0.0525 {expr {$form eq "pin" ? [list X/$pn {} {} {} 72] : [list {} {} X/$pn $s 72]}}
+} -result {24 {}}
+
+test receiver-5.4 {off-grid bound: both forms of one pin 5.25 % off (above, below): that pin alone has neither form, its transition alone refined} -body {
+    set out {}
+    foreach side {1 -1} pn {B S} s $::omid edge {rise fall} q {c1 c2} {
+        lappend out [rverdict $pn [list [list pin $edge c $s [expr {$side * 0.0525}]] [list arc $edge $q $s [expr {$side * 0.0525}]]]]
+    }
+    set out
+} -result {{{} X/B X/B 150e-12 72} {{} X/S X/S 300e-12 72}}
+
+test receiver-5.5 {form_checks: the worst |error| of each form over a pin's rows, in either order} -body {
+    set out {}
+    foreach order {{0.01 -0.03} {-0.03 0.01}} {
+        set rows {}
+        foreach e $order {
+            lappend rows [dict create cell X pin A form pin error $e] [dict create cell X pin A form arc error [expr {-$e / 3}]]
+        }
+        lappend out [ircap::receiver::form_checks $rows]
+    }
+    set out
+} -result {{X {A {pin 0.03 arc 0.01}}} {X {A {pin 0.03 arc 0.01}}}}
+
+test receiver-5.6 {offgrid's rows at a point: the state mean of each edge's C, C1, C2 against both forms' model (a bilinear table: exact in both), 12 rows} -body {
+    # C(s, l) = a + b s + g l + h s l, C1 = 0.4 C, C2 = 0.6 C; rise, fall 10 % lower
+    set sl {100e-12 300e-12}; set ld {1e-15 5e-15}
+    set f {apply {{s l k} {expr {$k * (2e-15 + 1e-6 * $s + 0.1 * $l + 2e3 * $s * $l)}}}}
+    set t [dict create slews $sl loads $ld states {s0 s1}]
+    foreach edge {rise fall} k {1.0 0.9} {
+        foreach q {c c1 c2} w {1.0 0.4 0.6} {
+            dict set t $edge $q [lmap s $sl {lmap l $ld {{*}$f $s $l [expr {$k * $w}]}}]
+        }
+    }
+    # the direct runs: two states 2 % apart about 1.03 x the model
+    set s 200e-12; set l 3e-15
+    set rs {}
+    foreach d {-0.01 0.01} {
+        set r {}
+        foreach edge {rise fall} k {1.0 0.9} {
+            foreach q {c c1 c2} w {1.0 0.4 0.6} {
+                dict set r [ircap::receiver::column $edge $q] [expr {1.03 * (1 + $d) * [{*}$f $s $l [expr {$k * $w}]]}]
+            }
+        }
+        lappend rs $r
+    }
+    set rows [ircap::receiver::point_rows $t tt X A $s $l $rs]
+    set worst 0.0
+    set keys {}
+    foreach o $rows {
+        lassign [list [dict get $o edge] [dict get $o q] [dict get $o form]] edge q form
+        set k [expr {$edge eq "rise" ? 1.0 : 0.9}]
+        set w [dict get {c 1.0 c1 0.4 c2 0.6} $q]
+        set x [expr {1.03 * [{*}$f $s $l [expr {$k * $w}]]}]
+        # pin-based: the mean over the loads, linear in the transition
+        set lm [expr {$form eq "arc" ? $l : ([lindex $ld 0] + [lindex $ld 1]) / 2.0}]
+        set m [{*}$f $s $lm [expr {$k * $w}]]
+        set base [expr {$q eq "c" ? $x : max(abs($x), 1.03 * [{*}$f $s $l $k])}]
+        set worst [expr {max($worst, abs([dict get $o error] - ($m - $x) / $base))}]
+        lappend keys "$edge $q $form"
+    }
+    list [llength $rows] [llength [lsort -unique $keys]] [expr {$worst < 1e-12}]
+} -result {12 12 1}
+
+test receiver-5.7 {garbled or missing input to the off-grid judges is an error, never a pass or a zero} -body {
+    set row [dict create cell X pin A form arc slew 1e-10 error NaN]
+    set out {}
+    foreach cmd [list \
+        {ircap::receiver::offgrid_error c abc 1e-15 1e-15} \
+        {ircap::receiver::offgrid_error c2 1e-15 NaN 1e-15} \
+        {ircap::receiver::offgrid_error c1 1e-15 {} 1e-15} \
+        {ircap::receiver::offgrid_error c 1e-15 0 1e-15} \
+        {ircap::receiver::offgrid_error c2 1e-15 0 0} \
+        {ircap::receiver::offgrid_error ramp 1e-15 1e-15 1e-15} \
+        [list ircap::receiver::form_checks [list $row]] \
+        [list ircap::receiver::beyond [list [dict set row error 0.0x]]] \
+        {ircap::receiver::point_rows {} tt X A 1e-10 1e-15 {}} \
+        [list ircap::receiver::choose [ptab 0.01] {pin +0.01x arc 0.01}] \
+        [list ircap::receiver::choose [ptab 0.01] {pin 0.01 arc NaN}]] {
+        lappend out [catch $cmd msg] $msg
+    }
+    # no check: neither form written, the errors empty (not 0)
+    set f [ircap::receiver::choose [ptab 0.01] {}]
+    lappend out [list [dict get $f pin] [dict get $f arc] [dict get $f pin_error] [dict get $f arc_error]]
+    join $out \n
+} -result {1
+receiver: off-grid c: model 'abc' is not a finite number
+1
+receiver: off-grid c2: direct 'NaN' is not a finite number
+1
+receiver: off-grid c1: direct '' is not a finite number
+1
+receiver: off-grid c: the base is 0 (direct 0, C 1e-15)
+1
+receiver: off-grid c2: the base is 0 (direct 0, C 0)
+1
+receiver: off-grid error: no quantity 'ramp' (c, c1, c2)
+1
+receiver: off-grid row of X/A (arc-based): error 'NaN' is not a finite number
+1
+receiver: off-grid row of X/A at 100ps: error '0.0x' is not a finite number
+1
+receiver: off-grid point of X/A: no direct run
+1
+receiver: the pin-based off-grid check '+0.01x' is not a finite number
+1
+receiver: the arc-based off-grid check 'NaN' is not a finite number
+0 0 {} {}}
+
+test receiver-6.1 {arc-form choice: one arc-based point 1.9 % from the pin-based leaves the arc-based form out, 2.1 % writes it; above and below, rise and fall, C1 and C2; the point named} -body {
+    set out {}
+    set n 0
+    foreach edge {rise fall} {
+        foreach q {c1 c2} {
+            foreach side {1 -1} name {above below} {
+                lappend out $edge/$q/$name
+                foreach d {0.019 0.021} {
+                    # the rest of the tables 1.5 % off: within the bound
+                    set t [ptab 0.015 [list $edge $q 1 2 [expr {$side * $d}]]]
+                    set f [ircap::receiver::choose $t {pin 0.01 arc 0.01}]
+                    set at [ircap::receiver::arc_difference_at $t]
+                    lappend out [dict get $f arc] [expr {[lrange $at 1 end] eq [list $edge $q 200e-12 16e-15]}]
+                    incr n
+                }
+            }
+        }
+    }
+    list $n $out
+} -result {16 {rise/c1/above 0 1 1 1 rise/c1/below 0 1 1 1 rise/c2/above 0 1 1 1 rise/c2/below 0 1 1 1 fall/c1/above 0 1 1 1 fall/c1/below 0 1 1 1 fall/c2/above 0 1 1 1 fall/c2/below 0 1 1 1}}
+
+test receiver-6.2 {arc-form choice: one pin of three with a point 2.1 % off (the others 1.5 %) gets the arc-based form alone, each edge, C1, C2 and side; at 1.9 % none} -body {
+    set out {}
+    set n 0
+    foreach edge {rise fall} {
+        foreach q {c1 c2} {
+            foreach side {1 -1} {
+                set pn [lindex {A B S} [expr {$n % 3}]]
+                foreach d {0.019 0.021} {
+                    set arcs {}
+                    foreach p {A B S} {
+                        set plant [expr {$p eq $pn ? [list $edge $q [expr {$n % 3}] [expr {($n + 1) % 3}] [expr {$side * $d}]] : {}}]
+                        if {[dict get [ircap::receiver::choose [ptab 0.015 $plant] {pin 0.01 arc 0.01}] arc]} {lappend arcs $p}
+                    }
+                    lappend out [expr {$arcs eq ($d > 0.02 ? $pn : "")}]
+                }
+                incr n
+            }
+        }
+    }
+    list $n [lsort -unique $out]
+} -result {8 1}
+
+test receiver-6.3 {arc-form choice: the arc-based form stands in where the pin-based one misses (5.25 %), not where it meets (4.75 %); neither where the arc-based misses} -body {
+    set out {}
+    foreach d {0.015 0.03} {
+        foreach c {{pin 0.0475 arc 0.01} {pin 0.0525 arc 0.01} {pin 0.01 arc 0.0475} {pin 0.01 arc 0.0525} {pin 0.0525 arc 0.0525}} {
+            set f [ircap::receiver::choose [ptab $d] $c]
+            lappend out [dict get $f pin][dict get $f arc]
+        }
+    }
+    set out
+} -result {10 01 10 10 00 11 01 11 10 00}
+
+test receiver-6.4 {arc difference: a point 2.1 % off at any transition and load, above or below, is the one named, its value by formula} -body {
+    set bad {}
+    set n 0
+    foreach edge {rise fall} {
+        foreach q {c1 c2} {
+            foreach side {1 -1} {
+                for {set i 0} {$i < 3} {incr i} {
+                    for {set j 0} {$j < 3} {incr j} {
+                        set at [ircap::receiver::arc_difference_at [ptab 0.015 [list $edge $q $i $j [expr {$side * 0.021}]]]]
+                        set want [list $edge $q [lindex $::psl $i] [lindex $::pld $j]]
+                        if {[lrange $at 1 end] ne $want || abs([lindex $at 0] - 0.021) > 1e-12} {lappend bad [list $want $at]}
+                        incr n
+                    }
+                }
+            }
+        }
+    }
+    list $n $bad
+} -result {72 {}}
+
+test receiver-6.5 {arc difference: an empty table, a word, NaN or a pin-based value of 0 is an error, never a difference of 0} -body {
+    set variants {}
+    foreach {edge q rows} {rise c1 {{} {} {}} rise c1 {} fall c2 word rise c2 {{0 0 0} {1e-15 1e-15 1e-15} {2e-15 2e-15 2e-15}} fall c1 nan} {
+        set t [ptab 0.01]
+        if {$rows eq "word" || $rows eq "nan"} {
+            set r [dict get $t $edge $q]
+            lset r 1 1 [dict get {word x nan NaN} $rows]
+            set rows $r
+        }
+        dict set t $edge $q $rows
+        lappend variants $t
+    }
+    # no transition at all
+    lappend variants [dict create slews {} loads $::pld rise {c {} c1 {} c2 {}} fall {c {} c1 {} c2 {}}]
+    set out {}
+    foreach t $variants {
+        lappend out [catch {ircap::receiver::arc_difference $t} msg] $msg
+    }
+    lappend out [catch {ircap::receiver::choose [lindex $variants end-1] {pin 0.01 arc 0.01}} msg] $msg
+    join $out \n
+} -result {1
+receiver: arc difference: rise c1 at 100ps: 0 value(s) for 3 loads
+1
+receiver: arc difference: rise c1 at 100ps: 0 value(s) for 3 loads
+1
+receiver: arc difference: fall c2 'x' at 200ps, 4fF is not a finite number
+1
+receiver: arc difference: the pin-based rise c2 at 100ps is 0
+1
+receiver: arc difference: fall c1 'NaN' at 200ps, 4fF is not a finite number
+1
+receiver: arc difference: no rise c1 value in the tables
+1
+receiver: arc difference: fall c1 'NaN' at 200ps, 4fF is not a finite number}
 
 test receiver-2.1 {grid rows: every pin, state, transition and load, with the conditions and C, C1, C2 of both edges} -constraints {pdk ngspice} -body {
     set out {}

@@ -70,15 +70,27 @@ proc ircap::ccs::point_lines {pn fixtures} {
 proc ircap::ccs::wave_file {pn} {return ccs_$pn.txt}
 
 # A wrdata file (wr_singlescale, wr_vecnames): {time {col ...}} as lists.
+# A file without a header of two columns or more and two rows, a row of
+# another length, or a value that is not a finite number is an error
+# (file and line): no vector is made of part of a waveform.
 proc ircap::ccs::read_wave {file} {
     if {![file exists $file]} {ircap::fail ccs "no waveform file '$file' (the run did not reach this point)"}
     set lines [split [string trim [ircap::read_file $file]] \n]
     set n [llength [lindex $lines 0]]
+    if {$n < 2 || [llength $lines] < 3} {
+        ircap::fail ccs "$file: no waveform ([llength $lines] line(s), [llength [lindex $lines 0]] column name(s))"
+    }
     set cols [lrepeat $n {}]
+    set ln 1
     foreach l [lrange $lines 1 end] {
-        if {[llength $l] != $n} {ircap::fail ccs "$file: a row of [llength $l] columns, not $n"}
+        incr ln
+        if {![string is list $l] || [llength $l] != $n} {ircap::fail ccs "$file line $ln: a row of [llength $l] columns, not $n"}
         set k 0
-        foreach x $l {lset cols $k end+1 $x; incr k}
+        foreach x $l {
+            if {![ircap::is_finite $x]} {ircap::fail ccs "$file line $ln: '$x' is not a finite number"}
+            lset cols $k end+1 $x
+            incr k
+        }
     }
     return $cols
 }
@@ -194,13 +206,13 @@ proc ircap::ccs::refine {t v i ks c} {
 
 # The vectors of a finished grid job:
 #   {{out pin type dir} {tag vector}} with vector {slew load ref times currents ...}
-# and the errors {tag fixture message}.
+# and the errors {tag fixture message} (the charge check's with dir).
 proc ircap::ccs::collect {job} {
-    variable charge_bound
     set vdd [dict get $job vdd]
     set th [dict get $job th]
     set out {}
     set errors {}
+    set got {}
     foreach pt [dict get $job points] {
         set file [file join [dict get $job dir] [wave_file [dict get $pt name]]]
         if {[catch {read_wave $file} cols]} {
@@ -220,26 +232,65 @@ proc ircap::ccs::collect {job} {
             set type [expr {[dict get $f kind] eq "comb" ? "combinational" : "three_state_enable"}]
             foreach w $wins {
                 lassign $w edge ta tb
-                if {[catch {
-                    set vec [edge_vector $t $v $i $ta $tb $ta [dict get $pt load] $vdd]
-                    set err [expr {[dict get $vec charge] / [dict get $vec q_load] - 1}]
-                    if {abs($err) > $charge_bound} {
-                        ircap::fail ccs "sampled charge [format %+.2f [expr {100 * $err}]] % from the load's"
-                    }
-                } msg]} {
-                    lappend errors [dict create tag [dict get $pt tag] fixture [dict get $f id] message "$msg ($file)"]
+                if {[catch {edge_vector $t $v $i $ta $tb $ta [dict get $pt load] $vdd} vec]} {
+                    lappend errors [dict create tag [dict get $pt tag] fixture [dict get $f id] message "$vec ($file)"]
                     continue
                 }
-                set dir [expr {[lindex [dict get $vec currents] 0] > 0 ? "rise" : "fall"}]
                 dict set vec slew [dict get $pt slew]
                 dict set vec load [dict get $pt load]
                 dict set vec ref [expr {[ircap::timing::t_in $edge $th] - $ta}]
-                dict set vec charge_error $err
-                dict set out [list [dict get $f out] [dict get $f pin] $type $dir] [dict get $pt tag] $vec
+                set dir [expr {[lindex [dict get $vec currents] 0] > 0 ? "rise" : "fall"}]
+                lappend got [dict create tag [dict get $pt tag] fixture [dict get $f id] dir $dir file $file \
+                    key [list [dict get $f out] [dict get $f pin] $type $dir] vec $vec]
             }
         }
     }
+    if {[llength $got]} {
+        lassign [charge_checks $got] passed missed
+        lappend errors {*}$missed
+        foreach g $passed {dict set out [dict get $g key] [dict get $g tag] [dict get $g vec]}
+    }
     return [list $out $errors]
+}
+
+# The charge check over vectors (items {tag T fixture F dir rise|fall file
+# P vec V ...}): {passed errors}, passed the items whose vector meets it
+# (charge_error set in vec), errors {tag fixture dir message} for each
+# that misses or cannot be judged, the message naming the output edge and
+# the file.  No item is an error: a check over nothing passes nothing.
+proc ircap::ccs::charge_checks {items} {
+    if {![llength $items]} {ircap::fail ccs "charge check: no vector to check"}
+    set passed {}
+    set errors {}
+    foreach g $items {
+        set vec [dict get $g vec]
+        if {[catch {charge_error [dict get $vec charge] [dict get $vec q_load]} err]} {
+            lappend errors [dict create tag [dict get $g tag] fixture [dict get $g fixture] dir [dict get $g dir] \
+                message "$err ([dict get $g dir] edge, [dict get $g file])"]
+            continue
+        }
+        dict set vec charge_error $err
+        dict set g vec $vec
+        lappend passed $g
+    }
+    return [list $passed $errors]
+}
+
+# The charge of one vector against the load's: (its trapezoid charge /
+# C x (v_end - v_start)) - 1, returned; beyond charge_bound either way it
+# is an error, and so is a charge that is not a finite number or a load's
+# charge of 0.
+proc ircap::ccs::charge_error {charge q_load} {
+    variable charge_bound
+    foreach {what x} [list "sampled charge" $charge "load's charge" $q_load] {
+        if {![ircap::is_finite $x]} {ircap::fail ccs "$what '$x' is not a finite number"}
+    }
+    if {$q_load == 0} {ircap::fail ccs "the load's charge is 0: no edge to match"}
+    set err [expr {double($charge) / $q_load - 1}]
+    if {abs($err) > $charge_bound} {
+        ircap::fail ccs "sampled charge [format %+.2f [expr {100 * $err}]] % from the load's"
+    }
+    return $err
 }
 
 # The arcs of char_timing with output_current {rise {vector ..} fall {..}}

@@ -110,17 +110,46 @@ proc ircap::receiver::pin_based {t edge q} {
 }
 
 # How far the arc-based tables stand from the pin-based ones: the worst
-# |arc - pin| / pin over edges, C1 and C2 and every grid point.
+# |arc - pin| / |pin| over edges, C1 and C2 and every grid point.
 proc ircap::receiver::arc_difference {t} {
-    set worst 0.0
+    return [lindex [arc_difference_at $t] 0]
+}
+
+# The same with where it is: {worst edge q slew load}.  A table with no
+# value, a row of another length than the loads, a value that is not a
+# finite number or a pin-based value of 0 is an error: a difference of 0
+# is a verdict (the arc-based form left out), never what a table that
+# cannot be judged reads as.
+proc ircap::receiver::arc_difference_at {t} {
+    set slews [dict get $t slews]
+    set loads [dict get $t loads]
+    set worst ""
+    set at {}
     foreach edge {rise fall} {
         foreach q {c1 c2} {
-            foreach row [dict get $t $edge $q] p [pin_based $t $edge $q] {
-                foreach x $row {set worst [expr {max($worst, abs($x - $p) / $p)}]}
+            set n 0
+            foreach row [dict get $t $edge $q] s $slews {
+                if {[llength $row] != [llength $loads]} {
+                    ircap::fail receiver "arc difference: $edge $q at [ircap::eng $s s]: [llength $row] value(s) for [llength $loads] loads"
+                }
+                foreach x $row l $loads {
+                    if {![ircap::is_finite $x]} {
+                        ircap::fail receiver "arc difference: $edge $q '$x' at [ircap::eng $s s], [ircap::eng $l F] is not a finite number"
+                    }
+                    incr n
+                }
+            }
+            if {!$n} {ircap::fail receiver "arc difference: no $edge $q value in the tables"}
+            foreach row [dict get $t $edge $q] p [pin_based $t $edge $q] s $slews {
+                if {$p == 0} {ircap::fail receiver "arc difference: the pin-based $edge $q at [ircap::eng $s s] is 0"}
+                foreach x $row l $loads {
+                    set d [expr {abs($x - $p) / abs($p)}]
+                    if {$worst eq "" || $d > $worst} {set worst $d; set at [list $edge $q $s $l]}
+                }
             }
         }
     }
-    return $worst
+    return [list $worst {*}$at]
 }
 
 # Linear interpolation in one axis as OpenSTA's Table1 (the interval found
@@ -224,23 +253,48 @@ proc ircap::receiver::offgrid {tables view jobs {only {}}} {
     set out {}
     dict for {k rs} $acc {
         lassign $k corner cell pin s l
-        set t [dict get $tables [list $corner $cell $pin]]
-        set mean [list apply {{rs col} {expr {[tcl::mathop::+ {*}[lmap r $rs {dict get $r $col}]] / double([llength $rs])}}} $rs]
-        foreach edge {rise fall} {
-            set c [{*}$mean [column $edge c]]
-            foreach q {c c1 c2} {
-                set x [{*}$mean [column $edge $q]]
-                set base [expr {$q eq "c" ? $x : max(abs($x), $c)}]
-                foreach form {arc pin} {
-                    set m [model_value $t $edge $q $form $s $l]
-                    lappend out [dict create corner $corner cell $cell pin $pin edge $edge q $q form $form \
-                        slew $s load $l model $m direct $x base $base error [expr {($m - $x) / $base}] \
-                        rel [expr {($m - $x) / $x}]]
-                }
+        lappend out {*}[point_rows [dict get $tables [list $corner $cell $pin]] $corner $cell $pin $s $l $rs]
+    }
+    return $out
+}
+
+# The rows of offgrid at one point (slew s, load l) of a pin with tables
+# t, from the direct runs rs there (grid rows, one a state): for each
+# edge, C, C1 and C2 and form (arc, pin), the model a reader takes and
+# the direct value, the mean over the states as the tables are; error
+# and rel as offgrid_error.  Twelve rows.
+proc ircap::receiver::point_rows {t corner cell pin s l rs} {
+    if {![llength $rs]} {ircap::fail receiver "off-grid point of $cell/$pin: no direct run"}
+    set mean [list apply {{rs col} {expr {[tcl::mathop::+ {*}[lmap r $rs {dict get $r $col}]] / double([llength $rs])}}} $rs]
+    set out {}
+    foreach edge {rise fall} {
+        set c [{*}$mean [column $edge c]]
+        foreach q {c c1 c2} {
+            set x [{*}$mean [column $edge $q]]
+            foreach form {arc pin} {
+                set m [model_value $t $edge $q $form $s $l]
+                lappend out [dict merge [dict create corner $corner cell $cell pin $pin edge $edge q $q form $form \
+                    slew $s load $l model $m direct $x] [offgrid_error $q $m $x $c]]
             }
         }
     }
     return $out
+}
+
+# The off-grid error of a model value m against the direct run's x
+# (offgrid): {base b error e rel r}, error = (m - x) / base, base x for C
+# and for C1 and C2 the larger of |x| and the pin's C over the whole ramp
+# there (c); rel = (m - x) / x.  A value that is not a finite number or a
+# base of 0 is an error: no point is judged on it.
+proc ircap::receiver::offgrid_error {q m x c} {
+    if {$q ni {c c1 c2}} {ircap::fail receiver "off-grid error: no quantity '$q' (c, c1, c2)"}
+    foreach {what v} [list model $m direct $x C $c] {
+        if {![ircap::is_finite $v]} {ircap::fail receiver "off-grid $q: $what '$v' is not a finite number"}
+    }
+    set base [expr {$q eq "c" ? double($x) : max(abs($x), double($c))}]
+    if {$base == 0} {ircap::fail receiver "off-grid $q: the base is 0 (direct $x, C $c)"}
+    set rel [expr {$x != 0 ? ($m - $x) / double($x) : ($m == $x ? 0.0 : Inf)}]
+    return [dict create base $base error [expr {($m - $x) / $base}] rel $rel]
 }
 
 # Refine a cell's grid where the tables miss the off-grid bound: the
@@ -253,17 +307,12 @@ proc ircap::receiver::offgrid {tables view jobs {only {}}} {
 # delay's does not.  Returns {rows tables offgrid}: every grid row, the
 # tables, and the off-grid rows of the final grid's intervals.
 proc ircap::receiver::refine {cell corner view rows loads jobs csv rounds} {
-    variable offgrid_bound
     set tables [cell_tables $rows $corner $cell]
     set checked {}
     set only {}
     for {set round 0} {1} {incr round} {
         set off [offgrid $tables $view $jobs $only]
-        set bad {}
-        foreach o $off {
-            if {[dict get $o form] eq "arc" && abs([dict get $o error]) > $offgrid_bound} {lappend bad [dict get $o slew]}
-        }
-        set bad [lsort -real -unique $bad]
+        set bad [beyond $off]
         if {![llength $bad] || $round >= $rounds} {
             lappend checked {*}$off
             break
@@ -283,6 +332,23 @@ proc ircap::receiver::refine {cell corner view rows loads jobs csv rounds} {
         set only [dict create [list $corner $cell] $mids]
     }
     return [list $rows $tables $checked]
+}
+
+# The transitions of the off-grid rows whose arc-based error is beyond the
+# bound (refine makes them grid points), sorted; an error that is not a
+# finite number is an error.
+proc ircap::receiver::beyond {off} {
+    variable offgrid_bound
+    set bad {}
+    foreach o $off {
+        if {[dict get $o form] ne "arc"} continue
+        set e [dict get $o error]
+        if {![ircap::is_finite $e]} {
+            ircap::fail receiver "off-grid row of [dict get $o cell]/[dict get $o pin] at [ircap::eng [dict get $o slew] s]: error '$e' is not a finite number"
+        }
+        if {abs($e) > $offgrid_bound} {lappend bad [dict get $o slew]}
+    }
+    return [lsort -real -unique $bad]
 }
 
 proc ircap::receiver::cell_tables {rows corner cell} {
@@ -305,8 +371,6 @@ proc ircap::receiver::cell_tables {rows corner cell} {
 # out of h if an earlier call put it there.
 # Returns {cell {pin {pin 0|1 arc 0|1 difference x pin_error e arc_error e}}}.
 proc ircap::receiver::add_models {h tables corner checks} {
-    variable arc_tol
-    variable offgrid_bound
     set u [ircap::liberty::units $h]
     set what {}
     foreach cell [ircap::liberty::cells $h] {
@@ -318,20 +382,13 @@ proc ircap::receiver::add_models {h tables corner checks} {
             if {![dict exists $tables $k]} continue
             set t [dict get $tables $k]
             foreach edge {rise fall} {dict set p ${edge}_capacitance_range [dict get $t range $edge]}
-            set ok {}
-            foreach form {pin arc} {
-                set e [expr {[dict exists $checks $cell $pn $form] ? [dict get $checks $cell $pn $form] : ""}]
-                dict set ok $form [expr {$e ne "" && $e <= $offgrid_bound}]
-                dict set ok ${form}_error $e
-            }
-            set diff [arc_difference $t]
-            set pin [dict get $ok pin]
-            set arc [expr {[dict get $ok arc] && ($diff > $arc_tol || !$pin)}]
+            set f [choose $t [expr {[dict exists $checks $cell $pn] ? [dict get $checks $cell $pn] : {}}]]
+            set pin [dict get $f pin]
+            set arc [dict get $f arc]
             set p [dict remove $p receiver]
             if {$pin} {dict set p receiver [pin_groups $h $t $u]}
             dict set pins $pn $p
-            dict set what $cell $pn [dict create pin $pin arc $arc difference $diff \
-                pin_error [dict get $ok pin_error] arc_error [dict get $ok arc_error]]
+            dict set what $cell $pn $f
             # "": the pin's arc-based tables taken out of its timing groups
             if {$arc} {dict set arcs $pn $t} else {dict set arcs $pn ""}
         }
@@ -356,6 +413,33 @@ proc ircap::receiver::add_models {h tables corner checks} {
     return $what
 }
 
+# The forms of a pin's receiver model that add_models writes, from its
+# tables t and its checks ({pin e arc e}, form_checks'; a form missing is
+# not checked): {pin 0|1 arc 0|1 difference x pin_error e arc_error e},
+# pin where the pin-based check meets the off-grid bound, arc where the
+# arc-based one meets it and either the arc-based tables differ from the
+# pin-based ones by more than arc_tol or the pin-based form misses; e ""
+# where not checked.  A check that is not a finite number is an error.
+proc ircap::receiver::choose {t checks} {
+    variable arc_tol
+    variable offgrid_bound
+    set out {}
+    foreach form {pin arc} {
+        set e ""
+        if {[dict exists $checks $form]} {set e [dict get $checks $form]}
+        set have [expr {![string equal $e ""]}]
+        if {$have && ![ircap::is_finite $e]} {
+            ircap::fail receiver "the $form-based off-grid check '$e' is not a finite number"
+        }
+        dict set ok $form [expr {$have && abs($e) <= $offgrid_bound}]
+        dict set ok ${form}_error $e
+    }
+    set diff [arc_difference $t]
+    set pin [dict get $ok pin]
+    set arc [expr {[dict get $ok arc] && ($diff > $arc_tol || !$pin)}]
+    return [dict create pin $pin arc $arc difference $diff pin_error [dict get $ok pin_error] arc_error [dict get $ok arc_error]]
+}
+
 # The pin-based receiver_capacitance group of a pin's tables.
 proc ircap::receiver::pin_groups {h t u} {
     set n [llength [dict get $t slews]]
@@ -371,12 +455,17 @@ proc ircap::receiver::pin_groups {h t u} {
 }
 
 # The worst |error| of each form of every pin's model over the off-grid
-# rows: {cell {pin {pin e arc e}}}.
+# rows: {cell {pin {pin e arc e}}}; a pin or form with no row has no entry
+# (choose: not checked, not written).
 proc ircap::receiver::form_checks {offgrid} {
     set out {}
     foreach o $offgrid {
         set k [list [dict get $o cell] [dict get $o pin] [dict get $o form]]
-        set e [expr {abs([dict get $o error])}]
+        set e [dict get $o error]
+        if {![ircap::is_finite $e]} {
+            ircap::fail receiver "off-grid row of [join [lrange $k 0 1] /] ([lindex $k 2]-based): error '$e' is not a finite number"
+        }
+        set e [expr {abs($e)}]
         if {![dict exists $out {*}$k] || $e > [dict get $out {*}$k]} {dict set out {*}$k $e}
     }
     return $out
