@@ -354,6 +354,19 @@ test receiver-6.4 {arc difference: a point 2.1 % off at any transition and load,
     list $n $bad
 } -result {72 {}}
 
+test receiver-6.6 {arc difference: a row whose pin-based value is negative (C2 through zero) is judged on |pin-based|: 1.9 % leaves the arc-based form out, 2.1 % writes it} -body {
+    set out {}
+    foreach d {0.019 0.021} {
+        set t [ptab 0.015]
+        # rise C2's middle row at P = -0.5 fF: (1 + d) P at the last load, (1 - d/2) P at the others
+        set p -0.5e-15
+        dict set t rise c2 [lreplace [dict get $t rise c2] 1 1 [list [expr {$p * (1 - $d / 2)}] [expr {$p * (1 - $d / 2)}] [expr {$p * (1 + $d)}]]]
+        set at [ircap::receiver::arc_difference_at $t]
+        lappend out [format %.4f [lindex $at 0]] [lrange $at 1 end] [dict get [ircap::receiver::choose $t {pin 0.01 arc 0.01}] arc]
+    }
+    set out
+} -result {0.0190 {rise c2 200e-12 16e-15} 0 0.0210 {rise c2 200e-12 16e-15} 1}
+
 test receiver-6.5 {arc difference: an empty table, a word, NaN or a pin-based value of 0 is an error, never a difference of 0} -body {
     set variants {}
     foreach {edge q rows} {rise c1 {{} {} {}} rise c1 {} fall c2 word rise c2 {{0 0 0} {1e-15 1e-15 1e-15} {2e-15 2e-15 2e-15}} fall c1 nan} {
