@@ -549,24 +549,36 @@ test receiver-2.4 {OpenSTA reads the arc-based receiver groups: one of the wrong
     list [llength $bad] [string match "*unsupported model axis*" $bad]
 } -result {1 1}
 
-test receiver-2.5 {off the grid: the forms written within 5 % of direct transistor-level runs (issue 16)} -constraints {pdk ngspice} -body {
+test receiver-2.5 {off the grid: the forms written within 5 % of direct transistor-level runs (issue 16); every pin judged, 12 rows a point} -constraints {pdk ngspice} -body {
     set out {}
     foreach which {hd io} {
         set r [build $which]
         set worst 0.0
         set n 0
+        set per {}
         foreach o [dict get $r offgrid] {
+            dict incr per [dict get $o cell]/[dict get $o pin]
             if {![dict get $r forms [dict get $o cell] [dict get $o pin] [dict get $o form]]} continue
             set worst [expr {max($worst, abs([dict get $o error]))}]
             incr n
         }
+        # each pin of the tables has whole points (each edge, C, C1, C2, both
+        # forms); the values judged are the written forms' half of each
+        set pins [lsort [lmap k [dict keys [dict get $r tables]] {string cat [lindex $k 1] / [lindex $k 2]}]]
+        set whole [expr {$pins eq [lsort [dict keys $per]]}]
+        set want 0
+        dict for {p c} $per {
+            if {$c == 0 || $c % 12} {set whole 0}
+            lassign [split $p /] cell pin
+            incr want [expr {$c / 2 * ([dict get $r forms $cell $pin pin] + [dict get $r forms $cell $pin arc])}]
+        }
         set left [ircap::receiver::left_out_pins [dict get $r forms]]
-        puts [format "receiver: %s off-grid worst %.2f %% over %d values written; pin-based left out: %s; both: %s" $which \
-            [expr {100 * $worst}] $n [dict get $left pin] [dict keys [dict get $left both]]]
-        lappend out $which [expr {$worst <= $ircap::receiver::offgrid_bound}] [expr {$n > 0}]
+        puts [format "receiver: %s off-grid worst %.2f %% over %d values written (%s); pin-based left out: %s; both: %s" $which \
+            [expr {100 * $worst}] $n $per [dict get $left pin] [dict keys [dict get $left both]]]
+        lappend out $which [expr {$worst <= $ircap::receiver::offgrid_bound}] [expr {$n > 0 && $n == $want}] $whole
     }
     set out
-} -result {hd 1 1 io 1 1}
+} -result {hd 1 1 1 io 1 1 1}
 
 # --- the path (issue 16's figure; reports/receiver_models.txt): the
 # receiver rxhys_1 with its CCS driver vectors (char_timing -ccs, 2 x 2
