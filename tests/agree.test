@@ -16,6 +16,136 @@ proc rel {a b} {expr {$a / $b - 1}}
 proc show {what a b} {puts [format "%s: %s against %s (%+.2f %%)" $what [ircap::eng $a F] [ircap::eng $b F] [expr {100 * [rel $a $b]}]]}
 proc row {rows {state -}} {lindex [lmap r $rows {expr {[dict get $r state] eq $state ? $r : [continue]}}] 0}
 
+# --- the agreement bound at its limit (5 %), on numbers.  Methods agree
+# when max / min - 1 of their values is within the bound; a value s above
+# the reference is ref (1 + s), s below it ref / (1 + s), s the bound moved
+# by e = 5 % either way (4.75 % and 5.25 %), computed in the test.
+set ::ref 10e-15
+proc off {s side {ref ""}} {
+    if {$ref eq ""} {set ref $::ref}
+    expr {$side eq "above" ? $ref * (1 + $s) : $ref / (1 + $s)}
+}
+# the verdict's tail after the values: "all agree within ...", or which
+# agree and which differs; its percentages as N% (4.75 % prints as 4.7 or
+# 4.8 by the last bit: the values are asserted where they are returned)
+proc verdict {line} {
+    set v [regsub {^methods \(output held\): (?:[^:,]+ [0-9.]+(?: \([-+][0-9.]+%\))?(?:, )?)+: } $line {}]
+    regsub -all {[0-9]+\.[0-9]%} $v N%
+}
+# (method that differs, the two that agree) from a verdict naming one
+proc odd {line} {
+    set v [verdict $line]
+    if {[regexp {^AC and quasi-static agree within N%, the transient differs} $v]} {
+        return [list "transient settle" "AC along the branches + jump" "quasi-static"]
+    }
+    if {[regexp {^(.+) and (.+) agree within N%, (.+) differs \(no cause measured\)$} $v -> x y z]} {
+        return [list $z $x $y]
+    }
+    return [list none $v]
+}
+
+foreach {id side} {1 above 2 below} {
+    test agree-0.$id "agreement of two methods: AC 4.75 % $side the transient agrees, 5.25 % does not" -body {
+        lmap s {0.0475 0.0525} {verdict [ircap::agree::line $::ref [off $s $side] "" ""]}
+    } -result [list "all agree within N%" "the methods differ by up to N%, [expr {$side eq "above" ? "transient settle lowest, AC along the branches + jump highest" : "AC along the branches + jump lowest, transient settle highest"}] (no cause measured)"]
+}
+
+# One method planted 4.75 % or 5.25 % above or below the other two (which
+# agree exactly): all agree, or the verdict names the planted method as
+# the one that differs and the other two as agreeing.
+set n 2
+foreach planted {t a q} name {"transient settle" "AC along the branches + jump" "quasi-static"} {
+    foreach side {above below} {
+        incr n
+        test agree-0.$n "agreement of three methods: $name 4.75 % $side the others agrees, 5.25 % is the one named as differing" -body {
+            set out {}
+            foreach s {0.0475 0.0525} {
+                set v [dict create t $::ref a $::ref q $::ref]
+                dict set v $planted [off $s $side]
+                set l [ircap::agree::line [dict get $v t] [dict get $v a] [dict get $v q] ""]
+                lappend out [expr {[verdict $l] eq "all agree within N%" ? "agree" : [odd $l]}]
+            }
+            set out
+        } -result [list agree [concat [list $name] [lmap x {"transient settle" "AC along the branches + jump" "quasi-static"} {expr {$x eq $name ? [continue] : $x}}]]]
+    }
+}
+
+# Unequal methods, both orders: the spread is max / min - 1, and a verdict
+# of no single odd method names the lowest and the highest.  Values 1,
+# 1.02, 1 + s (times ref), the extremes put on different methods.
+test agree-0.9 {three unequal methods: a spread of 4.75 % agrees, 5.25 % differs naming the lowest and the highest (both orders)} -body {
+    set out {}
+    foreach {t a q} [list 1.0 1.02 X X 1.0 1.02 1.02 X 1.0] {
+        foreach s {0.0475 0.0525} {
+            set v [lmap x [list $t $a $q] {expr {($x eq "X" ? 1 + $s : $x) * $::ref}}]
+            lappend out [verdict [ircap::agree::line {*}$v ""]]
+        }
+    }
+    set out
+} -result [list "all agree within N%" "the methods differ by up to N%, transient settle lowest, quasi-static highest (no cause measured)" \
+    "all agree within N%" "the methods differ by up to N%, AC along the branches + jump lowest, transient settle highest (no cause measured)" \
+    "all agree within N%" "the methods differ by up to N%, quasi-static lowest, AC along the branches + jump highest (no cause measured)"]
+
+# The transient 40 % low (a keeper), AC and quasi-static 0.2 % apart: the
+# conduction is named as the cause when |cond| exceeds 5 % of the
+# quasi-static value, either sign; 4.75 % is no cause.
+test agree-0.10 {the keeper's conduction: 5.25 % of the quasi-static value, either sign, is the cause; 4.75 % is not} -body {
+    set q $::ref
+    lmap sign {1 -1} {
+        lmap s {0.0475 0.0525} {
+            set l [ircap::agree::line [expr {0.6 * $q}] [expr {1.002 * $q}] $q [expr {$sign * $s * $q}]]
+            regexp -inline {the transient differs: (no cause measured|the pin conducts)} $l
+        }
+    }
+} -result {{{{the transient differs: no cause measured} {no cause measured}} {{the transient differs: the pin conducts} {the pin conducts}}} {{{the transient differs: no cause measured} {no cause measured}} {{the transient differs: the pin conducts} {the pin conducts}}}}
+
+test agree-0.11 {agreement: a method at zero, negative, NaN or a word is an error naming it, never agreement; so is a conduction that is no number} -body {
+    set out {}
+    foreach bad {0 0.0 -1.0e-14 NaN abc} {
+        lappend out [catch {ircap::agree::line $::ref $bad $::ref ""} m] [string match "agree: method 'AC along the branches + jump': value '$bad' F is not a positive capacitance*" $m]
+    }
+    lappend out [catch {ircap::agree::line $::ref $::ref $::ref NaN} m] $m
+} -result {1 1 1 1 1 1 1 1 1 1 1 {agree: the quasi-static ramps' conduction 'NaN' F is not a number}}
+
+# --- items judged one by one (agree::against): four pin states, values
+# 1 %, 2 % and 3 % off their unequal references, one planted at 4.75 % or
+# 5.25 % above or below its reference, first or last: the verdict names it
+# as the worst, and past the bound only it.
+foreach {id side} {12 above 13 below} {
+    test agree-0.$id "pin states against a reference: one 5.25 % $side is the one past the bound, first or last; 4.75 % is the worst and passes" -body {
+        set out {}
+        foreach where {first last} {
+            foreach s {0.0475 0.0525} {
+                set pairs [list [list {B s=1} [off 0.01 above 8e-15] 8e-15] [list {C s=0} [off 0.02 below 9e-15] 9e-15] [list {D -} [off 0.03 above 11e-15] 11e-15]]
+                set p [list {A s=0} [off $s $side 12e-15] 12e-15]
+                set pairs [expr {$where eq "first" ? [linsert $pairs 0 $p] : [concat $pairs [list $p]]}]
+                set v [ircap::agree::against test $pairs]
+                lappend out [dict get $v n] [dict get $v item] [format %.4f [dict get $v worst]] [dict get $v past]
+            }
+        }
+        set out
+    } -result {4 {A s=0} 0.0475 {} 4 {A s=0} 0.0525 {{A s=0}} 4 {A s=0} 0.0475 {} 4 {A s=0} 0.0525 {{A s=0}}}
+}
+
+test agree-0.14 {pin states against a reference, unequal in both orders: the worst is the larger apart} -body {
+    lmap pairs {{{x 1.03e-15 1e-15} {y 1.04e-15 1e-15}} {{y 1.04e-15 1e-15} {x 1.03e-15 1e-15}}} {
+        set v [ircap::agree::against test $pairs]
+        list [dict get $v item] [format %.3f [dict get $v worst]] [dict get $v n]
+    }
+} -result {{y 0.040 2} {y 0.040 2}}
+
+test agree-0.15 {pin states against a reference: none, a zero, negative, NaN or word value or reference, or an item twice is an error naming it} -body {
+    set out [list [catch {ircap::agree::against "AC held" {}} m] $m]
+    foreach {v r} {0 1e-15 -1e-15 1e-15 NaN 1e-15 abc 1e-15 1e-15 0 1e-15 -1e-15 1e-15 NaN} {
+        lappend out [catch {ircap::agree::against "AC held" [list {ok 1e-15 1e-15} [list P $v $r]]} m] [regexp {^agree: AC held: item 'P': (value|reference) '[^']+' F is not a positive capacitance} $m]
+    }
+    lappend out [catch {ircap::agree::against "AC held" {{P 1e-15 1e-15} {P 1e-15 1e-15}}} m] $m
+} -result {1 {agree: AC held: no item to judge} 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 {agree: AC held: item 'P' is given twice}}
+
+test agree-0.16 {a pin's AC value from no AC row is an error} -body {
+    list [catch {ircap::agree::ac_value {}} m] $m
+} -result {1 {agree: no AC row: a pin's AC value needs at least one}}
+
 test agree-1.1 {rxhys_1: the AC along each branch plus its jump meets the held transient's settle window within 5 %} -constraints ngspice -body {
     set held [row [char_pincap -cells ircap_io__rxhys_1 -output held -csv $csv]]
     set out {}
@@ -45,23 +175,28 @@ test agree-1.3 {rxhys_1: the sweep solved from scratch reaches the unstable stat
     expr {[dict get $a min_cgg] < 0 && [dict get $a min_bias] > 0.63 && [dict get $a min_bias] < 1.113}
 } -result 1
 
-test agree-2.1 {tbuf_2: AC along the rising branch and the quasi-static ramps meet the held transient within 5 %, every pin and state} -constraints ngspice -body {
+# tbuf_2: A with TE_B=0, TE_B with A=0 and A=1 (reports/ac_miller.txt),
+# two methods each against the held transient: six items judged.
+test agree-2.1 {tbuf_2: AC along the rising branch and the quasi-static ramps meet the held transient within 5 %, every pin and state (6 items)} -constraints ngspice -body {
     set held [char_pincap -cells ircap_io__tbuf_2 -output held -csv $csv]
     set ac [char_pincap -cells ircap_io__tbuf_2 -method ac -bias sweep -branch up -csv $csv]
     set qs [char_pincap -cells ircap_io__tbuf_2 -method qs -csv $csv]
-    set out {}
+    set pairs {}
     foreach h $held {
         set k [list [dict get $h pin] [dict get $h state]]
         set st [expr {([dict get $h rise_settle] + [dict get $h fall_settle]) / 2}]
         foreach {what rows} [list AC $ac qs $qs] {
-            set r [lindex [lmap x $rows {expr {[list [dict get $x pin] [dict get $x state]] eq $k ? $x : [continue]}}] 0]
+            set r [lmap x $rows {expr {[list [dict get $x pin] [dict get $x state]] eq $k ? $x : [continue]}}]
+            if {[llength $r] != 1} {error "tbuf_2/$k: [llength $r] $what rows"}
+            set r [lindex $r 0]
             set v [expr {[dict get $r cgg] + ([dict exists $r jump] ? [dict get $r jump] : 0)}]
             show "tbuf_2/$k $what" $v $st
-            lappend out [expr {abs([rel $v $st]) <= 0.05}]
+            lappend pairs [list [concat $k $what] $v $st]
         }
     }
-    lsort -unique $out
-} -result 1
+    set v [ircap::agree::against "tbuf_2 against transient held" $pairs]
+    list [dict get $v n] [lsort [lmap p $pairs {lindex $p 0}]] [dict get $v past]
+} -result {6 {{A TE_B=0 AC} {A TE_B=0 qs} {TE_B A=0 AC} {TE_B A=0 qs} {TE_B A=1 AC} {TE_B A=1 qs}} {}}
 
 test agree-3.1 {lrbuf_1: the keeper's AC (parallel form) and the quasi-static ramps agree within 5 %; the charge grows with the ramp time} -constraints ngspice -body {
     set a [row [char_pincap -cells ircap_io__lrbuf_1 -method ac -bias sweep -csv $csv]]

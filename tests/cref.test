@@ -92,17 +92,24 @@ proc cref_err {id reading method} {
     return [ircap::cref::errors [dict get [cref_sims] $id] $reading $method]
 }
 
-test cref-a1 {(a) ideal lumped shunt-then-series fixture: open-short recovers C_Ref within 0.5 % at every frequency} -constraints ngspice -body {
-    set w 0.0
-    foreach r {sh ser} {set w [expr {max($w, [ircap::maxabs [cref_err lumped_ps $r os]])}]}
-    expr {$w < 0.005 ? "ok" : "max error $w"}
-} -result ok
+# The sweep {1e9 1e12 40}: 3 decades at 40 points a decade, both ends in.
+set ::cref_n [expr {round(40 * log10(1e12 / 1e9)) + 1}]
 
-test cref-a2 {(a) ideal lumped series-then-shunt fixture: deembed::open_short within 0.5 % at every frequency} -constraints ngspice -body {
-    set w 0.0
-    foreach r {sh ser} {set w [expr {max($w, [ircap::maxabs [cref_err lumped_sp $r so]])}]}
-    expr {$w < 0.005 ? "ok" : "max error $w"}
-} -result ok
+test cref-a1 {(a) ideal lumped shunt-then-series fixture: open-short recovers C_Ref within 0.5 % at every frequency (121 points, each reading)} -constraints ngspice -body {
+    set s [dict get [cref_sims] lumped_ps]
+    lmap r {sh ser} {
+        set v [ircap::cref::worst "lumped_ps $r os" [dict get $s freq] [cref_err lumped_ps $r os] 0.005]
+        list [expr {[dict get $v n] == $::cref_n}] [dict get $v past]
+    }
+} -result {{1 {}} {1 {}}}
+
+test cref-a2 {(a) ideal lumped series-then-shunt fixture: deembed::open_short within 0.5 % at every frequency (121 points, each reading)} -constraints ngspice -body {
+    set s [dict get [cref_sims] lumped_sp]
+    lmap r {sh ser} {
+        set v [ircap::cref::worst "lumped_sp $r so" [dict get $s freq] [cref_err lumped_sp $r so] 0.005]
+        list [expr {[dict get $v n] == $::cref_n}] [dict get $v past]
+    }
+} -result {{1 {}} {1 {}}}
 
 test cref-a3 {(a) the simulated Y of the dummies: open Y11 is the pad C at 1 GHz, short Y11 the series R-L} -constraints ngspice -body {
     set s [dict get [cref_sims] lumped_ps]
@@ -114,19 +121,14 @@ test cref-a3 {(a) the simulated Y of the dummies: open Y11 is the pad C at 1 GHz
     list [format %.4g [expr {$cop * 1e15}]] [format %.4g [ircap::cmath::re $zs]] [format %.4g [expr {[ircap::cmath::im $zs] / $w * 1e12}]]
 } -result {50 5 20}
 
-test cref-b1 {(b) line fixture: the open-short error grows with frequency (up to 200 GHz)} -constraints ngspice -body {
-    set bad {}
-    foreach id {pad20 pad50 pad80} {
-        set s [dict get [cref_sims] $id]
-        set prev -1
-        foreach f [dict get $s freq] e [cref_err $id sh os] {
-            if {$f > 200e9} break
-            if {abs($e) <= $prev} {lappend bad "$id at $f"; break}
-            set prev [expr {abs($e)}]
-        }
+# Up to 200 GHz: 1e9 * 10^(k/40) for k = 0 .. floor(40 log10(200)), 93 points.
+test cref-b1 {(b) line fixture: the open-short error grows with frequency (up to 200 GHz, 93 points each)} -constraints ngspice -body {
+    set n200 [expr {int(floor(40 * log10(200e9 / 1e9))) + 1}]
+    lmap id {pad20 pad50 pad80} {
+        set v [ircap::cref::growth "$id sh os" [dict get [cref_sims] $id freq] [cref_err $id sh os] 200e9]
+        list $id [expr {[dict get $v n] == $n200}] [dict get $v falls]
     }
-    set bad
-} -result {}
+} -result {{pad20 1 {}} {pad50 1 {}} {pad80 1 {}}}
 
 test cref-b2 {(b) line fixture: at 150 GHz the error grows with pad size} -constraints ngspice -body {
     set es [lmap id {pad20 pad50 pad80} {
@@ -141,10 +143,107 @@ test cref-b3 {(b) the 10 % crossing of the smallest pad lies above that of the l
     expr {$c20 ne "" && $c80 ne "" && $c20 > $c80 ? "ok" : "c20 $c20 c80 $c80"}
 } -result ok
 
-test cref-b4 {(b) LTRA agrees with the closed-form line} -constraints ngspice -body {
-    set w 0.0
-    foreach id {pad20 pad80} {set w [expr {max($w, [ircap::cref::line_check [dict get [cref_sims] $id]])}]}
-    expr {$w < 1e-6 ? "ok" : $w}
-} -result ok
+test cref-b4 {(b) LTRA agrees with the closed-form line (121 points each)} -constraints ngspice -body {
+    lmap id {pad20 pad80} {
+        set s [dict get [cref_sims] $id]
+        set w [ircap::cref::line_check $s]
+        list $id [expr {[llength [dict get $s freq]] == $::cref_n}] [expr {$w < 1e-6 ? "ok" : $w}]
+    }
+} -result {{pad20 1 ok} {pad80 1 ok}}
+
+# (d) the checks on numbers: at their limits, one point planted, empty
+# and garbled data --------------------------------------------------------------
+
+# A sweep of 9 points, 1 to 9 GHz; unequal errors within the bound 0.5 %,
+# one point planted at the bound moved by e = 5 % (0.475 %, 0.525 %), of
+# either sign, at the first or the last point.
+proc cref_curve {where e} {
+    set errs {0.001 -0.002 0.0015 -0.003 0.0025 -0.001 0.002 -0.0005 0.003}
+    lset errs [expr {$where eq "first" ? 0 : 8}] $e
+    return $errs
+}
+set ::f9 {1e9 2e9 3e9 4e9 5e9 6e9 7e9 8e9 9e9}
+test cref-d1 {worst: one point 0.525 % off (either sign, first or last) is the one past 0.5 % and the worst; 0.475 % passes as the worst} -body {
+    set out {}
+    foreach where {first last} {
+        foreach sign {1 -1} {
+            foreach e {0.00475 0.00525} {
+                set v [ircap::cref::worst test $::f9 [cref_curve $where [expr {$sign * $e}]] 0.005]
+                lappend out [list [dict get $v n] [dict get $v at] [format %.5f [dict get $v worst]] [dict get $v past]]
+            }
+        }
+    }
+    set out
+} -result {{9 1e9 0.00475 {}} {9 1e9 0.00525 1e9} {9 1e9 0.00475 {}} {9 1e9 0.00525 1e9} {9 9e9 0.00475 {}} {9 9e9 0.00525 9e9} {9 9e9 0.00475 {}} {9 9e9 0.00525 9e9}}
+
+test cref-d2 {worst, unequal in both orders: the larger |error| is the worst whatever its place and sign} -body {
+    lmap errs {{0.001 -0.003} {-0.003 0.001}} {
+        set v [ircap::cref::worst test {1e9 2e9} $errs 0.005]
+        list [dict get $v at] [dict get $v worst]
+    }
+} -result {{2e9 0.003} {1e9 0.003}}
+
+test cref-d3 {growth: one point 0.1 % below, or equal to, the one before is the one named; 0.1 % above grows; points past fmax are not judged} -body {
+    set base {0.01 -0.02 0.03 -0.04 0.05 -0.06 0.07 -0.08 0.09}
+    set out {}
+    foreach k {3 8} {
+        foreach r {0.999 1.0 1.001} {
+            set e $base
+            lset e $k [expr {-[lindex $base [expr {$k - 1}]] * $r}]
+            set v [ircap::cref::growth test $::f9 $e 9e9]
+            lappend out [dict get $v n] [dict get $v falls]
+        }
+    }
+    set v [ircap::cref::growth test $::f9 [lreplace $base end end 0.0] 8.5e9]
+    lappend out [dict get $v n] [dict get $v falls]
+} -result {9 4e9 9 4e9 9 {} 9 9e9 9 9e9 9 {} 8 {}}
+
+test cref-d4 {the checks on nothing: no point, one point for growth, or a curve shorter than its sweep is an error} -body {
+    list [catch {ircap::cref::worst lumped_ps {} {} 0.005} m1] $m1 \
+        [catch {ircap::cref::growth pad20 {} {} 200e9} m2] $m2 \
+        [catch {ircap::cref::growth pad20 {1e9 3e11} {0.01 0.02} 200e9} m3] $m3 \
+        [catch {ircap::cref::worst lumped_ps {1e9 2e9} {0.001} 0.005} m4] $m4
+} -result {1 {cref: lumped_ps: no frequency to judge} 1 {cref: pad20: 0 frequencies at or below 200GHz: growth needs two} 1 {cref: pad20: 1 frequencies at or below 200GHz: growth needs two} 1 {cref: lumped_ps: 1 values for 2 frequencies}}
+
+test cref-d5 {the checks on garbled values: NaN or a word is an error naming it} -body {
+    set out {}
+    foreach bad {NaN abc} {
+        lappend out [catch {ircap::cref::worst t $::f9 [cref_curve last $bad] 0.005} m] [string match "cref: t: value '$bad' at 9*Hz is not a finite number" $m]
+        lappend out [catch {ircap::cref::growth t $::f9 [cref_curve last $bad] 9e9} m] [string match "cref: t: value '$bad' at 9*Hz is not a finite number" $m]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1}
+
+# A y.data as cref_ac.sp has ngspice write it (wr_vecnames: the scale, then
+# each vector twice, re and im): a header and no row, a row with NaN or a
+# word, a short row.
+set ::cref_vecs [concat {*}[lmap s {ser sh op sc} {concat {*}[lmap ij {11 12 21 22} {list ${s}_$ij ${s}_$ij}]}]]
+proc ydata {name rows} {
+    set f [file join $::cref_dir $name.data]
+    set ch [open $f w]
+    puts $ch " frequency [join $::cref_vecs { }]"
+    foreach r $rows {puts $ch " [join $r { }]"}
+    close $ch
+    return $f
+}
+proc yrow {f} {concat $f [lrepeat 32 1e-4]}
+test cref-d6 {y.data: a header and no row is an error naming the file; so is a fixture with no frequency for errors and line_check} -body {
+    set f [ydata header_only {}]
+    set sim [dict create id lumped_ps freq {} Y {ser {} sh {} op {} sc {}} fixture [ircap::cref::lumped lumped_ps 50e-15 5 20e-12 ps]]
+    list [catch {ircap::cref::read_data $f} m] [string match "cref: *header_only.data: a header and no data row*" $m] \
+        [catch {ircap::cref::errors $sim sh os} m2] $m2 [catch {ircap::cref::line_check $sim} m3] $m3 \
+        [dict get [ircap::cref::read_data [ydata one [list [yrow 1e9]]]] freq]
+} -result {1 1 1 {cref: fixture 'lumped_ps': no frequency to judge} 1 {cref: fixture 'lumped_ps': no frequency to judge} 1e9}
+
+test cref-d7 {y.data: NaN or a word for a number, or a short row, is an error naming the file and line} -body {
+    set out {}
+    foreach {name bad} {nan NaN word abc} {
+        set r [yrow 2e9]; lset r 7 $bad
+        set f [ydata $name [list [yrow 1e9] $r]]
+        lappend out [catch {ircap::cref::read_data $f} m] [string match "cref: *$name.data:3: '$bad' is not a finite number" $m]
+    }
+    set f [ydata short [list [lrange [yrow 1e9] 0 end-1]]]
+    lappend out [catch {ircap::cref::read_data $f} m] [string match "cref: *short.data:2: expected 33 columns as the header names, found 32" $m]
+} -result {1 1 1 1 1 1}
 
 cleanupTests

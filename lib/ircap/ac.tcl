@@ -159,17 +159,24 @@ proc ircap::ac::branch {opts} {
 }
 
 # Read ac_<bias>.txt: {freqs {vector {re im} ...}} with wr_singlescale
-# (frequency once, then re im per vector).
+# (frequency once, then re im per vector; no header: the decks do not set
+# wr_vecnames).  A line that is not all finite numbers, or a file with no
+# data line, is an error naming the file: no frequency is never "not flat".
 proc ircap::ac::read_data {file vectors} {
     set freqs {}
     set cols {}
     foreach v $vectors {dict set cols $v {}}
     set nv [llength $vectors]
+    set ln 0
     foreach line [split [ircap::read_file $file] \n] {
+        incr ln
         set w [regexp -all -inline {\S+} $line]
-        if {![llength $w] || ![string is double -strict [lindex $w 0]]} continue
+        if {![llength $w]} continue
         if {[llength $w] != 1 + 2 * $nv} {
-            ircap::fail ac "$file: expected [expr {1 + 2 * $nv}] columns, found [llength $w]"
+            ircap::fail ac "$file:$ln: expected [expr {1 + 2 * $nv}] columns, found [llength $w]"
+        }
+        foreach x $w {
+            if {![ircap::is_finite $x]} {ircap::fail ac "$file:$ln: '$x' is not a finite number"}
         }
         lappend freqs [lindex $w 0]
         set k 1
@@ -178,6 +185,7 @@ proc ircap::ac::read_data {file vectors} {
             incr k 2
         }
     }
+    if {![llength $freqs]} {ircap::fail ac "$file: no data line (expected one line a frequency, [expr {1 + 2 * $nv}] columns)"}
     return [list $freqs $cols]
 }
 
@@ -224,6 +232,17 @@ proc ircap::ac::flat_band {freqs values {bound ""} {reach ""} {from_start 0} {si
     if {$bound eq ""} {set bound $flat_bound}
     if {$reach eq ""} {set reach $f_dyn}
     set n [llength $values]
+    if {!$n || [llength $freqs] != $n} {
+        ircap::fail ac "flat_band: [llength $freqs] frequencies and $n values: expected as many values as frequencies, at least one"
+    }
+    foreach f $freqs v $values {
+        if {![ircap::is_finite $f] || $f <= 0} {ircap::fail ac "flat_band: frequency '$f' is not a positive number"}
+        # Inf is extract's mark of no reading (imag(1/Y11) = 0): the band
+        # ends there; NaN or a word is no value at all
+        if {![ircap::is_finite $v] && ([catch {expr {abs($v) == Inf}} inf] || !$inf)} {
+            ircap::fail ac "flat_band: value '$v' at [ircap::eng $f Hz] is not a number"
+        }
+    }
     set best {-1 -1 0.0}
     set bestdec -1.0
     set last [expr {$from_start ? 1 : $n}]
@@ -231,7 +250,7 @@ proc ircap::ac::flat_band {freqs values {bound ""} {reach ""} {from_start 0} {si
         set lo [lindex $values $i]; set hi $lo; set sum 0.0
         for {set j $i} {$j < $n} {incr j} {
             set v [lindex $values $j]
-            if {![string is double -strict $v] || abs($v) == Inf} break
+            if {abs($v) == Inf} break
             if {$v <= 0 && !$signed} break
             if {$v < $lo} {set lo $v}
             if {$v > $hi} {set hi $v}
@@ -371,9 +390,18 @@ proc ircap::ac::sweep_values {job} {
 # wider, the pin is refused.  The bound is measured, not assumed: from
 # 1 Hz these regions have a plateau, and the sweep read through them
 # agreed with the transient within 1 % (fa_1, sdfxtp_1); the bridged
-# sweep's agreement is in reports/ac_miller.txt.  Returns {ok width message}.
+# sweep's agreement is in reports/ac_miller.txt.  Returns {ok width message};
+# the message names the refused bias at a rail, or every bridged interval.
+# No bias at all, or a bias that is not a number, is an error: a bias
+# compared as a string would bridge anything.
 proc ircap::ac::refused_span {good refused} {
     variable exclude_max
+    if {![llength $good] && ![dict size $refused]} {
+        ircap::fail ac "refused_span: no bias, usable or refused: expected the biases of a sweep"
+    }
+    foreach b [concat $good [dict keys $refused]] {
+        if {![ircap::is_finite $b]} {ircap::fail ac "refused_span: bias '$b' is not a number"}
+    }
     set spans {}
     dict for {r msg} $refused {
         set a ""; set b ""
@@ -389,8 +417,9 @@ proc ircap::ac::refused_span {good refused} {
     dict for {a b} $spans {set width [expr {$width + $b - $a}]}
     if {$width > $exclude_max} {
         set r [lindex [dict keys $refused] 0]
-        return [list 0 $width [format "%d biases refused over %.3g mV (more than %.3g mV may be bridged); first at bias %s V: %s" \
-            [dict size $refused] [expr {$width * 1e3}] [expr {$exclude_max * 1e3}] $r [dict get $refused $r]]]
+        set ivs [lmap {a b} $spans {format "%s-%s V" $a $b}]
+        return [list 0 $width [format "%d biases refused over %.3g mV (more than %.3g mV may be bridged), bridged %s; first at bias %s V: %s" \
+            [dict size $refused] [expr {$width * 1e3}] [expr {$exclude_max * 1e3}] [join $ivs {, }] $r [dict get $refused $r]]]
     }
     return [list 1 $width ""]
 }

@@ -267,7 +267,10 @@ proc ircap::cref::simulate {fixtures dir {sweep {1e9 1e12 40}} {label cref}} {
 
 # Parse the wrdata file (single scale, vector names on the first line, each
 # complex vector as re im columns) into {freq {...} Y {ser {...} sh .. op .. sc ..}}
-# with one 2x2 matrix {y11 y12 y21 y22} per frequency per structure.
+# with one 2x2 matrix {y11 y12 y21 y22} per frequency per structure.  A
+# header naming too few vectors, a row that is not as many finite numbers
+# as the header has names, or no row at all is an error naming the file
+# (and line): a study of no frequency checks nothing.
 proc ircap::cref::read_data {path} {
     set lines [split [string trim [ircap::read_file $path]] \n]
     set head [lindex $lines 0]
@@ -280,23 +283,46 @@ proc ircap::cref::read_data {path} {
         if {$i > 0 && ![dict exists $col $n]} {dict set col $n $i}
         incr i
     }
+    foreach s {ser sh op sc} {
+        foreach ij {11 12 21 22} {
+            if {![dict exists $col ${s}_$ij]} {ircap::fail cref "$path: the header names no vector ${s}_$ij"}
+        }
+    }
+    set ncol [llength $head]
     set freq {}
     set Y {}
     foreach s {ser sh op sc} {dict set Y $s {}}
+    set ln 1
     foreach line [lrange $lines 1 end] {
+        incr ln
         if {[string trim $line] eq ""} continue
-        set f [lindex $line 0]
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != $ncol} {ircap::fail cref "$path:$ln: expected $ncol columns as the header names, found [llength $w]"}
+        foreach x $w {
+            if {![ircap::is_finite $x]} {ircap::fail cref "$path:$ln: '$x' is not a finite number"}
+        }
+        set f [lindex $w 0]
         lappend freq $f
         foreach s {ser sh op sc} {
             set m {}
             foreach ij {11 12 21 22} {
                 set k [dict get $col ${s}_$ij]
-                lappend m [list [lindex $line $k] [lindex $line [expr {$k + 1}]]]
+                lappend m [list [lindex $w $k] [lindex $w [expr {$k + 1}]]]
             }
             dict lappend Y $s $m
         }
     }
+    if {![llength $freq]} {ircap::fail cref "$path: a header and no data row (expected one row a frequency)"}
     return [dict create freq $freq Y $Y]
+}
+
+# The frequencies of a simulated fixture, none being an error naming it.
+proc ircap::cref::freqs {sim} {
+    set f [dict get $sim freq]
+    if {![llength $f]} {
+        ircap::fail cref "fixture '[expr {[dict exists $sim id] ? [dict get $sim id] : "?"}]': no frequency to judge"
+    }
+    return $f
 }
 
 # --- de-embedding ------------------------------------------------------------
@@ -335,7 +361,7 @@ proc ircap::cref::errors {sim reading method} {
     variable cref
     set pi [expr {acos(-1)}]
     set out {}
-    foreach f [dict get $sim freq] yd [dict get $sim Y $reading] yo [dict get $sim Y op] ys [dict get $sim Y sc] {
+    foreach f [freqs $sim] yd [dict get $sim Y $reading] yo [dict get $sim Y op] ys [dict get $sim Y sc] {
         switch -- $method {
             raw  {set y $yd}
             open {set y [ircap::deembed::open_only $yd $yo]}
@@ -378,6 +404,47 @@ proc ircap::cref::at {freq errs f0} {
     return ""
 }
 
+# --- the checks over a sweep ----------------------------------------------------
+
+# One curve against a bound: {n N worst W at F past {F ...}}: n points
+# judged, the worst |value| and its frequency, the frequencies where
+# |value| reaches the bound.  No point, a curve not as long as the sweep,
+# or a value that is not a finite number is an error naming what: a curve
+# of nothing never passes.
+proc ircap::cref::worst {what freq values bound} {
+    if {![llength $freq]} {ircap::fail cref "$what: no frequency to judge"}
+    if {[llength $values] != [llength $freq]} {
+        ircap::fail cref "$what: [llength $values] values for [llength $freq] frequencies"
+    }
+    set w -1.0; set at ""; set past {}
+    foreach f $freq v $values {
+        if {![ircap::is_finite $v]} {ircap::fail cref "$what: value '$v' at [ircap::eng $f Hz] is not a finite number"}
+        if {abs($v) > $w} {set w [expr {abs($v)}]; set at $f}
+        if {abs($v) >= $bound} {lappend past $f}
+    }
+    return [dict create n [llength $freq] worst $w at $at past $past]
+}
+
+# Does |value| grow with frequency up to fmax: {n N falls {F ...}}, n the
+# points judged (those at or below fmax), falls the frequencies where
+# |value| is not above the one before.  No point at or below fmax, or a
+# value that is not a finite number, is an error naming what.
+proc ircap::cref::growth {what freq values fmax} {
+    if {[llength $values] != [llength $freq]} {
+        ircap::fail cref "$what: [llength $values] values for [llength $freq] frequencies"
+    }
+    set n 0; set prev ""; set falls {}
+    foreach f $freq v $values {
+        if {![ircap::is_finite $v]} {ircap::fail cref "$what: value '$v' at [ircap::eng $f Hz] is not a finite number"}
+        if {$f > $fmax} break
+        incr n
+        if {$prev ne "" && abs($v) <= $prev} {lappend falls $f}
+        set prev [expr {abs($v)}]
+    }
+    if {$n < 2} {ircap::fail cref "$what: $n frequencies at or below [ircap::eng $fmax Hz]: growth needs two"}
+    return [dict create n $n falls $falls]
+}
+
 # --- closed-form check of the simulated lines ---------------------------------
 
 # Input admittance of a fixture port with its DUT plane open, from the
@@ -418,7 +485,7 @@ proc ircap::cref::mul2 {a b} {
 # closed form, over the sweep.
 proc ircap::cref::line_check {sim} {
     set worst 0.0
-    foreach f [dict get $sim freq] y [dict get $sim Y op] {
+    foreach f [freqs $sim] y [dict get $sim Y op] {
         set ex [yopen_exact [dict get $sim fixture] $f]
         set d [expr {[ircap::cmath::abs [ircap::cmath::sub [lindex $y 0] $ex]] / [ircap::cmath::abs $ex]}]
         if {$d > $worst} {set worst $d}
