@@ -161,7 +161,8 @@ proc ircap::ac::branch {opts} {
 # Read ac_<bias>.txt: {freqs {vector {re im} ...}} with wr_singlescale
 # (frequency once, then re im per vector; no header: the decks do not set
 # wr_vecnames).  A line that is not all finite numbers, or a file with no
-# data line, is an error naming the file: no frequency is never "not flat".
+# data line, is an error naming the file, never a pin whose "Cgg is not
+# flat".
 proc ircap::ac::read_data {file vectors} {
     set freqs {}
     set cols {}

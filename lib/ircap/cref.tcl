@@ -427,8 +427,8 @@ proc ircap::cref::worst {what freq values bound} {
 
 # Does |value| grow with frequency up to fmax: {n N falls {F ...}}, n the
 # points judged (those at or below fmax), falls the frequencies where
-# |value| is not above the one before.  No point at or below fmax, or a
-# value that is not a finite number, is an error naming what.
+# |value| is not above the one before.  Fewer than two points at or below
+# fmax, or a value that is not a finite number, is an error naming what.
 proc ircap::cref::growth {what freq values fmax} {
     if {[llength $values] != [llength $freq]} {
         ircap::fail cref "$what: [llength $values] values for [llength $freq] frequencies"
