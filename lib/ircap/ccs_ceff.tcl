@@ -218,7 +218,9 @@ proc ircap::ccs::volt_time {arc dir s c v vdd} {
     foreach {da db w} [list 0 0 [expr {(1-$fa)*(1-$fb)}] 0 1 [expr {(1-$fa)*$fb}] 1 0 [expr {$fa*(1-$fb)}] 1 1 [expr {$fa*$fb}]] {
         set k [expr {($a + $da) * $n2 + $b + $db}]
         set vec [lindex [dict get $arc output_current $dir] $k]
-        set key [list [dict get $arc cell] [dict get $arc pin] $dir $k [llength [dict get $vec times]]]
+        # keyed by all that vector_volts reads (supply, load, samples): a
+        # cell's arcs at two corners share cell, pin and place, not vectors
+        set key [list $vdd [dict get $vec load] [dict get $vec times] [dict get $vec currents]]
         if {![info exists vcache($key)]} {set vcache($key) [vector_volts $vec $vdd]}
         set t [expr {$t + $w * [lindex [at_volt [dict get $vec times] [dict get $vec currents] $vcache($key) $v] 0]}]
     }
