@@ -129,7 +129,9 @@ foreach x $rows {
         [dict get $x edge] [{*}$ns [dict get $ref delay]] [{*}$pct [lindex $ed 0]] [{*}$pct [lindex $ed 1]] \
         [{*}$ns [dict get $ref trans]] [{*}$pct [lindex $et 0]] [{*}$pct [lindex $et 1]] [{*}$pct $pc] [{*}$pct $ph]]
 }
-set ok [expr {$wd <= 0.05 && $wt <= 0.10}]
+# the bounds are the path check's (lib/ircap/ccs_path.tcl), the goal this report's
+set pcheck [ircap::ccs::path_check $rows]
+set ok [expr {[dict get $pcheck delay ok] && [dict get $pcheck transition ok]}]
 set goal [expr {$wd <= 0.02 && $wt <= 0.05}]
 append out [format "CCS (ccs_ceff) worst |error| over %d rows: delay %.2f %%, transition %.2f %% (bound 5 %% / 10 %%, goal 2 %% / 5 %%: %s)\n" \
     [llength $rows] [expr {100 * $wd}] [expr {100 * $wt}] [expr {$goal ? "goal met" : ($ok ? "bound met" : "MISSED")}]]
@@ -137,7 +139,7 @@ append out [format "NLDM (dmp_ceff_elmore) worst |error|: delay %.2f %%, transit
 append out "CCS worse than NLDM in [llength $worse] of [expr {2 * [llength $rows]}] figures[expr {[llength $worse] ? ": [join $worse {; }]" : ""}]\n"
 append out "ccs_ceff timed the driver arc from its vectors in $used of [llength $rows] rows (OpenSTA's ccs_dcalc debug line); OpenSTA warnings/errors: $stabad\n"
 append out [format "playback pad transition worst |error|: CCS %.2f %% (bound 10 %%: %s), Thevenin %.2f %%\n" \
-    [expr {100 * $pbw}] [expr {$pbw <= 0.10 ? "met" : "MISSED"}] [expr {100 * $thw}]]
+    [expr {100 * $pbw}] [expr {[dict get $pcheck playback ok] ? "met" : "MISSED"}] [expr {100 * $thw}]]
 append out "playback pad delay (from the driver input's crossing) against ngspice:\n"
 foreach x $rows {
     set pb [dict get $x playback]
@@ -211,7 +213,7 @@ append out "   (behind the 5x route the driver pin jumps and then follows the pa
 append out [format "   redone with 2^(-t/tau): within %.3f %% of OpenSTA's pad delay and %.3f %% of its pad slew over %d rows\n" \
     [expr {100 * $mw(2d)}] [expr {100 * $mw(2t)}] [llength $rows]]
 append out [format "ccs_ceff with one pole's e^(-t/tau) in place of OpenSTA's 2^(-t/tau): worst |error| delay %.2f %%, transition %.2f %% (bound 5 %% / 10 %%: %s), worse than NLDM in %d of %d figures\n" \
-    [expr {100 * $mw(ed)}] [expr {100 * $mw(et)}] [expr {$mw(ed) <= 0.05 && $mw(et) <= 0.10 ? "met" : "MISSED"}] $eworse [expr {2 * [llength $rows]}]]
+    [expr {100 * $mw(ed)}] [expr {100 * $mw(et)}] [expr {$mw(ed) <= [dict get $ircap::ccs::path_bounds delay] && $mw(et) <= [dict get $ircap::ccs::path_bounds transition] ? "met" : "MISSED"}] $eworse [expr {2 * [llength $rows]}]]
 append out [format "   and with the vectors ended at %g %% of their charge: delay %.2f %%, transition %.2f %% (the last region's one ramp to the vector's end)\n" \
     [expr {100 * $ircap::ccs::trim_charge}] [expr {100 * $mw(trimd)}] [expr {100 * $mw(trimt)}]]
 append out [format "   with OpenSTA's 2^(-t/tau) and the vectors ended at %g %% of their charge: delay %.2f %%, transition %.2f %% (an earlier end trades one for the other)\n" \

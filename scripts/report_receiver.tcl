@@ -310,6 +310,7 @@ append out [format "  %-7s %-4s %8s | %8s %7s | %8s %7s | %8s %7s | %8s %7s | %8
     "" "" "" "" "ccs, ns" "" "ccs, ns" "" "ccs, ns" "ccs, ns" "" "ccs" "ccs"]
 set worst {}
 foreach k {nldm_def nldm_ccs rcv_ccs_max rcv_ccs_min rcv_def_max rcv_def_min c1_ccs pad_nldm pad_rcv} {dict set worst $k 0.0}
+set pitems {}
 set moved 0.0; set norange 0.0; set inside 0; set width 0.0; set nccs 0; set nrun 0; set named {}; set nbad 0
 foreach tb $drivers {
     foreach e {rise fall} {
@@ -320,6 +321,7 @@ foreach tb $drivers {
             rcv_def_max [dict get $sta rcv $dm max $tb $e a] rcv_def_min [dict get $sta rcv $dm min $tb $e a] \
             c1_ccs [dict get $sta c1 $cc max $tb $e a]]
         set er [dict map {k v} $a {expr {$v / $x - 1}}]
+        lappend pitems [list [list $tb $e] [dict get $a rcv_ccs_max] [dict get $a nldm_ccs] $x]
         dict set er pad_nldm [expr {[dict get $sta nldm $cc max $tb $e out] / $z - 1}]
         dict set er pad_rcv [expr {[dict get $sta rcv $cc max $tb $e out] / $z - 1}]
         dict for {k v} $er {dict set worst $k [expr {max([dict get $worst $k], abs($v))}]}
@@ -431,12 +433,13 @@ foreach tb $drivers {
 }
 # the figure (issue 16): OpenSTA using the receiver models, within 3 % at
 # the driver input and not worse than the NLDM-only library timed the same
+# (the path check, lib/ircap/receiver_path.tcl)
 set wr [dict get $worst rcv_ccs_max]; set wn [dict get $worst nldm_ccs]
-set ok [expr {$uses && $wr <= 0.03 && $wr <= $wn + 1e-12}]
+set ok [expr {$uses && [dict get [ircap::receiver::path_check $pitems] ok]}]
 set why [expr {$ok ? "met" : ($uses ? "MISSED" : "MISSED: OpenSTA [lindex [split [exec sta -version] \n] 0] uses no receiver table, x10 moves [format %.3g [expr {$moved * 1e12}]] ps")}]
-append out [format "path at the driver input: OpenSTA %s with rxhys_1's CCS vectors, receiver library (max paths) %.2f %% against NLDM-only %.2f %% (%s: %.2f %%; min paths %.2f %%, ngspice inside min..max %d/%d), ngspice playback receiver model %.2f %% (NLDM C %.2f %%) (bound 3 %%, not worse than NLDM: %s)\n" \
+append out [format "path at the driver input: OpenSTA %s with rxhys_1's CCS vectors, receiver library (max paths) %.2f %% against NLDM-only %.2f %% (%s: %.2f %%; min paths %.2f %%, ngspice inside min..max %d/%d), ngspice playback receiver model %.2f %% (NLDM C %.2f %%) (bound %g %%, not worse than NLDM: %s)\n" \
     $cc [expr {100 * $wr}] [expr {100 * $wn}] $dm [expr {100 * [dict get $worst nldm_def]}] [expr {100 * [dict get $worst rcv_ccs_min]}] \
-    $inside $ncase [expr {100 * $wpr}] [expr {100 * $wpn}] $why]
+    $inside $ncase [expr {100 * $wpr}] [expr {100 * $wpn}] [expr {100 * $ircap::receiver::path_bound}] $why]
 partial $out
 # -- SG13G2: the ranges against the kit's, every corner
 set t0 [clock milliseconds]

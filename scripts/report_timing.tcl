@@ -121,8 +121,11 @@ foreach tb $drivers {
             [expr {abs($sd - $s) < 1e-14 ? "same" : "differs ([{*}$ns $sd] ns)"}]]
     }
 }
-append out [format "worst |error| at the pad: %.2f %% (goal 3 %%, bound 10 %%: %s); OpenSTA warnings/errors over the SPEF and SDF runs: %d\n" \
-    [expr {100*$pworst}] [expr {$pworst <= 0.03 ? "goal met" : ($pworst <= 0.10 ? "bound met" : "MISSED")}] $stabad]
+# the bound is the path check's (lib/ircap/path.tcl), the goal this report's
+set pcheck [ircap::timing::path_check $sta $ref $drivers]
+append out [format "worst |error| at the pad: %.2f %% (goal 3 %%, bound %g %%: %s); OpenSTA warnings/errors over the SPEF and SDF runs: %d\n" \
+    [expr {100*$pworst}] [expr {100*$ircap::timing::path_bound}] \
+    [expr {![dict get $pcheck ok] ? "MISSED" : ($pworst <= 0.03 ? "goal met" : "bound met")}] $stabad]
 
 # -- playback
 set t0 [clock milliseconds]

@@ -4,7 +4,8 @@
 # delay calculator (NLDM tables) and with ccs_ceff (the output_current
 # vectors of ccs.tcl), against one transistor-level ngspice run; and the
 # CCS vectors played back in ngspice into the same route and load, beside
-# the Thevenin source of playback.tcl.  Conventions: docs/CCS.md.
+# the Thevenin source of playback.tcl; the path check on the rows
+# (path_check).  Conventions: docs/CCS.md.
 
 namespace eval ircap::ccs {
     # The pad route: the path's extracted met2 route (cells/path) times
@@ -19,6 +20,10 @@ namespace eval ircap::ccs {
     variable calcs {dmp_ceff_elmore ccs_ceff prima arnoldi}
     # Voltage steps of an interpolated waveform (playback).
     variable steps 100
+    # The routed path against ngspice (issue 18, path_check): ccs_ceff's
+    # pad delay within 5 % and pad transition within 10 %; the CCS vectors
+    # played back in ngspice, pad transition within 10 %.
+    variable path_bounds {delay 0.05 transition 0.10 playback 0.10}
 }
 
 # The pad route k times the path's wire, for a pad load: {wire sections factor tag}.
@@ -288,4 +293,29 @@ proc ircap::ccs::compare {result lib pj dir} {
         }
     }
     return $rows
+}
+
+# compare's rows judged, each term with its bound of path_bounds: delay
+# and transition, ccs_ceff's pad figures against ngspice's; playback, the
+# CCS playback's pad transition against ngspice's (timing::bound_check
+# each).  Returns {delay CHECK transition CHECK playback CHECK ok 0|1
+# failed {{key why} ...}}, key {driver route load edge term}.
+proc ircap::ccs::path_check {rows} {
+    variable path_bounds
+    set fig ircap::timing::figure
+    set items [dict create delay {} transition {} playback {}]
+    foreach x $rows {
+        set key [lmap k {driver route load edge} {$fig $x $k}]
+        dict lappend items delay [list $key [$fig $x sta ccs_ceff delay] [$fig $x ref delay]]
+        dict lappend items transition [list $key [$fig $x sta ccs_ceff trans] [$fig $x ref trans]]
+        dict lappend items playback [list $key [$fig $x playback ccs trans] [$fig $x playback ref_trans]]
+    }
+    set out [dict create ok 1 failed {}]
+    dict for {term its} $items {
+        set c [ircap::timing::bound_check [dict get $path_bounds $term] $its]
+        dict set out $term $c
+        if {![dict get $c ok]} {dict set out ok 0}
+        foreach f [dict get $c failed] {dict lappend out failed [list [concat [lindex $f 0] $term] [lindex $f 1]]}
+    }
+    return $out
 }

@@ -160,18 +160,56 @@ proc ircap::timing::lookup_slope {i1 i2 rows x y} {
 # delay_floor off would make, floored the error against max(|direct|,
 # floor).  Where the delay crosses zero (an enable whose output leaves
 # during a slow input edge) the relative error has no bound: such a value
-# misses, and its table is left out of the Liberty (leave_out).
+# misses, and its table is left out of the Liberty (leave_out).  A
+# direct or table value (or, for a delay, the transition or slope) that
+# is not a finite number is an error: the check cannot judge it.
 proc ircap::timing::judge {row} {
     variable offgrid_bound
     set d [dict get $row direct]
+    set delay [string match cell_* [dict get $row table]]
+    # a value that is not a finite number is an error, never a pass
+    foreach k [expr {$delay ? {direct table_value slew slope} : {direct table_value}}] {
+        if {![ircap::is_finite [figure $row $k]]} {
+            ircap::fail char_timing "off-grid check: [dict get $row table] at ([figure $row slew], [figure $row load]):\
+                $k '[figure $row $k]' is not a finite number"
+        }
+    }
     set floor 0.0
-    if {[string match cell_* [dict get $row table]]} {
+    if {$delay} {
         set floor [expr {[ircap::findings::tol delay_floor] / $offgrid_bound * [dict get $row slew] * abs([dict get $row slope])}]
     }
     set diff [expr {[dict get $row table_value] - $d}]
     set j [rel $diff [expr {abs($d)}]]
     return [dict merge $row [dict create floor $floor floored [rel $diff [expr {max(abs($d), $floor)}]] \
         base [expr {abs($d)}] judged $j ok [expr {abs($j) <= $offgrid_bound}]]]
+}
+
+# The check's rows (judge) judged whole: every row within the bound (its
+# ok), at least one row, and no point that failed to run (failed, the
+# check's second result).  Returns {ok 0|1 tables N worst {delay ROW
+# transition ROW} failed {{key why} ...}}: tables the number of tables
+# judged, worst the row of largest |judged| of each kind (the first of
+# equals; absent where no row of the kind), key {cell corner out pin type
+# sense table slew load} of each row that misses or was not judged.
+proc ircap::timing::offgrid_verdict {rows failed} {
+    variable offgrid_bound
+    set tables {}; set worst {}; set out {}
+    foreach r $rows {
+        set key [lmap k {cell corner out pin type sense table slew load} {figure $r $k}]
+        set j [figure $r judged]
+        if {![ircap::is_finite $j] || [figure $r ok] ni {0 1}} {
+            lappend out [list $key "not judged ('$j')"]
+            continue
+        }
+        dict set tables [lrange $key 0 6] 1
+        set kind [expr {[string match cell_* [lindex $key 6]] ? "delay" : "transition"}]
+        if {![dict exists $worst $kind] || abs($j) > abs([dict get $worst $kind judged])} {dict set worst $kind $r}
+        if {![dict get $r ok]} {lappend out [list $key [format "%+.2f %% (bound %g %%)" [expr {100 * $j}] \
+            [expr {100 * $offgrid_bound}]]]}
+    }
+    foreach f $failed {lappend out [list {} "a point failed to run: [figure $f message]"]}
+    if {![llength $rows]} {lappend out [list {} "nothing judged"]}
+    return [dict create ok [expr {![llength $out]}] tables [dict size $tables] worst $worst failed $out]
 }
 
 # diff / base, a difference from a zero base as large as a double goes.

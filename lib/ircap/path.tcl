@@ -1,6 +1,8 @@
 # path.tcl -- the timed path (receiver -> routed wire -> tri-state driver
 # -> off-chip load): one transistor-level transient, and OpenSTA on the
-# same path with Liberty + Verilog + SPEF, then SDF.  A path is a dict
+# same path with Liberty + Verilog + SPEF, then SDF; the check of the path
+# and of the playback against the transient (path_check, playback_check,
+# on bound_check's numbers).  A path is a dict
 # {rx cell load cell dir folder net name} (wire.tcl); the project's is
 # ircap::iocells::path.
 
@@ -9,6 +11,11 @@ namespace eval ircap::timing {
     variable path_load 1e-12
     variable path_slew 0.5e-9
     variable wire_sections 10
+    # The path against ngspice (issue 8): OpenSTA's arrival at the pad
+    # within 10 % of the transistor-level run's, every driver and edge; a
+    # model played back in ngspice is held to the same (path_check,
+    # playback_check).
+    variable path_bound 0.10
 }
 
 # Connection of a cell's ports: rails by rail_of, pins by the map, an
@@ -246,3 +253,74 @@ proc ircap::timing::path_sta {lib path drivers {load ""} {slew ""} {dir ""}} {
     return $out
 }
 
+
+# ---------------------------------------------------------------- checks
+
+# A figure of a nested dict, "" where a key is missing or the value is
+# not a dict (a figure not measured).
+proc ircap::timing::figure {d args} {
+    if {[catch {dict get $d {*}$args} v]} {return ""}
+    return $v
+}
+
+# Figures judged against a bound: items {{key value reference} ...},
+# error value / reference - 1.  An item whose value or reference is not a
+# finite number, or whose reference is not above zero, is not measured
+# and fails; no item at all fails (nothing judged).  Returns {ok 0|1
+# worst {key error} errors {{key error} ...} failed {{key why} ...}}: worst
+# the measured item of largest |error| (the first of equals), failed
+# every item beyond the bound or not measured, in the items' order.
+proc ircap::timing::bound_check {bound items} {
+    set errors {}; set failed {}; set worst {}
+    foreach it $items {
+        lassign $it key v r
+        if {![ircap::is_finite $v] || ![ircap::is_finite $r] || $r <= 0} {
+            lappend failed [list $key "not measured ('$v' against '$r')"]
+            continue
+        }
+        set e [expr {double($v) / $r - 1}]
+        lappend errors [list $key $e]
+        if {![llength $worst] || abs($e) > abs([lindex $worst 1])} {set worst [list $key $e]}
+        if {abs($e) > $bound} {
+            lappend failed [list $key [format "%+.2f %% beyond %g %%" [expr {100 * $e}] [expr {100 * $bound}]]]
+        }
+    }
+    if {![llength $items]} {lappend failed [list {} "nothing judged"]}
+    return [dict create ok [expr {![llength $failed]}] worst $worst errors $errors failed $failed]
+}
+
+# The path check: OpenSTA's arrival at the pad with the SPEF (path_sta)
+# against the transistor-level run's (path_collect), every driver and
+# edge, keys {driver edge}, bound path_bound (bound_check).
+proc ircap::timing::path_check {sta ref drivers} {
+    variable path_bound
+    set items {}
+    foreach tb $drivers {
+        foreach e {rise fall} {
+            lappend items [list [list $tb $e] [figure $sta $tb spef $e out] [figure $ref $tb $e z delay]]
+        }
+    }
+    return [bound_check $path_bound $items]
+}
+
+# The playback (playback.tcl) judged against the transistor-level path,
+# bound path_bound: the input model (the pin's Rin and the Cin ircap
+# writes) at the wire end, keys {pin edge delay|trans}, and the Thevenin
+# fit at the pad, keys {driver edge delay|trans}.  Returns {pin CHECK
+# thevenin CHECK} (bound_check).
+proc ircap::timing::playback_check {pb drivers} {
+    variable path_bound
+    set pin {}
+    foreach e {rise fall} {
+        foreach k {delay trans} {lappend pin [list [list pin $e $k] [figure $pb pin $e $k] [figure $pb pin $e ref_$k]]}
+    }
+    set th {}
+    foreach tb $drivers {
+        foreach e {rise fall} {
+            foreach k {delay trans} {
+                lappend th [list [list $tb $e $k] [figure $pb thevenin $tb $e $k] [figure $pb thevenin $tb $e ref_$k]]
+            }
+        }
+    }
+    return [dict create pin [bound_check $path_bound $pin] thevenin [bound_check $path_bound $th]]
+}

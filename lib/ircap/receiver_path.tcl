@@ -5,7 +5,16 @@
 # the same path with a library (or its variants: write_variant, c1_cells,
 # no_range_cells) and a delay calculator (its default, or ccs_ceff with
 # the receiver's CCS driver vectors), and OpenSTA's report_dcalc in a
-# process of its own (dcalc_runs: under ccs_ceff it crashes OpenSTA 3.1).
+# process of its own (dcalc_runs: under ccs_ceff it crashes OpenSTA 3.1);
+# the path check with the receiver models (path_check).
+
+namespace eval ircap::receiver {
+    # The routed path with the receiver models against ngspice (issue 16,
+    # path_check): OpenSTA's arrival at the driver input within 3 %, every
+    # driver and edge, its worst |error| no larger than the NLDM-only
+    # library's timed the same.
+    variable path_bound 0.03
+}
 
 # The receiver model of a pin at the input transitions it sees and the
 # load its cell drives: per edge {c c1 c2} from the arc-based tables
@@ -238,4 +247,31 @@ proc ircap::receiver::no_range_cells {h cells} {
         dict set out $c $lc
     }
     return $out
+}
+
+# The path check with the receiver models: items {{key receiver nldm
+# reference} ...}, OpenSTA's arrival at the driver input with the
+# receiver library and with the NLDM-only one beside ngspice's.  The
+# receiver library's figures within path_bound (timing::bound_check), and
+# their worst |error| not above the NLDM library's worst (1e-12 of slack:
+# equal figures are not worse); a figure not measured fails either term.
+# Returns {ok 0|1 receiver CHECK nldm CHECK worse 0|1 failed {{key why} ...}}.
+proc ircap::receiver::path_check {items} {
+    variable path_bound
+    set r [ircap::timing::bound_check $path_bound [lmap it $items {list [lindex $it 0] [lindex $it 1] [lindex $it 3]}]]
+    set n [ircap::timing::bound_check Inf [lmap it $items {list [lindex $it 0] [lindex $it 2] [lindex $it 3]}]]
+    set failed [dict get $r failed]
+    foreach f [dict get $n failed] {lappend failed [list [lindex $f 0] "NLDM: [lindex $f 1]"]}
+    set worse 0
+    # over every item or not at all: a worst of some items compares nothing
+    if {[llength [dict get $r errors]] == [llength $items] && [llength [dict get $n errors]] == [llength $items]
+            && [llength $items]} {
+        lassign [dict get $r worst] wk wr
+        set wn [lindex [dict get $n worst] 1]
+        if {abs($wr) > abs($wn) + 1e-12} {
+            set worse 1
+            lappend failed [list $wk [format "worst %.2f %% above the NLDM library's %.2f %%" [expr {100 * abs($wr)}] [expr {100 * abs($wn)}]]]
+        }
+    }
+    return [dict create ok [expr {![llength $failed]}] receiver $r nldm $n worse $worse failed $failed]
 }
