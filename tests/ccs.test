@@ -476,23 +476,22 @@ test ccs-2.3 {x4 on the 1x pad route and 1 pF: ccs_ceff within 5 % (delay) and 1
     set pj [ircap::ngspice::run [ircap::timing::path_job [result] $path ircap_io__tbuf_4 tt 1e-12 "" \
         [ircap::ccs::route $path 1 1e-12]]]
     set rows [ircap::ccs::compare [result] [studyfile] $pj [file join $::tmp path]]
+    # the product's path check (path_check, bounds path_bounds), each term
+    set pc [ircap::ccs::path_check $rows]
     set out {}
     foreach x $rows {
         set ref [dict get $x ref]
         set c [dict get $x sta ccs_ceff]
         set pb [dict get $x playback]
-        set ed [expr {[dict get $c delay] / [dict get $ref delay] - 1}]
-        set et [expr {[dict get $c trans] / [dict get $ref trans] - 1}]
-        set ep [expr {[dict get $pb ccs trans] / [dict get $pb ref_trans] - 1}]
         note [format "x4 1x route 1 pF %s: ccs_ceff delay %+.2f %%, transition %+.2f %%; playback transition %+.2f %%" \
-            [dict get $x edge] [expr {100 * $ed}] [expr {100 * $et}] [expr {100 * $ep}]]
-        lappend out [dict get $x edge] [expr {[dict get $c ccs] > 0}] [expr {abs($ed) <= 0.05}] [expr {abs($et) <= 0.10}] \
-            [expr {abs($ep) <= 0.10}] [dict get $x bad]
+            [dict get $x edge] [expr {100 * ([dict get $c delay] / [dict get $ref delay] - 1)}] \
+            [expr {100 * ([dict get $c trans] / [dict get $ref trans] - 1)}] [expr {100 * ([dict get $pb ccs trans] / [dict get $pb ref_trans] - 1)}]]
+        lappend out [dict get $x edge] [expr {[dict get $c ccs] > 0}] [dict get $x bad]
     }
     note [format "path + OpenSTA + playback: %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set ::rows23 $rows
-    set out
-} -result {rise 1 1 1 1 {} fall 1 1 1 1 {}}
+    list $out [dict get $pc ok] [lmap t {delay transition playback} {llength [dict get $pc $t errors]}] [dict get $pc failed]
+} -result {{rise 1 {} fall 1 {}} 1 {2 2 2} {}}
 
 test ccs-2.4 {ccs_ceff's calculation redone with 2^(-t/tau) gives OpenSTA's pad delay and slew within 0.1 % (x4, 1x route, 1 pF)} -constraints {pdk ngspice sta} -body {
     # 0.1 %: OpenSTA prints 6 digits and keeps floats; the model is in doubles

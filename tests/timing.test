@@ -148,16 +148,14 @@ test timing-2.3 {Yosys reads the library and maps a register bank onto a tri-sta
 test timing-2.4 {off-grid: bilinear lookup within 5 % of direct runs, worst case, every arc} -constraints {pdk ngspice} -body {
     set t0 [clock milliseconds]
     lassign [ircap::timing::offgrid [result] $::cells sample] rows failed
-    set wd 0.0; set wt 0.0; set arcs {}
-    foreach x $rows {
-        dict set arcs [list [dict get $x cell] [dict get $x pin] [dict get $x type] [dict get $x table]] 1
-        set e [expr {abs([dict get $x judged])}]
-        if {[string match cell_* [dict get $x table]]} {set wd [expr {max($wd, $e)}]} else {set wt [expr {max($wt, $e)}]}
-    }
+    # the product's verdict over every row (offgrid_verdict; its bound is offgrid_bound)
+    set v [ircap::timing::offgrid_verdict $rows $failed]
+    set wd [expr {abs([dict get $v worst delay judged])}]
+    set wt [expr {abs([dict get $v worst transition judged])}]
     note [format "off-grid (two diagonals of interval middles, %d values over %d tables, %.1f s): worst delay %.2f %%, worst transition %.2f %%" \
-        [llength $rows] [dict size $arcs] [expr {([clock milliseconds] - $t0) / 1000.0}] [expr {100*$wd}] [expr {100*$wt}]]
-    list [llength $failed] [dict size $arcs] [expr {$wd <= 0.05}] [expr {$wt <= 0.05}]
-} -result {0 44 1 1}
+        [llength $rows] [dict get $v tables] [expr {([clock milliseconds] - $t0) / 1000.0}] [expr {100*$wd}] [expr {100*$wt}]]
+    list [llength $failed] [dict get $v tables] [dict get $v ok] [dict get $v failed] [expr {$wd <= 0.05}] [expr {$wt <= 0.05}]
+} -result {0 44 1 {} 1 1}
 
 test timing-2.5 {a planted fault: the enable's sense inverted in a copy is found by the check} -constraints {pdk ngspice sta} -body {
     set f [plant_sense [libfile] [file join $::tmp fault.lib] ircap_io__tbuf_4 Z TE_B three_state_enable positive_unate]
@@ -174,6 +172,8 @@ test timing-2.6 {the path: OpenSTA (Liberty + SPEF) within 10 % of ngspice, both
     set ::path_job $pj
     set ::path_ref [ircap::timing::path_collect $pj]
     set sta [ircap::timing::path_sta [libfile] [ircap::iocells::path] $::drivers "" "" [file join $::tmp path]]
+    # the product's path check (path_check, bound path_bound), every driver and edge
+    set pc [ircap::timing::path_check $sta $::path_ref $::drivers]
     set out {}
     set bad {}
     foreach tb $::drivers {
@@ -181,15 +181,14 @@ test timing-2.6 {the path: OpenSTA (Liberty + SPEF) within 10 % of ngspice, both
         foreach e {rise fall} {
             set s [dict get $sta $tb spef $e out]
             set x [dict get $::path_ref $tb $e z delay]
-            set err [expr {$s / $x - 1}]
             note [format "path %s %s: OpenSTA %.4f ns, ngspice %.4f ns, %+.2f %%; SDF read back %.4f ns" \
-                $tb $e [expr {$s*1e9}] [expr {$x*1e9}] [expr {100*$err}] [expr {[dict get $sta $tb sdf $e out]*1e9}]]
-            lappend out [expr {abs($err) <= 0.10}] [expr {abs([dict get $sta $tb sdf $e out] - $s) < 1e-14}]
+                $tb $e [expr {$s*1e9}] [expr {$x*1e9}] [expr {100*($s / $x - 1)}] [expr {[dict get $sta $tb sdf $e out]*1e9}]]
+            lappend out [expr {abs([dict get $sta $tb sdf $e out] - $s) < 1e-14}]
         }
     }
     note [format "path run + OpenSTA: %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    list [dict get $pj status] $bad $out
-} -result {ok {} {1 1 1 1 1 1 1 1 1 1 1 1}}
+    list [dict get $pj status] $bad [dict get $pc ok] [llength [dict get $pc errors]] [dict get $pc failed] $out
+} -result {ok {} 1 6 {} {1 1 1 1 1 1}}
 
 test timing-2.7 {the written SPEF and SDF files are in place and OpenSTA logged nothing} -constraints {pdk ngspice sta} -body {
     set n 0
@@ -203,25 +202,30 @@ test timing-2.7 {the written SPEF and SDF files are in place and OpenSTA logged 
     set n
 } -result 6
 
-test timing-2.8 {playback: the input model and the Thevenin output model against the transistor netlist} -constraints {pdk ngspice sta} -body {
+# The input model (the pin's Rin and the Cin ircap writes) is held to the
+# path's 10 %; the Thevenin fit of the drivers is a known miss (its pad
+# transition, docs/NOT_MET.md): judged, every transition measured and
+# beyond 10 %, its delays within, so that the test fails when either
+# changes.
+test timing-2.8 {playback: the input model within 10 % of the transistor netlist; the Thevenin output model judged, its transitions measured and beyond 10 %} -constraints {pdk ngspice sta} -body {
     set pb [ircap::timing::playback [result] $::path_job $::path_ref]
-    set ok 1
-    foreach e {rise fall} {
-        set d [dict get $pb pin $e]
-        note [format "playback input model %s: wire-end delay %+.2f %%, transition %+.2f %%" $e \
-            [expr {100*([dict get $d delay]/[dict get $d ref_delay]-1)}] [expr {100*([dict get $d trans]/[dict get $d ref_trans]-1)}]]
-        if {![string is double -strict [dict get $d delay]]} {set ok 0}
+    set pc [ircap::timing::playback_check $pb $::drivers]
+    foreach {key e} [join [dict get $pc pin errors]] {
+        note [format "playback input model %s: %s %+.2f %%" [lindex $key 1] [lindex $key 2] [expr {100*$e}]]
     }
-    foreach tb $::drivers {
-        foreach e {rise fall} {
-            set d [dict get $pb thevenin $tb $e]
-            note [format "playback Thevenin %s %s: delay %+.2f %%, transition %+.2f %%" $tb $e \
-                [expr {100*([dict get $d delay]/[dict get $d ref_delay]-1)}] [expr {100*([dict get $d trans]/[dict get $d ref_trans]-1)}]]
-            if {[dict get $d delay] <= 0} {set ok 0}
-        }
+    foreach {key e} [join [dict get $pc thevenin errors]] {
+        note [format "playback Thevenin %s %s: %s %+.2f %%" {*}$key [expr {100*$e}]]
     }
-    set ok
-} -result 1
+    set want {}
+    foreach tb $::drivers {foreach e {rise fall} {lappend want [list $tb $e trans]}}
+    set th [dict get $pc thevenin]
+    set te [lmap {k e} [join [dict get $th errors]] {if {[lindex $k 2] ne "trans"} continue; expr {100*$e}}]
+    note [format "playback Thevenin, a known miss: pad transition %+.2f %% to %+.2f %% over %d driver edges (bound %g %%)" \
+        [tcl::mathfunc::min {*}$te] [tcl::mathfunc::max {*}$te] [llength $te] [expr {100*$ircap::timing::path_bound}]]
+    list [dict get $pc pin ok] [llength [dict get $pc pin errors]] [dict get $pc pin failed] \
+        [dict get $th ok] [llength [dict get $th errors]] [expr {[lmap f [dict get $th failed] {lindex $f 0}] eq $want}] \
+        [lsort -unique [lmap f [dict get $th failed] {regexp {^[-+][0-9.]+ % beyond 10 %$} [lindex $f 1]}]]
+} -result {1 4 {} 0 12 1 1}
 
 test timing-2.9 {a point whose run is cut short is an error for that point, not a value} -constraints {pdk ngspice} -body {
     set c ircap_io__rxhys_1
