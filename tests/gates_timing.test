@@ -213,10 +213,26 @@ test gates_timing-3.3 {path check: no driver, a driver or edge missing, a word, 
         lassign [path_figs 0.01] sta ref
         if {$v eq "" && [llength $keys] < 5} {dict unset $which {*}$keys} else {dict set $which {*}$keys $v}
         set c [ircap::timing::path_check $sta $ref $::drivers]
-        lappend out [dict get $c ok] [lmap f [dict get $c failed] {lindex $f 0}]
+        lappend out [dict get $c ok] [lmap f [dict get $c failed] {list [lindex $f 0] [lrange [lindex $f 1] 0 1]}]
     }
-    set out
-} -result {{{{} {nothing judged}}} 0 {{tbuf_4 rise} {tbuf_4 fall}} 0 {{tbuf_4 fall}} 0 {{tbuf_4 fall}} 0 {{tbuf_4 fall}} 0 {{tbuf_4 fall}} 0 {{tbuf_4 fall}} 0 {{tbuf_4 fall}} 0 {{tbuf_4 fall}}}
+    join $out \n
+} -result {{{} {nothing judged}}
+0
+{{tbuf_4 rise} {not measured}} {{tbuf_4 fall} {not measured}}
+0
+{{tbuf_4 fall} {not measured}}
+0
+{{tbuf_4 fall} {not measured}}
+0
+{{tbuf_4 fall} {not measured}}
+0
+{{tbuf_4 fall} {not measured}}
+0
+{{tbuf_4 fall} {not measured}}
+0
+{{tbuf_4 fall} {not measured}}
+0
+{{tbuf_4 fall} {not measured}}}
 
 # playback's numbers: the input model's and each driver's Thevenin, every
 # figure err off (alternating sign), the planted key at perr
