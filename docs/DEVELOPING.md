@@ -92,15 +92,15 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | drivewave.tcl | which input waveform a kit's tables were made with: a cell's combinational tables at given points (`measure cell corner view {{slew load} ...} ramp\|cell ?jobs?`, `run` also returns the failed points) under a linear ramp (a PWL source, the control against char_timing's pulse) or under the kit driving cell's edge (`shape corner ?view? ?edge?`: buf_2 into 10 fF, normalised, resampled) scaled to each slew; the input's crossings measured in the deck (templates/drivewave_*.sp), a point whose input transition is 1 % off its slew fails |
 | disable.tcl | a second convention for three_state_disable, the driver turning off as a kit's library times it, beside ircap's released output: the driving gate at half swing (sg13g2_io names its gate nets: `disable_gates`, plain netlist) or the driver's current into an output held at the opposite rail down to 10 % (sky130 hd, templates/disable_held.sp, transitions 0), the driver's gates found by topology on either view (`driver_gates`) |
 | nldm.tcl | table indices, assembly (samples placed on a possibly refined index: `retag`), bilinear lookup (as OpenSTA), the Liberty library of the tables, the timing-sense check |
-| offgrid.tcl | the off-grid check (direct runs at interval middles against the bilinear lookup), its bound on every value (`judge`; a delay's floor printed beside a miss, never a pass), the tables left out of the Liberty with their edge's other table (`leave_out`, `left_text`), and `char_timing -refine n`: missed middles made index points of their cell, on the axis the table bends along (`refine`, `split_axes`) |
+| offgrid.tcl | the off-grid check (direct runs at interval middles against the bilinear lookup), its bound on every value (`judge`; a delay's floor printed beside a miss, never a pass; `offgrid_verdict` over every row), the tables left out of the Liberty with their edge's other table (`leave_out`, `left_text`), and `char_timing -refine n`: missed middles made index points of their cell, on the axis the table bends along (`refine`, `split_axes`) |
 | ccs.tcl | `char_timing -ccs`: the output current of every driven edge from the grid runs, the sampling rule, the `output_current_rise/fall` vectors and their Liberty groups, written only while claims.tcl does not leave them out (today they are: a comment and one progress line take their place); `write_study`, the study library the CCS and receiver reports hand to OpenSTA's ccs_ceff, its first line saying it is no model ircap claims (docs/CCS.md) |
 | receiver.tcl | Liberty's CCS receiver model from the grid rows: tables (state mean), pin-based form, ranges, Miller spread, the off-grid check, the grid refined where it misses the bound (`refine`), the groups added to a library (`add_models`: each form, pin-based or arc-based, only where its own off-grid check meets the bound, `form_checks`; neither where both miss; the reader and writer know receiver tables by name: `liberty::table_kind`) |
 | receiver_cmd.tcl | `char_receiver`: char_timing's NLDM library + the grid + the receiver groups, written (docs/RECEIVER.md); `-ccs` computes the CCS driver vectors, left out of the library while claims.tcl lists them |
-| receiver_path.tcl | the drivers' input pin played back in ngspice as the NLDM capacitance and as the receiver model, on the timed path; OpenSTA on the path with a library and a delay calculator (`sta_paths`: arrivals, the transition at the driver's A, the cells ccs_ceff timed from their vectors), variants of a library written beside it (`write_variant`, `c1_cells`, `no_range_cells`), report_dcalc in processes of its own (`dcalc_runs`) |
+| receiver_path.tcl | the drivers' input pin played back in ngspice as the NLDM capacitance and as the receiver model, on the timed path; OpenSTA on the path with a library and a delay calculator (`sta_paths`: arrivals, the transition at the driver's A, the cells ccs_ceff timed from their vectors), variants of a library written beside it (`write_variant`, `c1_cells`, `no_range_cells`), report_dcalc in processes of its own (`dcalc_runs`), the path check with the receiver models (`path_check`: 3 %, not worse than NLDM) |
 | wire.tcl | the routed wire of a path from its Magic extraction, as RC ladder (SPICE) and SPEF |
-| path.tcl | the timed path: one transistor-level transient, and OpenSTA with Liberty + Verilog + SPEF, then SDF |
+| path.tcl | the timed path: one transistor-level transient, and OpenSTA with Liberty + Verilog + SPEF, then SDF; figures judged against a bound (`bound_check`), the path check (`path_check`, 10 %) and the playback check (`playback_check`) |
 | playback.tcl | the pin's input model and the drivers' Thevenin models played back against the path |
-| ccs_path.tcl | the routed path with a pad route (1x/5x) and pad loads in OpenSTA (default, `ccs_ceff`, `prima`, `arnoldi`) against ngspice at the pad and the driver pin, and the CCS playback in ngspice beside the Thevenin one |
+| ccs_path.tcl | the routed path with a pad route (1x/5x) and pad loads in OpenSTA (default, `ccs_ceff`, `prima`, `arnoldi`) against ngspice at the pad and the driver pin, and the CCS playback in ngspice beside the Thevenin one; the path check (`path_check`: delay 5 %, transition 10 %, playback 10 %) |
 | ccs_ceff.tcl | what limits OpenSTA's `ccs_ceff` on a resistive route: the minimal case (a ramp driver behind R into C, templates/ccs_ramp*), the pad route's pi model and Elmore delay (`pi_elmore`), and ccs_ceff's calculation redone (`model`, its ramp response with 2^(-t/tau) as OpenSTA or e^(-t/tau)) |
 | tools.tcl | `ircap::tools::run` (the one runner of every external tool, sta, yosys, magic, netgen, klayout, and ngspice on a test's own deck: exit status, signal, log there and not empty and not an earlier run's, the tool's end-of-run line, the files it must write), `run_sta` (its script ends with a line the log must hold; `-crash record` for a caller that measures the crash), `sta_read`, `yosys_map` (a design and script from templates) and `yosys_check` (the I/O cells' bus design) |
 | launch.tcl | job lists for GNU parallel and Slurm (docs/SPEED.md) |
@@ -134,7 +134,7 @@ scripts/not_met_rows.tcl, each measured from a committed report or from the test
 (never from source text); tests/notmet.test runs it on crafted reports.  The accuracy gates
 (kit medians per kit, corner and netlist in tests/landing.test; off-grid, timed paths and
 method agreement in timing, receiver and agree tests) fail CI when a claimed item misses;
-tests/gates.test holds the gate itself.  Bad input and faults:
+tests/gates.test holds the gate itself, tests/gates_timing.test the timing gates on numbers.  Bad input and faults:
 tests/inputs.test (Liberty, options and their sane ranges, outputs, the made-up kit `nokit` refused), tests/faults.test (faults planted
 in ideal-element netlists tests/cases/fault_*.sp with tests/cases/models_ideal.lib,
 and tests/cases/fake_ngspice: the run limit by count faults-2.5 to 2.7), tests/signals.test (no ngspice left after a signal; the

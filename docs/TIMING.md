@@ -8,7 +8,8 @@ side rules), `probe.tcl`, `chartiming.tcl` (`char_timing`), `nldm.tcl` (indices,
 check), `offgrid.tcl` (off-grid check, refinement), `wire.tcl`, `path.tcl`, `playback.tcl`, `tools.tcl`
 (OpenSTA and Yosys runs). The project's path cells and bus design cells
 are named in `iocells.tcl` (`ircap::iocells::path`, `bus_cells`). Decks:
-`templates/timing_*.sp`, `templates/path_*`. Test: `tests/timing.test`.
+`templates/timing_*.sp`, `templates/path_*`. Tests: `tests/timing.test`, and the gates on numbers
+`tests/gates_timing.test`.
 Figures: `reports/timing_tt.txt`. The report script prints every figure
 in that file.
 
