@@ -295,6 +295,18 @@ proc thevenin {} {
     set txt "Thevenin $th % (CCS playback $c %) (reports/ccs.txt)"
     return [expr {$th <= 10 ? [met $txt] : $txt}]
 }
+# The Thevenin playback on the timed path with no pad route (1 pF):
+# report_timing's (b) lines, every driver edge; timing-2.8 holds that it
+# misses (so a pass of that test is no figure here).
+proc thevenin_noroute {} {
+    set t [rpt timing_tt.txt]
+    set errs [regexp -all -inline -line {^\s+tbuf_\d+ (?:rise|fall) R .*, transition [0-9.]+ ns against [0-9.]+ ns \(([+-][0-9.]+)%\)$} $t]
+    set errs [lmap {- e} $errs {set e}]
+    if {[llength $errs] != 6} {return [none "reports/timing_tt.txt has [llength $errs] of the six Thevenin playback lines"]}
+    set w [tcl::mathfunc::max {*}[lmap e $errs {expr {abs($e)}}]]
+    set txt "worst [format %.2f $w] % over 6 driver edges (reports/timing_tt.txt, playback (b))"
+    return [expr {$w <= 10 ? [met $txt] : $txt}]
+}
 proc receiver_path {} {
     if {![regexp {path at the driver input: ([^\n]*)} [rpt receiver_models.txt] -> t]} {
         return [none "reports/receiver_models.txt has no path line"]
@@ -423,6 +435,8 @@ set rows {
         {timed paths 10 %} nldm_path {bin/ircap run scripts/report_ccs.tcl -out reports/ccs.txt}}
     {"not met" 18 {Thevenin playback of the drivers: pad transition against ngspice}
         {10 %} thevenin {bin/ircap run scripts/report_ccs.tcl -out reports/ccs.txt}}
+    {"not met" 18 {Thevenin playback of the drivers on the timed path with no pad route (1 pF load, tt): pad transition against ngspice}
+        {10 %} thevenin_noroute {bin/ircap run scripts/report_timing.tcl -corner tt -out reports/timing_tt.txt}}
     {"not met" 20 {sg13g2_io cells: AC against the transient (method agreement), every pin and corner}
         {5 %, every pin with a value} kitio_ac {bin/ircap run scripts/report_kit_io.tcl}}
     {"gate" 15 {sky130 I/O cells: the second methods against the transient held, every pin claimed}
