@@ -39,11 +39,13 @@ proc ircap::arcjudge::other {tn} {
 proc ircap::arcjudge::tol {tn} {ircap::findings::tol [kind $tn]}
 
 # Worst |v - r| / |r| over the points (Inf where a reference is missing or 0).
+# Every ratio here divides by a double: Tcl divides two whole numbers as
+# integers (a line 100 -> 300 moved by 0, not 2/3).
 proc ircap::arcjudge::dist {vals refs} {
     set w 0.0
     foreach v $vals r $refs {
         if {$r eq "" || $r == 0} {return Inf}
-        set w [expr {max($w, abs($v - $r) / abs($r))}]
+        set w [expr {max($w, abs($v - $r) / abs(double($r)))}]
     }
     return $w
 }
@@ -53,14 +55,14 @@ proc ircap::arcjudge::logsum {vals refs} {
     set s 0.0
     foreach v $vals r $refs {
         if {$r eq "" || $r <= 0 || $v <= 0} {return Inf}
-        set s [expr {$s + abs(log($v / $r))}]
+        set s [expr {$s + abs(log(double($v) / $r))}]
     }
     return $s
 }
 # The median library/ircap ratio over the points where both are positive.
 proc ircap::arcjudge::ratio {vals refs} {
     set rs {}
-    foreach v $vals r $refs {if {$r ne "" && $r > 0 && $v > 0} {lappend rs [expr {$v / $r}]}}
+    foreach v $vals r $refs {if {$r ne "" && $r > 0 && $v > 0} {lappend rs [expr {double($v) / $r}]}}
     if {![llength $rs]} {return 0.0}
     return [ircap::median $rs]
 }
@@ -147,7 +149,7 @@ proc ircap::arcjudge::unmeasured {a why} {
 # 0, sky130's disable arcs); any other value against a 0 is infinitely off.
 proc ircap::arcjudge::rel {v m} {
     if {$m == 0} {return [expr {$v == 0 ? 0.0 : "Inf"}]}
-    return [expr {($v - $m) / abs($m)}]
+    return [expr {($v - $m) / abs(double($m))}]
 }
 
 # One table: {status message entries measured errs worst median at wrong
@@ -160,13 +162,24 @@ proc ircap::arcjudge::judge_table {a tn t store} {
     }
     set E [dict get $t entries]
     dict set f entries $E
+    # a table with no point, or a value that is not a finite number, has
+    # nothing to be judged on: an error of the table, never a pass
+    if {![llength $E]} {
+        return [dict merge $f [dict create status error message "no values: the table has no point to judge"]]
+    }
     set vals [lmap e $E {lindex $e 4}]
     set M {}
     foreach e $E {
+        set at "[ircap::eng [lindex $e 2] s], [ircap::eng [lindex $e 3] F]"
+        if {![ircap::is_finite [lindex $e 4]]} {
+            return [dict merge $f [dict create status error message "library value '[lindex $e 4]' at $at is not a number"]]
+        }
         lassign [ircap::arcfind::value $store head $a $tn [lindex $e 2] [lindex $e 3]] m why
         if {$m eq ""} {
-            return [dict merge $f [dict create status error message \
-                "no measurement at [ircap::eng [lindex $e 2] s], [ircap::eng [lindex $e 3] F]: $why"]]
+            return [dict merge $f [dict create status error message "no measurement at $at: $why"]]
+        }
+        if {![ircap::is_finite $m]} {
+            return [dict merge $f [dict create status error message "ircap's value '$m' at $at is not a number"]]
         }
         lappend M $m
     }
@@ -204,7 +217,7 @@ proc ircap::arcjudge::trend {E vals M tv} {
     set diff {}
     foreach e $E v $vals m $M {
         if {$m <= 0 || $v <= 0} continue
-        dict lappend by [lindex $e 2] [list [lindex $e 3] [expr {$v / $m}]]
+        dict lappend by [lindex $e 2] [list [lindex $e 3] [expr {double($v) / $m}]]
         dict lappend diff [lindex $e 2] [list [expr {$v - $m}] $m]
     }
     set ch {}
@@ -214,7 +227,7 @@ proc ircap::arcjudge::trend {E vals M tv} {
         set pts [lsort -real -index 0 $pts]
         lappend ch [expr {[lindex $pts end 1] / [lindex $pts 0 1]}]
         set ds [lmap x [dict get $diff $s] {lindex $x 0}]
-        set mean [expr {[tcl::mathop::+ {*}[lmap x [dict get $diff $s] {lindex $x 1}]] / [llength $ds]}]
+        set mean [expr {[tcl::mathop::+ {*}[lmap x [dict get $diff $s] {lindex $x 1}]] / double([llength $ds])}]
         if {[tcl::mathfunc::max {*}$ds] - [tcl::mathfunc::min {*}$ds] > $tv * $mean} {set offset 0}
     }
     if {![llength $ch] || $offset} {return ""}
@@ -248,7 +261,10 @@ proc ircap::arcjudge::causes {a tn t vals M store} {
         if {$d <= $tv} {return [list [rank $out $tv] [ratio $vals $M]]}
     }
     set P [ref $store head $a [partner $tn] $E]
-    if {[lsearch -exact $P ""] < 0} {
+    # the split needs both edges measured and positive at every point (a
+    # convention's 0, sky130's disable transitions, has no split: its
+    # asymmetry divides by zero)
+    if {[lsearch -exact $P ""] < 0 && [llength [lmap m $M p $P {expr {$m > 0 && $p > 0 ? 1 : [continue]}}]] == [llength $M]} {
         set split [ircap::median [lmap m $M p $P {expr {abs([ircap::findings::asym $m $p])}}]]
         set dw [logsum $vals $M]
         set ds [logsum $vals $P]
@@ -260,9 +276,9 @@ proc ircap::arcjudge::causes {a tn t vals M store} {
     }
     lappend out {*}[fits $a $tn $t $vals $M $store]
     if {[lsearch -exact [lmap c $out {expr {[lindex $c 2] <= $tv}}] 1] < 0} {
-        lassign [lindex $E [lsearch -exact -real [lmap v $vals m $M {expr {abs($v - $m) / abs($m)}}] [dist $vals $M]]] - - s l
+        lassign [lindex $E [lsearch -exact -real [lmap v $vals m $M {expr {abs($v - $m) / abs(double($m))}}] [dist $vals $M]]] - - s l
         lappend out [list "value (no cause found)" [format "worst %s at %s, %s; median |err| %.1f %%" [pct [worst $vals $M]] \
-            [ircap::eng $s s] [ircap::eng $l F] [expr {100 * [ircap::median [lmap v $vals m $M {expr {abs($v - $m) / abs($m)}}]]}]] Inf]
+            [ircap::eng $s s] [ircap::eng $l F] [expr {100 * [ircap::median [lmap v $vals m $M {expr {abs($v - $m) / abs(double($m))}}]]}]] Inf]
     }
     return [list [rank $out $tv] [ratio $vals $M]]
 }
@@ -288,7 +304,7 @@ proc ircap::arcjudge::worst {vals refs} {
     set w 0.0
     foreach v $vals r $refs {
         if {$r eq "" || $r == 0} {return Inf}
-        set e [expr {($v - $r) / abs($r)}]
+        set e [expr {($v - $r) / abs(double($r))}]
         if {abs($e) > abs($w)} {set w $e}
     }
     return $w
@@ -411,7 +427,7 @@ proc ircap::arcjudge::spread {E M axis} {
         set lo [tcl::mathfunc::min {*}$ms]
         set hi [tcl::mathfunc::max {*}$ms]
         set base [expr {max(abs($lo), abs($hi))}]
-        if {$base > 0} {set w [expr {max($w, ($hi - $lo) / $base)}]}
+        if {$base > 0} {set w [expr {max($w, ($hi - $lo) / double($base))}]}
     }
     return $w
 }
