@@ -557,5 +557,30 @@ foreach {n r1 r2 order want} {
 test arcjudge-8.10 {a wrong timing_sense is named before every table's cause} -body {
     arc_causes 0 0.01 {cell_fall cell_rise} negative_unate
 } -result {timing_sense {rise/fall swap} {time added}}
+# One cause in two tables is listed once, at its best: cell_rise holds
+# ircap's cell_fall off by r1, cell_fall ircap's cell_rise off by r2 (both
+# swaps), rise_transition ircap's cell_rise 2 % over (a delay/transition
+# swap).  The swap's best fit is the smaller of r1 and r2 whichever table
+# holds it; a swap 20 % off is ranked after the value, the other fits it.
+proc swap_twice {r1 r2 order} {
+    set lib [dict create cell_rise [scaled [dict get $::M cell_fall] $r1] cell_fall [scaled [dict get $::M cell_rise] $r2]]
+    set tabs {}
+    foreach tn $order {dict set tabs $tn [dict get $lib $tn]}
+    dict set tabs rise_transition [scaled [dict get $::M cell_rise] 0.02]
+    dict set tabs fall_transition [dict get $::M fall_transition]
+    dict get [ircap::arcjudge::judge_arc [arc A combinational positive_unate $tabs] [put {} head A combinational $::M]] causes
+}
+foreach {n r1 r2 order want} {
+    11 0.01 0.03 {cell_rise cell_fall} {{rise/fall swap} {delay/transition swap}}
+    12 0.03 0.01 {cell_rise cell_fall} {{rise/fall swap} {delay/transition swap}}
+    13 0.01 0.03 {cell_fall cell_rise} {{rise/fall swap} {delay/transition swap}}
+    14 0.03 0.01 {cell_fall cell_rise} {{rise/fall swap} {delay/transition swap}}
+    15 0.01 0.2 {cell_rise cell_fall} {{rise/fall swap} {delay/transition swap} {value (no cause found)}}
+    16 0.2 0.01 {cell_fall cell_rise} {{rise/fall swap} {delay/transition swap} {value (no cause found)}}
+} {
+    test arcjudge-8.$n "one cause in two tables at its best: swaps off by $r1 and $r2, tables $order" -body {
+        swap_twice $r1 $r2 $order
+    } -result $want
+}
 
 cleanupTests
