@@ -183,6 +183,18 @@ foreach {n pattern want} {
     } -result $want
 }
 
+# Both tables of an edge pair exchanged: both named, or neither.
+foreach {n pair} {21 {cell_rise cell_fall} 23 {rise_transition fall_transition}} {
+    foreach {case e} {under 0.95 over 1.05} {
+        test arcjudge-2.[expr {$n + ($case eq "over")}] "swap split: $pair both exchanged, split 5 % x $e: [expr {$case eq "over" ? "both named" : "neither named"}]" -body {
+            set m [split_store [lindex $pair 0] [expr {$::split * $e}] 1]
+            set a [arc A combinational positive_unate [dict merge $m [list [lindex $pair 0] [dict get $m [lindex $pair 1]] [lindex $pair 1] [dict get $m [lindex $pair 0]]]]]
+            set f [ircap::arcjudge::judge_arc $a [put {} head A combinational $m]]
+            lmap tn $pair {lindex [names [dict get $f tables $tn]] 0}
+        } -result [lrepeat 2 [expr {$case eq "over" ? "rise/fall swap" : "value (no cause found)"}]]
+    }
+}
+
 # ---------------------------------------------------------------- 3. the flat-table rule
 # A table whose every line along an axis holds its first value (the
 # library's own signature of a table not measured along it) but one value
