@@ -289,10 +289,11 @@ test arcjudge-4.10 {trend: the entries in reverse order (largest load first) giv
 # ircap's plus 50 ps at every point: library/ircap falls along the load
 # (from 2.1 to 1.15 on the first line) but no trend; one line's last
 # point moved by 3.5 % x e of its line's mean of ircap, up or down.
+set ::n4 11
 foreach line {0 2} {
     foreach sg {1 -1} {
         foreach {case e} {inside 0.95 past 1.05} {
-            test arcjudge-4.[incr ::n4 11] "time added at every load, line $line moved by [expr {$sg > 0 ? "+" : "-"}]$e x 3.5 % of its mean: [expr {$case eq "past" ? "load:/1000" : "no trend"}]" -body {
+            test arcjudge-4.[incr ::n4] "time added at every load, line $line moved by [expr {$sg > 0 ? "+" : "-"}]$e x 3.5 % of its mean: [expr {$case eq "past" ? "load:/1000" : "no trend"}]" -body {
                 set m [dict get $::M cell_rise]
                 set v [lmap x $m {expr {$x + 50e-12}}]
                 set mean [expr {([lindex $m [expr {3 * $line}]] + [lindex $m [expr {3 * $line + 1}]] + [lindex $m [expr {3 * $line + 2}]]) / 3.0}]
@@ -314,9 +315,10 @@ proc added_of {ds {m ""}} {
     set v [lmap x $m d $ds {expr {$x + $d}}]
     lmap c [ircap::arcjudge::added cell_rise $v $m 0.035] {lindex $c 0}
 }
+set ::n5 30
 foreach sg {1 -1} {
     foreach {case e} {inside 0.95 past 1.05} {
-        test arcjudge-4.[incr ::n5 30] "time added: [expr {$sg > 0 ? "+" : "-"}]$e x 3.5 % x the smallest delay at every point: [expr {$case eq "past" ? "named" : "not named"}]" -body {
+        test arcjudge-4.[incr ::n5] "time added: [expr {$sg > 0 ? "+" : "-"}]$e x 3.5 % x the smallest delay at every point: [expr {$case eq "past" ? "named" : "not named"}]" -body {
             set d [expr {$sg * 0.035 * $e * $::small}]
             list [added_of [lrepeat 9 $d]] [added_of [lrepeat 9 $d] [lreverse [dict get $::M cell_rise]]]
         } -result [expr {$case eq "past" ? {{{time added}} {{time added}}} : {{} {}}}]
@@ -328,7 +330,7 @@ foreach sg {1 -1} {
 foreach k {4 0} {
     foreach sg {1 -1} {
         foreach {case e} {inside 0.95 past 1.05} {
-            test arcjudge-4.[incr ::n5 30] "time added: spread [expr {$sg > 0 ? "+" : "-"}]$e x 3.5 % x the smallest at point [ij $k]: [expr {$case eq "past" ? "not named" : "named"}]" -body {
+            test arcjudge-4.[incr ::n5] "time added: spread [expr {$sg > 0 ? "+" : "-"}]$e x 3.5 % x the smallest at point [ij $k]: [expr {$case eq "past" ? "not named" : "named"}]" -body {
                 set d [expr {3 * 0.035 * $::small}]
                 set ds [lrepeat 9 $d]
                 lset ds $k [expr {$d + $sg * 0.035 * $e * $::small}]
