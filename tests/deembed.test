@@ -369,7 +369,10 @@ proc de_job {dir dummy cell dut {lines ""}} {
     }
     if {$lines ne "none"} {
         set ch [open [file join $dir ac_0.txt] w]
-        puts $ch "frequency [join $vectors]\n[join [lmap l $lines {expr {$l eq "header" ? [continue] : $l}}] \n]"
+        # ngspice's wrdata writes no header (no wr_vecnames in the AC
+        # decks): a line of names is what a garbled file holds
+        set head [expr {"header" in $lines ? "frequency [join $vectors]\n" : ""}]
+        puts $ch "$head[join [lmap l $lines {expr {$l eq "header" ? [continue] : $l}}] \n]"
         close $ch
     }
     dict create status ok meta $meta dir $dir biases {0} vectors $vectors cell ircap_io__tbuf_2 pin A \

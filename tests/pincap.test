@@ -338,7 +338,7 @@ test sane-3.9 {ac::collect: a Cgg that is NaN, a word or empty, or a sweep with 
     lappend out [catch {ircap::ac::collect $j}]
 } -result {1 1 1 1}
 
-test sane-3.10 {ac::collect at one bias: no data file refuses every pin; one without a frequency point fails} -body {
+test sane-3.10 {ac::collect at one bias: no data file refuses every pin; one without a frequency point refuses every pin, naming the file and line} -body {
     set out {}
     set dir [file join $tmp acnone]
     file delete -force $dir
@@ -352,8 +352,11 @@ test sane-3.10 {ac::collect at one bias: no data file refuses every pin; one wit
     puts $ch "Index frequency i(vf1a_p)"
     close $ch
     set rc [catch {ircap::ac::collect $j} rows]
-    lappend out [expr {$rc ? "error" : [lrange [verdicts $rows cgg] 0 1]}]
-} -result {3 {A0 S A1} error}
+    # a file of names alone (ngspice's wrdata writes none) refuses every
+    # pin with the file and line named: never a value
+    lappend out [expr {$rc ? "error" : [lmap b [lindex [verdicts $rows cgg] 1] {
+        expr {[regexp {ac_0\.0\.txt:1: expected 25 columns, found 3} [lindex $b 2]] ? [lindex $b 0] : "?"}}]}]
+} -result {3 {A0 S A1} {A0 S A1}}
 
 # A quasi-static job as ircap::qs::collect receives it: fixtures {id pin
 # rise fall}, the charges of the two ramps, and each fixture's written
