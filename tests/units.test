@@ -50,6 +50,30 @@ test units-5.2 {a user value of NaN, Inf or 1e999 is no value, not a Tcl error} 
     list [ircap::units::user_value NaN] [ircap::units::user_value -inf] [ircap::units::user_value 1e999] [ircap::units::user_value 20p]
 } -result {{} {} {} 2e-11}
 
+# The median and the worst |x| that the gates judge (claims::view_items,
+# qa::summary, kitio::stats): unsorted inputs, in both orders, the
+# expected values computed here by formula.  An even count takes the mean
+# of the two middle values: {10 1 4 2} sorts to 1 2 4 10, (2 + 4) / 2 = 3
+# (the lower middle alone is 2, the upper 4, the mean of all 4.25).
+test units-6.1 {median, odd count: the middle of the sorted values, whatever the order} -body {
+    list [ircap::median {5 1 3}] [ircap::median {3 5 1}] [ircap::median {1 3 5}] [ircap::median {5 3 1}] \
+        [ircap::median {0.3 -0.7 0.1 0.9 -0.2}] [ircap::median 7]
+} -result {3 3 3 3 0.1 7}
+
+test units-6.2 {median, even count: the mean of the two middle values, unsorted, both orders} -body {
+    list [ircap::median {10 1 4 2}] [ircap::median {2 4 1 10}] [ircap::median {3 1}] [ircap::median {1 3}] \
+        [ircap::median {-1 -5}] [ircap::median {0.30 0.02 0.10 0.05 0.01 0.20}]
+} -result [list 3.0 3.0 2.0 2.0 -3.0 [expr {(0.05 + 0.10) / 2.0}]]
+
+test units-6.3 {median of nothing is no value, not zero} -body {
+    ircap::median {}
+} -result {}
+
+test units-6.4 {maxabs: a negative of larger magnitude than the largest positive wins, in both orders; a larger positive wins over a smaller negative} -body {
+    list [ircap::maxabs {-5 3}] [ircap::maxabs {3 -5}] [ircap::maxabs {5 -3}] [ircap::maxabs {-3 5}] \
+        [ircap::maxabs {0.02 -0.30 0.10 0.20}] [ircap::maxabs {0.20 0.10 -0.30 0.02}]
+} -result {5 5 5 5 0.3 0.3}
+
 test errors-1.1 {an internal layer's error inside a user command starts with that command} -body {
     catch {char_timing -cells no_such_cell} msg opts
     list $msg [lrange [dict get $opts -errorcode] 0 1] [lindex [dict get $opts -errorcode] end]
