@@ -11,7 +11,10 @@
 #  (f) what ircap claims (claims.tcl): ircap's values of the pad pins and of
 #      the extracted view left out of the corrected Liberty (the pins left
 #      as written, marked) and named with their medians, each decision
-#      undone by taking the entry off a copy of the list.
+#      undone by taking the entry off a copy of the list;
+#  (g) what a pin's reading makes of unequal states and transitions (the
+#      value, its ranges, the median and worst over pins, both orders),
+#      and the per-pin worst term of the kit I/O gate.
 source [file join [file dirname [info script]] common.tcl]
 set ::ircap_no_main 1
 source [file join $::repo scripts write_cases.tcl]
@@ -310,5 +313,139 @@ test kitio-6.10 {the section 7 path in OpenSTA: the pad pins left as written mov
     }
     list [string equal [lindex $out 0] [lindex $out 2]] [regexp -all {ircap: left as written, not claimed} [ircap::read_file $f]] {*}$out
 } -result {1 2 {2.918451 3.147841} {} {2.918451 3.147841} {}}
+
+# ---------------------------------------------------------------- (g) values, ranges, median and worst
+# What a pin's reading makes of its states and transitions, on rows of
+# unequal values fed in both orders: which state gives the least and the
+# largest, of each edge and window.  Values in fF, computed here.
+proc krow {state kind rr fr rs fs} {
+    dict create status ok state $state sense_kind $kind rise_ramp [expr {$rr * 1e-15}] fall_ramp [expr {$fr * 1e-15}] \
+        rise_settle [expr {$rs * 1e-15}] fall_settle [expr {$fs * 1e-15}] message ""
+}
+proc fF {l} {lmap x $l {format %.6g [expr {$x * 1e15}]}}
+# state a: the least rise and the largest fall (settle); b the other way
+set ::krows [list [krow a sensitising 10 20 1.0 4.0] [krow b static 30 40 3.0 2.0]]
+
+test kitio-7.1 {value: the mean, least and largest of the states, rise and fall each their own, in either order of the rows} -body {
+    set out {}
+    foreach rows [list $::krows [lreverse $::krows]] {
+        foreach agg {mean min max} {lappend out [fF [ircap::kitio::value $rows every settle $agg]]}
+        lappend out [fF [ircap::kitio::value $rows every ramp min]]
+    }
+    set out
+} -result {{2 3} {1 2} {3 4} {10 20} {2 3} {1 2} {3 4} {10 20}}
+
+test kitio-7.2 {value: the state sets take their own rows; a failed row enters none; no row ok is no value} -body {
+    set bad [dict replace [krow c sensitising 99 99 99 99] status error]
+    set rows [concat $::krows [list $bad]]
+    list [fF [ircap::kitio::value $rows sensitising settle max]] [fF [ircap::kitio::value $rows static settle max]] \
+        [ircap::kitio::value [list $bad] every settle mean]
+} -result {{1 4} {3 2} {}}
+
+# A pin's rows at two input transitions (pin_result), in both orders of
+# the transitions and of the rows: the mean over the states is
+#   s1 (0.1 ns): rise (20 + 30) / 2 = 25, fall (35 + 25) / 2 = 30
+#   s2 (0.2 ns): rise (50 + 10) / 2 = 30, fall (20 + 30) / 2 = 25
+# so rise's range over the transitions is {25 30} (least at s1) and
+# fall's {25 30} (least at s2); over the states at s1, rise {20 30} and
+# fall {25 35}.  The kit's range ends are read from its Liberty; the
+# errors are computed here by formula.
+proc kbyslew {order} {
+    set s1 [list [krow a sensitising 0 0 20 35] [krow b sensitising 0 0 30 25]]
+    set s2 [list [krow a sensitising 0 0 50 20] [krow b sensitising 0 0 10 30]]
+    if {$order eq "reversed"} {return [dict create 2e-10 [lreverse $s2] 1e-10 [lreverse $s1]]}
+    return [dict create 1e-10 $s1 2e-10 $s2]
+}
+test kitio-7.3 {pin_result: the ranges over the transitions and over the states, min first, with their ends' errors against the kit's range, in either order} -body {
+    set cell sg13g2_IOPadTriOut16mA
+    set ref [ircap::kitio::reference $cell c2p tt]
+    set out {}
+    foreach order {as_listed reversed} {
+        set d [ircap::kitio::pin_result $cell c2p tt [kbyslew $order] {every mean settle 0}]
+        lappend out [fF [list [dict get $d rise] [dict get $d fall]]] [fF [dict get $d rise_range]] [fF [dict get $d fall_range]] \
+            [fF [dict get $d rise_srange]] [fF [dict get $d fall_srange]]
+        set ok 1
+        foreach e {rise fall} {
+            lassign [dict get $ref ${e}_range] lo hi
+            lassign [dict get $d ${e}_range] mlo mhi
+            foreach got [dict get $d err_${e}_range] want [list [expr {($mlo - $lo) / $lo}] [expr {($mhi - $hi) / $hi}]] {
+                if {abs($got - $want) > 1e-12} {set ok 0}
+            }
+            if {abs([dict get $d err_$e] - ([dict get $d $e] - [dict get $ref $e]) / [dict get $ref $e]) > 1e-12} {set ok 0}
+        }
+        lappend out $ok
+    }
+    set out
+} -result {{25 30} {25 30} {25 30} {20 30} {25 35} 1 {25 30} {25 30} {25 30} {20 30} {25 35} 1}
+
+test kitio-7.4 {pin_result at the second transition: the value and the states' range there} -body {
+    set d [ircap::kitio::pin_result sg13g2_IOPadTriOut16mA c2p tt [kbyslew reversed] {every mean settle 1}]
+    list [format %.6g [dict get $d slew]] [fF [list [dict get $d rise] [dict get $d fall]]] [fF [dict get $d rise_srange]] [fF [dict get $d fall_srange]]
+} -result {2e-10 {30 25} {10 50} {20 30}}
+
+# pin results as stats reads them: {cell pin status err_rise err_fall}
+proc kres {cell pin er ef {status ok}} {dict create cell $cell pin $pin corner tt status $status err_rise $er err_fall $ef}
+test kitio-7.5 {stats: the median and the worst |error| over pins x edges, a negative worst of larger magnitude, in either order; a failed pin counted} -body {
+    # |errors| 0.02 0.30 0.05 0.10 0.01 0.20: median (0.05 + 0.10) / 2, worst 0.30 (from -0.30)
+    set res [list [kres sg13g2_IOPadIn p2c 0.02 -0.30] [kres sg13g2_IOPadOut4mA c2p 0.05 0.10] [kres sg13g2_IOPadTriOut4mA c2p -0.01 0.20] \
+        [kres sg13g2_IOPadTriOut4mA c2p_en 0 0 error]]
+    set out {}
+    foreach r [list $res [lreverse $res]] {
+        lassign [ircap::kitio::stats $r] n med worst failed
+        lappend out $n [format %.4f $med] [format %.4f $worst] $failed
+    }
+    lappend out [lrange [ircap::kitio::stats $res pad] 0 0] [ircap::kitio::stats {}]
+} -result {6 0.0750 0.3000 1 6 0.0750 0.3000 1 0 {0 {} {} 0}}
+
+test kitio-7.6 {range_stats: the median |error| of the range ends, either order; no range is no value} -body {
+    # |ends| 0.01 0.40 0.05 0.02 0.30 0.03: median (0.03 + 0.05) / 2
+    set a [dict create cell sg13g2_IOPadIn pin p2c status ok err_rise_range {0.01 -0.40} err_fall_range {0.05 0.02}]
+    set b [dict create cell sg13g2_IOPadOut4mA pin c2p status ok err_rise_range {-0.30 0.03}]
+    list [format %.4f [ircap::kitio::range_stats [list $a $b] range]] [format %.4f [ircap::kitio::range_stats [list $b $a] range]] \
+        [ircap::kitio::range_stats [list $a $b] srange]
+} -result {0.0400 0.0400 {}}
+
+# The per-pin worst term of the kit I/O gate (landing-4.1): the pins of a
+# corner as pin_result gives them, every one within the bound but one.
+# The bound is typed here as claims.tcl states it, so that a changed
+# bound shows: 35 %, tested at 35 % x 0.95 and x 1.05.
+set ::pin_worst_stated 0.35
+proc kpins {} {
+    list [kres sg13g2_IOPadTriOut16mA c2p 0.05 -0.08] [kres sg13g2_IOPadTriOut16mA c2p_en -0.12 0.10] [kres sg13g2_IOPadOut4mA c2p 0.02 0.03]
+}
+proc kworst {pins} {
+    set g [ircap::claims::pin_gate t $ircap::claims::pin_worst [ircap::kitio::pin_items $pins ihp-sg13g2 sg13g2_io plain]]
+    list [dict get $g verdict] [lmap f [dict get $g failed] {lindex $f 0 1}]
+}
+test kitio-7.7 {the worst pin: one pin at twice or half its value fails, named; the median of the same pins holds} -body {
+    set out {}
+    foreach f {2.0 0.5} {
+        # c2p_en's value x f: (1 + e) f - 1 for each edge
+        set p [lreplace [kpins] 1 1 [kres sg13g2_IOPadTriOut16mA c2p_en [expr {(1 - 0.12) * $f - 1}] [expr {(1 + 0.10) * $f - 1}]]]
+        lappend out [kworst $p] [expr {[lindex [ircap::kitio::stats $p] 1] <= 0.10}]
+    }
+    set out
+} -result {{missed sg13g2_IOPadTriOut16mA/c2p_en} 1 {missed sg13g2_IOPadTriOut16mA/c2p_en} 1}
+
+test kitio-7.8 {the worst pin: one edge 5 % past the bound fails naming that pin, each edge, above and below; 5 % inside passes} -body {
+    set b $::pin_worst_stated
+    set out {}
+    foreach s {1.05 -1.05 0.95 -0.95} {
+        foreach edge {rise fall} {
+            set er [expr {$edge eq "rise" ? $s * $b : 0.05}]
+            set ef [expr {$edge eq "fall" ? $s * $b : 0.05}]
+            lappend out [kworst [lreplace [kpins] 2 2 [kres sg13g2_IOPadOut4mA c2p $er $ef]]]
+        }
+    }
+    set out
+} -result {{missed sg13g2_IOPadOut4mA/c2p} {missed sg13g2_IOPadOut4mA/c2p} {missed sg13g2_IOPadOut4mA/c2p} {missed sg13g2_IOPadOut4mA/c2p} {met {}} {met {}} {met {}} {met {}}}
+
+test kitio-7.9 {the worst pin: a pad pin (left out by its class) at twice its value is reported, not judged; a failed pin is named, not measured} -body {
+    set pad [kres sg13g2_IOPadIn pad 1.0 1.1]
+    set bad [kres sg13g2_IOPadTriOut16mA c2p 0 0 error]
+    set g [ircap::claims::pin_gate t $ircap::claims::pin_worst [ircap::kitio::pin_items [list {*}[kpins] $pad] ihp-sg13g2 sg13g2_io plain]]
+    list [dict get $g verdict] [regexp {sg13g2_IOPadIn/pad .* left out} [join [dict get $g lines] \n]] \
+        [kworst [lreplace [kpins] 0 0 $bad]] [dict get [ircap::claims::pin_gate t $ircap::claims::pin_worst {}] verdict]
+} -result {met 1 {missed sg13g2_IOPadTriOut16mA/c2p} missed}
 
 cleanupTests

@@ -24,26 +24,35 @@ ircap::iocells::define $iocells
 # ircap::claims::gate: a claimed item fails CI when it misses or was not
 # measured; an item lib/ircap/claims.tcl leaves out (sky130's plain
 # netlists today) is reported with its figure and stands on
-# docs/NOT_MET.md.
+# docs/NOT_MET.md.  Each gate has a second term, the worst pin
+# (claims::pin_gate, bound claims::pin_worst, 35 %, set in claims.tcl by
+# the committed reports' measured worst): one pin at twice or half its
+# value fails where the median holds.
 set corners {tt ss ff}
 proc expect {netlists} {
     set out {}
     foreach c $::corners {foreach v $netlists {lappend out [list $c $v]}}
     return $out
 }
+# The two terms of a netlist's gate: {median_verdict worst_verdict
+# {failing pin ...}}, each failing pin "kit/library/corner/netlist cell/pin".
+proc terms {name cmp kit library v} {
+    set items [ircap::claims::view_items $kit $library $cmp [expect $v]]
+    set b [expr {$v eq "plain" ? 0.25 : 0.10}]
+    set g [ircap::claims::gate "$name $v" $b $items]
+    set w [ircap::claims::pin_gate "$name $v" $ircap::claims::pin_worst [ircap::claims::pin_items $kit $library $cmp [expect $v]]]
+    puts [join [concat [dict get $g lines] [dict get $w lines]] \n]
+    list [dict get $g verdict] [dict get $w verdict] [lmap f [dict get $w failed] {string cat [join [lindex $f 0 0] /] " " [lindex $f 0 1]}]
+}
+# A netlist's gate is met when both its terms are.
 proc gate_of {name cmp kit library netlists} {
-    set items [ircap::claims::view_items $kit $library $cmp [expect $netlists]]
-    set out {}
-    foreach v $netlists {
-        set b [expr {$v eq "plain" ? 0.25 : 0.10}]
-        set g [ircap::claims::gate "$name $v" $b [lsearch -all -inline -index {1 3} $items $v]]
-        puts [join [dict get $g lines] \n]
-        lappend out [dict get $g verdict]
+    lmap v $netlists {
+        lassign [terms $name $cmp $kit $library $v] m w
+        expr {$m eq "met" && $w eq "met" ? "met" : "missed"}
     }
-    return $out
 }
 
-test landing-1.1 {kit sample, tt/ss/ff, extracted and plain: every claimed kit median within its bound (10 % extracted, 25 % plain)} -constraints ngspice -body {
+test landing-1.1 {kit sample, tt/ss/ff, extracted and plain: every claimed kit median within its bound (10 % extracted, 25 % plain), every claimed pin within the worst bound (35 %)} -constraints ngspice -body {
     set rows [stage "kit sample tran" {char_pincap -cells $kitcells -netlists {extracted plain} -corners $corners -csv $csv}]
     set ::cmp [qa_compare -reference kit -rows $rows]
     puts [ircap::qa::report_text $::cmp]
@@ -87,6 +96,60 @@ test landing-1.3 {the gate fails on a copy of the rows with one item just past 1
     lappend out [gate_of "failed row" [lreplace $::cmp 0 0 [dict replace $one status error]] sky130A sky130_fd_sc_hd [dict get $one netlist]]
 } -result {missed missed met missed missed}
 
+# The worst term on a copy of the rows: one claimed pin (the first of ss
+# extracted) at twice or half its measured value, or one edge's error just
+# past the worst bound (35 % x 1.05, each edge, above and below the kit),
+# while every other pin stays as measured: the median holds, the worst
+# term fails and names that pin and no other; just inside (35 % x 0.95)
+# passes.  The bound is typed here as stated in claims.tcl, so that a
+# changed bound shows.
+set ::pin_worst_stated 0.35
+proc planted {cmp i how {v ""}} {
+    set d [lindex $cmp $i]
+    switch -- $how {
+        scale {
+            foreach e {rise fall} {
+                dict set d $e [expr {[dict get $d $e] * $v}]
+                dict set d err_$e [ircap::relerr [dict get $d $e] [dict get $d ref_${e}_capacitance]]
+            }
+        }
+        rise - fall {dict set d err_$how $v}
+    }
+    lreplace $cmp $i $i $d
+}
+proc first_claimed {cmp corner netlist} {
+    set i 0
+    foreach d $cmp {
+        if {[dict get $d corner] eq $corner && [dict get $d netlist] eq $netlist && [dict get $d status] eq "ok"} {return $i}
+        incr i
+    }
+    error "no measured row at $corner $netlist"
+}
+test landing-1.4 {the worst pin: one pin at x2 or x0.5, or one edge just past 35 % either side, fails the worst term naming that pin while the median holds; just inside passes} -constraints ngspice -body {
+    set i [first_claimed $::cmp ss extracted]
+    set d [lindex $::cmp $i]
+    set named [list "sky130A/sky130_fd_sc_hd/ss/extracted [dict get $d cell]/[dict get $d pin]"]
+    set b $::pin_worst_stated
+    set out {}
+    foreach {how v} [list scale 2.0 scale 0.5 rise [expr {1.05 * $b}] rise [expr {-1.05 * $b}] \
+            fall [expr {1.05 * $b}] fall [expr {-1.05 * $b}]] {
+        lappend out [expr {[terms "worst $how $v" [planted $::cmp $i $how $v] sky130A sky130_fd_sc_hd extracted] eq [list met missed $named]}]
+    }
+    foreach {how v} [list rise [expr {0.95 * $b}] rise [expr {-0.95 * $b}] fall [expr {0.95 * $b}] fall [expr {-0.95 * $b}]] {
+        lappend out [terms "worst $how $v" [planted $::cmp $i $how $v] sky130A sky130_fd_sc_hd extracted]
+    }
+    set out
+} -result {1 1 1 1 1 1 {met met {}} {met met {}} {met met {}} {met met {}}}
+
+test landing-1.5 {the worst term over the measured rows: a failed row is named, not measured; a plain (left-out) pin at x2 is reported, not judged} -constraints ngspice -body {
+    set i [first_claimed $::cmp tt extracted]
+    set d [lindex $::cmp $i]
+    set r [terms failed [lreplace $::cmp $i $i [dict replace $d status error]] sky130A sky130_fd_sc_hd extracted]
+    set j [first_claimed $::cmp tt plain]
+    list [lindex $r 1] [expr {[lindex $r 2] eq [list "sky130A/sky130_fd_sc_hd/tt/extracted [dict get $d cell]/[dict get $d pin]"]}] \
+        [lrange [terms plain [planted $::cmp $j scale 2.0] sky130A sky130_fd_sc_hd plain] 1 2]
+} -result {missed 1 {met {}}}
+
 test landing-2.1 {I/O cells: measured pin capacitance written afresh; sta reads it with no warning} -constraints {ngspice sta} -body {
     stage "I/O cells tran" {
         char_pincap -cells $iocells -netlists extracted -csv $csv
@@ -120,7 +183,7 @@ endmodule\n"
 set sgcell sg13g2_mux2_1
 set sgio ircap_sg13__tbuf_4
 
-test landing-3.1 {SG13G2 shipped cell, tt/ss/ff, extracted (from the kit's GDS) and plain: every claimed kit median within its bound} -constraints ngspice -body {
+test landing-3.1 {SG13G2 shipped cell, tt/ss/ff, extracted (from the kit's GDS) and plain: every claimed kit median within its bound, every claimed pin within the worst bound} -constraints ngspice -body {
     set_kit ihp-sg13g2
     define_cell -name $sgcell -liberty kit
     set rows [stage "sg13g2 kit cell tran" {char_pincap -cells $sgcell -netlists {extracted plain} -corners $corners -csv $csv}]
@@ -158,7 +221,7 @@ endmodule\n"
 # plain} (the pads' own pin, which this pad lacks as an input, is left out:
 # lib/ircap/claims.tcl).
 set sgpad sg13g2_IOPadTriOut16mA
-test landing-4.1 {SG13G2 I/O pad, tt/ss/ff, plain: the kit median against the kit's I/O Liberty within 10 % at each corner} -constraints ngspice -body {
+test landing-4.1 {SG13G2 I/O pad, tt/ss/ff, plain: the kit median against the kit's I/O Liberty within 10 % at each corner, every pin within the worst bound} -constraints ngspice -body {
     ircap::shipped::define_io $sgpad
     lassign $ircap::kitio::convention states agg window si
     set rows [stage "sg13g2_io pad tran" {char_pincap -cells $sgpad -netlists plain -corners $corners -states every \
@@ -183,8 +246,14 @@ test landing-4.1 {SG13G2 I/O pad, tt/ss/ff, plain: the kit median against the ki
     }
     set g [ircap::claims::gate landing-4.1 0.10 $items]
     puts [join [dict get $g lines] \n]
-    dict get $g verdict
-} -result met
+    # the worst pin, over every pin of every corner (claims::pin_gate)
+    set pins [concat {*}[lmap c $corners {expr {[dict exists $by $c] ? [dict get $by $c] : [continue]}}]]
+    set pi [ircap::kitio::pin_items $pins ihp-sg13g2 sg13g2_io plain]
+    foreach c $corners {if {![dict exists $by $c]} {lappend pi [list [list ihp-sg13g2 sg13g2_io $c plain] "" "" ""]}}
+    set w [ircap::claims::pin_gate landing-4.1 $ircap::claims::pin_worst $pi]
+    puts [join [dict get $w lines] \n]
+    list [dict get $g verdict] [dict get $w verdict]
+} -result {met met}
 
 # The shipped cells' timing arcs against the kit's own tables (issue 27):
 # the five cells at tt on the extracted netlists, at every point of the

@@ -213,6 +213,91 @@ proc ircap::claims::view_items {kit library cmp expect} {
     return $items
 }
 
+# ---------------------------------------------------------------- per-pin worst
+
+# A kit median holds while one pin is far off: a pin at twice its value,
+# or half, among a dozen moves the median by a step or two.  So each kit
+# gate judges a second term, the worst pin: its larger |error| of the two
+# edges against pin_worst.  The specification states a median bound only
+# (10 % extracted, 25 % plain); this bound is set by the measured worst
+# pins of the claimed views (reports/ihp_sg13g2.txt, "summary ff extracted
+# tran ... worst 26.7%", the largest; reports/tran_kit_agreement.txt
+# "summary ss extracted tran ... worst 14.1%" for sky130; reports/
+# kit_io_sg13g2.txt "summary ss plain core ... worst 13.6%" for the I/O
+# pads' core pins) and by what it must catch: a pin whose error e lies
+# within that worst w, doubled, stands at 1 + 2e >= 1 - 2w = 46.6 %, and
+# halved at (1 - e) / 2 >= (1 - w) / 2 = 36.65 %.  35 % lies between w and
+# both, so that any claimed pin at twice or half its value fails.
+namespace eval ircap::claims {variable pin_worst 0.35}
+
+# The per-pin items of a kit gate from qa_compare's rows: {view_key cell
+# pin value}, one a pin of each corner and netlist of `expect` (pairs
+# {corner netlist}), keyed {kit library corner netlist}, valued by the
+# larger of its |err_rise| and |err_fall|; "" (not measured) where its row
+# failed.  A corner and netlist of `expect` with no row at all gives one
+# item with no pin, not measured.
+proc ircap::claims::pin_items {kit library cmp expect} {
+    set items {}
+    set seen {}
+    foreach d $cmp {
+        set k [list [dict get $d corner] [dict get $d netlist]]
+        if {$k ni $expect} continue
+        dict set seen $k 1
+        set v ""
+        if {[dict get $d status] eq "ok"} {
+            set v [expr {max(abs([dict get $d err_rise]), abs([dict get $d err_fall]))}]
+        }
+        lappend items [list [list $kit $library {*}$k] [dict get $d cell] [dict get $d pin] $v]
+    }
+    foreach k $expect {
+        if {![dict exists $seen $k]} {lappend items [list [list $kit $library {*}$k] "" "" ""]}
+    }
+    return $items
+}
+
+# The per-pin worst gate: name, the bound (a fraction), items {view_key
+# cell pin value ?class?} (pin_items; class a pin's class, kitio::pin_class,
+# where its library's entries name one).  A pin is judged where neither
+# its view, nor the pin, nor its class is left out (pin_entries): it fails
+# when not measured, not a number, or above the bound.  A left-out pin is
+# reported and not judged: the entry that leaves it out stands on its
+# median figure, and its staleness is the median term's to judge.  No item
+# at all fails.  Returns a dict: verdict (met or missed), lines (one per
+# pin), failed ({{view_key cell/pin} why} each).
+proc ircap::claims::pin_gate {name bound items} {
+    set lines {}
+    set failed {}
+    set claimed 0
+    foreach it $items {
+        lassign $it vkey cell pin value class
+        lassign $vkey kit library corner view
+        set who [expr {$cell eq "" ? "(no pin measured)" : "$cell/$pin"}]
+        set out [expr {[left_out view $vkey] || [llength [pin_entries $kit $library $cell $pin $corner $view $class]]}]
+        set fig [expr {[string is double -strict $value] && $value == $value ? [format "%.2f %%" [expr {100.0 * $value}]] : "not measured"}]
+        if {$out} {
+            set v "left out (docs/NOT_MET.md), not judged"
+        } else {
+            incr claimed
+            if {$fig eq "not measured"} {
+                set v "FAIL not measured"
+                lappend failed [list [list $vkey $who] "not measured"]
+            } elseif {$value > $bound} {
+                set v "FAIL above the bound"
+                lappend failed [list [list $vkey $who] "$fig above [format %g [expr {100.0 * $bound}]] %"]
+            } else {set v "met"}
+        }
+        lappend lines [format "gate %s %-40s %-34s %10s  %s" $name [join $vkey /] $who $fig $v]
+    }
+    if {![llength $items]} {
+        lappend failed [list {} "nothing judged"]
+        lappend lines "gate $name: FAIL nothing judged"
+    }
+    set verdict [expr {[llength $failed] ? "missed" : "met"}]
+    lappend lines [format "gate %s: %s (per-pin worst, bound %g %%, %d pins, %d claimed, %d failing)" $name $verdict \
+        [expr {100.0 * $bound}] [llength $items] $claimed [llength $failed]]
+    return [dict create verdict $verdict lines $lines failed $failed]
+}
+
 # The entries that leave out a pin's capacitance measured at a corner on a
 # netlist view: {{kind key} ...}, empty when ircap claims it.  class: the
 # pin's class (kitio::pin_class: pad or core), "" where it has none.

@@ -149,6 +149,18 @@ proc ircap::kitio::stats {results {which ""}} {
     return [list [llength $errs] [ircap::median $errs] [ircap::maxabs $errs] $failed]
 }
 
+# The items of a kit gate's per-pin worst term (claims::pin_gate) from pin
+# results: {view_key cell pin value class}, keyed {kit library corner
+# view}, value the larger |error| of the pin's two edges, "" where its run
+# failed; class its pin_class (claims.tcl leaves the pads' pins out by it).
+proc ircap::kitio::pin_items {results kit library view} {
+    lmap d $results {
+        set v [expr {[dict get $d status] eq "ok" ? max(abs([dict get $d err_rise]), abs([dict get $d err_fall])) : ""}]
+        list [list $kit $library [dict get $d corner] $view] [dict get $d cell] [dict get $d pin] $v \
+            [pin_class [dict get $d cell] [dict get $d pin]]
+    }
+}
+
 # Median |error| of the ends of the ranges (kind range or srange) over a
 # list of pin results, a class of pin_class ("" all).
 proc ircap::kitio::range_stats {results kind {which ""}} {
