@@ -474,7 +474,7 @@ set rows {
     {"gate" 26 {CI reads the timing library (sky130 I/O cells, tt), its SPEF and SDF, and the corrected Liberty of the I/O cells (sky130 and SG13G2) in OpenSTA, and maps a design with each in Yosys}
         {no error or warning} {passed {timing-2.2 timing-2.3 timing-2.7 landing-2.1 landing-2.2 landing-3.2} "OpenSTA 0 warnings, Yosys maps"} {bash scripts/test}}
     {"gate" 26 {kit medians per kit, corner and netlist on the CI sample (sky130 and SG13G2 shipped cells, extracted and plain; one sg13g2_io pad, plain; tt/ss/ff)}
-        {10 % extracted, 25 % plain (10 % for the pads)} {passed {landing-1.1 landing-1.3 landing-3.1 landing-4.1} "every claimed item meets; the gate fails on a copy of the rows one item past its bound or without it"} {bash scripts/test}}
+        {10 % extracted, 25 % plain (10 % for the pads); each claimed pin's worst edge 35 %} {passed {landing-1.1 landing-1.3 landing-1.4 landing-1.5 landing-3.1 landing-4.1 kitio-7.7 kitio-7.8 kitio-7.9} "every claimed item meets, median and worst pin; the gate fails on a copy of the rows one item past its bound or without it, and on one pin at x2 or x0.5 where the median holds"} {bash scripts/test}}
     {"gate" 17 {SG13G2 shipped cells, extracted netlists, median |error| against the kit at typ/slow/fast, whole set}
         {10 % (goal 5 %)} ihp_extracted {bin/ircap run scripts/report_ihp.tcl -out reports/ihp_sg13g2.txt}}
     {"gate" 20 {sg13g2_io cells, plain netlists, core pins: median |error| against the kit, typ/slow/fast}

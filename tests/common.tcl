@@ -29,3 +29,15 @@ testConstraint yosys [expr {[auto_execok yosys] ne ""}]
 # (tools::judge), never a pass or a value; nothing is decided by how long a
 # run took, and the net is far above any run's time on two loaded cores.
 set ::safety_net {timeout 1200}
+
+# The .spiceinit of a test's own deck (one not planned by ircap): the kit's
+# init file kitinit copied into dir, then one thread, as ircap's runner
+# does (ngspice.tcl: num_threads, 2 when unset, overrides OMP_NUM_THREADS;
+# two 2-thread runs on two cores stall one another).
+proc one_thread_init {kitinit dir} {
+    set text [ircap::read_file $kitinit]
+    if {$text ne "" && ![string match *\n $text]} {append text \n}
+    ircap::write_atomic [file join $dir .spiceinit] "${text}* one thread a run\nset num_threads=1\n"
+}
+# tools::run's -env for a test's own ngspice run
+set ::one_thread_env {OMP_NUM_THREADS 1}

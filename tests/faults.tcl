@@ -8,12 +8,13 @@
 # what it plants" (fault_header).
 
 # The first line of a faulted file: a comment in the file's own syntax (by
-# its extension: Liberty .lib, SPICE .sp/.spice) saying that it is a
+# its extension: Liberty .lib, SPICE .sp/.spice, Tcl .tcl/.test) saying that it is a
 # deliberate test fault, who planted it and what.
 proc fault_header {file who what} {
     switch -glob -- [file tail $file] {
         *.lib {return "/* DELIBERATE TEST FAULT ($who): $what */\n"}
         *.sp - *.spice {return "* DELIBERATE TEST FAULT ($who): $what\n"}
+        *.tcl - *.test {return "# DELIBERATE TEST FAULT ($who): $what\n"}
         default {error "fault_header: no comment syntax known for '$file'"}
     }
 }

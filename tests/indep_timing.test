@@ -99,9 +99,9 @@ proc indep::run_deck {text name} {
     variable dir
     set d [file join $dir $name]
     file mkdir $d
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $d .spiceinit]
+    one_thread_init [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] $d
     ircap::write_atomic [file join $d $name.sp] $text
-    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log \
+    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env $::one_thread_env \
         -done "Total elapsed time" -prefix $::safety_net -task "independent deck $name"]
     set sick [ircap::ngspice::sick_causes $log]
     if {[llength $sick]} {error "independent deck $name: sick run: [join $sick {; }]"}

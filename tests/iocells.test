@@ -91,11 +91,11 @@ proc ::iocells::run_deck {name} {
     variable root; variable out; variable pdk
     set d [file join $out decks]
     file mkdir $d
-    file copy -force [file join $pdk sky130A libs.tech combined spinit] [file join $d .spiceinit]
+    one_thread_init [file join $pdk sky130A libs.tech combined spinit] $d
     set f [open [file join $root tests cases $name.sp]]; set txt [read $f]; close $f
     set txt [string map [list @PDK_ROOT@ $pdk @CELLS@ [file join $root cells]] $txt]
     set f [open [file join $d $name.sp] w]; puts -nonewline $f $txt; close $f
-    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -prefix $::safety_net]
+    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env $::one_thread_env -prefix $::safety_net]
     set res [dict create]
     foreach l [split $log \n] {
         if {[regexp {^RESULT\s+(\S+)\s+(\S+)} [string trim $l] -> k v]} {
@@ -207,7 +207,7 @@ test iocells-access-sim "extracted dut/open/short decks simulate (AC input capac
     -constraints {pdk ngspice} -body {
         set d [file join $::iocells::out access]
         file mkdir $d
-        file copy -force [file join $::iocells::pdk sky130A libs.tech combined spinit] [file join $d .spiceinit]
+        one_thread_init [file join $::iocells::pdk sky130A libs.tech combined spinit] $d
         set acc [file join $::iocells::root cells ircap_io__rxhys_1 access]
         set f [open [file join $d acc.sp] w]
         puts $f "* AC input capacitance of the rxhys_1 A access structures (bias A=0)
@@ -235,7 +235,7 @@ echo \"RESULT ishort \$&ishort\"
 .endc
 .end"
         close $f
-        set log [ircap::tools::run ngspice {-b acc.sp} -dir $d -log acc.log -prefix $::safety_net]
+        set log [ircap::tools::run ngspice {-b acc.sp} -dir $d -log acc.log -env $::one_thread_env -prefix $::safety_net]
         set r [dict create]
         foreach l [split $log \n] {
             if {[regexp {^RESULT\s+(\S+)\s+(\S+)} [string trim $l] -> k v]} { dict set r $k $v }

@@ -63,11 +63,11 @@ proc ::io13::run_deck {name} {
     variable root; variable out; variable pdk
     set d [file join $out decks]
     file mkdir $d
-    file copy -force [file join $pdk ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $d .spiceinit]
+    one_thread_init [file join $pdk ihp-sg13g2 libs.tech ngspice .spiceinit] $d
     set txt [string map [list @PDK_ROOT@ $pdk @CELLS@ [file join $root cells]] \
         [ircap::read_file [file join $root tests cases $name.sp]]]
     ircap::write_atomic [file join $d $name.sp] $txt
-    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env {PDK ihp-sg13g2} -prefix $::safety_net]
+    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env [list PDK ihp-sg13g2 {*}$::one_thread_env] -prefix $::safety_net]
     set res [dict create]
     foreach l [split $log \n] {
         if {[regexp {^RESULT\s+(\S+)\s+(\S+)} [string trim $l] -> k v] && [string is double -strict $v]} {dict set res $k $v}

@@ -4,6 +4,7 @@
 # has one thread, and one worker a run folder (runlock.tcl).  Two small
 # cells, tt, plain netlists.
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] faults.tcl]
 testConstraint parallel [expr {[auto_execok parallel] ne ""}]
 
 set tmp [scratch launch]
@@ -79,6 +80,31 @@ test launch-1.3 {the thread check catches a planted setting above one (deck, .sp
     ircap::write_atomic [file join $d x.sp] "* deliberate test fault (launch.test)\n.control\nset num_threads = 4\n.endc\n"
     lsort [threads_over_1 [list $d] [list "cd d && { OMP_NUM_THREADS='2' ngspice -b x.sp; }" "cd d && { ngspice -b x.sp; }"]]
 } -result {{.spiceinit num_threads=2} {line OMP_NUM_THREADS=2} {line {no OMP_NUM_THREADS}} {x.sp num_threads=4}}
+
+# The tests' own decks (independent of ircap's templates) run ngspice
+# through tools::run: each such run passes OMP_NUM_THREADS=1 and its
+# folder's .spiceinit comes from one_thread_init (common.tcl), never a
+# kit's init file copied as it is (2 threads when num_threads is unset).
+proc test_decks_threads {files} {
+    set out {}
+    foreach f $files {
+        set t [ircap::read_file $f]
+        foreach line [split $t \n] {
+            if {[regexp {file copy[^\n]*(spinit|\.spiceinit)} $line]} {lappend out [list [file tail $f] "kit init copied as it is"]}
+            if {[regexp {tools::run ngspice} $line] && ![regexp {one_thread_env} $line]} {lappend out [list [file tail $f] "ngspice run without OMP_NUM_THREADS=1"]}
+        }
+    }
+    return $out
+}
+test launch-1.4 {every test's own ngspice deck runs one thread: its .spiceinit from one_thread_init, OMP_NUM_THREADS=1 on the run} -body {
+    # launch.test itself holds the patterns, not a deck
+    set files [lsearch -all -inline -not [glob -directory [file join $::repo tests] *.test] */launch.test]
+    set n [llength [lmap f $files {expr {[regexp {tools::run ngspice} [ircap::read_file $f]] ? 1 : [continue]}}]]
+    # and a planted copy: a kit init copied as it is, a run without the env
+    set bad [write_fault [file join [scratch launch14] bad.test] tests/launch.test "a test file whose deck runs on the kit's init as it is (two threads)" \
+        "file copy -force \$kitinit \[file join \$d .spiceinit\]\nset log \[ircap::tools::run ngspice {-b x.sp} -dir \$d\]\n"]
+    list [expr {$n >= 4}] [test_decks_threads $files] [test_decks_threads [list $bad]]
+} -result {1 {} {{bad.test {kit init copied as it is}} {bad.test {ngspice run without OMP_NUM_THREADS=1}}}}
 
 test launch-2.1 {-launcher write: a well-formed job list, engine scripts beside it, nothing run, folders held until collect} -body {
     set w [ircap::ngspice::run_all [plan $cells] -jobs 2 -launcher write]

@@ -74,6 +74,10 @@ test units-6.4 {maxabs: a negative of larger magnitude than the largest positive
         [ircap::maxabs {0.02 -0.30 0.10 0.20}] [ircap::maxabs {0.20 0.10 -0.30 0.02}]
 } -result {5 5 5 5 0.3 0.3}
 
+test units-6.5 {maxabs of nothing is no value, not zero: a figure computed from it fails} -body {
+    list [ircap::maxabs {}] [catch {expr {100 * [ircap::maxabs {}]}}]
+} -result {{} 1}
+
 test errors-1.1 {an internal layer's error inside a user command starts with that command} -body {
     catch {char_timing -cells no_such_cell} msg opts
     list $msg [lrange [dict get $opts -errorcode] 0 1] [lindex [dict get $opts -errorcode] end]

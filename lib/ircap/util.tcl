@@ -227,7 +227,10 @@ proc ircap::median {values} {
     return [expr {([lindex $v [expr {$n/2 - 1}]] + [lindex $v [expr {$n/2}]]) / 2.0}]
 }
 
+# The largest |value|; of nothing, no value ("", as median): a worst of
+# zero would read as a pass on nothing, and arithmetic on "" fails loudly.
 proc ircap::maxabs {values} {
+    if {![llength $values]} {return ""}
     set m 0.0
     foreach x $values {if {abs($x) > $m} {set m [expr {abs($x)}]}}
     return $m

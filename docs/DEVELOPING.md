@@ -62,7 +62,7 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | file | what |
 |---|---|
 | util.tcl | `define_cmd_args`, `help`, the command boundary, argument parser and checks, errors, atomic write, median |
-| claims.tcl | what ircap claims: the models that miss their bound and are left out of every Liberty ircap writes (`left_out`: kit netlist views, a library's pad pins, one cell's pin, a Liberty format such as the CCS vectors; `why` gives the line a writer leaves in their place), each a row of docs/NOT_MET.md; `gate`, the accuracy gate that judges each item against its bound (a claimed item that misses or was not measured fails CI, a left-out one is reported), and `view_items`, the kit-median items from qa_compare's rows |
+| claims.tcl | what ircap claims: the models that miss their bound and are left out of every Liberty ircap writes (`left_out`: kit netlist views, a library's pad pins, one cell's pin, a Liberty format such as the CCS vectors; `why` gives the line a writer leaves in their place), each a row of docs/NOT_MET.md; `gate`, the accuracy gate that judges each item against its bound (a claimed item that misses or was not measured fails CI, a left-out one is reported), and `view_items`, the kit-median items from qa_compare's rows; `pin_items` and `pin_gate`, the second term of each kit gate: every claimed pin's worst edge against `pin_worst` (35 %, set between the claimed views' measured worst pin, 26.7 %, and what a pin at x2 or x0.5 reaches), so that one pin far off fails where the median holds |
 | units.tcl | SI prefixes, Liberty unit strings, capacitive_load_unit scale, `ircap::spice_number`, `units::user_value`, `ircap::eng` |
 | liberty.tcl | the reader: `ircap::liberty::read/cell/pin/header/units/operating_point` (lazy: header parsed, cells indexed, each cell parsed when first asked for) |
 | libparse.tcl | Liberty syntax: tokens, the parser (parse tree, file:line errors), comments blanked for the quick cell index |
