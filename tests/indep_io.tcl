@@ -107,18 +107,19 @@ proc indep_io::deck_text {file map} {
     return $text
 }
 
-# Run a deck text in its own folder with the kit's spinit as .spiceinit;
-# returns its values {name value} ("name = value" lines).  Each deck's
-# .control ends by printing "indep_io deck finished": a run without that
-# line stopped early.  A run that
-# fails, stops before ngspice's last line or is sick is an error.
+# Run a deck text in its own folder with the kit's spinit as .spiceinit (one
+# ngspice thread added); returns its values {name value} ("name = value"
+# lines).  Each deck's .control ends by printing "indep_io deck finished":
+# a run that fails, stops before that line or is sick is an error.
 proc indep_io::run_deck {text name} {
     variable dir
     set d [file join $dir $name]
     file mkdir $d
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $d .spiceinit]
+    # the kit's spinit, and one thread (the decks' .control sets it too)
+    set init [ircap::read_file [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit]]
+    ircap::write_atomic [file join $d .spiceinit] "$init\nset num_threads=1\n"
     ircap::write_atomic [file join $d $name.sp] $text
-    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log \
+    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env {OMP_NUM_THREADS 1} \
         -done "indep_io deck finished" -prefix $::safety_net -task "independent deck $name"]
     set sick [ircap::ngspice::sick_causes $log]
     if {[llength $sick]} {error "independent deck $name: sick run: [join $sick {; }]"}

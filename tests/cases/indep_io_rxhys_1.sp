@@ -16,7 +16,8 @@
 * charge is the integral of the current through a 0 V source in series with A.
 * Placeholders filled before the run: @PDK_ROOT@, @CELLS@ (the cells/ folder),
 * @SLEW@ (s), @LOAD1@, @LOAD2@ (F).  Run with the kit's spinit copied beside it
-* as .spiceinit.  Each value is printed as "<name> = <value>".
+* as .spiceinit.  Each value is printed as "<name> = <value>", and the run
+* ends by printing "indep_io deck finished".
 
 * models and the cell's netlist
 .lib "@PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice" tt

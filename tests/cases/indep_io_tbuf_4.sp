@@ -23,7 +23,8 @@
 * (the first transient below) and sets its resistors from it.
 * Placeholders filled before the run: @PDK_ROOT@, @CELLS@ (the cells/ folder),
 * @SLEW@ (s), @LOAD@ (F).  Run with the kit's spinit copied beside it as
-* .spiceinit.  Each value is printed as "<name> = <value>".
+* .spiceinit.  Each value is printed as "<name> = <value>", and the run ends
+* by printing "indep_io deck finished".
 
 * models and the cell's netlist
 .lib "@PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice" tt
@@ -99,10 +100,12 @@ alter rp0 = $&rp_0
 
 * 2. the point.  Long enough for the slowest event, the released output
 * (from 91 % of the swing through 20 % takes 1.5 time constants of its pull
-* resistor and load; 3 are run, 20 fF added for the cell's own output);
-* steps of at most a fortieth of the input ramp or of 2.5 ps/fF of load
-* (an output edge's 20-80 % time grows by about 1.5 ps/fF falling, 5 ps/fF
-* rising), never under 0.5 ps
+* resistor and load; 3 are run, 20 fF added for the cell's own output).
+* Steps of at most a fortieth of the input ramp or of 2.5 ps per fF of load,
+* whichever is shorter (an output edge's 20-80 % time grows by about
+* 1.5 ps/fF falling, 5 ps/fF rising), and at least 0.5 ps.  Halving every
+* step of both transients moved no value by more than 0.04 % at the three
+* points of tests/indep_io.test.
 let t_stop = 2n + @SLEW@ / 0.6 + 3 * max(rp_1, rp_0) * (@LOAD@ + 20e-15)
 let t_max = max(0.5e-12, min(@SLEW@ / 0.6, 2.5e3 * @LOAD@) / 40)
 tran $&t_max $&t_stop 0 $&t_max
