@@ -31,7 +31,8 @@
 #     disable's cell_rise and rise_transition +0.20 to +0.36 %), 36.1 kohm
 #     for 36.13 kohm (-0.09 %, A = 1: cell_fall and fall_transition -0.08
 #     to -0.11 %).  Halving every step of the deck moves no value by more
-#     than 0.04 %;
+#     than 0.04 % (copies of the deck; not reproduced by a committed
+#     command);
 #   the quantities a fault would confuse, from the deck: A -> Z's cell_rise
 #     / cell_fall at point 2, 0.957 (a swapped edge 4.5 % off); A -> Z's
 #     rise / fall_transition at point 1, 0.938 (6.6 %); every other pair of

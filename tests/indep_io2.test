@@ -18,16 +18,18 @@
 # the pin-based form ircap writes is the mean over the grid's loads, so the
 # deck's mean is its reference (the loads move no value by more than 0.01 %).
 # At 122 ps C1 and C2 of each edge differ most among the grid's transitions
-# (at 282 ps C2 rise and fall lie 1.5 % apart).
+# (at 282 ps C2 rise and fall lie 1.5 % apart, in a copy of the deck run
+# there; not reproduced by a committed command).
 #
 # The bound lies between measured figures (ngspice 45; indep_io-7.1 prints
 # them again on every run):
 #   the gap, ircap against the deck: C1 rise +0.30 %, C2 rise -1.19 %,
-#     C1 fall +0.17 %, C2 fall -0.08 %.  The deck run with ircap's own time
-#     step, 10 ps (its grid's step is at most 10 ps), gives ircap's values
-#     within 0.02 %: that step leaves C2 rise 1.2 % off, the Schmitt stage
-#     switching inside that segment.  Halving the deck's own step (a
-#     two-hundredth of the ramp) moves no value by more than 0.02 %;
+#     C1 fall +0.17 %, C2 fall -0.08 %.  A copy of the deck with ircap's own
+#     time step, 10 ps (its grid's step is at most 10 ps), gives ircap's
+#     values within 0.07 %: that step leaves C2 rise 1.2 % off, the Schmitt
+#     stage switching inside that segment.  Halving the deck's own step (a
+#     two-hundredth of the ramp) moves no value by more than 0.02 %.  (Both
+#     copies of the deck: not reproduced by a committed command.);
 #   the quantities a fault would confuse, from the deck: C1 and C2 of the
 #     rising edge 5.9 % apart, of the falling edge 14 %; C2 rise and fall
 #     8.9 %, C1 rise and fall 17 %.

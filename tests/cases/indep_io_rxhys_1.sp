@@ -53,7 +53,8 @@ let t20 = 1n + 0.2 * ramp
 let t50 = 1n + 0.5 * ramp
 let t80 = 1n + 0.8 * ramp
 * steps of at most a two-hundredth of the ramp: against a four-hundredth no
-* value moved by more than 0.02 % at 122 ps (tests/indep_io2.test)
+* value moved by more than 0.02 % at 122 ps (tests/indep_io2.test; a copy of
+* this deck, not reproduced by a committed command)
 let t_max = ramp / 200
 tran $&t_max $&t80 0 $&t_max
 * the charges: rising, A passes 20 % at t20, 50 % at t50, 80 % at t80;

@@ -105,7 +105,8 @@ alter rp0 = $&rp_0
 * whichever is shorter (an output edge's 20-80 % time grows by about
 * 1.5 ps/fF falling, 5 ps/fF rising), and at least 0.5 ps.  Halving every
 * step of both transients moved no value by more than 0.04 % at the three
-* points of tests/indep_io.test.
+* points of tests/indep_io.test (copies of this deck; not reproduced by a
+* committed command).
 let t_stop = 2n + @SLEW@ / 0.6 + 3 * max(rp_1, rp_0) * (@LOAD@ + 20e-15)
 let t_max = max(0.5e-12, min(@SLEW@ / 0.6, 2.5e3 * @LOAD@) / 40)
 tran $&t_max $&t_stop 0 $&t_max
