@@ -116,10 +116,9 @@ proc indep_io::run_deck {text name} {
     set d [file join $dir $name]
     file mkdir $d
     # the kit's spinit, and one thread (the decks' .control sets it too)
-    set init [ircap::read_file [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit]]
-    ircap::write_atomic [file join $d .spiceinit] "$init\nset num_threads=1\n"
+    one_thread_init [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] $d
     ircap::write_atomic [file join $d $name.sp] $text
-    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env {OMP_NUM_THREADS 1} \
+    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env $::one_thread_env \
         -done "indep_io deck finished" -prefix $::safety_net -task "independent deck $name"]
     set sick [ircap::ngspice::sick_causes $log]
     if {[llength $sick]} {error "independent deck $name: sick run: [join $sick {; }]"}

@@ -96,9 +96,9 @@ proc test_decks_threads {files} {
     }
     return $out
 }
-test launch-1.4 {every test's own ngspice deck runs one thread: its .spiceinit from one_thread_init, OMP_NUM_THREADS=1 on the run} -body {
+test launch-1.4 {every test's own ngspice deck (tests/*.test, *.tcl) runs one thread: its .spiceinit from one_thread_init, OMP_NUM_THREADS=1 on the run} -body {
     # launch.test itself holds the patterns, not a deck
-    set files [lsearch -all -inline -not [glob -directory [file join $::repo tests] *.test] */launch.test]
+    set files [lsearch -all -inline -not [glob -directory [file join $::repo tests] *.test *.tcl] */launch.test]
     set n [llength [lmap f $files {expr {[regexp {tools::run ngspice} [ircap::read_file $f]] ? 1 : [continue]}}]]
     # and a planted copy: a kit init copied as it is, a run without the env
     set bad [write_fault [file join [scratch launch14] bad.test] tests/launch.test "a test file whose deck runs on the kit's init as it is (two threads)" \

@@ -150,6 +150,20 @@ kit point; the gate per arc edge), tests/indep_timing.test (mux2i_1 A0->Y agains
 tests/cases/indep_mux2i_1.sp that ircap's code did not write), tests/disable.test (the kits'
 disable conventions, the driver by topology), tests/drivewave.test (the input waveform study),
 tests/netlist_rc.test (the rc view).
+Independent decks (tests/cases, not written by ircap's code; common.tcl's `one_thread_init` gives
+each one thread): tests/indep_pincap.test (capacitance, rise/fall_capacitance and their ranges on
+mux2i_1/A0 and tbuf_2/TE_B), tests/indep_io.test and indep_io2.test (tests/indep_io.tcl: the x4
+driver's A->Z, three_state_enable and three_state_disable tables at three points, its
+max_capacitance, and rxhys_1's receiver C1/C2).
+Every gate at its limit, on numbers: tests/findings2.test (the audit's value, asymmetry, swap, unit
+and fixture bounds, each cause with a case just outside, qa_compare -combine, the reports' worst,
+median and histogram), pincap.test and pincap2.test (`insane` from every caller, `rgrid::sane`),
+deembed.test 6-8, ac.test 3-5, agree.test 0.x, cref.test d.x, receiver.test 5-6, ccs.test 3.x,
+tests/arcjudge.test (the arc audit's tolerances, swap split, flat, trend, time added, sense and
+disable convention), tests/gates_timing.test (off-grid with and without the floor, the path, CCS
+and receiver path bounds), tests/interp.test (every table lookup off the grid, in the last interval
+and beyond each end, on a table that is not a plane; the timing side's worst and min/max in both
+orders), units.test 6.x (median, maxabs).
 The arc audit: tests/arcfind.test on tests/cases/arc_clean.lib and arc_faults.lib
 (one fault of every kind on the drivers x2, x4, x8, listed in arc_faults.txt), both
 written by `bin/ircap run scripts/write_arc_faults.tcl`.  The whole suite must end well
