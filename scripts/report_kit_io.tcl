@@ -95,10 +95,10 @@ set trep [expr {([clock milliseconds] - $t1) / 1000.0}]
 trace remove execution ircap::ngspice::run_all leave keep_jobs
 set ::env(IRCAP_REUSE_RUNS) $reuse_runs
 set replog [dict get [lindex $::kept_jobs 0] log]
-if {[llength $::kept_jobs] != 1 || ![regexp {No\. of Data Rows : (\d+)} [ircap::read_file $replog] -> npts]} {
+if {[llength $::kept_jobs] != 1 || ![regexp {No\. of Data Rows : (\d+)} [ircap::read_file $replog] -> rep_points]} {
     ircap::fail report_kit_io "the repaired IOPadIn run left no point count in $replog (\"No. of Data Rows\"): its limit as shipped cannot be set"
 }
-set limit [expr {max(50000, 100 * $npts)}]
+set limit [expr {max(50000, 100 * $rep_points)}]
 set_kit ihp-sg13g2 -fixes off
 set ::env(IRCAP_RUN_POINTS) $limit
 # its failed rows are the point of it, not a failure of this report
@@ -110,7 +110,7 @@ unset ::env(IRCAP_RUN_POINTS)
 set_kit ihp-sg13g2 -fixes on
 # a run as shipped that does not fail is an error (kitio::shipped_verdict)
 set why [ircap::kitio::shipped_verdict $code $err "IOPadIn plain tt"]
-append out [format "   as shipped, IOPadIn plain tt (repaired: %d points, %.1f s; as shipped limited to %d points): %s\n" $npts $trep $limit \
+append out [format "   as shipped, IOPadIn plain tt (repaired: %d points, %.1f s; as shipped limited to %d points): %s\n" $rep_points $trep $limit \
     [brief $why 260]]
 # floating_nodes: the plain netlist runs with and without the shunt
 set sh {}
