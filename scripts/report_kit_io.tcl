@@ -533,5 +533,6 @@ append out "   class pad (the pins on the pad supply, iovdd): [join $padpins {, 
 set out [string map [list @RUNS@ [format "the whole report %d s, %d ngspice runs, %d of them read back from an earlier run of the same deck (IRCAP_REUSE_RUNS)" \
     [expr {[clock seconds] - $t0}] [expr {[dict get $ircap::ngspice::counts ran] + [dict get $ircap::ngspice::counts read_back]}] \
     [dict get $ircap::ngspice::counts read_back]]] $out]
-ircap::write_atomic $outfile $out
+# a failed run's log named from the checkout (the report reads the same in any clone)
+ircap::write_atomic $outfile [string map [list [ircap::root]/ ""] $out]
 puts $out
