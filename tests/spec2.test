@@ -422,4 +422,14 @@ test spec-7.32 {the script check names a set_load or set_input_transition plante
     set out
 } -result {1 1 2 1}
 
+test spec-7.33 {a script with no set_load, or a deck with no input ramp or no pad load, is an error, not a pass} -body {
+    set f [file join $::tmp no_load.tcl]
+    ircap::write_atomic $f "# DELIBERATE TEST FAULT: set_load removed\nread_liberty x.lib\nset_input_transition 0.5 \[get_ports in\]\n"
+    set deck "Vin in 0 PWL(0 0 1e-10 0 9e-10 1.8 4e-08 1.8 4.1e-08 0)\nCx1 x1_z 0 1e-12"
+    list [catch {sta_values $f} e1] $e1 \
+        [catch {deck_stimulus [regsub {Vin[^\n]*\n} $deck ""]} e2] $e2 \
+        [catch {deck_stimulus [regsub {\nC.*$} $deck ""]} e3] $e3 \
+        [catch {deck_stimulus [regsub {4.1e-08 0} $deck "x 0"]} e4] $e4
+} -result {1 {spec: no_load.tcl: no load} 1 {spec: the path deck has no Vin PWL} 1 {spec: the path deck has no pad load} 1 {spec: Vin PWL '0 0 1e-10 0 9e-10 1.8 4e-08 1.8 x 0' is not two ramps}}
+
 cleanupTests

@@ -88,11 +88,14 @@ proc cap_unit_of {file} {
 
 # Two values agree to the precision both files are written with: ten
 # significant digits (liberty_write.tcl fmt; the kits write ten or
-# fewer), so within 1e-9 of the kit's value, 1e-12 absolute about zero.
+# fewer), so within 1e-9 of the kit's value; a kit's zero (a ground
+# rail) is matched by zero only.  Relative only: the values are compared
+# in SI, where an absolute floor would be a different size for volts,
+# seconds and farads.
 set ::num_tol 1e-9
 proc same_num {a b} {
     if {![string is double -strict $a] || ![string is double -strict $b]} {return 0}
-    expr {abs($a - $b) <= max($::num_tol * abs($b), 1e-12)}
+    expr {abs($a - $b) <= $::num_tol * abs($b)}
 }
 
 # One attribute of the written header against the kit's: a problem or
