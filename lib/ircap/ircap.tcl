@@ -10,7 +10,7 @@ namespace eval ircap {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach f {util units claims liberty libparse liberty_write commands cmath kit kitfix models netlist deck cell runlock ngspice results
+foreach f {util units claims liberty libparse liberty_write commands cmath kit kitfix models models_bins netlist deck cell runlock ngspice results
         pincap tran rgrid ac qs access deembed cref timing chartiming probe drivewave disable nldm offgrid ccs receiver receiver_path receiver_cmd wire path playback ccs_path ccs_ceff tools launch qa kitio kitio_path findings agree arcfind arcjudge arcreport kitarcs
         shipped iocells iocells_sg13 demo} {
     source [file join [file dirname [info script]] $f.tcl]

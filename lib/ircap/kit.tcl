@@ -12,6 +12,15 @@
 # its supply and temperature are read from that Liberty's operating
 # conditions, so a corner and its reference can never disagree.
 #
+# A kit may ship more than one model set (model_sets, set_kit -model_set):
+# each names its model library files and ngspice init file (models,
+# spiceinit), with the same corner sections.  sky130A has two: combined,
+# the continuous models ircap has always used, and binned, the original
+# s8 models (ngspice/sky130.lib.spice: many .model NAME.N bins, each with
+# its lmin/lmax/wmin/wmax).  The first set listed is the kit's default;
+# the set in force is named in every corner info (model_set), deck and
+# model cache file, and in the Liberty ircap writes (liberty_write.tcl).
+#
 # A kit may ship more than one cell library (libraries): each overrides
 # the kit's keys it names (libdir, netlist, gds, models, power, ground,
 # corners).  SG13G2's I/O pads (sg13g2_io) have two supply domains (core
@@ -24,8 +33,12 @@
 namespace eval ircap::kit {
     variable kits {
         sky130A {
-            models      {sky130A/libs.tech/combined/sky130.lib.spice}
-            spiceinit   sky130A/libs.tech/combined/spinit
+            model_sets {
+                combined {models {sky130A/libs.tech/combined/sky130.lib.spice}
+                          spiceinit sky130A/libs.tech/combined/spinit}
+                binned   {models {sky130A/libs.tech/ngspice/sky130.lib.spice}
+                          spiceinit sky130A/libs.tech/ngspice/spinit}
+            }
             sourcepath  {}
             env         {}
             library     sky130_fd_sc_hd
@@ -46,8 +59,10 @@ namespace eval ircap::kit {
             }
         }
         ihp-sg13g2 {
-            models      {ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
-            spiceinit   ihp-sg13g2/libs.tech/ngspice/.spiceinit
+            model_sets {
+                default {models {ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
+                         spiceinit ihp-sg13g2/libs.tech/ngspice/.spiceinit}
+            }
             sourcepath  {ihp-sg13g2/libs.tech/ngspice/models}
             env         {PDK ihp-sg13g2}
             library     sg13g2_stdcell
@@ -92,6 +107,7 @@ namespace eval ircap::kit {
         }
     }
     variable current_kit sky130A
+    variable model_set {}       ;# kit -> the model set set_kit -model_set chose
     variable model_override {}  ;# kit -> model files given by set_kit -models
     # subset: a deck loads only the devices it uses (models.tcl);
     # full: the whole corner section, for comparison (set_kit -models full,
@@ -119,6 +135,9 @@ proc ircap::kit::get {kit {key ""} {library ""}} {
         ircap::fail set_kit "unknown kit '$kit', expected one of: [join [dict keys $kits] {, }]"
     }
     set d [dict get $kits $kit]
+    # the model set in force gives the kit's models and init file; a cell
+    # library with its own models (SG13G2's I/O pads) overrides them below
+    set d [dict merge $d [dict get $d model_sets [model_set $kit]]]
     if {$library ne "" && $library ne [dict get $d library]} {
         if {![dict exists $d libraries $library]} {
             ircap::fail kit "kit '$kit' has no cell library '$library' (libraries: [join [libraries $kit] {, }])"
@@ -128,6 +147,42 @@ proc ircap::kit::get {kit {key ""} {library ""}} {
     if {$key eq ""} {return $d}
     if {![dict exists $d $key]} {return ""}
     return [dict get $d $key]
+}
+
+# The model set in force for a kit (the current kit by default): the one
+# set_kit -model_set chose, else the kit's first.
+proc ircap::kit::model_set {{kit ""}} {
+    variable kits
+    variable model_set
+    if {$kit eq ""} {set kit [current]}
+    if {[dict exists $model_set $kit]} {return [dict get $model_set $kit]}
+    if {![dict exists $kits $kit]} {get $kit}
+    return [lindex [dict keys [dict get $kits $kit model_sets]] 0]
+}
+
+# A kit's model sets, its default first.
+proc ircap::kit::model_sets {kit} {
+    get $kit
+    variable kits
+    return [dict keys [dict get $kits $kit model_sets]]
+}
+
+# The model library file(s) of the set in force, relative to $PDK_ROOT
+# (one file for sky130A; the I/O library of SG13G2 has four).
+proc ircap::kit::model_set_file {kit {library ""}} {
+    return [get $kit models $library]
+}
+
+# What a written file says of the models behind its values: the set's
+# name and its library files, relative to $PDK_ROOT; files given by
+# set_kit -models in its place are named as given.
+proc ircap::kit::model_set_text {kit {library ""}} {
+    variable model_override
+    set name [model_set $kit]
+    if {[dict exists $model_override $kit]} {
+        return "$name replaced by set_kit -models ([join [dict get $model_override $kit] {, }])"
+    }
+    return "$name ([join [model_set_file $kit $library] {, }])"
 }
 
 # A kit's cell libraries: its standard one first.
@@ -182,8 +237,10 @@ proc ircap::kit::liberty {kit corner {library ""}} {
 }
 
 # Everything a deck needs to know of a corner:
-#   kit library corner section sections models vdd temp liberty env
-#   spiceinit power ground domains fixes
+#   kit library corner section sections models model_mode model_set vdd
+#   temp liberty env spiceinit power ground domains fixes
+# model_set names the set in force, so that two sets' decks and model
+# cache files differ (model_lines, models.tcl).
 # vdd is the library's operating voltage; domains maps each voltage_map
 # name of the library to its volts (just vdd where it has none); sections
 # holds one section a model file.
@@ -218,7 +275,7 @@ proc ircap::kit::corner_info {kit corner {library ""}} {
     if {[llength $levels] < 2} {set domains [dict create vdd $vdd]}
     variable model_mode
     return [dict create kit $kit library [get $kit library $library] corner $corner section $section \
-        sections $sections models $models model_mode $model_mode \
+        sections $sections models $models model_mode $model_mode model_set [model_set $kit] \
         sourcepath [lmap d [get $kit sourcepath] {file join [pdk_root] $d}] vdd $vdd \
         temp [expr {double([dict get $op temperature])}] \
         liberty [liberty_file $kit $corner $library] env [get $kit env] \
@@ -263,6 +320,9 @@ proc ircap::kit::node_volts {info node} {
 # every supply domain beyond vdd and 0 (the templates hold Vvdd).
 proc ircap::kit::model_lines {info} {
     set out {}
+    if {[dict exists $info model_set]} {
+        lappend out "* model set [dict get $info model_set] of kit [dict get $info kit] (set_kit -model_set)"
+    }
     set secs [expr {[dict exists $info sections] ? [dict get $info sections] : {}}]
     set i 0
     foreach m [dict get $info models] {
@@ -301,12 +361,21 @@ proc ircap::kit::no_kit {} {
 
 # --- user commands
 
-ircap::define_cmd_args set_kit {name [-models subset|full|files] [-fixes on|off|list]}
+ircap::define_cmd_args set_kit {name [-model_set name] [-models subset|full|files] [-fixes on|off|list]}
 proc ircap::set_kit {args} {
-    parse_key_args set_kit args o {-models -fixes}
+    parse_key_args set_kit args o {-models -fixes -model_set}
     check_argc set_kit $args 1
     set k [lindex $args 0]
     kit::get $k
+    if {[info exists o(-model_set)]} {
+        # kept for the kit until set again, as -fixes and subset|full are
+        # (shipped::define sets the kit with no options)
+        set sets [kit::model_sets $k]
+        if {$o(-model_set) ni $sets} {
+            fail set_kit "kit '$k' has no model set '$o(-model_set)' (its model sets: [join $sets {, }])"
+        }
+        dict set kit::model_set $k $o(-model_set)
+    }
     if {[info exists o(-fixes)]} {
         if {$o(-fixes) ni {on off}} {
             foreach f $o(-fixes) {

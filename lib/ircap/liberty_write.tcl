@@ -45,7 +45,8 @@ proc ircap::liberty::write {file h args} {
     foreach c $cells {dict set cd $c [cell $h $c]}
 
     set libname [expr {$o(-name) ne "" ? $o(-name) : [dict get $hd name]}]
-    set out "library (\"$libname\") \{\n"
+    set out [model_set_lines $cells]
+    append out "library (\"$libname\") \{\n"
     set attrs [dict get $hd attrs]
     foreach k $header_simple {
         if {![dict exists $attrs $k]} continue
@@ -97,6 +98,25 @@ proc ircap::liberty::write {file h args} {
     append out "\}\n"
     ircap::write_atomic $file $out write_liberty
     ircap::ccs::announce $file $out
+}
+
+# The header comment naming the model set behind a library's values
+# (kit.tcl: set_kit -model_set): one line for each kit and cell library of
+# the written cells that ircap has defined (define_cell), in force when
+# the file is written; none for a library of cells ircap never defined.
+proc ircap::liberty::model_set_lines {cells} {
+    set defined [ircap::cell::names]
+    set seen {}
+    set out ""
+    foreach c $cells {
+        if {$c ni $defined} continue
+        set cd [ircap::cell::get $c]
+        set k [list [dict get $cd kit] [dict get $cd library]]
+        if {[dict exists $seen $k]} continue
+        dict set seen $k 1
+        append out "/* ircap model set: [ircap::kit::model_set_text {*}$k] */\n"
+    }
+    return $out
 }
 
 proc ircap::liberty::unit_string {value base} {

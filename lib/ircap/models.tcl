@@ -9,23 +9,38 @@
 # .include and .lib nesting, into an ordered list of top-level statements:
 #   device  a .subckt ... .ends block or a .model card (with its '+' lines)
 #           that defines a name; a binned card NAME.N also defines NAME
-#   global  everything else that is not a comment (.param, .option, ...):
-#           always kept, in order, since any device may use it
+#   global  everything else that is not a comment (.param, .option, ...)
 # Each device records the other device names its text mentions, so a
 # subckt brings the models it instantiates.  The index is cached under
-# build/models, keyed by every visited file's size and mtime.
+# build/models, keyed by the model set, every visited file's size and
+# mtime (two model sets never share an index or a subset file).
 #
 # A deck's subset is its instantiated devices (X subckts, M/D/Q/J models,
 # R/C/L model names) closed under those mentions, written in the section's
 # own order to one file under build/models.  A device the index cannot
 # place is an error naming it: the subset is never silently incomplete.
+# Of the globals, every statement that is not a .param is kept, and the
+# .param statements that define a name the kept text mentions (the kept
+# devices as written, the deck and its netlists, the kept globals), closed
+# under the mentions of the .param statements kept: sky130A's binned set
+# holds a 3,019-line .param block of metal-capacitance values no
+# transistor card names, which alone took ngspice 1.6 s a process to read
+# (docs/SPEED.md).  A section with .if blocks among its globals keeps them
+# all (which names a branch defines is not known until ngspice runs it).
+#
+# Binned cards (NAME.N with lmin/lmax/wmin/wmax inside a subckt) no
+# instance size selects are dropped, and an instance size no card covers
+# is an error naming the device, W and L.  Sizes reach a device through
+# the wrapper subckts that instantiate it (sky130's special_nfet_01v8
+# passes its l, w and nf to nfet_01v8): models_bins.tcl.
 
 namespace eval ircap::models {
     variable index   ;# key "file section" -> index dict, in memory
     array set index {}
     # bump when the cached index's shape or its reading changes (3: a scale
-    # that does not parse is an error, no longer 1)
-    variable format 3
+    # that does not parse is an error, no longer 1; 5: the .param names,
+    # the names a subckt's included files mention)
+    variable format 5
 }
 
 # --- reading the kit's section
@@ -157,7 +172,8 @@ proc ircap::models::walk {lines from search stmts_var files_var section} {
                     if {[regexp -nocase {^\s*\.subckt\M} $bt]} {incr depth}
                     if {[regexp -nocase {^\s*\.ends\M} $bt]} {incr depth -1}
                 }
-                lappend stmts [list device $name [join $body \n]]
+                set body [join $body \n]
+                lappend stmts [list device $name $body [body_includes $body $from $search files]]
             }
             .model {
                 lappend stmts [list device [string tolower [lindex $words 1]] $raw]
@@ -187,6 +203,31 @@ proc ircap::models::scale_of {t from section} {
     return $x
 }
 
+# The names the files a subckt's body includes mention (SG13G2's MOS
+# subckts include their model cards, whose parameters the section sets),
+# to any depth; each file read is recorded in the caller's `files`.
+proc ircap::models::body_includes {body from search files_var {seen {}}} {
+    upvar 1 $files_var files
+    set out {}
+    foreach l [logical_lines $body] {
+        set w [regexp -all -inline {\S+} [string trim [lindex $l 0]]]
+        set card [string tolower [lindex $w 0]]
+        if {$card ni {.include .inc .lib} || [llength $w] < 2 || ($card eq ".lib" && [llength $w] < 3)} continue
+        set f [resolve [lindex $w 1] $from $search]
+        if {[dict exists $seen $f]} continue
+        dict set seen $f 1
+        dict set files $f [file_key $f]
+        if {$card eq ".lib"} {
+            set t [join [lmap x [section_lines $f [lindex $w 2]] {lindex $x 1}] \n]
+        } else {
+            set t [ircap::read_file $f]
+        }
+        foreach x [words $t] {dict set out $x 1}
+        foreach x [body_includes $t $f $search files $seen] {dict set out $x 1}
+    }
+    return [dict keys $out]
+}
+
 proc ircap::models::file_key {f} {
     return [list [file size $f] [file mtime $f]]
 }
@@ -200,9 +241,13 @@ proc ircap::models::words {text} {
     return [dict keys $out]
 }
 
-# Build the index of one section: {format files stmts defs deps}
+# Build the index of one section: {format files stmts defs deps scale}
+# and the .param index (param_index)
+#   stmts: {kind name text} a statement; a device adds the names the files
+#          its text includes mention (body_includes)
 #   defs: device name -> list of statement numbers that define it
-#   deps: statement number -> device names its text mentions
+#   deps: statement number -> device names its text (and its included
+#         files) mention
 proc ircap::models::build {file section search} {
     variable format
     set stmts {}
@@ -222,10 +267,10 @@ proc ircap::models::build {file section search} {
     set deps {}
     set k 0
     foreach s $stmts {
-        lassign $s kind name text
+        lassign $s kind name text inc
         if {$kind eq "device"} {
             set d {}
-            foreach w [words $text] {
+            foreach w [lsort -unique [concat [words $text] $inc]] {
                 if {$w ne $name && [dict exists $defs $w]} {lappend d $w}
             }
             dict set deps $k $d
@@ -241,17 +286,115 @@ proc ircap::models::build {file section search} {
         set s [scale_of [lindex [logical_lines $text] 0 0] $file $section]
         if {$s ne ""} {set scale $s}
     }
-    return [dict create format $format files $files stmts $stmts defs $defs deps $deps scale $scale]
+    return [dict merge [dict create format $format files $files stmts $stmts defs $defs deps $deps scale $scale] \
+        [param_index $stmts]]
+}
+
+# The .param statements of a section's globals (param_index):
+#   pdefs     parameter name -> statement numbers of the .param statements
+#             that define it
+#   pmentions statement number -> the parameter names it mentions (for
+#             each .param statement that pdefs lists)
+#   always    parameter names the globals always kept mention
+#   prune     0 when the globals hold an .if block (every global is kept)
+# A .param statement whose names cannot be read is always kept.
+proc ircap::models::param_index {stmts} {
+    set pdefs {}
+    set prune 1
+    set k 0
+    foreach st $stmts {
+        lassign $st kind name text
+        if {$kind eq "global"} {
+            set t [lindex [logical_lines $text] 0 0]
+            if {[regexp -nocase {^\s*\.(if|elseif|else|endif)\M} $t]} {set prune 0}
+            if {[regexp -nocase {^\s*\.param\M} $t]} {
+                foreach n [param_names $t] {dict lappend pdefs $n $k}
+            }
+        }
+        incr k
+    }
+    set pmentions {}
+    set always {}
+    set k 0
+    foreach st $stmts {
+        lassign $st kind name text
+        if {$kind eq "global"} {
+            set m [param_mentions $text $pdefs]
+            if {[param_stmt $k $pdefs $text]} {
+                dict set pmentions $k $m
+            } else {
+                foreach n $m {dict set always $n 1}
+            }
+        }
+        incr k
+    }
+    return [dict create pdefs $pdefs pmentions $pmentions always [dict keys $always] prune $prune]
+}
+
+# Is statement k a .param statement that defines a name (one pdefs lists)?
+proc ircap::models::param_stmt {k pdefs text} {
+    if {![regexp -nocase {^\s*\.param\M} $text]} {return 0}
+    foreach n [param_names [lindex [logical_lines $text] 0 0]] {
+        if {$k in [dict get $pdefs $n]} {return 1}
+    }
+    return 0
+}
+
+# The names a .param statement (its logical text) defines: each word just
+# before an '=' outside braces, quotes and parentheses (which hold values).
+# Reading too many names only keeps a statement more often.
+proc ircap::models::param_names {t} {
+    regsub -nocase {^\s*\.param\M} $t "" t
+    foreach re {{\{[^{}]*\}} {\([^()]*\)}} {
+        while {[regsub -all $re $t " " t]} {}
+    }
+    regsub -all {'[^']*'|"[^"]*"} $t " " t
+    set out {}
+    foreach {- n} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_.]*)\s*=(?!=)} $t] {
+        dict set out [string tolower $n] 1
+    }
+    return [dict keys $out]
+}
+
+# The parameter names (keys of pdefs) a text mentions.
+proc ircap::models::param_mentions {text pdefs} {
+    set out {}
+    foreach w [words $text] {
+        if {[dict exists $pdefs $w]} {lappend out $w}
+    }
+    return $out
+}
+
+# The .param statements to keep: those defining a name in `mentioned`,
+# closed under their own mentions; a dict statement number -> 1.
+proc ircap::models::param_closure {ix mentioned} {
+    set pdefs [dict get $ix pdefs]
+    set pm [dict get $ix pmentions]
+    set keep {}
+    set seen {}
+    set todo [concat $mentioned [dict get $ix always]]
+    while {[llength $todo]} {
+        set n [lindex $todo end]
+        set todo [lrange $todo 0 end-1]
+        if {[dict exists $seen $n] || ![dict exists $pdefs $n]} continue
+        dict set seen $n 1
+        foreach k [dict get $pdefs $n] {
+            if {[dict exists $keep $k]} continue
+            dict set keep $k 1
+            lappend todo {*}[dict get $pm $k]
+        }
+    }
+    return $keep
 }
 
 # The index of a section, from memory, the cache file, or built anew.
-proc ircap::models::get_index {file section search} {
+proc ircap::models::get_index {file section search {set ""}} {
     variable index
     variable format
     set file [file normalize $file]
-    set key "$file $section"
+    set key [list $set $file $section]
     if {[info exists index($key)] && [fresh $index($key)]} {return $index($key)}
-    set cache [cache_file $file $section]
+    set cache [cache_file $file $section $set]
     if {[file exists $cache]} {
         if {![catch {ircap::read_file $cache} text] && [dict exists $text format]
             && [dict get $text format] == $format && [fresh $text]} {
@@ -274,19 +417,24 @@ proc ircap::models::fresh {ix} {
     return 1
 }
 
-proc ircap::models::cache_file {file section} {
+# A cache file's name: the model set (when known), the library, the
+# section and a tag of the library's path.
+proc ircap::models::cache_file {file section {set ""} {ext index}} {
     set tag [format %08x [zlib crc32 $file]]
-    return [ircap::build_dir models [file rootname [file tail $file]]-$section-$tag.index]
+    return [ircap::build_dir models [set_prefix $set][file rootname [file tail $file]]-$section-$tag.$ext]
 }
+proc ircap::models::set_prefix {set} {expr {$set eq "" ? "" : "$set-"}}
 
 # --- what a deck instantiates
 
 # Devices a deck instantiates and the names it defines itself, from its
 # text and every file it includes that exists (netlists beside the deck):
-# {devices sizes}, sizes a dict device -> list of {l w nf} as the instance
-# lines give them ("?" for a device with an instance whose size is not a
-# plain number: its bins are all kept).
+# {devices sizes words}, sizes a dict device -> list of {l w nf} as the
+# instance lines give them ("?" for a device with an instance whose size
+# is not a plain number: its bins are all kept), words every name the
+# texts mention (a deck may use a kit parameter).
 proc ircap::models::scan {text dir} {
+    set mentioned {}
     set used {}
     set sizes {}
     set defined {}
@@ -295,6 +443,7 @@ proc ircap::models::scan {text dir} {
     while {[llength $queue]} {
         set t [lindex $queue 0]
         set queue [lrange $queue 1 end]
+        foreach w [words $t] {dict set mentioned $w 1}
         set control 0
         foreach l [logical_lines $t] {
             set line [string trim [lindex $l 0]]
@@ -334,26 +483,11 @@ proc ircap::models::scan {text dir} {
     foreach n [dict keys $used] {
         if {![dict exists $defined $n]} {lappend out $n}
     }
-    return [list [lsort $out] $sizes]
+    return [list [lsort $out] $sizes [dict keys $mentioned]]
 }
 
 proc ircap::models::instantiated {text dir} {
     return [lindex [scan $text $dir] 0]
-}
-
-# {l w nf} of an instance line's words, or "?" when l or w is missing or
-# not a plain number (an expression, a parameter).
-proc ircap::models::instance_size {words} {
-    set p [dict create nf 1]
-    foreach x $words {
-        if {[regexp {^([A-Za-z]+)=(.+)$} $x -> k v]} {dict set p [string tolower $k] $v}
-    }
-    set out {}
-    foreach k {l w nf} {
-        if {![dict exists $p $k] || [catch {ircap::spice_number [dict get $p $k]} v]} {return ?}
-        lappend out $v
-    }
-    return $out
 }
 
 # --- the subset
@@ -383,77 +517,65 @@ proc ircap::models::closure {ix devices missing_var} {
 }
 
 # Write (once) the subset file of a section for the statements `need`
-# (numbers from its index); its path.
-proc ircap::models::subset_file {file section ix need devices sizes info} {
+# (numbers from its index); its path.  sizes: device -> instance sizes
+# (wrappers' included: sizes_through), via: device -> the wrappers its
+# sizes came through, mentioned: the names the deck and its netlists
+# mention; all: the whole section (every .param statement kept).
+proc ircap::models::subset_file {file section ix need devices sizes info {via {}} {mentioned {}} {all 0}} {
     set patch [ircap::kitfix::patches_models $info]
-    set tag [format %08x [zlib crc32 "[dict get $ix files] $need [lsort -stride 2 $sizes] $patch"]]
-    set out [ircap::build_dir models [file rootname [file tail $file]]-$section-$tag.spice]
+    set set [expr {[dict exists $info model_set] ? [dict get $info model_set] : ""}]
+    set pdefs [dict get $ix pdefs]
+    set deckp [lsort [lmap w $mentioned {expr {[dict exists $pdefs $w] ? $w : [continue]}}]]
+    set tag [format %08x [zlib crc32 "[dict get $ix files] $need [lsort -stride 2 $sizes] $patch $deckp $all"]]
+    set out [ircap::build_dir models [set_prefix $set][file rootname [file tail $file]]-$section-$tag.spice]
     if {[file exists $out]} {return $out}
-    set text "* ircap model subset of .lib \"[ircap::relpath $file]\" $section\n"
-    append text "* for devices: [join $devices {, }]\n"
-    append text "* written from the kit's own files by ircap (lib/ircap/models.tcl): every\n"
-    append text "* non-device statement of the section is kept, devices only where used\n"
-    set needd {}
-    foreach n $need {dict set needd $n 1}
+    # the devices as written: their bins pruned, the kit's repairs made
+    set stmts [dict get $ix stmts]
+    set dev {}
+    set incm {}
+    foreach k $need {
+        lassign [lindex $stmts $k] kind name body inc
+        if {$kind ne "device"} continue
+        lappend incm {*}$inc
+        set sz [expr {[dict exists $sizes $name] ? [dict get $sizes $name] : "?"}]
+        set vw [expr {[dict exists $via $name] ? [dict get $via $name] : {}}]
+        dict set dev $k [ircap::kitfix::patch [prune_bins $body $sz [dict get $ix scale] $vw] $info]
+    }
+    # the .param statements the kept text names, closed under theirs
+    set pm [dict get $ix pmentions]
+    set pruning [expr {!$all && [dict get $ix prune]}]
+    if {$pruning} {
+        set m [concat $deckp [lmap w $incm {expr {[dict exists $pdefs $w] ? $w : [continue]}}]]
+        dict for {k t} $dev {lappend m {*}[param_mentions $t $pdefs]}
+        set keepp [param_closure $ix $m]
+    }
+    set text ""
+    set np 0
+    set kept 0
     set k 0
-    foreach s [dict get $ix stmts] {
-        lassign $s kind name body
+    foreach st $stmts {
+        lassign $st kind name body
         if {$kind eq "global"} {
+            if {[dict exists $pm $k]} {
+                incr np
+                if {$pruning && ![dict exists $keepp $k]} {incr k; continue}
+                incr kept
+            }
             append text $body \n
-        } elseif {[dict exists $needd $k]} {
-            set sz [expr {[dict exists $sizes $name] ? [dict get $sizes $name] : "?"}]
-            append text [ircap::kitfix::patch [prune_bins $body $sz [dict get $ix scale]] $info] \n
+        } elseif {[dict exists $dev $k]} {
+            append text [dict get $dev $k] \n
         }
         incr k
     }
-    ircap::write_atomic $out $text
+    set head "* ircap model subset of .lib \"[ircap::relpath $file]\" $section"
+    if {$set ne ""} {append head " (model set $set)"}
+    append head "\n* for devices: [join $devices {, }]\n"
+    append head "* written from the kit's own files by ircap (lib/ircap/models.tcl): the\n"
+    append head "* devices used; $kept of the section's $np .param statements (those the kept\n"
+    append head "* text and the deck name, closed under their own mentions); every statement\n"
+    append head "* that is neither a device nor a .param\n"
+    ircap::write_atomic $out $head$text
     return $out
-}
-
-# A subckt's binned model cards (NAME.N with lmin lmax wmin wmax) that no
-# instance size can select are dropped: ngspice copies every card of a
-# subckt into each instance, so a device with 50 bins cost 50 cards an
-# instance.  A card is kept if any size {l w nf}, times the section's scale,
-# lies within its bounds (1e-9 m of slack, ngspice's legacy rule, so the
-# kept set holds whatever ngspice would pick, by either of its rules, and W
-# taken as w and as w/nf); a card whose bounds are not plain numbers is
-# kept, and a device with an unknown size ("?") or one no card fits keeps
-# every card (ngspice then says which size has no bin).
-proc ircap::models::prune_bins {body sizes scale} {
-    if {![regexp -nocase {^\s*\.subckt} $body] || "?" in $sizes || ![llength $sizes]} {return $body}
-    set out {}
-    set kept 0
-    set dropped 0
-    foreach l [logical_lines $body] {
-        lassign $l t raw
-        if {![regexp -nocase {^\s*\.model\s+\S+\.[0-9]+\s} $t]} {lappend out $raw; continue}
-        if {[bin_fits $t $sizes $scale]} {
-            lappend out $raw
-            incr kept
-        } else {
-            incr dropped
-        }
-    }
-    if {!$kept} {return $body}
-    return [join $out \n]
-}
-
-proc ircap::models::bin_fits {card sizes scale} {
-    set b {}
-    foreach k {lmin lmax wmin wmax} {
-        if {![regexp -nocase "\\m$k\\s*=\\s*(\[^\\s\]+)" $card -> v] || [catch {ircap::spice_number $v} x]} {return 1}
-        dict set b $k $x
-    }
-    set e 1e-9
-    foreach sz $sizes {
-        lassign $sz l w nf
-        set L [expr {$l * $scale}]
-        if {$L < [dict get $b lmin] - $e || $L > [dict get $b lmax] + $e} continue
-        foreach W [list [expr {$w * $scale}] [expr {$w / max($nf, 1) * $scale}]] {
-            if {$W >= [dict get $b wmin] - $e && $W <= [dict get $b wmax] + $e} {return 1}
-        }
-    }
-    return 0
 }
 
 # Rewrite a deck's `.lib "FILE" SECTION` lines (those of the corner's model
@@ -465,7 +587,8 @@ proc ircap::models::bin_fits {card sizes scale} {
 proc ircap::models::subset_deck {text dir info {all 0}} {
     set libs [lmap m [dict get $info models] {file normalize $m}]
     set search [expr {[dict exists $info sourcepath] ? [dict get $info sourcepath] : {}}]
-    lassign [scan $text $dir] devices sizes
+    set set [expr {[dict exists $info model_set] ? [dict get $info model_set] : ""}]
+    lassign [scan $text $dir] devices sizes mentioned
     set lines [split $text \n]
     set found {}
     set placed {}
@@ -473,7 +596,7 @@ proc ircap::models::subset_deck {text dir info {all 0}} {
     foreach line $lines {
         if {[regexp -nocase {^\s*\.lib\s+"?([^"\s]+)"?\s+(\S+)\s*$} $line -> f sec]
             && [file normalize $f] in $libs} {
-            set ix [get_index $f $sec $search]
+            set ix [get_index $f $sec $search $set]
             set need [closure $ix $devices missing]
             if {$all} {
                 set need {}
@@ -491,7 +614,8 @@ proc ircap::models::subset_deck {text dir info {all 0}} {
         ircap::fail kit "device[expr {[llength $unplaced] > 1 ? "s" : ""}] [join $unplaced {, }] not defined in the deck nor in the kit's .lib $where (set_kit -models full loads the whole section)"
     }
     foreach {i f sec ix need} $found {
-        set sub [subset_file $f $sec $ix $need $devices $sizes $info]
+        lassign [sizes_through $ix $need $sizes] sz via
+        set sub [subset_file $f $sec $ix $need $devices $sz $info $via $mentioned $all]
         lset lines $i [join [list "* [lindex $lines $i]" \
             "* (ircap: only the devices this deck uses; set_kit -models full for the whole section)" \
             ".include \"$sub\""] \n]
