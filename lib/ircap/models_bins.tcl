@@ -134,12 +134,10 @@ proc ircap::models::prune_bins {body sizes scale {via {}}} {
     return [join [lmap o $out {expr {[lindex $o 0] ? [lindex $o 1] : [continue]}}] \n]
 }
 
-# A length in metres as the error says it (0.36 um, 100 um, 0.1 nm).
+# A length in metres as the error says it: micrometres, as the kits' cell
+# sizes are read (0.36 um, 100 um, 0.0001 um).
 proc ircap::models::si_m {x} {
-    foreach {f u} {1e-3 mm 1e-6 um 1e-9 nm} {
-        if {abs($x) >= $f} {return "[format %.4g [expr {$x / $f}]] $u"}
-    }
-    return "[format %.4g [expr {$x / 1e-12}]] pm"
+    return "[format %.4g [expr {$x / 1e-6}]] um"
 }
 
 # A card's bounds {lmin lmax wmin wmax} (SI), or "" when one of them is not
