@@ -15,24 +15,34 @@
 #   6. job granularity: the whole set at -jobs N, jobs split finer or not;
 #   7. wall time of `ircap demo` (and, with -suite, of the test suite on
 #      two cores, as CI runs it) with the whole section (IRCAP_MODELS=full)
-#      and with the subset.
+#      and with the subset;
+#   8. model sets (set_kit -model_set): the time an ngspice process takes
+#      to read its models and solve one operating point, sky130A's combined
+#      and binned sets side by side, subset and whole section, one small
+#      deck (inv_1, tt, plain), one thread, min and median of repeats.
 # N is min(8, cores).
 #   usage: bin/ircap run bench/speed.tcl ?-out reports/speed.txt? ?-suite?
 #          bin/ircap run bench/speed.tcl -suite_only ?-out reports/suite_time.txt?
+#          bin/ircap run bench/speed.tcl -model_sets_only ?-reps N? ?-out FILE?
 set cells [ircap::shipped::define]
 set cores [ircap::ngspice::hw_cores]
 set N [expr {min(8, $cores)}]
 set outfile ""
 set suite 0
 set suite_only 0
+set sets_only 0
+set set_reps 5
 for {set i 0} {$i < [llength $argv]} {incr i} {
     switch -- [lindex $argv $i] {
         -out {set outfile [lindex $argv [incr i]]}
         -suite {set suite 1}
         -suite_only {set suite 1; set suite_only 1}
-        default {error "speed.tcl: unknown argument '[lindex $argv $i]' (usage: ?-out FILE? ?-suite? ?-suite_only?)"}
+        -model_sets_only {set sets_only 1}
+        -reps {set set_reps [lindex $argv [incr i]]}
+        default {error "speed.tcl: unknown argument '[lindex $argv $i]' (usage: ?-out FILE? ?-suite? ?-suite_only? ?-model_sets_only? ?-reps N?)"}
     }
 }
+if {![string is integer -strict $set_reps] || $set_reps < 1} {error "speed.tcl: -reps '$set_reps' is not a positive integer"}
 set out ""
 proc line {s} {global out; puts $s; flush stdout; append out $s\n}
 proc loadavg {} {
@@ -135,11 +145,110 @@ proc section7 {} {
     if {!$suite} {line "   (scripts/test: run with -suite, or -suite_only)"}
 }
 
+# --- 8: model sets
+# One tran deck of inv_1 (tt, plain) is planned and run under each set and
+# mode; its twin (the same circuit and models, the analyses and .control
+# block replaced by one .op) is then run reps times, -jobs 1, the variants
+# alternating, and each process timed launch to exit (the runner's
+# seconds).  The binned subset is timed once more with every .param
+# statement of its section put back in front of its devices, as the subset
+# was before it kept only those named (models.tcl): the difference is what
+# those statements cost a process.  A run that fails is no time: its
+# variant is reported failed, with its first error.
+# .param statements of a text outside its subckts (a subckt's own
+# .param l = 1 w = 1 ... is the device's, not the section's)
+proc top_params {text} {
+    set n 0
+    set depth 0
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\M} $l]} {incr depth}
+        if {[regexp -nocase {^\s*\.ends\M} $l]} {incr depth -1}
+        if {$depth == 0 && [regexp -nocase {^\s*\.param\M} $l]} {incr n}
+    }
+    return $n
+}
+proc section8 {reps} {
+    set cell sky130_fd_sc_hd__inv_1
+    ircap::shipped::define $cell
+    line ""
+    line "8. model sets: an ngspice process reading its models and solving one .op ($cell, tt, plain; one thread, -jobs 1, $reps runs each, alternating)"
+    set twins {}
+    foreach set {combined binned} {
+        foreach mode {subset full} {
+            set_kit sky130A -models $mode -model_set $set
+            set j [ircap::tran::plan $cell tt plain [opts]]
+            set r [lindex [ircap::ngspice::run_all [list $j] -jobs 1 -label "sets $set $mode"] 0]
+            if {[dict get $r status] ne "ok"} {
+                line "   $set $mode: the deck failed: [dict get $r message]"
+                continue
+            }
+            set text [ircap::read_file [dict get $r deckfile]]
+            regsub -all -nocase {\n\.control\n.*?\n\.endc} $text "" text
+            regsub -all -nocase -line {^\s*\.(tran|ac|dc|op|meas|measure)\M.*$} $text "" text
+            regsub -all -line {^\+.*$} $text "" text
+            regsub -nocase -line {^\.end\s*$} $text ".op\n.end" text
+            dict set twins "$set $mode" [list [dict get $r dir] [dict get $r info] $text]
+            if {$set eq "binned" && $mode eq "subset"} {
+                # the same deck with every .param statement of the section
+                regexp {\.include "([^"]+/models/[^"]+\.spice)"} $text -> sub
+                set info [dict get $r info]
+                set ix [ircap::models::get_index [lindex [dict get $info models] 0] [dict get $info section] {} binned]
+                set all ""
+                foreach st [dict get $ix stmts] {
+                    if {[lindex $st 0] eq "global"} {append all [lindex $st 2] \n}
+                }
+                set subtext [ircap::read_file $sub]
+                set n0 [top_params $subtext]
+                set n1 [top_params $all]
+                set every [file join [dict get $r dir] every_param.spice]
+                ircap::write_atomic $every "* bench/speed.tcl section 8: $sub with every global statement of its section in front\n$all$subtext"
+                dict set twins "binned subset, every .param" [list [dict get $r dir] $info [string map [list $sub $every] $text]]
+                set counts [list $n0 $n1 [llength [split $subtext \n]] [llength [split $all \n]]]
+            }
+        }
+    }
+    set_kit sky130A -models subset -model_set combined
+    set times {}
+    set failed {}
+    for {set k 0} {$k < $reps} {incr k} {
+        foreach name [dict keys $twins] {
+            lassign [dict get $twins $name] dir info text
+            set tw [dict create id "twin $name" name twin_sets.sp dir $dir text $text info $info expect {}]
+            set r [lindex [ircap::ngspice::run_all [list $tw] -jobs 1 -label "twin $name"] 0]
+            file delete [file join $dir twin_sets.sp]
+            if {[dict get $r status] ne "ok"} {
+                dict set failed $name [dict get $r message]
+                continue
+            }
+            dict lappend times $name [dict get $r seconds]
+        }
+    }
+    foreach name [dict keys $twins] {
+        if {[dict exists $failed $name]} {
+            line [format "   %-28s failed: %s" $name [dict get $failed $name]]
+            continue
+        }
+        set t [lsort -real [dict get $times $name]]
+        line [format "   %-28s min %6.3f s   median %6.3f s   (%s)" $name [lindex $t 0] [ircap::median $t] \
+            [join [lmap x [dict get $times $name] {format %.3f $x}] ", "]]
+    }
+    if {[info exists counts]} {
+        lassign $counts n0 n1 l0 l1
+        line [format "   binned subset: %d .param statements of the section's %d kept (its global statements: %d lines; the subset file: %d lines)" $n0 $n1 $l1 $l0]
+    }
+}
+
 set t_all [clock milliseconds]
 line "ircap speed bench: [llength $cells] shipped cells; N = $N workers"
 catch {exec ngspice -v} v
 regexp {ngspice-[0-9.]+} $v v
 line [format "machine: %d cores (nproc); load average at start %s; %s" $cores [loadavg] $v]
+if {$sets_only} {
+    section8 $set_reps
+    line [format "bench took %.0f s; load average at end %s" [expr {([clock milliseconds] - $t_all) / 1000.0}] [loadavg]]
+    if {$outfile ne ""} {ircap::write_atomic $outfile $out}
+    return
+}
 if {$suite_only} {
     section7
     line [format "bench took %.0f s; load average at end %s" [expr {([clock milliseconds] - $t_all) / 1000.0}] [loadavg]]
@@ -300,6 +409,7 @@ foreach f {0 1 2 4 8} {
 set ircap::pincap::split_factor $saved
 
 section7
+section8 $set_reps
 line ""
 line [format "bench took %.0f s; load average at end %s (other work on the machine inflates every time above)" \
     [expr {([clock milliseconds] - $t_all) / 1000.0}] [loadavg]]

@@ -45,8 +45,7 @@ proc ircap::liberty::write {file h args} {
     foreach c $cells {dict set cd $c [cell $h $c]}
 
     set libname [expr {$o(-name) ne "" ? $o(-name) : [dict get $hd name]}]
-    set out [model_set_lines $cells]
-    append out "library (\"$libname\") \{\n"
+    set out "[model_set_lines $cells]library (\"$libname\") \{\n"
     set attrs [dict get $hd attrs]
     foreach k $header_simple {
         if {![dict exists $attrs $k]} continue

@@ -69,9 +69,10 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | liberty_write.tcl | `ircap::liberty::write`, and building: `create name fromHandle`, `set_cell`, `set_template`, `set_operating_conditions` |
 | commands.tcl | the Liberty user commands: `read_liberty`, `write_liberty`, `report_liberty` |
 | cmath.tcl | complex numbers (tcllib math::complexnumbers) and 2x2 matrices |
-| kit.tcl | kits and corners: `ircap::kit::corner_info kit corner ?library?` -> {models sections vdd temp section liberty env spiceinit power ground domains fixes}; a kit's second cell library (`libraries`: SG13G2's sg13g2_io pads, four model files with a section each, found by cell name: `library_of`); supply domains from the library's voltage_map (`domain_node`, `node_volts`); `model_lines info` (models, the repairs, a source for every domain beyond vdd); `no_kit` for ideal-element decks (kit `nokit`, the one made-up kit name, which every kit command refuses); a kit's layouts (Magic views, or its GDS), Magic rc, Netgen setup and post-layout device parameters (`postlayout`) |
+| kit.tcl | kits and corners: `ircap::kit::corner_info kit corner ?library?` -> {models sections model_mode model_set vdd temp section liberty env spiceinit power ground domains fixes}; a kit's model sets (`model_sets`: sky130A's `combined` and `binned`, SG13G2's `default`; `set_kit -model_set NAME`, kept until set again; `model_set ?kit?`, `model_set_file kit` relative to $PDK_ROOT, `model_set_text` for the header of a written file; the set in force is in the corner info, the deck's model lines and the model cache file names); a kit's second cell library (`libraries`: SG13G2's sg13g2_io pads, four model files with a section each, found by cell name: `library_of`); supply domains from the library's voltage_map (`domain_node`, `node_volts`); `model_lines info` (models, the repairs, a source for every domain beyond vdd); `no_kit` for ideal-element decks (kit `nokit`, the one made-up kit name, which every kit command refuses); a kit's layouts (Magic views, or its GDS), Magic rc, Netgen setup and post-layout device parameters (`postlayout`) |
 | kitfix.tcl | a kit's repairs that ngspice needs, made in the open (`global_sub`, `diode_breakdown`, `floating_nodes`: SG13G2's I/O pads), as deck lines or applied to model cards as the subset copies them; `set_kit -fixes on\|off\|list`; `measure_diode` (what the diode repair changes); the hint a sick run gets when a repair is off |
-| models.tcl | the model subset: an index of a kit's corner section (which statement defines which device, cached under build/models), and `subset_deck` that ngspice::prepare applies to every deck, so a deck loads only the devices it instantiates; `set_kit -models full` keeps the whole section |
+| models.tcl | the model subset: an index of a kit's corner section (which statement defines which device, which .param statement defines which parameter; cached under build/models, named by the model set), and `subset_deck` that ngspice::prepare applies to every deck, so a deck loads only the devices it instantiates and the .param statements they (or the deck) name, closed under mentions (`param_closure`: sky130A's binned set holds a 3,019-line block no transistor names, 1.65 s a process); `set_kit -models full` keeps the whole section |
+| models_bins.tcl | the binned cards of the subset: instance sizes passed through wrapper subckts (`sizes_through`: special_nfet_01v8 -> nfet_01v8), the cards no size selects dropped (`prune_bins`) and a size no card covers an error naming the device, W and L |
 | netlist.tcl | kit plain netlist (with the subcircuits a hierarchical cell uses: `closure`), Magic extraction (hierarchical; a library's `extract_opts`, `extract_fix`, `tie`; a GDS read once for a whole library with its netlist's port order: `gds_batch`) (`magic_extract kit cell ?mag?`; a kit with GDS only: `gds_layout` reads the cell with the kit's tech first; the kit's `postlayout` parameters on every device), `ports file subckt`, `net_cap`; the rc view (`magic_extract_rc kit cell ?mag? ?library?`, a kit's Magic views only): Magic's extresist networks (templates/magic_extract_rc.tcl; wells single nodes: `rc_body_nets`) with the extracted view's ports, devices and capacitors, each spread on the nodes of the nets extresist split (`rc_caps`: Magic 8.3.629 writes a net's couplings twice), judged by `rc_check` (the same devices; a resistor on every net above `rc_wire_ohms`), `rc_net_cap` |
 | deck.tcl | templates/*.sp with `@NAME@` placeholders: `template name`, `fill text dict`, `fill_each name rows`; a missing value is an error |
 | cell.tcl | `define_cell` (`-liberty kit` finds the kit library that holds the cell), `define_pin`, Liberty functions (`compile`, `eval_fn`, `support`), `sensitise cell pin ?every?`, `measured_pins` (inputs and a bidirectional pad's pin), `rail_of` and `pin_node` (each pin's supply domain in a cell with several), `pin_volts` and `held_volts` (a pin's swing, a held output's level, each in its own domain), `corner_info`, `cell::netlist name plain|extracted|rc` |
@@ -150,6 +151,7 @@ kit point; the gate per arc edge), tests/indep_timing.test (mux2i_1 A0->Y agains
 tests/cases/indep_mux2i_1.sp that ircap's code did not write), tests/disable.test (the kits'
 disable conventions, the driver by topology), tests/drivewave.test (the input waveform study),
 tests/netlist_rc.test (the rc view).
+Model sets and the binned subset: tests/models2.test (a made-up set name refused, the binned section removed in a copy, sizes through wrappers, each bin bound 5 % either side, the .param closure, sdfxtp_1 under the binned set against the whole section, the Liberty header per set).
 The arc audit: tests/arcfind.test on tests/cases/arc_clean.lib and arc_faults.lib
 (one fault of every kind on the drivers x2, x4, x8, listed in arc_faults.txt), both
 written by `bin/ircap run scripts/write_arc_faults.tcl`.  The whole suite must end well

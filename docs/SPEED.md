@@ -10,10 +10,14 @@ A deck as filled names the kit's whole corner section (`.lib "..." tt`),
 every device family of the kit, of which a cell uses two or three.  Parsing
 it was about 95 % of a standard cell's run (3 s of 3.2 s for clkbuf_8).  So
 the runner (`ngspice::prepare`) rewrites that line into an `.include` of a
-subset written from the kit's own files (`lib/ircap/models.tcl`): every
-non-device statement of the section (parameters, options) in order, and
-only the `.subckt`/`.model` blocks of the devices the deck instantiates,
-with what they instantiate in turn.  The index of which block defines which
+subset written from the kit's own files (`lib/ircap/models.tcl`): only the
+`.subckt`/`.model` blocks of the devices the deck instantiates, with what
+they instantiate in turn; of the binned cards in them, those an instance
+size selects (sizes pass through wrapper subckts such as sky130's
+special_nfet_01v8; a size no card covers is an error naming the device, W
+and L: `lib/ircap/models_bins.tcl`); the `.param` statements that the kept
+text or the deck names, closed under their own mentions; and every other
+non-device statement (options) in order.  The index of which block defines which
 device is built once per section and cached under `build/models/`, keyed by
 every visited file's size and mtime.  A device the index cannot place is an
 error for that job naming the device; `set_kit ... -models full` (or
@@ -25,6 +29,35 @@ relative (they are identical: `.meas` values are printed to 10 digits,
 (cornerMOSlv.lib) is small already; the subset keeps its parameters and the
 two PSP models, and the OSDI libraries of the kit's .spiceinit are loaded
 as before.
+
+## Model sets
+
+sky130A ships two model sets (`set_kit sky130A -model_set combined|binned`,
+`lib/ircap/kit.tcl`): combined, the continuous models (the default), and
+binned, the original s8 models (`libs.tech/ngspice/sky130.lib.spice`: one
+card per W/L bin).  The binned section holds 377 `.param` statements, one
+of them a 3,019-line block of metal-capacitance values that no transistor
+card names; kept whole, as the subset kept every parameter before, they
+cost an ngspice process 1.65 s (min of 5) to read, against 0.013 s with the
+22 `.param` statements inv_1's cards name.  bench/speed.tcl section 8
+(`bin/ircap run bench/speed.tcl -model_sets_only -reps 5`, on 6 cores,
+load average 3.2 at start), inv_1, tt, plain, one thread, launch to exit
+of a process that reads the models and solves one operating point, min /
+median of 5:
+
+| set, models | min | median |
+|---|---|---|
+| combined, subset | 0.014 s | 0.014 s |
+| combined, whole section | 4.052 s | 4.077 s |
+| binned, subset | 0.013 s | 0.014 s |
+| binned, subset with every .param statement of the section | 1.649 s | 1.660 s |
+| binned, whole section | 13.595 s | 14.149 s |
+
+Two sets never share a model index or a subset file (their names start
+with the set's); their decks differ (the model lines name the set and its
+library).  The run folders do not yet name the set (ircap::build_dir runs
+KIT CORNER ...): runs of two sets in one build folder take turns in the
+same folders.
 
 ## The step, and the charge meter
 
@@ -150,8 +183,10 @@ the same on them.  The same folder also runs anywhere with
 (its header comment lists the sections): overhead at -jobs 1; batched decks
 against one process a measurement; the whole shipped set with the subset
 against the whole section; the analysis share per method (tran, AC,
-timing); scaling over 1, 2, 4 and 8 workers; job granularity; and the
-wall time of `ircap demo` both ways (`-suite` adds the test suite).  The analysis share is measured the same way for every
+timing); scaling over 1, 2, 4 and 8 workers; job granularity; the
+wall time of `ircap demo` both ways (`-suite` adds the test suite); and
+the model sets' cost a process (section 8; `-model_sets_only` runs it
+alone).  The analysis share is measured the same way for every
 method: 1 - (time of a load-only twin of each deck) / (time of the deck),
 since decks that run their analyses from `.control` print no totals.
 
