@@ -250,6 +250,13 @@ test models2-4.4 {a section with an .if among its globals keeps every .param sta
     fake_subset {{X1 d g s b nokit_dev w=2.5 l=0.5}} [fake_lib _if {".if (1)" ".param nokit_e = 1" ".endif"}]
 } -result {2 {nokit_e nokit_a nokit_b nokit_unused nokit_c}}
 
+test models2-4.5 {the whole section written out (subset_deck all, as a library's kit repairs need it) keeps every .param statement} -body {
+    set lib [fake_lib]
+    set deck ".lib \"$lib\" tt\nX1 d g s b nokit_dev w=2.5 l=0.5\n.end\n"
+    regexp {\.include "([^"]+)"} [ircap::models::subset_deck $deck $::tmp [dict create models [list $lib] fixes {}] 1] -> f
+    lmap {- n} [regexp -all -inline -line {^\.param (nokit_[a-z]+)} [ircap::read_file $f]] {set n}
+} -result {nokit_a nokit_b nokit_unused nokit_c}
+
 # ---------------------------------------------------------------- 5: sky130A's binned set
 
 # The kit netlist's instances of a cell: {device w l} (metres; the hd
