@@ -368,13 +368,10 @@ proc ircap::set_kit {args} {
     set k [lindex $args 0]
     kit::get $k
     if {[info exists o(-model_set)]} {
-        # kept for the kit until set again, as -fixes and subset|full are
-        # (shipped::define sets the kit with no options)
         set sets [kit::model_sets $k]
         if {$o(-model_set) ni $sets} {
             fail set_kit "kit '$k' has no model set '$o(-model_set)' (its model sets: [join $sets {, }])"
         }
-        dict set kit::model_set $k $o(-model_set)
     }
     if {[info exists o(-fixes)]} {
         if {$o(-fixes) ni {on off}} {
@@ -385,6 +382,11 @@ proc ircap::set_kit {args} {
             }
         }
         set kit::fixes $o(-fixes)
+    }
+    if {[info exists o(-model_set)]} {
+        # kept for the kit until set again, as -fixes and subset|full are
+        # (shipped::define sets the kit with no options)
+        dict set kit::model_set $k $o(-model_set)
     }
     if {[info exists o(-models)] && $o(-models) in {subset full}} {
         # subset (the default): each deck loads only the devices it uses;
