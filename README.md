@@ -61,7 +61,7 @@ Commands:
 | `write_liberty FILE -from LIB ?-cells LIST? ?-capacitive_load_unit ff\|pf? ?-name N?` | writes header, templates, cells, pins, timing in the chosen unit, atomically |
 | `write_liberty -corrected FILE` | the audited user library with each wrong value replaced, every change marked |
 | `report_liberty LIB ?-cells LIST?` | header units, thresholds, pins with their capacitances in the library's unit |
-| `set_kit sky130A\|ihp-sg13g2 ?-models subset\|full\|FILES? ?-fixes on\|off\|LIST?`, `set_corner tt\|ss\|ff` | process kit and corner (supply and temperature from the kit Liberty's operating_conditions); each deck loads only the devices it uses (`subset`, the default) or the whole corner section (`full`); `-fixes`: the repairs of the kit's files a library needs (SG13G2's I/O pads, docs/KIT_IO.md), `off` runs the kit as shipped |
+| `set_kit sky130A\|ihp-sg13g2 ?-model_set NAME? ?-models subset\|full\|FILES? ?-fixes on\|off\|LIST?`, `set_corner tt\|ss\|ff` | process kit and corner (supply and temperature from the kit Liberty's operating_conditions); `-model_set`: the kit's model library (sky130A: `combined`, the continuous models of libs.tech/combined, the default, or `binned`, the original binned models of libs.tech/ngspice; ihp-sg13g2: `default`), named in every Liberty ircap writes; each deck loads only the devices it uses (`subset`, the default) or the whole corner section (`full`); `-fixes`: the repairs of the kit's files a library needs (SG13G2's I/O pads, docs/KIT_IO.md), `off` runs the kit as shipped |
 | `define_cell -name N ?-liberty FILE\|kit? ?-netlist F? ?-layout F.mag? ?-extracted F? ?-pins ...?`, `define_pin` | a cell: pins, functions, pg_pins (and their supply domains), netlists; `-liberty kit` finds the kit library that holds the cell (SG13G2's standard cells or its sg13g2_io pads) |
 | `char_pincap -cells L ?-method tran\|ac\|qs? ?-slew S? ?-load C? ?-netlists {plain extracted}? ?-corners ...? ?-output switching\|held? ?-bias low\|high\|mid\|sweep? ?-branch none\|up\|down? ?-states all\|chosen\|every? ?-when EXPR? ?-jobs N?` | pin capacitance (qs: quasi-static ramps; `-branch`: an AC sweep along the branch the rising or falling ramp follows, with the jump of a hysteresis); results to build/results/pincap.csv |
 | `char_pincap -cells L -grid index\|{slews loads} ...` | the same over input transition x output load (each cell's own delay-table index, or given): C, and the receiver segments C1/C2, per pin, state, edge and point (rgrid.tcl) |
