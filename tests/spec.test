@@ -263,7 +263,9 @@ proc deck_problems {kit corner cell} {
     set subsets 0
     foreach {- inc} [regexp -all -inline -line {^\.include\s+"([^"]+)"} $t] {
         set head [lindex [split [ircap::read_file [file join [file dirname $d] $inc]] \n] 0]
-        if {[regexp {^\* ircap model subset of \.lib "([^"]+)" (\S+)$} $head -> f sec]} {
+        # the subset's first line names the model set it was written under (kit.tcl)
+        if {[regexp {^\* ircap model subset of \.lib "([^"]+)" (\S+)(?: \(model set (\S+)\))?$} $head -> f sec set]} {
+            if {$set ne [ircap::kit::model_set $kit]} {lappend out "$corner $cell: subset written under model set '$set', the kit's is [ircap::kit::model_set $kit]"}
             incr subsets
             set want [kit_section [file join $::env(PDK_ROOT) [regsub {^\$PDK_ROOT/} $f ""]] [corner_class $k]]
             if {$sec ne $want} {lappend out "$corner $cell: subset of [file tail $f] $sec, the kit's $want"}

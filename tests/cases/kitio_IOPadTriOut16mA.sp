@@ -6,6 +6,7 @@
 * C = charge / swing.  To rerun it: ngspice -b sg13g2_IOPadTriOut16mA.sp (with .spiceinit here).
 
 * models: the kit's library file and corner section
+* model set default of kit ihp-sg13g2 (set_kit -model_set)
 .lib "${PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" mos_tt
 .lib "${PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib" mos_tt
 .lib "${PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib" dio_tt

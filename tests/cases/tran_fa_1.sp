@@ -6,6 +6,7 @@
 * C = charge / swing.  To rerun it: ngspice -b sky130_fd_sc_hd__fa_1.sp (with .spiceinit here).
 
 * models: the kit's library file and corner section
+* model set combined of kit sky130A (set_kit -model_set)
 .lib "${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 * the cell under test
 .include "sky130_fd_sc_hd__fa_1.spice"
