@@ -43,9 +43,11 @@ proc ircap::timing::spaced {a b n} {
     return $out
 }
 
-# Index values of a cell: {index_1 slews index_2 loads cmax C tlim T}.
-# pad_cmax, when given, is a pad driver's last load in place of the one
-# its transition limit sets (char_timing -pad_cmax: pads at tens of pF).
+# Index values of a cell: {index_1 slews index_2 loads cmax C tlim T
+# max_transition M}.  M, the outputs' max_transition, is the limit C is
+# set at (T).  pad_cmax, when given, is a pad driver's last load in place
+# of the one its transition limit sets (char_timing -pad_cmax: pads at
+# tens of pF); M is then the transition the slower edge reaches there.
 proc ircap::timing::indices {name drive n1 n2 {pad_cmax ""}} {
     variable slew_min
     variable load_min
@@ -63,9 +65,14 @@ proc ircap::timing::indices {name drive n1 n2 {pad_cmax ""}} {
         set cmax [expr {min($cmax, ($tlim - $t0) / $k)}]
     }
     set cmax [expr {double([format %.3g $cmax])}]
-    if {$pad && $pad_cmax ne ""} {set cmax $pad_cmax}
+    set mtran $tlim
+    if {$pad && $pad_cmax ne ""} {
+        set cmax $pad_cmax
+        set mtran [tcl::mathfunc::max {*}[lmap e {rise fall} {
+            expr {[dict get $drive $e t0] + [dict get $drive $e k] * $cmax}}]]
+    }
     return [dict create index_1 [spaced $slew_min $smax $n1] index_2 [geometric $load_min $cmax $n2] \
-        cmax $cmax tlim $tlim]
+        cmax $cmax tlim $tlim max_transition $mtran]
 }
 
 # ---------------------------------------------------------------- tables
@@ -167,8 +174,11 @@ proc ircap::timing::axis_pos {axis x} {
 # cells' own Liberty, an input of estimates (operating point of the corner's kit
 # Liberty), every cell's pins and functions from it, the measured arcs,
 # input capacitances from char_pincap rows, max_capacitance from the load
-# index.
-proc ircap::timing::build_library {name corner arcs pincap cmax} {
+# index (cmax: cell -> C).  mtran: cell -> the transition limit its C is
+# set at, each output's max_transition; a cell not in it (the kit's index
+# points, kitarcs.tcl, set no C at a limit) keeps its Liberty's
+# max_transition.
+proc ircap::timing::build_library {name corner arcs pincap cmax {mtran {}}} {
     set cells [lsort -unique [lmap a $arcs {dict get $a cell}]]
     set c0 [ircap::cell::get [lindex $cells 0]]
     set src [ircap::cell::liberty_handle [dict get $c0 liberty]]
@@ -195,6 +205,7 @@ proc ircap::timing::build_library {name corner arcs pincap cmax} {
                 # the output's own capacitance is in its tables, not a load
                 set p [dict remove $p capacitance rise_capacitance fall_capacitance]
                 dict set p max_capacitance [dict get $cmax $cell]
+                if {[dict exists $mtran $cell]} {dict set p max_transition [dict get $mtran $cell]}
                 set tg {}
                 foreach a $arcs {
                     if {[dict get $a cell] ne $cell || [dict get $a out] ne $pn} continue
@@ -241,13 +252,16 @@ proc ircap::timing::write_libraries {cells corners arcs pincap ixs dir {left {}}
     foreach corner $corners {
         set kit [dict get [ircap::cell::get [lindex $cells 0]] kit]
         set name [library_name $kit $corner]
-        set cmax {}
-        foreach c $cells {dict set cmax $c [dict get $ixs $corner $c cmax]}
+        set cmax {}; set mtran {}
+        foreach c $cells {
+            dict set cmax $c [dict get $ixs $corner $c cmax]
+            dict set mtran $c [dict get $ixs $corner $c max_transition]
+        }
         set lc [lmap l $left {if {[dict get $l corner] ne $corner} continue; set l}]
         set ca [written_arcs [lmap a $arcs {if {[dict get $a corner] ne $corner} continue; set a}] $lc]
         set pc {}
         dict for {key v} $pincap {if {[lindex $key 0] eq $corner} {dict set pc [lrange $key 1 2] $v}}
-        set h [build_library $name $corner $ca $pc $cmax]
+        set h [build_library $name $corner $ca $pc $cmax $mtran]
         set f [file join $dir $name.lib]
         ircap::liberty::write $f $h
         if {[llength $lc]} {mark_left_out $f $lc}

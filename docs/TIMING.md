@@ -173,10 +173,16 @@ in that case.
   which the slower output edge reaches the transition limit:
   * 20 ns for a cell with a `three_state` output (a pad driver; edges of
     at most 20 ns off chip);
-  * the library's `default_max_transition` (1.5 ns) otherwise.
+  * the library's `default_max_transition` otherwise (1.5 ns in the
+    sky130 I/O cells' Liberty, 2.5074 ns in the SG13G2 ones').
 
-  C_max is written as the output's `max_capacitance`.
-* **index_1 (input transition)**: s_i = 10 ps + (1.5 ns − 10 ps) ·
+  C_max is written as the output's `max_capacitance`, and the transition
+  limit it is set at (20 ns for a pad driver, `default_max_transition`
+  otherwise) as the output's `max_transition`: the output is specified
+  up to the edge its load limit allows. With `-pad_cmax C` a pad
+  driver's C_max is C, and its `max_transition` the transition the probe
+  gives the slower edge at C (t0 + k·C).
+* **index_1 (input transition)**: s_i = 10 ps + (`default_max_transition` − 10 ps) ·
   (i/(n−1))², so 10 ps to `default_max_transition`. The delay bends most
   with the input transition when the output switches while the input is
   still moving (slow inputs). The square law keeps the last intervals
