@@ -147,6 +147,16 @@ proc ircap::kit::library_of {kit corner cell} {
     return ""
 }
 
+# The library of a kit whose Liberty folder holds a file ("" if none: a
+# Liberty of the user's, as the project's own I/O cells have).
+proc ircap::kit::library_of_file {kit file} {
+    set dir [file normalize [file dirname $file]]
+    foreach lib [libraries $kit] {
+        if {$dir eq [file normalize [file join [pdk_root] [get $kit libdir $lib]]]} {return $lib}
+    }
+    return ""
+}
+
 # A kit path, absolute under $PDK_ROOT; checked to exist.
 proc ircap::kit::path {kit key {library ""}} {
     set rel [get $kit $key $library]

@@ -241,7 +241,17 @@ proc ircap::liberty::create {name from} {
     dict set hd name $name
     set L($h,header) $hd
     set L($h,hlib) $L($from,hlib)
+    set L($h,origin) [origin $from]
     return $h
+}
+
+# The file a library's header was read from: its own file, or for a
+# built library (create) the file of the library it was made from.
+proc ircap::liberty::origin {h} {
+    variable L
+    check $h
+    if {[info exists L($h,origin)]} {return $L($h,origin)}
+    return $L($h,file)
 }
 
 # Add or replace a cell (a dict as `cell` returns, values SI).

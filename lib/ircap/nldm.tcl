@@ -171,8 +171,9 @@ proc ircap::timing::axis_pos {axis x} {
 # ---------------------------------------------------------------- Liberty
 
 # A library of the characterised cells at one corner: the header of the
-# cells' own Liberty, an input of estimates (operating point of the corner's kit
-# Liberty), every cell's pins and functions from it, the measured arcs,
+# cells' own Liberty, an input of estimates (retarget_header: operating
+# point of the corner's kit Liberty of their library), every cell's pins
+# and functions from it, the measured arcs,
 # input capacitances from char_pincap rows, max_capacitance from the load
 # index (cmax: cell -> C).  mtran: cell -> the transition limit its C is
 # set at, each output's max_transition; a cell not in it (the kit's index
@@ -250,8 +251,9 @@ proc ircap::timing::build_library {name corner arcs pincap cmax {mtran {}}} {
 proc ircap::timing::write_libraries {cells corners arcs pincap ixs dir {left {}}} {
     set libs {}
     foreach corner $corners {
-        set kit [dict get [ircap::cell::get [lindex $cells 0]] kit]
-        set name [library_name $kit $corner]
+        set c0 [ircap::cell::get [lindex $cells 0]]
+        set kit [dict get $c0 kit]
+        set name [library_name $kit $corner [ircap::kit::library_of_file $kit [dict get $c0 liberty]]]
         set cmax {}; set mtran {}
         foreach c $cells {
             dict set cmax $c [dict get $ixs $corner $c cmax]
@@ -305,24 +307,28 @@ proc ircap::timing::mark_left_out {file left} {
 }
 
 # The header's operating point of a corner, from the kit's Liberty of that
-# corner: one operating_conditions group of the kit's name (voltage,
-# temperature, process), made the default, nom_* and the voltage_map of
-# the power rails (liberty::set_operating_conditions).
+# corner and of the cells' own library (the kit library whose folder holds
+# the Liberty the header was made from, liberty::origin; the kit's
+# standard library for a Liberty of the user's): one operating_conditions
+# group of the kit's name (voltage, temperature, process), made the
+# default, nom_* and the voltage_map of the power rails
+# (liberty::set_operating_conditions).
 proc ircap::timing::retarget_header {h kit corner} {
-    set kl [ircap::kit::liberty $kit $corner]
-    ircap::liberty::set_operating_conditions $h [oc_name $kit $corner] [ircap::liberty::operating_point $kl]
+    set lib [ircap::kit::library_of_file $kit [ircap::liberty::origin $h]]
+    set kl [ircap::kit::liberty $kit $corner $lib]
+    ircap::liberty::set_operating_conditions $h [oc_name $kit $corner $lib] [ircap::liberty::operating_point $kl]
 }
 
-# The kit's name of a corner's operating conditions (its default), else
-# the corner's.
-proc ircap::timing::oc_name {kit corner} {
-    set khd [ircap::liberty::header [ircap::kit::liberty $kit $corner]]
+# The kit's name of a corner's operating conditions (its default) in a
+# library of the kit ("": its standard cells), else the corner's.
+proc ircap::timing::oc_name {kit corner {library ""}} {
+    set khd [ircap::liberty::header [ircap::kit::liberty $kit $corner $library]]
     return [expr {[dict exists $khd default_operating_conditions] ? [dict get $khd default_operating_conditions] : $corner}]
 }
 
 # Library name of a corner: ircap_io_timing__<kit operating conditions>.
-proc ircap::timing::library_name {kit corner} {
-    return ircap_io_timing__[oc_name $kit $corner]
+proc ircap::timing::library_name {kit corner {library ""}} {
+    return ircap_io_timing__[oc_name $kit $corner $library]
 }
 
 # ---------------------------------------------------------------- sense check

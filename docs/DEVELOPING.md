@@ -66,10 +66,10 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | units.tcl | SI prefixes, Liberty unit strings, capacitive_load_unit scale, `ircap::spice_number`, `units::user_value`, `ircap::eng` |
 | liberty.tcl | the reader: `ircap::liberty::read/cell/pin/header/units/operating_point` (lazy: header parsed, cells indexed, each cell parsed when first asked for) |
 | libparse.tcl | Liberty syntax: tokens, the parser (parse tree, file:line errors), comments blanked for the quick cell index |
-| liberty_write.tcl | `ircap::liberty::write`, and building: `create name fromHandle`, `set_cell`, `set_template`, `set_operating_conditions` |
+| liberty_write.tcl | `ircap::liberty::write`, and building: `create name fromHandle` (`origin`: the file a built header came from), `set_cell`, `set_template`, `set_operating_conditions` |
 | commands.tcl | the Liberty user commands: `read_liberty`, `write_liberty`, `report_liberty` |
 | cmath.tcl | complex numbers (tcllib math::complexnumbers) and 2x2 matrices |
-| kit.tcl | kits and corners: `ircap::kit::corner_info kit corner ?library?` -> {models sections vdd temp section liberty env spiceinit power ground domains fixes}; a kit's second cell library (`libraries`: SG13G2's sg13g2_io pads, four model files with a section each, found by cell name: `library_of`); supply domains from the library's voltage_map (`domain_node`, `node_volts`); `model_lines info` (models, the repairs, a source for every domain beyond vdd); `no_kit` for ideal-element decks (kit `nokit`, the one made-up kit name, which every kit command refuses); a kit's layouts (Magic views, or its GDS), Magic rc, Netgen setup and post-layout device parameters (`postlayout`) |
+| kit.tcl | kits and corners: `ircap::kit::corner_info kit corner ?library?` -> {models sections vdd temp section liberty env spiceinit power ground domains fixes}; a kit's second cell library (`libraries`: SG13G2's sg13g2_io pads, four model files with a section each, found by cell name: `library_of`, by a Liberty's folder: `library_of_file`); supply domains from the library's voltage_map (`domain_node`, `node_volts`); `model_lines info` (models, the repairs, a source for every domain beyond vdd); `no_kit` for ideal-element decks (kit `nokit`, the one made-up kit name, which every kit command refuses); a kit's layouts (Magic views, or its GDS), Magic rc, Netgen setup and post-layout device parameters (`postlayout`) |
 | kitfix.tcl | a kit's repairs that ngspice needs, made in the open (`global_sub`, `diode_breakdown`, `floating_nodes`: SG13G2's I/O pads), as deck lines or applied to model cards as the subset copies them; `set_kit -fixes on\|off\|list`; `measure_diode` (what the diode repair changes); the hint a sick run gets when a repair is off |
 | models.tcl | the model subset: an index of a kit's corner section (which statement defines which device, cached under build/models), and `subset_deck` that ngspice::prepare applies to every deck, so a deck loads only the devices it instantiates; `set_kit -models full` keeps the whole section |
 | netlist.tcl | kit plain netlist (with the subcircuits a hierarchical cell uses: `closure`), Magic extraction (hierarchical; a library's `extract_opts`, `extract_fix`, `tie`; a GDS read once for a whole library with its netlist's port order: `gds_batch`) (`magic_extract kit cell ?mag?`; a kit with GDS only: `gds_layout` reads the cell with the kit's tech first; the kit's `postlayout` parameters on every device), `ports file subckt`, `net_cap`; the rc view (`magic_extract_rc kit cell ?mag? ?library?`, a kit's Magic views only): Magic's extresist networks (templates/magic_extract_rc.tcl; wells single nodes: `rc_body_nets`) with the extracted view's ports, devices and capacitors, each spread on the nodes of the nets extresist split (`rc_caps`: Magic 8.3.629 writes a net's couplings twice), judged by `rc_check` (the same devices; a resistor on every net above `rc_wire_ohms`), `rc_net_cap` |

@@ -199,7 +199,10 @@ in that case.
   sensitising states, and `capacitance` is their mean.
 * **The Liberty** is built with `liberty::create` from the header of the
   cells' own library. Its operating conditions, nom_* and voltage_map are
-  retargeted to the corner from the kit's Liberty of that corner. Each
+  retargeted to the corner from the kit's Liberty of that corner and of
+  the cells' library (the kit library whose folder holds the cells'
+  Liberty: SG13G2's I/O pads take sg13g2_io's; the project's own I/O
+  cells, whose Liberty is theirs, the kit's standard cells'). Each
   cell's pins and functions come from that library. The
   output pin's own `capacitance` guess is dropped, because the output's
   capacitance is in its tables. Templates `ircap_del_NxM` are added.
