@@ -105,6 +105,37 @@ test timing-1.9 {a table beyond the bound leaves the Liberty with the other tabl
     lappend out [ircap::timing::left_text [lindex $left 0]] [ircap::timing::left_text [lindex $left 1]]
 } -result {{three_state_enable cell_rise -0.42 cell_rise} {three_state_enable rise_transition 0.03 cell_rise} {three_state_disable cell_rise 0.06 cell_rise} {three_state_disable rise_transition 0.01 cell_rise} {three_state_disable cell_fall 0.01 fall_transition} {three_state_disable fall_transition 0.07 fall_transition} {{three_state_enable {cell_fall fall_transition}}} {c TE_B->Z three_state_enable cell_rise: off-grid worst 42.00 % (bound 5 %)} {c TE_B->Z three_state_enable rise_transition: off-grid worst 3.00 % (bound 5 %), with cell_rise (its edge's other table)}}
 
+# A pg_pin on a rail the corner's kit Liberty does not declare: sky130
+# hd declares VSS at tt and not at ff.  The planted copy renames two cells
+# (so the real ones stay defined) and moves tbuf_2's VGND onto VSS; rxhys_1
+# is untouched and comes first, so the error must name tbuf_2 alone.
+test timing-1.10 {build_library: a pg_pin on a rail the corner's kit Liberty lacks is an error naming it (ff), the same cell builds where the rail is declared (tt)} -constraints pdk -body {
+    set t [ircap::read_file [ircap::iocells::liberty]]
+    set t [string map {ircap_io__rxhys_1 pgfault__rxhys_1 ircap_io__tbuf_2 pgfault__tbuf_2} $t]
+    set at [string first {cell ("pgfault__tbuf_2")} $t]
+    set vg [string first {voltage_name : "VGND";} $t $at]
+    if {$at < 0 || $vg < 0} {error "the planted copy: no tbuf_2 or no VGND pg_pin in it"}
+    set t [string replace $t $vg [expr {$vg + [string length {voltage_name : "VGND";}] - 1}] {voltage_name : "VSS";}]
+    set f [file join $::tmp pgfault.lib]
+    ircap::write_atomic $f "/* DELIBERATE TEST FAULT (timing-1.10): a copy of the sky130 I/O cells' Liberty,\n * rxhys_1 and tbuf_2 renamed pgfault__*, tbuf_2's pg_pin VGND on rail VSS. */\n$t"
+    foreach c {pgfault__rxhys_1 pgfault__tbuf_2} {define_cell -name $c -kit sky130A -liberty $f}
+    set tb [dict create cell_rise {{1e-10 2e-10} {3e-10 5e-10}}]
+    set arcs {}
+    foreach {c out pin} {pgfault__rxhys_1 Y A pgfault__tbuf_2 Z A} {
+        lappend arcs [dict create cell $c out $out pin $pin type combinational sense positive_unate \
+            index_1 {1e-11 1e-9} index_2 {1e-15 1e-13} tables $tb]
+    }
+    set pc [dict create {pgfault__rxhys_1 A} {1e-15 1e-15} {pgfault__tbuf_2 A} {2e-15 2e-15} {pgfault__tbuf_2 TE_B} {1e-15 1e-15}]
+    set cmax {pgfault__rxhys_1 1e-13 pgfault__tbuf_2 1e-13}
+    set out {}
+    set code [catch {ircap::timing::build_library pg_ff ff $arcs $pc $cmax} msg]
+    lappend out $code [string match "*pgfault__tbuf_2 pg_pin VGND: voltage_name 'VSS' is not a rail of the ff corner's kit Liberty*" $msg] \
+        [string match *rxhys* $msg]
+    set h [ircap::timing::build_library pg_tt tt $arcs $pc $cmax]
+    lappend out [dict get [ircap::liberty::cell $h pgfault__tbuf_2] pg_pins VGND voltage_name] \
+        [dict exists [ircap::liberty::voltage_map $h] VSS]
+} -result {1 1 0 VSS 1}
+
 test timing-1.8 {an output edge kicked through a level and back is timed by its own crossing, inside its window} -constraints ngspice -body {
     # the levels char_timing measures (50 %, 20 %, 80 %), window 100 ps .. 1 ns
     set d [file join $::tmp kick]

@@ -284,10 +284,13 @@ proc ircap::liberty::set_header_attr {h key value {kind ""}} {
     }
 }
 
-# Retarget a built library's header to a supply and temperature: one
-# operating_conditions group (made the default), nom_* and the positive
-# voltage_map rails.   op: {voltage V temperature C ?process P?}
-proc ircap::liberty::set_operating_conditions {h name op} {
+# Retarget a built library's header to a corner: one operating_conditions
+# group (made the default), nom_* and the voltage_map.  op: {voltage V
+# temperature C ?process P?}; vmap: {rail volts ...}, the rails of the
+# corner (a kit Liberty's voltage_map): the header's voltage_map becomes
+# these rails, each at its own voltage (an I/O library's pad rail is not
+# its core's), and a rail the corner does not declare is dropped.
+proc ircap::liberty::set_operating_conditions {h name op vmap} {
     variable L
     check $h
     set hd $L($h,header)
@@ -300,15 +303,19 @@ proc ircap::liberty::set_operating_conditions {h name op} {
         dict set hd attrs $k [fmt $x]
         dict set hd $k $x
     }
+    # the corner's rails where the header had its first voltage_map (in
+    # the header's voltage unit), the others kept in their order
+    set rails {}
+    dict for {r x} $vmap {
+        if {![string is double -strict $x]} {ircap::fail liberty "voltage_map ($r, $x): the value is not a number"}
+        lappend rails [list voltage_map [list "\"$r\"" [fmt [expr {$x / [dict get $hd units voltage]}]]] 0]
+    }
     set cx {}
     foreach c [dict get $hd complex] {
-        lassign $c nm argv tok
-        if {$nm eq "voltage_map" && [llength $argv] == 2 && [string is double -strict [lindex $argv 1]]
-                && [lindex $argv 1] > 0} {
-            set argv [list [lindex $argv 0] [fmt $v]]
-        }
-        lappend cx [list $nm $argv $tok]
+        if {[lindex $c 0] ne "voltage_map"} {lappend cx $c; continue}
+        lappend cx {*}$rails
+        set rails {}
     }
-    dict set hd complex $cx
+    dict set hd complex [concat $cx $rails]
     set L($h,header) $hd
 }

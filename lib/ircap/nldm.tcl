@@ -172,19 +172,20 @@ proc ircap::timing::axis_pos {axis x} {
 
 # A library of the characterised cells at one corner: the header of the
 # cells' own Liberty, an input of estimates (retarget_header: operating
-# point of the corner's kit Liberty of their library), every cell's pins
-# and functions from it, the measured arcs,
-# input capacitances from char_pincap rows, max_capacitance from the load
-# index (cmax: cell -> C).  mtran: cell -> the transition limit its C is
-# set at, each output's max_transition; a cell not in it (the kit's index
-# points, kitarcs.tcl, set no C at a limit) keeps its Liberty's
-# max_transition.
+# point and rails of the corner's kit Liberty of their library), every
+# cell's pins and functions from it, the measured arcs, input capacitances
+# from char_pincap rows, max_capacitance from the load index (cmax: cell
+# -> C).  mtran: cell -> the transition limit its C is set at, each
+# output's max_transition; a cell not in it (the kit's index points,
+# kitarcs.tcl, set no C at a limit) keeps its Liberty's max_transition.
+# A pg_pin on a rail the corner does not declare is an error.
 proc ircap::timing::build_library {name corner arcs pincap cmax {mtran {}}} {
     set cells [lsort -unique [lmap a $arcs {dict get $a cell}]]
     set c0 [ircap::cell::get [lindex $cells 0]]
     set src [ircap::cell::liberty_handle [dict get $c0 liberty]]
     set h [ircap::liberty::create $name $src]
     retarget_header $h [dict get $c0 kit] $corner
+    set rails [ircap::liberty::voltage_map $h]
     set u [ircap::liberty::units $h]
     set tpls {}
     set ccs 0
@@ -231,6 +232,11 @@ proc ircap::timing::build_library {name corner arcs pincap cmax {mtran {}}} {
             dict set pins $pn $p
         }
         dict set lc pins $pins
+        dict for {pg d} [dict get $lc pg_pins] {
+            if {[dict exists $d voltage_name] && ![dict exists $rails [dict get $d voltage_name]]} {
+                ircap::fail char_timing "$cell pg_pin $pg: voltage_name '[dict get $d voltage_name]' is not a rail of the $corner corner's kit Liberty ([join [dict keys $rails] {, }])"
+            }
+        }
         ircap::liberty::set_cell $h $cell $lc
     }
     dict for {tpl n} $tpls {
@@ -311,12 +317,13 @@ proc ircap::timing::mark_left_out {file left} {
 # the Liberty the header was made from, liberty::origin; the kit's
 # standard library for a Liberty of the user's): one operating_conditions
 # group of the kit's name (voltage, temperature, process), made the
-# default, nom_* and the voltage_map of the power rails
-# (liberty::set_operating_conditions).
+# default, nom_* and that Liberty's voltage_map, each rail at its own
+# voltage (liberty::set_operating_conditions).
 proc ircap::timing::retarget_header {h kit corner} {
     set lib [ircap::kit::library_of_file $kit [ircap::liberty::origin $h]]
     set kl [ircap::kit::liberty $kit $corner $lib]
-    ircap::liberty::set_operating_conditions $h [oc_name $kit $corner $lib] [ircap::liberty::operating_point $kl]
+    ircap::liberty::set_operating_conditions $h [oc_name $kit $corner $lib] [ircap::liberty::operating_point $kl] \
+        [ircap::liberty::voltage_map $kl]
 }
 
 # The kit's name of a corner's operating conditions (its default) in a

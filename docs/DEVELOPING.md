@@ -66,7 +66,7 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | units.tcl | SI prefixes, Liberty unit strings, capacitive_load_unit scale, `ircap::spice_number`, `units::user_value`, `ircap::eng` |
 | liberty.tcl | the reader: `ircap::liberty::read/cell/pin/header/units/operating_point` (lazy: header parsed, cells indexed, each cell parsed when first asked for) |
 | libparse.tcl | Liberty syntax: tokens, the parser (parse tree, file:line errors), comments blanked for the quick cell index |
-| liberty_write.tcl | `ircap::liberty::write`, and building: `create name fromHandle` (`origin`: the file a built header came from), `set_cell`, `set_template`, `set_operating_conditions` |
+| liberty_write.tcl | `ircap::liberty::write`, and building: `create name fromHandle` (`origin`: the file a built header came from), `set_cell`, `set_template`, `set_operating_conditions h name op vmap` |
 | commands.tcl | the Liberty user commands: `read_liberty`, `write_liberty`, `report_liberty` |
 | cmath.tcl | complex numbers (tcllib math::complexnumbers) and 2x2 matrices |
 | kit.tcl | kits and corners: `ircap::kit::corner_info kit corner ?library?` -> {models sections vdd temp section liberty env spiceinit power ground domains fixes}; a kit's second cell library (`libraries`: SG13G2's sg13g2_io pads, four model files with a section each, found by cell name: `library_of`, by a Liberty's folder: `library_of_file`); supply domains from the library's voltage_map (`domain_node`, `node_volts`); `model_lines info` (models, the repairs, a source for every domain beyond vdd); `no_kit` for ideal-element decks (kit `nokit`, the one made-up kit name, which every kit command refuses); a kit's layouts (Magic views, or its GDS), Magic rc, Netgen setup and post-layout device parameters (`postlayout`) |

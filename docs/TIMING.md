@@ -202,7 +202,10 @@ in that case.
   retargeted to the corner from the kit's Liberty of that corner and of
   the cells' library (the kit library whose folder holds the cells'
   Liberty: SG13G2's I/O pads take sg13g2_io's; the project's own I/O
-  cells, whose Liberty is theirs, the kit's standard cells'). Each
+  cells, whose Liberty is theirs, the kit's standard cells'). The
+  voltage_map is that Liberty's, each rail at its own voltage (iovdd
+  3.3 V where vdd is 1.2 V), and a rail that Liberty does not declare at
+  the corner is not written; a cell's pg_pin on such a rail is an error. Each
   cell's pins and functions come from that library. The
   output pin's own `capacitance` guess is dropped, because the output's
   capacitance is in its tables. Templates `ircap_del_NxM` are added.
