@@ -43,9 +43,11 @@ proc ircap::timing::spaced {a b n} {
     return $out
 }
 
-# Index values of a cell: {index_1 slews index_2 loads cmax C tlim T}.
-# pad_cmax, when given, is a pad driver's last load in place of the one
-# its transition limit sets (char_timing -pad_cmax: pads at tens of pF).
+# Index values of a cell: {index_1 slews index_2 loads cmax C tlim T
+# max_transition M}.  M, the outputs' max_transition, is the limit C is
+# set at (T).  pad_cmax, when given, is a pad driver's last load in place
+# of the one its transition limit sets (char_timing -pad_cmax: pads at
+# tens of pF); M is then the transition the slower edge reaches there.
 proc ircap::timing::indices {name drive n1 n2 {pad_cmax ""}} {
     variable slew_min
     variable load_min
@@ -63,9 +65,14 @@ proc ircap::timing::indices {name drive n1 n2 {pad_cmax ""}} {
         set cmax [expr {min($cmax, ($tlim - $t0) / $k)}]
     }
     set cmax [expr {double([format %.3g $cmax])}]
-    if {$pad && $pad_cmax ne ""} {set cmax $pad_cmax}
+    set mtran $tlim
+    if {$pad && $pad_cmax ne ""} {
+        set cmax $pad_cmax
+        set mtran [tcl::mathfunc::max {*}[lmap e {rise fall} {
+            expr {[dict get $drive $e t0] + [dict get $drive $e k] * $cmax}}]]
+    }
     return [dict create index_1 [spaced $slew_min $smax $n1] index_2 [geometric $load_min $cmax $n2] \
-        cmax $cmax tlim $tlim]
+        cmax $cmax tlim $tlim max_transition $mtran]
 }
 
 # ---------------------------------------------------------------- tables
@@ -164,16 +171,21 @@ proc ircap::timing::axis_pos {axis x} {
 # ---------------------------------------------------------------- Liberty
 
 # A library of the characterised cells at one corner: the header of the
-# cells' own Liberty, an input of estimates (operating point of the corner's kit
-# Liberty), every cell's pins and functions from it, the measured arcs,
-# input capacitances from char_pincap rows, max_capacitance from the load
-# index.
-proc ircap::timing::build_library {name corner arcs pincap cmax} {
+# cells' own Liberty, an input of estimates (retarget_header: operating
+# point and rails of the corner's kit Liberty of their library), every
+# cell's pins and functions from it, the measured arcs, input capacitances
+# from char_pincap rows, max_capacitance from the load index (cmax: cell
+# -> C).  mtran: cell -> the transition limit its C is set at, each
+# output's max_transition; a cell not in it (the kit's index points,
+# kitarcs.tcl, set no C at a limit) keeps its Liberty's max_transition.
+# A pg_pin on a rail the corner does not declare is an error.
+proc ircap::timing::build_library {name corner arcs pincap cmax {mtran {}}} {
     set cells [lsort -unique [lmap a $arcs {dict get $a cell}]]
     set c0 [ircap::cell::get [lindex $cells 0]]
     set src [ircap::cell::liberty_handle [dict get $c0 liberty]]
     set h [ircap::liberty::create $name $src]
     retarget_header $h [dict get $c0 kit] $corner
+    set rails [ircap::liberty::voltage_map $h]
     set u [ircap::liberty::units $h]
     set tpls {}
     set ccs 0
@@ -195,6 +207,7 @@ proc ircap::timing::build_library {name corner arcs pincap cmax} {
                 # the output's own capacitance is in its tables, not a load
                 set p [dict remove $p capacitance rise_capacitance fall_capacitance]
                 dict set p max_capacitance [dict get $cmax $cell]
+                if {[dict exists $mtran $cell]} {dict set p max_transition [dict get $mtran $cell]}
                 set tg {}
                 foreach a $arcs {
                     if {[dict get $a cell] ne $cell || [dict get $a out] ne $pn} continue
@@ -219,6 +232,11 @@ proc ircap::timing::build_library {name corner arcs pincap cmax} {
             dict set pins $pn $p
         }
         dict set lc pins $pins
+        dict for {pg d} [dict get $lc pg_pins] {
+            if {[dict exists $d voltage_name] && ![dict exists $rails [dict get $d voltage_name]]} {
+                ircap::fail char_timing "$cell pg_pin $pg: voltage_name '[dict get $d voltage_name]' is not a rail of the $corner corner's kit Liberty ([join [dict keys $rails] {, }])"
+            }
+        }
         ircap::liberty::set_cell $h $cell $lc
     }
     dict for {tpl n} $tpls {
@@ -239,15 +257,19 @@ proc ircap::timing::build_library {name corner arcs pincap cmax} {
 proc ircap::timing::write_libraries {cells corners arcs pincap ixs dir {left {}}} {
     set libs {}
     foreach corner $corners {
-        set kit [dict get [ircap::cell::get [lindex $cells 0]] kit]
-        set name [library_name $kit $corner]
-        set cmax {}
-        foreach c $cells {dict set cmax $c [dict get $ixs $corner $c cmax]}
+        set c0 [ircap::cell::get [lindex $cells 0]]
+        set kit [dict get $c0 kit]
+        set name [library_name $kit $corner [ircap::kit::library_of_file $kit [dict get $c0 liberty]]]
+        set cmax {}; set mtran {}
+        foreach c $cells {
+            dict set cmax $c [dict get $ixs $corner $c cmax]
+            dict set mtran $c [dict get $ixs $corner $c max_transition]
+        }
         set lc [lmap l $left {if {[dict get $l corner] ne $corner} continue; set l}]
         set ca [written_arcs [lmap a $arcs {if {[dict get $a corner] ne $corner} continue; set a}] $lc]
         set pc {}
         dict for {key v} $pincap {if {[lindex $key 0] eq $corner} {dict set pc [lrange $key 1 2] $v}}
-        set h [build_library $name $corner $ca $pc $cmax]
+        set h [build_library $name $corner $ca $pc $cmax $mtran]
         set f [file join $dir $name.lib]
         ircap::liberty::write $f $h
         if {[llength $lc]} {mark_left_out $f $lc}
@@ -291,24 +313,29 @@ proc ircap::timing::mark_left_out {file left} {
 }
 
 # The header's operating point of a corner, from the kit's Liberty of that
-# corner: one operating_conditions group of the kit's name (voltage,
-# temperature, process), made the default, nom_* and the voltage_map of
-# the power rails (liberty::set_operating_conditions).
+# corner and of the cells' own library (the kit library whose folder holds
+# the Liberty the header was made from, liberty::origin; the kit's
+# standard library for a Liberty of the user's): one operating_conditions
+# group of the kit's name (voltage, temperature, process), made the
+# default, nom_* and that Liberty's voltage_map, each rail at its own
+# voltage (liberty::set_operating_conditions).
 proc ircap::timing::retarget_header {h kit corner} {
-    set kl [ircap::kit::liberty $kit $corner]
-    ircap::liberty::set_operating_conditions $h [oc_name $kit $corner] [ircap::liberty::operating_point $kl]
+    set lib [ircap::kit::library_of_file $kit [ircap::liberty::origin $h]]
+    set kl [ircap::kit::liberty $kit $corner $lib]
+    ircap::liberty::set_operating_conditions $h [oc_name $kit $corner $lib] [ircap::liberty::operating_point $kl] \
+        [ircap::liberty::voltage_map $kl]
 }
 
-# The kit's name of a corner's operating conditions (its default), else
-# the corner's.
-proc ircap::timing::oc_name {kit corner} {
-    set khd [ircap::liberty::header [ircap::kit::liberty $kit $corner]]
+# The kit's name of a corner's operating conditions (its default) in a
+# library of the kit ("": its standard cells), else the corner's.
+proc ircap::timing::oc_name {kit corner {library ""}} {
+    set khd [ircap::liberty::header [ircap::kit::liberty $kit $corner $library]]
     return [expr {[dict exists $khd default_operating_conditions] ? [dict get $khd default_operating_conditions] : $corner}]
 }
 
 # Library name of a corner: ircap_io_timing__<kit operating conditions>.
-proc ircap::timing::library_name {kit corner} {
-    return ircap_io_timing__[oc_name $kit $corner]
+proc ircap::timing::library_name {kit corner {library ""}} {
+    return ircap_io_timing__[oc_name $kit $corner $library]
 }
 
 # ---------------------------------------------------------------- sense check

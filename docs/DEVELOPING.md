@@ -66,10 +66,10 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | units.tcl | SI prefixes, Liberty unit strings, capacitive_load_unit scale, `ircap::spice_number`, `units::user_value`, `ircap::eng` |
 | liberty.tcl | the reader: `ircap::liberty::read/cell/pin/header/units/operating_point` (lazy: header parsed, cells indexed, each cell parsed when first asked for) |
 | libparse.tcl | Liberty syntax: tokens, the parser (parse tree, file:line errors), comments blanked for the quick cell index |
-| liberty_write.tcl | `ircap::liberty::write`, and building: `create name fromHandle`, `set_cell`, `set_template`, `set_operating_conditions` |
+| liberty_write.tcl | `ircap::liberty::write`, and building: `create name fromHandle` (`origin`: the file a built header came from), `set_cell`, `set_template`, `set_operating_conditions h name op vmap` |
 | commands.tcl | the Liberty user commands: `read_liberty`, `write_liberty`, `report_liberty` |
 | cmath.tcl | complex numbers (tcllib math::complexnumbers) and 2x2 matrices |
-| kit.tcl | kits and corners: `ircap::kit::corner_info kit corner ?library?` -> {models sections model_mode model_set vdd temp section liberty env spiceinit power ground domains fixes}; a kit's model sets (`model_sets`: sky130A's `combined` and `binned`, SG13G2's `default`; `set_kit -model_set NAME`, kept until set again; `model_set ?kit?`, `model_set_file kit` relative to $PDK_ROOT, `model_set_text` for the header of a written file; the set in force is in the corner info, the deck's model lines and the model cache file names); a kit's second cell library (`libraries`: SG13G2's sg13g2_io pads, four model files with a section each, found by cell name: `library_of`); supply domains from the library's voltage_map (`domain_node`, `node_volts`); `model_lines info` (models, the repairs, a source for every domain beyond vdd); `no_kit` for ideal-element decks (kit `nokit`, the one made-up kit name, which every kit command refuses); a kit's layouts (Magic views, or its GDS), Magic rc, Netgen setup and post-layout device parameters (`postlayout`) |
+| kit.tcl | kits and corners: `ircap::kit::corner_info kit corner ?library?` -> {models sections model_mode model_set vdd temp section liberty env spiceinit power ground domains fixes}; a kit's model sets (`model_sets`: sky130A's `combined` and `binned`, SG13G2's `default`; `set_kit -model_set NAME`, kept until set again; `model_set ?kit?`, `model_set_file kit` relative to $PDK_ROOT, `model_set_text` for the header of a written file; the set in force is in the corner info, the deck's model lines and the model cache file names); a kit's second cell library (`libraries`: SG13G2's sg13g2_io pads, four model files with a section each, found by cell name: `library_of`, by a Liberty's folder: `library_of_file`); supply domains from the library's voltage_map (`domain_node`, `node_volts`); `model_lines info` (models, the repairs, a source for every domain beyond vdd); `no_kit` for ideal-element decks (kit `nokit`, the one made-up kit name, which every kit command refuses); a kit's layouts (Magic views, or its GDS), Magic rc, Netgen setup and post-layout device parameters (`postlayout`) |
 | kitfix.tcl | a kit's repairs that ngspice needs, made in the open (`global_sub`, `diode_breakdown`, `floating_nodes`: SG13G2's I/O pads), as deck lines or applied to model cards as the subset copies them; `set_kit -fixes on\|off\|list`; `measure_diode` (what the diode repair changes); the hint a sick run gets when a repair is off |
 | models.tcl | the model subset: an index of a kit's corner section (which statement defines which device, which .param statement defines which parameter; cached under build/models, named by the model set), and `subset_deck` that ngspice::prepare applies to every deck, so a deck loads only the devices it instantiates and the .param statements they (or the deck) name, closed under mentions (`param_closure`: sky130A's binned set holds a 3,019-line block no transistor names, 1.65 s a process); `set_kit -models full` keeps the whole section |
 | models_bins.tcl | the binned cards of the subset: instance sizes passed through wrapper subckts (`sizes_through`: special_nfet_01v8 -> nfet_01v8), the cards no size selects dropped (`prune_bins`) and a size no card covers an error naming the device, W and L |

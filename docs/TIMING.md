@@ -173,10 +173,16 @@ in that case.
   which the slower output edge reaches the transition limit:
   * 20 ns for a cell with a `three_state` output (a pad driver; edges of
     at most 20 ns off chip);
-  * the library's `default_max_transition` (1.5 ns) otherwise.
+  * the library's `default_max_transition` otherwise (1.5 ns in the
+    sky130 I/O cells' Liberty, 2.5074 ns in the SG13G2 ones').
 
-  C_max is written as the output's `max_capacitance`.
-* **index_1 (input transition)**: s_i = 10 ps + (1.5 ns − 10 ps) ·
+  C_max is written as the output's `max_capacitance`, and the transition
+  limit it is set at (20 ns for a pad driver, `default_max_transition`
+  otherwise) as the output's `max_transition`: the output is specified
+  up to the edge its load limit allows. With `-pad_cmax C` a pad
+  driver's C_max is C, and its `max_transition` the transition the probe
+  gives the slower edge at C (t0 + k·C).
+* **index_1 (input transition)**: s_i = 10 ps + (`default_max_transition` − 10 ps) ·
   (i/(n−1))², so 10 ps to `default_max_transition`. The delay bends most
   with the input transition when the output switches while the input is
   still moving (slow inputs). The square law keeps the last intervals
@@ -193,7 +199,13 @@ in that case.
   sensitising states, and `capacitance` is their mean.
 * **The Liberty** is built with `liberty::create` from the header of the
   cells' own library. Its operating conditions, nom_* and voltage_map are
-  retargeted to the corner from the kit's Liberty of that corner. Each
+  retargeted to the corner from the kit's Liberty of that corner and of
+  the cells' library (the kit library whose folder holds the cells'
+  Liberty: SG13G2's I/O pads take sg13g2_io's; the project's own I/O
+  cells, whose Liberty is theirs, the kit's standard cells'). The
+  voltage_map is that Liberty's, each rail at its own voltage (iovdd
+  3.3 V where vdd is 1.2 V), and a rail that Liberty does not declare at
+  the corner is not written; a cell's pg_pin on such a rail is an error. Each
   cell's pins and functions come from that library. The
   output pin's own `capacitance` guess is dropped, because the output's
   capacitance is in its tables. Templates `ircap_del_NxM` are added.
