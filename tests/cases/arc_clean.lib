@@ -1,3 +1,4 @@
+/* ircap model set: combined (sky130A/libs.tech/combined/sky130.lib.spice) */
 library ("ircap_arc_clean") {
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -29,10 +30,14 @@ library ("ircap_arc_clean") {
     nom_voltage : 1.8;
     capacitive_load_unit(1.0, "pf");
     technology("cmos");
-    voltage_map("VGND", 0.0000000000);
-    voltage_map("VNB", 0.0000000000);
+    voltage_map("VSS", 0.0);
+    voltage_map("KAPWR", 1.8);
+    voltage_map("LOWLVPWR", 1.8);
+    voltage_map("VGND", 0.0);
+    voltage_map("VNB", 0.0);
     voltage_map("VPB", 1.8);
     voltage_map("VPWR", 1.8);
+    voltage_map("VPWRIN", 1.8);
     operating_conditions ("tt_025C_1v80") {
         process : 1.0;
         voltage : 1.8000000000;

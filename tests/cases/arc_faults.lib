@@ -1,4 +1,5 @@
 /* DELIBERATE TEST FAULT (scripts/write_arc_faults.tcl): ircap's own tables of ircap_io__tbuf_2, ircap_io__tbuf_4, ircap_io__tbuf_8 (tt, extracted) at a 2x2 table, with one fault of each kind planted on every driver (corner, delay/transition swap, index transposed, load unit, rise/fall swap, thresholds, time unit, timing_sense, value (no cause found)), 12 a driver, listed in arc_faults.txt */
+/* ircap model set: combined (sky130A/libs.tech/combined/sky130.lib.spice) */
 library ("ircap_arc_faults") {
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -30,10 +31,14 @@ library ("ircap_arc_faults") {
     nom_voltage : 1.8;
     capacitive_load_unit(1.0, "pf");
     technology("cmos");
-    voltage_map("VGND", 0.0000000000);
-    voltage_map("VNB", 0.0000000000);
+    voltage_map("VSS", 0.0);
+    voltage_map("KAPWR", 1.8);
+    voltage_map("LOWLVPWR", 1.8);
+    voltage_map("VGND", 0.0);
+    voltage_map("VNB", 0.0);
     voltage_map("VPB", 1.8);
     voltage_map("VPWR", 1.8);
+    voltage_map("VPWRIN", 1.8);
     operating_conditions ("tt_025C_1v80") {
         process : 1.0;
         voltage : 1.8000000000;
