@@ -361,7 +361,7 @@ proc lib_duplicates {} {
     if {[auto_execok duplicates] eq ""} {return [none "duplicates is not on PATH"]}
     if {[catch {exec duplicates --repo [file join $::root lib] --most 40} t]} {return [none "duplicates failed"]}
     if {[regexp {^no duplicates} $t]} {return [met "no pairs of 6 or more lines in lib/ (duplicates, run now)"]}
-    if {[regexp {^(\d+) pairs} $t -> n]} {return "$n pairs of 6 or more lines in lib/"}
+    if {[regexp {^(\d+) pairs? of places} $t -> n]} {return "$n pair(s) of 6 or more lines in lib/"}
     return [none "duplicates printed no count"]
 }
 

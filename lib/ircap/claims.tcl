@@ -180,14 +180,19 @@ proc ircap::claims::gate {name bound items} {
         }
         lappend lines [format "gate %s %-40s %10s  %s" $name [join $key /] $fig $v]
     }
+    return [verdict $name $items $failed $lines "bound [format %g [expr {100.0 * $bound}]] %, [llength $items] items, $claimed claimed"]
+}
+
+# A gate's verdict from what it judged: nothing judged fails; the last
+# line says missed or met, with what (the bound and the counts).
+proc ircap::claims::verdict {name items failed lines what} {
     if {![llength $items]} {
         lappend failed [list {} "nothing judged"]
         lappend lines "gate $name: FAIL nothing judged"
     }
-    set verdict [expr {[llength $failed] ? "missed" : "met"}]
-    lappend lines [format "gate %s: %s (bound %g %%, %d items, %d claimed, %d failing)" $name $verdict \
-        [expr {100.0 * $bound}] [llength $items] $claimed [llength $failed]]
-    return [dict create verdict $verdict lines $lines failed $failed]
+    set v [expr {[llength $failed] ? "missed" : "met"}]
+    lappend lines "gate $name: $v ($what, [llength $failed] failing)"
+    return [dict create verdict $v lines $lines failed $failed]
 }
 
 # The items of a kit-median gate from qa_compare's rows: one a corner and
@@ -288,14 +293,7 @@ proc ircap::claims::pin_gate {name bound items} {
         }
         lappend lines [format "gate %s %-40s %-34s %10s  %s" $name [join $vkey /] $who $fig $v]
     }
-    if {![llength $items]} {
-        lappend failed [list {} "nothing judged"]
-        lappend lines "gate $name: FAIL nothing judged"
-    }
-    set verdict [expr {[llength $failed] ? "missed" : "met"}]
-    lappend lines [format "gate %s: %s (per-pin worst, bound %g %%, %d pins, %d claimed, %d failing)" $name $verdict \
-        [expr {100.0 * $bound}] [llength $items] $claimed [llength $failed]]
-    return [dict create verdict $verdict lines $lines failed $failed]
+    return [verdict $name $items $failed $lines "per-pin worst, bound [format %g [expr {100.0 * $bound}]] %, [llength $items] pins, $claimed claimed"]
 }
 
 # The entries that leave out a pin's capacitance measured at a corner on a
