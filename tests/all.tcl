@@ -17,7 +17,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     }
 }
 # the order is the CI's stages: the Liberty layer first, the landing check last
-set order {gates notmet liberty inputs models models2 netlist_rc cannotrun pincap pincap2 faults tools audit signals ac agree deembed cref iocells iocells_sg13 kitio findings findings2 findings_sg13 arcfind arcjudge timing gates_timing interp disable drivewave indep_timing indep_pincap receiver ccs launch landing}
+set order {gates notmet liberty inputs models models2 model_sets netlist_rc cannotrun pincap pincap2 faults tools audit signals ac agree deembed cref iocells iocells_sg13 kitio findings findings2 findings_sg13 arcfind arcjudge timing gates_timing interp disable drivewave indep_timing indep_pincap receiver ccs launch landing}
 set files [lsort [glob -nocomplain -directory $here $pattern]]
 set files [lsort -command [list apply {{order a b} {
     set ia [lsearch $order [file rootname [file tail $a]]]

@@ -14,6 +14,15 @@ namespace eval ircap::kitarcs {
     variable bounds {extracted 0.10 plain 0.25}
     # |error| histogram bins (fractions), the last open
     variable bins {0.02 0.05 0.10 0.25 0.50}
+    # the absolute floor (s) of err's divisor, for kit values near zero
+    # (sky130 hd writes delays of 0.08 ps, and below zero, at its slowest
+    # input transitions): the worst run-to-run scatter measured, a point
+    # run again with half the time step, 3.05 ps (ss, inv_4 A->Y cell_rise
+    # at 224 ps, 1.2 fF; o21ai_2 and inv_4, the cells with the kit's
+    # smallest delay and transition, at the sub-grid of their tables,
+    # tt/ss/ff, extracted and plain: scripts/report_model_sets.tcl section
+    # 1), rounded up to 0.5 ps
+    variable floor 3.5e-12
 }
 
 # Every arc of cells in a kit Liberty measured at every point of its
@@ -69,9 +78,39 @@ proc ircap::kitarcs::max_states {store} {
     return $n
 }
 
-# Each arc judged against a store (arcjudge::judge_arc).
+# Each arc judged against a store (arcjudge::judge_arc), its tables'
+# errors then made relative to the kit (kit_relative): here the kit's
+# tables are the reference, where arcjudge judges a library against ircap.
 proc ircap::kitarcs::judge {arcs store} {
-    lmap a $arcs {ircap::arcjudge::judge_arc $a $store}
+    lmap a $arcs {kit_relative [ircap::arcjudge::judge_arc $a $store]}
+}
+
+# The error of ircap's value against the kit's, relative to the kit's:
+# (ircap - kit) / max(|kit|, floor).  Below the floor a relative error says
+# nothing (a kit delay of 0.08 ps, or one crossing zero), so the
+# difference is taken relative to the floor; a 0 against a 0 agrees.
+proc ircap::kitarcs::err {ircap kit} {
+    variable floor
+    return [expr {($ircap - $kit) / max(abs(double($kit)), $floor)}]
+}
+
+# A judged arc whose ok tables' errs, worst (signed), median |error| and
+# the point of the worst are err's (ircap against the kit); arcjudge's
+# verdict on the table (wrong, causes) is left as it judged it.
+proc ircap::kitarcs::kit_relative {f} {
+    dict for {tn t} [dict get $f tables] {
+        if {[dict get $t status] ne "ok"} continue
+        set E [dict get $t entries]
+        set errs [lmap e $E m [dict get $t measured] {err $m [lindex $e 4]}]
+        set abs [lmap x $errs {expr {abs($x)}}]
+        set i [lsearch -exact -real $abs [ircap::maxabs $errs]]
+        dict set t errs $errs
+        dict set t worst [lindex $errs $i]
+        dict set t median [ircap::median $abs]
+        dict set t at [lrange [lindex $E $i] 2 3]
+        dict set f tables $tn $t
+    }
+    return $f
 }
 
 # An arc's name in reports and keys: PIN->OUT TYPE SENSE.
