@@ -138,8 +138,8 @@ test model_sets-3.2 {the rule: equal counts, the lower median wins, whichever se
 } -result {{{binned {equal counts: the lower median}}} {{combined {equal counts: the lower median}}}}
 
 test model_sets-3.3 {the rule: equal counts and medians, the kit's default (combined) whatever the order; a set with no median loses a tie} -body {
-    list [pick2 {40 0.05} {40 0.05}] [pick2 {40 ""} {40 0.2}]
-} -result {{{combined {equal counts and medians: the kit's default}}} {{binned {equal counts: the lower median}}}}
+    list [pick2 {40 0.05} {40 0.05}] [pick2 {40 ""} {40 0.2}] [pick2 {40 0.2} {40 ""}]
+} -result {{{combined {equal counts and medians: the kit's default}}} {{binned {equal counts: the lower median}}} {{combined {equal counts: the lower median}}}}
 
 # ---------------------------------------------------------------- 4: counts and medians
 
@@ -162,6 +162,11 @@ test model_sets-4.1 {edges within 10 %: one edge at 10.5 % among edges at 9.5 % 
     }
     set out
 } -result {{5 6 0} {5 6 0} {5 6 0} {5 6 0}}
+
+test model_sets-4.1b {edges within 10 %: an edge at exactly 10 % is within (at most the bound), on either edge} -body {
+    list [ircap::msets::edge_count [list [arc_medians inv_1 A 0.10 0.2]] tt extracted {inv_1}] \
+        [ircap::msets::edge_count [list [arc_medians inv_1 A 0.2 0.10]] tt extracted {inv_1}]
+} -result {{1 2 0} {1 2 0}}
 
 test model_sets-4.2 {edges: a table not judged counts its edge, never within, and as failed; cells of the other half are not counted} -body {
     set found [list [arc_medians inv_1 A fail 0.02] [arc_medians nand2_1 A 0.02 0.02] [arc_medians mux2i_1 S 0.5 0.5]]
