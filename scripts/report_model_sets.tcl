@@ -13,7 +13,9 @@
 #   4. the set chosen on one half of the cells (alternate cells of the
 #      listed order, fixed before any run: halves) and reported on the
 #      other half as well; where neither set reproduces a corner or a class
-#      of tables; per cell.
+#      of tables; per cell;
+#   5. what the error (kitarcs::err) changes in lib/ircap/claims.tcl's
+#      claims of the shipped timed cells, under the kit's default set.
 # ircap's default set is not changed here.
 # usage: bin/ircap run scripts/report_model_sets.tcl ?-out FILE? ?-jobs N?
 #   ?-corners LIST? ?-views LIST? ?-cells LIST?
@@ -167,7 +169,9 @@ proc ircap::msets::scatter {corners view jobs} {
             set d [expr {abs([dict get $half head vals $k] - $v) * 1e12}]
             set kind [ircap::arcjudge::kind [lindex $k 4]]
             if {$d > [lindex [dict get $w $kind] 0]} {
-                dict set w $kind [list $d [format "%s %s %s, %.2f ps in the base run" $corner [short [lindex $k 0]] [lrange $k 1 5] [expr {$v * 1e12}]]]
+                lassign [lindex $k 5] sl ld
+                dict set w $kind [list $d [format "%s %s %s->%s %s at %s, %s: %.2f ps in the base run" $corner [short [lindex $k 0]] \
+                    [lindex $k 2] [lindex $k 1] [lindex $k 4] [ircap::eng $sl s] [ircap::eng $ld F] [expr {$v * 1e12}]]]
             }
         }
         if {![dict size [dict get $base head vals]]} {ircap::fail report_model_sets "scatter: no value measured at $corner"}
@@ -334,6 +338,22 @@ proc ircap::msets::choice_section {D sets corners views choice held} {
     append out "   the rule on the held-out half alone would pick: $hpick ($hwhy): [expr {$hpick eq $pick ? "agrees" : "DISAGREES"}]\n"
     lassign [compare $D $sets $corners $views [concat $choice $held] "all cells"] t
     append out $t
+    append out "   pin capacitances, median |error| % over pins x edges of every corner run, per netlist and half:\n"
+    foreach view $views {
+        foreach {hname hc} [list choice $choice held-out $held] {
+            append out [format "     %-9s %-8s" $view $hname]
+            foreach s $sets {
+                set errs {}; set bad 0
+                foreach corner $corners {
+                    lassign [pin_errs [dict get $D $s pins] $corner $view $hc] e b
+                    lappend errs {*}$e
+                    incr bad $b
+                }
+                append out [format "  %s %s %%%s" $s [pc [ircap::median $errs]] [expr {$bad ? " ($bad pins failed)" : ""}]]
+            }
+            append out "\n"
+        }
+    }
     append out "   per netlist (corners pooled), per corner (netlists pooled) and per corner and netlist, each half:\n"
     append out "   edges within / edges, median |error| %, the rule's pick:\n"
     set groups [lmap v $views {list $corners [list $v]}]
@@ -419,6 +439,62 @@ proc ircap::msets::cells_section {D sets corners views cells choice} {
     return $out\n
 }
 
+# Section 1: the floor against the scatter measured (sc, scatter's), and
+# how many of the kit's points lie within it (their error is taken
+# relative to the floor), counted on the judged arcs of set s.
+proc ircap::msets::floor_section {D s corners views sc how} {
+    set f $ircap::kitarcs::floor
+    set out "1. The floor of the arc error (kitarcs::err: (ircap - kit) / max(|kit|, floor), floor [format %g [expr {$f * 1e12}]] ps)\n"
+    append out "   against the run-to-run scatter: [join $ircap::msets::floor_cells {, }] at the sub-grid of their tables, each corner run,\n"
+    append out "   [lindex $views 0], measured again with half the time step; worst |difference| ($how):\n"
+    dict for {k v} $sc {append out [format "   %-10s %6.3f ps  at %s\n" $k [lindex $v 0] [lindex $v 1]]}
+    set big [tcl::mathfunc::max {*}[lmap {k v} $sc {lindex $v 0}]]
+    append out "   the floor is [expr {$f * 1e12 >= $big ? "at or above" : "BELOW"}] the worst scatter: a difference the run itself can make is not read\n"
+    append out "   as a relative error of a kit value nearer zero.  The kit's points within the floor (|kit| < floor: the error\n"
+    append out "   is relative to the floor there), every table of the arcs judged, [lindex $views 0]:\n"
+    foreach corner $corners {
+        set n 0; set under 0; set neg 0; set zero 0
+        foreach a [dict get $D $s arcs $corner [lindex $views 0]] {
+            dict for {tn t} [dict get $a tables] {
+                foreach e [dict get $t entries] {
+                    set v [lindex $e 4]
+                    incr n
+                    if {abs($v) < $f} {incr under}
+                    if {$v < 0} {incr neg}
+                    if {$v == 0} {incr zero}
+                }
+            }
+        }
+        append out [format "   %-3s %5d of %5d points (%d of them 0, the disable transitions the kit writes 0; %d below 0)\n" $corner $under $n $zero $neg]
+    }
+    return $out\n
+}
+
+# Section 7: what the error changes in the claims (lib/ircap/claims.tcl):
+# the shipped timed cells under the kit's default set s, each corner and
+# netlist, against the netlist's bound; the gate's failing lines.
+proc ircap::msets::claims_section {D s corners views cmd} {
+    variable kit
+    set timed [lmap c $ircap::shipped::timing_cells {short $c}]
+    set out "7. The claims of lib/ircap/claims.tcl under this error (kitarcs::err), judged as reports/timing_kit_sky130.txt\n"
+    append out "   judges them (claims::gate on kitarcs::items, extracted 10 %, plain 25 %), on this run's $s figures of the\n"
+    append out "   cells it times ([join $timed {, }]); that report was written with arcjudge's (kit - ircap) / ircap and is\n"
+    append out "   not rewritten here.  Each edge whose line fails ($cmd, section 7):\n"
+    foreach corner $corners {
+        foreach view $views {
+            set its [lmap it [ircap::kitarcs::items $kit [dict get $D $s arcs $corner $view] $corner $view] {
+                expr {[short [lindex $it 1 1]] in $timed ? $it : [continue]}
+            }]
+            set g [ircap::claims::gate timing_kit_$view [dict get $ircap::kitarcs::bounds $view] $its]
+            foreach l [dict get $g lines] {
+                if {[string match "*FAIL*" $l]} {append out "   [string map {"gate timing_kit_" ""} $l]\n"}
+            }
+            append out "   [lindex [dict get $g lines] end]\n"
+        }
+    }
+    return $out\n
+}
+
 # ---------------------------------------------------------------- the report
 
 # The options: defaults, then argv's; each checked before anything runs.
@@ -485,19 +561,13 @@ proc ircap::msets::report {argv} {
     append out "   choice half:   [join $choice {, }]\n   held-out half: [join $held {, }]\n"
     append out "   pins of every cell; arcs of every cell but [join $untimed {, }] (no combinational or three-state arc)\n"
     append out "kit Liberty of each corner: [join [lmap c $corners {file tail [ircap::kit::liberty_file $kit $c]}] {, }]\n\n"
-    append out "1. The floor of the arc error (kitarcs::err: (ircap - kit) / max(|kit|, floor), floor\n"
-    append out "   [format %g [expr {$ircap::kitarcs::floor * 1e12}]] ps) against the run-to-run scatter: [join $ircap::msets::floor_cells {, }] at the sub-grid of\n"
-    append out "   their tables, each corner run, [lindex $views 0], measured again with half the time step; worst |difference|\n"
-    append out "   ($cmd, section 1; $tf s):\n"
-    dict for {k v} $sc {append out [format "   %-10s %8.3f ps  at %s\n" $k [lindex $v 0] [lindex $v 1]]}
-    set big [tcl::mathfunc::max {*}[lmap {k v} $sc {lindex $v 0}]]
-    append out "   the floor is [expr {$ircap::kitarcs::floor * 1e12 >= $big ? "at or above" : "BELOW"}] the worst scatter: a difference the run itself can make is not read\n"
-    append out "   as a relative error of a kit value nearer zero\n\n"
+    append out [floor_section $D [lindex $sets 0] $corners $views $sc "$cmd, section 1; $tf s"]
     append out [pins_section $D $sets $corners $views [list choice $choice held-out $held all $cells]]
     append out [arcs_section $D $sets $corners $views [list choice $choice held-out $held all $cells]]
     append out [choice_section $D $sets $corners $views $choice $held]
     append out [neither_section $D $sets $corners $views $cells]
     append out [cells_section $D $sets $corners $views $cells $choice]
+    append out [claims_section $D [lindex $sets 0] $corners $views $cmd]
     append out "runs: $truns s on $jobs workers; wall time: [expr {[clock seconds] - $t0}] s\n"
     ircap::write_atomic [dict get $o -out] $out report_model_sets
     return $out

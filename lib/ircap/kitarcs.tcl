@@ -18,10 +18,11 @@ namespace eval ircap::kitarcs {
     # (sky130 hd writes delays of 0.08 ps, and below zero, at its slowest
     # input transitions): the worst run-to-run scatter measured, a point
     # run again with half the time step, 3.05 ps (ss, inv_4 A->Y cell_rise
-    # at 224 ps, 1.2 fF; o21ai_2 and inv_4, the cells with the kit's
-    # smallest delay and transition, at the sub-grid of their tables,
-    # tt/ss/ff, extracted and plain: scripts/report_model_sets.tcl section
-    # 1), rounded up to 0.5 ps
+    # at 224 ps, 1.22 pF, a delay of 3230 ps; o21ai_2 and inv_4, the cells
+    # with the kit's smallest delay and transition, at the sub-grid of
+    # their tables, tt/ss/ff, extracted and plain:
+    # scripts/report_model_sets.tcl section 1), rounded up to 0.5 ps: a
+    # difference the run itself can make is no error of a kit value
     variable floor 3.5e-12
 }
 
