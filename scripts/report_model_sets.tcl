@@ -203,7 +203,7 @@ proc ircap::msets::run_all {sets corners views cells jobs} {
             foreach view $views {
                 ircap::progress "model sets: \[[incr k]/$nstep\] $s arcs $corner $view, [llength $timed] cells ([expr {[clock seconds] - $t0}] s so far)"
                 lassign [ircap::kitarcs::measure $lib $corner $view $timed $jobs] arcs store
-                dict set D $s arcs $corner $view [ircap::kitarcs::judge $arcs [ircap::kitarcs::conventional $store]]
+                dict set D $s arcs $corner $view [ircap::kitarcs::judge_kit $arcs [ircap::kitarcs::conventional $store]]
             }
         }
     }
@@ -270,7 +270,7 @@ proc ircap::msets::arcs_section {D sets corners views halves} {
     variable command
     variable within
     set out "3. Timing arcs against the kit at every point of its tables (kitarcs::measure, the kit's conventions:\n"
-    append out "   kitarcs::conventional; kitarcs::judge, error = (ircap - kit) / max(|kit|, floor)): edges within\n"
+    append out "   kitarcs::conventional; kitarcs::judge_kit, error = (ircap - kit) / max(|kit|, floor)): edges within\n"
     append out "   [pc $within] % / edges (an edge: an arc's delay table with its transition table, the larger of the two\n"
     append out "   medians, kitarcs::items; (N): edges with a table not judged, never within), then the median |error| %\n"
     append out "   over every point of every table of each kind and of all four ($command, section 3):\n"

@@ -79,10 +79,18 @@ proc ircap::kitarcs::max_states {store} {
     return $n
 }
 
-# Each arc judged against a store (arcjudge::judge_arc), its tables'
-# errors then made relative to the kit (kit_relative): here the kit's
-# tables are the reference, where arcjudge judges a library against ircap.
+# Each arc judged against a store (arcjudge::judge_arc): its tables'
+# errors as the audit gives them, (kit - ircap) / ircap.  The claims of
+# lib/ircap/claims.tcl, reports/timing_kit_sky130.txt and the landing
+# gate rest on these today; judge_kit gives them relative to the kit.
 proc ircap::kitarcs::judge {arcs store} {
+    lmap a $arcs {ircap::arcjudge::judge_arc $a $store}
+}
+
+# The same with each table's errors made relative to the kit
+# (kit_relative: the kit's tables are the reference, where arcjudge judges
+# a library against ircap); scripts/report_model_sets.tcl judges by it.
+proc ircap::kitarcs::judge_kit {arcs store} {
     lmap a $arcs {kit_relative [ircap::arcjudge::judge_arc $a $store]}
 }
 
