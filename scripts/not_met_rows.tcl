@@ -366,6 +366,16 @@ proc lib_duplicates {} {
 }
 
 # --- not built: what the kit ships against what ircap characterises
+# sky130's model set: the set the measurement chooses against the one
+# ircap runs by default, both as reports/model_sets_sky130.txt states them.
+proc model_set_chosen {} {
+    set t [rpt model_sets_sky130.txt]
+    if {![regexp -line {ircap's default set stays (\S+) \(kit\.tcl\)} $t -> def]} {return [none "reports/model_sets_sky130.txt names no default set"]}
+    if {![regexp -line {^\s*chosen on the choice half: (\S+) } $t -> pick]} {return [none "reports/model_sets_sky130.txt has no choice line"]}
+    if {![regexp -line {^\s*held-out half\s+(\S+)\s+edges within\s+(\d+) / (\d+)} $t]} {return [none "reports/model_sets_sky130.txt has no held-out line"]}
+    set txt "chosen on the choice half: $pick; ircap's default: $def (reports/model_sets_sky130.txt)"
+    return [expr {$pick eq $def ? [met $txt] : "$txt; the sky130 reports, claims.tcl and the CI gates not yet run with $pick, nor judged relative to the kit (kitarcs::judge_kit)"}]
+}
 proc corners_built {} {
     set out {}
     foreach {kit lib pat} {sky130A sky130_fd_sc_hd sky130_fd_sc_hd__*.lib ihp-sg13g2 sg13g2_stdcell sg13g2_stdcell_*.lib
@@ -453,6 +463,8 @@ set rows {
         {against the kit's tables} {not_built "char_timing times combinational and tri-state arcs only"} {issue 31}}
     {"not built" 32 {internal_power and leakage_power against the kit's tables}
         {against the kit's tables} {not_built "no power group is measured or written"} {issue 32}}
+    {"not built" 38 {sky130's default model set chosen by measurement: every sky130 report, claims.tcl and the CI gates run with it, the kit arcs judged relative to the kit}
+        {the chosen set is the default} model_set_chosen {bin/ircap run scripts/report_model_sets.tcl}}
     {"not built" 33 {every corner the kits ship}
         {every corner with a model section} corners_built {issue 33}}
     {"not built" 20 {the sky130 GPIO pad (sky130_fd_io gpiov2) against its Liberty}
