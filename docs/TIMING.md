@@ -343,9 +343,27 @@ at every point of the kit's own tables (7 × 7), tt/ss/ff, the kit's
 plain netlists and Magic's extraction: the audit's runs
 (`arcfind::measure`, one ngspice a cell, corner, netlist and output, the
 tables' points in parts), every sensitising state of the side inputs
-kept (`kitarcs::measure`), judged by `arcjudge::judge_arc` (error =
-(kit − ircap) / ircap). Code: `lib/ircap/kitarcs.tcl`; the report's
+kept (`kitarcs::measure`), judged by `kitarcs::judge`: arcjudge's tables
+with the error taken against the kit, (ircap − kit) / max(|kit|, 3.5 ps)
+(`kitarcs::err`, below). Code: `lib/ircap/kitarcs.tcl`; the report's
 sections are scripts/report_timing_kit_conv.tcl, _figs.tcl and _lib.tcl.
+
+reports/timing_kit_sky130.txt was written before, with arcjudge's
+(kit − ircap) / ircap, and has not been written again since. Section 7 of reports/model_sets_sky130.txt judges
+claims.tcl's claims under the new error, with combined's figures:
+
+* tt extracted: fa_1 B→COUT rise goes from 9.2 % (that report) to
+  10.07 %. It is a claimed edge, so tests/landing.test landing-5.1
+  fails on it.
+* tt plain: 13 left-out edges now meet 25 %.
+* ss plain: 7 left-out edges now meet 25 %.
+* ss extracted: 1 left-out edge now meets 10 %.
+* ff plain: 3 claimed edges now miss 25 % and 1 left-out edge now
+  meets.
+* In general the error shrinks where ircap is faster than the kit (the
+  plain netlists) and grows where it is slower.
+
+The report, section by section:
 
 * **Conventions by measurement** (section 2), each chosen on ebufn_2 and
   mux2i_1 (`shipped::timing_choice`) at tt on the extracted netlists and
@@ -373,6 +391,126 @@ sections are scripts/report_timing_kit_conv.tcl, _figs.tcl and _lib.tcl.
   points, input capacitances from `char_pincap -method tran`, read by
   OpenSTA and mapped by Yosys (the kit's Liberty beside it for the cells
   abc needs, `-ignore_redef` so that it replaces none of the five).
+
+## sky130's model set, by measurement (issue 38)
+
+    bin/ircap run scripts/report_model_sets.tcl [-out reports/model_sets_sky130.txt] [-jobs n] \
+        [-corners {tt ss ff}] [-views {extracted plain}] [-cells LIST]
+
+sky130A ships two model sets (`set_kit sky130A -model_set combined|binned`,
+kit.tcl): combined (`sky130A/libs.tech/combined/sky130.lib.spice`, ircap's
+default) and binned (`sky130A/libs.tech/ngspice/sky130.lib.spice`). The
+report measures both on the same work and judges each against the kit's
+own tables:
+
+* **Pins**: every pin of 18 cells, char_pincap's transient method against
+  the kit (`qa_compare -reference kit`, as scripts/report_tran.tcl).
+* **Arcs**: every combinational and three-state arc of 17 of them (all
+  but sdfxtp_1, whose arcs are sequential) at every point of the kit's
+  tables, under the kit's conventions (`kitarcs::conventional`), as
+  scripts/report_timing_kit.tcl.
+* tt/ss/ff, the kit's plain netlists and Magic's extraction.
+* **Cells**: the six shipped ones and twelve more combinational cells of
+  sky130_fd_sc_hd: inv_1, inv_4, nand2_1, nand3_1, nor2_1, nor3_1,
+  a21oi_1, o21ai_2, and2_2, buf_8, xor2_1, nor2_4. They cover single and
+  multi-stage cells, stacks of two and three, and drives 1 to 8.
+* **Halves**: fixed before any run, alternate cells of that list
+  (`msets::cells`).
+  * Choice half: ebufn_2, a2bb2o_1, sdfxtp_1, inv_1, nand2_1, nor2_1,
+    a21oi_1, and2_2, xor2_1.
+  * Held-out half: mux2i_1, fa_1, clkbuf_8, inv_4, nand3_1, nor3_1,
+    o21ai_2, buf_8, nor2_4.
+* **Rule**, also fixed before the runs (`msets::choose`):
+  * on the choice half, pooled over every corner and netlist, the set
+    with more edges within 10 % wins;
+  * an edge is an arc's delay table with its transition table, valued by
+    the larger of their two medians (`kitarcs::items`);
+  * equal counts: the lower median |error| over every point of every
+    table;
+  * equal medians too: the kit's default.
+  * The held-out half only reports.
+* **Error**: (ircap − kit) / max(|kit|, floor), `kitarcs::err`.
+  * The floor is 3.5 ps.
+  * It comes from the worst run-to-run scatter measured in the report's
+    section 1: 3.05 ps, a point run again with half the time step. The
+    point is inv_4 A→Y cell_rise at ss, 224 ps and 1.22 pF, a delay of
+    3230 ps: the scatter is largest on the largest delays, and a
+    difference of that size can come from the run itself. The scatter
+    runs on o21ai_2 and inv_4, which hold the kit's smallest delay and
+    transition, at the sub-grid of their tables.
+  * The floor is needed because the kit writes delays of 0.08 ps, and
+    below zero, at its slowest input transitions; a relative error says
+    nothing there. Of the 9408 points of the extracted run, 106 lie
+    within the floor at tt, 98 at ss and 129 at ff. 98 of them are each
+    corner's disable transitions, which the kit writes as 0. 21 points at
+    tt, 14 at ss and 178 at ff are below zero (the report's section 1).
+  * The pin capacitances keep qa_compare's (ircap − kit) / kit: none is
+    near zero.
+
+**What the evidence favours: binned, by its ss and ff figures.** The
+figures are from reports/model_sets_sky130.txt: the whole run, every
+corner, both netlists, every listed cell at every kit point (`bin/ircap
+run scripts/report_model_sets.tcl -jobs 5`, 2648 s on 5 workers).
+
+* **Choice half**, every corner and netlist pooled: binned 93 of 252
+  edges within 10 % (36.9 %, median |error| 10.2 %), combined 59 of 252
+  (23.4 %, 12.6 %). The rule picks binned.
+* **Held-out half**, the same pooling: binned 107 of 324 (33.0 %,
+  11.8 %), combined 76 of 324 (23.5 %, 13.2 %). The rule would pick
+  binned there too.
+* **Edges within 10 % per corner and netlist**, binned against combined
+  (choice half; held-out half), and the median over every table of all
+  cells:
+
+  | corner | netlist | choice half | held-out half | median, all cells |
+  |---|---|---|---|---|
+  | tt | extracted | 23 vs 18 of 42 | 30 vs 35 of 54 | 6.7 % vs 6.7 % |
+  | tt | plain | 5 vs 13 of 42 | 2 vs 11 of 54 | 19.0 % vs 12.5 % |
+  | ss | extracted | 25 vs 14 of 42 | 36 vs 15 of 54 | 6.4 % vs 12.4 % |
+  | ss | plain | 9 vs 5 of 42 | 9 vs 1 of 54 | 16.3 % vs 23.5 % |
+  | ff | extracted | 27 vs 3 of 42 | 26 vs 8 of 54 | 7.0 % vs 18.0 % |
+  | ff | plain | 4 vs 6 of 42 | 4 vs 6 of 54 | 17.2 % vs 11.8 % |
+
+  The 10 % count is taken on both netlists: the plain netlists' own bound
+  elsewhere is 25 %.
+* **Where the margin comes from**:
+  * At tt extracted the two sets tie on all cells: 53 of 96 edges each,
+    median 6.7 % each. The halves split.
+    * combined is better on the fall tables: cell_fall 4.9 % against
+      8.6 %, fall_transition 4.6 % against 9.7 %.
+    * binned is better on the rise tables: cell_rise 5.2 % against 8.4 %,
+      rise_transition 4.1 % against 10.3 %.
+  * The margin comes from ss and ff extracted.
+    * combined's fall tables are off at ss: cell_fall 18.7 %,
+      fall_transition 16.5 %.
+    * combined's rise tables are off at ff: cell_rise 20.2 %,
+      rise_transition 25.1 %.
+    * binned holds every table kind within 10.3 % at those two corners.
+  * On the plain netlists combined keeps more edges at tt and ff. binned
+    keeps more at ss.
+* **Pin capacitances**, median |error| over pins × edges of every corner,
+  binned against combined:
+  * extracted: 2.4 % vs 4.3 % on the choice half, 3.4 % vs 4.0 %
+    held-out. Per corner on all cells: tt 3.2 % vs 3.7 %, ss 2.2 % vs
+    8.6 %, ff 3.6 % vs 2.8 %.
+  * plain: 22.4 % vs 28.5 % choice, 16.8 % vs 22.4 % held-out.
+* **Neither set reproduces**, medians above the netlist's bound under
+  both sets:
+  * the three_state_enable tables on the extracted netlists at every
+    corner (ebufn_2 TE_B→Z): tt 11.3 % binned and 13.0 % combined, ss
+    10.7 % and 12.4 %, ff 12.6 % and 19.4 %;
+  * ff extracted cell_fall: 10.3 % binned, 18.2 % combined.
+* **Not covered**:
+  * sdfxtp_1's sequential arcs;
+  * the rc view;
+  * the corners beyond tt/ss/ff;
+  * any other sky130 library;
+  * the input waveform and side-rule studies of reports/timing_kit_sky130.txt,
+    which were not run again under binned (the kit's conventions are
+    taken as chosen there).
+
+The default stays combined until that is decided; the report changes no
+default.
 
 ## The path
 
