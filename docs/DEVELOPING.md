@@ -111,7 +111,7 @@ lib/ircap/ircap.tcl sources one file a concern, in a fixed order.
 | findings.tcl | `qa_compare -liberty`: per-pin findings and causes (a pin with no ok measurement: "not measured: why", a pin of unknown direction: "not audited"; never ok) (a unit error and a swap named by their rules even when the values are also off; several causes a pin, most likely first), tolerances in one place (pins and timing tables), `write_findings`, the corrected Liberty |
 | arcfind.tcl | `qa_compare -liberty ... -timing`: the user's timing groups read as tables of points, measured at exactly those points through `timing::cell_job` (options `header`, `extra_levels`, `outs`: a cell's outputs each in jobs of their own at their own tables' points, `arcs`: a later stage runs only the fixtures of the tables it explains) under the conditions the causes need (stage 1: the library's thresholds and corner, delay-threshold candidates as extra levels; stage 2: load axis x1000 or /1000; stage 3: other slew thresholds, other corners), `arcfind::measure` and its store |
 | arcjudge.tcl | each table against ircap: worst and median error, the named causes each by its signature (timing_sense, time unit, rise/fall swap, delay/transition swap, index transposed, thresholds, corner, load unit, disable convention, value), and the library's own signatures of a table no measurement made (`made`: transition copied from delay, flat along an axis) |
-| kitarcs.tcl | a kit's shipped cells' arcs against the kit's own tables at every point of them (`measure`: every sensitising state kept; `with_rule` makes them one by a side rule or a state's place), judged with the kit as the reference (`judge`: arcjudge's tables with their errors made `err` = (ircap − kit) / max(\|kit\|, `floor`), `kit_relative`; the floor, 3.5 ps, above the worst run-to-run scatter measured, scripts/report_model_sets.tcl section 1), the figures per arc and table (`rows`, `kind_medians`, `histogram`), the gate items per arc edge (`items`, claims.tcl kind `arc`), the Liberty of the claimed edges at the kit's indices (`claimed_arcs`, `write_library`) and the Yosys design that maps it (`yosys_map`) (scripts/report_timing_kit.tcl) |
+| kitarcs.tcl | a kit's shipped cells' arcs against the kit's own tables at every point of them (`measure`: every sensitising state kept; `with_rule` makes them one by a side rule or a state's place), judged (`judge`: arcjudge's tables and error, on which claims.tcl, reports/timing_kit_sky130.txt and the landing gate rest; `judge_kit`: the same with the kit as the reference, errors made `err` = (ircap − kit) / max(\|kit\|, `floor`), `kit_relative`, as scripts/report_model_sets.tcl judges; the floor, 3.5 ps, above the worst run-to-run scatter measured, scripts/report_model_sets.tcl section 1), the figures per arc and table (`rows`, `kind_medians`, `histogram`), the gate items per arc edge (`items`, claims.tcl kind `arc`), the Liberty of the claimed edges at the kit's indices (`claimed_arcs`, `write_library`) and the Yosys design that maps it (`yosys_map`) (scripts/report_timing_kit.tcl) |
 | arcreport.tcl | the arc section of the findings report (a histogram per table kind) and the corrected timing groups (wrong tables replaced by ircap's values at the library's index, marked) |
 | agree.tcl | which methods agree on a pin's output-held capacitance (transient settle, AC along the branches + jump, quasi-static), the line the findings and reports/iocells_sg13.txt print (citing the report each kit's I/O cells register in `rate_report` for a keeper's edge-rate dependence) |
 | shipped.tcl, iocells.tcl, iocells_sg13.tcl | the shipped kit cells and the project's own I/O cells (cells/) on sky130 and on SG13G2 (same interface: `define`, `liberty`, `path`, `path_drivers`, `bus_cells`), with the timed path and the bus design's cells |

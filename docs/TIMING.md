@@ -356,17 +356,22 @@ plain netlists and Magic's extraction: the audit's runs
 (`arcfind::measure`, one ngspice a cell, corner, netlist and output, the
 tables' points in parts), every sensitising state of the side inputs
 kept (`kitarcs::measure`), judged by `kitarcs::judge`: arcjudge's tables
-with the error taken against the kit, (ircap − kit) / max(|kit|, 3.5 ps)
-(`kitarcs::err`, below). Code: `lib/ircap/kitarcs.tcl`; the report's
-sections are scripts/report_timing_kit_conv.tcl, _figs.tcl and _lib.tcl.
+and its error, (kit − ircap) / ircap. Code: `lib/ircap/kitarcs.tcl`; the
+report's sections are scripts/report_timing_kit_conv.tcl, _figs.tcl and
+_lib.tcl.
 
-reports/timing_kit_sky130.txt was written before, with arcjudge's
-(kit − ircap) / ircap, and has not been written again since. Section 7 of reports/model_sets_sky130.txt judges
-claims.tcl's claims under the new error, with combined's figures:
+The error relative to the kit, (ircap − kit) / max(|kit|, 3.5 ps)
+(`kitarcs::err`, `kitarcs::judge_kit`, below), is what
+scripts/report_model_sets.tcl judges by. This report, claims.tcl and the
+landing gate still rest on arcjudge's error: moving them is left for
+their regeneration with the model set the measurement chooses
+(docs/NOT_MET.md, issue 38). Section 7 of reports/model_sets_sky130.txt
+judges claims.tcl's claims under the kit-relative error, with combined's
+figures:
 
 * tt extracted: fa_1 B→COUT rise goes from 9.2 % (that report) to
-  10.07 %. It is a claimed edge, so tests/landing.test landing-5.1
-  fails on it.
+  10.07 %. It is a claimed edge: under that error landing-5.1 would
+  fail on it.
 * tt plain: 13 left-out edges now meet 25 %.
 * ss plain: 7 left-out edges now meet 25 %.
 * ss extracted: 1 left-out edge now meets 10 %.
