@@ -74,15 +74,16 @@ committed report or from the tests of this CI run, never typed; a missing report
 | 63 | not met | sg13g2_io arcs at slow and fast on the kit's full index | every index point | ss, ff measured on the 3x3 sub-grid only, not the kit's full index (reports/kit_io_sg13g2.txt) | `bin/ircap run scripts/report_kit_io.tcl` | 20 |
 | 64 | not built | the flip-flop's sequential arcs: rising_edge, setup_rising, hold_rising, min_pulse_width, and recovery/removal where a cell has them | against the kit's tables | not built: char_timing times combinational and tri-state arcs only | `issue 31` | 31 |
 | 65 | not built | internal_power and leakage_power against the kit's tables | against the kit's tables | not built: no power group is measured or written | `issue 32` | 32 |
-| 66 | not built | every corner the kits ship | every corner with a model section | 3 corners built (tt, ss, ff) of the kits' Liberty corners: sky130_fd_sc_hd 16, sg13g2_stdcell 6, sg13g2_io 6 | `issue 33` | 33 |
-| 67 | not built | the sky130 GPIO pad (sky130_fd_io gpiov2) against its Liberty | median 10 % | not built: sky130_fd_io is not a library ircap defines cells from | `bin/ircap run scripts/report_kit_io.tcl` | 20 |
-| 68 | not built | findings, de-embedding and receiver models at ss and ff | as at tt | not built: scripts/report_findings.tcl, report_deembed.tcl and report_receiver.tcl run at tt only | `bin/ircap run scripts/report_findings.tcl` | 26 |
-| 69 | not built | one worker a run folder at planning: the planners write a job's inputs (the netlist copy, wire and route decks; an AC sweep clears its earlier passes' folders) into its run folder before the runner takes the folder's lock, so a second process planning a folder a live run holds rewrites that run's inputs | no write into a held folder | not built: the runner's lock (runlock.tcl) covers the deck, .spiceinit, log and exit status from prepare to finish; the planners' writes come before it | `issue 28` | 28 |
-| 70 | not built | CI reads the SG13G2 timing libraries (char_timing -set sg13) in OpenSTA and maps a design with them in Yosys | no error or warning | not built: read in reports/timing_sg13_*.txt only | `bash scripts/test` | 26 |
-| 71 | not built | CI reads the ss and ff timing libraries in OpenSTA and maps a design with them in Yosys | no error or warning | not built: read in reports/timing_ss.txt and timing_ff.txt only | `bash scripts/test` | 26 |
-| 72 | not built | CI reads the sg13g2_io pads' Liberty (report_kit_io section 7) and the kit I/O corrected library in OpenSTA and maps with them in Yosys | no error or warning | not built: read in reports/kit_io_sg13g2.txt only | `bash scripts/test` | 26 |
+| 66 | not built | sky130's default model set chosen by measurement: every sky130 report, claims.tcl and the CI gates run with it, the kit arcs judged relative to the kit | the chosen set is the default | chosen on the choice half: binned; ircap's default: combined (reports/model_sets_sky130.txt); the sky130 reports, claims.tcl and the CI gates not yet run with binned, nor judged relative to the kit (kitarcs::judge_kit) | `bin/ircap run scripts/report_model_sets.tcl` | 38 |
+| 67 | not built | every corner the kits ship | every corner with a model section | 3 corners built (tt, ss, ff) of the kits' Liberty corners: sky130_fd_sc_hd 16, sg13g2_stdcell 6, sg13g2_io 6 | `issue 33` | 33 |
+| 68 | not built | the sky130 GPIO pad (sky130_fd_io gpiov2) against its Liberty | median 10 % | not built: sky130_fd_io is not a library ircap defines cells from | `bin/ircap run scripts/report_kit_io.tcl` | 20 |
+| 69 | not built | findings, de-embedding and receiver models at ss and ff | as at tt | not built: scripts/report_findings.tcl, report_deembed.tcl and report_receiver.tcl run at tt only | `bin/ircap run scripts/report_findings.tcl` | 26 |
+| 70 | not built | one worker a run folder at planning: the planners write a job's inputs (the netlist copy, wire and route decks; an AC sweep clears its earlier passes' folders) into its run folder before the runner takes the folder's lock, so a second process planning a folder a live run holds rewrites that run's inputs | no write into a held folder | not built: the runner's lock (runlock.tcl) covers the deck, .spiceinit, log and exit status from prepare to finish; the planners' writes come before it | `issue 28` | 28 |
+| 71 | not built | CI reads the SG13G2 timing libraries (char_timing -set sg13) in OpenSTA and maps a design with them in Yosys | no error or warning | not built: read in reports/timing_sg13_*.txt only | `bash scripts/test` | 26 |
+| 72 | not built | CI reads the ss and ff timing libraries in OpenSTA and maps a design with them in Yosys | no error or warning | not built: read in reports/timing_ss.txt and timing_ff.txt only | `bash scripts/test` | 26 |
+| 73 | not built | CI reads the sg13g2_io pads' Liberty (report_kit_io section 7) and the kit I/O corrected library in OpenSTA and maps with them in Yosys | no error or warning | not built: read in reports/kit_io_sg13g2.txt only | `bash scripts/test` | 26 |
 
-72 rows.
+73 rows.
 
 Met, and so off the list (the report or the tests of this CI run that show each):
 - sky130 I/O cells: the second methods against the transient held, every pin claimed (15): worst 0.68 % (rxhys_1/A) over the pins claimed; exceptions lrbuf_1/A 79.2 % (reports/ac_miller.txt)
