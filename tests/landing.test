@@ -316,9 +316,10 @@ test landing-5.3 {the claimed arcs' Liberty at the kit's points: OpenSTA reads i
     ircap::kitarcs::write_library ircap_hd_timing__tt tt $ca $rows $f
     lassign [ircap::tools::sta_read $f [file join $::tmp sta_hd]] log bad
     lassign [ircap::kitarcs::yosys_map $f [file join $::tmp yosys_hd]] ylog ycells
-    # the five instantiated, besides whatever kit cells abc maps the rest to
-    list [llength $bad] [lmap c $::tcells {dict exists $ycells $c}]
-} -result {0 {1 1 1 1 1}}
+    # the five instantiated, from ircap's library alone (no kit Liberty read)
+    list [llength $bad] [lmap c $::tcells {dict exists $ycells $c}] [lsort [dict keys $ycells]] \
+        [regexp {read_liberty[^\n]*sky130_fd_sc_hd__tt} [ircap::read_file [file join $::tmp yosys_hd timing_kit_yosys.ys]]]
+} -result [list 0 {1 1 1 1 1} [lsort $::tcells] 0]
 
 # char_timing's default side rule is the one the report chose by
 # measurement on the choice cells (a default typed otherwise fails).

@@ -336,12 +336,12 @@ proc ircap::kitarcs::write_library {name corner arcs pinrows file} {
     return [list $h $file]
 }
 
-# Yosys reads a library of the shipped cells (the kit's Liberty of the
-# corner beside it for the cells it lacks) and maps a design that
-# instantiates each of them and has logic for abc to map
-# (templates/timing_kit_design.v, timing_kit_yosys.ys).  Returns {log cells}.
-proc ircap::kitarcs::yosys_map {lib dir {corner tt}} {
-    set fill [dict create LIBERTY $lib KITLIB [ircap::kit::liberty_file sky130A $corner]]
+# Yosys reads a library of the shipped cells, and no other, and maps a
+# design that instantiates each of them (templates/timing_kit_design.v,
+# timing_kit_yosys.ys): a cell the library leaves out is Yosys's error,
+# never a cell the kit's Liberty lends.  Returns {log cells}.
+proc ircap::kitarcs::yosys_map {lib dir} {
+    set fill [dict create LIBERTY $lib]
     foreach {k c} {FA fa_1 MUX2I mux2i_1 A2BB2O a2bb2o_1 CLKBUF clkbuf_8 EBUFN ebufn_2} {dict set fill $k sky130_fd_sc_hd__$c}
     lassign [ircap::tools::yosys_map timing_kit_design.v timing_kit_yosys.ys $fill $dir "mapping with $lib"] log - cells
     return [list $log $cells]
