@@ -41,3 +41,24 @@ proc one_thread_init {kitinit dir} {
 }
 # tools::run's -env for a test's own ngspice run
 set ::one_thread_env {OMP_NUM_THREADS 1}
+
+# Run a test's own deck (text) in dir/name with the kit's sky130 init and
+# one thread; a run that fails, stops before the line done or is sick is an
+# error.  Returns {name value} of the log's "name = value" lines whose name
+# matches the regexp names and whose value is a number.  env: more of the
+# run's environment.
+proc run_indep_deck {dir name text names {done "Total elapsed time"} {env {}}} {
+    set d [file join $dir $name]
+    file mkdir $d
+    one_thread_init [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] $d
+    ircap::write_atomic [file join $d $name.sp] $text
+    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env [list {*}$::one_thread_env {*}$env] \
+        -done $done -prefix $::safety_net -task "independent deck $name"]
+    set sick [ircap::ngspice::sick_causes $log]
+    if {[llength $sick]} {error "independent deck $name: sick run: [join $sick {; }]"}
+    set m {}
+    foreach line [split $log \n] {
+        if {[regexp "^\\s*($names)\\s*=\\s*(\\S+)" $line -> k v] && [string is double -strict $v]} {dict set m $k $v}
+    }
+    return $m
+}

@@ -113,20 +113,7 @@ proc indep_io::deck_text {file map} {
 # a run that fails, stops before that line or is sick is an error.
 proc indep_io::run_deck {text name} {
     variable dir
-    set d [file join $dir $name]
-    file mkdir $d
-    # the kit's spinit, and one thread (the decks' .control sets it too)
-    one_thread_init [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] $d
-    ircap::write_atomic [file join $d $name.sp] $text
-    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env $::one_thread_env \
-        -done "indep_io deck finished" -prefix $::safety_net -task "independent deck $name"]
-    set sick [ircap::ngspice::sick_causes $log]
-    if {[llength $sick]} {error "independent deck $name: sick run: [join $sick {; }]"}
-    set m {}
-    foreach line [split $log \n] {
-        if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)} $line -> k v] && [string is double -strict $v]} {dict set m $k $v}
-    }
-    return $m
+    return [run_indep_deck $dir $name $text {[a-z][a-z0-9_]*} "indep_io deck finished"]
 }
 
 # The header thresholds of the cells' Liberty that are not those the decks

@@ -186,21 +186,7 @@ proc ipc::deck_text {file points} {
 # before ngspice's last line or is sick is an error.
 proc ipc::run_deck {text name} {
     variable dir
-    set d [file join $dir $name]
-    file mkdir $d
-    one_thread_init [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] $d
-    ircap::write_atomic [file join $d $name.sp] $text
-    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env [list {*}$::one_thread_env NGSPICE_MEAS_PRECISION 9] \
-        -done "Total elapsed time" -prefix $::safety_net -task "independent deck $name"]
-    set sick [ircap::ngspice::sick_causes $log]
-    if {[llength $sick]} {error "independent deck $name: sick run: [join $sick {; }]"}
-    set m {}
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(q_[rf]_[ud](?:lo|hi)[12][12])\s*=\s*(\S+)} $line -> k v] && [string is double -strict $v]} {
-            dict set m $k $v
-        }
-    }
-    return $m
+    return [run_indep_deck $dir $name $text {q_[rf]_[ud](?:lo|hi)[12][12]} "Total elapsed time" {NGSPICE_MEAS_PRECISION 9}]
 }
 
 # The deck's entries from its charges: {entry F}; an entry any of whose

@@ -97,21 +97,7 @@ proc indep::deck_text {file pts} {
 # A run that fails, stops before ngspice's last line or is sick is an error.
 proc indep::run_deck {text name} {
     variable dir
-    set d [file join $dir $name]
-    file mkdir $d
-    one_thread_init [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] $d
-    ircap::write_atomic [file join $d $name.sp] $text
-    set log [ircap::tools::run ngspice [list -b $name.sp] -dir $d -log $name.log -env $::one_thread_env \
-        -done "Total elapsed time" -prefix $::safety_net -task "independent deck $name"]
-    set sick [ircap::ngspice::sick_causes $log]
-    if {[llength $sick]} {error "independent deck $name: sick run: [join $sick {; }]"}
-    set m {}
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(p[0-9]+_[a-z_]+)\s*=\s*(\S+)} $line -> k v] && [string is double -strict $v]} {
-            dict set m $k $v
-        }
-    }
-    return $m
+    return [run_indep_deck $dir $name $text {p[0-9]+_[a-z_]+}]
 }
 
 # The deck's values {{tag table} value} from its .meas values.

@@ -99,11 +99,13 @@ proc test_decks_threads {files} {
 test launch-1.4 {every test's own ngspice deck (tests/*.test, *.tcl) runs one thread: its .spiceinit from one_thread_init, OMP_NUM_THREADS=1 on the run} -body {
     # launch.test itself holds the patterns, not a deck
     set files [lsearch -all -inline -not [glob -directory [file join $::repo tests] *.test *.tcl] */launch.test]
-    set n [llength [lmap f $files {expr {[regexp {tools::run ngspice} [ircap::read_file $f]] ? 1 : [continue]}}]]
+    # the files that run ngspice themselves: the shared runner of the
+    # independent decks (common.tcl run_indep_deck) and two I/O tests
+    set n [expr {[lsort [lmap f $files {expr {[regexp {tools::run ngspice} [ircap::read_file $f]] ? [file tail $f] : [continue]}}]] eq {common.tcl iocells.test iocells_sg13.test}}]
     # and a planted copy: a kit init copied as it is, a run without the env
     set bad [write_fault [file join [scratch launch14] bad.test] tests/launch.test "a test file whose deck runs on the kit's init as it is (two threads)" \
         "file copy -force \$kitinit \[file join \$d .spiceinit\]\nset log \[ircap::tools::run ngspice {-b x.sp} -dir \$d\]\n"]
-    list [expr {$n >= 4}] [test_decks_threads $files] [test_decks_threads [list $bad]]
+    list $n [test_decks_threads $files] [test_decks_threads [list $bad]]
 } -result {1 {} {{bad.test {kit init copied as it is}} {bad.test {ngspice run without OMP_NUM_THREADS=1}}}}
 
 test launch-2.1 {-launcher write: a well-formed job list, engine scripts beside it, nothing run, folders held until collect} -body {
