@@ -82,22 +82,24 @@ proc one_arc {kit} {
     set t [dict create shape 2d n1 1 n2 [llength $kit] entries $E write {} roles {slew load}]
     dict create cell c out Y pin A type combinational sense negative_unate group 1 tables [dict create cell_rise $t]
 }
-test model_sets-1.6 {kitarcs::judge_kit: a table's errs are err's against the kit (3 % above 100 ps; 0.05 ps above a 2 ps kit value, divided by the floor), not arcjudge's (kit - ircap) / ircap} -body {
-    set a [one_arc {100e-12 2e-12}]
+# ircap's values of one_arc {100e-12 2e-12}'s two points: 103 ps and 2.05 ps
+proc two_point_store {} {
     set store {}
     foreach m {103e-12 2.05e-12} l {1e-15 2e-15} {
         ircap::arcfind::add_value store head [list c Y A combinational cell_rise [ircap::arcfind::pkey 1e-11 $l] negative_unate] $m
     }
+    return $store
+}
+test model_sets-1.6 {kitarcs::judge_kit: a table's errs are err's against the kit (3 % above 100 ps; 0.05 ps above a 2 ps kit value, divided by the floor), not arcjudge's (kit - ircap) / ircap} -body {
+    set a [one_arc {100e-12 2e-12}]
+    set store [two_point_store]
     set t [dict get [lindex [ircap::kitarcs::judge_kit [list $a] $store] 0] tables cell_rise]
     lmap x [dict get $t errs] w [list 0.03 [expr {0.05e-12 / $F}]] {near $x $w}
 } -result {1 1}
 
 test model_sets-1.7 {kitarcs::judge keeps the audit's error, (kit - ircap) / ircap, on which claims.tcl and reports/timing_kit_sky130.txt rest: the same table as 1.6} -body {
     set a [one_arc {100e-12 2e-12}]
-    set store {}
-    foreach m {103e-12 2.05e-12} l {1e-15 2e-15} {
-        ircap::arcfind::add_value store head [list c Y A combinational cell_rise [ircap::arcfind::pkey 1e-11 $l] negative_unate] $m
-    }
+    set store [two_point_store]
     set t [dict get [lindex [ircap::kitarcs::judge [list $a] $store] 0] tables cell_rise]
     lmap x [dict get $t errs] w [list [expr {(100e-12 - 103e-12) / 103e-12}] [expr {(2e-12 - 2.05e-12) / 2.05e-12}]] {near $x $w}
 } -result {1 1}
